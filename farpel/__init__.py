@@ -1,0 +1,1 @@
+"""farpel lane: measurement, model and bench support code."""
