@@ -62,13 +62,16 @@ def write_spiceinit(workdir):
     (Path(workdir) / ".spiceinit").write_text(text)
 
 
-def run(deck_path, workdir, timeout_s=None):
+def run(deck_path, workdir, timeout_s=None, raw=None):
     """Run one deck in batch mode; return (log text, CPU seconds of ngspice)."""
     workdir = Path(workdir)
     write_spiceinit(workdir)
+    command = ["ngspice", "-b"]
+    if raw:
+        command += ["-r", str(raw)]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     proc = subprocess.run(
-        ["ngspice", "-b", str(deck_path)],
+        command + [str(deck_path)],
         cwd=workdir,
         capture_output=True,
         text=True,

@@ -1,0 +1,125 @@
+Design review
+=============
+
+The lane plan was reviewed before any circuit was drawn, by reviewers who saw only the
+specification and the plan. Each finding below is a fault they showed with a worked case.
+The plan was changed for every one of them, and no limit of the specification was eased.
+A second reading of the plan added the cases R1 to R5. Status says whether the part that
+carries the fix is built in this tree and which test or run covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - DR1
+     - Switched loads of ideal capacitors take cspread on top of the device spread, so at
+       ff the sampling range falls to about 52 ps and c(31) to 23.7 ps, and at ss the
+       largest delay step grows to 4.35 ps.
+     - Blocks delay_range, delay_max_step and pw_min_width.
+     - The switched loads of tx_pwm and rx_sdelay are transistor gates, so only the
+       0.15 fF wire loads take cspread. Typical targets are set from the measured device
+       factors (rx_sdelay at least 122 ps, c(31) 37 to 39 ps).
+     - Built in tx_pwm and rx_sdelay. The pwm and sdelay benches at three corners are not
+       built yet.
+   * - DR2
+     - The delay line spans more than one UI, so the error-free phases form two runs one
+       UI apart. Scoring by the count of open codes centres the phase in the closed band.
+     - Blocks lanes_trained and the PRBS rows.
+     - Score the longest contiguous run, prefer runs that touch neither end, clamp the fine
+       pass, and give rx_sdelay 1.5 UI at ff.
+     - Logic bench cases with a split eye and two eye copies. Not built yet.
+   * - DR3
+     - After the trim search the shorted input is exactly zero and the simulators have no
+       noise, so an output-toggle test never ends on a healthy comparator.
+     - Blocks lanes_trained.
+     - Bracket test: the majority output at the final code and the next code must differ.
+       An end at code 0 or 63 without a sign change, or a search past its clock count,
+       sets the timed-out error.
+     - Logic bench, good lanes and the beyond-range lane. Not built yet.
+   * - DR4
+     - With a bit offset k a received word is the tail of one sent word and the head of
+       the next, so no rotation of one word aligns it unless k is 0.
+     - Blocks lanes_trained once the final check runs.
+     - word_align picks 16 consecutive bits from the previous and current words.
+     - Logic bench over offsets 0 to 15. Not built yet. The lane bench compares the
+       interleaved bit stream at any bit offset.
+   * - DR5
+     - A reset that stops only the first divider stage leaves the later TSPC stages in
+       their power-up state, so lane word clocks can start up to 750 ps apart.
+     - Costs the retiming margin.
+     - Every stage of tx_clkdiv and rx_clkdiv is reset while its clock runs.
+     - Built. Divider benches from random internal states, and the lane run from random
+       divider start states (``make lane-start``).
+   * - DR6
+     - The model's random skew and offsets carried into the transistor lane make it sample
+       off the eye for about half the seeds.
+     - Blocks prbs7_errors_typical for about half the seeds.
+     - Model lane 0 is the twin of the transistor lane, and the lane bench takes lane 0's
+       codes.
+     - Not built yet. The lane bench takes codes from a recorded sweep at typical.
+   * - DR7
+     - The complement window opened d(0) plus a gate after the raw clock on which the mux
+       switched, so a complement lasted c plus Delta before a toggle and c before a repeat.
+     - Costs margin, risks model_eye_height_agreement.
+     - tx_pwm brings out its replica clock ckr, tx_mux2 selects on it and latches the
+       previous bit, and Delta stays within 2 ps.
+     - Built. The lane bench prints Delta at the tx_driver input. The pwm bench is not
+       built yet.
+   * - DR8
+     - A backward jump of the sampling code releases edges already in rx_sdelay at code-0
+       speed and shortens one ckd half period enough to slip a divider.
+     - Costs the retiming margin.
+     - Serpentine phase order and at most 4 codes of change a word clock.
+     - rx_sdelay block bench with 4-code steps. Logic assertion not built yet.
+   * - DR9
+     - Counting only the lane runs left out block benches, model benches, wire2x and fault
+       reruns, which bring CI to 60 to 94 minutes on 2 cores.
+     - Costs CI time.
+     - Codes stepped inside one transient, seeds as copies in one deck, wire2x at the slow
+       corner only, faults on short benches, a CPU line for each bench.
+     - The lane bench prints its CPU seconds. Other benches not built yet.
+   * - R1
+     - PRBS is self-synchronising and every shift of it is the same sequence, so the
+       training data cannot reveal the word boundary and lanes can set done split across
+       two words.
+     - Blocks correct user data with every row passing.
+     - After training the transmitting die repeats a 16-bit marker whose rotations all
+       differ, commanded over the sideband, and word_align takes its offset from it.
+     - Logic bench comparing non-PRBS words with those sent. Not built yet.
+   * - R2
+     - Retiming eight lanes into one word clock: a lane can lead lane 0 by 418 ps on one
+       wake-up and lag by 418 ps on another at ss, leaving about 164 ps of capture window.
+     - Corrupts words after some wake-ups.
+     - A four-word buffer a lane, written by its own ck1 and read by the word clock, with
+       the pointers centred after training.
+     - Logic bench with leading and lagging lanes. Not built yet.
+   * - R3
+     - Shorting the inputs removes the termination's differential feedback, so the offset
+       calibrated shorted is about 2.4 times the offset present with data, and trim
+       over-corrects by about 3.3 mV sigma.
+     - Risks offset_after_trim.
+     - Calibrate and measure the residual with the driver and line resistance connected,
+       for example shorting behind a matching source resistance.
+     - Offset bench. Not built yet.
+   * - R4
+     - Coarse phases 10.7 ps apart at ss give three error-free points for any eye from
+       0.35 to 0.68 UI, so ties go to the lower code and a 0.4 UI eye can win over a
+       0.55 UI one.
+     - Eye below 0.5 UI on lanes 1 to 7 with the rows passing.
+     - Spend the fine phases at both ends of each candidate's run and score the distance
+       between the ends. Check all eight lanes' widths on the model.
+     - Logic bench and model. Not built yet.
+   * - R5
+     - The pulse-width rows use the delay between the delayed and replica clock
+       crossings, not the complement as transmitted, so uneven edges through the window
+       gate and mux, or a complement too short to switch at low codes, go unseen.
+     - Risks pw_min_width and pw_max_step.
+     - For every code, measure the complement's equivalent width (area over swing) at
+       the loaded tx_driver input, and take the step, reversal and minimum-width figures
+       and the model's c(code) from it.
+     - pwm bench. Not built yet. The tx_pwm block bench prints the equivalent width of p.

@@ -1,0 +1,410 @@
+"""farpel lane bench"""
+
+import argparse
+import os
+import random
+import re
+import resource
+import sys
+import time as clock
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from farpel import bits as bitcheck
+from farpel import eye, prbs, sim, waves
+
+ROOT = sim.ROOT
+UI = 62.5e-12
+PERIOD = 2 * UI
+WORD = 16 * UI
+LEVELS = ["tx.sp", "rx.sp", "clock.sp", "lane.sp"]
+CODES = ROOT / "benches" / "lane_codes.toml"
+DIVIDERS = ("xlane.xtx.xdiv", "xlane.xrx.xdiv")
+
+
+def note(text):
+    print(f"[lane] {text}", file=sys.stderr, flush=True)
+
+
+def leaf_cells():
+    with open(ROOT / "signoff" / "farpel.toml", "rb") as handle:
+        return tomllib.load(handle)["library"]["cells"]
+
+
+BEHAVIOURAL = ROOT / "benches" / "behavioural" / "leaves.sp"
+
+
+def netlist_path(workdir, behavioural=False):
+    """$SIGNOFF_NETLIST under signoff, else the leaf netlists straight from circuits/."""
+    if behavioural:
+        return BEHAVIOURAL
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        return Path(given)
+    path = Path(workdir) / "cells.spice"
+    path.write_text(
+        "* leaf cells\n"
+        + "".join(f'.include "{ROOT / "circuits" / (cell + ".sp")}"\n' for cell in leaf_cells())
+    )
+    return path
+
+
+def load_codes(corner):
+    with open(CODES, "rb") as handle:
+        table = tomllib.load(handle)
+    return table.get(corner, table["default"])
+
+
+def code_bits(value, width):
+    if not 0 <= value < (1 << width):
+        raise ValueError(f"code {value} does not fit {width} bits")
+    return [(value >> bit) & 1 for bit in reversed(range(width))]
+
+
+def pwl(times, levels, edge):
+    """PWL points of a logic waveform holding levels[i] from times[i]; edges take `edge`."""
+    points = [(0.0, levels[0])]
+    for when, level, previous in zip(times[1:], levels[1:], levels[:-1]):
+        if level != previous:
+            points.append((when, previous))
+            points.append((when + edge, level))
+    return " ".join(f"{t:.4e} {v}" for t, v in points)
+
+
+def subckt_nets(path, name):
+    """Internal nets of one subcircuit, from its device lines."""
+    text = Path(path).read_text()
+    match = re.search(rf"^\.subckt\s+{name}\s+(.*?)^\.ends", text, re.S | re.M | re.I)
+    if not match:
+        raise sim.SimError(f"no subcircuit {name} in {path}")
+    body = match.group(1).replace("\n+", " ")
+    lines = body.splitlines()
+    ports = set(lines[0].split())
+    nets = set()
+    for line in lines[1:]:
+        line = line.split("$")[0].split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        fields = line.split()
+        kind = fields[0][0].upper()
+        if kind == "N":
+            nets.update(fields[1:5])
+        elif kind in "RC":
+            nets.update(fields[1:3])
+    return sorted(nets - ports - {"0", "vdd", "vss"})
+
+
+class Stimulus:
+    """Clock, reset, word and aggressor sources of one run."""
+
+    def __init__(self, words, first_edge, tx_release, rx_release, word_delay, stop):
+        self.words = words
+        self.first_edge = first_edge
+        self.tx_release = tx_release
+        self.rx_release = rx_release
+        self.word_delay = word_delay
+        self.stop = stop
+
+    def first_word_clock(self):
+        # every stage is held at zero, so ck4, ck2 and ck1 rise together on the first ck8 edge after release
+        edges = self.first_edge + PERIOD * np.arange(0, 64)
+        return edges[edges > self.tx_release][0]
+
+    def word_times(self):
+        start = self.first_word_clock() + self.word_delay
+        return [0.0] + [start + WORD * 2 * index for index in range(len(self.words) - 1)]
+
+
+def build_deck(header, netlist, codes, stimulus, aggressor_bits, random_start=None):
+    vdd = "{vdd}"
+    lines = [
+        "farpel lane, PRBS7 through route and pads",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{ROOT / "channel" / "route.sp"}"',
+    ]
+    lines += [f'.include "{ROOT / "circuits" / level}"' for level in LEVELS]
+    lines += [
+        ".param wirescale=1",
+        "",
+        "* supplies measured apart",
+        f"Vtx vdd_tx 0 {vdd}",
+        f"Vrx vdd_rx 0 {vdd}",
+        f"Vck vdd_ck 0 {vdd}",
+        f"Vaux vdd_aux 0 {vdd}",
+        f"Vagg vdd_agg 0 {vdd}",
+        f"Vcfg vdd_cfg 0 {vdd}",
+        "",
+        "* 8 GHz clock from a 25 ohm source with 10 ps edges",
+        f"Vck8 ck8_src 0 pulse(0 {vdd} {stimulus.first_edge - 5e-12:.4e} 10p 10p 52.5p 125p)",
+        f"Vck8b ck8b_src 0 pulse({vdd} 0 {stimulus.first_edge - 5e-12:.4e} 10p 10p 52.5p 125p)",
+        "Rck8 ck8_src ck8 25",
+        "Rck8b ck8b_src ck8b 25",
+        "",
+        "* resets",
+        f"Vrtx rst_tx_src 0 pwl(0 {vdd} {stimulus.tx_release:.4e} {vdd} {stimulus.tx_release + 15e-12:.4e} 0)",
+        "Rrtx rst_tx_src rst_tx 200",
+        f"Vrrx rst_rx_src 0 pwl(0 {vdd} {stimulus.rx_release:.4e} {vdd} {stimulus.rx_release + 15e-12:.4e} 0)",
+        "Rrrx rst_rx_src rst_rx 200",
+        "",
+        "* words from the TX word register, 200 ohm and 15 ps edges",
+    ]
+    times = stimulus.word_times()
+    for bit in range(16):
+        levels = [f"{{vdd}}" if word[bit] else "0" for word in stimulus.words]
+        lines.append(f"Vd{bit} d{bit}_src 0 pwl({pwl(times, levels, 15e-12)})")
+        lines.append(f"Rd{bit} d{bit}_src d{bit} 200")
+        lines.append(f"Cd{bit} d{bit} 0 1f")
+
+    lines += ["", "* aggressor pair, own driver and PRBS15"]
+    agg_start = stimulus.first_edge + 30e-12
+    agg_times = [0.0] + [agg_start + UI * k for k in range(1, len(aggressor_bits))]
+    agg_levels = ["{vdd}" if b else "0" for b in aggressor_bits]
+    agg_inverse = ["0" if b else "{vdd}" for b in aggressor_bits]
+    lines += [
+        f"Vaggp agg_inp_src 0 pwl({pwl(agg_times, agg_levels, 12e-12)})",
+        f"Vaggn agg_inn_src 0 pwl({pwl(agg_times, agg_inverse, 12e-12)})",
+        "Raggp agg_inp_src agg_inp 100",
+        "Raggn agg_inn_src agg_inn 100",
+        "Xaggdrv agg_inp agg_inn vdd_cfg 0 agg_txp agg_txn vdd_agg 0 tx_driver",
+        "Xaggterm agg_rxp agg_rxn vdd_cfg 0 0 vdd_cfg agg_outp agg_outn vdd_aux 0 rx_term",
+        "",
+        "* configuration",
+    ]
+    config = {"oe": 1, "oeb": 0, "term_en": 1, "term_enb": 0, "cal": 0, "cal_b": 1}
+    for name, level in config.items():
+        lines.append(f"V{name} {name} 0 {vdd if level else 0}")
+    for prefix, value, width in (
+        ("pw", codes["pw_code"], 5),
+        ("sd", codes["phase_code"], 6),
+        ("te", codes["trim_even"], 6),
+        ("to", codes["trim_odd"], 6),
+    ):
+        for position, level in zip(reversed(range(width)), code_bits(value, width)):
+            lines.append(f"V{prefix}{position} {prefix}{position} 0 {vdd if level else 0}")
+
+    lines += ["", "* the lane"]
+    ports = (
+        " ".join(f"d{bit}" for bit in reversed(range(16)))
+        + " ck8 ck8b rst_tx pw4 pw3 pw2 pw1 pw0 oe oeb agg_txp agg_txn agg_rxp agg_rxn"
+        + " rst_rx term_en term_enb cal cal_b sd5 sd4 sd3 sd2 sd1 sd0"
+        + " te5 te4 te3 te2 te1 te0 to5 to4 to3 to2 to1 to0"
+        + " " + " ".join(f"qe{bit}" for bit in reversed(range(8)))
+        + " " + " ".join(f"qo{bit}" for bit in reversed(range(8)))
+        + " txck1 rxck1 " + " ".join(f"tap{k}" for k in range(1, 8))
+        + " " + " ".join(f"tapb{k}" for k in range(1, 8))
+        + " vdd_tx vdd_rx vdd_ck 0"
+    )
+    lines.append(f"Xlane {ports} lane")
+    lines += ["", "* word register inputs of the logic"]
+    for bit in range(8):
+        lines.append(f"Cqe{bit} qe{bit} 0 1f")
+        lines.append(f"Cqo{bit} qo{bit} 0 1f")
+    lines += ["", "* the other seven lanes' delay lines on the spine, each output with its lane's clock load"]
+    for k in range(1, 8):
+        lines.append(
+            f"Xsd{k} tap{k} tapb{k} {' '.join(['0'] * 6)} ockd{k} ockdb{k} vdd_aux 0 rx_sdelay"
+        )
+        lines.append(f"Cockd{k} ockd{k} 0 6f")
+        lines.append(f"Cockdb{k} ockdb{k} 0 6f")
+
+    if random_start is not None:
+        lines += ["", f"* divider start states drawn with seed {random_start}"]
+        draw = random.Random(random_start)
+        netfile = {"xlane.xtx.xdiv": "tx_clkdiv", "xlane.xrx.xdiv": "rx_clkdiv"}
+        for path, cell in netfile.items():
+            for net in subckt_nets(ROOT / "circuits" / f"{cell}.sp", cell):
+                level = "{vdd}" if draw.random() < 0.5 else "0"
+                lines.append(f".ic v({path}.{net})={level}")
+
+    saves = [
+        "v(xlane.xrx.tp)", "v(xlane.xrx.tn)", "v(xlane.xtx.mp)", "v(xlane.xtx.mn)",
+        "v(xlane.xtx.ckr)", "v(rxck1)", "v(txck1)", "v(agg_txp)", "v(agg_txn)",
+        "v(xlane.xrx.ckd)", "v(xlane.txp)", "v(xlane.txn)",
+        "i(vtx)", "i(vrx)", "i(vck)",
+    ]
+    saves += [f"v(qe{bit})" for bit in range(8)] + [f"v(qo{bit})" for bit in range(8)]
+    lines += [
+        "",
+        "* run",
+        ".options method=gear",
+        f".save {' '.join(saves)}",
+        f".tran 0.5p {stimulus.stop:.4e} 0 1p",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def sample(time, value, when):
+    return np.interp(when, time, value)
+
+
+def received_words(data, vdd, sample_delay):
+    """Even and odd demultiplexer words at every RX word clock edge."""
+    time = data["time"]
+    edges = waves.crossings(time, data["v(rxck1)"], vdd / 2, +1)
+    edges = edges[edges + sample_delay < time[-1]]
+    if edges.size < 4:
+        raise sim.SimError(f"RX word clock gave only {edges.size} edges; the dividers did not run")
+    even = np.array(
+        [[sample(time, data[f"v(qe{bit})"], t + sample_delay) > vdd / 2 for bit in range(8)] for t in edges]
+    ).astype(np.uint8)
+    odd = np.array(
+        [[sample(time, data[f"v(qo{bit})"], t + sample_delay) > vdd / 2 for bit in range(8)] for t in edges]
+    ).astype(np.uint8)
+    return edges, even, odd
+
+
+def line_start(time, differential, checked_bits, earliest, latest, step=UI / 4):
+    """Time of checked_bits[0] at the comparator input, from a cross-correlation with NRZ."""
+    grid, values = eye.resample(time, differential, step)
+    values = values - values.mean()
+    per_bit = int(round(UI / step))
+    nrz = np.repeat(2.0 * np.asarray(checked_bits, dtype=float) - 1.0, per_bit)
+    first = max(0, int(np.ceil((earliest - grid[0]) / step)))
+    last = min(len(values) - len(nrz), int((latest - grid[0]) / step))
+    if last < first:
+        raise sim.SimError("the comparator input is too short for the checked bits")
+    score = [float(np.dot(values[lag : lag + len(nrz)], nrz)) for lag in range(first, last + 1)]
+    return grid[0] + (first + int(np.argmax(score))) * step
+
+
+def measure(data, stimulus, sent, vdd, codes, settings, aggressor_bits):
+    time = data["time"]
+    figures = {}
+
+    # compare words
+    edges, even, odd = received_words(data, vdd, settings["sample_delay"])
+    skip = settings["skip_words"] * 16
+    best = None
+    for order, (first, second) in (("even_first", (even, odd)), ("odd_first", (odd, even))):
+        received = bitcheck.interleave(first.reshape(-1), second.reshape(-1))
+        start, errors, checked = bitcheck.align(sent, received, skip)
+        if best is None or errors < best[1]:
+            best = (start, errors, checked, order)
+    start, errors, checked, order = best
+    figures["bits_checked"] = checked
+    figures["bit_errors"] = errors
+    note(f"{checked} bits checked, {errors} errors, {order}, sent bit {start} first")
+
+    # checked span at the word clock
+    first_word = settings["skip_words"]
+    span_start = edges[first_word]
+    span_stop = edges[-1]
+    span_words = int(round((span_stop - span_start) / (2 * WORD)))
+    span_stop = span_start + span_words * 2 * WORD
+
+    # eye at the comparator input over the checked bits
+    differential = data["v(xlane.xrx.tp)"] - data["v(xlane.xrx.tn)"]
+    checked_bits = np.asarray(sent[start : start + checked])
+    # the checked bits reach the comparators before the word clock edge that delivers them
+    decided = edges[settings["skip_words"]]
+    t0 = line_start(time, differential, checked_bits, decided - 4 * WORD, decided + settings["sample_delay"])
+    coarse = t0 - UI / 2
+    if coarse < time[0] or coarse + (checked + 1) * UI > time[-1]:
+        raise sim.SimError("the checked bits do not lie inside the simulated comparator input")
+    height, width, where = eye.best_eye(time, differential, checked_bits, coarse)
+    figures["eye_height_mv"] = round(height * 1e3, 2)
+    figures["eye_width_ui"] = round(width, 3)
+
+    # aggressor edges during the checked bits
+    agg = data["v(agg_txp)"] - data["v(agg_txn)"]
+    agg_edges = waves.crossings(time, agg, 0.0)
+    figures["aggressor_edges"] = int(np.count_nonzero((agg_edges >= where) & (agg_edges < where + checked * UI)))
+
+    # energy per bit over whole words
+    energy = {}
+    for supply in ("vtx", "vrx", "vck"):
+        energy[supply] = waves.supply_energy(time, data[f"i({supply})"], vdd, span_start, span_stop)
+    bits_in_span = span_words * 32
+    per_bit = {key: value / bits_in_span * 1e12 for key, value in energy.items()}
+    figures["energy_tx_pj_per_bit"] = round(per_bit["vtx"], 4)
+    figures["energy_rx_pj_per_bit"] = round(per_bit["vrx"], 4)
+    figures["energy_clock_share_pj_per_bit"] = round(per_bit["vck"] / 8, 4)
+    figures["energy_pj_per_bit"] = round(per_bit["vtx"] + per_bit["vrx"] + per_bit["vck"] / 8, 4)
+
+    # complement skew at the driver input
+    out = data["v(xlane.xtx.mp)"] - data["v(xlane.xtx.mn)"]
+    ckr_edges = waves.crossings(time, data["v(xlane.xtx.ckr)"], vdd / 2)
+    ckr_edges = ckr_edges[(ckr_edges > span_start) & (ckr_edges < span_stop - UI)]
+    if codes["pw_code"] > 0 and ckr_edges.size > 2:
+        before = sample(time, out, ckr_edges[:-1] - 5e-12) > 0
+        after = sample(time, out, ckr_edges[1:] - 5e-12) > 0
+        delta = waves.complement_skew(ckr_edges[:-1], time, out, before, after, UI / 2)
+        figures["complement_skew_ps"] = round(delta * 1e12, 3)
+    figures["pw_code"] = codes["pw_code"]
+    figures["phase_code"] = codes["phase_code"]
+    figures["trim_even_code"] = codes["trim_even"]
+    figures["trim_odd_code"] = codes["trim_odd"]
+    return figures, {"order": order, "start": start, "eye_start": where, "t0": t0}
+
+
+SETTINGS = {
+    "words": 17,
+    "skip_words": 3,
+    "first_edge": 40e-12,
+    "tx_release_periods": 8,
+    "rx_release": 1.6e-9,
+    "word_delay": 300e-12,
+    "sample_delay": 500e-12,
+}
+
+
+def run_lane(corner, workdir, codes=None, random_start=None, settings=None, keep_raw=True,
+             behavioural=False):
+    settings = dict(SETTINGS, **(settings or {}))
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    codes = codes or load_codes(corner)
+    vdd = sim.corners()[corner]["vdd"]
+
+    stimulus_words = prbs.words(prbs.prbs(7, settings["words"] * 16))
+    tx_release = settings["first_edge"] + settings["tx_release_periods"] * PERIOD + UI
+    stop = tx_release + (settings["words"] + 1.5) * 2 * WORD
+    stimulus = Stimulus(
+        stimulus_words, settings["first_edge"], tx_release, settings["rx_release"],
+        settings["word_delay"], stop,
+    )
+    sent = stimulus_words.reshape(-1)
+    aggressor_bits = prbs.prbs(15, int(stop / UI) + 4, seed=0x5A5A)
+
+    header = sim.header_path(corner, workdir)
+    netlist = netlist_path(workdir, behavioural)
+    deck = workdir / "lane.sp"
+    deck.write_text(build_deck(header, netlist, codes, stimulus, aggressor_bits, random_start))
+    note(f"running the lane at {corner}, {settings['words']} words, codes {codes}")
+    started = clock.process_time()
+    log, cpu = sim.run(deck, workdir, raw="lane.raw")
+    data = sim.read_raw(workdir / "lane.raw")
+    figures, detail = measure(data, stimulus, sent, vdd, codes, settings, aggressor_bits)
+    figures["cpu_seconds"] = round(cpu + clock.process_time() - started, 1)
+    if not keep_raw:
+        (workdir / "lane.raw").unlink()
+    return figures, detail
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="farpel.lane")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_0p70v_25c"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--random-start", type=int, default=None, help="seed of random divider start states")
+    parser.add_argument("--pw", type=int, default=None)
+    parser.add_argument("--phase", type=int, default=None)
+    parser.add_argument("--behavioural", action="store_true", help="behavioural stand-ins of the leaves")
+    args = parser.parse_args(argv)
+    workdir = Path(args.dir or ROOT / "build" / "lane" / args.corner)
+    codes = load_codes(args.corner)
+    if args.pw is not None:
+        codes["pw_code"] = args.pw
+    if args.phase is not None:
+        codes["phase_code"] = args.phase
+    figures, detail = run_lane(args.corner, workdir, codes, args.random_start, behavioural=args.behavioural)
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
