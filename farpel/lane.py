@@ -21,7 +21,8 @@ PERIOD = 2 * UI
 WORD = 16 * UI
 LEVELS = ["tx.sp", "rx.sp", "clock.sp", "lane.sp"]
 CODES = ROOT / "benches" / "lane_codes.toml"
-DIVIDERS = ("xlane.xtx.xdiv", "xlane.xrx.xdiv")
+# a one-fin inverter and its wire, from the rx_sdelay input stage
+SDELAY_INPUT_F = 0.3e-15
 
 
 def note(text):
@@ -36,18 +37,32 @@ def leaf_cells():
 BEHAVIOURAL = ROOT / "benches" / "behavioural" / "leaves.sp"
 
 
-def netlist_path(workdir, behavioural=False):
-    """$SIGNOFF_NETLIST under signoff, else the leaf netlists straight from circuits/."""
-    if behavioural:
-        return BEHAVIOURAL
+def behavioural_text(cells):
+    """The stand-ins of the named leaves, with their helper subcircuits."""
+    text = BEHAVIOURAL.read_text()
+    blocks = re.findall(r"^\.subckt\s+(\w+).*?^\.ends\b.*?$", text, re.S | re.M)
+    bodies = re.findall(r"^(\.subckt\s+\w+.*?^\.ends\b.*?$)", text, re.S | re.M)
+    models = re.findall(r"^\.model.*$", text, re.M)
+    keep = [body for name, body in zip(blocks, bodies) if name in cells or name not in leaf_cells()]
+    return "\n".join(models + keep) + "\n"
+
+
+def netlist_path(workdir, behavioural=()):
+    """$SIGNOFF_NETLIST under signoff, else the leaf netlists straight from circuits/.
+
+    Leaves named in behavioural take their stand-ins instead, for bench work only.
+    """
     given = os.environ.get("SIGNOFF_NETLIST")
-    if given:
+    if given and not behavioural:
         return Path(given)
     path = Path(workdir) / "cells.spice"
-    path.write_text(
-        "* leaf cells\n"
-        + "".join(f'.include "{ROOT / "circuits" / (cell + ".sp")}"\n' for cell in leaf_cells())
+    transistor = [cell for cell in leaf_cells() if cell not in behavioural]
+    text = "* leaf cells\n" + "".join(
+        f'.include "{ROOT / "circuits" / (cell + ".sp")}"\n' for cell in transistor
     )
+    if behavioural:
+        text += "* behavioural stand-ins\n" + behavioural_text(behavioural)
+    path.write_text(text)
     return path
 
 
@@ -114,7 +129,7 @@ class Stimulus:
 
     def word_times(self):
         start = self.first_word_clock() + self.word_delay
-        return [0.0] + [start + WORD * 2 * index for index in range(len(self.words) - 1)]
+        return [0.0] + [start + WORD * index for index in range(len(self.words) - 1)]
 
 
 def build_deck(header, netlist, codes, stimulus, aggressor_bits, random_start=None):
@@ -202,13 +217,10 @@ def build_deck(header, netlist, codes, stimulus, aggressor_bits, random_start=No
     for bit in range(8):
         lines.append(f"Cqe{bit} qe{bit} 0 1f")
         lines.append(f"Cqo{bit} qo{bit} 0 1f")
-    lines += ["", "* the other seven lanes' delay lines on the spine, each output with its lane's clock load"]
+    lines += ["", "* the other seven lanes' rx_sdelay inputs on the spine, as their input capacitance"]
     for k in range(1, 8):
-        lines.append(
-            f"Xsd{k} tap{k} tapb{k} {' '.join(['0'] * 6)} ockd{k} ockdb{k} vdd_aux 0 rx_sdelay"
-        )
-        lines.append(f"Cockd{k} ockd{k} 0 6f")
-        lines.append(f"Cockdb{k} ockdb{k} 0 6f")
+        lines.append(f"Csd{k} tap{k} 0 {SDELAY_INPUT_F:.3e}")
+        lines.append(f"Csdb{k} tapb{k} 0 {SDELAY_INPUT_F:.3e}")
 
     if random_start is not None:
         lines += ["", f"* divider start states drawn with seed {random_start}"]
@@ -229,9 +241,11 @@ def build_deck(header, netlist, codes, stimulus, aggressor_bits, random_start=No
     lines += [
         "",
         "* run",
-        ".options method=gear",
+        "* the switched-load nodes of the delay lines float in DC, so the run starts from",
+        "* zero with the supplies up and settles well before the resets release",
+        ".options method=gear rshunt=1e12",
         f".save {' '.join(saves)}",
-        f".tran 0.5p {stimulus.stop:.4e} 0 1p",
+        f".tran 0.5p {stimulus.stop:.4e} 0 1p uic",
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -293,8 +307,8 @@ def measure(data, stimulus, sent, vdd, codes, settings, aggressor_bits):
     first_word = settings["skip_words"]
     span_start = edges[first_word]
     span_stop = edges[-1]
-    span_words = int(round((span_stop - span_start) / (2 * WORD)))
-    span_stop = span_start + span_words * 2 * WORD
+    span_words = int(round((span_stop - span_start) / WORD))
+    span_stop = span_start + span_words * WORD
 
     # eye at the comparator input over the checked bits
     differential = data["v(xlane.xrx.tp)"] - data["v(xlane.xrx.tn)"]
@@ -318,7 +332,7 @@ def measure(data, stimulus, sent, vdd, codes, settings, aggressor_bits):
     energy = {}
     for supply in ("vtx", "vrx", "vck"):
         energy[supply] = waves.supply_energy(time, data[f"i({supply})"], vdd, span_start, span_stop)
-    bits_in_span = span_words * 32
+    bits_in_span = span_words * 16
     per_bit = {key: value / bits_in_span * 1e12 for key, value in energy.items()}
     figures["energy_tx_pj_per_bit"] = round(per_bit["vtx"], 4)
     figures["energy_rx_pj_per_bit"] = round(per_bit["vrx"], 4)
@@ -353,16 +367,17 @@ SETTINGS = {
 
 
 def run_lane(corner, workdir, codes=None, random_start=None, settings=None, keep_raw=True,
-             behavioural=False):
+             behavioural=()):
     settings = dict(SETTINGS, **(settings or {}))
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     codes = codes or load_codes(corner)
     vdd = sim.corners()[corner]["vdd"]
 
-    stimulus_words = prbs.words(prbs.prbs(7, settings["words"] * 16))
+    # words run past the end of the simulation, so every received bit has its sent twin
+    stimulus_words = prbs.words(prbs.prbs(7, (settings["words"] + 4) * 16))
     tx_release = settings["first_edge"] + settings["tx_release_periods"] * PERIOD + UI
-    stop = tx_release + (settings["words"] + 1.5) * 2 * WORD
+    stop = tx_release + (settings["words"] + 1.5) * WORD
     stimulus = Stimulus(
         stimulus_words, settings["first_edge"], tx_release, settings["rx_release"],
         settings["word_delay"], stop,
@@ -392,7 +407,10 @@ def main(argv=None):
     parser.add_argument("--random-start", type=int, default=None, help="seed of random divider start states")
     parser.add_argument("--pw", type=int, default=None)
     parser.add_argument("--phase", type=int, default=None)
-    parser.add_argument("--behavioural", action="store_true", help="behavioural stand-ins of the leaves")
+    parser.add_argument(
+        "--behavioural", nargs="?", const="all", default="",
+        help="behavioural stand-ins for all leaves or a comma-separated list, for bench work only",
+    )
     args = parser.parse_args(argv)
     workdir = Path(args.dir or ROOT / "build" / "lane" / args.corner)
     codes = load_codes(args.corner)
@@ -400,7 +418,8 @@ def main(argv=None):
         codes["pw_code"] = args.pw
     if args.phase is not None:
         codes["phase_code"] = args.phase
-    figures, detail = run_lane(args.corner, workdir, codes, args.random_start, behavioural=args.behavioural)
+    stand_ins = leaf_cells() if args.behavioural == "all" else [c for c in args.behavioural.split(",") if c]
+    figures, detail = run_lane(args.corner, workdir, codes, args.random_start, behavioural=stand_ins)
     for name, value in figures.items():
         print(f"{name} = {value}")
     return 0

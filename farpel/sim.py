@@ -142,7 +142,7 @@ def main(argv=None):
     parser.add_argument("--dir", default=None)
     args = parser.parse_args(argv)
     deck = Path(args.deck).resolve()
-    workdir = Path(args.dir or ROOT / "build" / "sim" / f"{deck.stem}.{args.corner}")
+    workdir = Path(args.dir or ROOT / "build" / "sim" / f"{deck.stem}.{args.corner}").resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     header = header_path(args.corner, workdir)
     text = deck.read_text().replace("{HEADER}", str(header)).replace("{ROOT}", str(ROOT))
