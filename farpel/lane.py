@@ -271,6 +271,42 @@ def received_words(data, vdd, sample_delay):
     return edges, even, odd
 
 
+def edge_lag(time, out, clock_edges, window=5e-12):
+    """Delay from a clock edge to the output edge that every clock edge causes.
+
+    Each clock edge moves the pulse-width output, so the lag that finds an output
+    crossing after the most clock edges is the mux delay, whatever the window code.
+    """
+    crossings = waves.crossings(time, out, 0.0)
+    lags = np.arange(0.0, UI, 0.5e-12)
+    counts = []
+    for lag in lags:
+        starts = clock_edges + lag - window
+        index = np.minimum(np.searchsorted(crossings, starts), crossings.size - 1)
+        found = crossings[index]
+        counts.append(int(np.count_nonzero((found >= starts) & (found < starts + 2 * window))))
+    counts = np.array(counts)
+
+    # centre of the first run of lags that catches the most edges
+    first = int(np.argmax(counts))
+    last = first
+    while last + 1 < counts.size and counts[last + 1] == counts[first]:
+        last += 1
+    return float((lags[first] + lags[last]) / 2)
+
+
+def transmitted_bits(time, out, clock_edges, lag, window=5e-12):
+    """The bit each UI carries, read just ahead of the output edge of the next clock edge."""
+    crossings = waves.crossings(time, out, 0.0)
+    levels = []
+    for edge in clock_edges:
+        found = crossings[(crossings >= edge + lag - window) & (crossings < edge + lag + window)]
+        if found.size == 0:
+            raise sim.SimError(f"no driver-input edge follows the ckr edge at {edge:.4e} s")
+        levels.append(sample(time, out, found[0] - 2e-12) > 0)
+    return np.array(levels, dtype=np.uint8)
+
+
 def line_start(time, differential, checked_bits, earliest, latest, step=UI / 4):
     """Time of checked_bits[0] at the comparator input, from a cross-correlation with NRZ."""
     grid, values = eye.resample(time, differential, step)
@@ -344,9 +380,11 @@ def measure(data, stimulus, sent, vdd, codes, settings, aggressor_bits):
     ckr_edges = waves.crossings(time, data["v(xlane.xtx.ckr)"], vdd / 2)
     ckr_edges = ckr_edges[(ckr_edges > span_start) & (ckr_edges < span_stop - UI)]
     if codes["pw_code"] > 0 and ckr_edges.size > 2:
-        before = sample(time, out, ckr_edges[:-1] - 5e-12) > 0
-        after = sample(time, out, ckr_edges[1:] - 5e-12) > 0
-        delta = waves.complement_skew(ckr_edges[:-1], time, out, before, after, UI / 2)
+        lag = edge_lag(time, out, ckr_edges)
+        tx_bits = transmitted_bits(time, out, ckr_edges, lag)
+        starts = ckr_edges[:-1] + lag - 5e-12
+        delta = waves.complement_skew(starts, time, out, tx_bits[:-1], tx_bits[1:], 10e-12)
+        figures["driver_input_lag_ps"] = round(lag * 1e12, 1)
         figures["complement_skew_ps"] = round(delta * 1e12, 3)
     figures["pw_code"] = codes["pw_code"]
     figures["phase_code"] = codes["phase_code"]
@@ -356,7 +394,7 @@ def measure(data, stimulus, sent, vdd, codes, settings, aggressor_bits):
 
 
 SETTINGS = {
-    "words": 17,
+    "words": 13,
     "skip_words": 3,
     "first_edge": 40e-12,
     "tx_release_periods": 8,

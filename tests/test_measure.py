@@ -214,3 +214,14 @@ def test_complement_skew_needs_both_kinds():
     time, value, edges = skew_wave(4e-12, 4e-12, pattern)
     with pytest.raises(waves.WaveError):
         waves.complement_skew(edges, time, value, pattern[:-1], pattern[1:], 15e-12)
+
+
+def test_transmitted_bits_read_each_ui_before_the_next_edge():
+    from farpel import lane
+
+    pattern = np.array([0, 0, 1, 1, 0, 1, 0, 0, 1, 1])
+    time, value, edges = skew_wave(6e-12, 6e-12, pattern)
+    lag = lane.edge_lag(time, value, edges)
+    assert lag == pytest.approx(6e-12, abs=1.5e-12)
+    read = lane.transmitted_bits(time, value, edges, lag)
+    assert read.tolist() == pattern[:-1].tolist()
