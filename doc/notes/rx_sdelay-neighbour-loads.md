@@ -9,3 +9,5 @@ The fix gives every load a fixed neighbourhood:
 - Two unloaded stages separate segment 15 from the output buffers and the output cross-coupling.
 
 Sizing segment 1 up instead was tried and rejected, because the larger segment then changed the step of segment 2.
+
+If you change the segment size, change the dummy segment with it.
