@@ -28,6 +28,13 @@ lane-start: setup
 lane-behavioural: setup
 	$(PY) -m farpel.lane --corner $(CORNER) --behavioural --dir build/lane/$(CORNER).behavioural
 
+# netlists and benches from their generators in scripts/gen
+GENERATORS := $(filter-out scripts/gen/common.py,$(wildcard scripts/gen/*.py))
+
+.PHONY: generate
+generate: setup
+	for generator in $(GENERATORS); do $(PY) $$generator || exit 1; done
+
 channel: setup
 	signoff sim signoff/farpel.toml channel --corner tt_0p70v_25c
 

@@ -1,7 +1,7 @@
 * behavioural stand-ins of the lane leaves
 
 * logic helpers
-.model bsw sw vt={vdd/2} vh=0 ron=50 roff=1e12
+.model bsw sw vt={vdd/2} vh=0.05 ron=50 roff=1e12
 
 .subckt bbuf a y vdd vss
 Bbuf yi vss V = v(vdd,vss) / (1 + exp(-(v(a,vss) - v(vdd,vss)/2) / 0.01))
@@ -30,9 +30,9 @@ Xqbuf slave q vdd vss bbuf
 
 * fixed delay of a clock
 .subckt bdelay a y params: td=10p
-Tdel a 0 yt 0 z0=50 td={td}
+Bin at 0 V = v(a)
+Tdel at 0 yt 0 z0=50 td={td}
 Rdel yt 0 50
-Rin a at 0.001
 Bdel y 0 V = v(yt)
 .ends bdelay
 

@@ -1,0 +1,171 @@
+# writes benches/blocks/tx_path_tb.sp
+import sys
+from common import ROOT, edge_analysis, write_generated
+sys.path.insert(0, str(ROOT))
+from farpel.prbs import prbs
+
+prbs_bits = [int(b) for b in prbs(7, 64)]
+words = [prbs_bits[16 * i:16 * i + 16] for i in range(4)] + [[1, 0] * 8]
+count = len(words)
+initial = [0] * 16
+release_edge = 3            # rst falls 32 ps after ck8 rising edge 3
+first_ck1 = release_edge + 1
+first_ui = 2 * (first_ck1 + 8)   # UI of d0 of word 0
+line = {}
+for m, word in enumerate(words):
+    for b, v in enumerate(word):
+        line[first_ui + 16 * m + b] = v
+uis = first_ui + 16 * count
+bits = [line.get(j, 0) for j in range(uis)]
+
+def hexword(bits):
+    return "0x%04X" % sum(b << i for i, b in enumerate(bits))
+
+L = []
+A = L.append
+A("* tx_clkdiv, tx_ser16, tx_pwm, tx_mux2 and tx_driver testbench")
+A(".include {HEADER}")
+for block in ("tx_clkdiv", "tx_ser16", "tx_pwm", "tx_mux2", "tx_driver"):
+    A(".include {ROOT}/circuits/%s.sp" % block)
+A("")
+A(".param t8=200p clkedge=10p dataedge=15p ck1delay=115p launch=150p")
+A("vdd vdd 0 {vdd}")
+A("vdiv vdiv 0 {vdd}")
+A("vser vser 0 {vdd}")
+A("vpwm vpwm 0 {vdd}")
+A("vmux vmux 0 {vdd}")
+A("vdrv vdrv 0 {vdd}")
+A("")
+A("* bench inverters standing in for the clock source, the reset and the word register")
+A(".subckt clkbuf a y vdd")
+A("Nn y a 0 0 nmos_lvt l=20n nfin=8")
+A("Np y a vdd vdd pmos_lvt l=20n nfin=8")
+A("Cy y 0 0.15f")
+A(".ends clkbuf")
+A(".subckt regbuf a y vdd")
+A("Nn y a 0 0 nmos_lvt l=20n nfin=2")
+A("Np y a vdd vdd pmos_lvt l=20n nfin=2")
+A("Cy y 0 0.15f")
+A(".ends regbuf")
+A("")
+A("* ck8 rises at t8+k*125p (sources are inverted)")
+A("vck8 sck8 0 pulse({vdd} 0 {t8-clkedge/2} {clkedge} {clkedge} {62.5p-clkedge} 125p)")
+A("vck8b sck8b 0 pulse(0 {vdd} {t8-clkedge/2} {clkedge} {clkedge} {62.5p-clkedge} 125p)")
+A("Xck8 sck8 ck8 vdd clkbuf")
+A("Xck8b sck8b ck8b vdd clkbuf")
+A("")
+A(f"* reset held from the start, released 32 ps after ck8 rising edge {release_edge}")
+A(f"vrst srst 0 pwl(0 0 {{t8+{release_edge * 125 + 32}p-clkedge/2}} 0 {{t8+{release_edge * 125 + 32}p+clkedge/2}} {{vdd}})")
+A("Xrst srst rst vdd regbuf")
+A("")
+A("* divide the clock")
+A("Xdiv ck8 ck8b rst ck4 ck4b ck2 ck2b ck1 ck1b vdiv 0 tx_clkdiv")
+A("")
+A(f"* words {', '.join(hexword(w) for w in words)} (the first four are PRBS7, x^7+x^6+1,")
+A(f"* all-ones seed, bit 0 first) after {hexword(initial)}")
+A(f"* ck1 first rises about ck1delay after ck8 edge {first_ck1}; word m is launched by ck1")
+A("* rising edge m and settles launch later.")
+for bit in range(16):
+    points = [f"0 {{vdd*{1 - initial[bit]}}}"]
+    level = initial[bit]
+    for m, word in enumerate(words):
+        if word[bit] != level:
+            t = f"t8+{first_ck1 * 125 + 1000 * m}p+ck1delay+launch"
+            points.append(f"{{{t}-dataedge/2}} {{vdd*{1 - level}}}")
+            points.append(f"{{{t}+dataedge/2}} {{vdd*{1 - word[bit]}}}")
+            level = word[bit]
+    A(f"vd{bit} sd{bit} 0 pwl({' '.join(points)})")
+    A(f"Xd{bit} sd{bit} d{bit} vdd regbuf")
+A("")
+A("* serialiser")
+ports = " ".join(f"d{i}" for i in range(15, -1, -1))
+A(f"Xser {ports} ck1 ck1b ck2 ck2b ck4 ck4b ck8 ck8b even odd vser 0 tx_ser16")
+A("")
+A("* window generator at code 20 behind 1 kohm, mux and driver")
+A("Rc4 vdd code4 1k")
+A("Rc3 0 code3 1k")
+A("Rc2 vdd code2 1k")
+A("Rc1 0 code1 1k")
+A("Rc0 0 code0 1k")
+A("Xpwm ck8 ck8b code4 code3 code2 code1 code0 ckr ckrb p pb vpwm 0 tx_pwm")
+A("Xmux even odd ckr ckrb p pb outp outn vmux 0 tx_mux2")
+A("Xdrv outp outn vdd 0 padp padn vdrv 0 tx_driver")
+A("")
+A("* pads: 150 fF and 50 ohm to mid-rail")
+A("vmid mid 0 {vdd/2}")
+A("Cpadp padp 0 150f")
+A("Cpadn padn 0 150f")
+A("Rpadp padp mid 50")
+A("Rpadn padn mid 50")
+A("Bdiff diff 0 v=v(outp)-v(outn)")
+A("")
+stop = 200 + 62.5 * uis + 150
+A("* Start from zero: the tx_pwm delay lines have no DC operating point that converges.")
+A(".tran 0.5p %dp uic" % stop)
+A(".csparam t8={t8}")
+A(".csparam supply={vdd}")
+A("")
+A(".control")
+A("run")
+A("")
+A("* time the clocks after reset")
+A("let half = supply/2")
+A("meas tran release when v(rst)=$&half fall=1")
+A(f"meas tran ck8_edge when v(ck8)=$&half rise=1 td=$&release")
+A("meas tran ck1_edge when v(ck1)=$&half rise=1 td=$&release")
+A("meas tran ck8_down when v(ck8)=$&half fall=1 td=$&ck8_edge")
+A("meas tran ckr_up when v(ckr)=$&half rise=1 td=$&ck8_edge")
+A("meas tran p_up when v(p)=$&half rise=1 td=$&ck8_edge")
+A("meas tran p_down when v(p)=$&half fall=1 td=$&p_up")
+A("let ck1_delay_ps = 1e12*(ck1_edge - ck8_edge)")
+A("let d0_ps = 1e12*(ckr_up - ck8_edge)")
+A("let width_ps = 1e12*(p_down - p_up)")
+A('echo "ck1_after_ck8_ps = $&ck1_delay_ps"')
+A('echo "ckr_after_ck8_ps = $&d0_ps"')
+A('echo "p_width_ps = $&width_ps"')
+A("set d0value = $&d0_ps")
+A("set widthvalue = $&width_ps")
+A("set ck1value = $&ck1_edge")
+A("")
+A("* measure each supply over 4 ns (64 bits)")
+A("let q0 = ck1_edge + 0.5n")
+A("let q1 = q0 + 4n")
+for name in ("div", "ser", "pwm", "mux", "drv"):
+    A(f"meas tran q_{name} integ i(v{name}) from=$&q0 to=$&q1")
+A("let e_div = -q_div*supply/64*1e15")
+A("let e_ser = -q_ser*supply/64*1e15")
+A("let e_pwm = -q_pwm*supply/64*1e15")
+A("let e_mux = -q_mux*supply/64*1e15")
+A("let e_drv = -q_drv*supply/64*1e15")
+A("let e_sum = e_div + e_ser + e_pwm + e_mux")
+A('echo "energy_clkdiv_fj_per_bit = $&e_div"')
+A('echo "energy_ser16_fj_per_bit = $&e_ser"')
+A('echo "energy_pwm_fj_per_bit = $&e_pwm"')
+A('echo "energy_mux2_fj_per_bit = $&e_mux"')
+A('echo "energy_four_blocks_fj_per_bit = $&e_sum"')
+A('echo "energy_driver_fj_per_bit = $&e_drv"')
+A("")
+A("linearize v(diff) v(ckr) v(outp) v(outn)")
+A("let step = 0.5p")
+A("let d0 = $d0value*1p")
+A("let width = $widthvalue*1p")
+A("")
+A(f"* line bits: word m bit b in UI {first_ui}+16m+b, counted in ckr half periods from t8")
+A("compose bits values " + " ".join(str(x) for x in bits))
+A("")
+edge_analysis(A, first_ui, uis, False)
+A("")
+A("* time the output edge that opens the d0 UI of word 0 from the ck1 edge that launched it")
+A(f"let tui = t8 + d0 + {first_ui}*62.5p")
+A("let k0 = floor((tui + 12p)/step)")
+A("let start = v(diff)[k0]")
+A("let prev = bits[%d] " % (first_ui - 1))
+crossing_by = __import__("common").crossing_by
+crossing_by(A, "v(diff)", "k0", 80, "prev", "0", "tfirst", "")
+A("let latency_ps = 1e12*(tfirst - $ck1value)")
+A('echo "latency_ck1_to_first_ui_ps = $&latency_ps"')
+A("quit")
+A(".endc")
+A(".end")
+write_generated("benches/blocks/tx_path_tb.sp", "\n".join(L) + "\n", __file__)
+print("uis", uis, "first_ui", first_ui)
