@@ -4,11 +4,12 @@ from common import write_generated
 
 def bench(name, loads, path, why):
     random.seed(1)
-    nodes = [f"{n}{s}" for s in ("4", "2", "1") for n in ("a", "b", "q", "w", "u", "v")]
     ic = []
     for inst in ("x3", "x4", "x5"):
+        nodes = [f"{inst}.{n}{s}" for s in ("4", "2", "1") for n in ("a", "b", "q", "w")]
+        nodes += [f"r{inst[1]}_ck{s}{b}" for s in ("4", "2", "1") for b in ("", "b")]
         vals = [random.choice(["0", "0.7"]) for _ in nodes]
-        ic.append(".ic " + " ".join(f"v({inst}.{n})={v}" for n, v in zip(nodes, vals)))
+        ic.append(".ic " + " ".join(f"v({n})={v}" for n, v in zip(nodes, vals)))
     L = f"""* {name} testbench
 .include {{HEADER}}
 .include {{ROOT}}/circuits/{name}.sp
@@ -185,7 +186,7 @@ echo "power_uw = $&power"
 """
     write_generated(path, L, __file__)
 
-bench("tx_clkdiv", [("ck4", "10.6f"), ("ck4b", "10.6f"), ("ck2", "10.6f"), ("ck2b", "10.6f"), ("ck1", "20.2f"), ("ck1b", "20.2f")], "benches/blocks/tx_clkdiv_tb.sp",
-      "(tx_ser16 TSPC clock inputs of 4 fin-gates at 0.3 fF, 8 on ck4 and ck2, 16 on ck1, plus 1 fF of wire)")
-bench("rx_clkdiv", [("ck4", "20.2f"), ("ck4b", "1f"), ("ck2", "20.2f"), ("ck2b", "1f"), ("ck1", "22.2f"), ("ck1b", "1f")], "benches/blocks/rx_clkdiv_tb.sp",
-      "(two rx_demux8 of 8 TSPC clock inputs each, 4 fin-gates at 0.3 fF, plus 1 fF of wire and 2 fF of word clock on ck1)")
+bench("tx_clkdiv", [("ck4", "0.57f"), ("ck4b", "0.42f"), ("ck2", "0.88f"), ("ck2b", "0.52f"), ("ck1", "1.34f"), ("ck1b", "0.85f")], "benches/blocks/tx_clkdiv_tb.sp",
+      "(the tx_ser16 clock pins as its bench measures them, plus 0.3 fF of route)")
+bench("rx_clkdiv", [("ck4", "0.54f"), ("ck2", "0.8f"), ("ck1", "0.54f")], "benches/blocks/rx_clkdiv_tb.sp",
+      "(the ck4, ck2 and ck1 pins of two rx_demux8, 0.12, 0.25 and 0.12 fF each, plus 0.3 fF of route;\n* ck4b, ck2b and ck1b are not used outside the block)")

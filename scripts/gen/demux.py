@@ -1,0 +1,96 @@
+# writes circuits/rx_demux8.sp
+from common import write_generated
+
+out = []
+w = out.append
+
+def cap(net):
+    w(f"C{net} {net} vss {{0.15f*cspread}}")
+
+def dev(name, kind, d, g, s, nf, why):
+    body = "vss" if kind == "n" else "vdd"
+    model = "nmos_lvt" if kind == "n" else "pmos_lvt"
+    w(f"N{name} {d} {g} {s} {body} {model} l=20n nfin={nf}  $ {why}")
+
+def inv(name, a, y, nf, why):
+    dev(name + "n", "n", y, a, "vss", nf, why)
+    dev(name + "p", "p", y, a, "vdd", nf, why)
+    cap(y)
+
+def clocked(p, a, y, on_p, on_n, why_data, why_clock):
+    # clocked inverter, clock devices next to the output so a floating output shares no charge
+    dev(f"{p}pd", "p", f"{p}p", a, "vdd", 1, why_data)
+    dev(f"{p}pc", "p", y, on_p, f"{p}p", 1, why_clock)
+    dev(f"{p}nc", "n", y, on_n, f"{p}n", 1, why_clock)
+    dev(f"{p}nd", "n", f"{p}n", a, "vss", 1, why_data)
+    cap(f"{p}p"); cap(f"{p}n"); cap(y)
+
+w("* farpel receive demultiplexer")
+w(".subckt rx_demux8 d ck8 ck8b ck4 ck2 ck1 q7 q6 q5 q4 q3 q2 q1 q0 vdd vss")
+w("")
+w("* delay and invert ck8 into the shift clock")
+w("* Nine stages put the sampling edge about 48 ps after the falling edge of ck8. d is then")
+w("* taken late in its bit, and in both instances the capture edge falls between two shifts")
+w("* for ck4 delays of about 1 to 46 ps after ckd. ck8b is not used.")
+prev = "ck8"
+for k in range(1, 10):
+    net = "sck" if k == 9 else f"dl{k}"
+    if k == 9:
+        inv(f"dl{k}", prev, net, 3, "drives 16 clock gates and the sckb inverter")
+    elif k == 1:
+        inv(f"dl{k}", prev, net, 1, "one gate load on ck8")
+    elif k == 8:
+        inv(f"dl{k}", prev, net, 1, "fanout of 3 into the clock driver")
+    else:
+        inv(f"dl{k}", prev, net, 1, "delay stage, minimum")
+    prev = net
+inv("sb", "sck", "sckb", 3, "drives 16 clock gates of the shift register")
+w("")
+src = "d"
+sr = []
+for k in range(8):
+    p = f"s{k}"
+    if k == 0:
+        w("* shift in on the rising edge of sck, newest bit in stage 0")
+    else:
+        w(f"* shift stage {k}")
+    first = "one gate load on d" if k == 0 else "input, light load on the stage before"
+    clocked(f"{p}m", src, f"{p}m", "sck", "sckb", first, "clock gate, minimum")
+    clocked(f"{p}s", f"{p}m", f"{p}q", "sckb", "sck", "drives the next stage and a buffer", "clock gate, minimum")
+    inv(f"{p}b", f"{p}q", f"{p}b", 1, "keeps the capture gate off the floating shift node")
+    sr.append(f"{p}b")
+    src = f"{p}q"
+    w("")
+w("* open the capture window while ck1 is high and ck2 and ck4 are low")
+w("* ck2 and ck1 last moved on the rising edge of ck4 one ckd period earlier, so the window")
+w("* opens on ck4 alone and comes once per ck1 period.")
+inv("k1i", "ck1", "ck1n", 1, "one gate load on ck1")
+dev("gp1", "p", "gm1", "ck1n", "vdd", 4, "three-high stack, wide for a fast opening edge")
+dev("gp2", "p", "gm2", "ck2", "gm1", 4, "three-high stack, wide for a fast opening edge")
+dev("gp3", "p", "window", "ck4", "gm2", 4, "next to the output so the ck4 edge is fastest")
+dev("gn1", "n", "window", "ck1n", "vss", 1, "closes the window, not timing critical")
+dev("gn2", "n", "window", "ck2", "vss", 1, "closes the window, not timing critical")
+dev("gn3", "n", "window", "ck4", "vss", 1, "closes the window, not timing critical")
+cap("gm1"); cap("gm2"); cap("window")
+inv("wb", "window", "loadb", 4, "drives 24 capture gate fins")
+inv("wl", "loadb", "load", 6, "drives 24 capture gate fins, sets the capture edge")
+w("")
+for k in range(8):
+    i = 7 - k
+    p = f"o{i}"
+    mx, my, x, y = f"{p}mx", f"{p}my", f"{p}x", f"{p}y"
+    w(f"* hold q{i} from stage {k}")
+    dev(f"{p}m1", "n", mx, "loadb", sr[k], 1, "master gate, minimum")
+    dev(f"{p}m2", "p", mx, "load", sr[k], 1, "master gate, minimum")
+    cap(mx)
+    inv(f"{p}mi", mx, my, 1, "master inverter, minimum")
+    dev(f"{p}s1", "n", x, "load", my, 1, "slave gate, minimum")
+    dev(f"{p}s2", "p", x, "loadb", my, 1, "slave gate, minimum")
+    cap(x)
+    inv(f"{p}a", x, y, 1, "storage inverter, minimum")
+    inv(f"{p}b", y, f"q{i}", 2, "drives the word register input")
+    dev(f"{p}f1", "n", x, "loadb", f"q{i}", 1, "feedback gate, minimum")
+    dev(f"{p}f2", "p", x, "load", f"q{i}", 1, "feedback gate, minimum")
+    w("")
+w(".ends rx_demux8")
+write_generated("circuits/rx_demux8.sp", "\n".join(out) + "\n", __file__)

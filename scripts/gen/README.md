@@ -14,7 +14,11 @@ Some netlists in circuits/ and benches in benches/blocks/ are written by the scr
 | path_tb.py | benches/blocks/tx_path_tb.sp |
 | sdelay.py | circuits/rx_sdelay.sp |
 | sdelay_tb.py | benches/blocks/rx_sdelay_tb.sp |
+| demux.py | circuits/rx_demux8.sp |
+| demux_tb.py | benches/blocks/rx_demux8_tb.sp |
 
 common.py is not a generator. It holds the writer that every generator uses and the edge analysis of the tx_mux2 and tx_path benches.
+
+demux_tb.tpl is not a generator either. It is the deck that demux_tb.py fills with the divider stand-in, the comparator data and the bits sent, so you edit the deck's fixed text there. benches/blocks/rx_back_tb.sp shares much of that deck but is written by hand and has no generator.
 
 For a trial variant you can send the output elsewhere: mux2.py writes to `$MUXOUT` and ser16_tb.py to `$SEROUT` when they are set, and ser16_tb.py takes its launch and sample times from `$LAUNCH` and `$SAMPLE`. mux2.py also accepts size overrides such as `outfin=10` on its command line. Don't commit a file written this way.
