@@ -95,3 +95,5 @@ rx_demux8_tb.sp also prints the pin capacitances and the internal shift and capt
 ## Limits
 
 Only the typical corner was run. The shift clock delay scales with device speed while the half period of ck8 does not, so at ss_0p665v_105c d is taken closer to its next change. With the 1.38 delay factor of the slow corner, the estimate is 5 to 10 ps before the earliest change of d, if the comparator's shortest delay scales the same way. The capture window depends on the sum of the rx_clkdiv and rx_demux8 delays, so it scales with them. No mismatch or wire doubling was run.
+
+The divider delays and latencies above were measured with the first divider sizing. The dividers were later resized for their real loads, which moved ck4, ck2 and ck1 about 20, 40 and 55 ps earlier (see the note on divider output sizing).

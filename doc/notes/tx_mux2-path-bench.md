@@ -44,3 +44,5 @@ The tx_driver figure holds only for this load and is not the lane figure.
 ```
 
 Give --dir as an absolute path. The bench starts from zero (uic) because tx_pwm has no operating point that converges. It takes about 390 CPU seconds.
+
+The divider delays and latencies above were measured with the first divider sizing. The dividers were later resized for their real loads, which moved ck4, ck2 and ck1 about 20, 40 and 55 ps earlier (see the note on divider output sizing).

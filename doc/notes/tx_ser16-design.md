@@ -57,3 +57,5 @@ even and odd each drive one tx_mux2 input of 0.2 fF. The block draws 7.5 µW, or
 ```
 
 Give --dir as an absolute path. The bench resets tx_clkdiv, sends three PRBS7 words and the words 0xFFFF, 0x0000 and 0x5555, and prints the clock delays, the input capacitances, the energy, the output edge range and bit_errors. It takes about 190 CPU seconds.
+
+The divider delays and latencies above were measured with the first divider sizing. The dividers were later resized for their real loads, which moved ck4, ck2 and ck1 about 20, 40 and 55 ps earlier (see the note on divider output sizing).
