@@ -1,5 +1,5 @@
 # writes circuits/tx_clkdiv.sp and circuits/rx_clkdiv.sp
-from common import write_generated
+from common import wire_line, write_generated
 
 def stage(out, clk, sz):
     a, b, q, w = f"a{out}", f"b{out}", f"q{out}", f"w{out}"
@@ -57,7 +57,7 @@ def write(name, title, sizes, path):
     L.append("")
     L.append("* add the wire loads")
     for n in nets:
-        L.append(f"C{n} {n} vss {{0.15f*cspread}}")
+        L.append(wire_line(n))
     L.append(f".ends {name}")
     write_generated(path, "\n".join(L) + "\n", __file__)
 

@@ -1,16 +1,14 @@
 # writes circuits/rx_demux8.sp
-from common import write_generated
+from common import device_line, wire_line, write_generated
 
 out = []
 w = out.append
 
 def cap(net):
-    w(f"C{net} {net} vss {{0.15f*cspread}}")
+    w(wire_line(net))
 
 def dev(name, kind, d, g, s, nf, why):
-    body = "vss" if kind == "n" else "vdd"
-    model = "nmos_lvt" if kind == "n" else "pmos_lvt"
-    w(f"N{name} {d} {g} {s} {body} {model} l=20n nfin={nf}  $ {why}")
+    w(device_line(name, d, g, s, kind, nf, why))
 
 def inv(name, a, y, nf, why):
     dev(name + "n", "n", y, a, "vss", nf, why)

@@ -1,22 +1,13 @@
 # writes circuits/tx_mux2.sp
 import os, sys
-from common import write_generated
+from common import Netlist
 
-W = "{0.15f*cspread}"
-out = []
-caps = []
+netlist = Netlist()
+out, dev, cap = netlist.lines, netlist.device, netlist.wire
 cfg = dict(sel=4, outfin=12, latch=2, n3=2, n3n=6, n2n=4, n2p=2, nrn=3, nrp=6, cinv=2, cc=3)
 for a in sys.argv[1:]:
     k, v = a.split("=")
     cfg[k] = int(v)
-
-def dev(name, d, g, s, kind, fin, why):
-    b = "vss" if kind == "n" else "vdd"
-    model = "nmos_lvt" if kind == "n" else "pmos_lvt"
-    out.append(f"N{name} {d} {g} {s} {b} {model} l=20n nfin={fin}  $ {why}")
-
-def cap(net):
-    caps.append(f"C{net} {net} vss {W}")
 
 def inv(name, a, y, fin, why, whyp="same strength as the nmos", wire=True):
     dev(f"{name}_n", y, a, "vss", "n", fin, why)
@@ -127,6 +118,4 @@ o = cfg["outfin"]
 inv("outp", "x", "outp", o, "drives the tx_driver input, 2.6 fF")
 inv("outn", "xb", "outn", o, "drives the tx_driver input, 2.6 fF")
 
-text = "\n".join(L + out) + "\n\n* add the wire loads\n" + "\n".join(caps) + "\n.ends tx_mux2\n"
-write_generated(os.environ.get("MUXOUT", "circuits/tx_mux2.sp"), text, __file__)
-print(len([l for l in out if l.startswith("N")]), "devices", len(caps), "caps")
+netlist.write(os.environ.get("MUXOUT", "circuits/tx_mux2.sp"), L, "tx_mux2", __file__)

@@ -1,6 +1,7 @@
 # writes benches/blocks/tx_path_tb.sp
 import sys
-from common import ROOT, edge_analysis, write_generated
+from common import (ROOT, clock_and_reset, crossing_by, edge_analysis, hexword, pad_loads, window_generator,
+                    word_sources, write_generated)
 sys.path.insert(0, str(ROOT))
 from farpel.prbs import prbs
 
@@ -18,9 +19,6 @@ for m, word in enumerate(words):
 uis = first_ui + 16 * count
 bits = [line.get(j, 0) for j in range(uis)]
 
-def hexword(bits):
-    return "0x%04X" % sum(b << i for i, b in enumerate(bits))
-
 L = []
 A = L.append
 A("* tx_clkdiv, tx_ser16, tx_pwm, tx_mux2 and tx_driver testbench")
@@ -36,67 +34,26 @@ A("vpwm vpwm 0 {vdd}")
 A("vmux vmux 0 {vdd}")
 A("vdrv vdrv 0 {vdd}")
 A("")
-A("* bench inverters standing in for the clock source, the reset and the word register")
-A(".subckt clkbuf a y vdd")
-A("Nn y a 0 0 nmos_lvt l=20n nfin=8")
-A("Np y a vdd vdd pmos_lvt l=20n nfin=8")
-A("Cy y 0 0.15f")
-A(".ends clkbuf")
-A(".subckt regbuf a y vdd")
-A("Nn y a 0 0 nmos_lvt l=20n nfin=2")
-A("Np y a vdd vdd pmos_lvt l=20n nfin=2")
-A("Cy y 0 0.15f")
-A(".ends regbuf")
-A("")
-A("* ck8 rises at t8+k*125p (sources are inverted)")
-A("vck8 sck8 0 pulse({vdd} 0 {t8-clkedge/2} {clkedge} {clkedge} {62.5p-clkedge} 125p)")
-A("vck8b sck8b 0 pulse(0 {vdd} {t8-clkedge/2} {clkedge} {clkedge} {62.5p-clkedge} 125p)")
-A("Xck8 sck8 ck8 vdd clkbuf")
-A("Xck8b sck8b ck8b vdd clkbuf")
-A("")
-A(f"* reset held from the start, released 32 ps after ck8 rising edge {release_edge}")
-A(f"vrst srst 0 pwl(0 0 {{t8+{release_edge * 125 + 32}p-clkedge/2}} 0 {{t8+{release_edge * 125 + 32}p+clkedge/2}} {{vdd}})")
-A("Xrst srst rst vdd regbuf")
+clock_and_reset(A, release_edge)
 A("")
 A("* divide the clock")
 A("Xdiv ck8 ck8b rst ck4 ck4b ck2 ck2b ck1 ck1b vdiv 0 tx_clkdiv")
 A("")
 A(f"* words {', '.join(hexword(w) for w in words)} (the first four are PRBS7, x^7+x^6+1,")
 A(f"* all-ones seed, bit 0 first) after {hexword(initial)}")
-A(f"* ck1 first rises about ck1delay after ck8 edge {first_ck1}; word m is launched by ck1")
-A("* rising edge m and settles launch later.")
-for bit in range(16):
-    points = [f"0 {{vdd*{1 - initial[bit]}}}"]
-    level = initial[bit]
-    for m, word in enumerate(words):
-        if word[bit] != level:
-            t = f"t8+{first_ck1 * 125 + 1000 * m}p+ck1delay+launch"
-            points.append(f"{{{t}-dataedge/2}} {{vdd*{1 - level}}}")
-            points.append(f"{{{t}+dataedge/2}} {{vdd*{1 - word[bit]}}}")
-            level = word[bit]
-    A(f"vd{bit} sd{bit} 0 pwl({' '.join(points)})")
-    A(f"Xd{bit} sd{bit} d{bit} vdd regbuf")
+word_sources(A, words, initial, first_ck1)
 A("")
 A("* serialiser")
 ports = " ".join(f"d{i}" for i in range(15, -1, -1))
 A(f"Xser {ports} ck1 ck1b ck2 ck2b ck4 ck4b ck8 ck8b even odd vser 0 tx_ser16")
 A("")
 A("* window generator at code 20 behind 1 kohm, mux and driver")
-A("Rc4 vdd code4 1k")
-A("Rc3 0 code3 1k")
-A("Rc2 vdd code2 1k")
-A("Rc1 0 code1 1k")
-A("Rc0 0 code0 1k")
-A("Xpwm ck8 ck8b code4 code3 code2 code1 code0 ckr ckrb p pb vpwm 0 tx_pwm")
+window_generator(A, 20)
 A("Xmux even odd ckr ckrb p pb outp outn vmux 0 tx_mux2")
 A("Xdrv outp outn vdd 0 padp padn vdrv 0 tx_driver")
 A("")
 A("* pads: 150 fF and 50 ohm to mid-rail")
-A("vmid mid 0 {vdd/2}")
-A("Cpadp padp 0 150f")
-A("Cpadn padn 0 150f")
-A("Rpadp padp mid 50")
-A("Rpadn padn mid 50")
+pad_loads(A)
 A("Bdiff diff 0 v=v(outp)-v(outn)")
 A("")
 stop = 200 + 62.5 * uis + 150
@@ -160,7 +117,6 @@ A(f"let tui = t8 + d0 + {first_ui}*62.5p")
 A("let k0 = floor((tui + 12p)/step)")
 A("let start = v(diff)[k0]")
 A("let prev = bits[%d] " % (first_ui - 1))
-crossing_by = __import__("common").crossing_by
 crossing_by(A, "v(diff)", "k0", 80, "prev", "0", "tfirst", "")
 A("let latency_ps = 1e12*(tfirst - $ck1value)")
 A('echo "latency_ck1_to_first_ui_ps = $&latency_ps"')

@@ -1,12 +1,10 @@
 # writes circuits/tx_pwm.sp
-from common import write_generated
+from common import device_line, wire_line, write_generated
 
 L = []
 nets = []
 def dev(name, typ, d, g, s, nf, why):
-    b = "vss" if typ == "n" else "vdd"
-    m = "nmos_lvt" if typ == "n" else "pmos_lvt"
-    L.append(f"N{name} {d} {g} {s} {b} {m} l=20n nfin={nf}  $ {why}")
+    L.append(device_line(name, d, g, s, typ, nf, why))
 def net(*n):
     for x in n:
         if x not in nets:
@@ -134,6 +132,6 @@ inv("ckrb", "kbn", "ckrb", 6, "tx_mux2 input, about 1.5 fF")
 L.append("")
 L.append("* add the wire loads")
 for n in nets:
-    L.append(f"C{n} {n} vss {{0.15f*cspread}}")
+    L.append(wire_line(n))
 L.append(".ends tx_pwm")
 write_generated("circuits/tx_pwm.sp", "\n".join(L) + "\n", __file__)

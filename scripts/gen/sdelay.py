@@ -1,22 +1,20 @@
 # writes circuits/rx_sdelay.sp
-from common import write_generated
+from common import device_line, wire_line, write_generated
 
 SEG_SW, SEG_LD, B1_LD, B0_LD = 2, 17, 4, 5
 PLAN = ["b0", "-", "b1a", "b1b", "-", "D"] + [f"s{k}" for k in range(1, 16)] + ["-", "-"]
 L = []
 w = L.append
-WIRE = "{0.15f*cspread}"
 
 def dev(name, d, g, s, kind, nfin, why):
-    body = "vss" if kind == "n" else "vdd"
-    w(f"N{name} {d} {g} {s} {body} {kind}mos_lvt l=20n nfin={nfin}  $ {why}")
+    w(device_line(name, d, g, s, kind, nfin, why))
 
 def inv(name, a, y, n, p, why):
     dev(name + "n", y, a, "vss", "n", n, why)
     dev(name + "p", y, a, "vdd", "p", p, why)
 
 def wire(net):
-    w(f"C{net} {net} vss {WIRE}")
+    w(wire_line(net))
 
 def nor2(name, a, b, y):
     dev(name + "na", y, a, "vss", "n", 1, "static decode")

@@ -1,29 +1,8 @@
 # writes circuits/tx_ser16.sp
-from common import write_generated
+from common import Netlist
 
-W = "{0.15f*cspread}"
-out = []
-caps = []
-
-def dev(name, d, g, s, kind, fin, why):
-    b = "vss" if kind == "n" else "vdd"
-    model = "nmos_lvt" if kind == "n" else "pmos_lvt"
-    out.append(f"N{name} {d} {g} {s} {b} {model} l=20n nfin={fin}  $ {why}")
-
-def cap(net):
-    caps.append(f"C{net} {net} vss {W}")
-
-def nlatch(tag, d, ck, q, why):
-    # transparent while ck is high
-    a, s1, s2 = f"{tag}_a", f"{tag}_s1", f"{tag}_s2"
-    dev(f"{tag}_p1", a, d, "vdd", "p", 1, why)
-    dev(f"{tag}_n1", a, ck, s1, "n", 1, why)
-    dev(f"{tag}_n2", s1, d, "vss", "n", 1, why)
-    dev(f"{tag}_p2", q, a, "vdd", "p", 1, why)
-    dev(f"{tag}_n3", q, ck, s2, "n", 1, why)
-    dev(f"{tag}_n4", s2, a, "vss", "n", 1, why)
-    for n in (a, s1, s2, q):
-        cap(n)
+netlist = Netlist()
+out, dev, cap = netlist.lines, netlist.device, netlist.wire
 
 def platch(tag, d, ck, q, why):
     # transparent while ck is low
@@ -90,6 +69,4 @@ dev("odd_n", "odd", "y1", "vss", "n", 2, "drives the 0.2 fF tx_mux2 input and it
 dev("odd_p", "odd", "y1", "vdd", "p", 2, "matches the nmos edge")
 cap("even"); cap("odd")
 
-text = "\n".join(lines + out) + "\n\n* add the wire loads\n" + "\n".join(caps) + "\n.ends tx_ser16\n"
-write_generated("circuits/tx_ser16.sp", text, __file__)
-print(len([l for l in out if l.startswith("N")]), "devices", len(caps), "caps")
+netlist.write("circuits/tx_ser16.sp", lines, "tx_ser16", __file__)

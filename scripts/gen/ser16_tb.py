@@ -1,6 +1,6 @@
 # writes benches/blocks/tx_ser16_tb.sp
 import os, sys
-from common import ROOT, write_generated
+from common import ROOT, clock_and_reset, hexword, input_capacitance, word_sources, write_generated
 sys.path.insert(0, str(ROOT))
 from farpel.prbs import prbs
 
@@ -14,9 +14,6 @@ first_ck1 = release_edge + 1
 launch = os.environ.get("LAUNCH", "150p")
 sample = os.environ.get("SAMPLE", "105p")
 
-def hexword(bits):
-    return "0x%04X" % sum(b << i for i, b in enumerate(bits))
-
 L = []
 A = L.append
 A("* tx_ser16 testbench")
@@ -28,44 +25,12 @@ A(f".param t8=200p clkedge=10p dataedge=15p ck1delay=115p launch={launch}")
 A("vdd vdd 0 {vdd}")
 A("vser vser 0 {vdd}")
 A("")
-A("* bench inverters standing in for the clock source, the reset and the word register")
-A(".subckt clkbuf a y vdd")
-A("Nn y a 0 0 nmos_lvt l=20n nfin=8")
-A("Np y a vdd vdd pmos_lvt l=20n nfin=8")
-A("Cy y 0 0.15f")
-A(".ends clkbuf")
-A(".subckt regbuf a y vdd")
-A("Nn y a 0 0 nmos_lvt l=20n nfin=2")
-A("Np y a vdd vdd pmos_lvt l=20n nfin=2")
-A("Cy y 0 0.15f")
-A(".ends regbuf")
-A("")
-A("* ck8 rises at t8+k*125p (sources are inverted)")
-A("vck8 sck8 0 pulse({vdd} 0 {t8-clkedge/2} {clkedge} {clkedge} {62.5p-clkedge} 125p)")
-A("vck8b sck8b 0 pulse(0 {vdd} {t8-clkedge/2} {clkedge} {clkedge} {62.5p-clkedge} 125p)")
-A("Xck8 sck8 ck8 vdd clkbuf")
-A("Xck8b sck8b ck8b vdd clkbuf")
-A("")
-A(f"* reset held from the start, released 32 ps after ck8 rising edge {release_edge}")
-A(f"vrst srst 0 pwl(0 0 {{t8+{release_edge * 125 + 32}p-clkedge/2}} 0 {{t8+{release_edge * 125 + 32}p+clkedge/2}} {{vdd}})")
-A("Xrst srst rst vdd regbuf")
+clock_and_reset(A, release_edge)
 A("Xdiv ck8 ck8b rst ck4 ck4b ck2 ck2b ck1 ck1b vdd 0 tx_clkdiv")
 A("")
 A(f"* words {', '.join(hexword(w) for w in words)} after {hexword(initial)}")
 A("* (the first three are PRBS7, x^7+x^6+1, all-ones seed, bit 0 first)")
-A(f"* ck1 first rises about ck1delay after ck8 edge {first_ck1}; word m is launched by ck1")
-A("* rising edge m and settles launch later.")
-for bit in range(16):
-    points = [f"0 {{vdd*{1 - initial[bit]}}}"]
-    level = initial[bit]
-    for m, word in enumerate(words):
-        if word[bit] != level:
-            t = f"t8+{first_ck1 * 125 + 1000 * m}p+ck1delay+launch"
-            points.append(f"{{{t}-dataedge/2}} {{vdd*{1 - level}}}")
-            points.append(f"{{{t}+dataedge/2}} {{vdd*{1 - word[bit]}}}")
-            level = word[bit]
-    A(f"vd{bit} sd{bit} 0 pwl({' '.join(points)})")
-    A(f"Xd{bit} sd{bit} d{bit} vdd regbuf")
+word_sources(A, words, initial, first_ck1)
 A("")
 A("* serialiser, each output loaded by the 0.2 fF tx_mux2 input")
 ports = " ".join(f"d{i}" for i in range(15, -1, -1))
@@ -100,13 +65,8 @@ A('echo "ck2_after_ck8_ps = $&ck2_ps"')
 A('echo "ck1_after_ck8_ps = $&ck1_ps"')
 A("")
 A("* measure the input capacitance from the charge of one edge")
-for name, edge in (("ck1", "rise"), ("ck1b", "fall"), ("ck2", "rise"), ("ck2b", "fall"), ("ck4", "rise"), ("ck4b", "fall"), ("d0", "rise")):
-    A(f"meas tran {name}_at when v({name})=$&half {edge}=1 td=$&ck8_edge")
-    A(f"let t1 = {name}_at - 20p")
-    A(f"let t2 = {name}_at + 40p")
-    A(f"meas tran q_{name} integ i(vi{name}) from=$&t1 to=$&t2")
-    A(f"let c_{name} = 1e15*abs(q_{name})/supply")
-    A(f'echo "cin_{name}_ff = $&c_{name}"')
+pins = (("ck1", "rise"), ("ck1b", "fall"), ("ck2", "rise"), ("ck2b", "fall"), ("ck4", "rise"), ("ck4b", "fall"), ("d0", "rise"))
+input_capacitance(A, pins, "ck8_edge", "20p", "40p")
 A("")
 A("* measure the supply over whole words from the first word's ck1 edge")
 A("let t1 = ck1_edge")

@@ -17,7 +17,7 @@ Some netlists in circuits/ and benches in benches/blocks/ are written by the scr
 | demux.py | circuits/rx_demux8.sp |
 | demux_tb.py | benches/blocks/rx_demux8_tb.sp |
 
-common.py is not a generator. It holds the writer that every generator uses and the edge analysis of the tx_mux2 and tx_path benches.
+common.py is not a generator. It holds the writer that every generator uses, the device and wire-load lines of the netlists, the stimulus and pad loads that the tx_ser16, tx_mux2 and tx_path benches share, and their control-language measurements: the input capacitance and the edge analysis of the tx_mux2 and tx_path benches.
 
 demux_tb.tpl is not a generator either. It is the deck that demux_tb.py fills with the divider stand-in, the comparator data and the bits sent, so you edit the deck's fixed text there. benches/blocks/rx_back_tb.sp shares much of that deck but is written by hand and has no generator.
 
