@@ -1,8 +1,8 @@
 Design review
 =============
 
-The lane plan was reviewed before any circuit was drawn, by reviewers who saw only the
-specification and the plan. Each finding below is a fault they showed with a worked case.
+The lane plan went through a design review before any circuit was drawn, by reviewers
+who saw only the specification and the plan. Each finding below is a fault they showed with a worked case.
 The plan was changed for every one of them, and no limit of the specification was eased.
 A second reading of the plan added the cases R1 to R5. Status says whether the part that
 carries the fix is built in this tree and which test or run covers it.
@@ -54,7 +54,7 @@ carries the fix is built in this tree and which test or run covers it.
      - Costs the retiming margin.
      - Every stage of tx_clkdiv and rx_clkdiv is reset while its clock runs.
      - Built. Divider benches from random internal states, and the lane run from random
-       divider start states (``make lane-start``).
+       divider start states (``make lane-start``, seed 7, tt): 192 bits, no error.
    * - DR6
      - The model's random skew and offsets carried into the transistor lane make it sample
        off the eye for about half the seeds.
