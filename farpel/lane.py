@@ -4,7 +4,6 @@ import argparse
 import os
 import random
 import re
-import resource
 import sys
 import time as clock
 import tomllib
@@ -168,7 +167,7 @@ def build_deck(header, netlist, codes, stimulus, aggressor_bits, random_start=No
     ]
     times = stimulus.word_times()
     for bit in range(16):
-        levels = [f"{{vdd}}" if word[bit] else "0" for word in stimulus.words]
+        levels = ["{vdd}" if word[bit] else "0" for word in stimulus.words]
         lines.append(f"Vd{bit} d{bit}_src 0 pwl({pwl(times, levels, 15e-12)})")
         lines.append(f"Rd{bit} d{bit}_src d{bit} 200")
         lines.append(f"Cd{bit} d{bit} 0 1f")
@@ -321,7 +320,7 @@ def line_start(time, differential, checked_bits, earliest, latest, step=UI / 4):
     return grid[0] + (first + int(np.argmax(score))) * step
 
 
-def measure(data, stimulus, sent, vdd, codes, settings, aggressor_bits):
+def measure(data, stimulus, sent, vdd, codes, settings):
     time = data["time"]
     figures = {}
 
@@ -431,7 +430,7 @@ def run_lane(corner, workdir, codes=None, random_start=None, settings=None, keep
     started = clock.process_time()
     log, cpu = sim.run(deck, workdir, raw="lane.raw")
     data = sim.read_raw(workdir / "lane.raw")
-    figures, detail = measure(data, stimulus, sent, vdd, codes, settings, aggressor_bits)
+    figures, detail = measure(data, stimulus, sent, vdd, codes, settings)
     figures["cpu_seconds"] = round(cpu + clock.process_time() - started, 1)
     if not keep_raw:
         (workdir / "lane.raw").unlink()
