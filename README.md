@@ -33,9 +33,11 @@ uncoupled copy of it.
 Every figure is from a schematic simulation on ngspice unless it says model. No layout
 exists, so no figure is from an extracted netlist.
 
-The lane figures below come from `signoff run signoff/farpel.toml` in CI on a clean
-clone (the lane bench, 13 words, 192 bits checked a corner, pulse-width code 20, phase
-code 17, trims at 32). Every figure is from the schematic.
+The lane figures below come from `signoff run signoff/farpel.toml`, run by .ci/run on a
+clean clone with an empty HOME on an 8-core machine, the three corners in parallel (the
+lane bench, 13 words, 192 bits checked a corner, pulse-width code 20, phase code 17, trims
+at 32). Every figure is from the schematic. CPU time varies by a few percent from run to
+run with the load on the machine.
 
 | figure | tt_0p70v_25c | ss_0p665v_105c | ff_0p735v_0c | limit |
 |---|---|---|---|---|
@@ -49,7 +51,7 @@ code 17, trims at 32). Every figure is from the schematic.
 | energy, forwarded clock path divided by 8 | 0.039 pJ/bit | 0.028 pJ/bit | 0.054 pJ/bit | |
 | energy per bit | 0.403 pJ/bit | 0.292 pJ/bit | 0.558 pJ/bit | at most 1.2 at tt |
 | complement skew Delta at the tx_driver input | 0.19 ps | 0.15 ps | 0.19 ps | within 2 ps |
-| lane bench CPU time | 1518 s | 1434 s | 1541 s | |
+| lane bench CPU time | 1407 s | 1368 s | 1456 s | |
 
 The channel bench gives 14.26 dB of differential loss at 8 GHz (100 ohm reference, pads
 excluded), -39.0 dB of far-end crosstalk, and 0.39% of peak between the transient pulse
