@@ -39,10 +39,9 @@ BEHAVIOURAL = ROOT / "benches" / "behavioural" / "leaves.sp"
 def behavioural_text(cells):
     """The stand-ins of the named leaves, with their helper subcircuits."""
     text = BEHAVIOURAL.read_text()
-    blocks = re.findall(r"^\.subckt\s+(\w+).*?^\.ends\b.*?$", text, re.S | re.M)
-    bodies = re.findall(r"^(\.subckt\s+\w+.*?^\.ends\b.*?$)", text, re.S | re.M)
+    subckts = re.findall(r"^(\.subckt\s+(\w+).*?^\.ends\b.*?$)", text, re.S | re.M)
     models = re.findall(r"^\.model.*$", text, re.M)
-    keep = [body for name, body in zip(blocks, bodies) if name in cells or name not in leaf_cells()]
+    keep = [body for body, name in subckts if name in cells or name not in leaf_cells()]
     return "\n".join(models + keep) + "\n"
 
 
@@ -320,11 +319,11 @@ def line_start(time, differential, checked_bits, earliest, latest, step=UI / 4):
     return grid[0] + (first + int(np.argmax(score))) * step
 
 
-def measure(data, stimulus, sent, vdd, codes, settings):
-    time = data["time"]
-    figures = {}
+def compare_words(data, sent, vdd, settings):
+    """Received bits against those sent, in whichever comparator order matches best.
 
-    # compare words
+    Returns the word clock edges and (start, errors, checked, order).
+    """
     edges, even, odd = received_words(data, vdd, settings["sample_delay"])
     skip = settings["skip_words"] * 16
     best = None
@@ -333,7 +332,29 @@ def measure(data, stimulus, sent, vdd, codes, settings):
         start, errors, checked = bitcheck.align(sent, received, skip)
         if best is None or errors < best[1]:
             best = (start, errors, checked, order)
-    start, errors, checked, order = best
+    return edges, best
+
+
+def comparator_eye(data, edges, checked_bits, settings):
+    """Eye of the differential comparator input over the checked bits: (height, width, start)."""
+    time = data["time"]
+    differential = data["v(xlane.xrx.tp)"] - data["v(xlane.xrx.tn)"]
+
+    # the checked bits reach the comparators before the word clock edge that delivers them
+    decided = edges[settings["skip_words"]]
+    t0 = line_start(time, differential, checked_bits, decided - 4 * WORD, decided + settings["sample_delay"])
+    coarse = t0 - UI / 2
+    if coarse < time[0] or coarse + (len(checked_bits) + 1) * UI > time[-1]:
+        raise sim.SimError("the checked bits do not lie inside the simulated comparator input")
+    return eye.best_eye(time, differential, checked_bits, coarse)
+
+
+def measure(data, stimulus, sent, vdd, codes, settings):
+    time = data["time"]
+    figures = {}
+
+    # compare words
+    edges, (start, errors, checked, order) = compare_words(data, sent, vdd, settings)
     figures["bits_checked"] = checked
     figures["bit_errors"] = errors
     note(f"{checked} bits checked, {errors} errors, {order}, sent bit {start} first")
@@ -346,15 +367,8 @@ def measure(data, stimulus, sent, vdd, codes, settings):
     span_stop = span_start + span_words * WORD
 
     # eye at the comparator input over the checked bits
-    differential = data["v(xlane.xrx.tp)"] - data["v(xlane.xrx.tn)"]
     checked_bits = np.asarray(sent[start : start + checked])
-    # the checked bits reach the comparators before the word clock edge that delivers them
-    decided = edges[settings["skip_words"]]
-    t0 = line_start(time, differential, checked_bits, decided - 4 * WORD, decided + settings["sample_delay"])
-    coarse = t0 - UI / 2
-    if coarse < time[0] or coarse + (checked + 1) * UI > time[-1]:
-        raise sim.SimError("the checked bits do not lie inside the simulated comparator input")
-    height, width, where = eye.best_eye(time, differential, checked_bits, coarse)
+    height, width, where = comparator_eye(data, edges, checked_bits, settings)
     figures["eye_height_mv"] = round(height * 1e3, 2)
     figures["eye_width_ui"] = round(width, 3)
 
@@ -389,7 +403,7 @@ def measure(data, stimulus, sent, vdd, codes, settings):
     figures["phase_code"] = codes["phase_code"]
     figures["trim_even_code"] = codes["trim_even"]
     figures["trim_odd_code"] = codes["trim_odd"]
-    return figures, {"order": order, "start": start, "eye_start": where, "t0": t0}
+    return figures, {"order": order, "start": start, "eye_start": where}
 
 
 SETTINGS = {

@@ -14,8 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from farpel import bits as bitcheck  # noqa: E402
-from farpel import eye, lane, prbs, sim  # noqa: E402
+from farpel import lane, prbs, sim  # noqa: E402
 
 UI = lane.UI
 
@@ -29,23 +28,12 @@ def main():
     sent = prbs.prbs(7, (settings["words"] + 4) * 16)
     vdd = sim.corners()["tt_0p70v_25c"]["vdd"]
 
-    # align the received bits
-    edges, even, odd = lane.received_words(data, vdd, settings["sample_delay"])
-    skip = settings["skip_words"] * 16
-    best = min(
-        (bitcheck.align(sent, bitcheck.interleave(a.reshape(-1), b.reshape(-1)), skip)[:3]
-         for a, b in ((even, odd), (odd, even))),
-        key=lambda result: result[1],
-    )
-    start, errors, checked = best
+    # align the received bits and fold the comparator input
+    edges, (start, errors, checked, _) = lane.compare_words(data, sent, vdd, settings)
     checked_bits = sent[start : start + checked]
-
-    # fold the comparator input over the checked bits
+    height, width, where = lane.comparator_eye(data, edges, checked_bits, settings)
     time = data["time"]
     differential = data["v(xlane.xrx.tp)"] - data["v(xlane.xrx.tn)"]
-    decided = edges[settings["skip_words"]]
-    first = lane.line_start(time, differential, checked_bits, decided - 4 * lane.WORD, decided + settings["sample_delay"])
-    height, width, where = eye.best_eye(time, differential, checked_bits, first - UI / 2)
 
     figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
     phase = np.arange(-UI / 2, 1.5 * UI, 0.25e-12)
