@@ -1,0 +1,265 @@
+// farpel logic top
+
+module farpel_logic
+  import farpel_pkg::*;
+#(
+  parameter int LANES = 8
+) (
+  input  logic                  clk,
+  input  logic                  rst_n,
+  input  logic                  psel,
+  input  logic                  penable,
+  input  logic                  pwrite,
+  input  logic [7:0]            paddr,
+  input  logic [31:0]           pwdata,
+  output logic [31:0]           prdata,
+  output logic                  pready,
+  output logic                  pslverr,
+  output logic                  rx_rst,
+  output logic                  term_en,
+  output logic                  cal,
+  output logic [LANES*6-1:0]    phase_code,
+  output logic [LANES*6-1:0]    trim_even,
+  output logic [LANES*6-1:0]    trim_odd,
+  input  logic [LANES-1:0]      lane_ck1,
+  input  logic [LANES*8-1:0]    lane_even,
+  input  logic [LANES*8-1:0]    lane_odd,
+  output logic [LANES*16-1:0]   rx_data,
+  output logic [SB_WIDTH-1:0]   sb_out,
+  input  logic [SB_WIDTH-1:0]   sb_in,
+  input  logic [LANES*16-1:0]   tx_data,
+  output logic [LANES*16-1:0]   tx_word,
+  output logic [LANES*5-1:0]    tx_pw_code,
+  output logic                  tx_oe,
+  output logic                  done,
+  output logic                  error
+);
+
+  localparam int PHASE_STEP = 4;
+
+  // Reject a lane count that the sideband and the registers cannot carry
+  if (LANES < 1 || LANES > MAX_LANES) begin : lane_count_check
+    $error("farpel_logic supports 1 to 8 lanes");
+  end
+
+  // Release the reset on clk
+  logic reset_meta, reset_n;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) {reset_n, reset_meta} <= 2'b00;
+    else {reset_n, reset_meta} <= {reset_meta, 1'b1};
+  end
+
+  // Register outputs
+  logic restart, clear, pattern, prbs_hold, skip_cal, skip_train;
+  logic [15:0] power_clocks, timeout_cal, timeout_train, timeout_align, timeout_check, check_words;
+  logic [7:0] settle_phase, settle_trim, settle_sideband;
+  logic [LANES-1:0] override_phase, override_trim_even, override_trim_odd, override_pw;
+  logic [LANES*6-1:0] set_phase, set_trim_even, set_trim_odd;
+  logic [LANES*5-1:0] set_pw;
+
+  // Sequencer
+  logic sb_tx_oe, sb_pattern;
+  logic [1:0] sb_mode;
+  logic cal_start, train_start, centre, align_clear, align_search;
+  logic check_arm, count_enable, count_clear, deskew;
+  logic [3:0] cause, state;
+  logic [LANES-1:0] lane_error;
+  logic [31:0] wake_clocks;
+
+  // Lanes
+  logic [LANES*16-1:0] raw_word, aligned_word;
+  logic [LANES-1:0] ticked, locked, word_error, started, order_error, errors_seen;
+  logic [LANES*4-1:0] offsets;
+  logic [LANES*32-1:0] error_counts;
+  logic [31:0] bits;
+
+  // Calibration and training
+  logic cal_done, train_done;
+  logic [LANES-1:0] range_error, trained;
+  logic [LANES*6-1:0] cal_trim_even, cal_trim_odd, train_phase;
+  logic [LANES*5-1:0] train_pw, pw_code;
+  logic [LANES*6-1:0] phase_target;
+  logic phase_ready;
+
+  regs #(.LANES(LANES)) registers (
+    .clk, .rst_n(reset_n), .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
+    .restart, .clear, .pattern, .prbs_hold, .skip_cal, .skip_train,
+    .power_clocks, .timeout_cal, .timeout_train, .timeout_align, .timeout_check, .check_words,
+    .settle_phase, .settle_trim, .settle_sideband,
+    .override_phase, .override_trim_even, .override_trim_odd, .override_pw,
+    .set_phase, .set_trim_even, .set_trim_odd, .set_pw,
+    .done, .error, .cause, .state, .trained, .lane_error, .wake_clocks, .bits, .offsets,
+    .phase_code, .trim_even, .trim_odd, .pw_code, .errors(error_counts)
+  );
+
+  wake_seq #(.LANES(LANES)) sequencer (
+    .clk, .rst_n(reset_n), .restart, .skip_cal, .skip_train, .prbs_hold, .pattern,
+    .power_clocks, .timeout_cal, .timeout_train, .timeout_align, .timeout_check, .check_words,
+    .settle_sideband, .lane_ticked(ticked), .cal_done, .cal_range_error(range_error),
+    .train_done, .trained, .locked, .started, .order_error, .errors_seen,
+    .rx_rst, .term_en, .cal, .sb_tx_oe, .sb_mode, .sb_pattern,
+    .cal_start, .train_start, .centre, .align_clear, .align_search,
+    .check_arm, .count_enable, .count_clear, .deskew, .done, .error, .cause, .state, .lane_error,
+    .wake_clocks
+  );
+
+  offset_cal #(.LANES(LANES)) calibration (
+    .clk, .rst_n(reset_n), .start(cal_start), .abort(restart), .settle(settle_trim),
+    .words(raw_word), .trim_even(cal_trim_even), .trim_odd(cal_trim_odd), .done(cal_done),
+    .range_error
+  );
+
+  train_search #(.LANES(LANES)) training (
+    .clk, .rst_n(reset_n), .start(train_start), .abort(restart), .settle_phase, .settle_sideband,
+    .phase_ready, .word_error, .phase_target(train_phase), .pw_code(train_pw), .done(train_done),
+    .trained
+  );
+
+  // Receive lanes
+  for (genvar l = 0; l < LANES; l++) begin : rx_lane
+    retime retiming (
+      .clk, .rst_n(reset_n), .lane_ck1(lane_ck1[l]), .even(lane_even[8 * l +: 8]),
+      .odd(lane_odd[8 * l +: 8]), .centre, .word(raw_word[16 * l +: 16]), .ticked(ticked[l])
+    );
+
+    // Count the words by which this lane's first PRBS word leads the last lane's
+    logic [1:0] lead;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+      if (!reset_n) lead <= '0;
+      else if (!check_arm) lead <= '0;
+      else if (started[l] && !(&started) && lead != 2'd3) lead <= lead + 2'd1;
+    end
+
+    word_align align (
+      .clk, .rst_n(reset_n), .word_in(raw_word[16 * l +: 16]), .clear(align_clear),
+      .search(align_search), .deskew, .skew(lead), .word_out(aligned_word[16 * l +: 16]),
+      .offset(offsets[4 * l +: 4]), .locked(locked[l])
+    );
+
+    prbs_chk #(.LANE(l)) check (
+      .clk, .rst_n(reset_n), .pattern(sb_pattern), .word(aligned_word[16 * l +: 16]),
+      .arm(check_arm), .count_enable, .clear(count_clear || clear), .word_error(word_error[l]),
+      .started(started[l]), .order_error(order_error[l]), .error_count(error_counts[32 * l +: 32])
+    );
+
+    // Flag a lane with errors, a clock late because the flag travels to the sequencer
+    always_ff @(posedge clk or negedge reset_n) begin
+      if (!reset_n) errors_seen[l] <= 1'b0;
+      else errors_seen[l] <= error_counts[32 * l +: 32] != 0;
+    end
+  end
+
+  assign rx_data = aligned_word;
+
+  // Count checked bits, saturating
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) bits <= '0;
+    else if (count_clear || clear) bits <= '0;
+    else if (count_enable && bits < 32'hFFFF_FFF0) bits <= bits + 32'd16;
+  end
+
+  // Apply overrides
+  for (genvar l = 0; l < LANES; l++) begin : codes
+    assign phase_target[6 * l +: 6] = override_phase[l] ? set_phase[6 * l +: 6]
+                                                         : train_phase[6 * l +: 6];
+    assign pw_code[5 * l +: 5] = override_pw[l] ? set_pw[5 * l +: 5] : train_pw[5 * l +: 5];
+
+    always_ff @(posedge clk or negedge reset_n) begin
+      if (!reset_n) begin
+        trim_even[6 * l +: 6] <= TRIM_DEFAULT;
+        trim_odd[6 * l +: 6] <= TRIM_DEFAULT;
+      end else begin
+        trim_even[6 * l +: 6] <= override_trim_even[l] ? set_trim_even[6 * l +: 6]
+                                                       : cal_trim_even[6 * l +: 6];
+        trim_odd[6 * l +: 6] <= override_trim_odd[l] ? set_trim_odd[6 * l +: 6]
+                                                     : cal_trim_odd[6 * l +: 6];
+      end
+    end
+
+    // Step the phase by at most 4 codes a clock
+    // A larger jump of the rx_sdelay code can shorten one ckd half period enough to slip
+    // rx_clkdiv.
+    logic [6:0] phase_now, phase_wanted;
+    assign phase_now = {1'b0, phase_code[6 * l +: 6]};
+    assign phase_wanted = {1'b0, phase_target[6 * l +: 6]};
+
+    always_ff @(posedge clk or negedge reset_n) begin
+      if (!reset_n) phase_code[6 * l +: 6] <= PHASE_DEFAULT;
+      else if (phase_wanted > phase_now + 7'(PHASE_STEP))
+        phase_code[6 * l +: 6] <= 6'(phase_now + 7'(PHASE_STEP));
+      else if (phase_wanted + 7'(PHASE_STEP) < phase_now)
+        phase_code[6 * l +: 6] <= 6'(phase_now - 7'(PHASE_STEP));
+      else
+        phase_code[6 * l +: 6] <= phase_target[6 * l +: 6];
+    end
+  end
+
+  // Flag every phase at its target, a clock late to keep the comparison off the search logic
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) phase_ready <= 1'b0;
+    else phase_ready <= phase_code == phase_target;
+  end
+
+  // Send the sideband
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      sb_out <= '0;
+    end else begin
+      sb_out <= '0;
+      sb_out[SB_VALID] <= 1'b1;
+      sb_out[SB_TX_OE] <= sb_tx_oe;
+      sb_out[SB_MODE +: 2] <= sb_mode;
+      sb_out[SB_PATTERN] <= sb_pattern;
+      sb_out[SB_PW_BASE +: 5 * LANES] <= pw_code;
+    end
+  end
+
+  // Transmit side, driven from the other die over the sideband
+  logic [1:0] tx_mode;
+  logic tx_pattern, tx_marker;
+  logic [LANES*16-1:0] prbs_word;
+
+  // Decode the mode outside the lane loop
+  // Icarus 13 reads a wildcard-imported package constant as x in a port connection inside a
+  // generate block, so the comparison is made here.
+  assign tx_marker = tx_mode == MODE_MARKER;
+
+  // Take the other die's commands while its sideband is valid
+  // An unknown valid bit, as from a sideband that no reset has reached in simulation, leaves
+  // these registers as they are.
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      tx_oe <= 1'b0;
+      tx_mode <= MODE_PRBS;
+      tx_pattern <= PATTERN_PRBS7;
+      tx_pw_code <= '0;
+    end else if (sb_in[SB_VALID] == 1'b1) begin
+      tx_oe <= sb_in[SB_TX_OE];
+      tx_mode <= sb_in[SB_MODE +: 2];
+      tx_pattern <= sb_in[SB_PATTERN];
+      tx_pw_code <= sb_in[SB_PW_BASE +: 5 * LANES];
+    end else if (sb_in[SB_VALID] == 1'b0) begin
+      tx_oe <= 1'b0;
+      tx_mode <= MODE_PRBS;
+      tx_pattern <= PATTERN_PRBS7;
+      tx_pw_code <= '0;
+    end
+  end
+
+  for (genvar l = 0; l < LANES; l++) begin : tx_lane
+    prbs_gen #(.LANE(l)) generator (
+      .clk, .rst_n(reset_n), .pattern(tx_pattern), .load(tx_marker),
+      .word_next(prbs_word[16 * l +: 16])
+    );
+
+    always_ff @(posedge clk or negedge reset_n) begin
+      if (!reset_n) tx_word[16 * l +: 16] <= '0;
+      else if (tx_mode == MODE_PRBS) tx_word[16 * l +: 16] <= prbs_word[16 * l +: 16];
+      else if (tx_marker) tx_word[16 * l +: 16] <= MARKER;
+      else tx_word[16 * l +: 16] <= tx_data[16 * l +: 16];
+    end
+  end
+
+endmodule

@@ -1,0 +1,190 @@
+// APB register block
+
+module regs
+  import farpel_pkg::*;
+#(
+  parameter int LANES = 8
+) (
+  input  logic                 clk,
+  input  logic                 rst_n,
+  input  logic                 psel,
+  input  logic                 penable,
+  input  logic                 pwrite,
+  input  logic [7:0]           paddr,
+  input  logic [31:0]          pwdata,
+  output logic [31:0]          prdata,
+  output logic                 pready,
+  output logic                 pslverr,
+
+  output logic                 restart,
+  output logic                 clear,
+  output logic                 pattern,
+  output logic                 prbs_hold,
+  output logic                 skip_cal,
+  output logic                 skip_train,
+  output logic [15:0]          power_clocks,
+  output logic [15:0]          timeout_cal,
+  output logic [15:0]          timeout_train,
+  output logic [15:0]          timeout_align,
+  output logic [15:0]          timeout_check,
+  output logic [15:0]          check_words,
+  output logic [7:0]           settle_phase,
+  output logic [7:0]           settle_trim,
+  output logic [7:0]           settle_sideband,
+  output logic [LANES-1:0]     override_phase,
+  output logic [LANES-1:0]     override_trim_even,
+  output logic [LANES-1:0]     override_trim_odd,
+  output logic [LANES-1:0]     override_pw,
+  output logic [LANES*6-1:0]   set_phase,
+  output logic [LANES*6-1:0]   set_trim_even,
+  output logic [LANES*6-1:0]   set_trim_odd,
+  output logic [LANES*5-1:0]   set_pw,
+
+  input  logic                 done,
+  input  logic                 error,
+  input  logic [3:0]           cause,
+  input  logic [3:0]           state,
+  input  logic [LANES-1:0]     trained,
+  input  logic [LANES-1:0]     lane_error,
+  input  logic [31:0]          wake_clocks,
+  input  logic [31:0]          bits,
+  input  logic [LANES*4-1:0]   offsets,
+  input  logic [LANES*6-1:0]   phase_code,
+  input  logic [LANES*6-1:0]   trim_even,
+  input  logic [LANES*6-1:0]   trim_odd,
+  input  logic [LANES*5-1:0]   pw_code,
+  input  logic [LANES*32-1:0]  errors
+);
+
+  logic write_access;
+  logic read_setup;
+  logic [31:0] read_value;
+  logic mapped;
+  logic [2:0] lane;
+
+  assign write_access = psel && penable && pwrite;
+  assign read_setup = psel && !penable;
+  assign lane = paddr[4:2];
+  assign pready = 1'b1;
+
+  // Decode reads
+  always @(*) begin
+    read_value = '0;
+    mapped = 1'b1;
+    case (paddr)
+      REG_CTRL: read_value = {26'd0, skip_train, skip_cal, prbs_hold, pattern, 2'b00};
+      REG_STATUS: read_value = {8'(lane_error), 8'(trained), 4'd0, state, cause, 2'd0, error, done};
+      REG_WAKE_CLOCKS: read_value = wake_clocks;
+      REG_POWER_CLOCKS: read_value = {16'd0, power_clocks};
+      REG_TIMEOUT_CAL: read_value = {16'd0, timeout_cal};
+      REG_TIMEOUT_TRAIN: read_value = {16'd0, timeout_train};
+      REG_TIMEOUT_ALIGN: read_value = {16'd0, timeout_align};
+      REG_TIMEOUT_CHECK: read_value = {16'd0, timeout_check};
+      REG_CHECK_WORDS: read_value = {16'd0, check_words};
+      REG_SETTLE: read_value = {8'd0, settle_sideband, settle_trim, settle_phase};
+      REG_OVERRIDE: read_value = {8'(override_pw), 8'(override_trim_odd), 8'(override_trim_even),
+                                  8'(override_phase)};
+      REG_BITS: read_value = bits;
+      REG_ALIGN: read_value = 32'(offsets);
+      default: begin
+        mapped = 1'b0;
+        if (paddr[1:0] == 2'b00 && int'(lane) < LANES) begin
+          case (paddr[7:5])
+            REG_CODE_SET[7:5]: begin
+              mapped = 1'b1;
+              read_value = {3'd0, set_pw[5 * lane +: 5], 2'd0, set_trim_odd[6 * lane +: 6],
+                            2'd0, set_trim_even[6 * lane +: 6], 2'd0, set_phase[6 * lane +: 6]};
+            end
+            REG_CODE[7:5]: begin
+              mapped = 1'b1;
+              read_value = {3'd0, pw_code[5 * lane +: 5], 2'd0, trim_odd[6 * lane +: 6],
+                            2'd0, trim_even[6 * lane +: 6], 2'd0, phase_code[6 * lane +: 6]};
+            end
+            REG_ERRORS[7:5]: begin
+              mapped = 1'b1;
+              read_value = errors[32 * lane +: 32];
+            end
+            default: ;
+          endcase
+        end
+      end
+    endcase
+  end
+
+  // Capture read data in the setup phase
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      prdata <= '0;
+      pslverr <= 1'b0;
+    end else if (read_setup) begin
+      prdata <= pwrite ? '0 : read_value;
+      pslverr <= !mapped;
+    end
+  end
+
+  // Write registers in the access phase
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      restart <= 1'b0;
+      clear <= 1'b0;
+      pattern <= PATTERN_PRBS7;
+      prbs_hold <= 1'b0;
+      skip_cal <= 1'b0;
+      skip_train <= 1'b0;
+      power_clocks <= POWER_CLOCKS_DEFAULT;
+      timeout_cal <= TIMEOUT_CAL_DEFAULT;
+      timeout_train <= TIMEOUT_TRAIN_DEFAULT;
+      timeout_align <= TIMEOUT_ALIGN_DEFAULT;
+      timeout_check <= TIMEOUT_CHECK_DEFAULT;
+      check_words <= CHECK_WORDS_DEFAULT;
+      settle_phase <= SETTLE_PHASE_DEFAULT;
+      settle_trim <= SETTLE_TRIM_DEFAULT;
+      settle_sideband <= SETTLE_SIDEBAND_DEFAULT;
+      override_phase <= '0;
+      override_trim_even <= '0;
+      override_trim_odd <= '0;
+      override_pw <= '0;
+      set_phase <= {LANES{PHASE_DEFAULT}};
+      set_trim_even <= {LANES{TRIM_DEFAULT}};
+      set_trim_odd <= {LANES{TRIM_DEFAULT}};
+      set_pw <= {LANES{PW_DEFAULT}};
+    end else begin
+      restart <= 1'b0;
+      clear <= 1'b0;
+      if (write_access) begin
+        case (paddr)
+          REG_CTRL: begin
+            restart <= pwdata[0];
+            clear <= pwdata[1];
+            pattern <= pwdata[2];
+            prbs_hold <= pwdata[3];
+            skip_cal <= pwdata[4];
+            skip_train <= pwdata[5];
+          end
+          REG_POWER_CLOCKS: power_clocks <= pwdata[15:0];
+          REG_TIMEOUT_CAL: timeout_cal <= pwdata[15:0];
+          REG_TIMEOUT_TRAIN: timeout_train <= pwdata[15:0];
+          REG_TIMEOUT_ALIGN: timeout_align <= pwdata[15:0];
+          REG_TIMEOUT_CHECK: timeout_check <= pwdata[15:0];
+          REG_CHECK_WORDS: check_words <= pwdata[15:0];
+          REG_SETTLE: {settle_sideband, settle_trim, settle_phase} <= pwdata[23:0];
+          REG_OVERRIDE: begin
+            override_phase <= pwdata[LANES-1:0];
+            override_trim_even <= pwdata[8 +: LANES];
+            override_trim_odd <= pwdata[16 +: LANES];
+            override_pw <= pwdata[24 +: LANES];
+          end
+          default: begin
+            if (paddr[7:5] == REG_CODE_SET[7:5] && paddr[1:0] == 2'b00 && int'(lane) < LANES) begin
+              set_phase[6 * lane +: 6] <= pwdata[5:0];
+              set_trim_even[6 * lane +: 6] <= pwdata[13:8];
+              set_trim_odd[6 * lane +: 6] <= pwdata[21:16];
+              set_pw[5 * lane +: 5] <= pwdata[28:24];
+            end
+          end
+        endcase
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,299 @@
+// Wake-up sequencer
+
+module wake_seq
+  import farpel_pkg::*;
+#(
+  parameter int LANES = 8
+) (
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic              restart,
+  input  logic              skip_cal,
+  input  logic              skip_train,
+  input  logic              prbs_hold,
+  input  logic              pattern,
+  input  logic [15:0]       power_clocks,
+  input  logic [15:0]       timeout_cal,
+  input  logic [15:0]       timeout_train,
+  input  logic [15:0]       timeout_align,
+  input  logic [15:0]       timeout_check,
+  input  logic [15:0]       check_words,
+  input  logic [7:0]        settle_sideband,
+  input  logic [LANES-1:0]  lane_ticked,
+  input  logic              cal_done,
+  input  logic [LANES-1:0]  cal_range_error,
+  input  logic              train_done,
+  input  logic [LANES-1:0]  trained,
+  input  logic [LANES-1:0]  locked,
+  input  logic [LANES-1:0]  started,
+  input  logic [LANES-1:0]  order_error,
+  input  logic [LANES-1:0]  errors_seen,
+  output logic              rx_rst,
+  output logic              term_en,
+  output logic              cal,
+  output logic              sb_tx_oe,
+  output logic [1:0]        sb_mode,
+  output logic              sb_pattern,
+  output logic              cal_start,
+  output logic              train_start,
+  output logic              centre,
+  output logic              align_clear,
+  output logic              align_search,
+  output logic              check_arm,
+  output logic              count_enable,
+  output logic              count_clear,
+  output logic              deskew,
+  output logic              done,
+  output logic              error,
+  output logic [3:0]        cause,
+  output logic [3:0]        state,
+  output logic [LANES-1:0]  lane_error,
+  output logic [31:0]       wake_clocks
+);
+
+  localparam logic [15:0] RX_RESET_CLOCKS = 16'd8;
+
+  typedef enum logic [1:0] {CHECK_START, CHECK_COUNT, CHECK_USER} check_step_t;
+
+  logic [15:0] count;
+  logic [16:0] check_count;
+  check_step_t check_step;
+  logic [LANES-1:0] running;
+  logic [15:0] count_next;
+
+  assign count_next = count == 16'hFFFF ? count : count + 16'd1;
+
+  // Step through the wake-up
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state <= STATE_RESET;
+      count <= '0;
+      check_count <= '0;
+      check_step <= CHECK_START;
+      running <= '0;
+      cause <= CAUSE_NONE;
+      lane_error <= '0;
+      wake_clocks <= '0;
+      sb_tx_oe <= 1'b0;
+      sb_mode <= MODE_PRBS;
+      sb_pattern <= PATTERN_PRBS7;
+      rx_rst <= 1'b1;
+      term_en <= 1'b0;
+      cal <= 1'b0;
+      cal_start <= 1'b0;
+      train_start <= 1'b0;
+      centre <= 1'b0;
+      align_clear <= 1'b0;
+      align_search <= 1'b0;
+      check_arm <= 1'b0;
+      count_enable <= 1'b0;
+      count_clear <= 1'b0;
+      deskew <= 1'b0;
+    end else begin
+      count <= count_next;
+      cal_start <= 1'b0;
+      train_start <= 1'b0;
+      centre <= 1'b0;
+      align_clear <= 1'b0;
+      count_clear <= 1'b0;
+      deskew <= 1'b0;
+      if (state != STATE_DONE && state != STATE_ERROR && wake_clocks != '1)
+        wake_clocks <= wake_clocks + 32'd1;
+
+      if (restart || state == STATE_RESET) begin
+        // Turn the far driver off before anything else
+        state <= STATE_POWER;
+        count <= '0;
+        running <= '0;
+        cause <= CAUSE_NONE;
+        lane_error <= '0;
+        wake_clocks <= '0;
+        sb_tx_oe <= 1'b0;
+        sb_mode <= MODE_PRBS;
+        sb_pattern <= PATTERN_PRBS7;
+        rx_rst <= 1'b1;
+        term_en <= 1'b0;
+        cal <= 1'b0;
+        align_search <= 1'b0;
+        check_arm <= 1'b0;
+        count_enable <= 1'b0;
+      end else begin
+        case (state)
+
+          // Release the dividers and wait for every lane clock
+          STATE_POWER: begin
+            if (count == RX_RESET_CLOCKS) begin
+              rx_rst <= 1'b0;
+              term_en <= 1'b1;
+            end
+            if (!rx_rst) running <= running | lane_ticked;
+            if (count >= power_clocks - 16'd1 && count > RX_RESET_CLOCKS) begin
+              count <= '0;
+              if (&running) begin
+                centre <= 1'b1;
+                if (skip_cal) begin
+                  state <= STATE_DRIVER;
+                end else begin
+                  state <= STATE_CAL;
+                  cal <= 1'b1;
+                  cal_start <= 1'b1;
+                end
+              end else begin
+                state <= STATE_ERROR;
+                cause <= CAUSE_DIVIDER;
+                lane_error <= ~running;
+              end
+            end
+          end
+
+          // Trim the comparators with the pair shorted
+          STATE_CAL: begin
+            if (count > 16'd1 && cal_done) begin
+              count <= '0;
+              cal <= 1'b0;
+              if (|cal_range_error) begin
+                state <= STATE_ERROR;
+                cause <= CAUSE_CAL_RANGE;
+                lane_error <= cal_range_error;
+              end else begin
+                state <= STATE_DRIVER;
+              end
+            end else if (count >= timeout_cal) begin
+              count <= '0;
+              cal <= 1'b0;
+              state <= STATE_ERROR;
+              cause <= CAUSE_CAL_TIMEOUT;
+              lane_error <= '1;
+            end
+          end
+
+          // Turn the far driver on and wait for the sideband
+          STATE_DRIVER: begin
+            sb_tx_oe <= 1'b1;
+            sb_mode <= MODE_PRBS;
+            sb_pattern <= PATTERN_PRBS7;
+            if (count >= {8'd0, settle_sideband}) begin
+              count <= '0;
+              if (skip_train) begin
+                state <= STATE_ALIGN;
+                align_clear <= 1'b1;
+              end else begin
+                state <= STATE_TRAIN;
+                train_start <= 1'b1;
+              end
+            end
+          end
+
+          // Train the codes, then centre the read pointers again
+          STATE_TRAIN: begin
+            if (count > 16'd1 && train_done) begin
+              count <= '0;
+              if (&trained) begin
+                state <= STATE_ALIGN;
+                centre <= 1'b1;
+                align_clear <= 1'b1;
+              end else begin
+                state <= STATE_ERROR;
+                cause <= CAUSE_TRAIN_NO_EYE;
+                lane_error <= ~trained;
+              end
+            end else if (count >= timeout_train) begin
+              count <= '0;
+              state <= STATE_ERROR;
+              cause <= CAUSE_TRAIN_TIMEOUT;
+              lane_error <= ~trained;
+            end
+          end
+
+          // Repeat the marker and lock every lane to it
+          STATE_ALIGN: begin
+            sb_mode <= MODE_MARKER;
+            sb_pattern <= pattern;
+            align_search <= count >= {8'd0, settle_sideband};
+            if (&locked && align_search) begin
+              count <= '0;
+              state <= STATE_CHECK;
+              check_step <= CHECK_START;
+              align_search <= 1'b0;
+            end else if (count >= timeout_align) begin
+              count <= '0;
+              state <= STATE_ERROR;
+              cause <= CAUSE_ALIGN_TIMEOUT;
+              lane_error <= ~locked;
+              align_search <= 1'b0;
+            end
+          end
+
+          // Check the PRBS on the aligned words
+          STATE_CHECK: begin
+            sb_mode <= MODE_PRBS;
+            check_arm <= 1'b1;
+            case (check_step)
+              // Wait for every lane's first PRBS word
+              CHECK_START: begin
+                if (check_arm && &started) begin
+                  if (|order_error) begin
+                    state <= STATE_ERROR;
+                    cause <= CAUSE_CHECK_ORDER;
+                    lane_error <= order_error;
+                    check_arm <= 1'b0;
+                  end else begin
+                    check_step <= CHECK_COUNT;
+                    check_count <= '0;
+                    count_clear <= 1'b1;
+                  end
+                end else if (count >= timeout_check) begin
+                  state <= STATE_ERROR;
+                  cause <= CAUSE_CHECK_TIMEOUT;
+                  lane_error <= ~started;
+                  check_arm <= 1'b0;
+                end
+              end
+              // Count the checked words and look for errors
+              // The decision waits 6 clocks after the last counted word, which covers the
+              // checker's pipeline and the registered error flags.
+              CHECK_COUNT: begin
+                count_enable <= check_count < {1'b0, check_words};
+                check_count <= check_count + 17'd1;
+                if (check_count == {1'b0, check_words} + 17'd6) begin
+                  count <= '0;
+                  if (|errors_seen) begin
+                    state <= STATE_ERROR;
+                    cause <= CAUSE_CHECK_ERRORS;
+                    lane_error <= errors_seen;
+                    check_arm <= 1'b0;
+                  end else begin
+                    check_step <= CHECK_USER;
+                    deskew <= 1'b1;
+                  end
+                end
+              end
+              // Command user data and wait for it to arrive
+              default: begin
+                sb_mode <= prbs_hold ? MODE_PRBS : MODE_USER;
+                if (count >= {8'd0, settle_sideband}) begin
+                  state <= STATE_DONE;
+                  check_arm <= 1'b0;
+                  count_enable <= prbs_hold;
+                end
+              end
+            endcase
+          end
+
+          // Carry user words, or keep checking the PRBS
+          STATE_DONE: begin
+            sb_mode <= prbs_hold ? MODE_PRBS : MODE_USER;
+            sb_pattern <= pattern;
+            count_enable <= prbs_hold;
+          end
+
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  assign done = state == STATE_DONE;
+  assign error = state == STATE_ERROR;
+
+endmodule

@@ -1,0 +1,201 @@
+# farpel logic
+
+The farpel logic wakes up, calibrates and trains eight lanes and then carries user words across them. It is synthesisable SystemVerilog in rtl/, one module a file, and runs on one 1 GHz word clock `clk` with a 16-bit word a lane. The lane count is the parameter LANES of the top, 8 by default and at most 8. The same IP sits on both dies, so the top `farpel_logic` holds the receiving side of its own lanes and the transmitting side of the other die's lanes. The two sides talk only through the package sideband, which you model as a delay of 32 word clocks from `sb_out` to `sb_in`.
+
+Constants that a testbench needs (sideband fields, register addresses, defaults, cause codes, state codes, the marker and the lane seeds) are in the package `farpel_pkg` (rtl/farpel_pkg.sv). Read them from there rather than copying numbers.
+
+## Modules
+
+| module | function |
+|---|---|
+| farpel_pkg | constants, lane seeds and the PRBS functions |
+| farpel_logic | top, code overrides, phase stepping, sideband and the transmit side |
+| wake_seq | wake-up sequence, time-outs, cause codes and lane error bits |
+| offset_cal | trim search and bracket test of all 16 comparators at once |
+| train_search | coarse-to-fine search of pulse-width code and sampling phase, all lanes at once |
+| retime | four-word buffer a lane from the lane's own `lane_ck1` to `clk` |
+| word_align | marker search, 32-to-16 bit selection and lane-to-lane deskew |
+| prbs_gen | PRBS7 and PRBS15 generator, 16 bits a clock, one seed a lane |
+| prbs_chk | self-synchronising checker, lane order check and error counter |
+| regs | APB register block |
+
+## Ports
+
+| port | dir | width | meaning |
+|---|---|---|---|
+| clk | in | 1 | word clock, 1 GHz |
+| rst_n | in | 1 | reset, asserted low, released on `clk` through two flops |
+| psel, penable, pwrite | in | 1 | APB |
+| paddr | in | 8 | APB byte address |
+| pwdata | in | 32 | APB write data |
+| prdata | out | 32 | APB read data |
+| pready, pslverr | out | 1 | APB, `pready` is always high |
+| rx_rst | out | 1 | reset of every lane's rx_clkdiv |
+| term_en | out | 1 | rx_term feedback on |
+| cal | out | 1 | rx_term calibration short |
+| phase_code | out | LANES × 6 | rx_sdelay code, lane l at [6l+:6] |
+| trim_even, trim_odd | out | LANES × 6 | rx_cmp trims, lane l at [6l+:6] |
+| lane_ck1 | in | LANES | each lane's word clock from its rx_clkdiv |
+| lane_even, lane_odd | in | LANES × 8 | demultiplexer words, lane l at [8l+:8], bit 0 the earliest |
+| rx_data | out | LANES × 16 | aligned received words, bit 0 first on the line |
+| sb_out | out | SB_WIDTH | sideband to the other die |
+| sb_in | in | SB_WIDTH | sideband from the other die |
+| tx_data | in | LANES × 16 | user words to send once the link is up |
+| tx_word | out | LANES × 16 | words to the TX serialisers, bit 0 first on the line |
+| tx_pw_code | out | LANES × 5 | tx_pwm code of each lane, from `sb_in` |
+| tx_oe | out | 1 | tx_driver output enable, from `sb_in` |
+| done, error | out | 1 | wake-up done, wake-up failed |
+
+Every output comes from registers with an asynchronous reset or is a constant, so every output is known once `rst_n` has been asserted.
+
+The retime buffer captures `lane_even` and `lane_odd` on the rising edge of `lane_ck1`. A testbench must therefore change them away from that edge, for example on the falling edge. The logic interleaves the two words as `word[2k] = even[k]` and `word[2k+1] = odd[k]`, which assumes that odd bit k was sampled one UI after even bit k. Any whole-bit shift of that stream is taken out by the word alignment.
+
+## Wake-up
+
+A wake-up starts when `rst_n` is released and again whenever you write 1 to the restart bit of CTRL. It runs the steps below in order. Each step has its own count in a register, and a step that fails sets `error`, the cause code and the lane error bits in STATUS. The sequence then stays in the error state until the next restart. Every wake-up first writes the other die's output enable off over the sideband, so that a retry never calibrates on live data.
+
+| state | step | what happens | length or time-out | cause on error |
+|---|---|---|---|---|
+| 1 | power-up | `tx_oe` off and PRBS7 go out on the sideband. `rx_rst` is held for 8 clocks and then released with `term_en` on. At the end every lane's `lane_ck1` must have been seen running, and every read pointer is centred. | POWER_CLOCKS (64) | 1 (a divider did not start) |
+| 2 | calibration | `cal` on, trim search and bracket test | TIMEOUT_CAL (1024) | 2 (out of range), 3 (time-out) |
+| 3 | driver enable | `cal` off, `tx_oe` on, PRBS7 | SETTLE sideband field (56) | none |
+| 4 | training | coarse and fine search, then the read pointers are centred again | TIMEOUT_TRAIN (8192) | 4 (a lane has no eye), 5 (time-out) |
+| 5 | alignment | the other die repeats the marker, each lane locks to it | TIMEOUT_ALIGN (512) | 6 (time-out) |
+| 6 | check | the other die restarts its PRBS from each lane's seed, the first word is compared and CHECK_WORDS words are counted, then the lanes are deskewed and user data is commanded | TIMEOUT_CHECK (256) for the first PRBS word, CHECK_WORDS (64) | 7 (no PRBS seen), 8 (lane order), 9 (bit errors) |
+| 7 | done | `done` high, `rx_data` carries `tx_data` | | |
+| 8 | error | `error` high, `cal` off | | |
+
+Skip bits in CTRL leave out calibration or training. The codes then come from the override registers or stay at their reset values (phase 32, trims 32, pulse-width code 0).
+
+The CTRL pattern bit selects PRBS7 or PRBS15 for the check. Training always uses PRBS7. With the hold bit set, the link keeps sending the selected PRBS after done instead of `tx_data`, and the checkers keep counting bits and errors.
+
+WAKE_CLOCKS counts the clocks from the start of the power-up step to done or error. With the default registers and all five fine slots in use, the step lengths given below add up to about 6,300 clocks for a wake-up of eight lanes, against the specification's limit of 10 µs.
+
+## Calibration
+
+All 16 comparators are searched at once while the pair is shorted and the other die's driver is off. Each trial sets a trim, waits the trim settle count (12 clocks), and takes the majority of 32 decisions (4 words). A comparator outputs 1 while its input is above the threshold, and a higher trim raises the threshold. The search is a 6-bit binary search that keeps each trial bit whose majority is 1. It ends at the code k for which the balance lies between k and k + 1.
+
+A healthy comparator may repeat its last decision at k and k + 1 if both sit inside its dead band. The bracket test therefore uses codes at least one step from balance. The majority at k - 1 must be 1 and the majority at k + 2 must be 0 (codes clamped to 0 and 63). A comparator that fails the test flags its lane, and the step ends with cause 2. An offset beyond the trim range always fails it, because the search then ends at 0 or 63 without a sign change. The final trim is k. Calibration takes 8 trials of 18 clocks at the default settle count.
+
+## Training
+
+Training runs on all lanes at once, and each lane is scored on its own. A point is a pulse-width code and a phase code. At every point the logic waits for the phase to arrive, waits the phase settle count (12 clocks), and then looks for any checker error over 16 words (256 bits). A point is open if there is none. The checker is the self-synchronising PRBS7 checker, so it works at any bit offset.
+
+The coarse pass tries the pulse-width codes 3, 7, 11, 15, 19, 23, 27 and 31 against the 16 phases 0, 4, 8 ... 60. Phases are swept up for even code indices and down for odd ones, so the phase never jumps between codes. After each code change the logic waits the sideband settle count (56 clocks) because the code travels over the sideband. A code's candidate is its longest run of open phases. A run that touches neither phase 0 nor phase 60 is preferred to any run that does, because its true width is known.
+
+A wide eye can leave a closed band between its two copies that is narrower than the coarse step, so two open points can lie on either side of it. The logic therefore also watches the checker while the phase moves from one point to the next. A step across a UI boundary slips the received stream by one bit, which the checker shows as errors during the move. Such errors between two open points end the run at the first point and start a new one at the second. A slip at the last point of a sweep drops the one-point run that it would start.
+
+The fine pass takes, for each lane, every coarse code whose candidate is within one point of the lane's best (same preference, length at least the best length less one), up to five codes, best length first and lower codes first. For each such code it tries the three phases below the run's first open phase and the three above its last, clamped to 0 to 63. The run's ends move out by the number of consecutive open fine phases, and the code is scored by the distance between the ends. The widest run wins, and ties go to the lower code because it costs less energy. The lane's phase is the centre of the winning run. A lane without any open point ends training with cause 4.
+
+The phase output never moves by more than 4 codes in one clock. A larger change of target is stepped, and the settle count starts after every lane's phase has arrived.
+
+The coarse pass takes about 8 × (sideband settle + 20) + 120 × (phase settle + 20) clocks, which is 4,450 at the defaults. Each fine slot takes about sideband settle + 23 + 5 × (phase settle + 20) clocks plus the phase moves, about 240 at the defaults.
+
+## Alignment, check and user data
+
+After training the receiving die commands the marker mode over the sideband, and the other die repeats the marker `16'hED14` on every lane. Every rotation of the marker differs from it in at least 8 bits. word_align compares the 16 windows of 16 consecutive bits taken from the previous and current received words. A lane locks once the marker appears at the same offset in 8 consecutive words, and its offset (0 to 15) is then fixed and readable in ALIGN.
+
+For the check the other die restarts each lane's generator from that lane's own seed. Each checker waits for the first word that is not the marker and compares it with its own lane's first PRBS word. A mismatch means that lanes are swapped and ends the wake-up with cause 8. The checkers then count CHECK_WORDS words, and any error ends the wake-up with cause 9. During the check the logic also counts, for each lane, by how many words its first PRBS word led the last lane's, and delays that lane by as many words (up to 3). After done every lane therefore has the same latency from `tx_data` to `rx_data`.
+
+| lane | PRBS7 seed | PRBS15 seed | first PRBS7 word | first PRBS15 word |
+|---|---|---|---|---|
+| 0 | 7F | 7FFF | 3040 | 4000 |
+| 1 | 55 | 5A5A | 103F | 7BBB |
+| 2 | 3C | 3C3C | 5CD1 | D111 |
+| 3 | 2B | 2B2B | 081F | 1F5F |
+| 4 | 66 | 6666 | 3FAA | AAAA |
+| 5 | 1E | 1E1E | B9A2 | A222 |
+| 6 | 71 | 7171 | 6B64 | 64E4 |
+| 7 | 0D | 0D0D | 6774 | 7474 |
+
+The seeds are generator states with bit 0 the latest bit, as `farpel.prbs.prbs(order, count, seed)` takes them, and the first words are the first 16 bits it returns, bit 0 first. PRBS7 is x^7 + x^6 + 1 and PRBS15 is x^15 + x^14 + 1.
+
+## Retiming
+
+Each lane writes its interleaved words into a four-entry buffer on its own `lane_ck1`, and the logic reads every buffer on `clk`. Only the 2-bit write pointer crosses into the `clk` domain. It is Gray coded and passes through a two-flop synchroniser, so the synchronised value is always the old or the new pointer and never a mix. Centring sets the read pointer to the synchronised write pointer, which makes each read take the entry written one to three words before. That entry stays unchanged for at least one word on either side of the read, whatever the phase of `lane_ck1`, so the data words need no synchroniser of their own. This covers a lane that leads or lags `clk` by up to 418 ps and the drift of up to 1.5 UI as the phase code moves. The pointers are centred after the dividers start and again after training.
+
+The write side takes the same reset as the rest of the logic, without synchronisation to `lane_ck1`. This is harmless because `rx_rst` stops the dividers in reset and the read pointer is centred after they start.
+
+## Timing constraints
+
+The logic is timed on `clk` with a period of 1 ns. Each `lane_ck1` runs at the same frequency with any phase to `clk`, so declare it as a clock of its own and make it asynchronous to `clk` (for example with `set_clock_groups -asynchronous`). Two kinds of path cross between them. The Gray write pointer goes to the first synchroniser flop, and the buffer entries go to the read multiplexer. An entry is read at least one word after it is written, so a maximum delay of one word clock on those paths is enough. The reset `rst_n` is released through two flops on `clk`, and every other flop takes the synchronised reset asynchronously.
+
+## Sideband
+
+The sideband is a parallel word of SB_WIDTH = 45 bits. `sb_out` is registered, and the transmitting side registers `sb_in` once more before use. The sender sets the valid bit from the first clock after reset. The transmitting side takes the other fields only while the valid bit is 1, and it returns to its reset state (driver off, PRBS7, code 0) while the bit is 0, so a die in reset never leaves its partner's drivers on.
+
+| bits | field | meaning |
+|---|---|---|
+| 0 | SB_TX_OE | tx_driver output enable |
+| 2:1 | SB_MODE | 0 PRBS, 1 marker, 2 user data (3 is read as user data) |
+| 3 | SB_PATTERN | 0 PRBS7, 1 PRBS15 |
+| 4 | SB_VALID | the sender is out of reset |
+| 5 + 5l +: 5 | SB_PW_BASE | pulse-width code of lane l |
+
+In marker mode every lane's generator is held at its seed for the selected pattern, so the PRBS that follows starts from the seed.
+
+## Registers
+
+Registers are 32 bits wide at word addresses. An access to any other address sets `pslverr`. Read data is taken in the setup phase of the read.
+
+| address | register | field | bits | reset | access |
+|---|---|---|---|---|---|
+| 0x00 | CTRL | restart, write 1 to start a wake-up | 0 | 0 | W, reads 0 |
+| | | clear the bit and error counters | 1 | 0 | W, reads 0 |
+| | | pattern, 0 PRBS7, 1 PRBS15 | 2 | 0 | RW |
+| | | hold the PRBS after done | 3 | 0 | RW |
+| | | skip calibration | 4 | 0 | RW |
+| | | skip training | 5 | 0 | RW |
+| 0x04 | STATUS | done | 0 | 0 | R |
+| | | error | 1 | 0 | R |
+| | | cause code | 7:4 | 0 | R |
+| | | state | 11:8 | 0 | R |
+| | | trained, one bit a lane | 23:16 | 0 | R |
+| | | lane error, one bit a lane | 31:24 | 0 | R |
+| 0x08 | WAKE_CLOCKS | clocks of the current or last wake-up | 31:0 | 0 | R |
+| 0x0C | POWER_CLOCKS | length of the power-up step | 15:0 | 64 | RW |
+| 0x10 | TIMEOUT_CAL | calibration time-out | 15:0 | 1024 | RW |
+| 0x14 | TIMEOUT_TRAIN | training time-out | 15:0 | 8192 | RW |
+| 0x18 | TIMEOUT_ALIGN | alignment time-out | 15:0 | 512 | RW |
+| 0x1C | TIMEOUT_CHECK | clocks to the first PRBS word of the check | 15:0 | 256 | RW |
+| 0x20 | CHECK_WORDS | words counted in the check | 15:0 | 64 | RW |
+| 0x24 | SETTLE | phase settle clocks | 7:0 | 12 | RW |
+| | | trim settle clocks | 15:8 | 12 | RW |
+| | | sideband settle clocks | 23:16 | 56 | RW |
+| 0x28 | OVERRIDE | phase override enable, one bit a lane | 7:0 | 0 | RW |
+| | | even trim override enable | 15:8 | 0 | RW |
+| | | odd trim override enable | 23:16 | 0 | RW |
+| | | pulse-width override enable | 31:24 | 0 | RW |
+| 0x2C | BITS | bits checked on each lane, saturating | 31:0 | 0 | R |
+| 0x30 | ALIGN | bit offset of lane l | 4l+3:4l | 0 | R |
+| 0x40 + 4l | CODE_SET | phase override value of lane l | 5:0 | 32 | RW |
+| | | even trim override value | 13:8 | 32 | RW |
+| | | odd trim override value | 21:16 | 32 | RW |
+| | | pulse-width override value | 28:24 | 0 | RW |
+| 0x60 + 4l | CODE | codes in use for lane l, same fields as CODE_SET | | | R |
+| 0x80 + 4l | ERRORS | bit errors of lane l, saturating | 31:0 | 0 | R |
+
+An override replaces the code that the logic drives at all times, including during calibration and training, so set the skip bits when you override a code for a whole wake-up. A phase override still moves in steps of at most 4 codes a clock. The pulse-width code in CODE is the one sent on the sideband, which reaches `tx_pw_code` 34 clocks later.
+
+The settle counts must cover the latency from a code change to the checker. On the receiving side that latency is about 6 words (retime buffer, alignment and checker) plus the lane's own latency from `tx_word` and `phase_code` to `lane_even` and `lane_odd`. The sideband settle count must also cover the 32-clock sideband and one register on each side.
+
+## Cause codes
+
+| code | name | meaning |
+|---|---|---|
+| 0 | CAUSE_NONE | no error |
+| 1 | CAUSE_DIVIDER | a lane's `lane_ck1` was not seen running at the end of power-up |
+| 2 | CAUSE_CAL_RANGE | a comparator failed the bracket test, which includes an offset beyond the trim range |
+| 3 | CAUSE_CAL_TIMEOUT | calibration ran past TIMEOUT_CAL |
+| 4 | CAUSE_TRAIN_NO_EYE | a lane found no open point |
+| 5 | CAUSE_TRAIN_TIMEOUT | training ran past TIMEOUT_TRAIN |
+| 6 | CAUSE_ALIGN_TIMEOUT | a lane did not lock to the marker within TIMEOUT_ALIGN |
+| 7 | CAUSE_CHECK_TIMEOUT | a lane saw no PRBS word within TIMEOUT_CHECK |
+| 8 | CAUSE_CHECK_ORDER | a lane's first PRBS word is not its own, so lanes are swapped |
+| 9 | CAUSE_CHECK_ERRORS | a lane had bit errors during the check |
+
+The lane error bits of STATUS name the lanes that caused the error. After a time-out they name every lane that had not finished the step.
+
+## Checking the logic
+
+You compile and run the logic with Icarus (`iverilog -g2012`) and lint it with `verilator --lint-only -Wall --top-module farpel_logic`, listing rtl/farpel_pkg.sv first. Icarus compiles it without a message, and Verilator reports no warning. The package turns off Verilator's report of unused constants, because every module imports the whole package. Synthesis is checked with `yosys -q -s scripts/synth_check.ys` from the project root, which reads the sources with read_slang, synthesises `farpel_logic`, fails on any latch or check problem and prints the cell count.
