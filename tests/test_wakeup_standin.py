@@ -1,0 +1,76 @@
+"""Tests of the synthetic lane stand-in"""
+
+import random
+import sys
+
+from farpel import wakeup
+
+sys.path.insert(0, str(wakeup.BENCH))
+from standin import EyeLane, StandInLink  # noqa: E402
+
+
+def run_lane(lane, words, pw_code, phase_code, cal=False, trims=(32, 32)):
+    pairs = []
+    for word in words:
+        for _, even, odd in lane.clock(word, pw_code, True, phase_code, trims[0], trims[1], cal, True, False):
+            pairs.append((even, odd))
+    return pairs
+
+
+def sent_words(count=48, seed=3):
+    draw = random.Random(seed)
+    return [draw.getrandbits(16) for _ in range(count)]
+
+
+def test_open_point_delivers_the_words_at_its_offset():
+    print("open eye, bit offset 5, phase in the second UI")
+    words = sent_words()
+    lane = EyeLane({7: [(30, 50)]}, ui_codes=32, bit_offset=5)
+    found = wakeup.bit_offset(words, run_lane(lane, words, 7, 40))
+    assert found is not None
+    lag, offset = found
+    # one UI of phase adds one bit to the offset
+    assert offset == 6
+
+
+def test_closed_point_gives_errors():
+    words = sent_words()
+    lane = EyeLane({7: [(30, 50)]}, ui_codes=32)
+    assert wakeup.bit_offset(words, run_lane(lane, words, 7, 20)) is None
+    assert wakeup.bit_offset(words, run_lane(EyeLane({7: [(30, 50)]}), words, 11, 40)) is None
+
+
+def test_calibration_decisions_cross_at_the_offset():
+    print("shorted input, offset of 5 mV on the even comparator")
+    lane = EyeLane({}, offset_even_v=5e-3, offset_odd_v=-5e-3, trim_step_v=2e-3, resolution_v=0.1e-3)
+    ones = []
+    for trim in (28, 29, 30, 34, 35, 36):
+        pairs = run_lane(lane, [0] * 8, 0, 0, cal=True, trims=(trim, trim))
+        ones.append((trim, pairs[-1][0] == 0xFF, pairs[-1][1] == 0xFF))
+    # threshold below the input up to code 29 on the even side, from code 35 on the odd side
+    assert [even for _, even, _ in ones] == [True, True, False, False, False, False]
+    assert [odd for _, _, odd in ones] == [True, True, True, True, False, False]
+
+
+def test_stand_in_replaces_one_lane():
+    class Base:
+        pipeline_words = 0
+        lanes = ["model"] * 8
+
+        def clock(self, *args):
+            return [[(0.1e-9, 1, 2)] for _ in range(8)]
+
+    link = StandInLink(Base(), {3: EyeLane({})})
+    events = link.clock([0] * 8, [0] * 8, True, [0] * 8, [32] * 8, [32] * 8, False, True, False)
+    assert events[0] == [(0.1e-9, 1, 2)]
+    assert len(events[3]) == 1 and events[3][0][0] != 0.1e-9
+    assert isinstance(link.lanes[3], EyeLane) and link.lanes[2] == "model"
+
+
+def test_status_fields_follow_the_register_map():
+    print("STATUS with done, cause 8, state 3, lanes 2 and 5 in error")
+    from harness import status_fields
+
+    fields = status_fields(0x24FF_0385)
+    assert fields == {"done": 1, "error": 0, "cause": 8, "state": 3, "trained": 0xFF, "lane_errors": 0x24}
+    assert status_fields(0x0000_0002)["error"] == 1
