@@ -1,0 +1,665 @@
+"""Bit-by-bit model of eight lanes"""
+
+import math
+import sys
+
+import numpy as np
+from scipy import optimize, signal, special
+
+from farpel import eye as eyes
+
+UI = 62.5e-12
+PERIOD = 2 * UI
+WORD = 16 * UI
+GRID = 0.25e-12
+SIGMA_ONE_FIN = 15e-3
+SUB_STEP = 0.5e-12
+SOLVE_STEP = 0.5e-12
+PAD_STEP = 2e-12
+TAIL_SAMPLES = 64
+SOLVE_ITERATIONS = 80
+SOLVE_TOLERANCE = 20e-6
+SOURCE_POLES = np.array([1, 2, 4, 8, 16, 32, 64, 128, 256, 512, 1024]) * 1e-12
+BIT_WEIGHTS = 1 << np.arange(8)
+
+
+class TableError(ValueError):
+    pass
+
+
+def note(text):
+    print(f"[model] {text}", file=sys.stderr, flush=True)
+
+
+# table access
+
+def table_array(tables, path, length=None, minimum=2):
+    """A finite float array from the tables, by a dotted path."""
+    value = tables
+    for key in path.split("."):
+        if not isinstance(value, dict) or key not in value:
+            raise TableError(f"the tables have no {path}")
+        value = value[key]
+    try:
+        array = np.asarray(value, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise TableError(f"{path} is not numeric: {error}") from None
+    if array.ndim != 1 or array.size < minimum or (length is not None and array.size != length):
+        raise TableError(f"{path} has shape {array.shape}, expected {length or 'at least ' + str(minimum)} values")
+    if not np.all(np.isfinite(array)):
+        raise TableError(f"{path} holds non-finite values")
+    return array
+
+
+def table_value(tables, path):
+    value = tables
+    for key in path.split("."):
+        if not isinstance(value, dict) or key not in value:
+            raise TableError(f"the tables have no {path}")
+        value = value[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise TableError(f"{path} is not a finite number")
+    return float(value)
+
+
+def increasing(values, name):
+    if np.any(np.diff(values) <= 0):
+        raise TableError(f"{name} must rise strictly")
+
+
+class Blocks:
+    """The measured blocks of one corner, on the model's time grid."""
+
+    def __init__(self, tables):
+        if not isinstance(tables, dict):
+            raise TableError("the tables must be a dict")
+        self.corner = tables.get("corner", "?")
+        self.filters = {}
+        self.vdd = table_value(tables, "vdd")
+
+        # driver and route: steps at the pads with rx_term on them, and the far-end impedance
+        time = table_array(tables, "step.time_s", minimum=100)
+        increasing(time, "step.time_s")
+        victim = table_array(tables, "step.victim_pad_v", len(time))
+        crosstalk = table_array(tables, "step.crosstalk_pad_v", len(time))
+        source = table_array(tables, "step.source_ohm", len(time))
+        self.grid = np.arange(0.0, time[-1], GRID)
+        self.settled = float(victim[-1])
+        if self.settled <= 0:
+            raise TableError("the victim step settles at or below zero")
+
+        # rx_term as a measured nonlinear stage
+        self.term_pad = table_array(tables, "term.pad_v", minimum=10)
+        increasing(self.term_pad, "term.pad_v")
+        self.term_out = table_array(tables, "term.out_v", len(self.term_pad))
+        self.current = table_array(tables, "term.current_a", len(self.term_pad))
+        self.cal_pad = table_array(tables, "term.pad_cal_v", len(self.term_pad))
+        increasing(self.cal_pad, "term.pad_cal_v")
+        self.cal_current = table_array(tables, "term.current_cal_a", len(self.term_pad))
+        self.pole = table_value(tables, "term.pole_s")
+        if not 0 < self.pole < 50e-12:
+            raise TableError("the rx_term pole is out of range")
+
+        # the line as a source behind its impedance, with rx_term's own current taken out of the steps
+        self.fit_source(time, source)
+        low = -self.settled / 2
+        self.open_step = self.deembed(np.interp(self.grid, time, victim), low)
+        self.open_crosstalk = self.deembed(np.interp(self.grid, time, crosstalk), low)
+
+        # complements as measured dips of the driver, which shrinks a narrow pulse
+        self.dip_widths = table_array(tables, "step.dip_width_s", minimum=2)
+        increasing(self.dip_widths, "step.dip_width_s")
+        dips = tables["step"].get("dip_pad_v")
+        if not isinstance(dips, list) or len(dips) != len(self.dip_widths):
+            raise TableError("step.dip_pad_v must hold one response for every dip width")
+        self.open_dips = np.array([
+            -self.deembed(np.interp(self.grid, time, table_array({"dip": dip}, "dip", len(time))), -low)
+            for dip in dips
+        ])
+
+        # transmitter and clock timing
+        self.complement = table_array(tables, "pwm.c_s", 32)
+        self.delta = table_value(tables, "pwm.delta_s")
+        self.tx_latency = table_value(tables, "pwm.latency_s")
+        self.delay_even = table_array(tables, "sdelay.d_even_s", 64)
+        self.delay_odd = table_array(tables, "sdelay.d_odd_s", 64)
+        self.clock_latency = table_value(tables, "clock.latency_s")
+        if np.any(self.complement < 0) or np.any(self.complement >= UI):
+            raise TableError("pwm.c_s must lie within one UI")
+
+        # comparators
+        self.threshold = table_array(tables, "cmp.threshold_v", 64)
+        self.resolution = table_value(tables, "cmp.resolution_v")
+        self.aperture = table_value(tables, "cmp.aperture_s")
+        if self.threshold[-1] <= self.threshold[0]:
+            raise TableError("cmp.threshold_v must rise with the trim code")
+        if self.resolution < 0 or abs(self.aperture) > UI:
+            raise TableError("cmp.resolution_v or cmp.aperture_s is out of range")
+
+        # mismatch from the fins of the devices that set each offset
+        self.sigma_cmp, self.sigma_term = self.offset_sigmas(tables)
+
+        self.pulses = {}
+        self.xpulses = {}
+
+    def offset_sigmas(self, tables):
+        fins = tables.get("fins", {})
+        try:
+            pair = int(fins["cmp_input"])
+            nmos = int(fins["term_nmos"])
+            pmos = int(fins["term_pmos"])
+        except (KeyError, TypeError, ValueError):
+            raise TableError("the tables have no fin counts of the comparator pair and the termination inverters") from None
+        sigma_cmp = math.sqrt(2) * SIGMA_ONE_FIN / math.sqrt(pair)
+
+        # a trip point moves by half of each device's shift, and the far side adds its own
+        trip = 0.5 * math.hypot(SIGMA_ONE_FIN / math.sqrt(nmos), SIGMA_ONE_FIN / math.sqrt(pmos))
+        line = table_value(tables, "term.line_ohm")
+        source = self.term_pad + 2 * line * table_array(tables, "term.current_a", len(self.term_pad))
+        gain = np.interp(0.0, source, np.gradient(self.term_out, source))
+        sigma_term = math.sqrt(2) * trip * (1 + abs(gain))
+        return sigma_cmp, sigma_term
+
+    # source impedance
+
+    def fit_source(self, time, impedance):
+        """Far-end impedance as a sum of one-pole terms, so the line can be stepped with rx_term's current."""
+        taus = SOURCE_POLES
+        basis = 1 - np.exp(-time[:, None] / taus[None, :])
+        weights, _ = optimize.nnls(basis, impedance)
+        misfit = np.sqrt(np.mean((basis @ weights - impedance) ** 2))
+        if not impedance[-1] > 0 or misfit > 0.02 * impedance[-1]:
+            raise TableError(f"the far-end impedance does not fit a sum of poles ({misfit:.1f} ohm rms)")
+        keep = weights > 0
+        self.source_taus = taus[keep]
+        self.source_weights = weights[keep]
+
+    def load_current(self, pads, cal=False):
+        if cal:
+            return np.interp(pads, self.cal_pad, self.cal_current)
+        return np.interp(pads, self.term_pad, self.current)
+
+    def deembed(self, step, low):
+        """Open-circuit step of the line: the measured pad step plus the drop of rx_term's own current."""
+        current = self.load_current(low + step)
+        numerator, denominator, _, _ = self.source_filters(GRID, False)
+        return step + signal.lfilter(numerator, denominator, current - current[0])
+
+    def settle(self, source, cal=False):
+        """Pad voltage of a line held at one open-circuit level."""
+        total = self.source_weights.sum()
+        low, high = -2 * abs(source) - 1.0, 2 * abs(source) + 1.0
+        for _ in range(60):
+            middle = (low + high) / 2
+            if middle + total * self.load_current(middle, cal) > source:
+                high = middle
+            else:
+                low = middle
+        return (low + high) / 2
+
+    def source_filters(self, step, cal):
+        """The impedance as one filter of load current to voltage drop, and the loop closed on a mean conductance."""
+        key = (step, cal)
+        if key not in self.filters:
+            keep = np.exp(-step / self.source_taus)
+            gain = (1 - keep) * self.source_weights
+            denominator = np.array([1.0])
+            for factor in keep:
+                denominator = np.polymul(denominator, [1.0, -factor])
+            numerator = np.zeros(len(keep) + 1)
+            for index, weight in enumerate(gain):
+                others = np.array([1.0])
+                for other, factor in enumerate(keep):
+                    if other != index:
+                        others = np.polymul(others, [1.0, -factor])
+                numerator[1:] += weight * others
+            pads = self.cal_pad if cal else self.term_pad
+            slope = np.gradient(self.cal_current if cal else self.current, pads)
+            conductance = 0.5 * (slope.max() + slope.min())
+            closed = denominator + conductance * numerator
+            if np.any(np.abs(np.roots(closed)) >= 1):
+                raise TableError("the line closed on rx_term's conductance is unstable")
+            self.filters[key] = (numerator, denominator, closed, conductance)
+        return self.filters[key]
+
+    def solve(self, source, step, cal=False, state=None):
+        """Pad voltages of lanes (rows) whose open-circuit waveforms are `source`, sampled every `step`.
+
+        The pads obey v = source - Z i(v). The linear part g v of rx_term's current is
+        closed around the impedance exactly, and the rest is iterated to convergence.
+        Returns the pads and the filter state for the next call.
+        """
+        source = np.atleast_2d(np.asarray(source, dtype=float))
+        numerator, denominator, closed, conductance = self.source_filters(step, cal)
+        if state is None:
+            settled = np.array([self.settle(first, cal) for first in source[:, 0]])
+            rest = self.load_current(settled, cal) - conductance * settled
+            driven = source[:, 0] - self.source_weights.sum() * rest
+            drop_state = signal.lfilter_zi(numerator, denominator)[None, :] * rest[:, None]
+            pad_state = signal.lfilter_zi(denominator, closed)[None, :] * driven[:, None]
+            state = (drop_state, pad_state)
+        pads = source / (1 + conductance * self.source_weights.sum())
+        for _ in range(SOLVE_ITERATIONS):
+            rest = self.load_current(pads, cal) - conductance * pads
+            drop, drop_end = signal.lfilter(numerator, denominator, rest, axis=1, zi=state[0])
+            update, pad_end = signal.lfilter(denominator, closed, source - drop, axis=1, zi=state[1])
+            change = np.max(np.abs(update - pads))
+            pads = update
+            if change < SOLVE_TOLERANCE:
+                return pads, (drop_end, pad_end)
+        raise TableError(f"the pad voltages did not settle within {SOLVE_ITERATIONS} iterations ({change:.2g} V)")
+
+    # pulse responses
+
+    def pulse(self, code):
+        """Open-circuit pad response to one bit at pulse-width code `code`, for a line held at zero around it."""
+        if code not in self.pulses:
+            self.pulses[code] = self.make_pulse(self.open_step, code, dips=True)
+        return self.pulses[code]
+
+    def crosstalk_pulse(self, code):
+        if code not in self.xpulses:
+            self.xpulses[code] = self.make_pulse(self.open_crosstalk, code)
+        return self.xpulses[code]
+
+    def complement_response(self, width):
+        """Open-circuit response to a complement of `width` at the driver input, from the measured dips."""
+        widths = self.dip_widths
+        if width <= widths[0]:
+            return self.open_dips[0] * width / widths[0]
+        upper = min(int(np.searchsorted(widths, width)), len(widths) - 1)
+        lower = upper - 1
+        share = (width - widths[lower]) / (widths[upper] - widths[lower])
+        return (1 - share) * self.open_dips[lower] + share * self.open_dips[upper]
+
+    def make_pulse(self, step, code, dips=False):
+        # extend by two UI so that the delayed copies settle inside the array
+        extra = int(round(2 * UI / GRID)) + 1
+        padded = np.concatenate([step, np.full(extra, step[-1])])
+        grid = np.arange(padded.size) * GRID
+
+        def late(wave, delay, hold):
+            return np.interp(grid - delay, grid, wave, left=0.0, right=hold)
+
+        width = self.complement[code] if code else 0.0
+        if width <= 0:
+            complement = np.zeros_like(padded)
+        elif dips:
+            response = np.concatenate([self.complement_response(width), np.zeros(extra)])
+            complement = late(response, self.delta, 0.0)
+        else:
+            complement = late(padded, self.delta, padded[-1]) - late(padded, self.delta + width, padded[-1])
+        return 0.5 * (padded - late(padded, UI, padded[-1])) - 0.5 * (complement + late(complement, UI, 0.0))
+
+    # rx_term stage
+
+    def terminate(self, pads):
+        """rx_term's DC transfer from the differential pad voltage to its output."""
+        return np.interp(pads, self.term_pad, self.term_out)
+
+    def pole_weights(self):
+        count = int(math.ceil(6 * self.pole / SUB_STEP)) + 1
+        keep = math.exp(-SUB_STEP / self.pole)
+        weights = (1 - keep) * keep ** np.arange(count)
+        return weights / weights.sum()
+
+
+def line_levels(bits):
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size == 0 or not np.isin(bits, (0, 1)).all():
+        raise ValueError("bits must be a non-empty array of 0 and 1")
+    return 2.0 * bits - 1.0
+
+
+def sum_at(levels, pulse, offset_s, length):
+    """Sum of pulses launched at offset_s + k UI, on the model grid."""
+    per_bit = int(round(UI / GRID))
+    whole = int(math.floor(offset_s / GRID))
+    fraction = offset_s / GRID - whole
+    if fraction:
+        index = np.arange(pulse.size)
+        pulse = np.interp(index - fraction, index, pulse, left=0.0, right=0.0)
+    train = np.zeros(length)
+    places = whole + per_bit * np.arange(len(levels))
+    keep = (places >= 0) & (places < length)
+    train[places[keep]] = levels[keep]
+    return signal.fftconvolve(train, pulse)[:length]
+
+
+def comparator_waveform(tables, bits, pw_code, aggressor_bits=None, aggressor_delay_s=0.0, step_s=GRID,
+                        blocks=None):
+    """Differential comparator input of lane 0, with bit k at the driver input at k UI."""
+    blocks = blocks or Blocks(tables)
+    if not 0 <= pw_code < 32:
+        raise ValueError(f"pulse-width code {pw_code} is outside 0..31")
+    levels = line_levels(bits)
+
+    # settled history ahead of bit 0
+    pulse = blocks.pulse(pw_code)
+    history = int(math.ceil(pulse.size * GRID / UI)) + 1
+    levels = np.concatenate([np.full(history, levels[0]), levels])
+    start = history * UI
+    length = int(math.ceil((start + (len(bits) + 2) * UI + pulse.size * GRID) / GRID))
+    source = sum_at(levels, pulse, 0.0, length)
+
+    # aggressor pair, plain NRZ from its own driver
+    if aggressor_bits is not None:
+        aggressor = line_levels(aggressor_bits)
+        aggressor = np.concatenate([np.full(history, aggressor[0]), aggressor])
+        source += sum_at(aggressor, blocks.crosstalk_pulse(0), aggressor_delay_s, length)
+
+    # the pads against rx_term's own current, then its output stage and pole
+    fine = np.arange(length) * GRID
+    coarse = np.arange(0.0, fine[-1], SOLVE_STEP)
+    pads, _ = blocks.solve(np.interp(coarse, fine, source), SOLVE_STEP)
+    out = blocks.terminate(np.interp(fine, coarse, pads[0]))
+    keep = math.exp(-GRID / blocks.pole)
+    out = signal.lfilter([1 - keep], [1, -keep], out, zi=[keep * out[0]])[0]
+
+    time = np.arange(length) * GRID - start
+    stop = len(bits) * UI + cursor_time(blocks, pw_code) + UI
+    window = (time >= 0) & (time <= stop)
+    time, out = time[window], out[window]
+    if step_s != GRID:
+        grid = np.arange(0.0, time[-1], step_s)
+        out = np.interp(grid, time, out)
+        time = grid
+    return time, out
+
+
+def cursor_time(blocks, pw_code):
+    """Time of the main cursor of one bit at the comparator input."""
+    pulse = blocks.pulse(pw_code)
+    return float(np.argmax(pulse) * GRID + blocks.pole)
+
+
+def eye(tables, bits, pw_code, aggressor_bits=None, aggressor_delay_s=0.0, step_s=GRID, first=0, count=None,
+        blocks=None):
+    """Eye height and width at the comparator input over bits[first:first + count]."""
+    blocks = blocks or Blocks(tables)
+    bits = np.asarray(bits)
+    count = len(bits) - first if count is None else count
+    if first < 0 or count <= 0 or first + count > len(bits):
+        raise ValueError("the folded bits lie outside the bit stream")
+    stop = first + count + 4
+    time, value = comparator_waveform(
+        tables, bits[:stop], pw_code,
+        None if aggressor_bits is None else np.asarray(aggressor_bits)[:stop],
+        aggressor_delay_s, step_s, blocks,
+    )
+    coarse = first * UI + cursor_time(blocks, pw_code) - UI
+    height, width, _ = eyes.best_eye(time, value, bits[first:first + count], coarse)
+    return height, width
+
+
+def timing_margin_ui(tables, pw_code, noise_v=1e-3, jitter_s=1e-12, ber=1e-12, blocks=None):
+    """Bathtub estimate of the open share of the UI at `ber`, from the model eye of PRBS7.
+
+    Each bit's error probability at a phase takes the Gaussian noise and the random
+    jitter times the local slope of that bit's waveform. It is an estimate only.
+    """
+    from farpel import prbs
+
+    blocks = blocks or Blocks(tables)
+    bits = prbs.prbs(7, 127 * 3)
+    first, count = 127, 254
+    time, value = comparator_waveform(tables, bits, pw_code, blocks=blocks)
+    coarse = first * UI + cursor_time(blocks, pw_code) - UI
+    _, _, start = eyes.best_eye(time, value, bits[first:first + count], coarse)
+
+    # fold the checked bits at every phase of the UI
+    phases = np.arange(0.0, UI, GRID)
+    when = start + np.arange(count)[:, None] * UI + phases[None, :]
+    samples = np.interp(when, time, value)
+    slope = np.gradient(value, time)
+    slopes = np.interp(when, time, slope)
+    sign = 2.0 * bits[first:first + count, None] - 1.0
+    sigma = np.sqrt(noise_v ** 2 + (slopes * jitter_s) ** 2)
+    errors = 0.5 * special.erfc(sign * samples / (sigma * math.sqrt(2)))
+    rate = errors.mean(axis=0)
+
+    # longest run of phases at or below the target rate
+    good = rate <= ber
+    best = run = 0
+    for flag in np.concatenate([good, good]):
+        run = run + 1 if flag else 0
+        best = max(best, run)
+    return min(best, len(phases)) * GRID / UI
+
+
+# eight lanes
+
+def per_lane(value, count):
+    if isinstance(value, (list, tuple, np.ndarray)):
+        if len(value) != count:
+            raise ValueError(f"{len(value)} values for {count} lanes")
+        return [bool(item) for item in value]
+    return [bool(value)] * count
+
+
+class Lane:
+    def __init__(self, index, skew_s, offset_even_v, offset_odd_v, term_offset_v, divider_state):
+        self.index = index
+        self.skew_s = skew_s
+        self.offset_even_v = offset_even_v
+        self.offset_odd_v = offset_odd_v
+        self.term_offset_v = term_offset_v
+        self.divider_state = divider_state
+
+    def as_dict(self):
+        return {key: getattr(self, key) for key in
+                ("skew_s", "offset_even_v", "offset_odd_v", "term_offset_v", "divider_state")}
+
+
+class Link:
+    """Eight lanes clocked word by word from the bench."""
+
+    pipeline_words = 1
+
+    def __init__(self, tables, lanes=8, seed=1, lane_params=None, blocks=None):
+        self.blocks = blocks or Blocks(tables)
+        blocks = self.blocks
+        self.tables = tables
+        draw = np.random.default_rng(seed)
+        self.lanes = []
+        for index in range(lanes):
+            skew = draw.uniform(-0.5 * UI, 0.5 * UI)
+            offsets = draw.normal(0.0, [blocks.sigma_cmp, blocks.sigma_cmp, blocks.sigma_term])
+            state = int(draw.integers(0, 8))
+            if index == 0:
+                skew, offsets, state = 0.0, (0.0, 0.0, 0.0), 0
+            lane = Lane(index, float(skew), float(offsets[0]), float(offsets[1]), float(offsets[2]), state)
+            given = (lane_params or [None] * lanes)[index] if lane_params and index < len(lane_params) else None
+            for key, value in (given or {}).items():
+                if not hasattr(lane, key):
+                    raise KeyError(f"no lane parameter {key}")
+                setattr(lane, key, type(getattr(lane, key))(value))
+            self.lanes.append(lane)
+        note(f"{self.blocks.corner}: offset sigma {blocks.sigma_cmp * 1e3:.2f} mV a comparator, "
+             f"{blocks.sigma_term * 1e3:.2f} mV a termination, seed {seed}")
+
+        # line state: levels launched, codes, and each lane's neighbour on the route
+        self.count = lanes
+        self.levels = np.zeros((lanes, 0))
+        self.codes = np.zeros((lanes, 0), dtype=int)
+        self.taps = int(math.ceil(blocks.pulse(0).size * GRID / UI)) + 2
+        self.neighbour = [index + 1 if index + 1 < lanes else max(index - 1, 0) for index in range(lanes)]
+        self.neighbour_index = np.array(self.neighbour)
+        self.has_neighbour = (self.neighbour_index != np.arange(lanes))[:, None].astype(float)
+
+        self.word = 0
+        self.dropped = 0
+        self.next_edge = [None] * lanes
+        self.counter = [None] * lanes
+        self.decisions = [np.zeros((2, 0), dtype=int) for _ in range(lanes)]
+        self.last = [[0, 0] for _ in range(lanes)]
+        self.phases = {}
+        self.pad_state = None
+        self.pad_tail = None
+        self.weights = blocks.pole_weights()
+        self.sub = np.arange(self.weights.size) * SUB_STEP
+        self.window = np.arange(int(round(WORD / PAD_STEP))) * PAD_STEP
+        self.repeat = int(round(4 * UI / PAD_STEP))
+
+    def phase_matrix(self, kind, code):
+        """Pulse values that map a run of launched levels onto the pad samples of four UI.
+
+        The samples repeat their place in the UI every four UI, so row r serves samples
+        r, r + 125, ... and column u the level launched u - TAPS + 1 bits after the first
+        bit of the run.
+        """
+        key = (kind, code)
+        if key not in self.phases:
+            pulse = self.blocks.pulse(code) if kind == "victim" else self.blocks.crosstalk_pulse(code)
+            position = self.window[:self.repeat] - self.blocks.tx_latency
+            newest = np.floor(position / UI).astype(int)
+            fraction = position - newest * UI
+            matrix = np.zeros((self.repeat, self.taps + 4))
+            for tap in range(self.taps):
+                values = np.interp((fraction + tap * UI) / GRID, np.arange(pulse.size), pulse, left=0.0, right=0.0)
+                matrix[np.arange(self.repeat), newest - newest[0] - tap + self.taps - 1] = values
+            self.phases[key] = matrix
+        return self.phases[key]
+
+    def grow(self, tx_words, tx_pw_codes, tx_oe):
+        """Append one word a lane to the launched levels."""
+        enabled = np.array(per_lane(tx_oe, self.count), dtype=float)
+        words = np.asarray(tx_words, dtype=np.int64)
+        fresh = (2.0 * ((words[:, None] >> np.arange(16)[None, :]) & 1) - 1.0) * enabled[:, None]
+        codes = np.repeat(np.asarray(tx_pw_codes, dtype=int)[:, None], 16, axis=1)
+        self.levels = np.concatenate([self.levels, fresh], axis=1)
+        self.codes = np.concatenate([self.codes, codes], axis=1)
+
+    def line_sources(self, start):
+        """Open-circuit pad waveform of every lane over this word, on the PAD_STEP grid."""
+        first = int(np.floor(-self.blocks.tx_latency / UI)) + int(round(start / UI)) - self.taps + 1 - self.dropped
+        width = self.taps + 4
+        groups = self.window.size // self.repeat
+        span = first + 4 * (groups - 1) + width
+        padding = max(0, -first), max(0, span - self.levels.shape[1])
+        levels = np.pad(self.levels, ((0, 0), padding))
+        codes = np.pad(self.codes, ((0, 0), padding), mode="edge")
+        first += padding[0]
+        source = np.zeros((self.count, groups, self.repeat))
+        present = np.unique(codes[:, first:first + 4 * groups + width])
+        for kind, lanes in (("victim", slice(None)), ("crosstalk", self.neighbour_index)):
+            if kind == "crosstalk" and not self.has_neighbour.any():
+                continue
+            for code in present:
+                matrix = self.phase_matrix(kind, int(code))
+                for group in range(groups):
+                    window = slice(first + 4 * group, first + 4 * group + width)
+                    chosen = levels[lanes, window]
+                    if present.size > 1:
+                        chosen = np.where(codes[lanes, window] == code, chosen, 0.0)
+                    if kind == "crosstalk":
+                        chosen = chosen * self.has_neighbour
+                    source[:, group] += chosen @ matrix.T
+        return source.reshape(self.count, -1)
+
+    def inputs(self, times, pads, pad_times):
+        """rx_term output through its pole at each lane's even (row 0) and odd (row 1) sampling times."""
+        sampled = np.empty(times.shape)
+        for lane in range(self.count):
+            when = times[lane][..., None] - self.sub
+            level = np.interp(when, pad_times, pads[lane])
+            sampled[lane] = self.blocks.terminate(level) @ self.weights
+        return sampled
+
+    def clock(self, tx_words, tx_pw_codes, tx_oe, phase_codes, trims_even, trims_odd, cal, term_en, rx_rst):
+        blocks = self.blocks
+        start = self.word * WORD
+        self.grow(tx_words, tx_pw_codes, tx_oe)
+        events = [[] for _ in range(self.count)]
+        terminated = np.array(per_lane(term_en, self.count))
+
+        # pads of every lane over this word, against rx_term's own current
+        source = self.line_sources(start)
+        pads, self.pad_state = blocks.solve(source, PAD_STEP, bool(cal), self.pad_state)
+        pad_times = start + self.window
+        if self.pad_tail is not None:
+            pad_times = np.concatenate([self.pad_tail[0], pad_times])
+            pads = np.concatenate([self.pad_tail[1], pads], axis=1)
+        self.pad_tail = (pad_times[-TAIL_SAMPLES:], pads[:, -TAIL_SAMPLES:])
+
+        # ckd edges whose odd sample falls in this word, lane by lane
+        spans = []
+        for number, lane in enumerate(self.lanes):
+            phase = int(phase_codes[number])
+            even_offset = blocks.clock_latency + blocks.delay_even[phase] + lane.skew_s
+            odd_offset = blocks.clock_latency + blocks.delay_odd[phase] + lane.skew_s
+            first = self.next_edge[number]
+            if first is None:
+                first = int(math.ceil((start - odd_offset - blocks.aperture) / PERIOD))
+            last = max(first, int(math.ceil((start + WORD - odd_offset - blocks.aperture) / PERIOD)))
+            self.next_edge[number] = last
+            spans.append((first, last, even_offset, odd_offset))
+        width = max(last - first for first, last, _, _ in spans)
+        if width == 0:
+            self.word += 1
+            return events
+
+        # sampling instants, padded to the widest lane
+        times = np.empty((self.count, 2, width))
+        for number, (first, last, even_offset, odd_offset) in enumerate(spans):
+            edges = first + np.minimum(np.arange(width), max(last - first - 1, 0))
+            times[number, 0] = edges * PERIOD + even_offset
+            times[number, 1] = edges * PERIOD + odd_offset
+        sampled = self.inputs(times + blocks.aperture, pads, pad_times) * terminated[:, None, None]
+
+        # each comparator against its offset less the trim
+        offsets = np.array([[lane.offset_even_v, lane.offset_odd_v, lane.term_offset_v] for lane in self.lanes])
+        thresholds = np.stack([
+            blocks.threshold[np.asarray(trims_even, dtype=int)] + offsets[:, 0],
+            blocks.threshold[np.asarray(trims_odd, dtype=int)] + offsets[:, 1],
+        ], axis=1)
+        margin = sampled + offsets[:, 2, None, None] - thresholds[:, :, None]
+        decided = np.where(margin > blocks.resolution, 1, np.where(margin < -blocks.resolution, 0, -1))
+
+        for number, lane in enumerate(self.lanes):
+            first, last, _, _ = spans[number]
+            count = last - first
+            if count == 0:
+                continue
+            local = decided[number, :, :count]
+
+            # hold the last decision below the resolution
+            if (local < 0).any():
+                for side in range(2):
+                    for position in range(count):
+                        if local[side, position] < 0:
+                            local[side, position] = local[side, position - 1] if position else self.last[number][side]
+            self.last[number] = [int(local[0, -1]), int(local[1, -1])]
+            held = self.decisions[number].shape[1]
+            history = np.concatenate([self.decisions[number], local], axis=1)
+            self.decisions[number] = history[:, -8:]
+            if rx_rst:
+                self.counter[number] = None
+                continue
+
+            # divide ckd by 8 from the divider start state
+            if self.counter[number] is None:
+                self.counter[number] = lane.divider_state
+            counts = self.counter[number] + np.arange(count)
+            for position in np.nonzero(counts % 8 == 0)[0]:
+                # the word holds the eight decisions ahead of this edge
+                end = held + position
+                if end >= 8:
+                    # report each edge one word late, so that it always lies ahead of this call
+                    when = times[number, 0, position] + self.pipeline_words * WORD
+                    events[number].append((float(when - start),
+                                           int(history[0, end - 8:end] @ BIT_WEIGHTS),
+                                           int(history[1, end - 8:end] @ BIT_WEIGHTS)))
+            self.counter[number] += count
+        self.word += 1
+        self.trim_history()
+        return events
+
+    def trim_history(self):
+        keep = self.taps + 64
+        if self.levels.shape[1] > 4 * keep:
+            drop = self.levels.shape[1] - keep
+            drop -= drop % 16
+            self.levels = self.levels[:, drop:]
+            self.codes = self.codes[:, drop:]
+            self.dropped += drop

@@ -1,0 +1,239 @@
+"""Tests of the lane model"""
+
+import copy
+import math
+
+import numpy as np
+import pytest
+
+from farpel import model, prbs
+
+UI = 62.5e-12
+
+
+def synthetic_tables(rise=20e-12, delay=100e-12, swing=0.4, pole=0.5e-12, threshold_step=2e-3):
+    """A lane whose blocks are ideal: an exponential step, a unity linear stage, known timing."""
+    time = np.arange(0.0, 1.2e-9, 0.5e-12)
+    step = np.where(time > delay, swing * (1 - np.exp(-(time - delay) / rise)), 0.0)
+    pads = np.linspace(-1.0, 1.0, 201)
+    widths = np.arange(6e-12, 60e-12, 6e-12)
+
+    def shifted(delay):
+        return np.interp(time - delay, time, step, left=0.0)
+
+    dips = [(shifted(width) - step).tolist() for width in widths]
+    return {
+        "corner": "synthetic",
+        "vdd": 0.7,
+        "step": {
+            "time_s": time.tolist(),
+            "victim_pad_v": step.tolist(),
+            "crosstalk_pad_v": (0.01 * step).tolist(),
+            "source_ohm": (300.0 * (1 - np.exp(-time / 50e-12))).tolist(),
+            "dip_width_s": widths.tolist(),
+            "dip_pad_v": dips,
+        },
+        "term": {
+            "pad_v": pads.tolist(),
+            "out_v": pads.tolist(),
+            "current_a": (pads / 100.0).tolist(),
+            "pad_cal_v": pads.tolist(),
+            "current_cal_a": (pads / 50.0).tolist(),
+            "pole_s": pole,
+            "line_ohm": 183.0,
+        },
+        "pwm": {"c_s": [0.0] + [1e-12 * code for code in range(1, 32)], "delta_s": 0.0, "latency_s": 40e-12},
+        "sdelay": {
+            "d_even_s": [50e-12 + 2e-12 * code for code in range(64)],
+            "d_odd_s": [50e-12 + UI + 2e-12 * code for code in range(64)],
+        },
+        "clock": {"latency_s": 60e-12},
+        "cmp": {
+            "threshold_v": [threshold_step * (code - 32) for code in range(64)],
+            "resolution_v": 0.1e-3,
+            "aperture_s": 5e-12,
+        },
+        "fins": {"cmp_input": 24, "term_nmos": 200, "term_pmos": 200},
+    }
+
+
+def test_linear_stage_reproduces_the_step():
+    print("one step through an ideal linear stage")
+    tables = synthetic_tables(pole=0.05e-12)
+    bits = [0] * 40 + [1] * 40
+    time, value = model.comparator_waveform(tables, bits, 0)
+    swing = 0.4
+    after = time - 40 * UI
+    expected = -swing / 2 + np.where(after > 100e-12, swing * (1 - np.exp(-(after - 100e-12) / 20e-12)), 0.0)
+    window = (after > 0) & (after < 30 * UI)
+    assert np.max(np.abs(value[window] - expected[window])) < 0.01 * swing
+
+
+def test_complement_drains_a_run():
+    print("a complement pulls a long run back by its own width")
+    tables = synthetic_tables(rise=5e-12)
+    bits = [0] * 40 + [1] * 40
+    time, plain = model.comparator_waveform(tables, bits, 0)
+    _, emphasised = model.comparator_waveform(tables, bits, 20)
+    late = (time > 60 * UI) & (time < 75 * UI)
+    # the line swings 0.4 V from one level to the other for 20 ps of every UI
+    drop = np.mean(plain[late] - emphasised[late])
+    assert drop == pytest.approx(0.4 * 20e-12 / UI, rel=0.05)
+
+
+def test_eye_of_a_fast_line_is_fully_open():
+    print("eye of a line much faster than a UI")
+    tables = synthetic_tables(rise=2e-12)
+    bits = prbs.prbs(7, 200)
+    height, width = model.eye(tables, bits, 0, first=40, count=127)
+    assert height == pytest.approx(0.4, rel=0.05)
+    assert width > 0.8
+
+
+def test_slow_line_closes_the_eye_and_complement_opens_it():
+    print("eye of a slow line, plain and with complements")
+    tables = synthetic_tables(rise=90e-12)
+    bits = prbs.prbs(7, 300)
+    plain, _ = model.eye(tables, bits, 0, first=100, count=127)
+    emphasised, _ = model.eye(tables, bits, 24, first=100, count=127)
+    assert emphasised > plain
+
+
+def test_missing_table_fails():
+    print("a table without its step response")
+    tables = synthetic_tables()
+    del tables["step"]["victim_pad_v"]
+    with pytest.raises(model.TableError):
+        model.Blocks(tables)
+
+
+def test_garbled_tables_fail():
+    print("garbled and short tables")
+    for path, value in (
+        (("pwm", "c_s"), [1e-12] * 31),
+        (("sdelay", "d_even_s"), ["fast"] * 64),
+        (("cmp", "threshold_v"), [float("nan")] * 64),
+        (("term", "pole_s"), None),
+        (("step", "dip_pad_v"), [[0.0] * 10]),
+        (("step", "source_ohm"), [1.0, 2.0]),
+    ):
+        tables = synthetic_tables()
+        tables[path[0]][path[1]] = value
+        with pytest.raises(model.TableError):
+            model.Blocks(tables)
+
+
+def test_swapped_trim_table_fails():
+    print("a trim table whose sign is swapped")
+    tables = synthetic_tables()
+    tables["cmp"]["threshold_v"] = tables["cmp"]["threshold_v"][::-1]
+    with pytest.raises(model.TableError):
+        model.Blocks(tables)
+
+
+def calibration_decisions(link, trim):
+    """Majority of the even comparator of lane 1 with the pads shorted."""
+    ones = total = 0
+    for _ in range(6):
+        events = link.clock([0] * 8, [0] * 8, False, [20] * 8, [trim] * 8, [trim] * 8, True, True, False)
+        for _, even, _ in events[1]:
+            ones += bin(even).count("1")
+            total += 8
+    return ones / total
+
+
+def test_trim_moves_the_threshold_the_right_way():
+    print("calibration sees the offset and the trim cancels it")
+    tables = synthetic_tables()
+    params = [None, {"term_offset_v": 10e-3, "offset_even_v": 0.0, "offset_odd_v": 0.0}]
+    link = model.Link(tables, lane_params=params)
+    # threshold 2 mV a code, so 10 mV sits between codes 36 and 38
+    assert calibration_decisions(link, 32) == 1.0
+    link = model.Link(tables, lane_params=params)
+    assert calibration_decisions(link, 40) == 0.0
+
+
+def run_link(tables, words, pw_code=20, phase=None, lane_params=None):
+    link = model.Link(tables, lane_params=lane_params)
+    received = {lane: [] for lane in range(8)}
+    phase = [10] * 8 if phase is None else phase
+    for word in words:
+        events = link.clock([int(word)] * 8, [pw_code] * 8, True, phase, [32] * 8, [32] * 8, False, True, False)
+        for lane, found in enumerate(events):
+            for delay, even, odd in found:
+                assert 0.0 <= delay < 2e-9
+                received[lane].append((even, odd))
+    return received
+
+
+def interleaved(pairs):
+    stream = []
+    for even, odd in pairs:
+        for bit in range(8):
+            stream += [(even >> bit) & 1, (odd >> bit) & 1]
+    return np.array(stream)
+
+
+def test_comparator_picks_the_right_bits():
+    print("lane 0 receives a PRBS7 through the synthetic line")
+    tables = synthetic_tables(rise=10e-12)
+    sent = prbs.prbs(7, 16 * 40)
+    words = [int(sum(int(bit) << place for place, bit in enumerate(chunk))) for chunk in prbs.words(sent)]
+    received = run_link(tables, words)
+    stream = interleaved(received[0][4:])
+    assert stream.size > 300
+    # the received stream is the sent one with a fixed delay, in one of the two comparator orders
+    best = min(
+        int(np.count_nonzero(stream[: 254] != sent[shift : shift + 254]))
+        for shift in range(0, 160)
+    )
+    assert best == 0
+
+
+def test_one_event_a_word_per_lane_and_none_in_reset():
+    print("word clock events")
+    tables = synthetic_tables()
+    link = model.Link(tables)
+    for _ in range(3):
+        events = link.clock([0] * 8, [0] * 8, True, [0] * 8, [32] * 8, [32] * 8, False, True, True)
+        assert all(not found for found in events)
+    counts = np.zeros(8)
+    for _ in range(10):
+        events = link.clock([0] * 8, [0] * 8, True, [0] * 8, [32] * 8, [32] * 8, False, True, False)
+        counts += [len(found) for found in events]
+    assert np.all(counts >= 8) and np.all(counts <= 10)
+
+
+def test_lane_zero_is_the_twin_and_the_others_are_drawn():
+    print("lane parameters")
+    tables = synthetic_tables()
+    link = model.Link(tables, seed=3)
+    first = link.lanes[0]
+    assert (first.skew_s, first.offset_even_v, first.term_offset_v, first.divider_state) == (0.0, 0.0, 0.0, 0)
+    skews = [lane.skew_s for lane in link.lanes[1:]]
+    assert all(abs(skew) <= UI / 2 for skew in skews) and len(set(skews)) == 7
+    again = model.Link(tables, seed=3)
+    assert [lane.as_dict() for lane in again.lanes] == [lane.as_dict() for lane in link.lanes]
+    override = model.Link(tables, seed=3, lane_params=[None, {"skew_s": 1e-12}])
+    assert override.lanes[1].skew_s == 1e-12
+    assert override.lanes[2].as_dict() == link.lanes[2].as_dict()
+
+
+def test_offset_sigma_follows_the_fins():
+    print("offset sigma from the fin counts")
+    tables = synthetic_tables()
+    blocks = model.Blocks(tables)
+    assert blocks.sigma_cmp == pytest.approx(math.sqrt(2) * 15e-3 / math.sqrt(24))
+    wider = copy.deepcopy(tables)
+    wider["fins"]["cmp_input"] = 96
+    assert model.Blocks(wider).sigma_cmp == pytest.approx(blocks.sigma_cmp / 2)
+
+
+def test_margin_estimate_shrinks_with_noise():
+    print("bathtub estimate")
+    tables = synthetic_tables(rise=15e-12)
+    quiet = model.timing_margin_ui(tables, 0, noise_v=1e-3, jitter_s=1e-12)
+    noisy = model.timing_margin_ui(tables, 0, noise_v=20e-3, jitter_s=1e-12)
+    jittery = model.timing_margin_ui(tables, 0, noise_v=1e-3, jitter_s=5e-12)
+    assert 0.3 < quiet <= 1.0
+    assert noisy < quiet and jittery < quiet
