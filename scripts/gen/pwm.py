@@ -15,44 +15,54 @@ def inv(name, i, o, k, why, kp=None):
     net(o)
 
 L.append("* tx_pwm: complement window generator")
-L.append(".subckt tx_pwm ck8 ck8b code4 code3 code2 code1 code0 ckr ckrb p pb vdd vss")
+L.append(".subckt tx_pwm ck8 ck8b code4 code3 code2 code1 code0 ckr ckrb ckc ckcb vdd vss")
 L.append("")
 L.append("* buffer the code bits")
 for k in range(5):
     inv(f"cb{k}", f"code{k}", f"cb{k}", 2, "static, drives the switch gates")
     inv(f"ct{k}", f"cb{k}", f"ct{k}", 2, "static, drives the switch gates")
 L.append("")
-L.append("* flag code 0")
-prev = "vdd"
+L.append("* flag nonzero codes")
+prev = "vss"
 for k in range(5):
-    nxt = "enb" if k == 4 else f"enb_s{k}"
-    dev(f"enbp{k}", "p", nxt, f"ct{k}", prev, 1, "static NOR, minimum size")
+    nxt = "en" if k == 4 else f"en_s{k}"
+    dev(f"enn{k}", "n", nxt, f"cb{k}", prev, 3, "static NAND of the inverted bits, five high")
     net(nxt)
     prev = nxt
 for k in range(5):
-    dev(f"enbn{k}", "n", "enb", f"ct{k}", "vss", 1, "static NOR, minimum size")
-inv("en", "enb", "en", 1, "static, minimum size")
+    dev(f"enp{k}", "p", "en", f"cb{k}", "vdd", 2, "static NAND, one leg lifts en within 50 ps")
+inv("enb", "en", "enb", 2, "static, drives two selects")
 L.append("")
 
 # stage table: driver fins, cross-couple fins, loads (bit, switch fins, nmos cap fins, pmos cap fins, delay)
 stages = [
-    (2, 1, [(4, 16, 16, 17, "19.3")]),
+    (4, 1, []),
+    (2, 1, [(4, 7, 7, 8, "9.5")]),
     (3, 1, []),
-    (5, 2, [(1, 4, 4, 5, "2.6"), (0, 2, 2, 2, "1.35")]),
-    (2, 1, [(3, 7, 7, 7, "9.4")]),
-    (3, 1, [(2, 6, 6, 6, "5.1")]),
+    (5, 2, [(1, 4, 4, 4, "1.9"), (0, 2, 2, 2, "1.0")]),
+    (3, 1, []),
+    (2, 1, [(3, 7, 7, 8, "8.2")]),
+    (3, 1, [(2, 4, 4, 4, "3.3")]),
+    (2, 1, [(4, 7, 7, 7, "9.2")]),
+    (3, 1, []),
     (12, 3, []),
 ]
 drv_why = {
-    0: "weak driver, the bit 4 load sets the delay",
-    1: "restores the edge between the bit 4 and bit 0/1 nodes",
-    2: "strong driver keeps the bit 0 step near 1.3 ps",
-    3: "weak driver, the bit 3 load sets the delay",
-    4: "weak driver, the bit 2 load sets the delay",
-    5: "drives the window gates and the ckr path",
+    0: "buffers the clock input",
+    1: "weak driver, the first bit 4 load sets the delay",
+    2: "restores the edge between the bit 4 and bit 0/1 nodes",
+    3: "strong driver keeps the bit 0 step near 1 ps",
+    4: "keeps the bit 3 stage off the bit 0/1 node",
+    5: "weak driver, the bit 3 load sets the delay",
+    6: "weak driver, the bit 2 load sets the delay",
+    7: "weak driver, the second bit 4 load sets the delay",
+    8: "restores the edge ahead of the output stage",
+    9: "drives the ckr and ckc selectors",
 }
-xc_why = {0: "averages the rise and fall of the bit 4 node", 1: "a third of the driver", 2: "a third of the driver",
-          3: "averages the rise and fall of the bit 3 node", 4: "a third of the driver", 5: "a quarter of the driver, aligns the window gate inputs"}
+xc_why = {0: "a quarter of the driver", 1: "averages the rise and fall of the bit 4 node", 2: "a third of the driver",
+          3: "a third of the driver", 4: "a third of the driver", 5: "averages the rise and fall of the bit 3 node",
+          6: "a third of the driver", 7: "averages the rise and fall of the bit 4 node", 8: "a third of the driver",
+          9: "a quarter of the driver, aligns the selector inputs"}
 titles = {("d", ""): "delay ck8 through the switched loads",
           ("d", "b"): "delay ck8b the same way",
           ("r", ""): "copy the ck8 line with every switch off",
@@ -69,9 +79,11 @@ for line in ("d", "r"):
                 if line == "d":
                     dev(f"{ln}sn", "n", node, f"ct{bit}", ln, ms, f"bit {bit} switch, about {ps} ps when on")
                     dev(f"{ln}sp", "p", node, f"cb{bit}", ln, ms, f"bit {bit} switch, about {ps} ps when on")
+                    dev(f"{ln}z", "n", ln, f"cb{bit}", "vss", 1, "parks the load at vss while the switch is off")
                 else:
                     dev(f"{ln}sn", "n", node, "vss", ln, ms, f"held off, copies the bit {bit} switch")
                     dev(f"{ln}sp", "p", node, "vdd", ln, ms, f"held off, copies the bit {bit} switch")
+                    dev(f"{ln}z", "n", ln, "vdd", "vss", 1, "parks the load at vss, copies the delayed line at code 0")
                 dev(f"{ln}cn", "n", "vss", ln, "vss", mcn, f"bit {bit} gate load")
                 dev(f"{ln}cp", "p", "vdd", ln, "vdd", mcp, f"bit {bit} gate load" + (", one fin more trims the weight" if mcp != mcn else ""))
                 net(ln)
@@ -86,49 +98,38 @@ for line in ("d", "r"):
 
 N = len(stages)
 r, rb, d, db = f"r{N}", f"rb{N}", f"d{N}", f"db{N}"
-kg, kgp = 8, 9
-L.append("* open p while the replica and delayed lines differ")
-L.append("* The replica net r6 sits next to the output in every opening stack, so the window opens on the replica edge alone.")
-dev("pn_a1", "n", "pn", r, "pn_a", kg, "opens p at a rising r6")
-dev("pn_a2", "n", "pn_a", db, "vss", kg, "same as the stacked partner")
-dev("pn_b1", "n", "pn", rb, "pn_b", kg, "opens p at a falling r6")
-dev("pn_b2", "n", "pn_b", d, "vss", kg, "same as the stacked partner")
-dev("pn_c1", "p", "pn", db, "pn_c", kgp, "closes p at a rising d6, one fin more than the nmos matches the edges")
-dev("pn_c2", "p", "pn_c", rb, "vdd", kgp, "same as the stacked partner")
-dev("pn_d1", "p", "pn", d, "pn_d", kgp, "closes p at a falling d6")
-dev("pn_d2", "p", "pn_d", r, "vdd", kgp, "same as the stacked partner")
-dev("pn_k", "p", "pn", "en", "vdd", 1, "holds pn high at code 0, outweighs the sliver of two equal edges")
-net("pn", "pn_a", "pn_b", "pn_c", "pn_d")
+ks, ksp, kd, kdp = 6, 7, 6, 7
+L.append("* take ckr from the replica line")
+L.append(f"* Every output node has one live and one idle two-high branch, so {r} and {d} see")
+L.append("* equal loads and ckr and ckc leave through identical stages.")
+for node, line, other in (("kn", r, d), ("kbn", rb, db)):
+    dev(f"{node}_n1", "n", node, line, f"{node}_s", ks, "two high like the ckc selector")
+    dev(f"{node}_n2", "n", f"{node}_s", "vdd", "vss", ks, "always on, copies the code-0 select")
+    dev(f"{node}_p1", "p", node, line, f"{node}_u", ksp, "two high like the ckc selector, one fin more than the nmos matches the edges")
+    dev(f"{node}_p2", "p", f"{node}_u", "vss", "vdd", ksp, "always on, copies the code-0 select")
+    dev(f"{node}_n3", "n", node, other, f"{node}_t", kd, "idle branch, loads the delayed line like the replica")
+    dev(f"{node}_n4", "n", f"{node}_t", "vss", "vss", kd, "always off")
+    dev(f"{node}_p3", "p", node, other, f"{node}_v", kdp, "idle branch, loads the delayed line like the replica")
+    dev(f"{node}_p4", "p", f"{node}_v", "vdd", "vdd", kdp, "always off")
+    net(node, f"{node}_s", f"{node}_u", f"{node}_t", f"{node}_v")
 L.append("")
-L.append("* open pb the same way")
-dev("pbn_a1", "p", "pbn", rb, "pbn_a", kgp, "opens pb at a rising r6")
-dev("pbn_a2", "p", "pbn_a", d, "vdd", kgp, "same as the stacked partner")
-dev("pbn_b1", "p", "pbn", r, "pbn_b", kgp, "opens pb at a falling r6")
-dev("pbn_b2", "p", "pbn_b", db, "vdd", kgp, "same as the stacked partner")
-dev("pbn_c1", "n", "pbn", d, "pbn_c", kg, "closes pb at a rising d6")
-dev("pbn_c2", "n", "pbn_c", r, "vss", kg, "same as the stacked partner")
-dev("pbn_d1", "n", "pbn", db, "pbn_d", kg, "closes pb at a falling d6")
-dev("pbn_d2", "n", "pbn_d", rb, "vss", kg, "same as the stacked partner")
-dev("pbn_k", "n", "pbn", "enb", "vss", 1, "holds pbn low at code 0")
-net("pbn", "pbn_a", "pbn_b", "pbn_c", "pbn_d")
-L.append("")
-L.append("* copy the opening stacks for ckr and ckrb")
-ka, kap = 6, 7
-for node, src, what in (("kn", r, "ckr"), ("kbn", rb, "ckrb")):
-    dev(f"{node}_n1", "n", node, src, f"{node}_s", ka, f"two fins under the window gate, aligns {what} with the opening of p")
-    dev(f"{node}_n2", "n", f"{node}_s", "vdd", "vss", ka, "always on, copies the stacked partner")
-    dev(f"{node}_p1", "p", node, src, f"{node}_u", kap, f"two fins under the window gate, aligns {what} with the opening of pb")
-    dev(f"{node}_p2", "p", f"{node}_u", "vss", "vdd", kap, "always on, copies the stacked partner")
-    dev(f"{node}_dn", "n", node, "vss", f"{node}_s", kg, "off, copies the second window branch")
-    dev(f"{node}_dp", "p", node, "vdd", f"{node}_u", kgp, "off, copies the second window branch")
-    dev(f"{node}_k", "p", node, "vdd", "vdd", 1, "off, copies the code-0 keeper")
-    net(node, f"{node}_s", f"{node}_u")
+L.append("* take ckc from the delayed line, or from the replica at code 0")
+L.append("* At code 0 ckc and ckr come from the same node, so no window opens whatever the")
+L.append("* mismatch between the two lines.")
+for node, line, other in (("kc", d, r), ("kbc", db, rb)):
+    dev(f"{node}_n1", "n", node, line, f"{node}_s", ks, "delayed branch, live for codes 1 to 31")
+    dev(f"{node}_n2", "n", f"{node}_s", "en", "vss", ks, "code-0 select, static")
+    dev(f"{node}_p1", "p", node, line, f"{node}_u", ksp, "delayed branch, one fin more than the nmos matches the edges")
+    dev(f"{node}_p2", "p", f"{node}_u", "enb", "vdd", ksp, "code-0 select, static")
+    dev(f"{node}_n3", "n", node, other, f"{node}_t", kd, "replica branch, live at code 0")
+    dev(f"{node}_n4", "n", f"{node}_t", "enb", "vss", kd, "code-0 select, static")
+    dev(f"{node}_p3", "p", node, other, f"{node}_v", kdp, "replica branch, live at code 0")
+    dev(f"{node}_p4", "p", f"{node}_v", "en", "vdd", kdp, "code-0 select, static")
+    net(node, f"{node}_s", f"{node}_u", f"{node}_t", f"{node}_v")
 L.append("")
 L.append("* drive the outputs")
-inv("p", "pn", "p", 6, "tx_mux2 input, about 1.5 fF")
-inv("pb", "pbn", "pb", 6, "tx_mux2 input, about 1.5 fF")
-inv("ckr", "kn", "ckr", 6, "tx_mux2 input, about 1.5 fF")
-inv("ckrb", "kbn", "ckrb", 6, "tx_mux2 input, about 1.5 fF")
+for node, port in (("kn", "ckr"), ("kbn", "ckrb"), ("kc", "ckc"), ("kbc", "ckcb")):
+    inv(port, node, port, 10, "drives two tx_mux2 inverters, about 3.2 fF")
 L.append("")
 L.append("* add the wire loads")
 for n in nets:

@@ -1,23 +1,31 @@
 # tx_mux2 half-rate mux
 
-tx_mux2 interleaves the even and odd streams from tx_ser16 into the 16 Gb/s line signal on the replica clock ckr of tx_pwm, and inserts the complement window p at the start of every UI. It retimes both streams with TSPC latches on ckr, selects one of four gates with the pair (ckr, p), and drives outp and outn as full-swing complements into the tx_driver inputs.
+tx_mux2 interleaves the even and odd streams from tx_ser16 into the 16 Gb/s line signal and puts the complement at the start of every UI. It retimes both streams with TSPC latches on the replica clock ckr of tx_pwm, and it drives outp and outn as full-swing complements into the tx_driver inputs. The complement is not a pulse anywhere inside the mux. It exists only as the overlap of two clocks, ckr and the delayed clock ckc, in the stacks that drive the outputs.
 
 ```
-.subckt tx_mux2 even odd ckr ckrb p pb outp outn vdd vss
+.subckt tx_mux2 even odd ckr ckrb ckc ckcb outp outn vdd vss
 ```
 
 ## Output function
 
-| ckr | p | outp |
+ckc lags ckr by c(code), so after every ckr edge there is a window of c in which the two clocks differ.
+
+| ckr | ckc | outp |
 |---|---|---|
-| high | low | e1, the even bit of this UI |
-| high | high | NOT o2, the complement of the odd bit sent before this UI |
-| low | low | o1, the odd bit of this UI |
+| high | low | NOT o2, the complement of the odd bit sent before this UI |
+| high | high | e1, the even bit of this UI |
 | low | high | NOT e2, the complement of the even bit sent before this UI |
+| low | low | o1, the odd bit of this UI |
 
-outn is always the complement of outp. p opens at every ckr edge, so at a ckr edge the output moves from the gate of one bit to the complement gate of the same bit, whether the next bit repeats or toggles. When p closes, the output moves to the next bit, which for a toggling bit is the level it already has. With code 0, p stays low and the output is plain NRZ that switches on the ckr edges.
+outn is always the complement of outp. At a ckr edge the output moves to the complement of the bit before, whether the next bit repeats or toggles, and at the ckc edge it moves to the next bit, which for a toggling bit is the level it already has. At code 0 tx_pwm drives ckc from the replica line, the two clocks switch together, and the output is plain NRZ that switches on the ckr edges.
 
-Each state has one NAND3 a side, fed by the buffered selects and the retimed bit or its complement. A NAND2 pair and a NOR2 merge the four states into x and xb, a 3-fin cross-coupled pair aligns x with xb, and 12-fin inverters drive outp and outn. The selects pass through one 4-fin inverter each, and every select port also drives a second 4-fin inverter (the latch clock buffers on ckr and ckrb, matching dummies on p and pb), so tx_pwm sees four equal loads.
+## Output stage
+
+The four clock ports go through one 24-fin inverter each (early from ckr, late from ckc, and their complements). Each output has two halves, one for each level of early. A half has a 40-fin switch on early next to the output, shared by its two states, and below it one 20-fin switch on late and one 20-fin data transistor for each state, in both the pull-down and the pull-up network. The early switch is twice as wide as a late switch because each late phase drives twice as many gates, which gives all four clock nets the same load and keeps the lag between them equal to c.
+
+A short window therefore moves charge onto the driver input through one stack instead of passing through a chain of gates, so the equivalent width at the driver input grows from code 0 without a threshold. A toggle and the start of a complement are made by the same early switch, which keeps Δ small. The data transistors sit at the rails and are static while a state lasts.
+
+Each clock port also drives a 4-fin inverter: the latch clock buffers on ckr and ckrb and matching dummies on ckc and ckcb, so tx_pwm sees four equal loads.
 
 ## Retiming
 
@@ -33,34 +41,32 @@ Both streams are captured when ckr falls, that is d(0) after the ck8 falling edg
 | ho2 | ckr high | o1 | odd bit while ckr is low |
 | lo2 | ckr low | o2 | complement window after the rising ckr edge |
 
-even and odd must be stable from 8 ps before to 1 ps after the falling ckr edge, and may change at any other time. With the present tx_pwm (d(0) of 46 to 48 ps), that allows them to change from 13 ps before to 102 ps after the ck8 rising edge. This window was found by moving the launch parameter of the tx_mux2 bench: the streams pass without error with their edges 9.3 ps before or 0.7 ps after a falling ckr edge, and fail with edges 6.3 ps or 2.3 ps before it.
+even and odd must be stable from 8 ps before to 1 ps after the falling ckr edge, and may change at any other time. With the present tx_pwm, whose ckr follows ck8 by 67 ps at tt and 89 ps at ss (table below), that allows them to change from 5 to 121 ps after the ck8 rising edge at tt and from 28 to 144 ps at ss. This window was found by moving the launch parameter of the tx_mux2 bench: the streams pass without error with their edges 9.3 ps before or 0.7 ps after a falling ckr edge, and fail with edges 6.3 ps or 2.3 ps before it.
 
 ## Results
 
-Schematic results at tt_0p70v_25c from benches/blocks/tx_mux2_tb.sp, with tx_pwm at code 20 (p 23.9 ps wide, d(0) 46.3 ps, p 0.2 to 0.3 ps after ckr) and the tx_driver as load, its pads on 150 fF and 50 Ω to mid-rail. The stream is 64 bits of PRBS7.
+The figures of the output stage come from the pwm bench, which runs tx_pwm, tx_mux2 and the tx_driver on the route for every code (schematic, `python -m farpel.pwm --corner CORNER`). The pulse-width figures themselves are in the results of that bench.
+
+| figure | tt_0p70v_25c | ss_0p665v_105c | ff_0p735v_0c |
+|---|---|---|---|
+| ck8 crossing to ckr crossing, d(0) | 67.0 ps | 89.0 ps | 54.7 ps |
+| ck8 crossing to data edge at the driver input, code 0 | 79.0 ps | 104.5 ps | 64.8 ps |
+| data-edge delay over codes 0 to 31 | 77.2 to 81.3 ps | 102.2 to 107.4 ps | 63.1 to 66.5 ps |
+| Δ, complement start less data edge, largest over the full-swing codes | 1.27 ps | 1.50 ps | 1.06 ps |
+| driver-input edges, 20 to 80%, median over the run | 12.0 to 12.3 ps | 15.7 to 16.0 ps | 11.1 to 11.2 ps |
+
+The tx_mux2 bench at tt (code 20, the tx_driver as load) gives these figures.
 
 | figure | value |
 |---|---|
-| Δ, repeated minus toggling bit, rising ckr, rising outp | 0.29 ps |
-| Δ, rising ckr, falling outp | 0.27 ps |
-| Δ, falling ckr, rising outp | 0.29 ps |
-| Δ, falling ckr, falling outp | 0.22 ps |
-| spread of the edge delay within one kind | 0.13 ps |
-| delay from the rising ckr crossing to the outp−outn crossing | 34.1 ps |
-| delay from the falling ckr crossing | 35.0 ps |
-| complement width at outp−outn | 23.7 ps |
-| outp and outn mid-rail crossing skew, worst edge | 0.96 ps |
-| bit and complement errors, code 20 and code 0 | 0 and 0 (62 UIs each) |
-| energy at code 20, including the tx_driver inputs | 11.0 fJ a bit |
-| energy at code 0 | 4.5 fJ a bit |
+| input capacitance of ckr, ckrb, ckc and ckcb (charge of one edge) | 3.21 to 3.24 fF each |
+| input capacitance of even | 0.20 fF |
+| load on outp from the tx_driver input | 2.29 fF |
+| energy at code 20, including the tx_driver inputs | 14.5 fJ a bit |
+| energy at code 0 | 12.2 fJ a bit |
+| tx_pwm energy at code 20 | 21.6 fJ a bit |
 
-Δ follows the alignment of p with ckr at the ports. With stand-in ckr and p sources shifted against each other, Δ stayed within ±1 ps for p rising from 4 ps before to 2 ps after ckr, and reached −3.4 ps with p 5.9 ps early.
-
-| input | capacitance (charge of one edge) |
-|---|---|
-| ckr, ckrb, p, pb | 0.91 fF each |
-| even, odd | 0.20 fF |
-| load on outp from the tx_driver input | 2.6 fF |
+The data edge moves with the code because the late switch changes state while a toggle is still under way when c is shorter than an edge. Its delay is longest near code 5 and shortest at code 31, and the model reads it for every code.
 
 ## Running the bench
 
@@ -68,4 +74,6 @@ Schematic results at tt_0p70v_25c from benches/blocks/tx_mux2_tb.sp, with tx_pwm
 .venv/bin/python -m farpel.sim benches/blocks/tx_mux2_tb.sp --corner tt_0p70v_25c --dir $PWD/build/sim/<tag>/<run>
 ```
 
-Give --dir as an absolute path. The bench starts from zero (uic) because tx_pwm has no operating point that converges. A second copy of the mux runs at code 0 on the same ckr, through taps that load all four tx_pwm outputs alike. The bench prints the tx_pwm timing, the input capacitances, Δ for each kind of edge, the delays, the complement width, the crossing skew and the bit errors of both copies. It takes about 210 CPU seconds.
+Give --dir as an absolute path. The bench starts from zero (uic) because tx_pwm has no operating point that converges. A second copy of the mux runs at code 0 with ckr on both clock pairs, through taps that load all four tx_pwm outputs alike. The bench prints the tx_pwm timing, the input capacitances, Δ for each kind of edge, the delays, the complement width, the crossing skew and the bit errors of both copies.
+
+Note that its edge analysis looks for the output crossing from 12 ps after the ckr crossing on, which suited the 34 ps delay of the first output stage. The present stage answers about 12 ps after ckr, so that search misses the edge, and the bench's Δ, delays, skew and bit checks are not valid until the search starts earlier. The pwm bench gives Δ and the delays meanwhile.
