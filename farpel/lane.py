@@ -19,7 +19,11 @@ UI = 62.5e-12
 PERIOD = 2 * UI
 WORD = 16 * UI
 LEVELS = ["tx.sp", "rx.sp", "clock.sp", "lane.sp"]
-CODES = ROOT / "benches" / "lane_codes.toml"
+CODE_NAMES = ("pw_code", "phase_code", "trim_even", "trim_odd")
+# PRBS15 seed of the aggressor. Only 128 bits are checked, and some PRBS15 stretches of that
+# length hold fewer than 50 edges, so the seed is one whose every 128-bit window starting
+# in its first 100 bits holds 60 to 72 edges.
+AGGRESSOR_SEED = 0x27
 # a one-fin inverter and its wire, from the rx_sdelay input stage
 SDELAY_INPUT_F = 0.3e-15
 
@@ -64,10 +68,14 @@ def netlist_path(workdir, behavioural=()):
     return path
 
 
-def load_codes(corner):
-    with open(CODES, "rb") as handle:
-        table = tomllib.load(handle)
-    return table.get(corner, table["default"])
+def check_codes(codes):
+    missing = [name for name in CODE_NAMES if name not in codes]
+    if missing:
+        raise ValueError(f"lane codes lack {', '.join(missing)}")
+    widths = {"pw_code": 5, "phase_code": 6, "trim_even": 6, "trim_odd": 6}
+    for name, width in widths.items():
+        code_bits(codes[name], width)
+    return {name: int(codes[name]) for name in CODE_NAMES}
 
 
 def code_bits(value, width):
@@ -119,6 +127,7 @@ class Stimulus:
         self.rx_release = rx_release
         self.word_delay = word_delay
         self.stop = stop
+        self.aggressor_start = first_edge + 30e-12
 
     def first_word_clock(self):
         # every stage is held at zero, so ck4, ck2 and ck1 rise together on the first ck8 edge after release
@@ -172,7 +181,7 @@ def build_deck(header, netlist, codes, stimulus, aggressor_bits, random_start=No
         lines.append(f"Cd{bit} d{bit} 0 1f")
 
     lines += ["", "* aggressor pair, own driver and PRBS15"]
-    agg_start = stimulus.first_edge + 30e-12
+    agg_start = stimulus.aggressor_start
     agg_times = [0.0] + [agg_start + UI * k for k in range(1, len(aggressor_bits))]
     agg_levels = ["{vdd}" if b else "0" for b in aggressor_bits]
     agg_inverse = ["0" if b else "{vdd}" for b in aggressor_bits]
@@ -232,7 +241,9 @@ def build_deck(header, netlist, codes, stimulus, aggressor_bits, random_start=No
     saves = [
         "v(xlane.xrx.tp)", "v(xlane.xrx.tn)", "v(xlane.xtx.mp)", "v(xlane.xtx.mn)",
         "v(xlane.xtx.ckr)", "v(rxck1)", "v(txck1)", "v(agg_txp)", "v(agg_txn)",
-        "v(xlane.xrx.ckd)", "v(xlane.txp)", "v(xlane.txn)",
+        "v(xlane.xrx.ckd)", "v(xlane.xrx.ckdb)", "v(xlane.xrx.de)", "v(xlane.xrx.do)", "v(xlane.xrx.ck4)",
+        "v(xlane.xrx.xdme.sck)", "v(xlane.xrx.xdmo.sck)",
+        "v(xlane.txp)", "v(xlane.txn)", "v(agg_inp)", "v(agg_inn)",
         "i(vtx)", "i(vrx)", "i(vck)",
     ]
     saves += [f"v(qe{bit})" for bit in range(8)] + [f"v(qo{bit})" for bit in range(8)]
@@ -240,7 +251,7 @@ def build_deck(header, netlist, codes, stimulus, aggressor_bits, random_start=No
         "",
         "* run",
         "* the switched-load nodes of the delay lines float in DC, so the run starts from",
-        "* zero with the supplies up and settles well before the resets release",
+        "* zero with the supplies up and settles before the resets release",
         ".options method=gear rshunt=1e12",
         f".save {' '.join(saves)}",
         f".tran 0.5p {stimulus.stop:.4e} 0 1p uic",
@@ -319,13 +330,25 @@ def line_start(time, differential, checked_bits, earliest, latest, step=UI / 4):
     return grid[0] + (first + int(np.argmax(score))) * step
 
 
+def first_checked_word(edges, settings):
+    """Index of the first checked word clock edge: the last checked_words edges are judged."""
+    first = edges.size - settings["checked_words"]
+    if first < 1:
+        raise sim.SimError(
+            f"the RX word clock gave {edges.size} words, fewer than the "
+            f"{settings['checked_words']} checked and one ahead of them"
+        )
+    return first
+
+
 def compare_words(data, sent, vdd, settings):
     """Received bits against those sent, in whichever comparator order matches best.
 
-    Returns the word clock edges and (start, errors, checked, order).
+    Returns the word clock edges and (start, errors, checked, order). A PRBS repeats, so
+    start is the first of the equally good alignments; measure picks the one the timing gives.
     """
     edges, even, odd = received_words(data, vdd, settings["sample_delay"])
-    skip = settings["skip_words"] * 16
+    skip = first_checked_word(edges, settings) * 16
     best = None
     for order, (first, second) in (("even_first", (even, odd)), ("odd_first", (odd, even))):
         received = bitcheck.interleave(first.reshape(-1), second.reshape(-1))
@@ -335,13 +358,31 @@ def compare_words(data, sent, vdd, settings):
     return edges, best
 
 
+def repeats(sent, start, count):
+    """Every start in sent whose count bits equal those from start."""
+    sent = bitcheck.check_bits(sent, "sent")
+    if start < 0 or count <= 0 or start + count > sent.size:
+        raise bitcheck.BitError("the window runs outside the sent stream")
+    window = sent[start : start + count]
+    return np.array(
+        [index for index in range(sent.size - count + 1) if np.array_equal(sent[index : index + count], window)]
+    )
+
+
+def nearest(candidates, estimate):
+    candidates = np.asarray(candidates)
+    if candidates.size == 0:
+        raise sim.SimError("no alignment to choose from")
+    return int(candidates[np.argmin(np.abs(candidates - estimate))])
+
+
 def comparator_eye(data, edges, checked_bits, settings):
     """Eye of the differential comparator input over the checked bits: (height, width, start)."""
     time = data["time"]
     differential = data["v(xlane.xrx.tp)"] - data["v(xlane.xrx.tn)"]
 
     # the checked bits reach the comparators before the word clock edge that delivers them
-    decided = edges[settings["skip_words"]]
+    decided = edges[first_checked_word(edges, settings)]
     t0 = line_start(time, differential, checked_bits, decided - 4 * WORD, decided + settings["sample_delay"])
     coarse = t0 - UI / 2
     if coarse < time[0] or coarse + (len(checked_bits) + 1) * UI > time[-1]:
@@ -349,28 +390,97 @@ def comparator_eye(data, edges, checked_bits, settings):
     return eye.best_eye(time, differential, checked_bits, coarse)
 
 
-def measure(data, stimulus, sent, vdd, codes, settings):
+def victim_launch(time, out, clock_edges, lag, sent, estimate, window=5e-12):
+    """Time at which sent bit 0 crosses at the driver input, taken back from later data edges.
+
+    Each clock edge launches one bit that reaches the driver input lag later. estimate is a
+    rough sent index of the bit on clock_edges[0] and only picks among alignments one PRBS
+    period apart. Returns (time, sent index of the bit on clock_edges[0]).
+    """
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    if clock_edges.size < 3:
+        raise sim.SimError("too few clock edges to read the driver input")
+
+    # read the bit of each UI just ahead of the next launch
+    levels = sample(time, out, clock_edges[1:] + lag - 3e-12) > 0
+    tx_bits = levels.astype(np.uint8)
+    first, errors, _ = bitcheck.align(sent, tx_bits, 0)
+    if errors:
+        raise sim.SimError(f"the driver input differs from the bits sent in {errors} of {tx_bits.size} UI")
+    index = nearest(repeats(sent, first, tx_bits.size), estimate)
+
+    # take every data edge back to bit 0
+    crossings = waves.crossings(time, out, 0.0)
+    offsets = []
+    for position in range(1, tx_bits.size):
+        if tx_bits[position] == tx_bits[position - 1]:
+            continue
+        expected = clock_edges[position] + lag
+        found = crossings[(crossings >= expected - window) & (crossings < expected + window)]
+        if found.size == 0:
+            raise sim.SimError(f"no data edge at the driver input near {expected:.4e} s")
+        offsets.append(found[0] - (index + position) * UI)
+    if not offsets:
+        raise sim.SimError("the driver input carries no data edge")
+    return float(np.mean(offsets)), index
+
+
+def aggressor_launch(time, differential, first_boundary):
+    """Time at which aggressor bit 0 crosses at its driver input.
+
+    Bit k leaves the source at first_boundary + k UI, so each crossing is taken back by
+    its own whole number of UI and the median is kept.
+    """
+    crossings = waves.crossings(time, differential, 0.0)
+    crossings = crossings[crossings > first_boundary + UI / 2]
+    if crossings.size < 2:
+        raise sim.SimError("the aggressor driver input does not switch")
+    counts = np.round((crossings - first_boundary) / UI)
+    return float(first_boundary + np.median(crossings - first_boundary - counts * UI))
+
+
+def measure(data, stimulus, sent, vdd, codes, settings, aggressor_bits):
     time = data["time"]
     figures = {}
 
-    # compare words
+    # compare the last words received
     edges, (start, errors, checked, order) = compare_words(data, sent, vdd, settings)
     figures["bits_checked"] = checked
     figures["bit_errors"] = errors
-    note(f"{checked} bits checked, {errors} errors, {order}, sent bit {start} first")
 
-    # checked span at the word clock
-    first_word = settings["skip_words"]
-    span_start = edges[first_word]
-    span_stop = edges[-1]
-    span_words = int(round((span_stop - span_start) / WORD))
+    # whole checked words at the word clock
+    first_word = first_checked_word(edges, settings)
+    span_start = edges[first_word - 1]
+    span_words = int(round((edges[-1] - span_start) / WORD))
     span_stop = span_start + span_words * WORD
+
+    # launch of the victim bits at the driver input
+    out = data["v(xlane.xtx.mp)"] - data["v(xlane.xtx.mn)"]
+    ckr_edges = waves.crossings(time, data["v(xlane.xtx.ckr)"], vdd / 2)
+    ckr_edges = ckr_edges[(ckr_edges > span_start) & (ckr_edges < span_stop - UI)]
+    if ckr_edges.size < 3:
+        raise sim.SimError("the TX replica clock does not run through the checked words")
+    lag = edge_lag(time, out, ckr_edges)
+    word_clock = waves.crossings(time, data["v(txck1)"], vdd / 2, +1)
+    word_clock = word_clock[word_clock > stimulus.tx_release]
+    if word_clock.size == 0:
+        raise sim.SimError("the TX word clock never rose after the reset release")
+    # word k reaches the driver input within a few UI of TX word clock edge k
+    estimate = (ckr_edges[0] + lag - word_clock[0]) / UI
+    victim_zero, _ = victim_launch(time, out, ckr_edges, lag, sent, estimate)
 
     # eye at the comparator input over the checked bits
     checked_bits = np.asarray(sent[start : start + checked])
     height, width, where = comparator_eye(data, edges, checked_bits, settings)
     figures["eye_height_mv"] = round(height * 1e3, 2)
     figures["eye_width_ui"] = round(width, 3)
+
+    # place the checked bits in the sent stream by their time on the line
+    start = nearest(repeats(sent, start, checked), (where - victim_zero) / UI)
+    settling = settings["settling_words"] * 16
+    if start < settling:
+        raise sim.SimError(f"only {start} bits were sent ahead of the checked bits, fewer than {settling}")
+    note(f"{checked} bits checked, {errors} errors, {order}, sent bit {start} first")
 
     # aggressor edges during the checked bits
     agg = data["v(agg_txp)"] - data["v(agg_txn)"]
@@ -389,11 +499,7 @@ def measure(data, stimulus, sent, vdd, codes, settings):
     figures["energy_pj_per_bit"] = round(per_bit["vtx"] + per_bit["vrx"] + per_bit["vck"] / 8, 4)
 
     # complement skew at the driver input
-    out = data["v(xlane.xtx.mp)"] - data["v(xlane.xtx.mn)"]
-    ckr_edges = waves.crossings(time, data["v(xlane.xtx.ckr)"], vdd / 2)
-    ckr_edges = ckr_edges[(ckr_edges > span_start) & (ckr_edges < span_stop - UI)]
-    if codes["pw_code"] > 0 and ckr_edges.size > 2:
-        lag = edge_lag(time, out, ckr_edges)
+    if codes["pw_code"] > 0:
         tx_bits = transmitted_bits(time, out, ckr_edges, lag)
         starts = ckr_edges[:-1] + lag - 5e-12
         delta = waves.complement_skew(starts, time, out, tx_bits[:-1], tx_bits[1:], 10e-12)
@@ -403,38 +509,56 @@ def measure(data, stimulus, sent, vdd, codes, settings):
     figures["phase_code"] = codes["phase_code"]
     figures["trim_even_code"] = codes["trim_even"]
     figures["trim_odd_code"] = codes["trim_odd"]
-    return figures, {"order": order, "start": start, "eye_start": where}
+
+    # aggressor timing for the model, measured at both driver inputs
+    aggressor_input = data["v(agg_inp)"] - data["v(agg_inn)"]
+    aggressor_zero = aggressor_launch(time, aggressor_input, stimulus.aggressor_start)
+    detail = {
+        "sent": [int(bit) for bit in sent],
+        "start": start,
+        "checked": checked,
+        "aggressor_bits": [int(bit) for bit in aggressor_bits],
+        "aggressor_delay_s": aggressor_zero - victim_zero,
+        "order": order,
+        "eye_start_s": where,
+        "victim_bit0_s": victim_zero,
+        "aggressor_bit0_s": aggressor_zero,
+    }
+    return figures, detail
 
 
+# The last checked word reaches the word clock about 0.6 ns before the end at tt and ss,
+# and 43 to 44 bits are sent ahead of the first checked bit, so 11 words is the shortest run.
 SETTINGS = {
-    "words": 13,
-    "skip_words": 3,
+    "words": 11,
+    "checked_words": 8,
+    "settling_words": 2,
     "first_edge": 40e-12,
-    "tx_release_periods": 8,
-    "rx_release": 1.6e-9,
+    "tx_release_periods": 2,
+    "rx_release": 0.9e-9,
     "word_delay": 300e-12,
     "sample_delay": 500e-12,
+    "tail": 0.8e-9,
 }
 
 
-def run_lane(corner, workdir, codes=None, random_start=None, settings=None, keep_raw=True,
-             behavioural=()):
+def run_lane(corner, workdir, codes, random_start=None, settings=None, keep_raw=True, behavioural=()):
     settings = dict(SETTINGS, **(settings or {}))
+    codes = check_codes(codes)
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    codes = codes or load_codes(corner)
     vdd = sim.corners()[corner]["vdd"]
 
     # words run past the end of the simulation, so every received bit has its sent twin
     stimulus_words = prbs.words(prbs.prbs(7, (settings["words"] + 4) * 16))
     tx_release = settings["first_edge"] + settings["tx_release_periods"] * PERIOD + UI
-    stop = tx_release + (settings["words"] + 1.5) * WORD
+    stop = tx_release + settings["words"] * WORD + settings["tail"]
     stimulus = Stimulus(
         stimulus_words, settings["first_edge"], tx_release, settings["rx_release"],
         settings["word_delay"], stop,
     )
     sent = stimulus_words.reshape(-1)
-    aggressor_bits = prbs.prbs(15, int(stop / UI) + 4, seed=0x5A5A)
+    aggressor_bits = prbs.prbs(15, int(stop / UI) + 4, seed=AGGRESSOR_SEED)
 
     header = sim.header_path(corner, workdir)
     netlist = netlist_path(workdir, behavioural)
@@ -443,8 +567,9 @@ def run_lane(corner, workdir, codes=None, random_start=None, settings=None, keep
     note(f"running the lane at {corner}, {settings['words']} words, codes {codes}")
     started = clock.process_time()
     log, cpu = sim.run(deck, workdir, raw="lane.raw")
+    note(f"ngspice done after {cpu:.0f} CPU seconds, measuring")
     data = sim.read_raw(workdir / "lane.raw")
-    figures, detail = measure(data, stimulus, sent, vdd, codes, settings)
+    figures, detail = measure(data, stimulus, sent, vdd, codes, settings, aggressor_bits)
     figures["cpu_seconds"] = round(cpu + clock.process_time() - started, 1)
     if not keep_raw:
         (workdir / "lane.raw").unlink()
@@ -455,20 +580,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="farpel.lane")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_0p70v_25c"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--pw", type=int, required=True, help="tx_pwm code, 0 to 31")
+    parser.add_argument("--phase", type=int, required=True, help="rx_sdelay code, 0 to 63")
+    parser.add_argument("--trim-even", type=int, required=True, help="trim of the even comparator, 0 to 63")
+    parser.add_argument("--trim-odd", type=int, required=True, help="trim of the odd comparator, 0 to 63")
     parser.add_argument("--random-start", type=int, default=None, help="seed of random divider start states")
-    parser.add_argument("--pw", type=int, default=None)
-    parser.add_argument("--phase", type=int, default=None)
     parser.add_argument(
         "--behavioural", nargs="?", const="all", default="",
         help="behavioural stand-ins for all leaves or a comma-separated list, for bench work only",
     )
     args = parser.parse_args(argv)
     workdir = Path(args.dir or ROOT / "build" / "lane" / args.corner)
-    codes = load_codes(args.corner)
-    if args.pw is not None:
-        codes["pw_code"] = args.pw
-    if args.phase is not None:
-        codes["phase_code"] = args.phase
+    codes = {"pw_code": args.pw, "phase_code": args.phase, "trim_even": args.trim_even, "trim_odd": args.trim_odd}
     stand_ins = leaf_cells() if args.behavioural == "all" else [c for c in args.behavioural.split(",") if c]
     figures, detail = run_lane(args.corner, workdir, codes, args.random_start, behavioural=stand_ins)
     for name, value in figures.items():

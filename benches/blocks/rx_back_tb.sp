@@ -261,6 +261,55 @@ while word <= 23
   let word = word + 1
 end
 
+* time the shift and capture edges of both copies against their inputs
+* Edges repeat every ckd period, so each input crossing is taken modulo 125 ps from one
+* clock edge. Setup is the time from a crossing to the next edge, hold from an edge to
+* the next crossing, the worst over the run after the first release.
+let period = 125p
+foreach copy even odd
+  meas tran tsck when v(x{$copy}.sck)=$&half rise=1 td=$&later
+  meas tran tload when v(x{$copy}.load)=$&half rise=1 td=$&later
+  let shift_setup = period
+  let shift_hold = period
+  let capture_setup = period
+  let capture_hold = period
+
+  * shift clock against the delayed d
+  let j = 1
+  while j <= 40
+    meas tran td when v(x{$copy}.dshift)=$&half cross=$&j td=$&later
+    let tau = td - tsck - floor((td - tsck) / period) * period
+    let shift_hold = tau lt shift_hold ? tau : shift_hold
+    let shift_setup = (period - tau) lt shift_setup ? (period - tau) : shift_setup
+    let j = j + 1
+  end
+
+  * capture edge against the stage buffers
+  foreach stage 0 1 2 3 4 5 6 7
+    let j = 1
+    while j <= 16
+      meas tran ts when v(x{$copy}.s{$stage}b)=$&half cross=$&j td=$&later
+      let tau = ts - tload - floor((ts - tload) / period) * period
+      let capture_hold = tau lt capture_hold ? tau : capture_hold
+      let capture_setup = (period - tau) lt capture_setup ? (period - tau) : capture_setup
+      let j = j + 1
+    end
+  end
+
+  let sck_after = (tsck - tckd0 - floor((tsck - tckd0) / period) * period) * 1e12
+  let load_after = (tload - tckd0 - floor((tload - tckd0) / period) * period) * 1e12
+  let shift_setup_ps = shift_setup * 1e12
+  let shift_hold_ps = shift_hold * 1e12
+  let capture_setup_ps = capture_setup * 1e12
+  let capture_hold_ps = capture_hold * 1e12
+  echo {$copy}_sck_rise_after_ckd_ps = $&sck_after
+  echo {$copy}_load_rise_after_ckd_ps = $&load_after
+  echo {$copy}_shift_setup_ps = $&shift_setup_ps
+  echo {$copy}_shift_hold_ps = $&shift_hold_ps
+  echo {$copy}_capture_setup_ps = $&capture_setup_ps
+  echo {$copy}_capture_hold_ps = $&capture_hold_ps
+end
+
 * average the supply over eight words
 let after = tfirst1 + 2.5n
 meas tran tfrom when v(ck1)=$&half rise=1 td=$&after

@@ -1,11 +1,11 @@
 # Lane codes at the typical corner
 
-Until the training logic runs on the model, the lane bench takes its pulse-width and
-phase codes from benches/lane_codes.toml. They were chosen with the transistor lane at
-tt_0p70v_25c (`python -m farpel.lane --pw N --phase M`), 13 words a run and 176 bits
-checked, trims at mid-scale (32). The eye is the differential comparator input over the
-checked bits. These runs used the first divider sizing, which moves only the word clocks,
-not the data or sampling path.
+Before training on the model set the lane's codes, they were chosen with the transistor
+lane at tt_0p70v_25c (`python -m farpel.lane --pw N --phase M`, then with 13 words a run
+and 176 bits checked), trims at mid-scale (32). The eye is the differential comparator
+input over the checked bits. These runs used the first divider sizing, which moves only
+the word clocks, not the data or sampling path. The lane bench now takes all four codes
+on its command line (`--pw`, `--phase`, `--trim-even`, `--trim-odd`) or from training.
 
 ## Sampling phase
 
@@ -28,4 +28,5 @@ At phase code 17:
 Code 20 opens the eye most, so the lane runs at pulse-width code 20 and phase code 17. The
 complement widths are the tx_pwm block bench's crossing figures. Only these three codes
 were run, so the optimum may lie one or two codes either side of 20. The slow and fast
-corners use the same codes, which were not swept there.
+corners used the same codes until training set them. The phase sweep at the slow corner
+is in the note Lane errors at the slow corner after the divider resize.

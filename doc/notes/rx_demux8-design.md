@@ -1,6 +1,6 @@
 # rx_demux8 receive demultiplexer
 
-rx_demux8 turns the 8 Gb/s output of one comparator into eight bits at 1 GHz. Each copy shifts d into an eight-stage shift register on a delayed copy of its own sampling clock. Once a ck1 period, at a falling edge of ck4, it copies all eight stages into a static output register. A lane has two copies on one rx_clkdiv. The even copy gets ck8 = ckd and the odd copy ck8 = ckdb, and both share ck4, ck2 and ck1. The circuit has 208 devices. All figures below are schematic figures at tt_0p70v_25c.
+rx_demux8 turns the 8 Gb/s output of one comparator into eight bits at 1 GHz. Each copy shifts d into an eight-stage shift register on a delayed copy of its own sampling clock. Once a ck1 period, at a falling edge of ck4, it copies all eight stages into a static output register. A lane has two copies on one rx_clkdiv. The even copy gets ck8 = ckd and the odd copy ck8 = ckdb, and both share ck4, ck2 and ck1. The circuit has 220 devices. All figures below are schematic figures at tt_0p70v_25c unless a corner is named.
 
 ## Ports
 
@@ -19,7 +19,7 @@ ck8b is left in the port list so that the lane netlist stays as specified. Becau
 
 ## Operation
 
-The shift clock sck is ck8 inverted through nine stages. It rises 48 ps after the falling edge of ck8, which is 110 ps after the comparator's clock edge. d changes 10 to 50 ps after that edge and again 135 ps after it at the earliest, so d is taken late in its bit, about 25 ps before its next change can start. The shift register is made of clocked-inverter (C2MOS) master-slave stages on sck and its complement. Stage 0 holds the newest bit, and each stage output passes through a minimum inverter before it reaches the capture register. The inverter keeps the capture gates off the shift nodes, which float for half a clock period (see Capture gate on a floating shift node).
+The shift clock sck is ck8 inverted through nine stages. It rises 48 ps after the falling edge of ck8, which is 110 ps after the comparator's clock edge. d first passes six minimum inverters, which delay it by stages of the same kind, so the shift edge stays near the middle of each bit at every corner (see Lane errors at the slow corner after the divider resize). The shift register is made of clocked-inverter (C2MOS) master-slave stages on sck and its complement. Stage 0 holds the newest bit, and each stage output passes through a minimum inverter before it reaches the capture register. The inverter keeps the capture gates off the shift nodes, which float for half a clock period (see Capture gate on a floating shift node).
 
 The capture window is open while ck1 is high and ck2 and ck4 are low. ck2 and ck1 last moved one ckd period before the ck4 edge that opens the window, so the window opens on a falling ck4 edge alone, once per ck1 period. The capture register is a static master-slave register that loads on the opening edge. q changes 43 ps after that ck4 edge and then holds for 1 ns. While rst holds the divider outputs low the window stays closed and q keeps its last word, so the first ck1 rising edge after a release still sees an old word and the second sees the first new one. If rst rises while ck1 is high, q may take one more word as the divider outputs fall.
 
@@ -92,8 +92,23 @@ Both drive the two copies as in the lane. ckd and ckdb come from 10 ps source ed
 
 rx_demux8_tb.sp also prints the pin capacitances and the internal shift and capture times. Its parameter divshift moves the three stand-in clocks together. Words stayed correct with divshift from -15 to +30 ps and failed at -20 and +35 ps in 10 ns runs. rx_back_tb.sp prints the divider delays and the power of rx_clkdiv. Both start from zero with `uic`, because the operating point of these decks does not converge.
 
-## Limits
+## Corners and limits
 
-Only the typical corner was run. The shift clock delay scales with device speed while the half period of ck8 does not, so at ss_0p665v_105c d is taken closer to its next change. With the 1.38 delay factor of the slow corner, the estimate is 5 to 10 ps before the earliest change of d, if the comparator's shortest delay scales the same way. The capture window depends on the sum of the rx_clkdiv and rx_demux8 delays, so it scales with them. No mismatch or wire doubling was run.
+rx_back_tb.sp was run at every corner after the slow-corner fix, which delays d by six inverters and puts the capture edge about 5 ps later. It prints the margins from the last input crossing to each clock edge (setup) and from the edge to the next crossing (hold), taken at the input of the shift register and at the capture gates.
 
-The divider delays and latencies above were measured with the first divider sizing. The dividers were later resized for their real loads, which moved ck4, ck2 and ck1 about 20, 40 and 55 ps earlier (see the note on divider output sizing).
+| figure (rx_back_tb.sp) | tt_0p70v_25c | ss_0p665v_105c | ff_0p735v_0c |
+|---|---|---|---|
+| ck4 falling after ckd | 23.6 ps | 32.4 ps | 18.5 ps |
+| capture edge after ckd | 47.8 ps | 64.4 ps | 38.0 ps |
+| even shift register, setup and hold | 31.0, 54.1 ps | 40.1, 44.7 ps | 25.5, 59.8 ps |
+| odd shift register, setup and hold | 31.3, 53.8 ps | 40.4, 44.4 ps | 25.8, 59.4 ps |
+| even capture, setup and hold | 38.6, 75.6 ps | 21.9, 86.8 ps | 47.9, 69.0 ps |
+| odd capture, setup and hold | 100.8, 15.3 ps | 84.4, 26.5 ps | 110.0, 8.5 ps |
+| q change after ck1 rising | 377 to 379 ps | 378 to 384 ps | 376 to 378 ps |
+| words checked, bit errors | 21, 0 | 21, 0 | 21, 0 |
+| two rx_demux8 and rx_clkdiv | 111.1 µW | 103.5 µW | 124.4 µW |
+| CPU time | 402 s | 600 s | 626 s |
+
+The d stand-in of the bench switches 8 to 51 ps after its clock, which makes its shift setup pessimistic against the transistor comparator's 10 to 17 ps. The odd capture hold at ff is the smallest margin in this bench, and in the lane the even capture setup at ss is smaller still (see Lane errors at the slow corner after the divider resize).
+
+The tt figures in the sections above were measured before that fix and with the first divider sizing. The dividers were later resized for their real loads, which moved ck4, ck2 and ck1 about 20, 40 and 55 ps earlier (see the note on divider output sizing), and the fix added about 5 ps between the falling ck4 edge and the capture edge. The capture window depends on the sum of the rx_clkdiv and rx_demux8 delays. No mismatch or wire doubling was run.
