@@ -20,8 +20,8 @@ vlow vlow 0 {vdd}
 vhi hi 0 {vdd}
 
 * 8 GHz clock with 10 ps edges into the clock tx_driver
-vcka cka 0 pulse(0.7 0 55p 10p 10p 52.5p 125p)
-vckb ckbin 0 pulse(0 0.7 55p 10p 10p 52.5p 125p)
+vcka cka 0 pulse({vdd} 0 55p 10p 10p 52.5p 125p)
+vckb ckbin 0 pulse(0 {vdd} 55p 10p 10p 52.5p 125p)
 Ndrvan txin cka 0 0 nmos_lvt l=20n nfin=8
 Ndrvap txin cka vdd vdd pmos_lvt l=20n nfin=10
 Ndrvbn txinb ckbin 0 0 nmos_lvt l=20n nfin=8

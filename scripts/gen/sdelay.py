@@ -1,8 +1,8 @@
 # writes circuits/rx_sdelay.sp
 from common import device_line, wire_line, write_generated
 
-SEG_SW, SEG_LD, B1_LD, B0_LD = 2, 17, 4, 5
-PLAN = ["b0", "-", "b1a", "b1b", "-", "D"] + [f"s{k}" for k in range(1, 16)] + ["-", "-"]
+SEG_SW, SEG_LD, B1_LD, B0_LD = 2, 6, 4, 5
+PLAN = ["b0", "-", "b1a", "b1b", "-", "Da", "Db"] + [f"s{k}{half}" for k in range(1, 16) for half in "ab"] + ["-", "-"]
 L = []
 w = L.append
 
@@ -95,8 +95,10 @@ for side, cin, pre, out in (("a", "ck", "s", "ckd"), ("b", "ckb", "sb", "ckdb"))
     w(f"* enter the {cin} line")
     inv(f"{side}in", cin, f"{pre}0", 2, 3, "about 0.3 fF on each spine tap")
     wire(f"{pre}0")
-    labels = {1: "load code0 and code1, apart from each other", 6: "load a dummy segment ahead of segment 1",
-              7: "switch the thermometer segments", 22: "isolate segment 15 from the buffers"}
+    labels = {PLAN.index("b0") + 1: "load code0 and code1, apart from each other",
+              PLAN.index("Da") + 1: "load a dummy segment ahead of segment 1",
+              PLAN.index("s1a") + 1: "switch the thermometer segments, each split over two stages",
+              PLAN.index("s15b") + 2: "isolate segment 15 from the buffers"}
     for k, item in enumerate(PLAN, start=1):
         node = f"{pre}{k}"
         if k in labels:
@@ -105,20 +107,21 @@ for side, cin, pre, out in (("a", "ck", "s", "ckd"), ("b", "ckb", "sb", "ckdb"))
         if item == "-":
             inv(f"{side}st{k}", f"{pre}{k-1}", node, 2, 3, "unloaded, keeps neighbouring loads apart")
         else:
-            inv(f"{side}st{k}", f"{pre}{k-1}", node, 2, 3, "sets 8.4 ps a segment, pmos wider for equal rise and fall")
+            inv(f"{side}st{k}", f"{pre}{k-1}", node, 2, 3, "loaded stage, pmos wider for equal rise and fall")
         wire(node)
         if item == "b0":
             tgload(f"{side}bit0", node, f"{pre}yb0", "code0", "c0b", 1, B0_LD, "one fin", "one code step")
         elif item in ("b1a", "b1b"):
             tgload(f"{side}bit1{item[2]}", node, f"{pre}yb1{item[2]}", "code1", "c1b", 1, B1_LD,
                    "one fin", "half of two code steps, one half on each edge direction")
-        elif item == "D":
-            tgload(f"{side}dummy", node, f"{pre}yd", "vdd", "vss", SEG_SW, SEG_LD,
+        elif item in ("Da", "Db"):
+            tgload(f"{side}dummy{item[1]}", node, f"{pre}yd{item[1]}", "vdd", "vss", SEG_SW, SEG_LD,
                    "always on", "loaded neighbour for segment 1, as every later segment has")
         elif item.startswith("s"):
-            seg = int(item[1:])
-            tgload(f"{side}seg{seg}", node, f"{pre}y{seg}", TT[seg], TB[seg], SEG_SW, SEG_LD,
-                   "switch RC well below the edge time", "four code steps")
+            seg, half = int(item[1:-1]), item[-1]
+            tgload(f"{side}seg{seg}{half}", node, f"{pre}y{seg}{half}", TT[seg], TB[seg], SEG_SW, SEG_LD,
+                   "switch RC well below the edge time",
+                   "half of four code steps, so no node is slow enough to narrow a shortened pulse")
     w("")
     w("* buffer the output")
     inv(f"{side}buf1", f"{pre}{last}", f"{pre}{last+1}", 3, 4, "taper, ratio trims the ckd duty cycle")

@@ -1,25 +1,28 @@
 # writes benches/blocks/rx_sdelay_tb.sp
 from common import write_generated
 
-RAMP, HOLD, CHANGE = 375e-12, 500e-12, 40e-12
+# Hold every code for five periods, so the measured edge leaves the line (d(63) is
+# about 430 ps at ss) before the next code change.
+PERIODS = 5
+RAMP, HOLD, CHANGE = PERIODS * 125e-12, PERIODS * 125e-12, 40e-12
 EDGE = 20e-12
 ramp = list(range(64))
 steps = list(range(63, 30, -4))         # 63 59 ... 31
-t_ramp_end = CHANGE + 64 * RAMP           # 16.04 ns
-t_end = t_ramp_end + len(steps) * HOLD    # 24.04 ns
+t_ramp_end = CHANGE + 64 * RAMP
+t_end = t_ramp_end + len(steps) * HOLD
 
 def bit_pwl(bit):
     pts = [(0.0, None)]
     times = [CHANGE + k * RAMP for k in range(64)] + [t_ramp_end + m * HOLD for m in range(len(steps))]
     codes = ramp + steps
     prev = (codes[0] >> bit) & 1
-    out = [f"0 {0.7 if not prev else 0}"]   # the bench inverter flips the level
+    out = [f"0 {'{vdd}' if not prev else 0}"]   # the bench inverter flips the level
     for t, code in zip(times[1:], codes[1:]):
         level = (code >> bit) & 1
         if level != prev:
             a, b = t - EDGE / 2, t + EDGE / 2
-            out.append(f"{a*1e12:.0f}p {0.7 if not prev else 0}")
-            out.append(f"{b*1e12:.0f}p {0.7 if not level else 0}")
+            out.append(f"{a*1e12:.0f}p {'{vdd}' if not prev else 0}")
+            out.append(f"{b*1e12:.0f}p {'{vdd}' if not level else 0}")
             prev = level
     return out
 
@@ -39,8 +42,8 @@ w("vdut vdut 0 {vdd}")
 w("vhi hi 0 {vdd}")
 w("")
 w("* 8 GHz pair through a driver and one spine section")
-w("vcka cka 0 pulse(0.7 0 55p 10p 10p 52.5p 125p)")
-w("vckb ckbin 0 pulse(0 0.7 55p 10p 10p 52.5p 125p)")
+w("vcka cka 0 pulse({vdd} 0 55p 10p 10p 52.5p 125p)")
+w("vckb ckbin 0 pulse(0 {vdd} 55p 10p 10p 52.5p 125p)")
 w("Ndrvan ckdrv cka 0 0 nmos_lvt l=20n nfin=6")
 w("Ndrvap ckdrv cka vdd vdd pmos_lvt l=20n nfin=7")
 w("Ndrvbn ckbdrv ckbin 0 0 nmos_lvt l=20n nfin=6")
@@ -89,7 +92,7 @@ let dly = vector(64)
 let skew = vector(64)
 let k = 0
 while k < 64
-  let n = 3*k + 2
+  let n = {PERIODS}*k + 2
   meas tran tck when v(ck)=$&half rise=$&n
   meas tran tckd when v(ckd)=$&half rise=$&n
   meas tran tckdb when v(ckdb)=$&half fall=$&n
@@ -135,7 +138,7 @@ let m = 0
 while m < {len(steps)}
   let code = 63 - 4*m
   let t0 = {t_ramp_end*1e12:.0f}p + m*{HOLD*1e12:.0f}p
-  let n = 194 + 4*m
+  let n = {64 * PERIODS + 2} + {PERIODS}*m
   meas tran tr when v(ck)=$&half rise=$&n
   meas tran tf when v(ck)=$&half fall=$&n
   meas tran tdr when v(ckd)=$&half rise=$&n
@@ -143,8 +146,8 @@ while m < {len(steps)}
   let dh = (tdr - tr)*1e12
   let duty_in = (tf - tr - period/2)*1e12
   let duty = (tdf - tdr - period/2)*1e12
-  let t1 = t0 + 250p
-  let t2 = t0 + 500p
+  let t1 = t0 + {(PERIODS - 2) * 125}p
+  let t2 = t0 + {PERIODS * 125}p
   meas tran q integ i(vdut) from=$&t1 to=$&t2
   let e_fj = -q*2*half/2*1e15
   echo "held code $&code: d = $&dh ps, ckd duty error = $&duty ps (ck $&duty_in ps), energy = $&e_fj fJ/period"
@@ -160,8 +163,8 @@ let cin_ck_ff = qin/(2*half)*1e15
 echo "measuring half periods under 4-code steps"
 let minhigh = 1
 let minlow = 1
-let r = 193
-while r < 224
+let r = {64 * PERIODS + 1}
+while r < {64 * PERIODS + 1 + len(steps) * PERIODS - 5}
   let r1 = r + 1
   meas tran ta when v(ckd)=$&half rise=$&r
   meas tran tb when v(ckd)=$&half fall=$&r
