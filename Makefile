@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CORNER ?= tt_0p70v_25c
 
-.PHONY: all setup lane lane-start lane-behavioural channel test pytest signoff clean
+.PHONY: all setup lane lane-start lane-behavioural model logic pwm sdelay clock tables model-fit crossed-corners channel test pytest signoff clean
 
 all: test
 
@@ -16,17 +16,51 @@ $(VENV)/.installed: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# typical lane on transistors, figures printed
+# block tables, training on the model, then the transistor lane at lane 0's codes
 lane: setup
-	$(PY) -m farpel.lane --corner $(CORNER) --dir build/lane/$(CORNER)
+	$(PY) -m farpel.bench lane --corner $(CORNER) --dir build/lane/$(CORNER)
 
-# the same lane from random divider start states
+# block tables and training on the model only
+model: setup
+	$(PY) -m farpel.bench model --corner $(CORNER) --dir build/model/$(CORNER)
+
+# the logic bench, cocotb on Icarus
+logic: setup
+	$(PY) -m farpel.logic_bench
+
+# committed corner tables of the logic bench, from their generator
+CORNERS := tt_0p70v_25c ss_0p665v_105c ff_0p735v_0c
+tables: setup
+	for corner in $(CORNERS); do \
+		$(PY) -m farpel.tables --corner $$corner --out tests/cases/tables/$$corner.json || exit 1; done
+
+# transistor lane at pulse-width codes 16 and 22 at tt, against the model
+model-fit: setup
+	for code in 16 22; do \
+		$(PY) -m farpel.lane --corner tt_0p70v_25c --pw $$code --phase 17 --trim-even 32 --trim-odd 32 \
+			--dir $(CURDIR)/build/fit/pw$$code || exit 1; done
+	$(PY) scripts/plot_model_fit.py --tables tests/cases/tables/tt_0p70v_25c.json \
+		--run build/fit/pw16 16 --run build/fit/pw22 22
+
+# every block's bench at the crossed corners, outside CI
+crossed-corners: setup
+	$(PY) scripts/crossed_corners.py
+
+# block benches at one corner
+pwm sdelay clock: setup
+	signoff sim signoff/farpel.toml $@ --corner $(CORNER)
+
+# the transistor lane from random divider start states, at given codes
+PW ?= 20
+PHASE ?= 17
 lane-start: setup
-	$(PY) -m farpel.lane --corner $(CORNER) --random-start 7 --dir build/lane/$(CORNER).start7
+	$(PY) -m farpel.lane --corner $(CORNER) --pw $(PW) --phase $(PHASE) --trim-even 32 --trim-odd 32 \
+		--random-start 7 --dir build/lane/$(CORNER).start7
 
 # the lane on behavioural stand-ins, for bench work only
 lane-behavioural: setup
-	$(PY) -m farpel.lane --corner $(CORNER) --behavioural --dir build/lane/$(CORNER).behavioural
+	$(PY) -m farpel.lane --corner $(CORNER) --pw $(PW) --phase $(PHASE) --trim-even 32 --trim-odd 32 \
+		--behavioural --dir build/lane/$(CORNER).behavioural
 
 # netlists and benches from their generators in scripts/gen
 GENERATORS := $(filter-out scripts/gen/common.py,$(wildcard scripts/gen/*.py))

@@ -24,15 +24,16 @@ carries the fix is built in this tree and which test or run covers it.
      - The switched loads of tx_pwm and rx_sdelay are transistor gates, so only the
        0.15 fF wire loads take cspread. Typical targets are set from the measured device
        factors (rx_sdelay at least 122 ps, c(31) 37 to 39 ps).
-     - Built in tx_pwm and rx_sdelay. The pwm and sdelay benches at three corners are not
-       built yet.
+     - Built in tx_pwm and rx_sdelay. The pwm and sdelay benches run at all three corners
+       in sign-off.
    * - DR2
      - The delay line spans more than one UI, so the error-free phases form two runs one
        UI apart. Scoring by the count of open codes centres the phase in the closed band.
      - Blocks lanes_trained and the PRBS rows.
      - Score the longest contiguous run, prefer runs that touch neither end, clamp the fine
        pass, and give rx_sdelay 1.5 UI at ff.
-     - Logic bench cases with a split eye and two eye copies. Not built yet.
+     - Built in train_search. Logic bench cases eye_split, eye_two_copies and
+       eye_two_copies_narrow (model). The span at ff comes from the sdelay bench.
    * - DR3
      - After the trim search the shorted input is exactly zero and the simulators have no
        noise, so an output-toggle test never ends on a healthy comparator.
@@ -40,14 +41,15 @@ carries the fix is built in this tree and which test or run covers it.
      - Bracket test: the majority output at the final code and the next code must differ.
        An end at code 0 or 63 without a sign change, or a search past its clock count,
        sets the timed-out error.
-     - Logic bench, good lanes and the beyond-range lane. Not built yet.
+     - Built in offset_cal. Logic bench cases train_tt, train_ss, train_ff and
+       beyond_trim_high, beyond_trim_low (model).
    * - DR4
      - With a bit offset k a received word is the tail of one sent word and the head of
        the next, so no rotation of one word aligns it unless k is 0.
      - Blocks lanes_trained once the final check runs.
      - word_align picks 16 consecutive bits from the previous and current words.
-     - Logic bench over offsets 0 to 15. Not built yet. The lane bench compares the
-       interleaved bit stream at any bit offset.
+     - Built in word_align. Logic bench case word_offsets covers offsets 0 to 15 (model).
+       The lane bench compares the interleaved bit stream at any bit offset.
    * - DR5
      - A reset that stops only the first divider stage leaves the later TSPC stages in
        their power-up state, so lane word clocks can start up to 750 ps apart.
@@ -61,28 +63,31 @@ carries the fix is built in this tree and which test or run covers it.
      - Blocks prbs7_errors_typical for about half the seeds.
      - Model lane 0 is the twin of the transistor lane, and the lane bench takes lane 0's
        codes.
-     - Not built yet. The lane bench takes codes from a recorded sweep at typical.
+     - Built. The lane bench trains eight lanes on the model at its own corner and runs
+       the transistor lane at lane 0's codes, at every corner.
    * - DR7
      - The complement window opened d(0) plus a gate after the raw clock on which the mux
        switched, so a complement lasted c plus Delta before a toggle and c before a repeat.
      - Costs margin, risks model_eye_height_agreement.
      - tx_pwm brings out its replica clock ckr, tx_mux2 selects on it and latches the
        previous bit, and Delta stays within 2 ps.
-     - Built. The lane bench prints Delta at the tx_driver input. The pwm bench is not
-       built yet.
+     - Built. The pwm bench prints Delta at the loaded tx_driver input at every corner, and
+       the model takes it.
    * - DR8
      - A backward jump of the sampling code releases edges already in rx_sdelay at code-0
        speed and shortens one ckd half period enough to slip a divider.
      - Costs the retiming margin.
      - Serpentine phase order and at most 4 codes of change a word clock.
-     - rx_sdelay block bench with 4-code steps. Logic assertion not built yet.
+     - rx_sdelay block bench with 4-code steps. The phase stepper of the logic, with a
+       monitor on every logic bench case, and the fault phase_step_down.
    * - DR9
      - Counting only the lane runs left out block benches, model benches, wire2x and fault
        reruns, which bring CI to 60 to 94 minutes on 2 cores.
      - Costs CI time.
      - Codes stepped inside one transient, seeds as copies in one deck, wire2x at the slow
        corner only, faults on short benches, a CPU line for each bench.
-     - The lane bench prints its CPU seconds. Other benches not built yet.
+     - Every bench prints its CPU seconds, and the README lists them. The wire2x bench is
+       not built yet.
    * - R1
      - PRBS is self-synchronising and every shift of it is the same sequence, so the
        training data cannot reveal the word boundary and lanes can set done split across
@@ -90,14 +95,15 @@ carries the fix is built in this tree and which test or run covers it.
      - Blocks correct user data with every row passing.
      - After training the transmitting die repeats a 16-bit marker whose rotations all
        differ, commanded over the sideband, and word_align takes its offset from it.
-     - Logic bench comparing non-PRBS words with those sent. Not built yet.
+     - Built in word_align with the marker 0xED14. Logic bench case word_offsets compares
+       user words with those sent (model).
    * - R2
      - Retiming eight lanes into one word clock: a lane can lead lane 0 by 418 ps on one
        wake-up and lag by 418 ps on another at ss, leaving about 164 ps of capture window.
      - Corrupts words after some wake-ups.
      - A four-word buffer a lane, written by its own ck1 and read by the word clock, with
        the pointers centred after training.
-     - Logic bench with leading and lagging lanes. Not built yet.
+     - Built in retime. Logic bench case skew_lead_lag (model).
    * - R3
      - Shorting the inputs removes the termination's differential feedback, so the offset
        calibrated shorted is about 2.4 times the offset present with data, and trim
@@ -113,7 +119,8 @@ carries the fix is built in this tree and which test or run covers it.
      - Eye below 0.5 UI on lanes 1 to 7 with the rows passing.
      - Spend the fine phases at both ends of each candidate's run and score the distance
        between the ends. Check all eight lanes' widths on the model.
-     - Logic bench and model. Not built yet.
+     - Built in train_search. Logic bench case tie_wider_eye, a stand-in lane with a
+       0.4 UI and a 0.55 UI eye of equal coarse score (model).
    * - R5
      - The pulse-width rows use the delay between the delayed and replica clock
        crossings, not the complement as transmitted, so uneven edges through the window
@@ -122,4 +129,51 @@ carries the fix is built in this tree and which test or run covers it.
      - For every code, measure the complement's equivalent width (area over swing) at
        the loaded tx_driver input, and take the step, reversal and minimum-width figures
        and the model's c(code) from it.
-     - pwm bench. Not built yet. The tx_pwm block bench prints the equivalent width of p.
+     - Built. The pwm bench takes every pulse-width figure from the equivalent width at
+       the loaded tx_driver input, at every corner, and the model takes c(code) from the
+       same measurement. tx_mux2 now forms the complement by the overlap of two clocks,
+       so a short window no longer dies in a chain of gates.
+   * - DR10
+     - The trim codes span about 145 mV while the eye at the comparator input is 456 to
+       756 mV, so a phase against offset-code scan is clipped at the trim range and its
+       height cannot agree with the eye.
+     - Blocks margin_scan_height_agreement.
+     - Give the scan a threshold range wider than half the largest eye, or define the
+       height where the eye lies within range, and say which in the datasheet.
+     - margin_scan is not built yet.
+   * - DR11
+     - Summed step responses ignore that rx_term limits on long runs, so the model's
+       intersymbol interference comes out 11 to 30% low and it favours a smaller
+       complement than the transistors.
+     - Blocks model_eye_height_agreement.
+     - The model takes the line as a source behind its measured impedance and rx_term as
+       its own measured nonlinear stage (DC transfer, input current, output pole), and
+       the complements from measured dips.
+     - Built in farpel/model.py. The fit at pulse-width codes 16 and 22 at tt, and the lane
+       bench's agreement rows at every corner.
+   * - DR12
+     - At 6.7 CPU seconds a simulated bit, the lane run with block measurements and
+       training ahead of it passes 30 minutes on 8 cores and nears the limit on 2.
+     - Costs CI time.
+     - Check only the bits the rows need, release the receiver reset early, run block
+       measurements as parallel workers, and print every bench's CPU seconds.
+     - The lane run checks 8 words after the pipeline fills. CPU seconds of every bench
+       are in the README and the CI log.
+   * - DR13
+     - A second wake-up finds the transmitting die still enabled at its trained code, so
+       calibration follows the data through the calibration short.
+     - Blocks offset_after_trim in use and lanes_trained after a retry.
+     - Every wake-up first writes the output enable off over the sideband, and the 64
+       power-up clocks cover the sideband latency and the line discharge.
+     - Built in wake_seq. Logic bench cases reset_after_wakeup and restart_after_wakeup
+       check that tx_oe stays off while cal is on and that the trims land at the model's
+       offsets again.
+   * - DR14
+     - A model comparator with a dead band of a few mV makes the last two search codes
+       repeat the same decision, so the bracket test flags healthy comparators.
+     - Blocks lanes_trained.
+     - The model decides by sign down to the input that the transistor comparator fails
+       to resolve in its 62.5 ps evaluation, measured at each corner, and the bracket test
+       uses codes k - 1 and k + 2.
+     - Built in offset_cal and farpel/model.py (model part). The offset bench on
+       transistors is not built yet.

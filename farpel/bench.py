@@ -1,0 +1,107 @@
+"""farpel model and lane benches"""
+
+import argparse
+import json
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+from farpel import lane, model, sim, tables, wakeup
+
+ROOT = sim.ROOT
+SEED = 1
+
+
+def note(text):
+    print(f"[bench] {text}", file=sys.stderr, flush=True)
+
+
+def cpu_now():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def error_pct(model_value, transistor_value):
+    if transistor_value <= 0:
+        raise sim.SimError(f"the transistor eye is closed ({transistor_value}), so agreement has no base")
+    return abs(model_value - transistor_value) / transistor_value * 100.0
+
+
+def lane0_codes(result):
+    first = result["lanes"][0]
+    return {key: int(first[key]) for key in ("pw_code", "phase_code", "trim_even", "trim_odd")}
+
+
+def run_model(corner, workdir):
+    """Block tables, the logic's wake-up on the model, and the model's own figures."""
+    figures = {}
+
+    # measure the blocks
+    started = cpu_now()
+    table = tables.measure(corner, workdir / "tables")
+    figures["tables_cpu_seconds"] = round(cpu_now() - started, 1)
+    note(f"tables at {corner} took {figures['tables_cpu_seconds']} CPU seconds")
+
+    # train eight lanes with the logic
+    started = cpu_now()
+    result = wakeup.run(table, workdir / "wakeup", seed=SEED)
+    figures["wakeup_cpu_seconds"] = round(cpu_now() - started, 1)
+    figures["training_time_us"] = round(result["training_time_us"], 3)
+    figures["lanes_trained"] = int(result["lanes_trained"])
+    codes = lane0_codes(result)
+    note(f"wake-up: {figures['lanes_trained']} lanes trained in {figures['training_time_us']} us, lane 0 {codes}")
+
+    # estimate the timing margin of lane 0
+    figures["timing_margin_ui"] = round(model.timing_margin_ui(table, codes["pw_code"]), 3)
+    for key, value in codes.items():
+        figures[f"lane0_{key}"] = value
+    (workdir / "model.json").write_text(json.dumps({"figures": figures, "wakeup": result}, indent=1, default=str))
+    return table, codes, figures
+
+
+def run_transistor_lane(corner, workdir, table, codes):
+    """The whole transistor lane at lane 0's trained codes, and the model's eye on the same bits."""
+    figures, detail = lane.run_lane(corner, workdir / "lane", codes, keep_raw=False)
+    figures["lane_cpu_seconds"] = figures.pop("cpu_seconds")
+    height, width = model.eye(
+        table, detail["sent"], codes["pw_code"],
+        first=detail["start"], count=detail["checked"],
+        aggressor_bits=detail["aggressor_bits"], aggressor_delay_s=detail["aggressor_delay_s"],
+    )
+    figures["model_eye_height_mv"] = round(height * 1e3, 2)
+    figures["model_eye_width_ui"] = round(width, 3)
+    figures["model_height_error_pct"] = round(error_pct(height * 1e3, figures["eye_height_mv"]), 2)
+    figures["model_width_error_pct"] = round(error_pct(width, figures["eye_width_ui"]), 2)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="farpel.bench")
+    parser.add_argument("stage", choices=("model", "lane"))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_0p70v_25c"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    workdir = Path(args.dir or ROOT / "build" / args.stage / args.corner).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    started = cpu_now()
+    wall = time.monotonic()
+
+    table, codes, model_figures = run_model(args.corner, workdir)
+    if args.stage == "model":
+        figures = model_figures
+    else:
+        figures = {key: model_figures[key] for key in ("tables_cpu_seconds", "wakeup_cpu_seconds")}
+        figures.update(run_transistor_lane(args.corner, workdir, table, codes))
+
+    figures["cpu_seconds"] = round(cpu_now() - started, 1)
+    note(f"{args.stage} bench at {args.corner}: {time.monotonic() - wall:.0f} s wall")
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -70,20 +70,52 @@ while its clock runs, so the lane locks and checks whatever state the dividers p
 
 ![channel](doc/img/channel_loss.png)
 
+## Training
+
+The lane trains itself. On every wake-up the logic in rtl/ first writes the transmitting
+die's output enable off over the sideband, releases the receive dividers, trims the 16
+comparators of eight lanes with the calibration short on, enables the drivers, searches
+the pulse-width code and the sampling phase of every lane at once, aligns each lane's
+words on a 16-bit marker and checks PRBS7. doc/logic.md has the sequence, its time-outs
+and cause codes, the sideband fields and the register map.
+
+The bit-by-bit model in farpel/model.py takes every figure from block benches run at the
+same corner (farpel/tables.py): the step and crosstalk responses of driver and route at
+the termination input, rx_term as a measured nonlinear stage, the complement widths c(code)
+and Delta from the pwm measurement, d(code) from the sdelay measurement, the forwarded
+clock latency, and the comparator's threshold table, resolution and aperture. Lane 0 is
+the twin of the transistor lane. Lanes 1 to 7 get fixed-seed skews within 0.5 UI either
+way, divider start states, and comparator and termination offsets with a sigma derived
+from the specification's mismatch rule for the actual fins (4.33 mV a comparator, 1.8 to
+2.4 mV a termination), because the offset bench that will measure it is not built yet.
+
+The model and lane benches share one script, farpel/bench.py. The model bench measures
+the blocks as parallel ngspice workers, runs the logic's wake-up on the model in Icarus
+through cocotb (farpel/wakeup.py) and prints the training time, the lanes trained and the
+estimated timing margin. The lane bench does the same and then runs the whole transistor
+lane at lane 0's trained codes, and compares the model's eye on the same bits with the
+transistor eye.
+
 ## Using it
 
-You need the ASAP7 models under `$PDK_ROOT/asap7`, ngspice with OSDI, Python 3.11 and
-`signoff`, the project's sign-off tool. Two commands do the whole set-up on a fresh
-machine:
+You need the ASAP7 models under `$PDK_ROOT/asap7`, ngspice with OSDI, Icarus Verilog,
+Python 3.11 and `signoff`, the project's sign-off tool. `make test` is the test command:
+it builds the Python environment, runs the pytest tests and the whole sign-off,
+`signoff run signoff/farpel.toml`.
 
 | command | what it does |
 |---|---|
-| `make lane` | builds the Python environment, runs the typical lane on transistors and prints its figures |
-| `make test` | runs the measurement tests and the whole sign-off, `signoff run signoff/farpel.toml` |
+| `make test` | pytest, then the whole sign-off |
+| `make lane` | block tables, training on the model and the transistor lane at `CORNER` (default tt_0p70v_25c) |
+| `make model` | block tables and training on the model at `CORNER` |
+| `make logic` | the logic bench, cocotb on Icarus |
+| `make pwm`, `make sdelay`, `make clock`, `make channel` | one block bench at `CORNER` through signoff |
+| `make lane-start` | the transistor lane from random divider start states at `PW` and `PHASE` |
+| `make tables` | regenerates the corner tables in tests/cases/tables that the logic bench reads |
+| `make model-fit` | transistor lanes at pulse-width codes 16 and 22 at tt, and the fit plot |
+| `make crossed-corners` | every block bench at the crossed corners, outside CI |
 
-`make lane CORNER=ss_0p665v_105c` runs another corner, `make lane-start` runs the lane
-from random divider start states, and `make channel` runs the channel bench alone. Block
-testbenches are in benches/blocks/ and run with
+Block testbenches are in benches/blocks/ and run with
 `.venv/bin/python -m farpel.sim benches/blocks/NAME_tb.sp --corner tt_0p70v_25c`.
 
 `signoff` judges the lane against the rows of the specification that signoff/farpel.toml
@@ -92,17 +124,33 @@ means that everything that failed is listed in signoff/pending, which also lists
 part of the specification not built yet. CI (`.ci/run`) installs what it needs and calls
 `make test`.
 
+## Faults
+
+Three planted faults run in sign-off, each a patch in tests/faults/ that signoff applies
+to a copy of the project:
+
+| fault | slip | row it must fail |
+|---|---|---|
+| term_outputs_swapped | rx_term's outputs named the wrong way round, so the received data is inverted | lanes_trained, on the model |
+| pwm_code_bits_swapped | the two upper code bits of tx_pwm in the wrong order on its subcircuit line | pw_reversals |
+| phase_step_down | the phase stepper limits only upward moves of the sampling code | logic_failures |
+
+The specification also asks for a fault in the layout where there is one. Nothing analog
+is drawn on ASAP7 in this project, so that fault has nothing to be planted in and is not
+built.
+
 ## Layout of the tree
 
 | folder | contents |
 |---|---|
 | circuits/ | one leaf block a file as a transistor subcircuit, hand-written or written by its generator in scripts/gen/, and tx.sp, rx.sp, clock.sp, lane.sp that only connect leaves |
 | channel/ | the route model |
-| benches/ | the channel deck and post script, the lane codes, block testbenches, and behavioural stand-ins used only to debug the lane bench |
-| farpel/ | the lane bench, the ngspice runner and the measurement code (eye, bit comparison, energy, channel) |
-| scripts/ | the generators of the regular netlists and their testbenches (`make generate`), and the channel plot |
-| tests/ | pytest tests of the measurement code; tests/cases/ and tests/fixtures/ hold test inputs |
-| doc/ | the design review table, design notes of every failure met, and plots |
+| rtl/ | the logic in SystemVerilog, one module a file |
+| benches/ | the channel deck, the logic bench (benches/logic/), block testbenches, and behavioural stand-ins used only to debug the lane bench |
+| farpel/ | the model and lane benches, the model and its block tables, the pwm, sdelay and clock benches, the transistor lane, the wake-up runner, the ngspice runner and the measurement code |
+| scripts/ | the generators of the regular netlists and their testbenches (`make generate`), the synthesis check of the logic, the crossed-corner runs and the plots |
+| tests/ | pytest tests; tests/cases/ holds the corner tables and other test inputs, tests/faults/ the planted faults |
+| doc/ | the design review table, the logic's user guide, design notes of every failure met, and plots |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 
-doc/img/channel_loss.png is generated by scripts/plot_channel.py from the channel bench run, and doc/img/eye_tt.png by scripts/plot_eye.py from the lane run at tt.
+doc/img/channel_loss.png is generated by scripts/plot_channel.py from the channel bench run, doc/img/eye_tt.png by scripts/plot_eye.py from a lane run at tt, and doc/img/model_fit_tt.png by scripts/plot_model_fit.py from the two `make model-fit` lane runs.
