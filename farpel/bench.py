@@ -25,9 +25,14 @@ def cpu_now():
 
 
 def error_pct(model_value, transistor_value):
-    if transistor_value <= 0:
-        raise sim.SimError(f"the transistor eye is closed ({transistor_value}), so agreement has no base")
-    return abs(model_value - transistor_value) / transistor_value * 100.0
+    """Model against transistors as a share of the transistor figure.
+
+    A closed transistor eye has a negative height; the error is then taken against its
+    size, so a model that calls it open is far off rather than a crash.
+    """
+    if transistor_value == 0:
+        raise sim.SimError("the transistor figure is zero, so agreement has no base")
+    return abs(model_value - transistor_value) / abs(transistor_value) * 100.0
 
 
 def lane0_codes(result):
