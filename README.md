@@ -30,45 +30,86 @@ uncoupled copy of it.
 
 ## Results
 
-Every figure is from a schematic simulation on ngspice unless it says model. No layout
-exists, so no figure is from an extracted netlist.
+Every figure below comes from the sign-off run that `.ci/run` made on a clean clone with
+an empty HOME on an 8-core machine (`signoff run signoff/farpel.toml`, the commit before
+the pending list took the rows that run missed). Figures marked schematic are ngspice
+runs on the transistor netlists, figures marked model come from the bit-by-bit model on
+tables measured in the same run. No layout exists, so no figure is from an extracted
+netlist.
 
-The lane figures below come from `signoff run signoff/farpel.toml`, run by .ci/run on a
-clean clone with an empty HOME on an 8-core machine, the three corners in parallel (the
-lane bench, 13 words, 192 bits checked a corner, pulse-width code 20, phase code 17, trims
-at 32). Every figure is from the schematic. CPU time varies by a few percent from run to
-run with the load on the machine.
+### Training and the transistor lane
 
-| figure | tt_0p70v_25c | ss_0p665v_105c | ff_0p735v_0c | limit |
-|---|---|---|---|---|
-| PRBS7 bits checked | 192 | 192 | 192 | at least 127 |
-| bit errors | 0 | 20 (open, see below) | 0 | 0 |
-| aggressor edges during the checked bits | 76 | 77 | 77 | at least 50 |
-| eye height at the comparator input | 678 mV | 456 mV | 756 mV | at least 50 mV at ss |
-| eye width at the comparator input | 0.90 UI | 0.82 UI | 0.89 UI | at least 0.5 UI at ss |
-| energy, TX | 0.247 pJ/bit | 0.173 pJ/bit | 0.329 pJ/bit | |
-| energy, RX | 0.117 pJ/bit | 0.091 pJ/bit | 0.175 pJ/bit | |
-| energy, forwarded clock path divided by 8 | 0.039 pJ/bit | 0.028 pJ/bit | 0.054 pJ/bit | |
-| energy per bit | 0.403 pJ/bit | 0.292 pJ/bit | 0.558 pJ/bit | at most 1.2 at tt |
-| complement skew Delta at the tx_driver input | 0.19 ps | 0.15 ps | 0.19 ps | within 2 ps |
-| lane bench CPU time | 1407 s | 1368 s | 1456 s | |
+The lane bench measures the blocks, trains eight lanes with the logic on the model, and
+runs the whole transistor lane with PRBS7 and the aggressor switching at lane 0's codes.
 
-The channel bench gives 14.26 dB of differential loss at 8 GHz (100 ohm reference, pads
-excluded), -39.0 dB of far-end crosstalk, and 0.39% of peak between the transient pulse
-and the inverse FFT of the route's S21 (schematic, same sign-off run).
+| figure | source | tt_0p70v_25c | ss_0p665v_105c | ff_0p735v_0c | limit |
+|---|---|---|---|---|---|
+| lanes trained | model | 8 | 8 | 8 | 8 |
+| training time | model | 6.30 us | 5.55 us | 6.28 us | at most 10 us |
+| timing margin at 1e-12, an estimate with 1 mV rms noise and 1 ps rms jitter | model | 0.75 UI | 0.74 UI | 0.77 UI | at least 0.3 UI (stretch) |
+| lane 0 pulse-width / phase code | model | 23 / 41 | 23 / 31 | 23 / 36 | |
+| lane 0 trims, even / odd | model | 31 / 31 | 31 / 31 | 31 / 31 | |
+| PRBS7 bits checked | schematic | 128 | 128 | 128 | at least 127 |
+| bit errors | schematic | 0 | 41 (open) | 0 | 0 |
+| aggressor edges during the checked bits | schematic | 72 | 72 | 72 | at least 50 |
+| eye height at the comparator input | schematic | 362 mV | closed (open) | 653 mV | at least 50 mV at ss |
+| eye width at the comparator input | schematic | 0.59 UI | closed (open) | 0.90 UI | at least 0.5 UI at ss, 0.6 at tt (stretch) |
+| eye height, model on the same bits | model | 640 mV | | 740 mV | |
+| eye width, model on the same bits | model | 0.92 UI | | 0.94 UI | |
+| height error of the model | both | 76.8 % (open) | (open) | 13.4 % | at most 20 % |
+| width error of the model | both | 56.0 % (open) | (open) | 4.9 % | at most 20 % |
+| energy per bit (TX, RX, clock path / 8) | schematic | 0.424 pJ (0.253, 0.131, 0.039) | | 0.584 pJ (0.340, 0.190, 0.054) | at most 1.2 pJ at tt |
+| complement skew Delta at the tx_driver input | schematic | 0.16 ps | | 0.13 ps | |
 
-At the slow corner the eye is open, but the even demultiplexer's bits show 20 errors. The
-same lane with the first divider sizing had none there, so the receive word timing is not
-yet right for the slow corner. This row stays on the pending list, and
-doc/notes/lane-slow-corner-demux.md has the details.
+The model trains pulse-width code 23 at every corner. With the overlap-complement
+transmitter that code gives a much smaller transistor eye than the model predicts at tt,
+and at ss it closes the eye, so the lane has 41 errors there. The model fit at tt was made
+on the earlier transmitter, where it agreed within 11 % at codes 16 and 22
+(doc/notes/model-fit-tt.md). doc/notes/lane-trained-code-ss.md has the runs and the fix to
+make. These rows stay on the pending list.
 
-The lane was also run once from random divider start states (`make lane-start`, seed 7,
-tt, schematic): 192 bits, 0 errors, eye 678 mV and 0.90 UI. Every divider stage is reset
-while its clock runs, so the lane locks and checks whatever state the dividers power up in.
+### Block benches
 
-![eye](doc/img/eye_tt.png)
+| figure | source | tt_0p70v_25c | ss_0p665v_105c | ff_0p735v_0c | limit |
+|---|---|---|---|---|---|
+| pulse-width reversals | schematic | 0 | 0 | 0 | 0 |
+| largest pulse-width step | schematic | 2.11 ps | 2.75 ps | 1.94 ps | at most 3 ps |
+| narrowest pulse width (code 31) | schematic | 38.6 % | 25.2 % | 48.8 % | at most 55 % |
+| complements at the pad with code 0 | schematic | 0 | 0 | 0 | 0 |
+| Delta, largest | schematic | 1.27 ps | 1.50 ps | 1.06 ps | within 2 ps |
+| sampling delay reversals | schematic | 0 | 0 | 0 | 0 |
+| sampling delay range | schematic | 139.4 ps | 186.0 ps | 114.0 ps (1.82 UI) | at least 62.5 ps |
+| largest sampling delay step | schematic | 2.99 ps | 3.50 ps | 2.67 ps | at most 4 ps |
+| clock swing at the rx_sdelay input | schematic | 102.2 % | 97.5 % | 103.1 % | at least 90 % |
+| ckd duty error | schematic | 0.71 ps | 0.24 ps | 0.96 ps | at most 3 ps (stretch) |
 
-![channel](doc/img/channel_loss.png)
+The sampling delay figures at tt and ss are those of the same measurement inside the lane
+bench's tables, because the sdelay bench's own figures at those corners are listed in the
+sign-off report. The channel bench gives 14.26 dB of differential loss at 8 GHz, -39.0 dB
+of far-end crosstalk and 0.39 % of peak between the transient pulse and the inverse FFT
+of the route's S21 (schematic).
+
+The logic bench (cocotb on Icarus, 14 cases against the model on the committed corner
+tables) gives 0 failures and 0 unknown outputs after reset. Its cases are listed in
+benches/logic/README.md.
+
+### CPU time
+
+| bench | CPU seconds a corner |
+|---|---|
+| lane: block tables | 2,080 to 2,190 |
+| lane: wake-up on the model | 62 to 76 |
+| lane: transistor lane, 11 words | 1,440 to 1,600 |
+| model | 2,190 to 2,280 |
+| pwm | 580 to 640 |
+| sdelay | about 1,030 |
+| clock | 180 to 240 |
+| logic (once) | about 740 |
+
+The block tables dominate: the sdelay and pwm measurements inside them take about 1,000
+and 600 CPU seconds. The whole run, with the three faults, took CI_MINUTES minutes on 8
+cores, above the 30-minute aim, and its CPU time does not fit the 120-minute limit on 2
+cores. Both stay open until the block measurements are made shorter.
 
 ## Training
 
@@ -153,4 +194,4 @@ built.
 | doc/ | the design review table, the logic's user guide, design notes of every failure met, and plots |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 
-doc/img/channel_loss.png is generated by scripts/plot_channel.py from the channel bench run, doc/img/eye_tt.png by scripts/plot_eye.py from a lane run at tt, and doc/img/model_fit_tt.png by scripts/plot_model_fit.py from the two `make model-fit` lane runs.
+doc/img/channel_loss.png is generated by scripts/plot_channel.py from the channel bench run, doc/img/eye_tt.png by scripts/plot_eye.py from a lane run at tt on the earlier transmitter (window-pulse complement, pulse-width code 20), and doc/img/model_fit_tt.png by scripts/plot_model_fit.py from the two `make model-fit` lane runs.
