@@ -83,9 +83,10 @@ make. These rows stay on the pending list.
 | clock swing at the rx_sdelay input | schematic | 102.2 % | 97.5 % | 103.1 % | at least 90 % |
 | ckd duty error | schematic | 0.71 ps | 0.24 ps | 0.96 ps | at most 3 ps (stretch) |
 
-The sampling delay figures at tt and ss are those of the same measurement inside the lane
-bench's tables, because the sdelay bench's own figures at those corners are listed in the
-sign-off report. The channel bench gives 14.26 dB of differential loss at 8 GHz, -39.0 dB
+In that run the sdelay bench finished only at ff, with the figures above. At tt and ss it
+ran past its 30-minute time-out on the loaded machine, so the figures at tt and ss are
+those of the same measurement inside the lane bench's tables. The bench time-outs are now
+longer. The channel bench gives 14.26 dB of differential loss at 8 GHz, -39.0 dB
 of far-end crosstalk and 0.39 % of peak between the transient pulse and the inverse FFT
 of the route's S21 (schematic).
 
@@ -102,9 +103,9 @@ benches/logic/README.md.
 | lane: transistor lane, 11 words | 1,440 to 1,600 |
 | model | 2,190 to 2,280 |
 | pwm | 580 to 640 |
-| sdelay | about 1,030 |
+| sdelay | 1,034 at ff (tt and ss timed out), 980 to 990 inside the tables |
 | clock | 180 to 240 |
-| logic (once) | about 740 |
+| logic (once) | 829 |
 
 The block tables dominate: the sdelay and pwm measurements inside them take about 1,000
 and 600 CPU seconds. The whole run, with the three faults, took CI_MINUTES minutes on 8
