@@ -108,9 +108,15 @@ benches/logic/README.md.
 | logic (once) | 829 |
 
 The block tables dominate: the sdelay and pwm measurements inside them take about 1,000
-and 600 CPU seconds. The whole run, with the three faults, took CI_MINUTES minutes on 8
-cores, above the 30-minute aim, and its CPU time does not fit the 120-minute limit on 2
-cores. Both stay open until the block measurements are made shorter.
+and 600 CPU seconds. In that run on 8 cores the specification check alone took 58 minutes,
+and the three faults were still running 88 minutes after the start (the fault that reruns
+the model bench at every corner is the longest). That is far above the 30-minute aim, and
+the CPU time does not fit the 120-minute limit on 2 cores. Both stay open until the block
+measurements are made shorter.
+
+The faults pwm_code_bits_swapped (pw_reversals 1 at every corner) and phase_step_down
+(logic_failures 11) were caught in that run. term_outputs_swapped gave 0 lanes trained at
+tt and, unexpectedly, 8 at ss; its ff run had not finished.
 
 ## Training
 
