@@ -762,14 +762,13 @@ def measure(corner, workdir, jobs=None, workers=WORKERS):
                 continue
             results[name] = result
             cpu[name] = seconds
-            print(f"{name}_cpu_seconds = {seconds}", flush=True)
+            note(f"{name} took {seconds} CPU seconds")
     if failures:
         raise TableError(f"{len(failures)} of {len(todo)} block measurements failed at {corner}:\n" + "\n".join(failures))
 
     tables = resample_steps(assemble(corner, results, cpu))
     tables["cpu_seconds_total"] = round(sum(cpu.values()), 1)
     write_tables(workdir / "tables.json", tables)
-    print(f"cpu_seconds = {tables['cpu_seconds_total']}", flush=True)
     return tables
 
 
@@ -782,6 +781,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     workdir = Path(args.dir or ROOT / "build" / "tables" / args.corner)
     tables = measure(args.corner, workdir, args.jobs)
+    print(f"cpu_seconds = {tables['cpu_seconds_total']}", flush=True)
     if args.out:
         out = Path(args.out)
         tables = {"generated_by": f"python -m farpel.tables --corner {args.corner} --out {out.as_posix()}", **tables}
