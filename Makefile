@@ -34,13 +34,14 @@ tables: setup
 	for corner in $(CORNERS); do \
 		$(PY) -m farpel.tables --corner $$corner --out tests/cases/tables/$$corner.json || exit 1; done
 
-# transistor lane at pulse-width codes 16 and 22 at tt, against the model
+# transistor lane at pulse-width codes 16 and 23 at tt, against the model
 model-fit: setup
-	for code in 16 22; do \
-		$(PY) -m farpel.lane --corner tt_0p70v_25c --pw $$code --phase 17 --trim-even 32 --trim-odd 32 \
-			--dir $(CURDIR)/build/fit/pw$$code || exit 1; done
+	mkdir -p build/fit
+	for code in 16 23; do \
+		$(PY) -m farpel.lane --corner tt_0p70v_25c --pw $$code --phase 41 --trim-even 31 --trim-odd 31 \
+			--dir $(CURDIR)/build/fit/tt_pw$$code > build/fit/tt_pw$$code.log 2>&1 || exit 1; done
 	$(PY) scripts/plot_model_fit.py --tables tests/cases/tables/tt_0p70v_25c.json \
-		--run build/fit/pw16 16 --run build/fit/pw22 22
+		--run build/fit/tt_pw16 16 --run build/fit/tt_pw23 23
 
 # every block's bench at the crossed corners, outside CI
 crossed-corners: setup

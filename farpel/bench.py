@@ -1,6 +1,8 @@
 """farpel model and lane benches"""
 
 import argparse
+import fcntl
+import hashlib
 import json
 import os
 import resource
@@ -35,6 +37,40 @@ def error_pct(model_value, transistor_value):
     return abs(model_value - transistor_value) / abs(transistor_value) * 100.0
 
 
+def tables_key(corner, workdir):
+    """Digest of everything the tables depend on: corner, header, netlist, leaf and route files, and this code."""
+    digest = hashlib.sha256(corner.encode())
+    inputs = [sim.header_path(corner, workdir), lane.netlist_path(workdir)]
+    for pattern in ("farpel/*.py", "circuits/*.sp", "channel/*.sp"):
+        inputs += sorted(ROOT.glob(pattern))
+    for path in inputs:
+        digest.update(str(Path(path).name).encode())
+        digest.update(Path(path).read_bytes())
+    return digest.hexdigest()[:20]
+
+
+def shared_tables(corner, workdir):
+    """The block tables of this corner, measured once for the model and lane benches of one run.
+
+    The two benches run side by side with the same netlist, so the first to arrive
+    measures and the other waits on the lock and reads the same file.
+    """
+    workdir.mkdir(parents=True, exist_ok=True)
+    store = ROOT / "build" / "tables-store"
+    store.mkdir(parents=True, exist_ok=True)
+    key = tables_key(corner, workdir)
+    done = store / key / "tables.json"
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if done.exists():
+            note(f"tables at {corner} already measured in this run, read from {done.parent}")
+            return json.loads(done.read_text()), False
+        table = tables.measure(corner, workdir / "tables")
+        done.parent.mkdir(parents=True, exist_ok=True)
+        tables.write_tables(done, table)
+        return table, True
+
+
 def lane0_codes(result):
     first = result["lanes"][0]
     return {key: int(first[key]) for key in ("pw_code", "phase_code", "trim_even", "trim_odd")}
@@ -44,9 +80,10 @@ def run_model(corner, workdir):
     """Block tables, the logic's wake-up on the model, and the model's own figures."""
     figures = {}
 
-    # measure the blocks
+    # measure the blocks, or read what the other bench measured
     started = cpu_now()
-    table = tables.measure(corner, workdir / "tables")
+    table, measured = shared_tables(corner, workdir)
+    figures["tables_measured_here"] = int(measured)
     figures["tables_cpu_seconds"] = round(cpu_now() - started, 1)
     note(f"tables at {corner} took {figures['tables_cpu_seconds']} CPU seconds")
 
@@ -98,7 +135,7 @@ def main(argv=None):
     if args.stage == "model":
         figures = model_figures
     else:
-        figures = {key: model_figures[key] for key in ("tables_cpu_seconds", "wakeup_cpu_seconds")}
+        figures = {key: model_figures[key] for key in ("tables_measured_here", "tables_cpu_seconds", "wakeup_cpu_seconds")}
         figures.update(run_transistor_lane(args.corner, workdir, table, codes))
 
     figures["cpu_seconds"] = round(cpu_now() - started, 1)

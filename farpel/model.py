@@ -106,16 +106,8 @@ class Blocks:
         self.open_step = self.deembed(np.interp(self.grid, time, victim), low)
         self.open_crosstalk = self.deembed(np.interp(self.grid, time, crosstalk), low)
 
-        # complements as measured dips of the driver, which shrinks a narrow pulse
-        self.dip_widths = table_array(tables, "step.dip_width_s", minimum=2)
-        increasing(self.dip_widths, "step.dip_width_s")
-        dips = tables["step"].get("dip_pad_v")
-        if not isinstance(dips, list) or len(dips) != len(self.dip_widths):
-            raise TableError("step.dip_pad_v must hold one response for every dip width")
-        self.open_dips = np.array([
-            -self.deembed(np.interp(self.grid, time, table_array({"dip": dip}, "dip", len(time))), -low)
-            for dip in dips
-        ])
+        # complements as the pads measured them through tx_pwm, tx_mux2 and tx_driver
+        self.complement_codes = self.load_complements(tables)
 
         # transmitter and clock timing
         self.complement = table_array(tables, "pwm.c_s", 32)
@@ -141,6 +133,7 @@ class Blocks:
 
         self.pulses = {}
         self.xpulses = {}
+        self.cpulses = {}
 
     def offset_sigmas(self, tables):
         fins = tables.get("fins", {})
@@ -251,28 +244,81 @@ class Blocks:
 
     # pulse responses
 
-    def pulse(self, code):
-        """Open-circuit pad response to one bit at pulse-width code `code`, for a line held at zero around it."""
-        if code not in self.pulses:
-            self.pulses[code] = self.make_pulse(self.open_step, code, dips=True)
-        return self.pulses[code]
+    def pulse(self):
+        """Open-circuit pad response to one bit without its complement, for a line held at zero around it."""
+        if "data" not in self.pulses:
+            self.pulses["data"] = self.make_pulse(self.open_step)
+        return self.pulses["data"]
 
     def crosstalk_pulse(self, code):
         if code not in self.xpulses:
             self.xpulses[code] = self.make_pulse(self.open_crosstalk, code)
         return self.xpulses[code]
 
-    def complement_response(self, width):
-        """Open-circuit response to a complement of `width` at the driver input, from the measured dips."""
-        widths = self.dip_widths
-        if width <= widths[0]:
-            return self.open_dips[0] * width / widths[0]
-        upper = min(int(np.searchsorted(widths, width)), len(widths) - 1)
-        lower = upper - 1
-        share = (width - widths[lower]) / (widths[upper] - widths[lower])
-        return (1 - share) * self.open_dips[lower] + share * self.open_dips[upper]
+    def complement_pulse(self, code):
+        """Pad response that one bit's level adds through the complements at `code`.
 
-    def make_pulse(self, step, code, dips=False):
+        A bit that repeats the one before it carries a complement, so a bit's level
+        counts half at the start of its own UI and half at the start of the next.
+        """
+        if code not in self.cpulses:
+            response = self.complement_response(code)
+            late = np.concatenate([np.zeros(int(round(UI / GRID))), response])
+            self.cpulses[code] = -0.5 * (np.concatenate([response, np.zeros(late.size - response.size)]) + late)
+        return self.cpulses[code]
+
+    def load_complements(self, tables):
+        """Pad response to the complement of each measured code, aligned to the data edge.
+
+        Each slot's pads less those of a code-0 slot carrying the same bits give the
+        complement's pad response. It is added at the pads rather than taken back to the
+        line, because the measured response hardly changes between a pad near balance
+        and one at a settled level, where rx_term's DC conductance differs fivefold.
+        A complement of a one counts negative.
+        """
+        measured = tables.get("complement")
+        if not isinstance(measured, dict):
+            raise TableError("the tables have no complement responses")
+        time = table_array(measured, "time_s", minimum=10)
+        increasing(time, "complement.time_s")
+        codes = [int(code) for code in measured.get("codes", [])]
+        rows = measured.get("pad_v")
+        bases = measured.get("base_pad_v")
+        bits = measured.get("bits")
+        if not codes or codes[0] != 0 or np.any(np.diff(codes) <= 0) or codes[-1] != 31:
+            raise TableError("complement.codes must rise from 0 to 31")
+        if not (isinstance(rows, list) and isinstance(bases, list) and len(rows) == len(bases) == len(codes) - 1):
+            raise TableError("complement.pad_v and base_pad_v need one entry for every measured code but 0")
+        if bits != [1, 0]:
+            raise TableError("complement.bits must be [1, 0]")
+        grid = np.arange(0.0, time[-1], GRID)
+        responses = [np.zeros(grid.size)]
+        for row, base in zip(rows, bases):
+            if len(row) != 2 or len(base) != 2:
+                raise TableError("every complement row needs the complement of a one and of a zero")
+            both = []
+            for sign, pads, reference in zip((-1.0, 1.0), row, base):
+                pads = table_array({"pads": pads}, "pads", len(time))
+                reference = table_array({"reference": reference}, "reference", len(time))
+                both.append(sign * np.interp(grid, time, pads - reference))
+            responses.append(np.mean(both, axis=0))
+        self.pad_complements = np.array(responses)
+        return np.array(codes)
+
+    def complement_response(self, code):
+        """Pad response to one complement at `code`, between the measured codes."""
+        if not 0 <= code < 32:
+            raise ValueError(f"pulse-width code {code} is outside 0..31")
+        codes = self.complement_codes
+        upper = int(np.searchsorted(codes, code))
+        if codes[upper] == code:
+            return self.pad_complements[upper]
+        lower = upper - 1
+        share = (code - codes[lower]) / (codes[upper] - codes[lower])
+        return (1 - share) * self.pad_complements[lower] + share * self.pad_complements[upper]
+
+    def make_pulse(self, step, code=0):
+        """One bit of a step response; the aggressor's complement is taken as two shifted steps."""
         # extend by two UI so that the delayed copies settle inside the array
         extra = int(round(2 * UI / GRID)) + 1
         padded = np.concatenate([step, np.full(extra, step[-1])])
@@ -284,9 +330,6 @@ class Blocks:
         width = self.complement[code] if code else 0.0
         if width <= 0:
             complement = np.zeros_like(padded)
-        elif dips:
-            response = np.concatenate([self.complement_response(width), np.zeros(extra)])
-            complement = late(response, self.delta, 0.0)
         else:
             complement = late(padded, self.delta, padded[-1]) - late(padded, self.delta + width, padded[-1])
         return 0.5 * (padded - late(padded, UI, padded[-1])) - 0.5 * (complement + late(complement, UI, 0.0))
@@ -335,12 +378,13 @@ def comparator_waveform(tables, bits, pw_code, aggressor_bits=None, aggressor_de
     levels = line_levels(bits)
 
     # settled history ahead of bit 0
-    pulse = blocks.pulse(pw_code)
+    pulse = blocks.pulse()
     history = int(math.ceil(pulse.size * GRID / UI)) + 1
     levels = np.concatenate([np.full(history, levels[0]), levels])
     start = history * UI
     length = int(math.ceil((start + (len(bits) + 2) * UI + pulse.size * GRID) / GRID))
     source = sum_at(levels, pulse, 0.0, length)
+    complements = sum_at(levels, blocks.complement_pulse(pw_code), 0.0, length)
 
     # aggressor pair, plain NRZ from its own driver
     if aggressor_bits is not None:
@@ -352,7 +396,7 @@ def comparator_waveform(tables, bits, pw_code, aggressor_bits=None, aggressor_de
     fine = np.arange(length) * GRID
     coarse = np.arange(0.0, fine[-1], SOLVE_STEP)
     pads, _ = blocks.solve(np.interp(coarse, fine, source), SOLVE_STEP)
-    out = blocks.terminate(np.interp(fine, coarse, pads[0]))
+    out = blocks.terminate(np.interp(fine, coarse, pads[0]) + complements)
     keep = math.exp(-GRID / blocks.pole)
     out = signal.lfilter([1 - keep], [1, -keep], out, zi=[keep * out[0]])[0]
 
@@ -369,8 +413,7 @@ def comparator_waveform(tables, bits, pw_code, aggressor_bits=None, aggressor_de
 
 def cursor_time(blocks, pw_code):
     """Time of the main cursor of one bit at the comparator input."""
-    pulse = blocks.pulse(pw_code)
-    return float(np.argmax(pulse) * GRID + blocks.pole)
+    return float(np.argmax(blocks.pulse()) * GRID + blocks.pole)
 
 
 def eye(tables, bits, pw_code, aggressor_bits=None, aggressor_delay_s=0.0, step_s=GRID, first=0, count=None,
@@ -482,7 +525,7 @@ class Link:
         self.count = lanes
         self.levels = np.zeros((lanes, 0))
         self.codes = np.zeros((lanes, 0), dtype=int)
-        self.taps = int(math.ceil(blocks.pulse(0).size * GRID / UI)) + 2
+        self.taps = int(math.ceil(blocks.pulse().size * GRID / UI)) + 2
         self.neighbour = [index + 1 if index + 1 < lanes else max(index - 1, 0) for index in range(lanes)]
         self.neighbour_index = np.array(self.neighbour)
         self.has_neighbour = (self.neighbour_index != np.arange(lanes))[:, None].astype(float)
@@ -510,7 +553,12 @@ class Link:
         """
         key = (kind, code)
         if key not in self.phases:
-            pulse = self.blocks.pulse(code) if kind == "victim" else self.blocks.crosstalk_pulse(code)
+            if kind == "victim":
+                pulse = self.blocks.pulse()
+            elif kind == "crosstalk":
+                pulse = self.blocks.crosstalk_pulse(code)
+            else:
+                pulse = self.blocks.complement_pulse(code)
             position = self.window[:self.repeat] - self.blocks.tx_latency
             newest = np.floor(position / UI).astype(int)
             fraction = position - newest * UI
@@ -531,7 +579,10 @@ class Link:
         self.codes = np.concatenate([self.codes, codes], axis=1)
 
     def line_sources(self, start):
-        """Open-circuit pad waveform of every lane over this word, on the PAD_STEP grid."""
+        """Open-circuit line waveform of every lane over this word, and what the complements add at its pads.
+
+        Both come on the PAD_STEP grid.
+        """
         first = int(np.floor(-self.blocks.tx_latency / UI)) + int(round(start / UI)) - self.taps + 1 - self.dropped
         width = self.taps + 4
         groups = self.window.size // self.repeat
@@ -541,21 +592,27 @@ class Link:
         codes = np.pad(self.codes, ((0, 0), padding), mode="edge")
         first += padding[0]
         source = np.zeros((self.count, groups, self.repeat))
+        complements = np.zeros((self.count, groups, self.repeat))
         present = np.unique(codes[:, first:first + 4 * groups + width])
-        for kind, lanes in (("victim", slice(None)), ("crosstalk", self.neighbour_index)):
+        parts = (
+            ("victim", slice(None), source, [0]),
+            ("crosstalk", self.neighbour_index, source, present),
+            ("complement", slice(None), complements, present),
+        )
+        for kind, lanes, total, kind_codes in parts:
             if kind == "crosstalk" and not self.has_neighbour.any():
                 continue
-            for code in present:
+            for code in kind_codes:
                 matrix = self.phase_matrix(kind, int(code))
                 for group in range(groups):
                     window = slice(first + 4 * group, first + 4 * group + width)
                     chosen = levels[lanes, window]
-                    if present.size > 1:
+                    if kind != "victim" and len(kind_codes) > 1:
                         chosen = np.where(codes[lanes, window] == code, chosen, 0.0)
                     if kind == "crosstalk":
                         chosen = chosen * self.has_neighbour
-                    source[:, group] += chosen @ matrix.T
-        return source.reshape(self.count, -1)
+                    total[:, group] += chosen @ matrix.T
+        return source.reshape(self.count, -1), complements.reshape(self.count, -1)
 
     def inputs(self, times, pads, pad_times):
         """rx_term output through its pole at each lane's even (row 0) and odd (row 1) sampling times."""
@@ -574,8 +631,9 @@ class Link:
         terminated = np.array(per_lane(term_en, self.count))
 
         # pads of every lane over this word, against rx_term's own current
-        source = self.line_sources(start)
+        source, complements = self.line_sources(start)
         pads, self.pad_state = blocks.solve(source, PAD_STEP, bool(cal), self.pad_state)
+        pads = pads + complements
         pad_times = start + self.window
         if self.pad_tail is not None:
             pad_times = np.concatenate([self.pad_tail[0], pad_times])

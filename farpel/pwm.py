@@ -72,26 +72,26 @@ def logic_points(levels, times, edge, high="{vdd}"):
     return points
 
 
-def slot_start(index):
-    return FIRST_EDGE + LEAD_PERIODS * PERIOD + index * SLOT
+def slot_start(index, pattern=PATTERN):
+    return FIRST_EDGE + LEAD_PERIODS * PERIOD + index * len(pattern) * UI
 
 
-def stop_time(count):
-    return slot_start(count) + TAIL
+def stop_time(count, pattern=PATTERN):
+    return slot_start(count, pattern) + TAIL
 
 
-def stream_bits(count):
+def stream_bits(count, pattern=PATTERN):
     """even and odd bits launched at each ck8 rising edge.
 
     A pair launched at rising edge n is sent in the UIs that start at edge n + 1.
     """
-    pairs = len(PATTERN) // 2
+    pairs = len(pattern) // 2
     periods = LEAD_PERIODS + pairs * count + pairs
     even, odd = [], []
     for edge in range(periods):
         k = 2 * ((edge + 1 - LEAD_PERIODS) % pairs)
-        even.append(PATTERN[k])
-        odd.append(PATTERN[k + 1])
+        even.append(pattern[k])
+        odd.append(pattern[k + 1])
     return even, odd
 
 
@@ -105,9 +105,20 @@ def netlist_file(workdir):
     return path
 
 
-def build_deck(header, netlist, codes):
+def far_end_resistors():
+    return [
+        "* route with its pads, far end loaded like the 47 ohm termination input",
+        "Xroute padp padn farp farn route_clock",
+        "Vmid mid 0 {vdd/2}",
+        "Rfarp farp mid 47",
+        "Rfarn farn mid 47",
+    ]
+
+
+def build_deck(header, netlist, codes, pattern=PATTERN, far_end=None, saves=(), tail=0.0):
+    """Slots of `pattern` at each code in turn; far_end lists the lines that load the pads."""
     count = len(codes)
-    stop = stop_time(count)
+    stop = stop_time(count, pattern) + tail
     lines = [
         f"pwm bench, codes {' '.join(str(code) for code in codes)}",
         f'.include "{header}"',
@@ -131,13 +142,13 @@ def build_deck(header, netlist, codes):
         "",
         "* serialiser outputs, 200 ohm and 15 ps edges, 40 ps after each ck8 rising edge",
     ]
-    even, odd = stream_bits(count)
+    even, odd = stream_bits(count, pattern)
     launches = [0.0] + [FIRST_EDGE + edge * PERIOD + LAUNCH for edge in range(1, len(even))]
     for name, levels in (("even", even), ("odd", odd)):
         lines.append(f"V{name} {name}_src 0 pwl({pwl(logic_points(levels, launches, 15e-12))})")
         lines.append(f"R{name} {name}_src {name} 200")
     lines += ["", "* codes behind 1 kohm, each slot's code from 40 ps after its first ck8 edge"]
-    changes = [0.0] + [slot_start(index) + CODE_DELAY for index in range(1, count)]
+    changes = [0.0] + [slot_start(index, pattern) + CODE_DELAY for index in range(1, count)]
     for bit in range(5):
         levels = [(code >> bit) & 1 for code in codes]
         lines.append(f"Vc{bit} code{bit}_src 0 pwl({pwl(logic_points(levels, changes, 10e-12))})")
@@ -151,16 +162,12 @@ def build_deck(header, netlist, codes):
         "Voeb oeb 0 0",
         "Xdrv outp outn oe oeb padp padn vdd_drv 0 tx_driver",
         "",
-        "* route with its pads, far end loaded like the 47 ohm termination input",
-        "Xroute padp padn farp farn route_clock",
-        "Vmid mid 0 {vdd/2}",
-        "Rfarp farp mid 47",
-        "Rfarn farn mid 47",
+        *(far_end or far_end_resistors()),
         "",
         "* run",
         "* the delay-line load nets float in DC, so the run starts from zero",
         ".options method=gear rshunt=1e12",
-        ".save v(ck8) v(ckr) v(ckc) v(outp) v(outn) v(padp) v(padn)",
+        f".save v(ck8) v(ckr) v(ckc) v(outp) v(outn) v(padp) v(padn) {' '.join(saves)}".rstrip(),
         f".tran 0.5p {stop:.4e} 0 1p uic",
         ".end",
     ]
@@ -253,14 +260,14 @@ def nearest(times, target, window):
     raise PwmError(f"no crossing within {window:.1e} s of {target:.4e} s")
 
 
-def ui_edges(time, ck8, vdd, count):
+def ui_edges(time, ck8, vdd, count, pattern=PATTERN):
     """ck8 crossing that opens each UI of each slot, shape (count, UIs)."""
     rising = waves.crossings(time, ck8, vdd / 2, +1)
     falling = waves.crossings(time, ck8, vdd / 2, -1)
-    edges = np.zeros((count, len(PATTERN)))
+    edges = np.zeros((count, len(pattern)))
     for slot in range(count):
-        for k in range(len(PATTERN)):
-            nominal = slot_start(slot) + k * UI
+        for k in range(len(pattern)):
+            nominal = slot_start(slot, pattern) + k * UI
             edges[slot, k] = nearest(rising if k % 2 == 0 else falling, nominal, 20e-12)
     return edges
 

@@ -28,6 +28,15 @@ LEVEL = ("0", "{vdd}")
 # where the binary loads sit.
 PROBES = (3, 5, 9, 13, 17, 21, 25, 29, 33, 39)
 
+# The model tables simulate only these codes, which hold every binary step of the first
+# and last segments and two codes of the middle one, and fit_codes fills in the rest.
+# At tt and ss this took 25 to 28 % of the full sweep's CPU, and the filled-in delays
+# lay within 0.3 ps of the full sweep.
+TABLE_CODES = (0, 1, 2, 3, 32, 35, 60, 61, 62, 63)
+
+# largest misfit at a simulated code before the fill-in is refused
+FIT_LIMIT = 1e-12
+
 
 def note(text):
     print(f"[sdelay] {text}", file=sys.stderr, flush=True)
@@ -293,79 +302,164 @@ def probe_run(corner, workdir, header, netlist):
     return phase, passing, cpu
 
 
-def schedule_for(phase, passing):
-    """Change times of codes 0 to 63, each a whole number of periods after the last.
+def schedule_for(phase, passing, codes=None):
+    """Change times of the codes in turn (all 64 by default), each a whole number of periods after the last.
 
     A code is held until the measured edges have passed every load that the next code
     switches, judged from the b line at code 63 in the probe run.
     """
+    codes = list(range(CODES)) if codes is None else list(codes)
     changes = [START + (phase - 3e-12 - START - SETTLE) % PERIOD]
-    for code in range(CODES):
-        stage = clear_stage(code, code + 1) if code + 1 < CODES else len(PROBES)
+    for index, code in enumerate(codes):
+        stage = clear_stage(code, codes[index + 1]) if index + 1 < len(codes) else len(PROBES)
         needed = SETTLE + 3e-12 + PERIOD + passing[stage] + CODE_EDGE / 2 + MARGIN
         changes.append(changes[-1] + max(2, math.ceil(needed / PERIOD)) * PERIOD)
-    schedule = [(0.0, 0)] + [(when, code) for code, when in enumerate(changes[1:CODES], start=1)]
+    schedule = [(0.0, codes[0])] + list(zip(changes[1:len(codes)], codes[1:]))
     return changes, schedule
 
 
-def measure(corner, workdir, header=None, netlist=None):
+# fill-in
+
+def check_codes(codes):
+    """The codes as a list, if they are a usable subset for fit_codes."""
+    codes = [int(code) for code in codes]
+    if codes != sorted(set(codes)):
+        raise MeasureError(f"codes must be ascending without repeats, not {codes}")
+    if not codes or codes[0] != 0 or codes[-1] != CODES - 1:
+        raise MeasureError("the codes must include 0 and 63")
+    known = structure(codes)[codes]
+    if np.linalg.matrix_rank(known) < known.shape[1]:
+        raise MeasureError(f"codes {codes} do not determine the segment delays and bit weights")
+    return codes
+
+
+def structure(codes):
+    """Columns of the line model at all 64 codes, for a fit to the given codes.
+
+    The thermometer part is interpolated linearly between the segments that hold one of
+    the codes. The bit 0 and bit 1 weights may drift linearly along the line, and one
+    more term takes both bits set together.
+    """
+    knots = sorted({code >> 2 for code in codes})
+    rows = []
+    for code in range(CODES):
+        segment, bit0, bit1 = code >> 2, code & 1, code >> 1 & 1
+        drift = (segment - 7.5) / 15
+        row = [np.interp(segment, knots, np.eye(len(knots))[k]) for k in range(len(knots))]
+        row += [bit0, bit1, bit0 * bit1, bit0 * drift, bit1 * drift]
+        rows.append(row)
+    return np.array(rows)
+
+
+def fit_codes(codes, delays):
+    """Delays at all 64 codes from those at the simulated codes, and the largest misfit there."""
+    codes = check_codes(codes)
+    delays = np.asarray(delays, dtype=float)
+    if delays.shape != (len(codes),):
+        raise MeasureError(f"{delays.size} delays for {len(codes)} codes")
+    model = structure(codes)
+    known = model[codes]
+    weights = np.linalg.lstsq(known, delays, rcond=None)[0]
+    misfit = float(np.abs(known @ weights - delays).max())
+    return model @ weights, misfit
+
+
+def measure(corner, workdir, header=None, netlist=None, codes=None):
+    """d_even and d_odd at every code, simulated at each code or, given codes, fitted from those."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     header = Path(header) if header else sim.header_path(corner, workdir)
     netlist = Path(netlist) if netlist else lane.netlist_path(workdir)
     vdd = sim.corners()[corner]["vdd"]
+    sweep = codes is None
+    codes = list(range(CODES)) if sweep else check_codes(codes)
     started = clock.process_time()
 
     # find the clock phase and the longest delay
     note(f"probe run at {corner}, code 63 held")
     phase, passing, cpu_probe = probe_run(corner, workdir, header, netlist)
-    changes, schedule = schedule_for(phase, passing)
+    changes, schedule = schedule_for(phase, passing, codes)
     note(f"ck falls at {phase * 1e12:.1f} ps in each period, b line at code 63 {passing[-1] * 1e12:.1f} ps")
 
-    # step every code in one transient
+    # step through the codes in one transient
     stop = changes[-1]
     deck = workdir / "sdelay.sp"
     deck.write_text(build_deck(header, netlist, schedule, stop))
-    note(f"ramp run of {stop * 1e9:.2f} ns")
+    note(f"ramp run of {stop * 1e9:.2f} ns over {len(codes)} codes")
     log, cpu_ramp = sim.run(deck, workdir, raw="sdelay.raw")
     data = sim.read_raw(workdir / "sdelay.raw")
 
     # read the delays
     edges, falling, line_a, line_b = line_edges(data, vdd)
     d_even, d_odd = [], []
-    for code in range(CODES):
-        following = (changes[code + 1], clear_stage(code, code + 1)) if code + 1 < CODES else None
-        even, odd = window_delays(edges, falling, line_a, line_b, changes[code], following)
+    for index, code in enumerate(codes):
+        following = None
+        if index + 1 < len(codes):
+            following = (changes[index + 1], clear_stage(code, codes[index + 1]))
+        even, odd = window_delays(edges, falling, line_a, line_b, changes[index], following)
         d_even.append(even)
         d_odd.append(odd)
     (workdir / "sdelay.raw").unlink()
     (workdir / "sdelay_probe.raw").unlink()
 
-    figures = summary(d_even, d_odd)
-    figures["d_even_s"] = [float(d) for d in d_even]
-    figures["d_odd_s"] = [float(d) for d in d_odd]
+    if sweep:
+        figures = summary(d_even, d_odd)
+        figures["d_even_s"] = [float(d) for d in d_even]
+        figures["d_odd_s"] = [float(d) for d in d_odd]
+    else:
+        # fill in the table, leaving out the bench rows
+        even_table, even_misfit = fit_codes(codes, d_even)
+        odd_table, odd_misfit = fit_codes(codes, d_odd)
+        misfit = max(even_misfit, odd_misfit)
+        note(f"fit over {len(codes)} codes, largest misfit {misfit * 1e12:.3f} ps")
+        if misfit > FIT_LIMIT:
+            raise MeasureError(f"the line model misses a simulated code by {misfit * 1e12:.2f} ps")
+        figures = {
+            "d_even_s": [float(d) for d in even_table],
+            "d_odd_s": [float(d) for d in odd_table],
+            "measured_codes": codes,
+            "measured_even_s": [float(d) for d in d_even],
+            "measured_odd_s": [float(d) for d in d_odd],
+            "fit_misfit_ps": round(misfit * 1e12, 3),
+        }
     figures["simulated_ns"] = round(stop * 1e9, 2)
     figures["cpu_seconds"] = round(cpu_probe + cpu_ramp + clock.process_time() - started, 1)
     (workdir / "sdelay.json").write_text(json.dumps(figures, indent=1))
     return figures
 
 
+def parse_codes(text):
+    if text == "table":
+        return list(TABLE_CODES)
+    try:
+        return [int(code) for code in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a list of codes: {text}") from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="farpel.sdelay")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_0p70v_25c"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--codes", type=parse_codes,
+                        help="simulate only these codes (comma separated, or 'table' for TABLE_CODES) and fit the rest")
     args = parser.parse_args(argv)
     workdir = Path(args.dir or ROOT / "build" / "sdelay" / args.corner)
     try:
-        figures = measure(args.corner, workdir)
+        figures = measure(args.corner, workdir, codes=args.codes)
     except sim.SimError as error:
         print(f"sdelay bench failed: {error}", file=sys.stderr)
         return 1
 
     # print the table, then the rows
+    simulated = set(figures.get("measured_codes", range(CODES)))
     for code, (even, odd) in enumerate(zip(figures["d_even_s"], figures["d_odd_s"])):
-        print(f"code {code:2d}: d_even {even * 1e12:7.2f} ps, d_odd {odd * 1e12:7.2f} ps")
-    for name in ("reversals", "range_ps", "max_step_ps", "min_step_ps", "range_ui", "simulated_ns", "cpu_seconds"):
+        mark = "" if code in simulated else " (fitted)"
+        print(f"code {code:2d}: d_even {even * 1e12:7.2f} ps, d_odd {odd * 1e12:7.2f} ps{mark}")
+    names = ("reversals", "range_ps", "max_step_ps", "min_step_ps", "range_ui")
+    if args.codes is not None:
+        names = ("fit_misfit_ps",)
+    for name in (*names, "simulated_ns", "cpu_seconds"):
         value = figures[name]
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

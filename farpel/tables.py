@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from farpel import lane, sim, waves
+from farpel import complement as complements, lane, sim, waves
 
 ROOT = sim.ROOT
 UI = 62.5e-12
@@ -28,9 +28,6 @@ STEP_GRID = 0.5e-12
 TABLE_GRID = 1e-12
 DATA_EDGE = 12e-12
 SOURCE_CURRENT = 0.5e-3
-# no narrower than the 12 ps input edges, so every dip reaches the far rail
-DIP_WIDTHS = (12e-12, 16e-12, 20e-12, 24e-12, 30e-12, 36e-12, 42e-12, 48e-12, 56e-12)
-DIP_SPACING = 0.8e-9
 SOURCE_EDGE = 5e-12
 
 TRIM_CODES = (0, 1, 2, 4, 8, 16, 31, 32, 33, 48, 63)
@@ -39,6 +36,13 @@ APERTURE_OFFSETS = np.arange(-8e-12, 33e-12, 1e-12)
 APERTURE_SWING = 0.1
 # the comparator clock pin rises about this long after the source edge starts
 CLOCK_PIN_DELAY = 8e-12
+
+
+COMPLEMENT_UIS = complements.COMPLEMENTS
+
+
+def complement_bit(k):
+    return complements.PATTERN[k]
 
 
 class TableError(RuntimeError):
@@ -127,72 +131,6 @@ def step_deck(header, netlist, stepping, vdd):
         ".end",
     ]
     return "\n".join(lines) + "\n"
-
-
-def dip_deck(header, netlist, vdd):
-    """The victim driver holds a one and drops to zero for each complement width in turn."""
-    times, levels = [0.0], [vdd]
-    for index, width in enumerate(DIP_WIDTHS):
-        start = STEP_START + index * DIP_SPACING
-        times += [start, start + width]
-        levels += [0.0, vdd]
-    lines = deck_head("complement dips through driver and route", header, netlist, [ROOT / "channel" / "route.sp"])
-    lines += [
-        "",
-        "* enables",
-        "Voe oe 0 {vdd}",
-        "Voeb oeb 0 0",
-        "Vten term_en 0 {vdd}",
-        "Vtenb term_enb 0 0",
-        "Vcal cal 0 0",
-        "Vcalb cal_b 0 {vdd}",
-        "",
-        "* driver inputs from 100 ohm with 12 ps edges",
-        f"Vinp inp_src 0 pwl({levels_pwl(times, levels, DATA_EDGE)})",
-        f"Vinn inn_src 0 pwl({levels_pwl(times, [vdd - level for level in levels], DATA_EDGE)})",
-        "Vagp agp_src 0 dc 0",
-        "Vagn agn_src 0 dc {vdd}",
-        "Rinp inp_src inp 100",
-        "Rinn inn_src inn 100",
-        "Ragp agp_src agp 100",
-        "Ragn agn_src agn 100",
-        "",
-        "* drivers, route, terminations and comparator loads as for the steps",
-        "Xdrv inp inn oe oeb txp txn vdd 0 tx_driver",
-        "Xadrv agp agn oe oeb atxp atxn vdd 0 tx_driver",
-        "Xroute txp txn atxp atxn rxp rxn arxp arxn route_lane",
-        "Xterm rxp rxn term_en term_enb cal cal_b tp tn vdd 0 rx_term",
-        "Xaterm arxp arxn term_en term_enb cal cal_b atp atn vdd 0 rx_term",
-        f"Xcmpe tp tn 0 {trim_pins(32)} qe qeb vdd 0 rx_cmp",
-        f"Xcmpo tp tn 0 {trim_pins(32)} qo qob vdd 0 rx_cmp",
-        "",
-        ".options method=gear",
-        ".save v(inp) v(inn) v(rxp) v(rxn)",
-        f".tran 0.5p {STEP_START + len(DIP_WIDTHS) * DIP_SPACING:.5e} 0 1p",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def dips_from_raw(data):
-    """Pad response to each dip from its first driver input crossing, and the dip's equivalent width there."""
-    time = data["time"]
-    drive = data["v(inp)"] - data["v(inn)"]
-    pads = data["v(rxp)"] - data["v(rxn)"]
-    high = float(np.interp(STEP_START - 1e-12, time, drive))
-    falls = waves.crossings(time, drive, 0.0, -1)
-    grid = np.arange(0.0, DIP_SPACING - 20e-12, STEP_GRID)
-    widths, responses = [], []
-    for index in range(len(DIP_WIDTHS)):
-        start = STEP_START + index * DIP_SPACING
-        found = falls[(falls > start) & (falls < start + 60e-12)]
-        if found.size != 1:
-            raise TableError(f"dip {index}: no single falling driver input crossing")
-        window = (time >= start - 5e-12) & (time <= start + 150e-12)
-        area = np.trapezoid(high - drive[window], time[window])
-        widths.append(area / (2 * high))
-        responses.append(np.interp(found[0] + grid, time, pads) - np.interp(start - 1e-12, time, pads))
-    return grid, np.array(widths), np.array(responses)
 
 
 def source_deck(header, netlist, vdd):
@@ -575,11 +513,6 @@ def worker(name, corner, folder):
             "input_delay_s": steps["input_delay"],
         }
 
-    elif name == "dips":
-        data, cpu = run_deck(folder, name, dip_deck(header, netlist, vdd))
-        grid, widths, responses = dips_from_raw(data)
-        result = {"time_s": grid, "width_s": widths, "pad_v": responses}
-
     elif name == "source":
         data, cpu = run_deck(folder, name, source_deck(header, netlist, vdd))
         grid, impedance = source_from_raw(data)
@@ -620,9 +553,10 @@ def worker(name, corner, folder):
         aperture, flips = aperture_from_raw(data, vdd)
         result = {"aperture_s": aperture, "aperture_flips_s": flips}
 
-    elif name in ("pwm", "sdelay", "clock"):
+    elif name in ("complement", "sdelay", "clock"):
         module = importlib.import_module(f"farpel.{name}")
-        result = module.measure(corner, folder, header=header, netlist=netlist)
+        options = {"codes": module.TABLE_CODES} if name == "sdelay" else {}
+        result = module.measure(corner, folder, header=header, netlist=netlist, **options)
         cpu = float(result.get("cpu_seconds", 0.0))
 
     else:
@@ -650,7 +584,7 @@ def jsonable(value):
 
 
 # longest first, so the pool stays busy
-WORKERS = ("sdelay", "pwm", "clock", "threshold", "timing", "victim", "dips", "aggressor", "term", "source")
+WORKERS = ("complement", "sdelay", "clock", "threshold", "timing", "victim", "aggressor", "term", "source")
 
 
 def assemble(corner, results, cpu):
@@ -659,6 +593,7 @@ def assemble(corner, results, cpu):
     term = results["term"]
     victim = results["victim"]
     aggressor = results["aggressor"]
+    complement = results["complement"]
 
     # thresholds and resolution
     measured = {int(code): value for code, value in results["threshold"]["measured_v"].items()}
@@ -682,9 +617,6 @@ def assemble(corner, results, cpu):
             "edge_asymmetry_v": victim["asymmetry_v"],
             "input_delay_s": aggressor["input_delay_s"],
             "source_ohm": np.interp(victim["time_s"], results["source"]["time_s"], results["source"]["impedance_ohm"]),
-            "dip_width_s": results["dips"]["width_s"],
-            "dip_pad_v": [np.interp(victim["time_s"], results["dips"]["time_s"], response, right=0.0)
-                          for response in results["dips"]["pad_v"]],
         },
         "term": {
             "pad_v": term["pad_v"],
@@ -713,7 +645,14 @@ def assemble(corner, results, cpu):
             "term_nmos": fins("rx_term", "Ninv_np"),
             "term_pmos": fins("rx_term", "Ninv_pp"),
         },
-        "pwm": results["pwm"],
+        "pwm": {key: complement[key] for key in ("c_s", "codes", "delta_s", "latency_s")},
+        "complement": {
+            "time_s": complement["time_s"],
+            "codes": complement["codes"],
+            "bits": [complement_bit(k) for k in COMPLEMENT_UIS],
+            "pad_v": [row["pad_v"] for row in complement["rows"]],
+            "base_pad_v": [row["base_pad_v"] for row in complement["rows"]],
+        },
         "sdelay": results["sdelay"],
         "clock": results["clock"],
         "cpu_seconds": cpu,
@@ -728,7 +667,6 @@ def resample_steps(tables):
     grid = np.arange(0.0, time[-1] + TABLE_GRID / 2, TABLE_GRID)
     for key in ("victim_pad_v", "victim_out_v", "crosstalk_pad_v", "source_ohm"):
         step[key] = jsonable(np.interp(grid, time, np.asarray(step[key], dtype=float)))
-    step["dip_pad_v"] = [jsonable(np.interp(grid, time, np.asarray(dip, dtype=float))) for dip in step["dip_pad_v"]]
     step["time_s"] = jsonable(grid)
     return tables
 

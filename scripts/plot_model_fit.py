@@ -211,16 +211,8 @@ def main(argv=None):
     parser.add_argument("--run", nargs=2, action="append", metavar=("FOLDER", "PW_CODE"), required=True)
     parser.add_argument("--out", default=str(ROOT / "doc" / "img" / "model_fit_tt.png"))
     parser.add_argument("--json", default=None, help="write the figures here as well")
-    parser.add_argument("--complement", default=None,
-                        help="JSON with c_s and delta_s of the tx_pwm revision that the runs used")
     args = parser.parse_args(argv)
     tables = json.loads(Path(args.tables).read_text())
-
-    # the runs may predate a change of tx_pwm or tx_mux2, so their own complement widths can replace the tables'
-    if args.complement:
-        complement = json.loads(Path(args.complement).read_text())
-        tables["pwm"] = dict(tables["pwm"], c_s=complement["c_s"], delta_s=complement["delta_s"])
-        note(f"complement widths from {args.complement}")
     results = []
     for folder, code in args.run:
         note(f"fitting {folder} at pulse-width code {code}")

@@ -16,12 +16,16 @@ def synthetic_tables(rise=20e-12, delay=100e-12, swing=0.4, pole=0.5e-12, thresh
     time = np.arange(0.0, 1.2e-9, 0.5e-12)
     step = np.where(time > delay, swing * (1 - np.exp(-(time - delay) / rise)), 0.0)
     pads = np.linspace(-1.0, 1.0, 201)
-    widths = np.arange(6e-12, 60e-12, 6e-12)
+    response_time = np.arange(0.0, 5.5 * UI, 1e-12)
+    codes = [0, 4, 8, 12, 16, 20, 24, 28, 31]
 
-    def shifted(delay):
-        return np.interp(time - delay, time, step, left=0.0)
+    def dip(width):
+        early = np.interp(response_time, time, step)
+        return np.interp(response_time - width, time, step, left=0.0) - early
 
-    dips = [(shifted(width) - step).tolist() for width in widths]
+    # a complement of code c is c ps wide, and the pads of the reference slot sit at 0 V
+    complements = [[dip(code * 1e-12).tolist(), (-dip(code * 1e-12)).tolist()] for code in codes[1:]]
+    bases = [[[0.0] * response_time.size] * 2 for _ in codes[1:]]
     return {
         "corner": "synthetic",
         "vdd": 0.7,
@@ -30,8 +34,13 @@ def synthetic_tables(rise=20e-12, delay=100e-12, swing=0.4, pole=0.5e-12, thresh
             "victim_pad_v": step.tolist(),
             "crosstalk_pad_v": (0.01 * step).tolist(),
             "source_ohm": (300.0 * (1 - np.exp(-time / 50e-12))).tolist(),
-            "dip_width_s": widths.tolist(),
-            "dip_pad_v": dips,
+        },
+        "complement": {
+            "time_s": response_time.tolist(),
+            "codes": codes,
+            "bits": [1, 0],
+            "pad_v": complements,
+            "base_pad_v": bases,
         },
         "term": {
             "pad_v": pads.tolist(),
@@ -114,7 +123,8 @@ def test_garbled_tables_fail():
         (("sdelay", "d_even_s"), ["fast"] * 64),
         (("cmp", "threshold_v"), [float("nan")] * 64),
         (("term", "pole_s"), None),
-        (("step", "dip_pad_v"), [[0.0] * 10]),
+        (("complement", "pad_v"), [[0.0] * 10]),
+        (("complement", "codes"), [0, 8, 16]),
         (("step", "source_ohm"), [1.0, 2.0]),
     ):
         tables = synthetic_tables()

@@ -155,29 +155,3 @@ def test_source_impedance_from_a_current_step():
     # a current drawn the wrong way round gives a negative impedance, which must fail
     with pytest.raises(tables.TableError):
         tables.source_from_raw({"time": time, "v(rxp)": -pads / 2, "v(rxn)": pads / 2})
-
-
-def dip_data(shrink=4e-12, vdd=0.7):
-    """Driver input dips of the planned widths, and pads that see each dip shortened by `shrink`."""
-    time = np.arange(0.0, tables.STEP_START + len(tables.DIP_WIDTHS) * tables.DIP_SPACING, 0.5e-12)
-    drive = np.full_like(time, vdd)
-    pads = np.full_like(time, 0.25)
-    for index, width in enumerate(tables.DIP_WIDTHS):
-        start = tables.STEP_START + index * tables.DIP_SPACING
-        ramp_down = np.clip((time - start) / tables.DATA_EDGE, 0, 1)
-        ramp_up = np.clip((time - start - width) / tables.DATA_EDGE, 0, 1)
-        drive -= 2 * vdd * (ramp_down - ramp_up)
-        seen = max(width - shrink, 0.0)
-        crossing = start + tables.DATA_EDGE / 2
-        pads -= 0.5 * (np.clip((time - crossing - 50e-12) / 20e-12, 0, 1)
-                       - np.clip((time - crossing - 50e-12 - seen) / 20e-12, 0, 1))
-    return {"time": time, "v(inp)": drive / 2, "v(inn)": -drive / 2, "v(rxp)": pads / 2, "v(rxn)": -pads / 2}
-
-
-def test_dips_give_width_and_response():
-    print("complement dips from a synthetic run")
-    grid, widths, responses = tables.dips_from_raw(dip_data())
-    assert np.allclose(widths, tables.DIP_WIDTHS, atol=0.2e-12)
-    areas = -responses.sum(axis=1) * tables.STEP_GRID / 0.5
-    expected = np.maximum(np.array(tables.DIP_WIDTHS) - 4e-12, 0.0)
-    assert np.allclose(areas, expected, atol=0.5e-12)

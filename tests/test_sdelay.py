@@ -129,3 +129,130 @@ def test_schedule_holds_codes_longer_before_far_loads():
     periods = (changes[0] + sdelay.SETTLE + 3e-12 - 90e-12) / PERIOD
     assert periods == pytest.approx(round(periods), abs=1e-6)
     assert [code for _, code in schedule] == list(range(64))
+
+
+def synthetic_line(ripple=0.0, seed=3):
+    """A line built like rx_sdelay, with equal thermometer segments plus ripple and binary weights that drift along it."""
+    segments = np.arange(64) >> 2
+    bit0 = np.arange(64) & 1
+    bit1 = np.arange(64) >> 1 & 1
+    steps = 9.7e-12 + ripple * np.random.default_rng(seed).uniform(-1, 1, 16)
+    steps[0] = 0.0
+    thermometer = 176e-12 + np.cumsum(steps)[segments]
+    weight0 = 1.87e-12 + 0.07e-12 * segments / 15
+    weight1 = 4.15e-12 + 0.07e-12 * segments / 15
+    return thermometer + bit0 * weight0 + bit1 * weight1 + bit0 * bit1 * 0.06e-12
+
+
+def test_fit_recovers_a_structured_line():
+    line = synthetic_line()
+    codes = list(sdelay.TABLE_CODES)
+    table, misfit = sdelay.fit_codes(codes, line[codes])
+    assert misfit < 1e-16
+    assert np.abs(table - line).max() < 1e-16
+
+
+def test_fit_stays_close_under_segment_ripple():
+    # ripple of 0.1 ps a segment, larger than the line shows at any corner
+    line = synthetic_line(ripple=0.1e-12)
+    codes = list(sdelay.TABLE_CODES)
+    table, misfit = sdelay.fit_codes(codes, line[codes])
+    assert misfit < 0.1e-12
+    assert np.abs(table - line).max() < 0.5e-12
+
+
+def test_fit_over_every_code_matches_each():
+    line = synthetic_line()
+    table, misfit = sdelay.fit_codes(range(64), line)
+    assert misfit < 1e-16
+    assert table == pytest.approx(line, abs=1e-16)
+
+
+@pytest.mark.parametrize("codes", [
+    [],
+    [1, 2, 3, 63],
+    [0, 1, 2, 3, 60],
+    [0, 2, 1, 3, 60, 61, 62, 63],
+    [0, 1, 1, 2, 3, 60, 61, 62, 63],
+    [0, 63],
+    [0, 1, 2, 3, 63],
+])
+def test_fit_refuses_codes_that_do_not_determine_the_line(codes):
+    with pytest.raises(sdelay.MeasureError):
+        sdelay.fit_codes(codes, np.zeros(len(codes)))
+
+
+def test_fit_needs_a_delay_for_each_code():
+    with pytest.raises(sdelay.MeasureError):
+        sdelay.fit_codes(sdelay.TABLE_CODES, np.zeros(len(sdelay.TABLE_CODES) - 1))
+
+
+def test_subset_schedule_steps_through_the_codes():
+    passing = [20e-12, 30e-12, 45e-12, 70e-12, 90e-12, 110e-12, 130e-12, 150e-12, 180e-12, 220e-12, 240e-12]
+    codes = list(sdelay.TABLE_CODES)
+    changes, schedule = sdelay.schedule_for(90e-12, passing, codes)
+    held = np.round(np.diff(changes) / PERIOD).astype(int)
+    assert [code for _, code in schedule] == codes
+    assert len(changes) == len(codes) + 1
+    assert held.min() >= 2
+    assert held[codes.index(35)] > held[codes.index(32)]
+    full, _ = sdelay.schedule_for(90e-12, passing)
+    assert changes[-1] - changes[0] < (full[-1] - full[0]) / 3
+
+
+def fake_measure(monkeypatch, tmp_path, line_even, line_odd, codes):
+    """Run measure with ngspice and the waveform reading replaced by a lookup of the given line."""
+    passing = list(np.linspace(20e-12, 330e-12, len(sdelay.PROBES) + 1))
+    _, schedule = sdelay.schedule_for(90e-12, passing, codes)
+    first_change = sdelay.START + (90e-12 - 3e-12 - sdelay.START - sdelay.SETTLE) % PERIOD
+    held = {round(first_change, 15): schedule[0][1]}
+    held.update({round(when, 15): code for when, code in schedule[1:]})
+
+    def probe_run(corner, workdir, header, netlist):
+        (workdir / "sdelay_probe.raw").write_text("")
+        return 90e-12, passing, 1.0
+
+    def run(deck, workdir, raw=None, timeout_s=None):
+        (workdir / raw).write_text("")
+        return "", 2.0
+
+    def window_delays(edges, falling, line_a, line_b, change, following):
+        code = held[round(change, 15)]
+        return line_even[code], line_odd[code]
+
+    monkeypatch.setattr(sdelay, "probe_run", probe_run)
+    monkeypatch.setattr(sdelay.sim, "run", run)
+    monkeypatch.setattr(sdelay.sim, "read_raw", lambda path: {})
+    monkeypatch.setattr(sdelay, "line_edges", lambda data, vdd: (None, None, None, None))
+    monkeypatch.setattr(sdelay, "window_delays", window_delays)
+    return sdelay.measure("tt_0p70v_25c", tmp_path, header="header.spice", netlist="cells.spice", codes=codes)
+
+
+def test_measure_fills_in_a_subset(monkeypatch, tmp_path):
+    even = synthetic_line()
+    odd = even + 62e-12
+    codes = list(sdelay.TABLE_CODES)
+    figures = fake_measure(monkeypatch, tmp_path, even, odd, codes)
+    assert figures["measured_codes"] == codes
+    assert figures["measured_even_s"] == pytest.approx(list(even[codes]), abs=1e-18)
+    assert figures["measured_odd_s"] == pytest.approx(list(odd[codes]), abs=1e-18)
+    assert figures["d_even_s"] == pytest.approx(list(even), abs=1e-16)
+    assert figures["d_odd_s"] == pytest.approx(list(odd), abs=1e-16)
+    assert not {"reversals", "range_ps", "max_step_ps", "min_step_ps", "range_ui"} & set(figures)
+    assert figures["cpu_seconds"] >= 3.0
+    assert not (tmp_path / "sdelay.raw").exists()
+
+
+def test_measure_refuses_a_line_the_model_cannot_follow(monkeypatch, tmp_path):
+    even = synthetic_line()
+    even[35] += 5e-12
+    with pytest.raises(sdelay.MeasureError):
+        fake_measure(monkeypatch, tmp_path, even, even + 62e-12, list(sdelay.TABLE_CODES))
+
+
+def test_measure_keeps_the_full_sweep_rows(monkeypatch, tmp_path):
+    even = synthetic_line()
+    figures = fake_measure(monkeypatch, tmp_path, even, even + 62e-12, None)
+    assert figures["reversals"] == 0
+    assert figures["d_even_s"] == pytest.approx(list(even), abs=1e-18)
+    assert "measured_codes" not in figures

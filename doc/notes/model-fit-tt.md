@@ -1,88 +1,65 @@
-# Model fit at the typical corner
+# Model fit against the transistor lane
 
 The model builds the comparator input of lane 0 from block tables measured at the
 corner. The line is a source behind its own far-end impedance. Its open-circuit response
-to a data edge and to a complement comes from measured steps and dips at the pads, with
-rx_term's own input current taken back out, and the pads are then solved against that
-current. rx_term's DC transfer and its output pole turn the pad voltage into the
-comparator input.
+to a data edge comes from the measured step at the pads, with rx_term's own input current
+taken back out, and the pads are then solved against that current. The complements are
+added at the pads from their own measured responses. rx_term's DC transfer and its output
+pole turn the pad voltage into the comparator input.
 
 ## Runs
 
-Two transistor lanes were run at tt_0p70v_25c and phase code 17, 13 words with 192
-bits checked (sent bits 26 to 217), trims at 32:
+Four transistor lanes were run with trims at 31, 11 words and 128 bits checked, one
+ngspice thread each:
 
 ```
-python -m farpel.lane --corner tt_0p70v_25c --pw 16 --phase 17 --dir build/fit/pw16 > build/fit/pw16.log 2>&1
-python -m farpel.lane --corner tt_0p70v_25c --pw 22 --phase 17 --dir build/fit/pw22 > build/fit/pw22.log 2>&1
+python -m farpel.lane --corner tt_0p70v_25c --pw 16 --phase 41 --trim-even 31 --trim-odd 31 --dir build/fit/tt_pw16
+python -m farpel.lane --corner tt_0p70v_25c --pw 23 --phase 41 --trim-even 31 --trim-odd 31 --dir build/fit/tt_pw23
+python -m farpel.lane --corner ss_0p665v_105c --pw 16 --phase 31 --trim-even 31 --trim-odd 31 --dir build/fit/ss_pw16
+python -m farpel.lane --corner ss_0p665v_105c --pw 23 --phase 31 --trim-even 31 --trim-odd 31 --dir build/fit/ss_pw23
 ```
 
-They took 1824 and 1806 CPU seconds. The fit compares their eye at the comparator input
-(v(xlane.xrx.tp) - v(xlane.xrx.tn), the lane bench's own eye) with the model's eye for
-the same bits, the same aggressor bits and the same aggressor timing:
-
-```
-python scripts/plot_model_fit.py --tables tests/cases/tables/tt_0p70v_25c.json \
-    --complement tests/cases/tables/complement_fit_runs_tt.json \
-    --run build/fit/pw16 16 --run build/fit/pw22 22
-```
-
-The script reads the sent words and the aggressor stream from each run's deck, places
-sent bit 0 on the driver input waveform, and redraws doc/img/model_fit_tt.png. The
-tables come from `python -m farpel.tables --corner tt_0p70v_25c`. tx_pwm and tx_mux2
-were changed after the two lane runs, so the fit takes c(code) and Δ that the pwm
-measurement gave for the revision the runs used (c(16) = 15.8 ps, c(22) = 26.2 ps).
-The equivalent widths of the complements on the runs' own driver input agree within
-0.4 ps.
+They took 1,635, 1,614, 1,534 and 1,549 CPU seconds. The fit compares their eye at the
+comparator input (v(xlane.xrx.tp) - v(xlane.xrx.tn), the lane bench's own eye) with the
+model's eye for the same bits, the same aggressor bits and the same aggressor timing
+(`make model-fit` for the two typical runs, scripts/plot_model_fit.py with the tables of
+the corner for the slow ones).
 
 ## Result
 
-| pulse-width code | schematic eye | model eye | height error | width error |
-|---|---|---|---|---|
-| 16 | 530.8 mV, 0.729 UI | 474.1 mV, 0.729 UI | -10.7 % | 0.0 % |
-| 22 | 565.1 mV, 0.869 UI | 612.2 mV, 0.888 UI | +8.3 % | +2.3 % |
+| corner | pulse-width code | schematic eye | model eye | height error | width error |
+|---|---|---|---|---|---|
+| tt_0p70v_25c | 16 | 609 mV, 0.837 UI | 609 mV, 0.805 UI | 0.0 % | -3.8 % |
+| tt_0p70v_25c | 23 | 362 mV, 0.590 UI | 318 mV, 0.526 UI | -12.3 % | -10.8 % |
+| ss_0p665v_105c | 16 | 419 mV, 0.861 UI | 253 mV, 0.558 UI | -39.6 % | -35.2 % |
+| ss_0p665v_105c | 23 | closed (-537 mV), 41 errors | closed (-572 mV) | | |
 
-The schematic eyes are the lane bench's, the model eyes come from the model with the
-tables above. Both codes agree within the specification's 20 % on height and width. The
-model's eye opens 6 to 8 ps later in the UI than the transistor lane's (70.3 against
-63.9 ps after the launch of the first checked bit at code 16).
+The schematic eyes are the lane runs above. The model eyes use the tables of each corner
+measured by `python -m farpel.tables` on the same netlists. The typical corner agrees
+within the specification's 20 % at both codes, and the model now sees the slow corner's
+eye close at code 23 as the transistors do. At ss and code 16 the model is too pessimistic
+(doc/notes/model-toggles-ss.md).
 
 ## What the fit needed
 
-Steps 1, 3 and 4 were checked with the command above, with the model as it stood at that
-step and provisional typical tables from the same block decks. Those tables already held
-the runs' own complement widths.
-
 1. Plain superposition of the full step at the pads, measured with rx_term connected,
-   gave heights 27 % and 25 % too high (widths +4 % and -7 %). The step is taken from
-   one rail to the other, so rx_term limits for most of it, and in the typical DC sweep
-   its incremental input resistance rises from 47 ohm a side at balance to 250 ohm at
-   the settled pad level. In the lane the pads stay close to
-   rx_term's linear range, and every edge lands on a smaller load resistance.
-2. A quasi-static correction of the pads through the DC source resistance of driver and
-   line over-corrected, because that resistance only holds at low frequency. The far-end
-   impedance of driver and route, measured with a current step at the pads, is 36 ohm
-   after 5 ps, 206 ohm after 100 ps and 318 ohm at DC (differential).
-3. Taking rx_term's input current (from the DC sweep) back out of the measured step
-   through that impedance, and solving the pads against the same current, brought code 16
-   to +11 % and code 22 to -24 % on height. The model now over-equalised: the longer the
-   complement, the lower its eye against the transistor lane.
-4. The complement was built from the step as two opposite edges. The driver does not pass
-   a narrow pulse that way. In the typical tables a dip of 12 ps at the driver input
-   moves the far pads by 46 mV, where two shifted steps give 77 mV, and the shortfall
-   fades with width (253 against 258 mV at 48 ps). The model now takes each complement
-   from the measured dips of 12 to 56 ps, interpolated in width, which gave the result
-   above. Below 12 ps the 12 ps dip is scaled by width, which overstates the complements
-   of the lowest codes.
-
-## Open points
-
-The aggressor pair costs the model 31 mV of eye height at code 16 and 41 mV at code 22
-(505 and 654 mV without it). Its crosstalk step is measured with the victim held at one
-rail, where rx_term limits, and the de-embedding assumes that the crosstalk sees the
-victim's own far-end impedance. A transistor lane without the aggressor would show how
-much of the remaining height error comes from there.
-
-The model's eye sits 6 to 8 ps late in the UI. The sampling phase of the model lanes
-follows the same tables, so the phase that training picks on the model can differ by
-about 3 delay-line codes from the best phase of the transistor lane.
+   gave heights 27 % and 25 % too high on the earlier transmitter. The step is taken from
+   one rail to the other, so rx_term limits for most of it. The line is therefore a source
+   behind its far-end impedance (36 ohm after 5 ps, 206 ohm after 100 ps and 318 ohm at
+   DC, differential), with rx_term's input current from its DC sweep taken back out of the
+   step and the pads solved against the same current.
+2. The complement was first built from the step as two opposite edges, then from dips
+   of an ideal source at the driver input, interpolated by the equivalent width c(code).
+   That served the earlier transmitter (within 11 % at codes 16 and 22), but not the
+   overlap-complement mux: at the trained code 23 it gave 640 mV at tt, against 362 mV on
+   transistors, and an open eye at ss, where the transistors were closed.
+3. The complement now comes from the transmitter itself. A run through tx_pwm, tx_mux2,
+   tx_driver, the route and rx_term (farpel/complement.py) sends, at each of nine codes
+   and at code 0, a slot with one complement of a one and one of a zero, each between
+   toggles. A slot's pads less those of the code-0 slot are the complement's pad
+   response. Codes between the measured ones are interpolated.
+4. Taking that response back to the line through rx_term's DC conductance near balance
+   multiplied it about fourfold and closed the model eye at code 23 at tt. The measured
+   pad response hardly depends on the pad level (the ideal dip of 30 ps at a settled one
+   moves the far pads by 167 mV, the transmitter's complement of 28.6 ps between toggles
+   by 152 mV), so the model adds it at the pads. That gave the result above.
