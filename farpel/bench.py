@@ -44,8 +44,10 @@ def tables_key(corner, workdir):
     for pattern in ("farpel/*.py", "circuits/*.sp", "channel/*.sp"):
         inputs += sorted(ROOT.glob(pattern))
     for path in inputs:
+        # the netlist's title names the bench, so comment lines are left out
+        lines = Path(path).read_text().splitlines()
         digest.update(str(Path(path).name).encode())
-        digest.update(Path(path).read_bytes())
+        digest.update("\n".join(line for line in lines if not line.startswith("*")).encode())
     return digest.hexdigest()[:20]
 
 
@@ -115,8 +117,13 @@ def run_transistor_lane(corner, workdir, table, codes):
     )
     figures["model_eye_height_mv"] = round(height * 1e3, 2)
     figures["model_eye_width_ui"] = round(width, 3)
+    (workdir / "lane.json").write_text(json.dumps(figures, indent=1))
     figures["model_height_error_pct"] = round(error_pct(height * 1e3, figures["eye_height_mv"]), 2)
-    figures["model_width_error_pct"] = round(error_pct(width, figures["eye_width_ui"]), 2)
+    if figures["eye_width_ui"] > 0:
+        figures["model_width_error_pct"] = round(error_pct(width, figures["eye_width_ui"]), 2)
+    else:
+        # a closed transistor eye has no width to scale by, so the miss is taken as a share of one UI
+        figures["model_width_error_pct"] = round(abs(width) * 100.0, 2)
     return figures
 
 

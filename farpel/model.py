@@ -20,6 +20,12 @@ TAIL_SAMPLES = 64
 SOLVE_ITERATIONS = 80
 SOLVE_TOLERANCE = 20e-6
 SOURCE_POLES = np.array([1, 2, 4, 8, 16, 32, 64, 128, 256, 512, 1024]) * 1e-12
+SHAPING_POLES = np.array([3, 6, 12, 25, 50, 100]) * 1e-12
+SHAPING_ITERATIONS = 5
+SHAPING_PROBE = 0.02
+# the terminated step counts half as much as the toggles in the shaping fit
+SHAPING_STEP_WEIGHT = 0.5
+SHAPING_STEP_SPAN = 0.8e-9
 BIT_WEIGHTS = 1 << np.arange(8)
 
 
@@ -70,7 +76,7 @@ def increasing(values, name):
 class Blocks:
     """The measured blocks of one corner, on the model's time grid."""
 
-    def __init__(self, tables):
+    def __init__(self, tables, shape=True):
         if not isinstance(tables, dict):
             raise TableError("the tables must be a dict")
         self.corner = tables.get("corner", "?")
@@ -135,6 +141,12 @@ class Blocks:
         self.xpulses = {}
         self.cpulses = {}
 
+        # the line's step, shaped so that it gives the measured toggles as well
+        self.shaping = np.zeros(len(SHAPING_POLES))
+        self.shaping_misfit = (None, None)
+        if shape:
+            self.fit_shaping(tables)
+
     def offset_sigmas(self, tables):
         fins = tables.get("fins", {})
         try:
@@ -152,6 +164,89 @@ class Blocks:
         gain = np.interp(0.0, source, np.gradient(self.term_out, source))
         sigma_term = math.sqrt(2) * trip * (1 + abs(gain))
         return sigma_cmp, sigma_term
+
+    # step shaping
+
+    def shaped_step(self, weights):
+        """The open-circuit step plus weighted parts of it above each shaping pole."""
+        shaped = self.base_step.copy()
+        for weight, tau in zip(weights, SHAPING_POLES):
+            keep = math.exp(-GRID / tau)
+            shaped += weight * (self.base_step - signal.lfilter([1 - keep], [1, -keep], self.base_step))
+        return shaped
+
+    def shaping_residual(self, weights, toggles, step):
+        """Model pads less the measured ones: the code-0 toggles of the complement run and the terminated step."""
+        self.open_step = self.shaped_step(weights)
+        self.pulses = {}
+        pattern, uis, time, windows = toggles
+        repeats = 8
+        when, pads = self.pads_of(np.tile(pattern, repeats))
+        parts = []
+        for ui, window in zip(uis, windows):
+            edge = ((repeats - 2) * len(pattern) + ui) * UI
+            parts.append(np.interp(edge + time, when, pads) - window)
+        step_time, step_pads = step
+        bits = np.concatenate([np.zeros(24), np.ones(int(math.ceil(SHAPING_STEP_SPAN / UI)) + 2)])
+        when, pads = self.pads_of(bits.astype(int))
+        edge = 24 * UI
+        keep = step_time < SHAPING_STEP_SPAN
+        moved = np.interp(edge + step_time[keep], when, pads) - np.interp(edge - GRID, when, pads)
+        parts.append(SHAPING_STEP_WEIGHT * (moved - step_pads[keep]))
+        return np.concatenate(parts)
+
+    def pads_of(self, bits):
+        """Pads of lane 0 for bits at code 0, after a settled history; returns bit 0's time and the pads."""
+        levels = line_levels(np.asarray(bits))
+        pulse = self.pulse()
+        history = int(math.ceil(pulse.size * GRID / UI)) + 1
+        levels = np.concatenate([np.full(history, levels[0]), levels])
+        length = int(math.ceil(((len(levels) + 2) * UI + pulse.size * GRID) / GRID))
+        source = sum_at(levels, pulse, 0.0, length)
+        coarse = np.arange(0.0, length * GRID, SOLVE_STEP)
+        pads, _ = self.solve(np.interp(coarse, np.arange(length) * GRID, source), SOLVE_STEP)
+        return coarse - history * UI, pads[0]
+
+    def fit_shaping(self, tables):
+        """Gauss-Newton fit of the shaping weights.
+
+        The step taken back through rx_term's DC current and the far-end impedance
+        measured with the driver at rest gives toggles 20 to 30 % too small at ss, because
+        tx_driver does not stay one linear source while it switches into rx_term. The
+        shaping restores the toggles of the complement run's code-0 slot while keeping the
+        terminated step.
+        """
+        measured = tables["complement"]
+        try:
+            pattern = np.array([int(bit) for bit in measured["pattern"]])
+            uis = [int(ui) for ui in measured["uis"]]
+        except (KeyError, TypeError, ValueError):
+            raise TableError("the complement table has no pattern and complement UIs") from None
+        time = table_array(measured, "time_s", minimum=10)
+        windows = [table_array({"pads": pads}, "pads", len(time)) for pads in measured["base_pad_v"][0]]
+        if len(windows) != len(uis):
+            raise TableError("the complement table needs one reference window for each complement UI")
+        step_time = table_array(tables, "step.time_s", minimum=100)
+        step_pads = table_array(tables, "step.victim_pad_v", len(step_time))
+        toggles, step = (pattern, uis, time, windows), (step_time, step_pads)
+
+        self.base_step = self.open_step.copy()
+        weights = np.zeros(len(SHAPING_POLES))
+        residual = self.shaping_residual(weights, toggles, step)
+        before = float(np.sqrt(np.mean(residual ** 2)))
+        for _ in range(SHAPING_ITERATIONS):
+            columns = []
+            for index in range(len(weights)):
+                probe = weights.copy()
+                probe[index] += SHAPING_PROBE
+                columns.append((self.shaping_residual(probe, toggles, step) - residual) / SHAPING_PROBE)
+            weights = weights + np.linalg.lstsq(np.array(columns).T, -residual, rcond=None)[0]
+            residual = self.shaping_residual(weights, toggles, step)
+        after = float(np.sqrt(np.mean(residual ** 2)))
+        if not after <= before:
+            raise TableError(f"the step shaping made the fit worse ({before * 1e3:.1f} to {after * 1e3:.1f} mV rms)")
+        self.shaping = weights
+        self.shaping_misfit = (before, after)
 
     # source impedance
 

@@ -650,6 +650,8 @@ def assemble(corner, results, cpu):
             "time_s": complement["time_s"],
             "codes": complement["codes"],
             "bits": [complement_bit(k) for k in COMPLEMENT_UIS],
+            "pattern": list(complements.PATTERN),
+            "uis": list(COMPLEMENT_UIS),
             "pad_v": [row["pad_v"] for row in complement["rows"]],
             "base_pad_v": [row["base_pad_v"] for row in complement["rows"]],
         },

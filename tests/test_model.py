@@ -9,9 +9,26 @@ import pytest
 from farpel import model, prbs
 
 UI = 62.5e-12
+PATTERN = [1, 0, 1, 1, 0, 1, 0, 1, 0, 0, 1, 0]
+UIS = [3, 9]
 
 
 def synthetic_tables(rise=20e-12, delay=100e-12, swing=0.4, pole=0.5e-12, threshold_step=2e-3):
+    """Ideal tables whose code-0 toggles are those of the model itself, so the shaping has nothing to do."""
+    tables = ideal_tables(rise, delay, swing, pole, threshold_step)
+    blocks = model.Blocks(tables, shape=False)
+    when, pads = blocks.pads_of(np.tile(PATTERN, 8))
+    time = np.asarray(tables["complement"]["time_s"])
+    windows = [np.interp((6 * len(PATTERN) + ui) * UI + time, when, pads).tolist() for ui in UIS]
+    measured = tables["complement"]
+    measured["pad_v"] = [[(np.asarray(window) + np.asarray(pads) - np.asarray(base)).tolist()
+                          for window, pads, base in zip(windows, row, bases)]
+                         for row, bases in zip(measured["pad_v"], measured["base_pad_v"])]
+    measured["base_pad_v"] = [windows] * len(measured["base_pad_v"])
+    return tables
+
+
+def ideal_tables(rise, delay, swing, pole, threshold_step):
     """A lane whose blocks are ideal: an exponential step, a unity linear stage, known timing."""
     time = np.arange(0.0, 1.2e-9, 0.5e-12)
     step = np.where(time > delay, swing * (1 - np.exp(-(time - delay) / rise)), 0.0)
@@ -39,6 +56,8 @@ def synthetic_tables(rise=20e-12, delay=100e-12, swing=0.4, pole=0.5e-12, thresh
             "time_s": response_time.tolist(),
             "codes": codes,
             "bits": [1, 0],
+            "pattern": PATTERN,
+            "uis": UIS,
             "pad_v": complements,
             "base_pad_v": bases,
         },
@@ -247,3 +266,19 @@ def test_margin_estimate_shrinks_with_noise():
     jittery = model.timing_margin_ui(tables, 0, noise_v=1e-3, jitter_s=5e-12)
     assert 0.3 < quiet <= 1.0
     assert noisy < quiet and jittery < quiet
+
+
+def test_shaping_leaves_a_consistent_line_alone():
+    print("step shaping on tables whose toggles the plain model already gives")
+    blocks = model.Blocks(synthetic_tables())
+    before, after = blocks.shaping_misfit
+    assert after <= before < 1e-3
+    assert np.all(np.abs(blocks.shaping) < 0.05)
+
+
+def test_shaping_needs_the_pattern():
+    print("a complement table without its pattern")
+    tables = synthetic_tables()
+    del tables["complement"]["pattern"]
+    with pytest.raises(model.TableError):
+        model.Blocks(tables)

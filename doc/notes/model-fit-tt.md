@@ -29,16 +29,16 @@ the corner for the slow ones).
 
 | corner | pulse-width code | schematic eye | model eye | height error | width error |
 |---|---|---|---|---|---|
-| tt_0p70v_25c | 16 | 609 mV, 0.837 UI | 609 mV, 0.805 UI | 0.0 % | -3.8 % |
-| tt_0p70v_25c | 23 | 362 mV, 0.590 UI | 318 mV, 0.526 UI | -12.3 % | -10.8 % |
-| ss_0p665v_105c | 16 | 419 mV, 0.861 UI | 253 mV, 0.558 UI | -39.6 % | -35.2 % |
-| ss_0p665v_105c | 23 | closed (-537 mV), 41 errors | closed (-572 mV) | | |
+| tt_0p70v_25c | 16 | 609 mV, 0.837 UI | 637 mV, 0.821 UI | 4.7 % | -1.9 % |
+| tt_0p70v_25c | 23 | 362 mV, 0.590 UI | 354 mV, 0.578 UI | -2.3 % | -2.0 % |
+| ss_0p665v_105c | 16 | 419 mV, 0.861 UI | 357 mV, 0.645 UI | -14.8 % | -25.0 % |
+| ss_0p665v_105c | 23 | closed (-537 mV), 41 errors | closed | | |
 
-The schematic eyes are the lane runs above. The model eyes use the tables of each corner
-measured by `python -m farpel.tables` on the same netlists. The typical corner agrees
-within the specification's 20 % at both codes, and the model now sees the slow corner's
-eye close at code 23 as the transistors do. At ss and code 16 the model is too pessimistic
-(doc/notes/model-toggles-ss.md).
+The schematic eyes are the lane runs above. The model eyes use the corner tables in
+tests/cases/tables (`make tables`), measured on the same netlists. The typical corner
+agrees within the specification's 20 % at both codes, and the model sees the slow
+corner's eye close at code 23 as the transistors do. At ss and code 16 the model's width
+is still 25 % short (doc/notes/model-toggles-ss.md).
 
 ## What the fit needed
 
@@ -62,4 +62,10 @@ eye close at code 23 as the transistors do. At ss and code 16 the model is too p
    multiplied it about fourfold and closed the model eye at code 23 at tt. The measured
    pad response hardly depends on the pad level (the ideal dip of 30 ps at a settled one
    moves the far pads by 167 mV, the transmitter's complement of 28.6 ps between toggles
-   by 152 mV), so the model adds it at the pads. That gave the result above.
+   by 152 mV), so the model adds it at the pads. That brought tt to 0.0 and -12.3 % in
+   height, -3.8 and -10.8 % in width, and left ss at -39.6 % and -35.2 % at code 16.
+5. The step taken back through rx_term's DC current gave toggles 20 to 30 % too small at
+   ss and 7 % too small at tt, because tx_driver does not act as one linear source while it
+   switches into rx_term. The model now shapes the step so that it gives the code-0
+   toggles of the complement run as well as the terminated step
+   (doc/notes/model-toggles-ss.md). That gave the result above.
