@@ -30,14 +30,102 @@ uncoupled copy of it.
 
 ## Results
 
-Every figure below comes from the sign-off run that `.ci/run` made on a clean clone with
-an empty HOME on an 8-core machine (`signoff run signoff/farpel.toml`, the commit before
-the pending list took the rows that run missed). Figures marked schematic are ngspice
-runs on the transistor netlists, figures marked model come from the bit-by-bit model on
-tables measured in the same run. No layout exists, so no figure is from an extracted
-netlist.
+Figures marked schematic are ngspice runs on the transistor netlists, figures marked model
+come from the bit-by-bit model on tables measured at the same corner. No layout exists,
+so no figure is from an extracted netlist. Each table names the runs that made it.
 
 ### Training and the transistor lane
+
+The lane bench measures the blocks, trains eight lanes with the logic on the model, and
+runs the whole transistor lane with PRBS7 and the aggressor switching at lane 0's codes.
+The figures below come from the same steps run one at a time on this tree: the corner
+tables of tests/cases/tables (`make tables`), the logic's wake-up on them
+(farpel/wakeup.py, seed 1), and the transistor lane at the trained codes (`python -m
+farpel.lane --corner CORNER --pw 15 --phase PHASE --trim-even 31 --trim-odd 31`). The
+model eyes are those of scripts/plot_model_fit.py on each lane run.
+
+| figure | source | tt_0p70v_25c | ss_0p665v_105c | ff_0p735v_0c | limit |
+|---|---|---|---|---|---|
+| lanes trained | model | 8 | 8 | 8 | 8 |
+| training time | model | 6.29 us | 5.80 us | 6.28 us | at most 10 us |
+| timing margin at 1e-12, an estimate with 1 mV rms noise and 1 ps rms jitter | model | 0.62 UI | 0.47 UI | 0.71 UI | at least 0.3 UI (stretch) |
+| lane 0 pulse-width / phase code | model | 15 / 41 | 15 / 10 | 15 / 37 | |
+| lane 0 trims, even / odd | model | 31 / 31 | 31 / 31 | 31 / 31 | |
+| PRBS7 bits checked | schematic | 128 | 128 | 128 | at least 127 |
+| bit errors | schematic | 0 | 1 (open) | 0 | 0 |
+| aggressor edges during the checked bits | schematic | 72 | 72 | 72 | at least 50 |
+| eye height at the comparator input | schematic | 566 mV | 389 mV | 704 mV | at least 50 mV at ss |
+| eye width at the comparator input | schematic | 0.777 UI | 0.797 UI | 0.845 UI | at least 0.5 UI at ss, 0.6 at tt (stretch) |
+| eye height, model on the same bits | model | 615 mV | 389 mV | 732 mV | |
+| eye width, model on the same bits | model | 0.809 UI | 0.697 UI | 0.892 UI | |
+| height error of the model | both | 8.5 % | 0.2 % | 3.9 % | at most 20 % |
+| width error of the model | both | 4.1 % | -12.5 % | 5.7 % | at most 20 % |
+| energy per bit (TX, RX, clock path / 8) | schematic | 0.408 pJ (0.241, 0.128, 0.039) | 0.297 pJ | 0.555 pJ | at most 1.2 pJ at tt |
+| complement skew Delta at the tx_driver input | schematic | 0.03 ps | 0.14 ps | 0.03 ps | |
+
+The one error at ss is not in the sampling. Every comparator decision of that run is
+right, with at least 154 mV at each clock edge, and the error is a bit that rx_demux8's
+word register lost (doc/notes/lane-trained-code-ss.md). The row stays on the pending list.
+The model's fit against lane runs at fixed codes is in doc/notes/model-fit-tt.md, and the
+slow corner's remaining disagreement at other codes in doc/notes/model-toggles-ss.md.
+
+### Block benches
+
+The pwm, sdelay and clock benches ran at every corner in the sign-off run of the earlier
+commit 787307e on a clean clone (8 cores), except where the text says otherwise. None of
+the blocks they measure has changed since.
+
+| figure | source | tt_0p70v_25c | ss_0p665v_105c | ff_0p735v_0c | limit |
+|---|---|---|---|---|---|
+| pulse-width reversals | schematic | 0 | 0 | 0 | 0 |
+| largest pulse-width step | schematic | 2.11 ps | 2.75 ps | 1.94 ps | at most 3 ps |
+| narrowest pulse width (code 31) | schematic | 38.6 % | 25.2 % | 48.8 % | at most 55 % |
+| complements at the pad with code 0 | schematic | 0 | 0 | 0 | 0 |
+| Delta, largest | schematic | 1.27 ps | 1.50 ps | 1.06 ps | within 2 ps |
+| sampling delay reversals | schematic | 0 | 0 | 0 | 0 |
+| sampling delay range | schematic | 139.4 ps | 186.0 ps | 114.0 ps (1.82 UI) | at least 62.5 ps |
+| largest sampling delay step | schematic | 2.99 ps | 3.50 ps | 2.67 ps | at most 4 ps |
+| clock swing at the rx_sdelay input | schematic | 102.2 % | 97.5 % | 103.1 % | at least 90 % |
+| ckd duty error | schematic | 0.71 ps | 0.24 ps | 0.96 ps | at most 3 ps (stretch) |
+
+The sdelay figures at tt and ss are from `python -m farpel.sdelay` runs of the full
+64-code sweep on the circuits of this tree (1,114 and 1,125 CPU seconds); the sign-off run's sdelay bench
+had run past its time-out there. The channel bench gives 14.26 dB of differential loss at
+8 GHz, -39.0 dB of far-end crosstalk and 0.39 % of peak between the transient pulse and
+the inverse FFT of the route's S21 (schematic).
+
+The logic bench (cocotb on Icarus, 14 cases against the model on the corner tables in
+tests/cases/tables) gives 0 failures and 0 unknown outputs after reset (`python -m
+farpel.logic_bench` on this tree, 815 CPU seconds). Its cases are listed in
+benches/logic/README.md.
+
+### CPU time
+
+| bench | CPU seconds a corner |
+|---|---|
+| block tables, measured once a corner for the model and lane benches | 1,050 to 1,150 |
+| of which the complement run | 340 to 400 |
+| of which sdelay at ten codes | 290 to 300 |
+| of which the clock path | 210 |
+| of which the comparator threshold and aperture | 180 |
+| wake-up on the model | 70 to 80 |
+| transistor lane, 11 words | 1,360 to 1,610 |
+| pwm | 580 to 640 |
+| sdelay, 64 codes | 1,030 to 1,130 |
+| clock | 180 to 240 |
+| logic (once) | 815 |
+
+The tables were 2,080 to 2,190 CPU seconds a corner, measured twice, before the
+complement run replaced the pwm sweep and the ideal dips inside them, sdelay went to ten
+codes with a fit, and the two benches began to share them. The whole sign-off is about
+14,000 CPU seconds and the three faults about 6,000 more, so it fits 120 minutes on 8
+cores but not on 2, and it is still above the 30-minute aim.
+
+The three planted faults were caught in the sign-off run of commit c152663 (3 of 3, 2,235
+seconds): term_outputs_swapped (lanes_trained), pwm_code_bits_swapped (pw_reversals 1 at
+every corner) and phase_step_down (logic_failures).
+
+## Training and the transistor lane
 
 The lane bench measures the blocks, trains eight lanes with the logic on the model, and
 runs the whole transistor lane with PRBS7 and the aggressor switching at lane 0's codes.
@@ -129,12 +217,18 @@ and cause codes, the sideband fields and the register map.
 
 The bit-by-bit model in farpel/model.py takes every figure from block benches run at the
 same corner (farpel/tables.py): the step and crosstalk responses of driver and route at
-the termination input, rx_term as a measured nonlinear stage, the complement widths c(code)
-and Delta from the pwm measurement, d(code) from the sdelay measurement, the forwarded
-clock latency, and the comparator's threshold table, resolution and aperture. Lane 0 is
+the termination input, the far-end impedance of driver and route, rx_term as a measured
+nonlinear stage, the pad response of the complement at nine pulse-width codes through
+tx_pwm, tx_mux2, tx_driver, the route and rx_term (farpel/complement.py), d(code) from
+the sdelay measurement at ten codes with the rest fitted to the line's structure, the
+forwarded clock latency, and the comparator's threshold table, resolution and aperture.
+The line is a source behind its far-end impedance, loaded by rx_term's DC current. The
+source's step is shaped so that it also gives the code-0 toggles of the complement run,
+because tx_driver does not act as one linear source while it switches into rx_term
+(doc/notes/model-toggles-ss.md), and the complements are added at the pads. Lane 0 is
 the twin of the transistor lane. Lanes 1 to 7 get fixed-seed skews within 0.5 UI either
 way, divider start states, and comparator and termination offsets with a sigma derived
-from the specification's mismatch rule for the actual fins (4.33 mV a comparator, 1.8 to
+from the specification's mismatch rule for the actual fins (4.33 mV a comparator, 2.1 to
 2.4 mV a termination), because the offset bench that will measure it is not built yet.
 
 The model and lane benches share one script, farpel/bench.py. The model bench measures
@@ -142,7 +236,10 @@ the blocks as parallel ngspice workers, runs the logic's wake-up on the model in
 through cocotb (farpel/wakeup.py) and prints the training time, the lanes trained and the
 estimated timing margin. The lane bench does the same and then runs the whole transistor
 lane at lane 0's trained codes, and compares the model's eye on the same bits with the
-transistor eye.
+transistor eye. Within one sign-off run the two benches of a corner measure the tables
+once: the first to start measures them into build/tables-store/, under a digest of the
+corner, header, netlist, leaf and route files and the measuring code, and the other waits
+for that file and reads it. Each bench prints tables_measured_here.
 
 ## Using it
 
@@ -160,7 +257,7 @@ it builds the Python environment, runs the pytest tests and the whole sign-off,
 | `make pwm`, `make sdelay`, `make clock`, `make channel` | one block bench at `CORNER` through signoff |
 | `make lane-start` | the transistor lane from random divider start states at `PW` and `PHASE` |
 | `make tables` | regenerates the corner tables in tests/cases/tables that the logic bench reads |
-| `make model-fit` | transistor lanes at pulse-width codes 16 and 22 at tt, and the fit plot |
+| `make model-fit` | transistor lanes at pulse-width codes 16 and 23 at tt, and the fit plot |
 | `make crossed-corners` | every block bench at the crossed corners, outside CI |
 
 Block testbenches are in benches/blocks/ and run with

@@ -1,28 +1,34 @@
-# Trained pulse-width code closes the transistor eye at ss
+# Trained codes at ss
 
-The first sign-off run with training on the model (`.ci/run` on a clean clone, lane bench
-at the three corners) gave these trained codes for lane 0 and these transistor lanes:
+The lane bench trains eight lanes with the logic on the model and then runs the
+transistor lane at lane 0's codes. Three such attempts have been made at ss_0p665v_105c,
+each a schematic lane run of 11 words with 128 bits checked.
 
-| corner | trained pw / phase / trims | bit errors in 128 | schematic eye | model eye on the same bits |
+| model | trained pw / phase / trims | bit errors in 128 | schematic eye | cause |
 |---|---|---|---|---|
-| tt_0p70v_25c | 23 / 41 / 31, 31 | 0 | 362 mV, 0.59 UI | 640 mV, 0.92 UI |
-| ss_0p665v_105c | 23 / 31 / 31, 31 | 41 | closed (-537 mV) | not printed, the bench stopped |
-| ff_0p735v_0c | 23 / 36 / 31, 31 | 0 | 653 mV, 0.90 UI | 740 mV, 0.94 UI |
+| complements as ideal dips scaled by c(code) | 23 / 31 / 31, 31 | 41 | closed (-537 mV) | the model saw code 23 open |
+| complements measured through the transmitter, added at the pads | 11 / 12 / 31, 31 | 7 | closed (-193 mV) | the model saw code 11 open |
+| the same with the step shaped to the measured toggles | 15 / 10 / 31, 31 | 1 | 389 mV, 0.797 UI | rx_demux8 |
 
-The model picks code 23 at every corner, and it sees a wide eye there. On transistors
-the overlap-complement transmitter makes more of a complement at code 23 than the model
-assumes: at tt the eye is about half the model's, and at ss, where the complement of the
-same code is about 20 % longer, the eye is closed. The fit of the model was made on the
-earlier transmitter (complement from a window pulse), where it agreed within 11 % at codes
-16 and 22, so the model's complement (a measured dip of the driver scaled to c(code)) does
-not yet describe the new mux, whose complement is a partial charge that grows with the
-overlap of two clocks.
+The first row is the sign-off run of the first trained lane. The other two are
+`python -m farpel.bench lane --corner ss_0p665v_105c` and `python -m farpel.lane --corner
+ss_0p665v_105c --pw 15 --phase 10 --trim-even 31 --trim-odd 31` at the codes that
+farpel/wakeup.py trained on the corner tables in tests/cases/tables. The model changes
+behind the second and third rows are in doc/notes/model-fit-tt.md and
+doc/notes/model-toggles-ss.md.
 
-The lane bench stopped at ss because the agreement figure had a closed eye as its base.
-It now takes the error against the size of the transistor figure, so a closed eye reads as
-a large miss and every other lane row is still judged.
+## The last error
 
-Fix to make: measure the complement's response at the pads through the real tx_mux2 and
-tx_driver for each code (not a dip from an ideal source scaled by c(code)), refit at two
-codes at tt, and rerun the lane at ss. Until then prbs7_errors_every_corner, both slow eye
-rows and both agreement rows stay on the pending list.
+In the third run the eye at the comparator input is wide open, and every one of the 147
+comparator decisions matches the bit sent: the comparator input had the right sign at
+each ckd and ckdb edge with at least 154 mV, and each comparator output held the right
+level 45 ps after its edge. The one error is a one of the odd copy, the second of three
+ones after four zeros, that the word register gave as zero. It is therefore in
+rx_demux8, whose capture margins at ss are known to be thin (doc/notes/lane-slow-corner-demux.md).
+The comparator outputs changed 12.7 to 17.3 ps after their clock edges and the shift
+clock rose 6.7 to 8.1 ps after them, the same as in the clean run at code 16 and phase 31.
+A copy of the run with the odd copy's shift stages and capture load saved was started
+to find the stage that misses; its result is not in this note.
+
+prbs7_errors_every_corner stays on the pending list after these three attempts. tt and
+ff are clean at their trained codes (pulse-width code 15 at both, phase 41 and 37).
