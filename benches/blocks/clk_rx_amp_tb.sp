@@ -212,7 +212,9 @@ Clbo8 lb8 0 1f
 .control
 set noaskquit
 save ck ckb cka8 ckb8 lck8 lckb8 i(vlow) ckd ckdb termp termn padrp padrn i(vtx) i(vterm) i(vamp) i(vdly) v(vdd)
-tran 1p 4000p
+* The operating point of the whole clock path does not converge, so the run starts
+* from zero with the supplies up and settles before the measuring window.
+tran 1p 4000p uic
 let half = 0.5*v(vdd)[0]
 let t0 = 2500p
 let t1 = 4000p

@@ -8,7 +8,7 @@ def bench(name, loads, path, why):
     for inst in ("x3", "x4", "x5"):
         nodes = [f"{inst}.{n}{s}" for s in ("4", "2", "1") for n in ("a", "b", "q", "w")]
         nodes += [f"r{inst[1]}_ck{s}{b}" for s in ("4", "2", "1") for b in ("", "b")]
-        vals = [random.choice(["0", "0.7"]) for _ in nodes]
+        vals = [random.choice(["0", "{vdd}"]) for _ in nodes]
         ic.append(".ic " + " ".join(f"v({n})={v}" for n, v in zip(nodes, vals)))
     L = f"""* {name} testbench
 .include {{HEADER}}
@@ -47,7 +47,9 @@ X5 ck8 ck8b rst r5_ck4 r5_ck4b r5_ck2 r5_ck2b r5_ck1 r5_ck1b vdd 0 {name}
         for net, c in loads:
             L += f"C{prefix}{net} {prefix}{net} 0 {c}\n"
     L += """
-.tran 1p 3000p
+* Start from the .ic states with uic. The operating point with the random states
+* pinned does not converge at 0.665 V.
+.tran 1p 3000p uic
 .save v(ck8) v(vdd) v(rst) v(rst2) i(vdiv)
 + v(ck4) v(ck4b) v(ck2) v(ck2b) v(ck1) v(ck1b) v(l_ck4) v(l_ck2) v(l_ck1)
 + v(r3_ck4) v(r3_ck2) v(r3_ck1) v(r4_ck4) v(r4_ck2) v(r4_ck1) v(r5_ck4) v(r5_ck2) v(r5_ck1)

@@ -153,7 +153,11 @@ def crossing_by(A, vec, k0, span, flag, level, out, indent="  "):
     A(f"{indent}end")
 
 
-def edge_analysis(A, jfirst, jend, code0):
+def edge_analysis(A, jfirst, jend, code0, start="12p", span="80"):
+    """Emit the UI loop, searching for the output edge over span samples from start after the ckr crossing.
+
+    The window must hold one output crossing only, because crossing() counts samples.
+    """
     A("* Step through the UIs. In each, find the ckr crossing and the first output")
     A("* crossing after it, and sort the delay by kind: +4 for a falling ckr edge, +2 for")
     A("* a falling outp, +1 for a repeated bit (the edge starts a complement).")
@@ -179,8 +183,8 @@ def edge_analysis(A, jfirst, jend, code0):
     crossing_by(A, "v(ckr)", "k0", 50, "falling", "supply/2", "tck")
     A("")
     A("  * find the output edge after it")
-    A("  let k0 = floor((tck + 12p)/step)")
-    crossing_by(A, "v(diff)", "k0", 80, "prev", "0", "te")
+    A(f"  let k0 = floor((tck + {start})/step)")
+    crossing_by(A, "v(diff)", "k0", span, "prev", "0", "te")
     A("  let delay = te - tck")
     A("  let kind = 4*falling + 2*prev + (cur eq prev)")
     A("  let sum[kind] = sum[kind] + delay")
@@ -193,9 +197,9 @@ def edge_analysis(A, jfirst, jend, code0):
     A("  end")
     A("")
     A("  * compare the outp and outn crossings")
-    crossing_by(A, "v(outp)", "k0", 80, "prev", "supply/2", "tp")
+    crossing_by(A, "v(outp)", "k0", span, "prev", "supply/2", "tp")
     A("  let rise = 1 - prev")
-    crossing_by(A, "v(outn)", "k0", 80, "rise", "supply/2", "tn")
+    crossing_by(A, "v(outn)", "k0", span, "rise", "supply/2", "tn")
     A("  if abs(tp - tn) gt skew")
     A("    let skew = abs(tp - tn)")
     A("  end")

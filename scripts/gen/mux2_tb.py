@@ -18,7 +18,7 @@ A(".include {ROOT}/circuits/tx_mux2.sp")
 A(".include {ROOT}/circuits/tx_pwm.sp")
 A(".include {ROOT}/circuits/tx_driver.sp")
 A("")
-A(".param t8=200p clkedge=10p dataedge=12p launch=30p")
+A(".param t8=200p clkedge=10p dataedge=12p launch=30p launch0=70p")
 A("vdd vdd 0 {vdd}")
 A("vdut vdut 0 {vdd}")
 A("vdut0 vdut0 0 {vdd}")
@@ -52,13 +52,16 @@ A("Xtckcb ckcb ckcbdummy vdd tap")
 A("")
 A(f"* even and odd carry the first {nbits} bits of PRBS7 (x^7+x^6+1, all-ones seed), even first")
 A("* Pair k changes launch after the ck8 edge at t8+k*125p.")
-for name, offset in (("even", 0), ("odd", 1)):
+A("* The code 0 copy gets the same bits at launch0 instead, because its clocks arrive")
+A("* through the taps 20 to 28 ps late and would capture the next pair at a slow corner.")
+for name, offset, delay in (("even", 0, "launch"), ("odd", 1, "launch"), ("even0", 0, "launch0"),
+                            ("odd0", 1, "launch0")):
     level = 0
     pts = [f"0 {{vdd}}"]
     for k in range(K):
         v = b[2 * k + offset]
         if v != level:
-            t = f"t8+{k * 125}p+launch"
+            t = f"t8+{k * 125}p+{delay}"
             pts.append(f"{{{t}-dataedge/2}} {{vdd*{1 - level}}}")
             pts.append(f"{{{t}+dataedge/2}} {{vdd*{1 - v}}}")
             level = v
@@ -75,7 +78,7 @@ A("Xdrv outp_drv outn vdd 0 padp padn vdd 0 tx_driver")
 pad_loads(A)
 A("")
 A("* code 0 mux, each output loaded by the 2.6 fF tx_driver input")
-A("Xdut0 even odd ckr0 ckrb0 ckr0 ckrb0 outp0 outn0 vdut0 0 tx_mux2")
+A("Xdut0 even0 odd0 ckr0 ckrb0 ckr0 ckrb0 outp0 outn0 vdut0 0 tx_mux2")
 A("Coutp0 outp0 0 2.6f")
 A("Coutn0 outn0 0 2.6f")
 A("")
@@ -139,7 +142,11 @@ A("let width = $widthvalue*1p")
 A("let tap = $tapvalue*1p")
 A("compose bits values " + " ".join(str(x) for x in line))
 A("")
-edge_analysis(A, 4, UIS, True)
+A("* search for the output edge from the ckr crossing up to the ckc crossing")
+A("* The output answers 8 to 14 ps after ckr, and a repeated bit crosses back after ckc.")
+A("let span = floor(width/step)")
+A("")
+edge_analysis(A, 4, UIS, True, start="0", span="span")
 A("quit")
 A(".endc")
 A(".end")

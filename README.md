@@ -121,9 +121,12 @@ codes with a fit, and the two benches began to share them. The whole sign-off is
 14,000 CPU seconds and the three faults about 6,000 more, so it fits 120 minutes on 8
 cores but not on 2, and it is still above the 30-minute aim.
 
-The three planted faults were caught in the sign-off run of commit c152663 (3 of 3, 2,235
-seconds): term_outputs_swapped (lanes_trained), pwm_code_bits_swapped (pw_reversals 1 at
-every corner) and phase_step_down (logic_failures).
+`.ci/run` on a clean clone of commit 198ad0a with an empty HOME, on 8 cores with other
+jobs beside it, ended SIGNOFF OPEN after 86 minutes: the specification check 25 of 37
+items passed in 3,355 seconds, every failure on the pending list, and its lane figures
+were those of the tables above. The three planted faults were caught in 1,316 seconds:
+term_outputs_swapped (lanes_trained), pwm_code_bits_swapped (pw_reversals) and
+phase_step_down (logic_failures).
 
 ## Training and the transistor lane
 

@@ -27,8 +27,15 @@ ones after four zeros, that the word register gave as zero. It is therefore in
 rx_demux8, whose capture margins at ss are known to be thin (doc/notes/lane-slow-corner-demux.md).
 The comparator outputs changed 12.7 to 17.3 ps after their clock edges and the shift
 clock rose 6.7 to 8.1 ps after them, the same as in the clean run at code 16 and phase 31.
-A copy of the run with the odd copy's shift stages and capture load saved was started
-to find the stage that misses; its result is not in this note.
+
+A copy of that deck with internal nodes of both copies saved was run once outside the
+project (the same netlist and stimulus, ngspice directly). The lost bit is bit 1 of the
+even copy, which the capture register takes from shift stage 6. The odd copy's capture
+took exactly what its eight stages held, and the even copy's delayed data reached its
+shift stage 47 to 51 ps after each shift edge. Stages 0 and 7 of the even copy settled
+29 to 41 ps before the capture edge. Stage 6 was not among the saved nodes, so the stage
+that misses is still to be found, in rx_demux8's bench at ss with the lane's clock and
+data timing.
 
 prbs7_errors_every_corner stays on the pending list after these three attempts. tt and
 ff are clean at their trained codes (pulse-width code 15 at both, phase 41 and 37).
