@@ -87,6 +87,7 @@ def analyse(data, vdd):
     pads = data["v(rxp)"] - data["v(rxn)"]
     edges = pwm.ui_edges(time, data["v(ck8)"], vdd, len(codes), PATTERN)
     crossings = waves.crossings(time, drive, 0.0)
+    directed = {1: waves.crossings(time, drive, 0.0, -1), 0: waves.crossings(time, drive, 0.0, +1)}
     lag = pwm.edge_lag(edges[REFERENCE_SLOT, toggles()], crossings)
 
     def delay(slot):
@@ -111,7 +112,7 @@ def analyse(data, vdd):
         for k in COMPLEMENTS:
             bit = PATTERN[k]
             edge = edges[slot, k] + own
-            found = waves.crossings(time, drive, 0.0, -1 if bit else +1)
+            found = directed[bit]
             found = found[(found > edge - 5e-12) & (found < edge + 0.9 * UI)]
             if found.size:
                 starts.append(found[0] - edge)

@@ -195,16 +195,20 @@ class Blocks:
         parts.append(SHAPING_STEP_WEIGHT * (moved - step_pads[keep]))
         return np.concatenate(parts)
 
-    def pads_of(self, bits):
-        """Pads of lane 0 for bits at code 0, after a settled history; returns bit 0's time and the pads."""
+    def settled_source(self, bits):
+        """Line levels with a settled history ahead of bit 0, the history's length in bits, and the open-circuit line."""
         levels = line_levels(np.asarray(bits))
         pulse = self.pulse()
         history = int(math.ceil(pulse.size * GRID / UI)) + 1
         levels = np.concatenate([np.full(history, levels[0]), levels])
         length = int(math.ceil(((len(levels) + 2) * UI + pulse.size * GRID) / GRID))
-        source = sum_at(levels, pulse, 0.0, length)
-        coarse = np.arange(0.0, length * GRID, SOLVE_STEP)
-        pads, _ = self.solve(np.interp(coarse, np.arange(length) * GRID, source), SOLVE_STEP)
+        return levels, history, sum_at(levels, pulse, 0.0, length)
+
+    def pads_of(self, bits):
+        """Pads of lane 0 for bits at code 0, after a settled history; returns bit 0's time and the pads."""
+        _, history, source = self.settled_source(bits)
+        coarse = np.arange(0.0, source.size * GRID, SOLVE_STEP)
+        pads, _ = self.solve(np.interp(coarse, np.arange(source.size) * GRID, source), SOLVE_STEP)
         return coarse - history * UI, pads[0]
 
     def fit_shaping(self, tables):
@@ -470,15 +474,10 @@ def comparator_waveform(tables, bits, pw_code, aggressor_bits=None, aggressor_de
     blocks = blocks or Blocks(tables)
     if not 0 <= pw_code < 32:
         raise ValueError(f"pulse-width code {pw_code} is outside 0..31")
-    levels = line_levels(bits)
-
     # settled history ahead of bit 0
-    pulse = blocks.pulse()
-    history = int(math.ceil(pulse.size * GRID / UI)) + 1
-    levels = np.concatenate([np.full(history, levels[0]), levels])
+    levels, history, source = blocks.settled_source(bits)
     start = history * UI
-    length = int(math.ceil((start + (len(bits) + 2) * UI + pulse.size * GRID) / GRID))
-    source = sum_at(levels, pulse, 0.0, length)
+    length = source.size
     complements = sum_at(levels, blocks.complement_pulse(pw_code), 0.0, length)
 
     # aggressor pair, plain NRZ from its own driver

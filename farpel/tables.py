@@ -38,13 +38,6 @@ APERTURE_SWING = 0.1
 CLOCK_PIN_DELAY = 8e-12
 
 
-COMPLEMENT_UIS = complements.COMPLEMENTS
-
-
-def complement_bit(k):
-    return complements.PATTERN[k]
-
-
 class TableError(RuntimeError):
     pass
 
@@ -649,9 +642,9 @@ def assemble(corner, results, cpu):
         "complement": {
             "time_s": complement["time_s"],
             "codes": complement["codes"],
-            "bits": [complement_bit(k) for k in COMPLEMENT_UIS],
+            "bits": [complements.PATTERN[k] for k in complements.COMPLEMENTS],
             "pattern": list(complements.PATTERN),
-            "uis": list(COMPLEMENT_UIS),
+            "uis": list(complements.COMPLEMENTS),
             "pad_v": [row["pad_v"] for row in complement["rows"]],
             "base_pad_v": [row["base_pad_v"] for row in complement["rows"]],
         },
