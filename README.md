@@ -101,6 +101,10 @@ benches/logic/README.md.
 
 ### CPU time
 
+The CPU seconds come from the runs named above: the lane runs at the trained codes, the
+table and sdelay runs on this tree, the logic bench, and the sign-off run of 198ad0a, whose
+benches printed them. The earlier tables' figures are from the sign-off run of 787307e.
+
 | bench | CPU seconds a corner |
 |---|---|
 | block tables, measured once a corner for the model and lane benches | 1,050 to 1,150 |
@@ -127,87 +131,6 @@ items passed in 3,355 seconds, every failure on the pending list, and its lane f
 were those of the tables above. The three planted faults were caught in 1,316 seconds:
 term_outputs_swapped (lanes_trained), pwm_code_bits_swapped (pw_reversals) and
 phase_step_down (logic_failures).
-
-## Training and the transistor lane
-
-The lane bench measures the blocks, trains eight lanes with the logic on the model, and
-runs the whole transistor lane with PRBS7 and the aggressor switching at lane 0's codes.
-
-| figure | source | tt_0p70v_25c | ss_0p665v_105c | ff_0p735v_0c | limit |
-|---|---|---|---|---|---|
-| lanes trained | model | 8 | 8 | 8 | 8 |
-| training time | model | 6.30 us | 5.55 us | 6.28 us | at most 10 us |
-| timing margin at 1e-12, an estimate with 1 mV rms noise and 1 ps rms jitter | model | 0.75 UI | 0.74 UI | 0.77 UI | at least 0.3 UI (stretch) |
-| lane 0 pulse-width / phase code | model | 23 / 41 | 23 / 31 | 23 / 36 | |
-| lane 0 trims, even / odd | model | 31 / 31 | 31 / 31 | 31 / 31 | |
-| PRBS7 bits checked | schematic | 128 | 128 | 128 | at least 127 |
-| bit errors | schematic | 0 | 41 (open) | 0 | 0 |
-| aggressor edges during the checked bits | schematic | 72 | 72 | 72 | at least 50 |
-| eye height at the comparator input | schematic | 362 mV | closed (open) | 653 mV | at least 50 mV at ss |
-| eye width at the comparator input | schematic | 0.59 UI | closed (open) | 0.90 UI | at least 0.5 UI at ss, 0.6 at tt (stretch) |
-| eye height, model on the same bits | model | 640 mV | | 740 mV | |
-| eye width, model on the same bits | model | 0.92 UI | | 0.94 UI | |
-| height error of the model | both | 76.8 % (open) | (open) | 13.4 % | at most 20 % |
-| width error of the model | both | 56.0 % (open) | (open) | 4.9 % | at most 20 % |
-| energy per bit (TX, RX, clock path / 8) | schematic | 0.424 pJ (0.253, 0.131, 0.039) | | 0.584 pJ (0.340, 0.190, 0.054) | at most 1.2 pJ at tt |
-| complement skew Delta at the tx_driver input | schematic | 0.16 ps | | 0.13 ps | |
-
-The model trains pulse-width code 23 at every corner. With the overlap-complement
-transmitter that code gives a much smaller transistor eye than the model predicts at tt,
-and at ss it closes the eye, so the lane has 41 errors there. The model fit at tt was made
-on the earlier transmitter, where it agreed within 11 % at codes 16 and 22
-(doc/notes/model-fit-tt.md). doc/notes/lane-trained-code-ss.md has the runs and the fix to
-make. These rows stay on the pending list.
-
-### Block benches
-
-| figure | source | tt_0p70v_25c | ss_0p665v_105c | ff_0p735v_0c | limit |
-|---|---|---|---|---|---|
-| pulse-width reversals | schematic | 0 | 0 | 0 | 0 |
-| largest pulse-width step | schematic | 2.11 ps | 2.75 ps | 1.94 ps | at most 3 ps |
-| narrowest pulse width (code 31) | schematic | 38.6 % | 25.2 % | 48.8 % | at most 55 % |
-| complements at the pad with code 0 | schematic | 0 | 0 | 0 | 0 |
-| Delta, largest | schematic | 1.27 ps | 1.50 ps | 1.06 ps | within 2 ps |
-| sampling delay reversals | schematic | 0 | 0 | 0 | 0 |
-| sampling delay range | schematic | 139.4 ps | 186.0 ps | 114.0 ps (1.82 UI) | at least 62.5 ps |
-| largest sampling delay step | schematic | 2.99 ps | 3.50 ps | 2.67 ps | at most 4 ps |
-| clock swing at the rx_sdelay input | schematic | 102.2 % | 97.5 % | 103.1 % | at least 90 % |
-| ckd duty error | schematic | 0.71 ps | 0.24 ps | 0.96 ps | at most 3 ps (stretch) |
-
-In that run the sdelay bench finished only at ff, with the figures above. At tt and ss it
-ran past its 30-minute time-out on the loaded machine, so the figures at tt and ss are
-those of the same measurement inside the lane bench's tables. The bench time-outs are now
-longer. The channel bench gives 14.26 dB of differential loss at 8 GHz, -39.0 dB
-of far-end crosstalk and 0.39 % of peak between the transient pulse and the inverse FFT
-of the route's S21 (schematic).
-
-The logic bench (cocotb on Icarus, 14 cases against the model on the committed corner
-tables) gives 0 failures and 0 unknown outputs after reset. Its cases are listed in
-benches/logic/README.md.
-
-### CPU time
-
-| bench | CPU seconds a corner |
-|---|---|
-| lane: block tables | 2,080 to 2,190 |
-| lane: wake-up on the model | 62 to 76 |
-| lane: transistor lane, 11 words | 1,440 to 1,600 |
-| model | 2,190 to 2,280 |
-| pwm | 580 to 640 |
-| sdelay | 1,034 at ff (tt and ss timed out), 980 to 990 inside the tables |
-| clock | 180 to 240 |
-| logic (once) | 829 |
-
-The block tables dominate: the sdelay and pwm measurements inside them take about 1,000
-and 600 CPU seconds. In that run on 8 cores the specification check alone took 58 minutes,
-and the three faults were still running 88 minutes after the start (the fault that reruns
-the model bench at every corner is the longest). That is far above the 30-minute aim, and
-the CPU time does not fit the 120-minute limit on 2 cores. Both stay open until the block
-measurements are made shorter.
-
-The faults pwm_code_bits_swapped (pw_reversals 1 at every corner) and phase_step_down
-(logic_failures 11) were caught in that run. term_outputs_swapped gave 0 lanes trained at
-tt and, unexpectedly, 8 at ss; its ff run had not finished.
 
 ## Training
 
