@@ -527,8 +527,9 @@ def measure(data, stimulus, sent, vdd, codes, settings, aggressor_bits):
     return figures, detail
 
 
-# The last checked word reaches the word clock about 0.6 ns before the end at tt and ss,
-# and 43 to 44 bits are sent ahead of the first checked bit, so 11 words is the shortest run.
+# 44 to 46 bits are sent ahead of the first checked bit, so 11 words is the shortest run.
+# With a 0.8 ns tail the last word clock edge came 0.07 to 0.16 ns before the end at the
+# three corners, so the tail is 0.2 ns longer to keep that edge inside when the clocks move.
 SETTINGS = {
     "words": 11,
     "checked_words": 8,
@@ -537,8 +538,10 @@ SETTINGS = {
     "tx_release_periods": 2,
     "rx_release": 0.9e-9,
     "word_delay": 300e-12,
-    "sample_delay": 500e-12,
-    "tail": 0.8e-9,
+    # words are read at the word clock edge, where the logic takes them; rx_demux8's outputs
+    # change 440 to 530 ps after it in rx_back_tb.sp at the three corners
+    "sample_delay": 0.0,
+    "tail": 1.0e-9,
 }
 
 

@@ -186,8 +186,8 @@ end
 
 * compare every word with the bits sent, at three strobes around ck1 rising
 * ck1 rises on the first ckd edge after a release and every eight edges after it. At the ck1
-* rising edge on ckd edge n, even qi holds the bit of ckd edge n-13+i and odd qi
-* the bit of the ckdb edge after ckd edge n-14+i. The first word after each release still
+* rising edge on ckd edge n, even qi holds the bit of ckd edge n-12+i and odd qi
+* the bit of the ckdb edge after ckd edge n-13+i. The first word after each release still
 * holds an old word, so words 2 to 12 after the first release and 2 to 11 after the second
 * are checked. The q edges are timed from the previous ck1 rising edge, so only words whose
 * predecessor was also checked are timed.
@@ -216,11 +216,11 @@ while word <= 23
     let moved = (word ne 2) and (word ne 14)
     let i = 0
     while i < 8
-      let ke = n - 13 + i
-      let ko = n - 14 + i
+      let ke = n - 12 + i
+      let ko = n - 13 + i
       let we = even_bits[ke]
       let wo = odd_bits[ko]
-      foreach offset -500e-12 0 300e-12
+      foreach offset -400e-12 0 300e-12
         let ts = tw + $offset
         meas tran qv find v(qe$&i) at=$&ts
         if (qv gt half) ne we
@@ -269,10 +269,12 @@ let period = 125p
 foreach copy even odd
   meas tran tsck when v(x{$copy}.sck)=$&half rise=1 td=$&later
   meas tran tload when v(x{$copy}.load)=$&half rise=1 td=$&later
+  meas tran tclose when v(x{$copy}.load)=$&half fall=1 td=$&later
   let shift_setup = period
   let shift_hold = period
   let capture_setup = period
   let capture_hold = period
+  let capture_close = period
 
   * shift clock against the delayed d
   let j = 1
@@ -284,7 +286,8 @@ foreach copy even odd
     let j = j + 1
   end
 
-  * capture edge against the stage buffers
+  * capture edge against the stage buffers, and the end of the capture pulse against the
+  * first stage buffer to move after it (the slave of the capture register must close first)
   foreach stage 0 1 2 3 4 5 6 7
     let j = 1
     while j <= 16
@@ -292,9 +295,53 @@ foreach copy even odd
       let tau = ts - tload - floor((ts - tload) / period) * period
       let capture_hold = tau lt capture_hold ? tau : capture_hold
       let capture_setup = (period - tau) lt capture_setup ? (period - tau) : capture_setup
+      let tau = ts - tclose - floor((ts - tclose) / period) * period
+      let capture_close = tau lt capture_close ? tau : capture_close
       let j = j + 1
     end
   end
+
+  * window against the rising fck edges at which the flop takes it
+  * For each window edge, the time since the last rising fck edge and the time to the next.
+  meas tran tfck when v(x{$copy}.fck)=$&half rise=1 td=$&later
+  let window_rise_after = period
+  let window_rise_before = period
+  let window_fall_after = period
+  let window_fall_before = period
+  let j = 1
+  while j <= 8
+    meas tran tw when v(x{$copy}.window)=$&half rise=$&j td=$&later
+    let tau = tw - tfck - floor((tw - tfck) / period) * period
+    let window_rise_after = tau lt window_rise_after ? tau : window_rise_after
+    let window_rise_before = (period - tau) lt window_rise_before ? (period - tau) : window_rise_before
+    meas tran tw when v(x{$copy}.window)=$&half fall=$&j td=$&later
+    let tau = tw - tfck - floor((tw - tfck) / period) * period
+    let window_fall_after = tau lt window_fall_after ? tau : window_fall_after
+    let window_fall_before = (period - tau) lt window_fall_before ? (period - tau) : window_fall_before
+    let j = j + 1
+  end
+  let flop_setup_ps = window_rise_before * 1e12
+  let flop_hold_ps = window_fall_after * 1e12
+  let flop_early_ps = window_rise_after * 1e12
+  let flop_late_ps = window_fall_before * 1e12
+  echo {$copy}_window_rise_before_fck_ps = $&flop_setup_ps
+  echo {$copy}_window_rise_after_fck_ps = $&flop_early_ps
+  echo {$copy}_window_fall_before_fck_ps = $&flop_late_ps
+  echo {$copy}_window_fall_after_fck_ps = $&flop_hold_ps
+
+  * end of the capture pulse against the first new bit at each slave input, in word periods
+  let slave_close = 1n
+  foreach bit 0 1 2 3 4 5 6 7
+    let j = 1
+    while j <= 6
+      meas tran tm when v(x{$copy}.o{$bit}my)=$&half cross=$&j td=$&later
+      let tau = tm - tclose - floor((tm - tclose) / 1n) * 1n
+      let slave_close = tau lt slave_close ? tau : slave_close
+      let j = j + 1
+    end
+  end
+  let slave_close_ps = slave_close * 1e12
+  echo {$copy}_capture_close_to_slave_input_ps = $&slave_close_ps
 
   let sck_after = (tsck - tckd0 - floor((tsck - tckd0) / period) * period) * 1e12
   let load_after = (tload - tckd0 - floor((tload - tckd0) / period) * period) * 1e12
@@ -302,12 +349,14 @@ foreach copy even odd
   let shift_hold_ps = shift_hold * 1e12
   let capture_setup_ps = capture_setup * 1e12
   let capture_hold_ps = capture_hold * 1e12
+  let capture_close_ps = capture_close * 1e12
   echo {$copy}_sck_rise_after_ckd_ps = $&sck_after
   echo {$copy}_load_rise_after_ckd_ps = $&load_after
   echo {$copy}_shift_setup_ps = $&shift_setup_ps
   echo {$copy}_shift_hold_ps = $&shift_hold_ps
   echo {$copy}_capture_setup_ps = $&capture_setup_ps
   echo {$copy}_capture_hold_ps = $&capture_hold_ps
+  echo {$copy}_capture_close_to_stage_ps = $&capture_close_ps
 end
 
 * average the supply over eight words

@@ -101,14 +101,6 @@ def word_sources(A, words, initial, first_ck1):
         A(f"Xd{bit} sd{bit} d{bit} vdd regbuf")
 
 
-def window_generator(A, code):
-    """tx_pwm with each code pin tied to its rail through 1 kohm."""
-    for bit in range(4, -1, -1):
-        rail = "vdd" if code >> bit & 1 else "0"
-        A(f"Rc{bit} {rail} code{bit} 1k")
-    A("Xpwm ck8 ck8b code4 code3 code2 code1 code0 ckr ckrb p pb vpwm 0 tx_pwm")
-
-
 def pad_loads(A):
     """150 fF and 50 ohm to mid-rail on padp and padn."""
     A("vmid mid 0 {vdd/2}")
@@ -153,7 +145,7 @@ def crossing_by(A, vec, k0, span, flag, level, out, indent="  "):
     A(f"{indent}end")
 
 
-def edge_analysis(A, jfirst, jend, code0, start="12p", span="80"):
+def edge_analysis(A, jfirst, jend, code0, start, span):
     """Emit the UI loop, searching for the output edge over span samples from start after the ckr crossing.
 
     The window must hold one output crossing only, because crossing() counts samples.

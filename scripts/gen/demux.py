@@ -2,7 +2,7 @@
 import os, sys
 from common import device_line, wire_line, write_generated
 
-cfg = dict(dstages=6, gpfin=3, wbfin=2, wlfin=6)
+cfg = dict(dstages=6, gpfin=3, wbfin=4, wlfin=6)
 for a in sys.argv[1:]:
     k, v = a.split("=")
     cfg[k] = int(v)
@@ -42,12 +42,14 @@ for k in range(1, 10):
         inv(f"dl{k}", prev, net, 3, "drives 16 clock gates and the sckb inverter")
     elif k == 1:
         inv(f"dl{k}", prev, net, 1, "one gate load on ck8")
+    elif k == 7:
+        inv(f"dl{k}", prev, net, 1, "delay stage, minimum, also times the capture pulse")
     elif k == 8:
         inv(f"dl{k}", prev, net, 1, "fanout of 3 into the clock driver")
     else:
         inv(f"dl{k}", prev, net, 1, "delay stage, minimum")
     prev = net
-inv("sb", "sck", "sckb", 3, "drives 16 clock gates of the shift register")
+inv("sb", "sck", "sckb", 3, "drives 16 clock gates of the shift register and the flop clock")
 w("")
 w("* delay d by six stages like those of the shift clock")
 w("* The shift edge grows from 48 to about 68 ps after ck8 falls at ss, while the next")
@@ -74,22 +76,44 @@ for k in range(8):
     sr.append(f"{p}b")
     src = f"{p}q"
     w("")
-w("* open the capture window while ck1 is high and ck2 and ck4 are low")
+w("* open the window while ck1 is high and ck2 and ck4 are low")
 w("* ck2 and ck1 last moved on the rising edge of ck4 one ckd period earlier, so the window")
-w("* opens on ck4 alone and comes once per ck1 period. The stack and the loadb driver are")
-w("* sized to put the capture edge about 23 ps after ck4 falls at tt. At ss the even copy")
-w("* needs that time to settle its newest shift, and at ff the odd copy's next shift leaves")
-w("* only about 8 ps of hold after it.")
+w("* opens on a falling ck4 edge alone, once per ck1 period, and stays open for one ckd period.")
 inv("k1i", "ck1", "ck1n", 1, "one gate load on ck1")
-dev("gp1", "p", "gm1", "ck1n", "vdd", cfg["gpfin"], "three-high stack, sets the capture edge with wb")
-dev("gp2", "p", "gm2", "ck2", "gm1", cfg["gpfin"], "three-high stack, sets the capture edge with wb")
+dev("gp1", "p", "gm1", "ck1n", "vdd", cfg["gpfin"], "three-high stack, opens the window near the middle of an sck low half")
+dev("gp2", "p", "gm2", "ck2", "gm1", cfg["gpfin"], "three-high stack, opens the window near the middle of an sck low half")
 dev("gp3", "p", "window", "ck4", "gm2", cfg["gpfin"], "next to the output so the ck4 edge is fastest")
 dev("gn1", "n", "window", "ck1n", "vss", 1, "closes the window, not timing critical")
 dev("gn2", "n", "window", "ck2", "vss", 1, "closes the window, not timing critical")
 dev("gn3", "n", "window", "ck4", "vss", 1, "closes the window, not timing critical")
 cap("gm1"); cap("gm2"); cap("window")
-inv("wb", "window", "loadb", cfg["wbfin"], "drives wl, sized for the capture edge")
-inv("wl", "loadb", "load", cfg["wlfin"], "drives 24 capture gate fins, sets the capture edge")
+w("")
+w("* sample the window on the copy's own shift clock")
+w("* A master-slave flop takes the window on each rising edge of fck, which is sck two stages")
+w("* late. The window lasts one ckd period, so exactly one fck edge of each copy falls inside")
+w("* it, and the two copies take it half a period apart. The capture then follows that copy's")
+w("* own shift by half a period at every corner, whatever the divider delay. (One capture")
+w("* edge for both copies left the even copy short of setup at slow conditions and the odd")
+w("* copy short of hold at fast ones.) The window opens a fixed time after ck4 falls while sck")
+w("* moves more with the corner: taken on sck itself, the window opened 13 ps ahead of the odd")
+w("* copy's edge at ff and 30 ps at ss, so the two stages of fck centre it over the corners.")
+inv("fa", "sckb", "fck", 1, "delays the flop clock, minimum")
+inv("fb", "fck", "fckb", 1, "complement of the flop clock, minimum")
+clocked("em", "window", "enm", "fck", "fckb", "light load on the window gate", "clock gate, minimum")
+clocked("es", "enm", "ens", "fckb", "fck", "drives one inverter", "clock gate, minimum")
+inv("eb", "ens", "enb", 1, "keeps the capture gate off the floating flop node")
+w("")
+w("* capture while the flop holds the window and dl7 is low")
+w("* dl7 is sck two stages early, so the capture pulse ends before the shift edge that ends")
+w("* it and the slave of the capture register closes before the new shift reaches it. The")
+w("* flop output changes after a rising fck edge, while dl7 is high and the pulse is off.")
+dev("cp1", "p", "cpm", "enb", "vdd", 2, "series pair, the edge is set by dl7")
+dev("cp2", "p", "capn", "dl7", "cpm", 2, "next to the output so the dl7 edge is fastest")
+dev("cn1", "n", "capn", "enb", "vss", 1, "ends the pulse when the window was not taken")
+dev("cn2", "n", "capn", "dl7", "vss", 1, "ends the pulse on the dl7 edge")
+cap("cpm"); cap("capn")
+inv("wb", "capn", "loadb", cfg["wbfin"], "drives 24 capture gate fins and wl")
+inv("wl", "loadb", "load", cfg["wlfin"], "drives 24 capture gate fins")
 w("")
 for k in range(8):
     i = 7 - k

@@ -114,8 +114,8 @@ while j <= 30
 end
 
 * compare every word with the bits sent, at three strobes around ck1 rising
-* At the ck1 rising edge on ckd edge n, even qi holds the bit of ckd edge n-13+i and odd qi
-* the bit of the ckdb edge after ckd edge n-14+i. Words 3 to 13 come after the first
+* At the ck1 rising edge on ckd edge n, even qi holds the bit of ckd edge n-12+i and odd qi
+* the bit of the ckdb edge after ckd edge n-13+i. Words 3 to 13 come after the first
 * release and words 15 to 24 after the second. Word 14 still holds the last word before it.
 * The q edges are timed from the previous ck1 rising edge, so only words whose predecessor
 * was also checked are timed.
@@ -135,11 +135,11 @@ while word <= 24
     let moved = (word ne 3) and (word ne 15)
     let i = 0
     while i < 8
-      let ke = n - 13 + i
-      let ko = n - 14 + i
+      let ke = n - 12 + i
+      let ko = n - 13 + i
       let we = even_bits[ke]
       let wo = odd_bits[ko]
-      foreach offset -500e-12 0 300e-12
+      foreach offset -400e-12 0 300e-12
         let ts = tw + $offset
         meas tran qv find v(qe$&i) at=$&ts
         if (qv gt half) ne we
@@ -180,19 +180,49 @@ while word <= 24
   let word = word + 1
 end
 
-* time the shift clock and the capture window inside the instances
-meas tran tload when v(xeven.load)=$&half rise=3
-let before = tload - 125p
-meas tran tsck_even when v(xeven.sck)=$&half rise=1 td=$&before
-meas tran tsck_odd when v(xodd.sck)=$&half rise=1 td=$&tload
-let before = tload - 60p
-meas tran tck4_open when v(ck4)=$&half fall=1 td=$&before
+* time the shift clock, the capture pulse and the window inside the instances
+* For each copy: rising sck (shift) to rising load (capture), falling load to the next
+* rising sck, and each window edge against the rising fck edges at which the flop takes it.
+meas tran tsck_even when v(xeven.sck)=$&half rise=1 td=5n
 let before = tsck_even - 80p
 meas tran tck8_fall when v(ckd)=$&half fall=1 td=$&before
 let sck_delay = tsck_even - tck8_fall
-let load_delay = tload - tck4_open
-let even_to_load = tload - tsck_even
-let load_to_odd = tsck_odd - tload
+foreach copy even odd
+  meas tran tload when v(x{$copy}.load)=$&half rise=3
+  let before = tload - 125p
+  meas tran tsck when v(x{$copy}.sck)=$&half rise=1 td=$&before
+  meas tran tend when v(x{$copy}.load)=$&half fall=1 td=$&tload
+  meas tran tnext when v(x{$copy}.sck)=$&half rise=1 td=$&tload
+  let shift_to_capture_ps = (tload - tsck) * 1e12
+  let capture_end_to_shift_ps = (tnext - tend) * 1e12
+  echo {$copy}_shift_to_capture_ps = $&shift_to_capture_ps
+  echo {$copy}_capture_end_to_shift_ps = $&capture_end_to_shift_ps
+  meas tran tfck when v(x{$copy}.fck)=$&half rise=1 td=2n
+  let rise_after = 125p
+  let rise_before = 125p
+  let fall_after = 125p
+  let fall_before = 125p
+  let j = 1
+  while j <= 8
+    meas tran tw when v(x{$copy}.window)=$&half rise=$&j td=2n
+    let tau = tw - tfck - floor((tw - tfck) / 125p) * 125p
+    let rise_after = tau lt rise_after ? tau : rise_after
+    let rise_before = (125p - tau) lt rise_before ? (125p - tau) : rise_before
+    meas tran tw when v(x{$copy}.window)=$&half fall=$&j td=2n
+    let tau = tw - tfck - floor((tw - tfck) / 125p) * 125p
+    let fall_after = tau lt fall_after ? tau : fall_after
+    let fall_before = (125p - tau) lt fall_before ? (125p - tau) : fall_before
+    let j = j + 1
+  end
+  let rise_before_ps = rise_before * 1e12
+  let rise_after_ps = rise_after * 1e12
+  let fall_before_ps = fall_before * 1e12
+  let fall_after_ps = fall_after * 1e12
+  echo {$copy}_window_rise_before_fck_ps = $&rise_before_ps
+  echo {$copy}_window_rise_after_fck_ps = $&rise_after_ps
+  echo {$copy}_window_fall_before_fck_ps = $&fall_before_ps
+  echo {$copy}_window_fall_after_fck_ps = $&fall_after_ps
+end
 let tcq_min = 1
 let tcq_max = 0
 let j = 1
@@ -247,9 +277,6 @@ let dq_max_ps = dq_max * 1e12
 let lat_min_ps = lat_min * 1e12
 let lat_max_ps = lat_max * 1e12
 let sck_delay_ps = sck_delay * 1e12
-let load_delay_ps = load_delay * 1e12
-let even_to_load_ps = even_to_load * 1e12
-let load_to_odd_ps = load_to_odd * 1e12
 let tcq_min_ps = tcq_min * 1e12
 let tcq_max_ps = tcq_max * 1e12
 let power_even_uw = -i_even * vsup * 1e6
@@ -266,9 +293,6 @@ echo q_change_after_ck1_max_ps = $&dq_max_ps
 echo latency_min_ps = $&lat_min_ps
 echo latency_max_ps = $&lat_max_ps
 echo sck_after_ck8_fall_ps = $&sck_delay_ps
-echo load_after_ck4_fall_ps = $&load_delay_ps
-echo even_shift_to_load_ps = $&even_to_load_ps
-echo load_to_odd_shift_ps = $&load_to_odd_ps
 echo shift_clock_to_q_min_ps = $&tcq_min_ps
 echo shift_clock_to_q_max_ps = $&tcq_max_ps
 echo cin_d_ff = $&cin_d

@@ -52,20 +52,21 @@ model eyes are those of scripts/plot_model_fit.py on each lane run.
 | lane 0 pulse-width / phase code | model | 15 / 41 | 15 / 10 | 15 / 37 | |
 | lane 0 trims, even / odd | model | 31 / 31 | 31 / 31 | 31 / 31 | |
 | PRBS7 bits checked | schematic | 128 | 128 | 128 | at least 127 |
-| bit errors | schematic | 0 | 1 (open) | 0 | 0 |
-| aggressor edges during the checked bits | schematic | 72 | 72 | 72 | at least 50 |
+| bit errors | schematic | 0 | 0 | 0 | 0 |
+| aggressor edges during the checked bits | schematic | 72 | 72 | 73 | at least 50 |
 | eye height at the comparator input | schematic | 566 mV | 389 mV | 704 mV | at least 50 mV at ss |
 | eye width at the comparator input | schematic | 0.777 UI | 0.797 UI | 0.845 UI | at least 0.5 UI at ss, 0.6 at tt (stretch) |
-| eye height, model on the same bits | model | 615 mV | 389 mV | 732 mV | |
-| eye width, model on the same bits | model | 0.809 UI | 0.697 UI | 0.892 UI | |
-| height error of the model | both | 8.5 % | 0.2 % | 3.9 % | at most 20 % |
-| width error of the model | both | 4.1 % | -12.5 % | 5.7 % | at most 20 % |
-| energy per bit (TX, RX, clock path / 8) | schematic | 0.408 pJ (0.241, 0.128, 0.039) | 0.297 pJ | 0.555 pJ | at most 1.2 pJ at tt |
-| complement skew Delta at the tx_driver input | schematic | 0.03 ps | 0.14 ps | 0.03 ps | |
+| eye height, model on the same bits | model | 614 mV | 386 mV | 732 mV | |
+| eye width, model on the same bits | model | 0.805 UI | 0.693 UI | 0.813 UI | |
+| height error of the model | both | 8.5 % | -0.6 % | 3.9 % | at most 20 % |
+| width error of the model | both | 3.6 % | -13.0 % | -3.8 % | at most 20 % |
+| energy per bit (TX, RX, clock path / 8) | schematic | 0.409 pJ (0.241, 0.129, 0.039) | 0.297 pJ | 0.556 pJ | at most 1.2 pJ at tt |
+| complement skew Delta at the tx_driver input | schematic | 0.05 ps | 0.08 ps | 0.02 ps | |
 
-The one error at ss is not in the sampling. Every comparator decision of that run is
-right, with at least 154 mV at each clock edge, and the error is a bit that rx_demux8's
-word register lost (doc/notes/lane-trained-code-ss.md). The row stays on the pending list.
+The lane runs are those after rx_demux8 was changed to time each copy's capture from its
+own shift clock (doc/notes/rx_demux8-capture-per-copy.md). Before that change the ss run at
+the same codes lost one bit in rx_demux8 with every comparator decision right
+(doc/notes/lane-trained-code-ss.md).
 The model's fit against lane runs at fixed codes is in doc/notes/model-fit-tt.md, and the
 slow corner's remaining disagreement at other codes in doc/notes/model-toggles-ss.md.
 
@@ -113,7 +114,7 @@ benches printed them. The earlier tables' figures are from the sign-off run of 7
 | of which the clock path | 210 |
 | of which the comparator threshold and aperture | 180 |
 | wake-up on the model | 70 to 80 |
-| transistor lane, 11 words | 1,360 to 1,610 |
+| transistor lane, 11 words | 1,490 to 1,570 |
 | pwm | 580 to 640 |
 | sdelay, 64 codes | 1,030 to 1,130 |
 | clock | 180 to 240 |

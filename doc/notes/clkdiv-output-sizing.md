@@ -62,6 +62,8 @@ ck4 now sits near the middle of the 1 to 46 ps that rx_demux8 accepts, with at l
 | tx_clkdiv energy a bit | 3.75 fJ | 1.34 fJ |
 | tx_ser16, tx_clkdiv, tx_pwm and tx_mux2, energy a bit | 33.0 fJ | 30.7 fJ |
 
+These tx_path_tb.sp figures came from the bench's first edge search, which looked for the output edge from 12 ps after ckr and wired tx_pwm's ckc and ckcb under older names. They do not hold for the present tx_mux2, and doc/notes/tx_mux2-path-bench.md has the figures of the mended bench.
+
 The stimulus of tx_path_tb.sp was not changed. Its words still change 265 ps after the ck8 edge that raises ck1, which is now about 206 ps after ck1 rather than 150 ps and still inside the word window of tx_ser16. tx_ser16_tb.sp also passes its 96 bits without error. There ck4, ck2 and ck1 come 18.4, 38.4 and 59.1 ps after ck8 (37.0, 74.2 and 115.1 ps before), and even and odd change 33 to 40 ps after the ck8 rising edge (51 to 59 ps before).
 
 The ss and ff corners and the lane bench were not run with the new dividers.

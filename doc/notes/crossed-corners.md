@@ -13,7 +13,7 @@ The three locked corners pair slow devices with the hot end and the low supply, 
 
 The first two keep the passive spread of the locked corner with the same models, so only the temperature (and for ff the supply) moves. The last two keep the supply and temperature of ss_0p665v_105c and ff_0p735v_0c and put the passives at the opposite end. The locked corners in signoff/farpel.limits.toml are not changed by any of this.
 
-Note that the slow cold crossing is not the milder slow case for every path. The shift clock of rx_demux8, a chain of nine one-fin inverters, comes 64.4 ps after ck8 falls at ss_0p665v_0c and 58.5 ps at ss_0p665v_105c_rc0p8 (the rx_demux8 runs in the results table).
+Note that the slow cold crossing is not the milder slow case for every path. The shift clock of rx_demux8, a chain of nine one-fin inverters, comes 66.1 ps after ck8 falls at ss_0p665v_0c and 60.4 ps at ss_0p665v_105c_rc0p8 (the rx_demux8 runs in the results table).
 
 ## Running the crossings
 
@@ -67,7 +67,7 @@ The changed benches run at tt_0p70v_25c with `.venv/bin/python -m farpel.sim ben
 
 ## Results
 
-The table holds the 44 runs of one pass of `.venv/bin/python scripts/crossed_corners.py --jobs 2` from the repository root (schematic). The command column gives the options that repeat one run on its own. The three benches changed above ran as regenerated (tx_clkdiv_tb.sp blob c791843d7d12, rx_clkdiv_tb.sp cc8c97b28477 and tx_mux2_tb.sp 0df747bfc903), and every other bench and every circuit matched HEAD. Figures are printed as the bench names them, and a value with a p suffix is in picoseconds. The latency_max_ps of the failed rx_demux8 run is timed on the wrong edge, because some even outputs never change where the bench expects them to.
+The table holds the 44 runs of one pass of `.venv/bin/python scripts/crossed_corners.py --jobs 2` from the repository root (schematic). The command column gives the options that repeat one run on its own. The three benches changed above ran as regenerated (tx_clkdiv_tb.sp blob c791843d7d12, rx_clkdiv_tb.sp cc8c97b28477 and tx_mux2_tb.sp 0df747bfc903), and every other bench and every circuit matched HEAD. Figures are printed as the bench names them, and a value with a p suffix is in picoseconds. The four rx_demux8 rows are from a later pass of that block alone (`--blocks rx_demux8 --jobs 4`, 2,116 CPU seconds), after its capture was retimed (below).
 
 | block | crossing | command | key figures | result | CPU s |
 |---|---|---|---|---|---|
@@ -95,10 +95,10 @@ The table holds the 44 runs of one pass of `.venv/bin/python scripts/crossed_cor
 | rx_cmp | ff_0p665v_105c | `--blocks rx_cmp --crossings ff_0p665v_105c` | thr_c0_mv -69, thr_c32_mv 0.668, thr_c63_mv 66.67, mean_step_mv 2.154, tq_rise_d5 19.05p, tq_fall_d5 21.10p | pass | 275 |
 | rx_cmp | ss_0p665v_105c_rc0p8 | `--blocks rx_cmp --crossings ss_0p665v_105c_rc0p8` | thr_c0_mv -86.19, thr_c32_mv 0.668, thr_c63_mv 85, mean_step_mv 2.717, tq_rise_d5 26.35p, tq_fall_d5 28.69p | pass | 266 |
 | rx_cmp | ff_0p735v_0c_rc1p2 | `--blocks rx_cmp --crossings ff_0p735v_0c_rc1p2` | thr_c0_mv -82.03, thr_c32_mv 0.08984, thr_c63_mv 80.32, mean_step_mv 2.577, tq_rise_d5 17.27p, tq_fall_d5 19.51p | pass | 330 |
-| rx_demux8 | ss_0p665v_0c | `--blocks rx_demux8 --crossings ss_0p665v_0c` | words_checked 21, bit_errors 126, latency_min_ps 203.3, latency_max_ps 1.183e+04 | FAIL: Error: measure  tq  when(WHEN) : out of interval / Error: measure  tq  when(WHEN) : out of interval; no bit errors | 516 |
-| rx_demux8 | ff_0p665v_105c | `--blocks rx_demux8 --crossings ff_0p665v_105c` | words_checked 21, bit_errors 0, latency_min_ps 184.7, latency_max_ps 1123 | pass | 530 |
-| rx_demux8 | ss_0p665v_105c_rc0p8 | `--blocks rx_demux8 --crossings ss_0p665v_105c_rc0p8` | words_checked 21, bit_errors 0, latency_min_ps 201.2, latency_max_ps 1141 | pass | 531 |
-| rx_demux8 | ff_0p735v_0c_rc1p2 | `--blocks rx_demux8 --crossings ff_0p735v_0c_rc1p2` | words_checked 21, bit_errors 0, latency_min_ps 180.7, latency_max_ps 1119 | pass | 544 |
+| rx_demux8 | ss_0p665v_0c | `--blocks rx_demux8 --crossings ss_0p665v_0c` | words_checked 21, bit_errors 0, latency_min_ps 232.9, latency_max_ps 1109 | pass | 529 |
+| rx_demux8 | ff_0p665v_105c | `--blocks rx_demux8 --crossings ff_0p665v_105c` | words_checked 21, bit_errors 0, latency_min_ps 196.5, latency_max_ps 1072 | pass | 539 |
+| rx_demux8 | ss_0p665v_105c_rc0p8 | `--blocks rx_demux8 --crossings ss_0p665v_105c_rc0p8` | words_checked 21, bit_errors 0, latency_min_ps 226.1, latency_max_ps 1103 | pass | 512 |
+| rx_demux8 | ff_0p735v_0c_rc1p2 | `--blocks rx_demux8 --crossings ff_0p735v_0c_rc1p2` | words_checked 21, bit_errors 0, latency_min_ps 191.8, latency_max_ps 1068 | pass | 535 |
 | clk_rx_amp | ss_0p665v_0c | `--blocks clk_rx_amp --crossings ss_0p665v_0c` | swing_pct 100.2, low_swing_pct 100.1, duty_tap8_ps 0.118, duty_ckd_ps 0.576, p_amp_mw 0.2865 | pass | 166 |
 | clk_rx_amp | ff_0p665v_105c | `--blocks clk_rx_amp --crossings ff_0p665v_105c` | swing_pct 102.9, low_swing_pct 102.9, duty_tap8_ps 0.174, duty_ckd_ps 0.517, p_amp_mw 0.2576 | pass | 176 |
 | clk_rx_amp | ss_0p665v_105c_rc0p8 | `--blocks clk_rx_amp --crossings ss_0p665v_105c_rc0p8` | swing_pct 102, low_swing_pct 102, duty_tap8_ps -0.22, duty_ckd_ps -0.322, p_amp_mw 0.227 | pass | 156 |
@@ -116,19 +116,19 @@ The table holds the 44 runs of one pass of `.venv/bin/python scripts/crossed_cor
 | rx_sdelay | ss_0p665v_105c_rc0p8 | `--blocks rx_sdelay --crossings ss_0p665v_105c_rc0p8` | range_ps 173.3, max_step_ps 3.31, min_step_ps 2.41, reversals 0, skew_max_ps 0.72 | pass | 1965 |
 | rx_sdelay | ff_0p735v_0c_rc1p2 | `--blocks rx_sdelay --crossings ff_0p735v_0c_rc1p2` | range_ps 122.1, max_step_ps 2.628, min_step_ps 1.482, reversals 0, skew_max_ps 1.221 | pass | 2031 |
 
-43 of the 44 runs pass. The pass took 14,087 CPU seconds, failed runs included, and about two hours of wall time. The four clk_rx_amp rows are from a second pass of that block alone (`--blocks clk_rx_amp --jobs 4`, 678 CPU seconds) after its bench was mended (below).
+Every run passes. The first pass took 14,087 CPU seconds, failed runs included, and about two hours of wall time, and in it rx_demux8 failed at ss_0p665v_0c. The four clk_rx_amp rows are from a second pass of that block alone (`--blocks clk_rx_amp --jobs 4`, 678 CPU seconds) after its bench was mended (below).
 
 tx_mux2 and rx_sdelay pass with margin. tx_mux2 has Δ within 0.6 ps for every kind of edge and a complement width of 22.7 to 32.9 ps at code 20. The rx_sdelay ramp agrees with the held codes within 0.01 ps at every crossing, d(63) is at most 389.0 ps (ss_0p665v_0c), and the held codes show a ckd duty error of −0.6 to 1.1 ps.
 
 ## Failures and their causes
 
-tx_clkdiv, rx_clkdiv, tx_ser16, tx_driver, rx_term, rx_cmp, tx_pwm, tx_mux2 and rx_sdelay work at every crossing. clk_rx_amp works at every crossing once its bench starts from zero. The one failure is in a block, rx_demux8 at ss_0p665v_0c, and it is on the pending list. No circuit was changed for this note.
+tx_clkdiv, rx_clkdiv, tx_ser16, tx_driver, rx_term, rx_cmp, tx_pwm, tx_mux2 and rx_sdelay work at every crossing. clk_rx_amp works at every crossing once its bench starts from zero. The one failure of the first pass was in a block, rx_demux8 at ss_0p665v_0c, and rx_demux8 was changed for it.
 
 ### rx_demux8 at ss_0p665v_0c
 
-The even copy loads wrong bits at ss_0p665v_0c. There are 126 mismatches in 21 words, which are 42 bits each wrong at all three strobes, and the odd copy has none. Every wrong bit is a one that follows a zero and is read as zero, so the capture register took the even shift register before a rising stage output had settled. The failed measures of the q change time (tq) come from the same bits, which never change where the bench expects them to. This is a fault of the block, and the run stays a failure. The capture register of rx_demux8.sp blob 7fc193c7d90a, which ran here, is already the one with the delayed capture.
+In the first pass the even copy loaded wrong bits at ss_0p665v_0c. There were 126 mismatches in 21 words, which are 42 bits each wrong at all three strobes, and the odd copy had none. Every wrong bit is a one that follows a zero and is read as zero, so the capture register took the even shift register before a rising stage output had settled. The failed measures of the q change time (tq) come from the same bits, which never change where the bench expects them to. This was a fault of the block. The capture register of rx_demux8.sp blob 7fc193c7d90a, which ran here, is already the one with the delayed capture.
 
-The shift clock comes from ck8 through nine inverters and slows with the devices, while the divider stand-in puts ck4, which opens the capture window, a fixed 15 ps after the ckd source edge. The gap from the even copy's shift to the capture edge therefore shrinks at a slow corner, as the figures printed by the four rx_demux8 runs of the table show.
+The shift clock comes from ck8 through nine inverters and slows with the devices, while the divider stand-in puts ck4, which opens the capture window, a fixed 15 ps after the ckd source edge. The gap from the even copy's shift to the capture edge therefore shrank at a slow corner, as the four rx_demux8 runs of the first pass showed.
 
 | crossing | ck8 falling to sck rising | even shift to capture edge | capture edge to odd shift | bit errors |
 |---|---|---|---|---|
@@ -137,9 +137,20 @@ The shift clock comes from ck8 through nine inverters and slows with the devices
 | ff_0p665v_105c | 41.7 ps | 60.0 ps | 2.9 ps | 0 |
 | ff_0p735v_0c_rc1p2 | 40.5 ps | 58.7 ps | 4.2 ps | 0 |
 
-The even copy needs more than 45.2 ps from its shift to the capture edge at this crossing. The fast crossings pull the other way and leave the odd copy only 2.9 to 4.2 ps between the capture edge and its next shift, which passes here but is a thin hold margin.
+The even copy needed more than 45.2 ps from its shift to the capture edge at this crossing. The fast crossings pulled the other way and left the odd copy only 2.9 to 4.2 ps between the capture edge and its next shift, which passed but was a thin hold margin.
 
 The stand-in ck4 comes 16.4 ps after ckd, inside the 10 to 20 ps that rx_clkdiv is specified for. rx_clkdiv itself is slower at this crossing and puts ck4 23.5 to 23.9 ps after ck8 (the rx_clkdiv run at ss_0p665v_0c). A copy of the rx_demux8 deck with the stand-in moved to match (`divshift=7p`, ck4 23.4 ps after ckd), run with the crossing's header in build/crossed/diagnosis/rx_demux8.divshift7.ss_0p665v_0c/, checks all 21 words without an error. It gives 51.7 ps from the even shift to the capture edge and 11.1 ps from the capture edge to the odd shift (schematic, 473 CPU seconds). The block therefore passes with ck4 where rx_clkdiv puts it at this crossing, but not at the middle of the range that rx_clkdiv is specified for.
+
+The fix times each copy's capture from its own shift clock, half a ckd period after its shift, and leaves the divider only the choice of which shift is captured (doc/notes/rx_demux8-capture-per-copy.md). The divider delay now moves the window against the flop edges that take it, and the four rx_demux8 runs of the results table print that margin.
+
+| crossing | ck8 falling to sck rising | shift to capture edge, even and odd | window edge to the nearest flop edge, even and odd | bit errors |
+|---|---|---|---|---|
+| ss_0p665v_0c | 66.1 ps | 73.7, 73.7 ps | 6.7, 51.1 ps | 0 |
+| ss_0p665v_105c_rc0p8 | 60.4 ps | 74.5, 73.9 ps | 12.1, 44.1 ps | 0 |
+| ff_0p665v_105c | 43.1 ps | 71.0, 70.4 ps | 30.5, 28.3 ps | 0 |
+| ff_0p735v_0c_rc1p2 | 41.6 ps | 69.3, 68.8 ps | 32.4, 27.3 ps | 0 |
+
+The 6.7 ps at ss_0p665v_0c comes from the stand-in, whose ck4 stays 16 ps after ckd while the shift clock slows. rx_back_tb.sp, which has rx_clkdiv in place of the stand-in, was run with the crossing's deck header at the two crossings without a passive spread (schematic, the same bench with the header of build/crossed/CROSSING/rx_demux8 in place of {HEADER}). There ck4 falls 30.0 ps after ckd at ss_0p665v_0c and 22.3 ps at ff_0p665v_105c. Both check 21 words without an error, with 20.5 ps (even copy) and 25.4 ps (odd copy) from a window edge to the nearest flop edge and 25.4 and 13.1 ps from the end of a capture pulse to the first new bit at a slave input (554 and 579 CPU seconds).
 
 ### clk_rx_amp bench
 

@@ -122,3 +122,6 @@ Both ends pull on one capture edge that scales with device speed, while the two 
 stay half a ckd period apart, so the edge can't be moved further. A wider margin needs the
 capture timed from the shift clock itself, for example each copy capturing from its own
 sck through a delay of the same stages, inside the window that ck1, ck2 and ck4 open.
+
+That change has since been made: each copy now times its capture from its own shift clock
+(doc/notes/rx_demux8-capture-per-copy.md).

@@ -76,4 +76,4 @@ The data edge moves with the code because the late switch changes state while a 
 
 Give --dir as an absolute path. The bench starts from zero (uic) because tx_pwm has no operating point that converges. A second copy of the mux runs at code 0 with ckr on both clock pairs, through taps that load all four tx_pwm outputs alike. The bench prints the tx_pwm timing, the input capacitances, Δ for each kind of edge, the delays, the complement width, the crossing skew and the bit errors of both copies.
 
-Its edge analysis first looked for the output crossing from 12 ps after the ckr crossing on, which suited the 34 ps delay of the first output stage. The present stage answers 8 to 14 ps after ckr, so the search now runs from the ckr crossing to the ckc crossing, and the code-0 copy has data of its own launched after its later clocks (doc/notes/crossed-corners.md). tx_path_tb.sp still uses the old search and the old p and pb names, so its figures do not hold for this mux.
+Its edge analysis first looked for the output crossing from 12 ps after the ckr crossing on, which suited the 34 ps delay of the first output stage. The present stage answers 8 to 14 ps after ckr, so the search now runs from the ckr crossing to the ckc crossing, and the code-0 copy has data of its own launched after its later clocks (doc/notes/crossed-corners.md). tx_path_tb.sp now uses the same search and tx_pwm's present output names (doc/notes/tx_mux2-path-bench.md).

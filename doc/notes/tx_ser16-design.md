@@ -31,6 +31,8 @@ All figures are schematic results at tt_0p70v_25c from benches/blocks/tx_ser16_t
 | word must be stable, from that edge | +805 ps to the next ck1 rising edge −5 ps |
 | ck1 rising edge to the outp/outn edge that opens the UI of d0 (tx_path_tb) | 965 ps |
 
+The last row is from tx_path_tb.sp with that divider and the first tx_mux2. With the resized tx_clkdiv and the present tx_mux2 the same bench gives 1017 ps (doc/notes/tx_mux2-path-bench.md).
+
 The word window was found by moving the launch parameter of the bench (the word source changes launch after the ck1 rising edge) in steps of 5 to 50 ps. The word still serialises without error at −5 and 800 ps and fails at −10 and 810 ps. The late end is set by d0 and d1, which reach even and odd through three clocked inverters and must arrive before tx_mux2 captures them on the falling edge of ckr. The bench samples even and odd 105 ps after the ck8 rising edge to stand in for that capture, so the limit moves with the ckr delay of tx_pwm (46 ps here). The early end is set by the stage-1 latches that close on the next ck1 rising edge. A word register clocked by ck1 with any clock-to-output delay between 0 and 800 ps therefore works.
 
 The even and odd edges come 51 to 59 ps after ck8 rises, later than the 15 to 40 ps first planned, because the present tx_clkdiv takes 37 ps from ck8 to ck4. tx_mux2 accepts edges from 13 ps before to 102 ps after the ck8 rising edge, so 43 ps of margin remain on the late side.
