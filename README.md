@@ -66,7 +66,9 @@ model eyes are those of scripts/plot_model_fit.py on each lane run.
 The lane runs are those after rx_demux8 was changed to time each copy's capture from its
 own shift clock (doc/notes/rx_demux8-capture-per-copy.md). Before that change the ss run at
 the same codes lost one bit in rx_demux8 with every comparator decision right
-(doc/notes/lane-trained-code-ss.md).
+(doc/notes/lane-trained-code-ss.md). The lane bench of the sign-off run of b4f242e
+(below) trained the same codes and gave the same bit errors and eyes, and model errors of
+the same size, at every corner.
 The model's fit against lane runs at fixed codes is in doc/notes/model-fit-tt.md, and the
 slow corner's remaining disagreement at other codes in doc/notes/model-toggles-ss.md.
 
@@ -102,36 +104,37 @@ benches/logic/README.md.
 
 ### CPU time
 
-The CPU seconds come from the runs named above: the lane runs at the trained codes, the
-table and sdelay runs on this tree, the logic bench, and the sign-off run of 198ad0a, whose
-benches printed them. The earlier tables' figures are from the sign-off run of 787307e.
+The CPU seconds a corner come from the benches of the sign-off run of b4f242e below, which
+printed them, except for the parts of the tables, which are from the table runs on this
+tree.
 
 | bench | CPU seconds a corner |
 |---|---|
-| block tables, measured once a corner for the model and lane benches | 1,050 to 1,150 |
+| block tables, measured once a corner for the model and lane benches | 1,055 to 1,135 |
 | of which the complement run | 340 to 400 |
 | of which sdelay at ten codes | 290 to 300 |
 | of which the clock path | 210 |
 | of which the comparator threshold and aperture | 180 |
-| wake-up on the model | 70 to 80 |
-| transistor lane, 11 words | 1,490 to 1,570 |
-| pwm | 580 to 640 |
-| sdelay, 64 codes | 1,030 to 1,130 |
-| clock | 180 to 240 |
-| logic (once) | 815 |
+| wake-up on the model | 67 to 85 |
+| lane bench, tables, wake-up and the transistor lane of 11 words | 2,640 to 2,880 |
+| model bench, on the lane bench's tables | 70 to 86 |
+| pwm | 620 to 680 |
+| sdelay, 64 codes | 1,000 to 1,025 |
+| clock | 200 to 235 |
+| logic (once) | 998 |
 
 The tables were 2,080 to 2,190 CPU seconds a corner, measured twice, before the
 complement run replaced the pwm sweep and the ideal dips inside them, sdelay went to ten
-codes with a fit, and the two benches began to share them. The whole sign-off is about
-14,000 CPU seconds and the three faults about 6,000 more, so it fits 120 minutes on 8
-cores but not on 2, and it is still above the 30-minute aim.
+codes with a fit, and the two benches began to share them. The specification check is
+about 15,100 CPU seconds, so it fits 120 minutes on 8 cores but not on 2, and it is still
+above the 30-minute aim.
 
-`.ci/run` on a clean clone of commit 198ad0a with an empty HOME, on 8 cores with other
-jobs beside it, ended SIGNOFF OPEN after 86 minutes: the specification check 25 of 37
-items passed in 3,355 seconds, every failure on the pending list, and its lane figures
-were those of the tables above. The three planted faults were caught in 1,316 seconds:
-term_outputs_swapped (lanes_trained), pwm_code_bits_swapped (pw_reversals) and
-phase_step_down (logic_failures).
+`.ci/run` on a clean clone of commit b4f242e with an empty HOME, on 8 cores with nothing
+else running, ended SIGNOFF OPEN after 65 minutes. The specification check passed 26 of
+37 items in 2,588 seconds, and the 11 it failed are the offset, margin-scan and flow rows
+of the pending list. Its lane figures are those of the tables above. The three planted
+faults were caught in 1,183 seconds: term_outputs_swapped (lanes_trained),
+pwm_code_bits_swapped (pw_reversals) and phase_step_down (logic_failures).
 
 ## Training
 
