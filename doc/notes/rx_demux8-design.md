@@ -19,9 +19,9 @@ ck8b is left in the port list so that the lane netlist stays as specified. Becau
 
 ## Operation
 
-The shift clock sck is ck8 inverted through nine stages. It rises 48 ps after the falling edge of ck8, which is 110 ps after the comparator's clock edge. d first passes six minimum inverters, which delay it by stages of the same kind, so the shift edge stays near the middle of each bit at every corner (see Lane errors at the slow corner after the divider resize). The shift register is made of clocked-inverter (C2MOS) master-slave stages on sck and its complement. Stage 0 holds the newest bit, and each stage output passes through a minimum inverter before it reaches the capture register. The inverter keeps the capture gates off the shift nodes, which float for half a clock period (see Capture gate on a floating shift node).
+The shift clock sck is ck8 inverted through nine stages. It rises 49 ps after the falling edge of ck8, which is 111 ps after the comparator's clock edge. d first passes six minimum inverters, which delay it by stages of the same kind, so the shift edge stays near the middle of each bit at every corner (see Lane errors at the slow corner after the divider resize). The shift register is made of clocked-inverter (C2MOS) master-slave stages on sck and its complement. Stage 0 holds the newest bit, and each stage output passes through a minimum inverter before it reaches the capture register. The inverter keeps the capture gates off the shift nodes, which float for half a clock period (see Capture gate on a floating shift node).
 
-The window is open while ck1 is high and ck2 and ck4 are low. ck2 and ck1 last moved one ckd period before the ck4 edge that opens the window, so the window opens on a falling ck4 edge alone, once per ck1 period, and lasts one ckd period. It does not time the capture; it picks which shift of the word is captured. A master-slave flop takes the window on each rising edge of fck, the copy's sck delayed by two inverters, and exactly one fck edge of each copy falls inside the window. The capture register, a static master-slave register, loads while the flop holds the window and dl7 is low. dl7 is sck two stages early, so the capture edge comes half a ckd period after the copy's own shift (71 ps after the rising sck edge in rx_demux8_tb.sp) and the pulse ends 7 ps after the next shift edge, before the new stage outputs pass the capture register's master. Each copy thus captures on its own clock, and its setup and hold do not depend on the divider delay or on the other copy (see One capture edge for both copies). q changes 440 to 530 ps after ck1 rises and then holds for 1 ns. While rst holds the divider outputs low the window stays closed and q keeps its last word, so the first ck1 rising edge after a release still sees an old word and the second sees the first new one. If rst rises while ck1 is high, q may take one more word as the divider outputs fall.
+The window is open while ck1 is high and ck2 and ck4 are low. ck2 and ck1 last moved one ckd period before the ck4 edge that opens the window, so the window opens on a falling ck4 edge alone, once per ck1 period, and lasts one ckd period. It does not time the capture, but picks which shift of the word is captured. A master-slave flop takes the window on each rising edge of fck, the copy's sck delayed by two inverters, and exactly one fck edge of each copy falls inside the window. The capture register, a static master-slave register, loads while the flop holds the window and dl7 is low. dl7 is sck two stages early, so the capture edge comes half a ckd period after the copy's own shift (71 ps after the rising sck edge in rx_demux8_tb.sp) and the pulse ends 7 ps after the next shift edge, before the new stage outputs pass the capture register's master. Each copy thus captures on its own clock, and its setup and hold do not depend on the divider delay or on the other copy (see the note rx_demux8: one capture edge for both copies). q changes 440 to 530 ps after ck1 rises and then holds for 1 ns. While rst holds the divider outputs low the window stays closed and q keeps its last word, so the first ck1 rising edge after a release still sees an old word and the second sees the first new one. If rst rises while ck1 is high, q may take one more word as the divider outputs fall.
 
 The divider delay moves only the window against the flop edges. In rx_back_tb.sp, with rx_clkdiv, the nearest window edge is 30.2 ps from a flop edge at tt, 17.1 ps at ss and 21.4 ps at ff. In rx_demux8_tb.sp at tt, with the stand-in ck4 16 ps after ckd, it is 24.5 ps, and the words stayed correct with the three stand-in clocks moved 25 ps earlier and failed with them 35 ps later.
 
