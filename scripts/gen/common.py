@@ -101,6 +101,13 @@ def word_sources(A, words, initial, first_ck1):
         A(f"Xd{bit} sd{bit} d{bit} vdd regbuf")
 
 
+def window_generator(A, code):
+    """tx_pwm with each code pin tied to its rail through 1 kohm."""
+    for bit in range(4, -1, -1):
+        A(f"Rc{bit} {'vdd' if code >> bit & 1 else '0'} code{bit} 1k")
+    A("Xpwm ck8 ck8b code4 code3 code2 code1 code0 ckr ckrb ckc ckcb vpwm 0 tx_pwm")
+
+
 def pad_loads(A):
     """150 fF and 50 ohm to mid-rail on padp and padn."""
     A("vmid mid 0 {vdd/2}")

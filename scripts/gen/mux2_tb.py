@@ -1,6 +1,7 @@
 # writes benches/blocks/tx_mux2_tb.sp
 import sys
-from common import ROOT, bench_inverter, ck8_sources, edge_analysis, input_capacitance, pad_loads, write_generated
+from common import (ROOT, bench_inverter, ck8_sources, edge_analysis, input_capacitance, pad_loads, window_generator,
+                    write_generated)
 sys.path.insert(0, str(ROOT))
 from farpel.prbs import prbs
 
@@ -31,9 +32,7 @@ A("")
 ck8_sources(A)
 A("")
 A("* tx_pwm at code 20 behind 1 kohm")
-for bit in range(4, -1, -1):
-    A(f"Rc{bit} {'vdd' if 20 >> bit & 1 else '0'} code{bit} 1k")
-A("Xpwm ck8 ck8b code4 code3 code2 code1 code0 ckr ckrb ckc ckcb vpwm 0 tx_pwm")
+window_generator(A, 20)
 A("")
 A("* code 0 copy of the mux: ckr through two inverters on both clock pairs")
 A("* Each tx_pwm output gets the same one-fin tap so that ckr and ckc stay aligned.")

@@ -1,7 +1,7 @@
 # writes benches/blocks/tx_path_tb.sp
 import sys
-from common import (ROOT, clock_and_reset, crossing, crossing_by, edge_analysis, hexword, pad_loads, word_sources,
-                    write_generated)
+from common import (ROOT, clock_and_reset, crossing, crossing_by, edge_analysis, hexword, pad_loads, window_generator,
+                    word_sources, write_generated)
 sys.path.insert(0, str(ROOT))
 from farpel.prbs import prbs
 
@@ -48,9 +48,7 @@ ports = " ".join(f"d{i}" for i in range(15, -1, -1))
 A(f"Xser {ports} ck1 ck1b ck2 ck2b ck4 ck4b ck8 ck8b even odd vser 0 tx_ser16")
 A("")
 A("* window generator at code 20 behind 1 kohm, mux and driver")
-for bit in range(4, -1, -1):
-    A(f"Rc{bit} {'vdd' if 20 >> bit & 1 else '0'} code{bit} 1k")
-A("Xpwm ck8 ck8b code4 code3 code2 code1 code0 ckr ckrb ckc ckcb vpwm 0 tx_pwm")
+window_generator(A, 20)
 A("Xmux even odd ckr ckrb ckc ckcb outp outn vmux 0 tx_mux2")
 A("Xdrv outp outn vdd 0 padp padn vdrv 0 tx_driver")
 A("")
