@@ -63,7 +63,7 @@ lane-behavioural: setup
 	$(PY) -m farpel.lane --corner $(CORNER) --pw $(PW) --phase $(PHASE) --trim-even 32 --trim-odd 32 \
 		--behavioural --dir build/lane/$(CORNER).behavioural
 
-# netlists and benches from their generators in scripts/gen
+# block benches from their generators in scripts/gen
 GENERATORS := $(filter-out scripts/gen/common.py,$(wildcard scripts/gen/*.py))
 
 .PHONY: generate

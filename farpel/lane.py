@@ -95,26 +95,41 @@ def pwl(times, levels, edge):
 
 
 def subckt_nets(path, name):
-    """Internal nets of one subcircuit, from its device lines."""
-    text = Path(path).read_text()
-    match = re.search(rf"^\.subckt\s+{name}\s+(.*?)^\.ends", text, re.S | re.M | re.I)
-    if not match:
+    """Internal nets of a subcircuit by hierarchical name, through the children defined in its file."""
+    text = Path(path).read_text().replace("\n+", " ")
+    cells = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+)(.*?)^\.ends", text, re.S | re.M | re.I):
+        lines = match.group(2).splitlines()
+        ports = {field.lower() for field in lines[0].split() if "=" not in field and field.lower() != "params:"}
+        cells[match.group(1).lower()] = (ports, lines[1:])
+    if name.lower() not in cells:
         raise sim.SimError(f"no subcircuit {name} in {path}")
-    body = match.group(1).replace("\n+", " ")
-    lines = body.splitlines()
-    ports = set(lines[0].split())
-    nets = set()
-    for line in lines[1:]:
-        line = line.split("$")[0].split(";")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        fields = line.split()
-        kind = fields[0][0].upper()
-        if kind == "N":
-            nets.update(fields[1:5])
-        elif kind in "RC":
-            nets.update(fields[1:3])
-    return sorted(nets - ports - {"0", "vdd", "vss"})
+
+    def walk(cell):
+        ports, body = cells[cell]
+        nets = set()
+        for line in body:
+            line = line.split("$")[0].split(";")[0].strip().lower()
+            if not line or line.startswith("*"):
+                continue
+            fields = line.split()
+            kind = fields[0][0]
+            if kind in "mn":
+                nets.update(fields[1:5])
+            elif kind in "rc":
+                nets.update(fields[1:3])
+            elif kind == "x":
+                pins = [field for field in fields[1:] if "=" not in field]
+                child = pins.pop()
+                if child not in cells:
+                    raise sim.SimError(f"{fields[0]} in {cell}: subcircuit {child} is not defined in {path}")
+                nets.update(pins)
+                nets.update(f"{fields[0]}.{net}" for net in walk(child))
+            else:
+                raise sim.SimError(f"unexpected line in {cell} of {path}: {line}")
+        return nets - ports - {"0", "vdd", "vss"}
+
+    return sorted(walk(name.lower()))
 
 
 class Stimulus:
@@ -139,7 +154,7 @@ class Stimulus:
         return [0.0] + [start + WORD * index for index in range(len(self.words) - 1)]
 
 
-def build_deck(header, netlist, codes, stimulus, aggressor_bits, random_start=None):
+def build_deck(header, netlist, codes, stimulus, aggressor_bits, random_start=None, wirescale=1):
     vdd = "{vdd}"
     lines = [
         "farpel lane, PRBS7 through route and pads",
@@ -149,7 +164,7 @@ def build_deck(header, netlist, codes, stimulus, aggressor_bits, random_start=No
     ]
     lines += [f'.include "{ROOT / "circuits" / level}"' for level in LEVELS]
     lines += [
-        ".param wirescale=1",
+        f".param wirescale={wirescale}",
         "",
         "* supplies measured apart",
         f"Vtx vdd_tx 0 {vdd}",
@@ -545,7 +560,7 @@ SETTINGS = {
 }
 
 
-def run_lane(corner, workdir, codes, random_start=None, settings=None, keep_raw=True, behavioural=()):
+def run_lane(corner, workdir, codes, random_start=None, settings=None, keep_raw=True, behavioural=(), wirescale=1):
     settings = dict(SETTINGS, **(settings or {}))
     codes = check_codes(codes)
     workdir = Path(workdir).resolve()
@@ -566,8 +581,8 @@ def run_lane(corner, workdir, codes, random_start=None, settings=None, keep_raw=
     header = sim.header_path(corner, workdir)
     netlist = netlist_path(workdir, behavioural)
     deck = workdir / "lane.sp"
-    deck.write_text(build_deck(header, netlist, codes, stimulus, aggressor_bits, random_start))
-    note(f"running the lane at {corner}, {settings['words']} words, codes {codes}")
+    deck.write_text(build_deck(header, netlist, codes, stimulus, aggressor_bits, random_start, wirescale))
+    note(f"running the lane at {corner}, {settings['words']} words, codes {codes}, wire loads x{wirescale}")
     started = clock.process_time()
     log, cpu = sim.run(deck, workdir, raw="lane.raw")
     note(f"ngspice done after {cpu:.0f} CPU seconds, measuring")

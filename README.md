@@ -218,12 +218,12 @@ built.
 
 | folder | contents |
 |---|---|
-| circuits/ | one leaf block a file as a transistor subcircuit, hand-written or written by its generator in scripts/gen/, and tx.sp, rx.sp, clock.sp, lane.sp that only connect leaves |
+| circuits/ | one leaf block a file as a hand-written transistor subcircuit, and tx.sp, rx.sp, clock.sp, lane.sp that only connect leaves |
 | channel/ | the route model |
 | rtl/ | the logic in SystemVerilog, one module a file |
 | benches/ | the channel deck, the logic bench (benches/logic/), block testbenches, and behavioural stand-ins used only to debug the lane bench |
 | farpel/ | the model and lane benches, the model and its block tables, the pwm, sdelay and clock benches, the transistor lane, the wake-up runner, the ngspice runner and the measurement code |
-| scripts/ | the generators of the regular netlists and their testbenches (`make generate`), the synthesis check of the logic, the crossed-corner runs and the plots |
+| scripts/ | the generators of the regular block testbenches (`make generate`), the synthesis check of the logic, the crossed-corner runs and the plots |
 | tests/ | pytest tests; tests/cases/ holds the corner tables and other test inputs, tests/faults/ the planted faults |
 | doc/ | the design review table, the logic's user guide, design notes of every failure met, and plots |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |

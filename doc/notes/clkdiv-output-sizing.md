@@ -10,7 +10,7 @@ Both dividers were sized for 10 to 22 fF on every clock output, with an isolatio
 
 ## Fix
 
-Both dividers are written by scripts/gen/clkdiv.py, so you change them there.
+The changes below apply to both dividers.
 
 - The phase splitter now drives the outputs directly. ck is an inverter from w (5 nmos fins and 6 pmos fins, 6 and 7 for the tx ck1), and ckb is a pass gate from w (2 fins on tx_clkdiv, 1 fin on rx_clkdiv, whose ckb outputs are unused outside the block). A 1-fin cross-coupled pair aligns the two. Each output now comes one stage after w instead of two.
 - The q pull-up is a single 5-fin device. Under reset, a is held low, so b stays high and the pull-up stays off without a series reset device. Every stage is still reset while its clock runs.
@@ -67,3 +67,11 @@ These tx_path_tb.sp figures came from the bench's first edge search, which looke
 The stimulus of tx_path_tb.sp was not changed. Its words still change 265 ps after the ck8 edge that raises ck1, which is now about 206 ps after ck1 rather than 150 ps and still inside the word window of tx_ser16. tx_ser16_tb.sp also passes its 96 bits without error. There ck4, ck2 and ck1 come 18.4, 38.4 and 59.1 ps after ck8 (37.0, 74.2 and 115.1 ps before), and even and odd change 33 to 40 ps after the ck8 rising edge (51 to 59 ps before).
 
 The ss and ff corners and the lane bench were not run with the new dividers.
+
+## Hand-written netlists
+
+circuits/tx_clkdiv.sp and circuits/rx_clkdiv.sp are written by hand, and you edit them directly. Each file defines its repeated cells once, as subcircuits whose names start with the block name, and the block places them once a stage. The cells are the three dynamic gates of the TSPC stage (agate, bgate and qgate), the isolation inverter from q to w, the ck inverter and the complement cell, which holds the ckb pass gate and the cross-coupled pair. The stage on ck8 uses its own qgate_ck8 cell for the 2-fin clocked pull-down, and tx_clkdiv uses out_ck1 for the 6-fin and 7-fin ck1 inverter. a, b, q and w of every stage stay nets of the block itself, because the divider benches set and probe them as x3.a4 and so on. Flattened, both netlists have the same 68 transistors and 30 wire capacitors on the same nets as the generated netlists they replace.
+
+tx_clkdiv_tb.sp and rx_clkdiv_tb.sp at tt_0p70v_25c print the same figures as before. ck4, ck2 and ck1 rise 20.3, 41.5 and 63.1 ps after ck8 in tx_clkdiv and 19.1, 38.7 and 57.1 ps after it in rx_clkdiv, the energy per ck8 period is 2.97 and 2.58 fJ, and the copies started from random states follow the main copy within 0.002 ps. Only the reset hold level of ck1 (4.05 and 5.91 µV) moved, by 20 pV at most.
+
+The random start of the lane (`--random-start`) still sets 24 nets in each divider. A net inside a cell is named through its instance (xlane.xtx.xdiv.xa4.m1, for example). The nets are drawn in another order, so a seed no longer gives the start states it gave with the generated netlists. The lane was not run with the new netlists.

@@ -61,7 +61,7 @@ rx_back_tb.sp, whose comparator stand-in switches 8 ps after its clock, that hol
 
 ## Fix
 
-Both changes are made in scripts/gen/demux.py.
+Both changes are made in circuits/rx_demux8.sp.
 
 - The window gate stack was narrowed from 4 to 3 fins and the loadb driver from 4 to 2
   fins. This puts the capture edge about 5 ps later at tt, which gives the even copy's

@@ -25,7 +25,7 @@ Remaining margin).
 
 ## Fix
 
-Each copy now times its capture from its own shift clock; scripts/gen/demux.py writes it.
+Each copy now times its capture from its own shift clock.
 
 - The window (ck1 high, ck2 and ck4 low) still opens on a falling ck4 edge and lasts one
   ckd period. It no longer times the capture. A master-slave flop in each copy takes it on

@@ -109,3 +109,18 @@ rx_back_tb.sp prints the margins from the last input crossing to each clock edge
 The d stand-in of the bench switches 8 to 51 ps after its clock, which makes its shift setup pessimistic against the transistor comparator's 10 to 17 ps. The smallest margins are the end of the capture pulse at ff and the window edge at ss. The window margin moves with the divider delay, and the crossings below show it at the slow, cold end. No mismatch or wire doubling was run.
 
 At the four crossings of doc/notes/crossed-corners.md, rx_demux8_tb.sp checks 21 words without an error. Its stand-in ck4 does not slow with the devices, so at ss_0p665v_0c a window edge comes 6.7 ps after the even copy's fck edge. rx_back_tb.sp with the header of that crossing, where rx_clkdiv puts ck4 30.0 ps after ckd, gives 20.5 ps.
+
+## Netlist
+
+circuits/rx_demux8.sp is written by hand. Its repeated cells are subcircuits defined above rx_demux8, and each of their names starts with rx_demux8_ so that they cannot clash with another leaf in the lane netlist. The window gate and the capture pulse gate are single devices at the top level.
+
+| cell | contents | instances in rx_demux8 |
+|---|---|---|
+| rx_demux8_inv | minimum inverter | 5 (dl7, dl8, k1i, fa, fb), and inside the cells below |
+| rx_demux8_clock_driver | 3-fin inverter | 2 (dl9 driving sck, sb driving sckb) |
+| rx_demux8_delay | six minimum inverters | 2 (ck8 to dl6, d to dshift) |
+| rx_demux8_flop | C2MOS master-slave flop with an output inverter | 9 (shift stages s0 to s7, window flop en) |
+| rx_demux8_capture_master | master gate and inverter of one capture bit | 8 |
+| rx_demux8_capture_slave | static slave of one capture bit with its q driver | 8 |
+
+The nets that the benches and farpel/lane.py probe (sck, dshift, s0q, s0b to s7b, window, fck, load and o0my to o7my) are nets of rx_demux8 itself. Each wire load sits in the cell that owns its net, or at the top level for a net between cells. Flattened, the netlist has the same 238 transistors and 129 wire loads, connected the same way, as the generated netlist it replaced. rx_demux8_tb.sp and rx_back_tb.sp at tt_0p70v_25c printed every figure as before, to the last digit. For example, rx_demux8_tb.sp gave 21 words checked, 0 bit errors, 70.9 and 70.4 ps from shift to capture and 92.0 µW, and rx_back_tb.sp gave 21 words, 0 bit errors, even shift setup and hold of 32.3 and 52.7 ps and 120.3 µW with rx_clkdiv.

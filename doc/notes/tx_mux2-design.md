@@ -68,6 +68,24 @@ The tx_mux2 bench at tt (code 20, the tx_driver as load) gives these figures.
 
 The data edge moves with the code because the late switch changes state while a toggle is still under way when c is shorter than an edge. Its delay is longest near code 5 and shortest at code 31, and the model reads it for every code.
 
+## Netlist
+
+circuits/tx_mux2.sp is written by hand, and you edit it directly. Its repeated cells are subcircuits defined above tx_mux2, and every cell name starts with tx_mux2_. Copies that differ only in fins are separate cells.
+
+| cell | contents | copies |
+|---|---|---|
+| tx_mux2_clockinv | 24-fin inverter driving early, earlyb, late or lateb | 4 |
+| tx_mux2_loadinv | 4-fin inverter, latch clock buffer (lk, lkb) or dummy load | 4 |
+| tx_mux2_latch | 2-fin TSPC latch (he1, ho1, lo1) | 3 |
+| tx_mux2_stacklatch | 4-fin TSPC latch into the output stacks (le1, he2, ho2, lo2) | 4 |
+| tx_mux2_datainv | 6-fin inverter driving e1n, e2n, o1n or o2n | 4 |
+| tx_mux2_state | 20-fin late switch and data transistor of one state, pull-down and pull-up | 8 |
+| tx_mux2_output | two 40-fin early switch pairs and four states of one output | 2 |
+
+The clock buffer outputs, the latch outputs and the complemented bits stay nets of tx_mux2 itself. Flattened, the netlist has the same 106 transistors and 64 wire capacitors on the same nets as the generated netlist it replaced.
+
+tx_mux2_tb.sp at tt_0p70v_25c, with the other leaves unchanged, printed the same figures as before to the last digit. Both copies had 0 bit errors in 62 bits, Δ was −0.108, −0.016, −0.098 and 0.531 ps for the four kinds of edge, the complement width 26.0989 ps, the energy 14.5 fJ a bit and the clock port loads 3.21 to 3.24 fF. tx_path_tb.sp at tt_0p70v_25c, with tx_ser16 also rewritten, gave 0 bit errors in 80 bits, a complement width of 26.0971 ps and a latency of 1017.18 ps, as before, and its Δ and delay spread figures moved by 0.02 fs at most.
+
 ## Running the bench
 
 ```

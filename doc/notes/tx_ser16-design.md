@@ -52,6 +52,12 @@ The even and odd edges come 51 to 59 ps after ck8 rises, later than the 15 to 40
 
 even and odd each drive one tx_mux2 input of 0.2 fF. The block draws 7.5 µW, or 0.47 fJ a bit, at tt.
 
+## Netlist
+
+circuits/tx_ser16.sp is written by hand, and you edit it directly. The latch, the clocked inverter and the output inverter are subcircuits defined once in that file (tx_ser16_latch, tx_ser16_gate and tx_ser16_driver), and the 2:1 stage (tx_ser16_stage) is one latch and two clocked inverters. The block places fourteen stages and two output inverters. Every transistor except those of the 2-fin output inverters is minimum size, so one cell of each kind serves all three clock rates. w0 to w7, x0 to x3 and y0, y1 stay nets of the block itself. Flattened, the netlist has the same 200 transistors and 128 wire capacitors on the same nets as the generated netlist it replaced.
+
+tx_ser16_tb.sp at tt_0p70v_25c, with the other leaves unchanged, gave the same figures as before: 0 bit errors in 96 bits, output edges 33.0 to 39.5 ps after the ck8 rising edge, 0.468357 fJ a bit and 1.03392 fF on ck1. Only two input capacitances moved, in their sixth digit (ck1b from 0.553663 to 0.553664 fF and ck4b from 0.123106 to 0.123104 fF). A run of the old netlist with its device lines in reverse order moved ck1b, ck2b and the energy by as much, so such changes come from the order in which ngspice takes the devices. tx_path_tb.sp at tt_0p70v_25c, with tx_mux2 also rewritten, gave 0 bit errors in 80 bits and a latency of 1017.18 ps, as before.
+
 ## Running the bench
 
 ```
