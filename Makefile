@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CORNER ?= tt_0p70v_25c
 
-.PHONY: all setup lane lane-start lane-behavioural model logic pwm sdelay clock tables model-fit crossed-corners channel test pytest signoff clean
+.PHONY: all setup lane lane-start lane-behavioural model logic pwm sdelay clock offset offset-short wire2x tables model-fit crossed-corners channel test pytest signoff clean
 
 all: test
 
@@ -48,8 +48,17 @@ crossed-corners: setup
 	$(PY) scripts/crossed_corners.py
 
 # block benches at one corner
-pwm sdelay clock: setup
+pwm sdelay clock offset: setup
 	signoff sim signoff/farpel.toml $@ --corner $(CORNER)
+
+# one seed calibrated in the calibration state and with a hard short across the pads
+SEED ?= 12
+offset-short: setup
+	$(PY) -m farpel.offset --corner $(CORNER) --short-alone $(SEED) --dir build/offset-short/$(CORNER)
+
+# the lane and the offset copies with doubled wire loads, at the slow corner
+wire2x: setup
+	signoff sim signoff/farpel.toml wire2x --corner ss_0p665v_105c
 
 # the transistor lane from random divider start states, at given codes
 PW ?= 20

@@ -4,7 +4,7 @@ Design review
 The lane plan went through a design review before any circuit was drawn, by reviewers
 who saw only the specification and the plan. Each finding below is a fault they showed with a worked case.
 The plan was changed for every one of them, and no limit of the specification was eased.
-A second reading of the plan added the cases R1 to R5. Status says whether the part that
+A second reading of the plan added the cases R1 to R5, and the offset bench added R6. Status says whether the part that
 carries the fix is built in this tree and which test or run covers it.
 
 .. list-table::
@@ -41,8 +41,9 @@ carries the fix is built in this tree and which test or run covers it.
      - Bracket test: the majority output at the final code and the next code must differ.
        An end at code 0 or 63 without a sign change, or a search past its clock count,
        sets the timed-out error.
-     - Built in offset_cal. Logic bench cases train_tt, train_ss, train_ff and
-       beyond_trim_high, beyond_trim_low (model).
+     - Built in offset_cal, whose last two trials now test codes 0 and 63 (R6). Logic
+       bench cases train_tt, train_ss, train_ff and beyond_trim_high, beyond_trim_low
+       (model), and the offset bench on transistors at every corner.
    * - DR4
      - With a bit offset k a received word is the tail of one sent word and the head of
        the next, so no rotation of one word aligns it unless k is 0.
@@ -111,7 +112,11 @@ carries the fix is built in this tree and which test or run covers it.
      - Risks offset_after_trim.
      - Calibrate and measure the residual with the driver and line resistance connected,
        for example shorting behind a matching source resistance.
-     - Offset bench. Not built yet.
+     - Built. rx_term's calibration gate is about 320 ohm, so each side sees about 160 ohm
+       in calibration. The offset bench (farpel/offset.py) trims 20 seeds on transistors
+       in the calibration state and measures the residual in the data state behind the
+       driver and line resistance, at every corner. ``make offset-short`` calibrates one
+       seed both ways and shows the residual that a hard short would leave.
    * - R4
      - Coarse phases 10.7 ps apart at ss give three error-free points for any eye from
        0.35 to 0.68 UI, so ties go to the lower code and a 0.4 UI eye can win over a
@@ -175,5 +180,17 @@ carries the fix is built in this tree and which test or run covers it.
      - The model decides by sign down to the input that the transistor comparator fails
        to resolve in its 62.5 ps evaluation, measured at each corner, and the bracket test
        uses codes k - 1 and k + 2.
-     - Built in offset_cal and farpel/model.py (model part). The offset bench on
-       transistors is not built yet.
+     - Built in offset_cal and farpel/model.py (model part). The offset bench runs the
+       search on transistors at every corner. It showed the carry of R6, so the last two
+       trials now test codes 0 and 63 instead of k - 1 and k + 2.
+   * - R6
+     - Under the specification's mismatch the trim's carry from code 31 to 32 has a sigma
+       of about two trim steps, because one fin of a trim sink is estimated to vary by 15% at its
+       low overdrive. Searches end near code 32, so the bracket test at k - 1 and k + 2
+       flagged 2 to 4 of 40 healthy comparators, and the carry sets the worst residual.
+     - Most eight-lane links would fail calibration, and the residual comes within
+       about 1 mV of offset_after_trim at ss.
+     - The range test uses codes 0 and 63. A trim DAC with a carry sigma well below one
+       step is not built (doc/notes/rx_cmp-trim-carry-mismatch.md).
+     - Logic changed in offset_cal, checked by the logic bench and by the offset bench on
+       transistors. The DAC stays open in signoff/pending.

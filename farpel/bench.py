@@ -1,6 +1,7 @@
 """farpel model and lane benches"""
 
 import argparse
+import concurrent.futures
 import fcntl
 import hashlib
 import json
@@ -10,7 +11,7 @@ import sys
 import time
 from pathlib import Path
 
-from farpel import lane, model, sim, tables, wakeup
+from farpel import lane, model, offset, sim, tables, wakeup
 
 ROOT = sim.ROOT
 SEED = 1
@@ -127,9 +128,33 @@ def run_transistor_lane(corner, workdir, table, codes):
     return figures
 
 
+def run_wire2x(corner, workdir, table, codes):
+    """The transistor lane and the offset copies with every wire load of rx_term and rx_cmp doubled."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        lane_run = pool.submit(lane.run_lane, corner, workdir / "lane", codes, keep_raw=False, wirescale=2)
+        offset_run = pool.submit(offset.measure, corner, workdir / "offset", wirescale=2)
+        lane_figures, _ = lane_run.result()
+        offsets = offset_run.result()
+    offset_figures = offset.figures(offsets)
+    figures = {
+        "eye_height_mv": lane_figures["eye_height_mv"],
+        "eye_width_ui": lane_figures["eye_width_ui"],
+        "bit_errors": lane_figures["bit_errors"],
+        "bits_checked": lane_figures["bits_checked"],
+        "lane_cpu_seconds": lane_figures["cpu_seconds"],
+        "offset_residual_worst_mv": offset_figures["residual_worst_mv"],
+        "offset_range_errors": offset_figures["range_errors"],
+        "offset_trim_min": offset_figures["trim_min"],
+        "offset_trim_max": offset_figures["trim_max"],
+        "offset_cpu_seconds": offsets["cpu_seconds"],
+    }
+    (workdir / "wire2x.json").write_text(json.dumps({"lane": lane_figures, "offset": offset_figures}, indent=1))
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="farpel.bench")
-    parser.add_argument("stage", choices=("model", "lane"))
+    parser.add_argument("stage", choices=("model", "lane", "wire2x"))
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_0p70v_25c"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     args = parser.parse_args(argv)
@@ -141,6 +166,10 @@ def main(argv=None):
     table, codes, model_figures = run_model(args.corner, workdir)
     if args.stage == "model":
         figures = model_figures
+    elif args.stage == "wire2x":
+        figures = {key: model_figures[key] for key in ("tables_measured_here", "tables_cpu_seconds", "wakeup_cpu_seconds")}
+        figures.update({f"lane0_{key}": value for key, value in codes.items()})
+        figures.update(run_wire2x(args.corner, workdir, table, codes))
     else:
         figures = {key: model_figures[key] for key in ("tables_measured_here", "tables_cpu_seconds", "wakeup_cpu_seconds")}
         figures.update(run_transistor_lane(args.corner, workdir, table, codes))

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from farpel import lane, sdelay, sim, waves
+from farpel import lane, sdelay, sim, store, waves
 
 ROOT = sim.ROOT
 PERIOD = sdelay.PERIOD
@@ -166,11 +166,26 @@ def figures_from(data, vdd):
     return figures
 
 
+CELLS = ("tx_driver", "rx_term", "clk_rx_amp", "rx_sdelay", "rx_cmp", "rx_clkdiv", "rx_demux8")
+
+
 def measure(corner, workdir, header=None, netlist=None):
+    """The clock path at the mid code, once for the clock bench and the tables of a run."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     header = Path(header) if header else sim.header_path(corner, workdir)
     netlist = Path(netlist) if netlist else lane.netlist_path(workdir)
+    levels = [(ROOT / folder / name).read_text() for folder, name in
+              (("channel", "route.sp"), ("circuits", "clock.sp"), ("circuits", "rx.sp"))]
+    parts = [corner, store.header_lines(header), store.cell_text(netlist, CELLS)] + levels
+    code = [Path(__file__)] + [ROOT / "farpel" / f"{name}.py" for name in ("sim", "waves", "sdelay", "lane")]
+    figures, measured = store.shared("clock", parts, code, lambda: measure_here(corner, workdir, header, netlist))
+    figures["measured_here"] = int(measured)
+    (workdir / "clock.json").write_text(json.dumps(figures, indent=1))
+    return figures
+
+
+def measure_here(corner, workdir, header, netlist):
     vdd = sim.corners()[corner]["vdd"]
     started = clock.process_time()
 
@@ -183,7 +198,6 @@ def measure(corner, workdir, header=None, netlist=None):
     figures = figures_from(data, vdd)
     (workdir / "clock.raw").unlink()
     figures["cpu_seconds"] = round(cpu + clock.process_time() - started, 1)
-    (workdir / "clock.json").write_text(json.dumps(figures, indent=1))
     return figures
 
 
@@ -201,8 +215,11 @@ def main(argv=None):
 
     figures["latency_ps"] = figures.pop("latency_s") * 1e12
     for name in ("swing_pct", "duty_error_ps", "ckd_high_error_ps", "ckdb_spacing_error_ps",
-                 "latency_ps", "d_even_mid_ps", "cpu_seconds"):
+                 "latency_ps", "d_even_mid_ps", "measured_here"):
         print(f"{name} = {figures[name]:.4g}")
+    if not figures["measured_here"]:
+        note("the clock path was measured by the tables of another bench in this run; cpu_seconds is that run's")
+    print(f"cpu_seconds = {figures['cpu_seconds']:.4g}")
     return 0
 
 

@@ -1,17 +1,41 @@
 """Logic bench on Icarus"""
 
 import argparse
+import ast
 import contextlib
 import json
+import multiprocessing
 import os
 import resource
 import sys
 import time
+from collections import defaultdict
 from pathlib import Path
 
 from farpel import wakeup
 
 ROOT = wakeup.ROOT
+MODULE = "logic_cases"
+JOBS = 4
+
+# CPU seconds of each case run alone, used only to share the cases out
+CASE_SECONDS = {
+    "train_tt": 71,
+    "train_ss": 67,
+    "train_ff": 76,
+    "beyond_trim_high": 17,
+    "beyond_trim_low": 15,
+    "eye_split": 84,
+    "eye_two_copies": 78,
+    "eye_two_copies_narrow": 83,
+    "word_offsets": 136,
+    "skew_lead_lag": 116,
+    "tie_wider_eye": 55,
+    "reset_after_wakeup": 132,
+    "restart_after_wakeup": 137,
+    "reset_outputs": 12,
+}
+UNKNOWN_CASE_SECONDS = 80
 
 
 def note(text):
@@ -24,18 +48,100 @@ def cpu_now():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def read_records(path):
-    """The record each case writes as it finishes, by case name."""
-    records = {}
+def listed_cases(path=None):
+    """Names of the cocotb tests in the case module, in the order they are written."""
+    path = Path(path or wakeup.BENCH / f"{MODULE}.py")
+    if not path.is_file():
+        raise wakeup.WakeupError(f"{path} is missing")
+    try:
+        tree = ast.parse(path.read_text())
+    except SyntaxError as failure:
+        raise wakeup.WakeupError(f"{path.name} does not parse: {failure}") from failure
+    names = []
+    for node in tree.body:
+        if not isinstance(node, (ast.AsyncFunctionDef, ast.FunctionDef)):
+            continue
+        for decorator in node.decorator_list:
+            target = decorator.func if isinstance(decorator, ast.Call) else decorator
+            if isinstance(target, ast.Attribute) and target.attr == "test" and getattr(target.value, "id", None) == "cocotb":
+                names.append(node.name)
+    if not names:
+        raise wakeup.WakeupError(f"{path.name} holds no cases")
+    return names
+
+
+def share(names, jobs):
+    """Split the cases over the workers by their known cost, each worker keeping the listed order.
+
+    The longest case goes first to the least loaded worker, ties to the earlier case and the
+    lower worker, so the split depends only on the names and the count.
+    """
+    order = {name: index for index, name in enumerate(names)}
+    loads = [0] * max(1, min(jobs, len(names)))
+    shares = [[] for _ in loads]
+    for name in sorted(names, key=lambda name: (-CASE_SECONDS.get(name, UNKNOWN_CASE_SECONDS), order[name])):
+        worker = loads.index(min(loads))
+        shares[worker].append(name)
+        loads[worker] += CASE_SECONDS.get(name, UNKNOWN_CASE_SECONDS)
+    return [sorted(part, key=order.get) for part in shares]
+
+
+def record_list(path):
+    """Every record the cases wrote to path as they finished, in file order."""
+    records = []
     if not path.is_file():
         return records
     for number, line in enumerate(path.read_text().splitlines(), 1):
         try:
             record = json.loads(line)
-            records[record["case"]] = record
-        except (json.JSONDecodeError, KeyError, TypeError) as failure:
+        except json.JSONDecodeError as failure:
             raise wakeup.WakeupError(f"{path.name} line {number} does not parse: {failure}") from failure
+        if not isinstance(record, dict) or not isinstance(record.get("case"), str):
+            raise wakeup.WakeupError(f"{path.name} line {number} names no case")
+        records.append(record)
     return records
+
+
+def read_records(path):
+    """The record each case writes as it finishes, by case name."""
+    return {record["case"]: record for record in record_list(path)}
+
+
+def merge(names, outcomes):
+    """One result and one record a case from the workers' (results, records) pairs.
+
+    A case that ran in no worker, ran more than once, wrote more than one record or was not
+    asked for comes back as an error without its record.
+    """
+    results, ran, records, written = {}, defaultdict(list), {}, defaultdict(list)
+    for worker, (cases, worker_records) in enumerate(outcomes):
+        for case in cases:
+            results[case["name"]] = case
+            ran[case["name"]].append(f"run{worker}")
+        for record in worker_records:
+            records[record["case"]] = record
+            written[record["case"]].append(f"run{worker}")
+
+    merged = []
+    strays = [name for name in (*ran, *written) if name not in names]
+    for name in [*names, *dict.fromkeys(strays)]:
+        places = ", ".join(ran[name] + written[name])
+        if name not in names:
+            message = f"the case was not asked for but left results in {places}"
+        elif not ran[name] and not written[name]:
+            message = "the case ran in no worker"
+        elif not ran[name]:
+            message = f"the case left a record in {places} but no result"
+        elif len(ran[name]) > 1:
+            message = f"the case ran {len(ran[name])} times, in {', '.join(ran[name])}"
+        elif len(written[name]) > 1:
+            message = f"the case wrote {len(written[name])} records, in {', '.join(written[name])}"
+        else:
+            merged.append(results[name])
+            continue
+        merged.append({"name": name, "status": "error", "message": message})
+        records.pop(name, None)
+    return merged, records
 
 
 def verdicts(cases, records):
@@ -52,11 +158,66 @@ def verdicts(cases, records):
     return listed
 
 
+def work(simulator, build_dir, run_dir, names):
+    """Run each case of one worker in a simulation of its own and keep the results."""
+    results = []
+    try:
+        for name in names:
+            results += wakeup.simulate(simulator, build_dir, MODULE, {"FARPEL_RESULTS": run_dir / "cases.jsonl"},
+                                       testcase=name, test_dir=run_dir)
+    except wakeup.WakeupError as failure:
+        note(f"{run_dir.name} can't run: {failure}")
+        sys.exit(1)
+    (run_dir / "results.json").write_text(json.dumps(results, indent=1))
+
+
+def run_workers(simulator, build_dir, workdir, shares):
+    """Fork one worker a share and collect each worker's results and records, or None if one failed."""
+    context = multiprocessing.get_context("fork")
+    workers = []
+    for index, names in enumerate(shares):
+        run_dir = workdir / f"run{index}"
+        run_dir.mkdir(parents=True, exist_ok=True)
+        for stale in ("cases.jsonl", "results.json", f"{MODULE}.results.xml"):
+            with contextlib.suppress(FileNotFoundError):
+                (run_dir / stale).unlink()
+        note(f"{run_dir.name} takes {', '.join(names)}")
+        workers.append((run_dir, context.Process(target=work, args=(simulator, build_dir, run_dir, names))))
+
+    # start them with nothing left in the buffers to copy
+    sys.stdout.flush()
+    sys.stderr.flush()
+    for _, process in workers:
+        process.start()
+    for _, process in workers:
+        process.join()
+
+    outcomes = []
+    failed = False
+    for run_dir, process in workers:
+        if process.exitcode != 0:
+            note(f"{run_dir.name} ended with exit code {process.exitcode}")
+            failed = True
+            continue
+        path = run_dir / "results.json"
+        try:
+            results = json.loads(path.read_text())
+        except (OSError, json.JSONDecodeError) as failure:
+            note(f"{run_dir.name} left no readable {path.name}: {failure}")
+            failed = True
+            continue
+        outcomes.append((results, record_list(run_dir / "cases.jsonl")))
+    return None if failed else outcomes
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="farpel.logic_bench")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--case", help="run only the named cases, comma separated")
+    parser.add_argument("--jobs", type=int, default=JOBS, help=f"parallel Icarus runs (default {JOBS})")
     args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
     workdir = Path(args.dir or ROOT / "build" / "logic").resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     started = cpu_now()
@@ -71,21 +232,35 @@ def main(argv=None):
     note(f"the model runs on the committed corner tables in {wakeup.TABLES.relative_to(ROOT)}, "
          f"written by their generator, not on tables measured in this run")
 
-    # build and run every case
-    build_dir = workdir / "icarus"
-    record_path = workdir / "cases.jsonl"
-    with contextlib.suppress(FileNotFoundError):
-        record_path.unlink()
+    # cases asked for
     try:
-        note(f"building the RTL and the harness in {build_dir}")
-        simulator = wakeup.build(build_dir)
-        note("running the cases, one Icarus run")
-        cases = wakeup.simulate(simulator, build_dir, "logic_cases", {"FARPEL_RESULTS": record_path},
-                                testcase=args.case)
-        records = read_records(record_path)
+        names = listed_cases()
     except wakeup.WakeupError as failure:
         note(f"the logic bench can't run: {failure}")
         return 2
+    if args.case is not None:
+        asked = list(dict.fromkeys(name.strip() for name in args.case.split(",") if name.strip()))
+        unknown = [name for name in asked if name not in names]
+        if unknown or not asked:
+            note(f"no such case: {', '.join(unknown) or repr(args.case)}")
+            return 2
+        names = [name for name in names if name in asked]
+
+    # build once, then run the shares
+    build_dir = workdir / "icarus"
+    shares = share(names, args.jobs)
+    try:
+        note(f"building the RTL and the harness in {build_dir}")
+        simulator = wakeup.build(build_dir)
+        note(f"running {len(names)} cases in {len(shares)} workers, one Icarus run a case")
+        outcomes = run_workers(simulator, build_dir, workdir, shares)
+    except wakeup.WakeupError as failure:
+        note(f"the logic bench can't run: {failure}")
+        return 2
+    if outcomes is None:
+        note("the logic bench can't run: a worker failed")
+        return 2
+    cases, records = merge(names, outcomes)
 
     # list the cases
     listed = verdicts(cases, records)
@@ -99,7 +274,7 @@ def main(argv=None):
     if unknown is None and args.case is None:
         note("the reset case gave no count of unknown outputs")
         crashed.append("reset_outputs")
-    (workdir / "summary.json").write_text(json.dumps({"cases": listed, "records": records}, indent=1))
+    (workdir / "summary.json").write_text(json.dumps({"cases": listed, "records": records, "shares": shares}, indent=1))
     note(f"{len(listed)} cases in {time.monotonic() - wall:.0f} s wall")
 
     print(f"failures = {failures}")

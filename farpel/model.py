@@ -12,7 +12,6 @@ UI = 62.5e-12
 PERIOD = 2 * UI
 WORD = 16 * UI
 GRID = 0.25e-12
-SIGMA_ONE_FIN = 15e-3
 SUB_STEP = 0.5e-12
 SOLVE_STEP = 0.5e-12
 PAD_STEP = 2e-12
@@ -134,7 +133,7 @@ class Blocks:
         if self.resolution < 0 or abs(self.aperture) > UI:
             raise TableError("cmp.resolution_v or cmp.aperture_s is out of range")
 
-        # mismatch from the fins of the devices that set each offset
+        # mismatch as the offset bench measured it
         self.sigma_cmp, self.sigma_term = self.offset_sigmas(tables)
 
         self.pulses = {}
@@ -148,21 +147,11 @@ class Blocks:
             self.fit_shaping(tables)
 
     def offset_sigmas(self, tables):
-        fins = tables.get("fins", {})
-        try:
-            pair = int(fins["cmp_input"])
-            nmos = int(fins["term_nmos"])
-            pmos = int(fins["term_pmos"])
-        except (KeyError, TypeError, ValueError):
-            raise TableError("the tables have no fin counts of the comparator pair and the termination inverters") from None
-        sigma_cmp = math.sqrt(2) * SIGMA_ONE_FIN / math.sqrt(pair)
-
-        # a trip point moves by half of each device's shift, and the far side adds its own
-        trip = 0.5 * math.hypot(SIGMA_ONE_FIN / math.sqrt(nmos), SIGMA_ONE_FIN / math.sqrt(pmos))
-        line = table_value(tables, "term.line_ohm")
-        source = self.term_pad + 2 * line * table_array(tables, "term.current_a", len(self.term_pad))
-        gain = np.interp(0.0, source, np.gradient(self.term_out, source))
-        sigma_term = math.sqrt(2) * trip * (1 + abs(gain))
+        """Offset sigmas of a comparator and a termination, as the offset bench measured them."""
+        sigma_cmp = table_value(tables, "offset.sigma_cmp_v")
+        sigma_term = table_value(tables, "offset.sigma_term_v")
+        if not 0 < sigma_cmp < 0.1 or not 0 < sigma_term < 0.1:
+            raise TableError("offset.sigma_cmp_v and offset.sigma_term_v must lie between 0 and 100 mV")
         return sigma_cmp, sigma_term
 
     # step shaping

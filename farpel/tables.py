@@ -461,18 +461,31 @@ def threshold_table(measured):
     return binary + np.interp(codes, known, residual)
 
 
-# fins and mismatch
+# mismatch
 
-def fins(cell, device):
-    """nfin of one device in a leaf netlist."""
-    path = ROOT / "circuits" / f"{cell}.sp"
-    for line in path.read_text().splitlines():
-        fields = line.split("$")[0].split()
-        if fields and fields[0].lower() == device.lower():
-            for field in fields:
-                if field.lower().startswith("nfin="):
-                    return int(field.split("=")[1])
-    raise TableError(f"no nfin for {device} in {path}")
+def offset_table(rows, thresholds):
+    """Offset sigmas from the offset bench's rows.
+
+    A comparator's offset is its threshold at its final trim less the matched threshold
+    of that code, and a termination's is its output difference with no input, in the
+    data state.
+    """
+    if not rows:
+        raise TableError("the offset bench gave no rows")
+    comparator = np.array([row["threshold_v"] - thresholds[row["trim"]] for row in rows])
+    term = np.array([row["term_v"] for row in rows if row["side"] == "even"])
+    residual = np.array([row["residual_v"] for row in rows])
+    if term.size < 2:
+        raise TableError("the offset bench gave fewer than two seeds")
+    return {
+        "seeds": int(term.size),
+        "sigma_cmp_v": float(np.std(comparator, ddof=1)),
+        "sigma_term_v": float(np.std(term, ddof=1)),
+        "cmp_offset_v": [float(comparator.min()), float(comparator.max())],
+        "term_offset_v": [float(term.min()), float(term.max())],
+        "residual_worst_v": float(np.max(np.abs(residual))),
+        "trim_codes": [int(min(row["trim"] for row in rows)), int(max(row["trim"] for row in rows))],
+    }
 
 
 # workers
@@ -546,10 +559,15 @@ def worker(name, corner, folder):
         aperture, flips = aperture_from_raw(data, vdd)
         result = {"aperture_s": aperture, "aperture_flips_s": flips}
 
+    elif name == "offset":
+        result = importlib.import_module("farpel.offset").measure(corner, folder, header=header, netlist=netlist)
+        cpu = float(result["cpu_seconds"])
+
     elif name in ("complement", "sdelay", "clock"):
         module = importlib.import_module(f"farpel.{name}")
         options = {"codes": module.TABLE_CODES} if name == "sdelay" else {}
         result = module.measure(corner, folder, header=header, netlist=netlist, **options)
+        result.pop("measured_here", None)
         cpu = float(result.get("cpu_seconds", 0.0))
 
     else:
@@ -577,7 +595,7 @@ def jsonable(value):
 
 
 # longest first, so the pool stays busy
-WORKERS = ("complement", "sdelay", "clock", "threshold", "timing", "victim", "aggressor", "term", "source")
+WORKERS = ("complement", "offset", "sdelay", "clock", "threshold", "timing", "victim", "aggressor", "term", "source")
 
 
 def assemble(corner, results, cpu):
@@ -597,6 +615,7 @@ def assemble(corner, results, cpu):
     delays = np.array([np.inf if value is None else value for value in search["decision_s"]])
     resolution, regeneration, smallest = resolution_limit(levels, delays)
     steps = np.diff(thresholds)
+
 
     tables = {
         "corner": corner,
@@ -633,11 +652,7 @@ def assemble(corner, results, cpu):
             "aperture_s": timing["aperture_s"],
             "aperture_flips_s": timing["aperture_flips_s"],
         },
-        "fins": {
-            "cmp_input": fins("rx_cmp", "Nin_p"),
-            "term_nmos": fins("rx_term", "Ninv_np"),
-            "term_pmos": fins("rx_term", "Ninv_pp"),
-        },
+        "offset": offset_table(results["offset"]["rows"], thresholds),
         "pwm": {key: complement[key] for key in ("c_s", "codes", "delta_s", "latency_s")},
         "complement": {
             "time_s": complement["time_s"],

@@ -162,9 +162,10 @@ def build(build_dir):
     return simulator
 
 
-def simulate(simulator, build_dir, module, environment, testcase=None):
-    """Run the cocotb module on the build and return each case's result."""
-    results = Path(build_dir).resolve() / f"{module}.results.xml"
+def simulate(simulator, build_dir, module, environment, testcase=None, test_dir=None):
+    """Run the cocotb module on the build, in test_dir when given, and return each case's result."""
+    test_dir = Path(test_dir or build_dir).resolve()
+    results = test_dir / f"{module}.results.xml"
     with contextlib.suppress(FileNotFoundError):
         results.unlink()
     extra = {"COCOTB_LOG_LEVEL": "WARNING", **{key: str(value) for key, value in environment.items()}}
@@ -174,6 +175,7 @@ def simulate(simulator, build_dir, module, environment, testcase=None):
                 test_module=module,
                 hdl_toplevel=TOP,
                 build_dir=build_dir,
+                test_dir=test_dir,
                 testcase=testcase,
                 extra_env=extra,
                 results_xml=str(results),

@@ -97,8 +97,9 @@ module offset_cal
         end
 
         // Keep the search bit while the input is still above the threshold
-        // The bracket trials use k - 1 and k + 2, because both codes next to the balance can
-        // sit inside the comparator's dead band and repeat the same decision.
+        // The range trials use codes 0 and 63, not the codes next to k: under mismatch the
+        // 31 to 32 carry can put code k - 1 above k, and codes next to the balance can sit
+        // inside the comparator's dead band.
         DECIDE: begin
           step <= SETTLE;
           count <= settle;
@@ -108,10 +109,10 @@ module offset_cal
             if (trial < 3'd5) begin
               trim[c] <= kept[c] | (6'd16 >> trial);
             end else if (trial == 3'd5) begin
-              trim[c] <= kept[c] == 6'd0 ? 6'd0 : kept[c] - 6'd1;
+              trim[c] <= 6'd0;
             end else if (trial == 3'd6) begin
               below_ok[c] <= majority[c];
-              trim[c] <= code[c] >= 6'd62 ? 6'd63 : code[c] + 6'd2;
+              trim[c] <= 6'd63;
             end else begin
               trim[c] <= code[c];
               if (!below_ok[c] || majority[c]) range_error[c / 2] <= 1'b1;

@@ -51,3 +51,29 @@ def test_tables_are_measured_once_for_both_benches(tmp_path, monkeypatch):
     # another corner is measured on its own
     bench.shared_tables("ss_0p665v_105c", tmp_path / "other")
     assert calls == ["tt_0p70v_25c", "ss_0p665v_105c"]
+
+
+def test_wire2x_doubles_the_wire_loads_of_both_runs(tmp_path, monkeypatch):
+    print("wire2x runs the lane and the offset copies with wirescale 2")
+    seen = {}
+
+    def fake_lane(corner, workdir, codes, keep_raw=True, wirescale=1):
+        seen["lane"] = wirescale
+        return {"eye_height_mv": 301.5, "eye_width_ui": 0.71, "bit_errors": 0, "bits_checked": 128,
+                "cpu_seconds": 10.0}, {}
+
+    def fake_offset(corner, workdir, wirescale=1):
+        seen["offset"] = wirescale
+        rows = [{"seed": seed, "side": side, "trim": trim, "residual_v": residual, "term_v": seed * 1e-3,
+                 "range_error": False}
+                for seed, side, trim, residual in ((1, "even", 30, -4e-3), (1, "odd", 33, 7e-3),
+                                                   (2, "even", 31, 2e-3), (2, "odd", 32, -1e-3))]
+        return {"rows": rows, "one_fin_v": [0.01, -0.02], "flicker": 0, "cpu_seconds": 5.0}
+
+    monkeypatch.setattr(bench.lane, "run_lane", fake_lane)
+    monkeypatch.setattr(bench.offset, "measure", fake_offset)
+    figures = bench.run_wire2x("ss_0p665v_105c", tmp_path, {}, {"pw_code": 15})
+    assert seen == {"lane": 2, "offset": 2}
+    assert figures["eye_height_mv"] == 301.5 and figures["eye_width_ui"] == 0.71
+    assert figures["offset_residual_worst_mv"] == pytest.approx(7.0)
+    assert (figures["offset_trim_min"], figures["offset_trim_max"]) == (30, 33)

@@ -1,7 +1,6 @@
 """Tests of the lane model"""
 
 import copy
-import math
 
 import numpy as np
 import pytest
@@ -81,7 +80,7 @@ def ideal_tables(rise, delay, swing, pole, threshold_step):
             "resolution_v": 0.1e-3,
             "aperture_s": 5e-12,
         },
-        "fins": {"cmp_input": 24, "term_nmos": 200, "term_pmos": 200},
+        "offset": {"sigma_cmp_v": 4.0e-3, "sigma_term_v": 2.0e-3},
     }
 
 
@@ -248,14 +247,22 @@ def test_lane_zero_is_the_twin_and_the_others_are_drawn():
     assert override.lanes[2].as_dict() == link.lanes[2].as_dict()
 
 
-def test_offset_sigma_follows_the_fins():
-    print("offset sigma from the fin counts")
+def test_offset_sigma_is_the_measured_one():
+    print("offset sigmas from the offset bench's table")
     tables = synthetic_tables()
     blocks = model.Blocks(tables)
-    assert blocks.sigma_cmp == pytest.approx(math.sqrt(2) * 15e-3 / math.sqrt(24))
-    wider = copy.deepcopy(tables)
-    wider["fins"]["cmp_input"] = 96
-    assert model.Blocks(wider).sigma_cmp == pytest.approx(blocks.sigma_cmp / 2)
+    assert blocks.sigma_cmp == pytest.approx(4.0e-3)
+    assert blocks.sigma_term == pytest.approx(2.0e-3)
+    swapped = copy.deepcopy(tables)
+    swapped["offset"] = {"sigma_cmp_v": 2.0e-3, "sigma_term_v": 4.0e-3}
+    other = model.Blocks(swapped)
+    assert (other.sigma_cmp, other.sigma_term) == pytest.approx((2.0e-3, 4.0e-3))
+    for broken in ({}, {"sigma_cmp_v": 4.0e-3}, {"sigma_cmp_v": "4 mV", "sigma_term_v": 2.0e-3},
+                   {"sigma_cmp_v": -4.0e-3, "sigma_term_v": 2.0e-3}):
+        garbled = copy.deepcopy(tables)
+        garbled["offset"] = broken
+        with pytest.raises(model.TableError):
+            model.Blocks(garbled)
 
 
 def test_margin_estimate_shrinks_with_noise():

@@ -135,11 +135,25 @@ def test_aperture_outside_the_sweep_fails():
         tables.aperture_from_raw(aperture_data(80e-12), 0.7)
 
 
-def test_fins_are_read_from_the_netlists():
-    print("fin counts")
-    assert tables.fins("rx_cmp", "Nin_p") > 0
+def test_offset_sigmas_from_the_offset_rows():
+    print("offset sigmas against the matched threshold of each final code")
+    thresholds = 2e-3 * (np.arange(64) - 32)
+    rows = []
+    for seed, (cmp_even, cmp_odd, term) in enumerate([(3e-3, -1e-3, 2e-3), (-3e-3, 1e-3, -2e-3)], start=1):
+        for side, shift, trim in (("even", cmp_even, 30), ("odd", cmp_odd, 35)):
+            rows.append({"seed": seed, "side": side, "trim": trim, "term_v": term,
+                         "threshold_v": thresholds[trim] + shift, "residual_v": thresholds[trim] + shift - term})
+    table = tables.offset_table(rows, thresholds)
+    assert table["seeds"] == 2
+    assert table["sigma_cmp_v"] == pytest.approx(np.std([3e-3, -1e-3, -3e-3, 1e-3], ddof=1))
+    assert table["sigma_term_v"] == pytest.approx(np.std([2e-3, -2e-3], ddof=1))
+    assert table["cmp_offset_v"] == pytest.approx([-3e-3, 3e-3])
+    assert table["trim_codes"] == [30, 35]
+    assert table["residual_worst_v"] == pytest.approx(9e-3)
     with pytest.raises(tables.TableError):
-        tables.fins("rx_cmp", "Nno_such_device")
+        tables.offset_table([], thresholds)
+    with pytest.raises(tables.TableError):
+        tables.offset_table(rows[:2], thresholds)
 
 
 def test_source_impedance_from_a_current_step():

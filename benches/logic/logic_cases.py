@@ -1,6 +1,7 @@
 """Logic bench cases"""
 
 import json
+import math
 import os
 import random
 import sys
@@ -179,11 +180,14 @@ async def train_ff(dut):
 # offset beyond the trim range
 
 async def beyond_trim_case(case, lane, side, sign):
+    # Place the offset past the measured end of the trim range by three of the offset
+    # bench's sigmas, so that the lane's own termination offset can't bring it back.
     tables = tables_for(TT)
-    thresholds = model.Blocks(tables).threshold
-    span = max(abs(thresholds[0]), abs(thresholds[-1]))
+    blocks = model.Blocks(tables)
+    end = blocks.threshold[-1] if sign > 0 else blocks.threshold[0]
+    margin = 3 * math.hypot(blocks.sigma_cmp, blocks.sigma_term)
     params = [None] * LANES
-    params[lane] = {f"offset_{side}_v": -sign * 2 * span}
+    params[lane] = {f"offset_{side}_v": -(end + sign * margin)}
     harness = await started(case.dut, model.Link(tables, seed=1, lane_params=params), case.name)
     result = await wake(harness, case, case.name)
     package = harness.package

@@ -72,6 +72,42 @@ the same size, at every corner.
 The model's fit against lane runs at fixed codes is in doc/notes/model-fit-tt.md, and the
 slow corner's remaining disagreement at other codes in doc/notes/model-toggles-ss.md.
 
+### Offset over mismatch
+
+The offset bench (farpel/offset.py) puts 20 fixed seeds of rx_term and its two rx_cmp into
+four decks of five seeds, every transistor with its own delvtrand drawn at 15 mV over the
+square root of its fin count. Each seed is trimmed on the transistors by offset_cal's
+search and range test, a run a trial, in the calibration state (calibration gate on, no
+driver). The residual is then measured in the data state, with each pad driven from a
+source behind the 183 ohm of driver and route at DC: a successive approximation of the
+source finds where each comparator flips, and the residual is rx_term's output difference
+there less its output difference with no input, so it is the offset that the data meets
+at the comparator input. The figures below are from the offset workers of the corner
+tables in tests/cases/tables (`make tables` on this tree), which run the same measurement
+as the bench, and at tt also from `make offset` (9.019 mV, 750 CPU seconds).
+
+| figure | source | tt_0p70v_25c | ss_0p665v_105c | ff_0p735v_0c | limit |
+|---|---|---|---|---|---|
+| seeds | schematic | 20 | 20 | 20 | at least 20 |
+| threshold sigma of one fin | schematic | 15 mV | 15 mV | 15 mV | 15 mV |
+| worst residual after trim | schematic | 9.02 mV | 10.94 mV | 8.00 mV | at most 12 mV |
+| final trims | schematic | 25 to 36 | 26 to 34 | 24 to 37 | |
+| comparator offset sigma (the model's) | schematic | 4.86 mV | 6.28 mV | 4.16 mV | |
+| termination offset sigma (the model's) | schematic | 2.16 mV | 2.45 mV | 1.90 mV | |
+| trim step, matched | schematic | 2.32 mV | 3.62 mV | 1.54 mV | |
+
+The worst residuals come from rx_cmp's trim carry from code 31 to 32, whose sigma under
+mismatch is about two trim steps (doc/notes/rx_cmp-trim-carry-mismatch.md). That carry also
+made the first range test, at codes k - 1 and k + 2, flag 2 to 4 healthy comparators of
+40, so offset_cal now tests codes 0 and 63. The DAC is on the pending list.
+
+`make offset-short` calibrates seed 12 at tt twice: in the calibration state, and with a
+1 ohm bench short added across the pads, so that the short alone sets what each side
+sees. With the calibration gate the search sees -5.47 mV of rx_term offset against
+-4.87 mV in the data state, trims to 31 and 27, and leaves -9.02 and -3.09 mV. With the
+hard short it sees -15.15 mV, trims to 30 and 24, and leaves -14.10 and -15.11 mV, beyond
+the limit (schematic, 52 CPU seconds).
+
 ### Block benches
 
 The pwm, sdelay and clock benches ran at every corner in the sign-off run of the earlier
@@ -99,8 +135,8 @@ the inverse FFT of the route's S21 (schematic).
 
 The logic bench (cocotb on Icarus, 14 cases against the model on the corner tables in
 tests/cases/tables) gives 0 failures and 0 unknown outputs after reset (`python -m
-farpel.logic_bench` on this tree, 815 CPU seconds). Its cases are listed in
-benches/logic/README.md.
+farpel.logic_bench` on this tree, 960 CPU seconds, 247 s on four workers). Its cases are
+listed in benches/logic/README.md.
 
 ### CPU time
 
@@ -157,9 +193,10 @@ source's step is shaped so that it also gives the code-0 toggles of the compleme
 because tx_driver does not act as one linear source while it switches into rx_term
 (doc/notes/model-toggles-ss.md), and the complements are added at the pads. Lane 0 is
 the twin of the transistor lane. Lanes 1 to 7 get fixed-seed skews within 0.5 UI either
-way, divider start states, and comparator and termination offsets with a sigma derived
-from the specification's mismatch rule for the actual fins (4.33 mV a comparator, 2.1 to
-2.4 mV a termination), because the offset bench that will measure it is not built yet.
+way, divider start states, and comparator and termination offsets drawn with the sigmas
+that the offset bench measures at the same corner (farpel/offset.py, an offset worker of
+the tables): a comparator's threshold at its final trim less the matched threshold of that
+code, and rx_term's output difference with no input in the data state, over 20 seeds.
 
 The model and lane benches share one script, farpel/bench.py. The model bench measures
 the blocks as parallel ngspice workers, runs the logic's wake-up on the model in Icarus
@@ -169,7 +206,12 @@ lane at lane 0's trained codes, and compares the model's eye on the same bits wi
 transistor eye. Within one sign-off run the two benches of a corner measure the tables
 once: the first to start measures them into build/tables-store/, under a digest of the
 corner, header, netlist, leaf and route files and the measuring code, and the other waits
-for that file and reads it. Each bench prints tables_measured_here.
+for that file and reads it. Each bench prints tables_measured_here. Two block measurements
+inside the tables are also benches of their own, and are shared the same way through
+build/store/ under a digest of the corner, header, the leaves they use and their code: the
+offset bench with the tables' offset worker, and the clock bench with the tables' clock
+worker (it prints measured_here). The wire2x bench reads the tables of the slow corner in
+the same way and measures its own doubled-load runs.
 
 ## Using it
 
@@ -184,7 +226,9 @@ it builds the Python environment, runs the pytest tests and the whole sign-off,
 | `make lane` | block tables, training on the model and the transistor lane at `CORNER` (default tt_0p70v_25c) |
 | `make model` | block tables and training on the model at `CORNER` |
 | `make logic` | the logic bench, cocotb on Icarus |
-| `make pwm`, `make sdelay`, `make clock`, `make channel` | one block bench at `CORNER` through signoff |
+| `make pwm`, `make sdelay`, `make clock`, `make offset`, `make channel` | one block bench at `CORNER` through signoff |
+| `make offset-short` | one seed (`SEED`, default 12) calibrated in the calibration state and with a hard short across the pads, each residual measured in the data state |
+| `make wire2x` | the wire2x bench at ss_0p665v_105c through signoff |
 | `make lane-start` | the transistor lane from random divider start states at `PW` and `PHASE` |
 | `make tables` | regenerates the corner tables in tests/cases/tables that the logic bench reads |
 | `make model-fit` | transistor lanes at pulse-width codes 16 and 23 at tt, and the fit plot |
@@ -222,7 +266,7 @@ built.
 | channel/ | the route model |
 | rtl/ | the logic in SystemVerilog, one module a file |
 | benches/ | the channel deck, the logic bench (benches/logic/), block testbenches, and behavioural stand-ins used only to debug the lane bench |
-| farpel/ | the model and lane benches, the model and its block tables, the pwm, sdelay and clock benches, the transistor lane, the wake-up runner, the ngspice runner and the measurement code |
+| farpel/ | the model, lane and wire2x benches, the model and its block tables, the pwm, sdelay, clock and offset benches, the store that benches of one run share, the transistor lane, the wake-up runner, the ngspice runner and the measurement code |
 | scripts/ | the generators of the regular block testbenches (`make generate`), the synthesis check of the logic, the crossed-corner runs and the plots |
 | tests/ | pytest tests; tests/cases/ holds the corner tables and other test inputs, tests/faults/ the planted faults |
 | doc/ | the design review table, the logic's user guide, design notes of every failure met, and plots |

@@ -11,7 +11,7 @@ Constants that a testbench needs (sideband fields, register addresses, defaults,
 | farpel_pkg | constants, lane seeds and the PRBS functions |
 | farpel_logic | top, code overrides, phase stepping, sideband and the transmit side |
 | wake_seq | wake-up sequence, time-outs, cause codes and lane error bits |
-| offset_cal | trim search and bracket test of all 16 comparators at once |
+| offset_cal | trim search and range test of all 16 comparators at once |
 | train_search | coarse-to-fine search of pulse-width code and sampling phase, all lanes at once |
 | retime | four-word buffer a lane from the lane's own `lane_ck1` to `clk` |
 | word_align | marker search, 32-to-16 bit selection and lane-to-lane deskew |
@@ -57,7 +57,7 @@ A wake-up starts when `rst_n` is released and again whenever you write 1 to the 
 | state | step | what happens | length or time-out | cause on error |
 |---|---|---|---|---|
 | 1 | power-up | `tx_oe` off and PRBS7 go out on the sideband. `rx_rst` is held for 8 clocks and then released with `term_en` on. At the end every lane's `lane_ck1` must have been seen running, and every read pointer is centred. | POWER_CLOCKS (64) | 1 (a divider did not start) |
-| 2 | calibration | `cal` on, trim search and bracket test | TIMEOUT_CAL (1024) | 2 (out of range), 3 (time-out) |
+| 2 | calibration | `cal` on, trim search and range test | TIMEOUT_CAL (1024) | 2 (out of range), 3 (time-out) |
 | 3 | driver enable | `cal` off, `tx_oe` on, PRBS7 | SETTLE sideband field (56) | none |
 | 4 | training | coarse and fine search, then the read pointers are centred again | TIMEOUT_TRAIN (8192) | 4 (a lane has no eye), 5 (time-out) |
 | 5 | alignment | the other die repeats the marker, each lane locks to it | TIMEOUT_ALIGN (512) | 6 (time-out) |
@@ -75,7 +75,9 @@ WAKE_CLOCKS counts the clocks from the start of the power-up step to done or err
 
 All 16 comparators are searched at once while the pair is shorted and the other die's driver is off. Each trial sets a trim, waits the trim settle count (12 clocks), and takes the majority of 32 decisions (4 words). A comparator outputs 1 while its input is above the threshold, and a higher trim raises the threshold. The search is a 6-bit binary search that keeps each trial bit whose majority is 1. It ends at the code k for which the balance lies between k and k + 1.
 
-A healthy comparator may repeat its last decision at k and k + 1 if both sit inside its dead band. The bracket test therefore uses codes at least one step from balance. The majority at k - 1 must be 1 and the majority at k + 2 must be 0 (codes clamped to 0 and 63). A comparator that fails the test flags its lane, and the step ends with cause 2. An offset beyond the trim range always fails it, because the search then ends at 0 or 63 without a sign change. The final trim is k. Calibration takes 8 trials of 18 clocks at the default settle count.
+Two more trials then test the range. The majority at code 0 must be 1 and the majority at code 63 must be 0, so the input lies inside the trim range. A comparator that fails the test flags its lane, and the step ends with cause 2. An offset beyond the trim range fails it, and so does a comparator whose decision never changes. The final trim is k. Calibration takes 8 trials of 18 clocks at the default settle count.
+
+The range test does not use the codes next to k. A healthy comparator may repeat its last decision at k and k + 1 if both sit inside its dead band, and under mismatch the trim's carry from 31 to 32 can put code 31 above code 32 (doc/notes/rx_cmp-trim-carry-mismatch.md), so a test at k - 1 and k + 2 flagged healthy comparators in the offset bench.
 
 ## Training
 
@@ -185,7 +187,7 @@ The settle counts must cover the latency from a code change to the checker. On t
 |---|---|---|
 | 0 | CAUSE_NONE | no error |
 | 1 | CAUSE_DIVIDER | a lane's `lane_ck1` was not seen running at the end of power-up |
-| 2 | CAUSE_CAL_RANGE | a comparator failed the bracket test, which includes an offset beyond the trim range |
+| 2 | CAUSE_CAL_RANGE | a comparator failed the range test: an offset beyond the trim range, or a decision that never changes |
 | 3 | CAUSE_CAL_TIMEOUT | calibration ran past TIMEOUT_CAL |
 | 4 | CAUSE_TRAIN_NO_EYE | a lane found no open point |
 | 5 | CAUSE_TRAIN_TIMEOUT | training ran past TIMEOUT_TRAIN |
