@@ -144,6 +144,7 @@ def run_wire2x(corner, workdir, table, codes):
         "lane_cpu_seconds": lane_figures["cpu_seconds"],
         "offset_residual_worst_mv": offset_figures["residual_worst_mv"],
         "offset_range_errors": offset_figures["range_errors"],
+        "offset_saturated": offset_figures["saturated"],
         "offset_trim_min": offset_figures["trim_min"],
         "offset_trim_max": offset_figures["trim_max"],
         "offset_cpu_seconds": offsets["cpu_seconds"],

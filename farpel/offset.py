@@ -275,9 +275,13 @@ def threshold(folder, header, cells, vdd, seeds, trims, side, wirescale, name):
         zero = float(np.interp(edges[0] - 3e-12, data["time"], out))
         last = float(np.interp(edges[-1] - 3e-12, data["time"], out))
         source = float(np.interp(edges[-1] - 3e-12, data["time"], acc))
-        if abs(source) > 2 * SAR_FIRST_V * 0.98:
-            raise OffsetError(f"{name}: seed {seed} {side} needs more than the search range at the source")
-        result[seed] = {"term_v": zero, "threshold_v": last, "source_v": source}
+
+        # A search that ends at its range limit found no flip inside it; its residual is
+        # then a lower bound, kept and counted as saturated.
+        saturated = abs(source) > 2 * SAR_FIRST_V * 0.98
+        if saturated:
+            note(f"{name}: seed {seed} {side} needs more than the search range at the source")
+        result[seed] = {"term_v": zero, "threshold_v": last, "source_v": source, "saturated": saturated}
     return result, cpu
 
 
@@ -317,6 +321,7 @@ def group(seeds, corner, folder, wirescale, netlist_file, header, state="cal"):
                 "term_v": measured["term_v"],
                 "term_cal_v": cal_out[seed],
                 "source_v": measured["source_v"],
+                "saturated": measured["saturated"],
                 "trials": history[seed, side],
             })
     one_fin = [shift * np.sqrt(fins) for seed in seeds for _, fins, shift in shifts[seed]]
@@ -383,6 +388,7 @@ def figures(result):
         "trim_max": int(trims.max()),
         "trim_sigma_codes": round(float(np.std(trims, ddof=1)), 2),
         "range_errors": int(sum(row["range_error"] for row in rows)),
+        "saturated": int(sum(row.get("saturated", False) for row in rows)),
         "decision_flicker": int(result["flicker"]),
         "term_sigma_mv": round(float(np.std(terms, ddof=1)) * 1e3, 3),
     }

@@ -1,7 +1,6 @@
 """ngspice runs and raw files"""
 
 import os
-import resource
 import subprocess
 import sys
 import tomllib
@@ -62,25 +61,26 @@ def write_spiceinit(workdir):
     (Path(workdir) / ".spiceinit").write_text(text)
 
 
-def run(deck_path, workdir, timeout_s=None, raw=None):
+def run(deck_path, workdir, raw=None):
     """Run one deck in batch mode; return (log text, CPU seconds of ngspice)."""
     workdir = Path(workdir)
     write_spiceinit(workdir)
     command = ["ngspice", "-b"]
     if raw:
         command += ["-r", str(raw)]
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    proc = subprocess.run(
-        command + [str(deck_path)],
-        cwd=workdir,
-        capture_output=True,
-        text=True,
-        timeout=timeout_s,
-    )
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    log = proc.stdout + proc.stderr
-    (workdir / (Path(deck_path).stem + ".log")).write_text(log)
+
+    # Reap this ngspice alone, so that its CPU excludes other children of a threaded bench.
+    stem = Path(deck_path).stem
+    out_path, err_path = workdir / f"{stem}.stdout", workdir / f"{stem}.stderr"
+    with open(out_path, "w") as out, open(err_path, "w") as err:
+        proc = subprocess.Popen(command + [str(deck_path)], cwd=workdir, stdout=out, stderr=err, text=True)
+        _, status, usage = os.wait4(proc.pid, 0)
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    log = out_path.read_text() + err_path.read_text()
+    out_path.unlink()
+    err_path.unlink()
+    (workdir / (stem + ".log")).write_text(log)
     # ngspice can abort a transient and still exit 0, so read the log too
     bad = [
         line

@@ -66,9 +66,10 @@ model eyes are those of scripts/plot_model_fit.py on each lane run.
 The lane runs are those after rx_demux8 was changed to time each copy's capture from its
 own shift clock (doc/notes/rx_demux8-capture-per-copy.md). Before that change the ss run at
 the same codes lost one bit in rx_demux8 with every comparator decision right
-(doc/notes/lane-trained-code-ss.md). The lane bench of the sign-off run of b4f242e
-(below) trained the same codes and gave the same bit errors and eyes, and model errors of
-the same size, at every corner.
+(doc/notes/lane-trained-code-ss.md). The lane and model benches of the sign-off run of
+07f2975 (below), on the hand-written leaf netlists and with the model's offsets drawn from
+the offset bench's sigmas, trained the same codes in the same times and gave the same bit
+errors, eyes, model errors and energy at every corner.
 The model's fit against lane runs at fixed codes is in doc/notes/model-fit-tt.md, and the
 slow corner's remaining disagreement at other codes in doc/notes/model-toggles-ss.md.
 
@@ -108,6 +109,28 @@ sees. With the calibration gate the search sees -5.47 mV of rx_term offset again
 hard short it sees -15.15 mV, trims to 30 and 24, and leaves -14.10 and -15.11 mV, beyond
 the limit (schematic, 52 CPU seconds).
 
+### Doubled wire loads
+
+No analog block is drawn on ASAP7, so the wire-load check stands in for layout. The wire2x
+bench (`make wire2x`) sets `wirescale=2`, which doubles the 0.15 fF load of every net of
+rx_term and rx_cmp, and runs at ss_0p665v_105c both the transistor lane at the codes that
+the logic trains on the model there and the 20 offset seeds. The figures are from the
+sign-off run of 07f2975 (schematic).
+
+| figure at ss_0p665v_105c | single wire loads | doubled wire loads | limit |
+|---|---|---|---|
+| bit errors in 128 PRBS7 bits | 0 | 0 | 0 |
+| eye height at the comparator input | 388.6 mV | 386.9 mV | at least 50 mV (stretch for wire2x) |
+| eye width at the comparator input | 0.797 UI | 0.797 UI | at least 0.5 UI (stretch for wire2x) |
+| worst offset residual after trim, 20 seeds | 10.94 mV | 11.96 mV | at most 12 mV (stretch for wire2x) |
+| final trims | 26 to 34 | 26 to 34 | |
+
+Doubling the loads takes 1.8 mV from the eye height and leaves the width unchanged, so the
+eye margins hardly move. The offset margin does move: the worst residual grows by 1.0 mV and
+comes within 0.05 mV of the limit. The worst seed is the same in both runs (seed 12, even
+comparator, trim 31, the carry case above). Its threshold at code 31 moves from -16.6 to
+-17.6 mV with the doubled loads, while rx_term's offset stays at -5.67 mV.
+
 ### Block benches
 
 The pwm, sdelay and clock benches ran at every corner in the sign-off run of the earlier
@@ -140,37 +163,42 @@ listed in benches/logic/README.md.
 
 ### CPU time
 
-The CPU seconds a corner come from the benches of the sign-off run of b4f242e below, which
-printed them, except for the parts of the tables, which are from the table runs on this
-tree.
+The CPU seconds a corner are those that each bench printed in the sign-off run of 07f2975
+below (schematic runs on 8 cores). Benches of one run share the tables, the offset
+measurement and the clock path, so each is counted once, in the bench that measured it.
 
 | bench | CPU seconds a corner |
 |---|---|
-| block tables, measured once a corner for the model and lane benches | 1,055 to 1,135 |
-| of which the complement run | 340 to 400 |
-| of which sdelay at ten codes | 290 to 300 |
-| of which the clock path | 210 |
-| of which the comparator threshold and aperture | 180 |
-| wake-up on the model | 67 to 85 |
-| lane bench, tables, wake-up and the transistor lane of 11 words | 2,640 to 2,880 |
-| model bench, on the lane bench's tables | 70 to 86 |
-| pwm | 620 to 680 |
-| sdelay, 64 codes | 1,000 to 1,025 |
-| clock | 200 to 235 |
-| logic (once) | 998 |
+| lane bench: tables, wake-up on the model and the transistor lane of 11 words | 2,390 to 2,510 |
+| of which the tables (complement, sdelay at ten codes, clock path, comparator, route) | 980 to 1,040 |
+| of which the wake-up on the model | 60 to 71 |
+| of which the transistor lane | 1,320 to 1,400 |
+| model bench, on the lane bench's tables | 63 to 76 |
+| offset, 20 seeds (the tables read it) | 780 to 880 |
+| pwm | 560 to 610 |
+| sdelay, 64 codes | 860 to 900 |
+| clock (the tables measured it) | 0 |
+| wire2x, at ss only: wake-up, transistor lane and 20 offset seeds with doubled wire loads | 2,169 |
+| logic (once, four Icarus workers) | 951 |
 
-The tables were 2,080 to 2,190 CPU seconds a corner, measured twice, before the
-complement run replaced the pwm sweep and the ideal dips inside them, sdelay went to ten
-codes with a fit, and the two benches began to share them. The specification check is
-about 15,100 CPU seconds, so it fits 120 minutes on 8 cores but not on 2, and it is still
-above the 30-minute aim.
+The specification check took about 17,500 CPU seconds and 2,703 s of wall time. The four
+transistor lane runs, about 1,300 to 1,400 CPU seconds each on one thread, start only after
+the tables of their corner, so they set the wall time. The planted faults come after it,
+and term_outputs_swapped measures the tables and offset seeds of every corner again with
+the swapped termination. The run fits 120 minutes on 8 cores, but not on 2, and it is
+above the 30-minute aim (signoff/pending, ci_time). The wire2x bench's own
+lane_cpu_seconds (2,107) also counts its offset seeds, which ran beside the lane and ended
+during it; ngspice runs are now reaped one by one, so a later run prints the lane alone.
 
-`.ci/run` on a clean clone of commit b4f242e with an empty HOME, on 8 cores with nothing
-else running, ended SIGNOFF OPEN after 65 minutes. The specification check passed 26 of
-37 items in 2,588 seconds, and the 11 it failed are the offset, margin-scan and flow rows
-of the pending list. Its lane figures are those of the tables above. The three planted
-faults were caught in 1,183 seconds: term_outputs_swapped (lanes_trained),
-pwm_code_bits_swapped (pw_reversals) and phase_step_down (logic_failures).
+`.ci/run` on a clean clone of commit 07f2975 with an empty HOME, on 8 cores with nothing
+else running, took 71 minutes and ended SIGNOFF FAIL. The specification check passed 29 of
+37 items in 2,703 seconds, and the 8 it failed are the margin-scan and flow rows of the
+pending list. Two planted faults were caught (pwm_code_bits_swapped by pw_reversals and
+phase_step_down by logic_failures). term_outputs_swapped was not: with the termination's
+outputs swapped, the offset measurement inside the model bench's tables ran its threshold
+search to the end of its range and stopped the bench, so lanes_trained gave no value
+instead of a failing one. The search now keeps such a result, counts it as saturated and
+reports the residual it reached, which then fails offset_after_trim.
 
 ## Training
 
