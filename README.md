@@ -85,7 +85,9 @@ source finds where each comparator flips, and the residual is rx_term's output d
 there less its output difference with no input, so it is the offset that the data meets
 at the comparator input. The figures below are from the offset workers of the corner
 tables in tests/cases/tables (`make tables` on this tree), which run the same measurement
-as the bench, and at tt also from `make offset` (9.019 mV, 750 CPU seconds).
+as the bench, and at tt also from `make offset` (9.019 mV, 750 CPU seconds). The offset
+bench of the sign-off runs of 07f2975 and 5cdf55d gave the same worst residuals and trims at
+every corner, with no comparator flagged by the range test and no search saturated.
 
 | figure | source | tt_0p70v_25c | ss_0p665v_105c | ff_0p735v_0c | limit |
 |---|---|---|---|---|---|
@@ -199,6 +201,14 @@ outputs swapped, the offset measurement inside the model bench's tables ran its 
 search to the end of its range and stopped the bench, so lanes_trained gave no value
 instead of a failing one. The search now keeps such a result, counts it as saturated and
 reports the residual it reached, which then fails offset_after_trim.
+
+`.ci/run` on a clean clone of commit 5cdf55d, the same way, took 68 minutes and ended
+SIGNOFF OPEN with exit 0. The specification check passed 29 of 37 items in 2,782 seconds,
+and the 8 it failed are the margin-scan and flow rows of the pending list. All three planted
+faults were caught in 1,205 seconds: term_outputs_swapped (lanes_trained 0 at every
+corner), pwm_code_bits_swapped (pw_reversals) and phase_step_down (logic_failures). Its
+lane, wire2x and offset figures are those of 07f2975 above, and the wire2x bench printed
+1,338 CPU seconds for its lane alone.
 
 ## Training
 
