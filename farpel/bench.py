@@ -2,11 +2,8 @@
 
 import argparse
 import concurrent.futures
-import fcntl
-import hashlib
 import json
 import os
-import resource
 import sys
 import time
 from pathlib import Path
@@ -21,12 +18,6 @@ def note(text):
     print(f"[bench] {text}", file=sys.stderr, flush=True)
 
 
-def cpu_now():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def error_pct(model_value, transistor_value):
     """Model against transistors as a share of the transistor figure.
 
@@ -38,42 +29,6 @@ def error_pct(model_value, transistor_value):
     return abs(model_value - transistor_value) / abs(transistor_value) * 100.0
 
 
-def tables_key(corner, workdir):
-    """Digest of everything the tables depend on: corner, header, netlist, leaf and route files, and this code."""
-    digest = hashlib.sha256(corner.encode())
-    inputs = [sim.header_path(corner, workdir), lane.netlist_path(workdir)]
-    for pattern in ("farpel/*.py", "circuits/*.sp", "channel/*.sp"):
-        inputs += sorted(ROOT.glob(pattern))
-    for path in inputs:
-        # the netlist's title names the bench, so comment lines are left out
-        lines = Path(path).read_text().splitlines()
-        digest.update(str(Path(path).name).encode())
-        digest.update("\n".join(line for line in lines if not line.startswith("*")).encode())
-    return digest.hexdigest()[:20]
-
-
-def shared_tables(corner, workdir):
-    """The block tables of this corner, measured once for the model and lane benches of one run.
-
-    The two benches run side by side with the same netlist, so the first to arrive
-    measures and the other waits on the lock and reads the same file.
-    """
-    workdir.mkdir(parents=True, exist_ok=True)
-    store = ROOT / "build" / "tables-store"
-    store.mkdir(parents=True, exist_ok=True)
-    key = tables_key(corner, workdir)
-    done = store / key / "tables.json"
-    with open(store / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if done.exists():
-            note(f"tables at {corner} already measured in this run, read from {done.parent}")
-            return json.loads(done.read_text()), False
-        table = tables.measure(corner, workdir / "tables")
-        done.parent.mkdir(parents=True, exist_ok=True)
-        tables.write_tables(done, table)
-        return table, True
-
-
 def lane0_codes(result):
     first = result["lanes"][0]
     return {key: int(first[key]) for key in ("pw_code", "phase_code", "trim_even", "trim_odd")}
@@ -83,17 +38,18 @@ def run_model(corner, workdir):
     """Block tables, the logic's wake-up on the model, and the model's own figures."""
     figures = {}
 
-    # measure the blocks, or read what the other bench measured
-    started = cpu_now()
-    table, measured = shared_tables(corner, workdir)
-    figures["tables_measured_here"] = int(measured)
-    figures["tables_cpu_seconds"] = round(cpu_now() - started, 1)
+    # measure the blocks as parallel workers in this bench's own folder
+    started = sim.cpu_now()
+    table = tables.measure(corner, workdir / "tables")
+    figures["tables_cpu_seconds"] = round(sim.cpu_now() - started, 1)
+    for name, seconds in table["cpu_seconds"].items():
+        figures[f"tables_{name}_cpu_seconds"] = seconds
     note(f"tables at {corner} took {figures['tables_cpu_seconds']} CPU seconds")
 
     # train eight lanes with the logic
-    started = cpu_now()
+    started = sim.cpu_now()
     result = wakeup.run(table, workdir / "wakeup", seed=SEED)
-    figures["wakeup_cpu_seconds"] = round(cpu_now() - started, 1)
+    figures["wakeup_cpu_seconds"] = round(sim.cpu_now() - started, 1)
     figures["training_time_us"] = round(result["training_time_us"], 3)
     figures["lanes_trained"] = int(result["lanes_trained"])
     codes = lane0_codes(result)
@@ -161,21 +117,21 @@ def main(argv=None):
     args = parser.parse_args(argv)
     workdir = Path(args.dir or ROOT / "build" / args.stage / args.corner).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    started = cpu_now()
+    started = sim.cpu_now()
     wall = time.monotonic()
 
     table, codes, model_figures = run_model(args.corner, workdir)
     if args.stage == "model":
         figures = model_figures
     elif args.stage == "wire2x":
-        figures = {key: model_figures[key] for key in ("tables_measured_here", "tables_cpu_seconds", "wakeup_cpu_seconds")}
+        figures = {key: value for key, value in model_figures.items() if key.endswith("cpu_seconds")}
         figures.update({f"lane0_{key}": value for key, value in codes.items()})
         figures.update(run_wire2x(args.corner, workdir, table, codes))
     else:
-        figures = {key: model_figures[key] for key in ("tables_measured_here", "tables_cpu_seconds", "wakeup_cpu_seconds")}
+        figures = {key: value for key, value in model_figures.items() if key.endswith("cpu_seconds")}
         figures.update(run_transistor_lane(args.corner, workdir, table, codes))
 
-    figures["cpu_seconds"] = round(cpu_now() - started, 1)
+    figures["cpu_seconds"] = round(sim.cpu_now() - started, 1)
     note(f"{args.stage} bench at {args.corner}: {time.monotonic() - wall:.0f} s wall")
     for name, value in figures.items():
         print(f"{name} = {value}")

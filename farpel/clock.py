@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from farpel import lane, sdelay, sim, store, waves
+from farpel import lane, sdelay, sim, waves
 
 ROOT = sim.ROOT
 PERIOD = sdelay.PERIOD
@@ -94,7 +94,7 @@ def build_deck(header, netlist, code=MID_CODE):
         "* The operating point of the whole path does not converge, so the run starts",
         "* from zero with the supplies up, as the lane bench does, and settles long before",
         "* the measuring window.",
-        ".options method=gear rshunt=1e12",
+        ".options method=gear rshunt=1e12 klu",
         f".save {' '.join(probes)}",
         f".tran 1p {STOP:.4e} 0 1p uic",
         ".end",
@@ -166,26 +166,12 @@ def figures_from(data, vdd):
     return figures
 
 
-CELLS = ("tx_driver", "rx_term", "clk_rx_amp", "rx_sdelay", "rx_cmp", "rx_clkdiv", "rx_demux8")
-
-
 def measure(corner, workdir, header=None, netlist=None):
-    """The clock path at the mid code, once for the clock bench and the tables of a run."""
+    """The clock path at the mid code."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     header = Path(header) if header else sim.header_path(corner, workdir)
     netlist = Path(netlist) if netlist else lane.netlist_path(workdir)
-    levels = [(ROOT / folder / name).read_text() for folder, name in
-              (("channel", "route.sp"), ("circuits", "clock.sp"), ("circuits", "rx.sp"))]
-    parts = [corner, store.header_lines(header), store.cell_text(netlist, CELLS)] + levels
-    code = [Path(__file__)] + [ROOT / "farpel" / f"{name}.py" for name in ("sim", "waves", "sdelay", "lane")]
-    figures, measured = store.shared("clock", parts, code, lambda: measure_here(corner, workdir, header, netlist))
-    figures["measured_here"] = int(measured)
-    (workdir / "clock.json").write_text(json.dumps(figures, indent=1))
-    return figures
-
-
-def measure_here(corner, workdir, header, netlist):
     vdd = sim.corners()[corner]["vdd"]
     started = clock.process_time()
 
@@ -198,6 +184,7 @@ def measure_here(corner, workdir, header, netlist):
     figures = figures_from(data, vdd)
     (workdir / "clock.raw").unlink()
     figures["cpu_seconds"] = round(cpu + clock.process_time() - started, 1)
+    (workdir / "clock.json").write_text(json.dumps(figures, indent=1))
     return figures
 
 
@@ -215,10 +202,8 @@ def main(argv=None):
 
     figures["latency_ps"] = figures.pop("latency_s") * 1e12
     for name in ("swing_pct", "duty_error_ps", "ckd_high_error_ps", "ckdb_spacing_error_ps",
-                 "latency_ps", "d_even_mid_ps", "measured_here"):
+                 "latency_ps", "d_even_mid_ps"):
         print(f"{name} = {figures[name]:.4g}")
-    if not figures["measured_here"]:
-        note("the clock path was measured by the tables of another bench in this run; cpu_seconds is that run's")
     print(f"cpu_seconds = {figures['cpu_seconds']:.4g}")
     return 0
 

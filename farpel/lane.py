@@ -267,7 +267,7 @@ def build_deck(header, netlist, codes, stimulus, aggressor_bits, random_start=No
         "* run",
         "* the switched-load nodes of the delay lines float in DC, so the run starts from",
         "* zero with the supplies up and settles before the resets release",
-        ".options method=gear rshunt=1e12",
+        ".options method=gear rshunt=1e12 klu",
         f".save {' '.join(saves)}",
         f".tran 0.5p {stimulus.stop:.4e} 0 1p uic",
         ".end",

@@ -6,13 +6,12 @@ import contextlib
 import json
 import multiprocessing
 import os
-import resource
 import sys
 import time
 from collections import defaultdict
 from pathlib import Path
 
-from farpel import wakeup
+from farpel import sim, wakeup
 
 ROOT = wakeup.ROOT
 MODULE = "logic_cases"
@@ -40,12 +39,6 @@ UNKNOWN_CASE_SECONDS = 80
 
 def note(text):
     print(f"[logic] {text}", file=sys.stderr, flush=True)
-
-
-def cpu_now():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def listed_cases(path=None):
@@ -220,7 +213,7 @@ def main(argv=None):
         parser.error("--jobs must be at least 1")
     workdir = Path(args.dir or ROOT / "build" / "logic").resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    started = cpu_now()
+    started = sim.cpu_now()
     wall = time.monotonic()
 
     # committed corner tables
@@ -280,7 +273,7 @@ def main(argv=None):
     print(f"failures = {failures}")
     print(f"cases = {len(listed)}")
     print(f"reset_unknown_outputs = {'none' if unknown is None else unknown}")
-    print(f"cpu_seconds = {cpu_now() - started:.1f}")
+    print(f"cpu_seconds = {sim.cpu_now() - started:.1f}")
     if crashed:
         note(f"cases that crashed: {', '.join(crashed)}")
         return 2

@@ -5,14 +5,13 @@ import concurrent.futures
 import json
 import os
 import re
-import resource
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-from farpel import lane, sim, store
+from farpel import lane, sim
 from farpel.tables import LINE_OHMS, PERIOD, UI, trim_pins
 
 ROOT = sim.ROOT
@@ -41,12 +40,6 @@ class OffsetError(RuntimeError):
 
 def note(text):
     print(f"[offset] {text}", file=sys.stderr, flush=True)
-
-
-def cpu_now():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # mismatched copies
@@ -291,7 +284,7 @@ def group(seeds, corner, folder, wirescale, netlist_file, header, state="cal"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = sim.corners()[corner]["vdd"]
-    text = store.netlist_text(netlist_file)
+    text = sim.netlist_text(netlist_file)
     parts, shifts = [], {}
     for seed in seeds:
         cells, drawn = seed_cells(text, seed)
@@ -330,19 +323,11 @@ def group(seeds, corner, folder, wirescale, netlist_file, header, state="cal"):
 
 
 def measure(corner, workdir, wirescale=1, seeds=SEEDS, jobs=JOBS, header=None, netlist=None):
-    """Every seed trimmed and measured, in parallel groups, once for the benches of a run."""
+    """Every seed trimmed and measured, in parallel groups of seeds."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     header = Path(header or sim.header_path(corner, workdir))
     netlist = Path(netlist or lane.netlist_path(workdir))
-    parts = [corner, wirescale, seeds, store.header_lines(header), store.cell_text(netlist, ("rx_term", "rx_cmp"))]
-    code = [Path(__file__), ROOT / "farpel" / "tables.py", ROOT / "farpel" / "sim.py"]
-    result, _ = store.shared(f"offset-x{wirescale}", parts, code,
-                             lambda: measure_here(corner, workdir, wirescale, seeds, jobs, header, netlist))
-    return result
-
-
-def measure_here(corner, workdir, wirescale, seeds, jobs, header, netlist):
     numbers = list(range(1, seeds + 1))
     groups = [numbers[index::jobs] for index in range(jobs) if numbers[index::jobs]]
     note(f"{seeds} seeds at {corner}, wirescale {wirescale}, in {len(groups)} groups")
@@ -431,12 +416,12 @@ def main(argv=None):
         for name, value in short_alone(args.corner, workdir, args.short_alone).items():
             print(f"{name} = {value}")
         return 0
-    started = cpu_now()
+    started = sim.cpu_now()
     wall = time.monotonic()
     result = measure(args.corner, workdir, seeds=args.seeds, jobs=args.jobs)
     (workdir / "offset.json").write_text(json.dumps(result, indent=1))
     printed = figures(result)
-    printed["cpu_seconds"] = round(cpu_now() - started, 1)
+    printed["cpu_seconds"] = round(sim.cpu_now() - started, 1)
     note(f"offset bench at {args.corner}: {time.monotonic() - wall:.0f} s wall")
     for name, value in printed.items():
         print(f"{name} = {value}")

@@ -166,7 +166,7 @@ def build_deck(header, netlist, schedule, stop):
         "* The operating point of the self-biased amplifier and the gate loads of the",
         "* line fails to converge at some codes and corners, so the run starts from zero",
         "* with the supplies up, as the lane bench does, and settles before the windows.",
-        ".options method=gear rshunt=1e12",
+        ".options method=gear rshunt=1e12 klu",
         f".save {' '.join(probe_names())}",
         f".tran 1p {stop:.4e} 0 1p uic",
         ".end",

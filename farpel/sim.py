@@ -1,6 +1,8 @@
 """ngspice runs and raw files"""
 
 import os
+import re
+import resource
 import subprocess
 import sys
 import tomllib
@@ -22,6 +24,30 @@ def corners():
     with open(LIMITS, "rb") as handle:
         table = tomllib.load(handle)
     return {entry["name"]: entry for entry in table["corner"]}
+
+
+def cpu_now():
+    """CPU seconds of this process and its reaped children."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def netlist_text(path, seen=None):
+    """The netlist with its .include lines read in."""
+    seen = seen or set()
+    path = Path(path).resolve()
+    if path in seen:
+        return ""
+    seen.add(path)
+    out = []
+    for line in path.read_text().splitlines():
+        found = re.match(r'^\s*\.include\s+"?([^"\s]+)"?', line, re.I)
+        if found:
+            out.append(netlist_text(found.group(1), seen))
+        else:
+            out.append(line)
+    return "\n".join(out) + "\n"
 
 
 def pdk_root():

@@ -567,7 +567,6 @@ def worker(name, corner, folder):
         module = importlib.import_module(f"farpel.{name}")
         options = {"codes": module.TABLE_CODES} if name == "sdelay" else {}
         result = module.measure(corner, folder, header=header, netlist=netlist, **options)
-        result.pop("measured_here", None)
         cpu = float(result.get("cpu_seconds", 0.0))
 
     else:

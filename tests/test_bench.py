@@ -31,26 +31,27 @@ def test_lane0_codes_need_every_code():
         bench.lane0_codes({"lanes": [{"pw_code": 23}]})
 
 
-def test_tables_are_measured_once_for_both_benches(tmp_path, monkeypatch):
-    print("the second bench at a corner reads the tables the first one measured")
+def test_every_bench_measures_its_own_tables(tmp_path, monkeypatch):
+    print("two benches at one corner each measure the tables in their own folder")
     calls = []
 
     def fake_measure(corner, workdir):
-        calls.append(corner)
-        return {"corner": corner, "vdd": 0.7}
+        calls.append((corner, workdir))
+        return {"corner": corner, "cpu_seconds": {"term": 1.5}}
 
-    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    def fake_wakeup(table, workdir, seed):
+        return {"training_time_us": 6.0, "lanes_trained": 8,
+                "lanes": [{"pw_code": 15, "phase_code": 41, "trim_even": 31, "trim_odd": 30}]}
+
     monkeypatch.setattr(bench.tables, "measure", fake_measure)
-    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
-    first, measured_first = bench.shared_tables("tt_0p70v_25c", tmp_path / "model")
-    second, measured_second = bench.shared_tables("tt_0p70v_25c", tmp_path / "lane")
-    assert calls == ["tt_0p70v_25c"]
-    assert (measured_first, measured_second) == (True, False)
-    assert second == first
-
-    # another corner is measured on its own
-    bench.shared_tables("ss_0p665v_105c", tmp_path / "other")
-    assert calls == ["tt_0p70v_25c", "ss_0p665v_105c"]
+    monkeypatch.setattr(bench.wakeup, "run", fake_wakeup)
+    monkeypatch.setattr(bench.model, "timing_margin_ui", lambda table, code: 0.5)
+    for name in ("model", "lane"):
+        (tmp_path / name).mkdir()
+        _, _, figures = bench.run_model("tt_0p70v_25c", tmp_path / name)
+        assert figures["tables_term_cpu_seconds"] == 1.5
+    assert calls == [("tt_0p70v_25c", tmp_path / "model" / "tables"), ("tt_0p70v_25c", tmp_path / "lane" / "tables")]
+    assert not (tmp_path / "build").exists()
 
 
 def test_wire2x_doubles_the_wire_loads_of_both_runs(tmp_path, monkeypatch):
