@@ -4,7 +4,9 @@ Design review
 The lane plan went through a design review before any circuit was drawn, by reviewers
 who saw only the specification and the plan. Each finding below is a fault they showed with a worked case.
 The plan was changed for every one of them, and no limit of the specification was eased.
-A second reading of the plan added the cases R1 to R5, and the offset bench added R6. Status says whether the part that
+A second reading of the plan added the cases R1 to R5, and the offset bench added R6.
+A reading of the trained lane, with short runs on copies of the project, added DR15 to
+DR28. Status says whether the part that
 carries the fix is built in this tree and which test or run covers it.
 
 .. list-table::
@@ -194,3 +196,105 @@ carries the fix is built in this tree and which test or run covers it.
        step is not built (doc/notes/rx_cmp-trim-carry-mismatch.md).
      - Logic changed in offset_cal, checked by the logic bench and by the offset bench on
        transistors. The DAC stays open in signoff/pending.
+   * - DR15
+     - The forwarded clock's tx_driver takes the data enable oe, which every wake-up
+       turns off for power-up and calibration, so no clock reaches the receiver (66 nV
+       at the last spine tap against 714 mV with oe on). The model clocks its comparators
+       whatever oe is, so lanes_trained reads 8.
+     - Blocks lanes_trained on silicon, hidden by the model.
+     - The clock driver gets its own enable ck_oe, raised at the transmitting die's reset
+       release and never lowered by a wake-up; the model runs its comparators and
+       dividers only while ck_oe is on.
+     - Not built yet. Listed in signoff/pending (clock_enable).
+   * - DR16
+     - The lane, model and wire2x benches read one set of tables from a store under
+       build/, and the offset and clock benches shared results the same way, so a seeded
+       store entry gave an offset figure without any ngspice run.
+     - Offset, clock, model and lane rows could read figures that no run of theirs made.
+     - Both stores are removed. Every bench measures its tables, offsets and clock path in
+       its own folder and prints the CPU seconds of each part. The cost comes down through
+       KLU on the transient decks, a short mismatch run for the model's offsets and a
+       shorter clock run.
+     - Built. tests/test_bench.py checks that two benches at one corner each measure their
+       own tables. The sign-off log prints each bench's CPU seconds.
+   * - DR17
+     - The logic bench accepts a trained phase anywhere in the run, and the tie case never
+       ties.
+     - Makes logic_failures hollow for DR2 and R4.
+     - Cases check the phase within one code of the run's centre, and the tie stand-in
+       puts its slips in the closed band.
+     - Not built yet. Listed in signoff/pending (logic_centring).
+   * - DR18
+     - offset.vt_sigma_1fin_mv is printed from a constant, so offset_sigma cannot fail.
+     - Makes offset_sigma hollow.
+     - The offset bench measures the threshold shift that ngspice applies to devices drawn
+       as in its copies, and prints the sigma from that measurement.
+     - Built in farpel/offset.py (doc/notes/offset-sigma-measured.md), with tests in
+       tests/test_offset.py.
+   * - DR19
+     - The logic bench reads committed corner tables that record only the command that
+       made them, so they go stale after a circuit change.
+     - Makes the logic rows stale.
+     - Each committed table carries a digest of the circuits, route, measuring code and
+       corner header, and a test fails when it no longer matches.
+     - Built in farpel/digest.py, checked by tests/test_table_digest.py.
+   * - DR20
+     - The nets from tx_mux2 to tx_driver carry no wire load.
+     - Breaks the wire-load rule and risks pw_max_step at ss.
+     - Add the 0.15 fF loads in tx_mux2 and rerun the pwm bench at every corner.
+     - Not built yet. Listed in signoff/pending (mux2_wire_loads).
+   * - DR21
+     - The only constraint for the retime crossing made its paths false, and the plain
+       Yosys reader stops at the package's functions.
+     - Makes the flow's slack rows hollow for the crossing.
+     - One clock on clk and one on each lane_ck1, a maximum delay without clock groups,
+       the slang front end, and a flow that fails on an unclocked register.
+     - Not built yet. The flow rows are listed in signoff/pending.
+   * - DR22
+     - No logic bench case reaches most cause codes or retries after a time-out.
+     - Leaves the error paths of lanes_trained untested.
+     - A case for each cause and one retry after a time-out.
+     - Not built yet. Listed in signoff/pending (logic_causes).
+   * - DR23
+     - The trim span is a quarter or less of the eye at tt and ff, so a scan over trims
+       alone reads the trim range, not the eye.
+     - Blocks margin_scan_height_agreement.
+     - The scan measures the band of error-free codes at each phase where the eye lies in
+       range, leaves clipped points out and reports no height when nothing is unclipped.
+     - Not built yet. The margin-scan rows are listed in signoff/pending.
+   * - DR24
+     - The receiving die's power-up depends on the partner's reset, and a partner reset
+       after done corrupts words in silence.
+     - Fails an ordinary power-on and corrupts data after a partner reset.
+     - Power-up waits for the partner's valid, then holds rx_rst for 8 clocks with the
+       clock running; a loss of valid or a stopped write pointer ends done.
+     - Not built yet. Listed in signoff/pending (partner_reset).
+   * - DR25
+     - A scan height taken as the distance between band ends reads the same with a
+       reversed or shifted trim axis.
+     - Makes both margin-scan rows hollow.
+     - Compare the band ends with the model's at the same codes, on a lane trimmed 8 codes
+       off the middle, and report the points each figure rests on.
+     - Not built yet. The margin-scan rows are listed in signoff/pending.
+   * - DR26
+     - The CPU table of the first fix was short on its own rows.
+     - CI past its budget.
+     - The table is rebuilt from the measured parts, and the 2-core time stays pending.
+     - The README's CPU table gives each bench's CPU seconds from the sign-off run;
+       ci_time stays in signoff/pending with its figure.
+   * - DR27
+     - A trapezoidal reference at 0.5 ps can't show trapezoidal ringing faster than
+       0.25 ps, so a setting could flip a met row.
+     - Puts pw_max_step and delay_max_step at risk.
+     - The reference is gear and trapezoidal at 0.25 ps, agreeing first, and a setting is
+       accepted only within a quarter of each row's margin at every corner.
+     - No reference was run, so no bench uses trapezoidal integration
+       (doc/notes/bench-solver-and-run-length.md).
+   * - DR28
+     - The short offset run measured each seed at one code, so the model's trim could
+       never show the carry from code 31 to 32.
+     - Makes lanes_trained hollow for a carry-sensitive calibration.
+     - Measure each seed at codes 31 and 32 so that the model's trim carries the measured
+       carry spread.
+     - Built in farpel/mismatch.py and farpel/model.py
+       (doc/notes/model-offsets-short-run.md).

@@ -15,8 +15,8 @@ ROOT = sim.ROOT
 PERIOD = sdelay.PERIOD
 MID_CODE = 32
 FIRST_EDGE = 40e-12
-STOP = 3.0e-9
-WINDOW = (2.0e-9, 2.9e-9)
+STOP = 2.0e-9
+WINDOW = (1.0e-9, 1.9e-9)
 TAPS = sdelay.SPINE_TAPS
 
 

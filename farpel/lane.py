@@ -286,6 +286,10 @@ def received_words(data, vdd, sample_delay):
     edges = edges[edges + sample_delay < time[-1]]
     if edges.size < 4:
         raise sim.SimError(f"RX word clock gave only {edges.size} edges; the dividers did not run")
+    for side in "eo":
+        for bit in range(8):
+            if not np.all(np.isfinite(data[f"v(q{side}{bit})"])):
+                raise sim.SimError(f"the word output q{side}{bit} is not a number in places")
     even = np.array(
         [[sample(time, data[f"v(qe{bit})"], t + sample_delay) > vdd / 2 for bit in range(8)] for t in edges]
     ).astype(np.uint8)
@@ -454,6 +458,34 @@ def aggressor_launch(time, differential, first_boundary):
     return float(first_boundary + np.median(crossings - first_boundary - counts * UI))
 
 
+def checked_span(edges, first_word):
+    """Start, stop and word count of the whole words from the edge ahead of the first checked one."""
+    start = edges[first_word - 1]
+    words = int(round((edges[-1] - start) / WORD))
+    return start, start + words * WORD, words
+
+
+def energy_figures(data, vdd, start, stop, bits):
+    """Energy per bit of the TX, RX and clock supplies between start and stop, in pJ.
+
+    Eight lanes share the forwarded clock, so a lane is charged one eighth of vdd_ck.
+    """
+    if bits <= 0:
+        raise sim.SimError(f"no bits to share the energy over ({bits})")
+    per_bit = {}
+    for supply in ("vtx", "vrx", "vck"):
+        name = f"i({supply})"
+        if name not in data:
+            raise sim.SimError(f"{name} is missing from the results")
+        per_bit[supply] = waves.supply_energy(data["time"], data[name], vdd, start, stop) / bits * 1e12
+    return {
+        "energy_tx_pj_per_bit": round(per_bit["vtx"], 4),
+        "energy_rx_pj_per_bit": round(per_bit["vrx"], 4),
+        "energy_clock_share_pj_per_bit": round(per_bit["vck"] / 8, 4),
+        "energy_pj_per_bit": round(per_bit["vtx"] + per_bit["vrx"] + per_bit["vck"] / 8, 4),
+    }
+
+
 def measure(data, stimulus, sent, vdd, codes, settings, aggressor_bits):
     time = data["time"]
     figures = {}
@@ -464,10 +496,7 @@ def measure(data, stimulus, sent, vdd, codes, settings, aggressor_bits):
     figures["bit_errors"] = errors
 
     # whole checked words at the word clock
-    first_word = first_checked_word(edges, settings)
-    span_start = edges[first_word - 1]
-    span_words = int(round((edges[-1] - span_start) / WORD))
-    span_stop = span_start + span_words * WORD
+    span_start, span_stop, span_words = checked_span(edges, first_checked_word(edges, settings))
 
     # launch of the victim bits at the driver input
     out = data["v(xlane.xtx.mp)"] - data["v(xlane.xtx.mn)"]
@@ -503,15 +532,7 @@ def measure(data, stimulus, sent, vdd, codes, settings, aggressor_bits):
     figures["aggressor_edges"] = int(np.count_nonzero((agg_edges >= where) & (agg_edges < where + checked * UI)))
 
     # energy per bit over whole words
-    energy = {}
-    for supply in ("vtx", "vrx", "vck"):
-        energy[supply] = waves.supply_energy(time, data[f"i({supply})"], vdd, span_start, span_stop)
-    bits_in_span = span_words * 16
-    per_bit = {key: value / bits_in_span * 1e12 for key, value in energy.items()}
-    figures["energy_tx_pj_per_bit"] = round(per_bit["vtx"], 4)
-    figures["energy_rx_pj_per_bit"] = round(per_bit["vrx"], 4)
-    figures["energy_clock_share_pj_per_bit"] = round(per_bit["vck"] / 8, 4)
-    figures["energy_pj_per_bit"] = round(per_bit["vtx"] + per_bit["vrx"] + per_bit["vck"] / 8, 4)
+    figures.update(energy_figures(data, vdd, span_start, span_stop, span_words * 16))
 
     # complement skew at the driver input
     if codes["pw_code"] > 0:

@@ -33,6 +33,8 @@ PROBES = (3, 5, 9, 13, 17, 21, 25, 29, 33, 39)
 # At tt and ss this took 25 to 28 % of the full sweep's CPU, and the filled-in delays
 # lay within 0.3 ps of the full sweep.
 TABLE_CODES = (0, 1, 2, 3, 32, 35, 60, 61, 62, 63)
+# simulated beside the table codes but kept out of the fit, one inside each unmeasured stretch
+HELD_OUT_CODES = (17, 46)
 
 # largest misfit at a simulated code before the fill-in is refused
 FIT_LIMIT = 1e-12
@@ -357,6 +359,8 @@ def fit_codes(codes, delays):
     delays = np.asarray(delays, dtype=float)
     if delays.shape != (len(codes),):
         raise MeasureError(f"{delays.size} delays for {len(codes)} codes")
+    if not np.all(np.isfinite(delays)):
+        raise MeasureError("a delay to fit is not a number")
     model = structure(codes)
     known = model[codes]
     weights = np.linalg.lstsq(known, delays, rcond=None)[0]
@@ -364,15 +368,52 @@ def fit_codes(codes, delays):
     return model @ weights, misfit
 
 
-def measure(corner, workdir, header=None, netlist=None, codes=None):
-    """d_even and d_odd at every code, simulated at each code or, given codes, fitted from those."""
+def check_held_out(codes, delays, held_codes, held_delays, limit=FIT_LIMIT):
+    """Largest miss of the fit to codes at measured codes it was not given.
+
+    A misfit at the fitted codes cannot show a segment that departs from the straight
+    line between the knots, so the fill-in is refused when any held-out code misses by
+    more than limit.
+    """
+    codes = check_codes(codes)
+    held_codes = [int(code) for code in held_codes]
+    held_delays = np.asarray(held_delays, dtype=float)
+    if not held_codes:
+        raise MeasureError("no held-out codes to check the fit against")
+    if held_delays.shape != (len(held_codes),):
+        raise MeasureError(f"{held_delays.size} delays for {len(held_codes)} held-out codes")
+    if not (np.all(np.isfinite(held_delays)) and np.all(np.isfinite(np.asarray(delays, dtype=float)))):
+        raise MeasureError("a fitted or held-out delay is not a number")
+    if len(set(held_codes)) != len(held_codes) or not all(0 <= code < CODES for code in held_codes):
+        raise MeasureError(f"held-out codes must be distinct codes 0 to 63, not {held_codes}")
+    if set(held_codes) & set(codes):
+        raise MeasureError(f"codes {sorted(set(held_codes) & set(codes))} are both fitted and held out")
+
+    # compare the fill-in with each held-out code
+    table, _ = fit_codes(codes, delays)
+    misses = table[held_codes] - held_delays
+    worst = int(np.argmax(np.abs(misses)))
+    if abs(misses[worst]) > limit:
+        raise MeasureError(
+            f"the fill-in misses held-out code {held_codes[worst]} by {misses[worst] * 1e12:+.2f} ps"
+        )
+    return float(abs(misses[worst]))
+
+
+def measure(corner, workdir, header=None, netlist=None, codes=None, held_out=HELD_OUT_CODES):
+    """d_even and d_odd at every code, simulated at each code or, given codes, fitted from those.
+
+    A fit is checked against the held-out codes, simulated in the same ramp.
+    """
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     header = Path(header) if header else sim.header_path(corner, workdir)
     netlist = Path(netlist) if netlist else lane.netlist_path(workdir)
     vdd = sim.corners()[corner]["vdd"]
     sweep = codes is None
-    codes = list(range(CODES)) if sweep else check_codes(codes)
+    fitted = None if sweep else check_codes(codes)
+    held_out = [] if sweep else sorted(int(code) for code in held_out)
+    codes = list(range(CODES)) if sweep else sorted(set(fitted) | set(held_out))
     started = clock.process_time()
 
     # find the clock phase and the longest delay
@@ -408,19 +449,33 @@ def measure(corner, workdir, header=None, netlist=None, codes=None):
         figures["d_odd_s"] = [float(d) for d in d_odd]
     else:
         # fill in the table, leaving out the bench rows
-        even_table, even_misfit = fit_codes(codes, d_even)
-        odd_table, odd_misfit = fit_codes(codes, d_odd)
+        index = {code: position for position, code in enumerate(codes)}
+        fit_even = [d_even[index[code]] for code in fitted]
+        fit_odd = [d_odd[index[code]] for code in fitted]
+        even_table, even_misfit = fit_codes(fitted, fit_even)
+        odd_table, odd_misfit = fit_codes(fitted, fit_odd)
         misfit = max(even_misfit, odd_misfit)
-        note(f"fit over {len(codes)} codes, largest misfit {misfit * 1e12:.3f} ps")
+        note(f"fit over {len(fitted)} codes, largest misfit {misfit * 1e12:.3f} ps")
         if misfit > FIT_LIMIT:
             raise MeasureError(f"the line model misses a simulated code by {misfit * 1e12:.2f} ps")
+
+        # check the fill-in at the held-out codes
+        held_miss = 0.0
+        if held_out:
+            held_miss = max(
+                check_held_out(fitted, fit_even, held_out, [d_even[index[code]] for code in held_out]),
+                check_held_out(fitted, fit_odd, held_out, [d_odd[index[code]] for code in held_out]),
+            )
+            note(f"fill-in misses held-out codes {held_out} by at most {held_miss * 1e12:.3f} ps")
         figures = {
             "d_even_s": [float(d) for d in even_table],
             "d_odd_s": [float(d) for d in odd_table],
-            "measured_codes": codes,
-            "measured_even_s": [float(d) for d in d_even],
-            "measured_odd_s": [float(d) for d in d_odd],
+            "measured_codes": fitted,
+            "measured_even_s": [float(d) for d in fit_even],
+            "measured_odd_s": [float(d) for d in fit_odd],
             "fit_misfit_ps": round(misfit * 1e12, 3),
+            "held_out_codes": held_out,
+            "held_out_miss_ps": round(held_miss * 1e12, 3),
         }
     figures["simulated_ns"] = round(stop * 1e9, 2)
     figures["cpu_seconds"] = round(cpu_probe + cpu_ramp + clock.process_time() - started, 1)

@@ -203,7 +203,8 @@ def test_subset_schedule_steps_through_the_codes():
 def fake_measure(monkeypatch, tmp_path, line_even, line_odd, codes):
     """Run measure with ngspice and the waveform reading replaced by a lookup of the given line."""
     passing = list(np.linspace(20e-12, 330e-12, len(sdelay.PROBES) + 1))
-    _, schedule = sdelay.schedule_for(90e-12, passing, codes)
+    simulated = None if codes is None else sorted(set(codes) | set(sdelay.HELD_OUT_CODES))
+    _, schedule = sdelay.schedule_for(90e-12, passing, simulated)
     first_change = sdelay.START + (90e-12 - 3e-12 - sdelay.START - sdelay.SETTLE) % PERIOD
     held = {round(first_change, 15): schedule[0][1]}
     held.update({round(when, 15): code for when, code in schedule[1:]})
@@ -247,6 +248,14 @@ def test_measure_refuses_a_line_the_model_cannot_follow(monkeypatch, tmp_path):
     even = synthetic_line()
     even[35] += 5e-12
     with pytest.raises(sdelay.MeasureError):
+        fake_measure(monkeypatch, tmp_path, even, even + 62e-12, list(sdelay.TABLE_CODES))
+
+
+def test_measure_refuses_a_reversal_between_the_fitted_codes(monkeypatch, tmp_path):
+    print("a segment that reverses between the fitted codes is caught at a held-out code")
+    even = synthetic_line()
+    even[16:20] -= 4e-12
+    with pytest.raises(sdelay.MeasureError, match="held-out code 17"):
         fake_measure(monkeypatch, tmp_path, even, even + 62e-12, list(sdelay.TABLE_CODES))
 
 
