@@ -33,6 +33,16 @@ PAD_F = 150e-15
 OUTPUT_F = 1.5e-15
 SIDES = ("even", "odd")
 
+# threshold sweep of the drawn devices of SIGMA_SEEDS
+# Draws smaller than MIN_DRAW are left out, because a device's one-fin sigma is its
+# shift over its draw and a small draw magnifies the sweep's own error.
+SIGMA_SEEDS = (1,)
+SIGMA_VDS = 0.05
+SIGMA_CURRENT = 100e-9
+SIGMA_STEP = 0.5e-3
+SIGMA_RELTOL = 1e-6
+MIN_DRAW = 0.5
+
 
 class OffsetError(RuntimeError):
     pass
@@ -54,7 +64,7 @@ def subckt(text, name):
 def mismatched(body, name, draw):
     """A copy of one subcircuit under a new name, with a drawn delvtrand on every device.
 
-    Returns the text and the (device, nfin, shift) list.
+    Returns the text and the (device, nfin, standard normal draw, shift) list.
     """
     lines = body.replace("\n+", " ").splitlines()
     header = lines[0].split()
@@ -68,8 +78,11 @@ def mismatched(body, name, draw):
             fins = [int(field.split("=")[1]) for field in fields if field.lower().startswith("nfin=")]
             if len(fins) != 1:
                 raise OffsetError(f"no nfin on {fields[0]} in {header[1]}")
-            shift = float(draw.normal(0.0, SIGMA_ONE_FIN / np.sqrt(fins[0])))
-            shifts.append((fields[0], fins[0], shift))
+            # Scale the standard draw by the sigma first, as Generator.normal does,
+            # so that every written delvtrand keeps its bits.
+            standard = float(draw.standard_normal())
+            shift = float(SIGMA_ONE_FIN / np.sqrt(fins[0]) * standard)
+            shifts.append((fields[0], fins[0], standard, shift))
             out.append(f"{code} delvtrand={shift:.6e}")
         elif code.strip():
             out.append(code)
@@ -84,6 +97,180 @@ def seed_cells(text, seed):
     even, even_shifts = mismatched(subckt(text, "rx_cmp"), f"rx_cmp_s{seed}e", draw)
     odd, odd_shifts = mismatched(subckt(text, "rx_cmp"), f"rx_cmp_s{seed}o", draw)
     return "\n\n".join((term, even, odd)), term_shifts + even_shifts + odd_shifts
+
+
+# threshold sigma of the drawn devices
+
+def drawn_devices(text, seeds=SIGMA_SEEDS):
+    """Every device line of the seeds' copies, with its cell, fins, draw and written delvtrand."""
+    devices = []
+    for seed in seeds:
+        cells, shifts = seed_cells(text, seed)
+        lines, cell = [], None
+        for line in cells.splitlines():
+            fields = line.split()
+            if not fields:
+                continue
+            if fields[0].lower() == ".subckt":
+                cell = fields[1]
+            elif fields[0][0].upper() in "NM":
+                lines.append((cell, fields))
+        if len(lines) != len(shifts):
+            raise OffsetError(f"seed {seed}: {len(lines)} device lines for {len(shifts)} draws")
+        for (cell, fields), (device, fins, standard, shift) in zip(lines, shifts):
+            written = [field for field in fields if field.lower().startswith("delvtrand=")]
+            if fields[0] != device or len(written) != 1 or len(fields) < 7:
+                raise OffsetError(f"seed {seed}: {cell} {fields[0]} does not match its draw for {device}")
+            polarity = fields[5].lower()[:4]
+            if polarity not in ("nmos", "pmos"):
+                raise OffsetError(f"seed {seed}: {cell} {device} has model {fields[5]}, neither nmos nor pmos")
+            devices.append({
+                "seed": seed, "cell": cell, "device": device, "fins": fins, "polarity": polarity,
+                "draw": standard, "delvtrand_v": float(written[0].split("=", 1)[1]),
+                "drawn": " ".join(fields[5:]),
+                "twin": " ".join(field for field in fields[5:] if field not in written),
+            })
+    return devices
+
+
+def sigma_deck(header, vdd, devices):
+    """The drawn devices and one matched twin for each distinct line, under one gate sweep.
+
+    Returns the deck and each device's twin number.
+    """
+    lines = [
+        "farpel offset, threshold shift of the drawn devices",
+        f'.include "{header}"',
+        f".options reltol={SIGMA_RELTOL:g} vntol=1e-9",
+        "",
+        "* pmos gates and drains are mirrored below ground, sources and bulks at ground",
+        "Vgate gate_nmos 0 0",
+        "Egate gate_pmos 0 gate_nmos 0 -1",
+        f"Vdrain_nmos drain_nmos 0 {SIGMA_VDS}",
+        f"Vdrain_pmos drain_pmos 0 {-SIGMA_VDS}",
+    ]
+    twins, numbers, saves = {}, [], ["v(gate_nmos)"]
+    for index, device in enumerate(devices):
+        key = (device["polarity"], device["twin"])
+        if key not in twins:
+            twins[key] = len(twins)
+        numbers.append(twins[key])
+        polarity = device["polarity"]
+        lines += [
+            f"* {device['cell']} {device['device']}, {device['fins']} fins, draw {device['draw']:.4f}",
+            f"Vd{index} drain_{polarity} d{index} 0",
+            f"Nd{index} d{index} gate_{polarity} 0 0 {device['drawn']}",
+        ]
+        saves.append(f"i(vd{index})")
+    lines += ["", "* matched twins"]
+    for (polarity, twin), number in twins.items():
+        lines += [f"Vt{number} drain_{polarity} t{number} 0", f"Nt{number} t{number} gate_{polarity} 0 0 {twin}"]
+        saves.append(f"i(vt{number})")
+    lines += ["", f".save {' '.join(saves)}", f".dc Vgate 0 {vdd:.4f} {SIGMA_STEP:g}", ".end"]
+    return "\n".join(lines) + "\n", numbers
+
+
+def crossing(gate, current, target):
+    """Gate voltage at which the current first reaches target, interpolated in log current.
+
+    Returns the voltage and its precision: the linear interpolation error bound from the
+    local curvature of log current, plus the solver's relative current tolerance.
+    """
+    gate = np.asarray(gate, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if gate.ndim != 1 or gate.shape != current.shape or gate.size < 5:
+        raise OffsetError(f"a sweep of {gate.size} gate points and {current.size} currents")
+    if not (np.all(np.isfinite(gate)) and np.all(np.isfinite(current))) or np.any(np.diff(gate) <= 0):
+        raise OffsetError("the gate sweep is not finite and rising")
+    above = np.nonzero(current >= target)[0]
+    if above.size == 0 or above[0] < 2 or above[0] > gate.size - 2:
+        raise OffsetError(f"the current does not cross {target:.3e} A inside the sweep")
+    index = above[0] - 1
+    window = current[index - 1:index + 3]
+    if np.any(window <= 0) or np.any(np.diff(window) <= 0):
+        raise OffsetError(f"the current is not positive and rising at {gate[index]:.4f} V")
+    log = np.log(window)
+    step = gate[index + 1] - gate[index]
+    slope = (log[2] - log[1]) / step
+    value = gate[index] + (np.log(target) - log[1]) / slope
+    curvature = np.max(np.abs(np.diff(log, 2))) / step ** 2
+    return float(value), float((curvature * step ** 2 / 8 + SIGMA_RELTOL) / slope)
+
+
+def sigma_rows(data, devices, numbers):
+    """Each drawn device's threshold shift against its twin, from the sweep."""
+    gate = data.get("v(gate_nmos)")
+    if gate is None:
+        raise OffsetError("the threshold sweep has no gate vector")
+    sign = {"nmos": 1.0, "pmos": -1.0}
+    twins = {}
+    rows = []
+    for index, (device, number) in enumerate(zip(devices, numbers)):
+        names = (f"i(vd{index})", f"i(vt{number})")
+        missing = [name for name in names if name not in data]
+        if missing:
+            raise OffsetError(f"the threshold sweep lacks {', '.join(missing)} ({device['cell']} {device['device']})")
+        target = SIGMA_CURRENT * device["fins"]
+        drawn, drawn_error = crossing(gate, sign[device["polarity"]] * data[names[0]], target)
+        if number not in twins:
+            twins[number] = crossing(gate, sign[device["polarity"]] * data[names[1]], target)
+        twin, twin_error = twins[number]
+        rows.append({
+            "seed": device["seed"], "cell": device["cell"], "device": device["device"],
+            "polarity": device["polarity"], "fins": device["fins"], "draw": device["draw"],
+            "delvtrand_v": device["delvtrand_v"], "threshold_v": drawn, "twin_v": twin,
+            "shift_v": drawn - twin, "precision_v": drawn_error + twin_error,
+        })
+    return rows
+
+
+def sigma_figures(rows):
+    """One-fin threshold sigma from the measured shifts.
+
+    Each device gives its shift times the root of its fins over the size of its draw.
+    """
+    if not rows:
+        raise OffsetError("no measured devices")
+    if any(not {"fins", "draw", "shift_v", "precision_v"} <= set(row) for row in rows):
+        raise OffsetError("a measured device lacks its fins, draw, shift or precision")
+    fins = np.array([row["fins"] for row in rows], dtype=float)
+    draws = np.abs(np.array([row["draw"] for row in rows], dtype=float))
+    shifts = np.abs(np.array([row["shift_v"] for row in rows], dtype=float))
+    precision = np.array([row["precision_v"] for row in rows], dtype=float)
+    if not (np.all(np.isfinite(shifts)) and np.all(np.isfinite(precision)) and np.all(np.isfinite(draws))):
+        raise OffsetError("a measured shift or draw is not a number")
+    if np.any(fins < 1) or np.any(draws < MIN_DRAW):
+        raise OffsetError(f"every device needs a fin and a draw of at least {MIN_DRAW} in size")
+    one_fin = shifts * np.sqrt(fins) / draws
+    resolution = precision * np.sqrt(fins) / draws
+
+    # Round the mean to 0.1 mV, because the limit row is exactly 15 mV. A mean within
+    # 50 uV of 15 mV prints as 15.0.
+    return {
+        "vt_sigma_1fin_mv": round(float(np.mean(one_fin)) * 1e3, 1),
+        "vt_sigma_1fin_spread_mv": round(float(np.max(one_fin) - np.min(one_fin)) * 1e3, 4),
+        "vt_sigma_1fin_resolution_mv": round(float(np.max(resolution)) * 1e3, 4),
+        "vt_sigma_devices": len(rows),
+    }
+
+
+def sigma_measure(corner, workdir, header=None, netlist=None, seeds=SIGMA_SEEDS):
+    """Threshold shifts of the drawn devices of some seeds, in one ngspice sweep."""
+    started = time.process_time()
+    folder = Path(workdir).resolve() / "sigma"
+    folder.mkdir(parents=True, exist_ok=True)
+    header = Path(header or sim.header_path(corner, folder))
+    netlist = Path(netlist or lane.netlist_path(folder))
+    vdd = sim.corners()[corner]["vdd"]
+    devices = [device for device in drawn_devices(sim.netlist_text(netlist), seeds)
+               if abs(device["draw"]) >= MIN_DRAW]
+    kinds = {(device["polarity"], device["fins"]) for device in devices}
+    if {polarity for polarity, _ in kinds} != {"nmos", "pmos"} or len(kinds) < 4:
+        raise OffsetError(f"the drawn devices of seeds {seeds} cover too few kinds: {sorted(kinds)}")
+    text, numbers = sigma_deck(header, vdd, devices)
+    data, cpu = run(folder, "sigma", text)
+    rows = sigma_rows(data, devices, numbers)
+    return {"rows": rows, "cpu_seconds": round(cpu + time.process_time() - started, 2)}
 
 
 # decks
@@ -268,6 +455,8 @@ def threshold(folder, header, cells, vdd, seeds, trims, side, wirescale, name):
         zero = float(np.interp(edges[0] - 3e-12, data["time"], out))
         last = float(np.interp(edges[-1] - 3e-12, data["time"], out))
         source = float(np.interp(edges[-1] - 3e-12, data["time"], acc))
+        if not np.isfinite([zero, last, source]).all():
+            raise OffsetError(f"{name}: seed {seed} gives a threshold or rx_term output that is not a number")
 
         # A search that ends at its range limit found no flip inside it; its residual is
         # then a lower bound, kept and counted as saturated.
@@ -317,7 +506,7 @@ def group(seeds, corner, folder, wirescale, netlist_file, header, state="cal"):
                 "saturated": measured["saturated"],
                 "trials": history[seed, side],
             })
-    one_fin = [shift * np.sqrt(fins) for seed in seeds for _, fins, shift in shifts[seed]]
+    one_fin = [shift * np.sqrt(fins) for seed in seeds for _, fins, _, shift in shifts[seed]]
     return {"rows": rows, "flicker": flicker, "one_fin_v": one_fin,
             "cpu_seconds": round(cpu + time.process_time() - started, 1)}
 
@@ -367,7 +556,6 @@ def figures(result):
         "residual_sigma_mv": round(float(np.std(residual, ddof=1)) * 1e3, 3),
         "seeds": seeds,
         "comparators": len(rows),
-        "vt_sigma_1fin_mv": SIGMA_ONE_FIN * 1e3,
         "vt_sigma_1fin_drawn_mv": round(float(np.std(result["one_fin_v"], ddof=1)) * 1e3, 2),
         "trim_min": int(trims.min()),
         "trim_max": int(trims.max()),
@@ -410,17 +598,35 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=JOBS)
     parser.add_argument("--short-alone", type=int, metavar="SEED", default=None,
                         help="calibrate one seed in the calibration state and with a hard short, and compare")
+    parser.add_argument("--sigma", action="store_true",
+                        help="measure only the threshold shifts of the drawn devices")
     args = parser.parse_args(argv)
     workdir = Path(args.dir or ROOT / "build" / "offset" / args.corner).resolve()
+    if args.sigma:
+        started = sim.cpu_now()
+        sigma = sigma_measure(args.corner, workdir)
+        (workdir / "sigma.json").write_text(json.dumps(sigma, indent=1))
+        printed = sigma_figures(sigma["rows"])
+        printed["cpu_seconds"] = round(sim.cpu_now() - started, 2)
+        for name, value in printed.items():
+            print(f"{name} = {value}")
+        return 0
     if args.short_alone is not None:
         for name, value in short_alone(args.corner, workdir, args.short_alone).items():
             print(f"{name} = {value}")
         return 0
     started = sim.cpu_now()
     wall = time.monotonic()
+
+    # measure the drawn thresholds first, so that a broken device line fails before the long runs
+    sigma = sigma_measure(args.corner, workdir)
+    note(f"threshold sweep of {len(sigma['rows'])} drawn devices took {sigma['cpu_seconds']} CPU seconds")
+
     result = measure(args.corner, workdir, seeds=args.seeds, jobs=args.jobs)
+    result["sigma"] = sigma
     (workdir / "offset.json").write_text(json.dumps(result, indent=1))
     printed = figures(result)
+    printed.update(sigma_figures(sigma["rows"]))
     printed["cpu_seconds"] = round(sim.cpu_now() - started, 1)
     note(f"offset bench at {args.corner}: {time.monotonic() - wall:.0f} s wall")
     for name, value in printed.items():

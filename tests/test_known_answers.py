@@ -348,8 +348,6 @@ def test_threshold_refuses_a_garbled_run(monkeypatch, fault):
         run_threshold(monkeypatch, "even", data)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="threshold passes a non-finite rx_term output on as a NaN threshold")
 def test_threshold_refuses_a_non_finite_output(monkeypatch):
     print("threshold search with a non-finite rx_term output")
     comparators, _ = THRESHOLD_CASES["even"]
