@@ -133,8 +133,8 @@ class Blocks:
         if self.resolution < 0 or abs(self.aperture) > UI:
             raise TableError("cmp.resolution_v or cmp.aperture_s is out of range")
 
-        # mismatch as the offset bench measured it
-        self.sigma_cmp, self.sigma_term = self.offset_sigmas(tables)
+        # mismatch as the mismatch run measured it, seed by seed
+        self.offset_spread(tables)
 
         self.pulses = {}
         self.xpulses = {}
@@ -146,13 +146,34 @@ class Blocks:
         if shape:
             self.fit_shaping(tables)
 
-    def offset_sigmas(self, tables):
-        """Offset sigmas of a comparator and a termination, as the offset bench measured them."""
-        sigma_cmp = table_value(tables, "offset.sigma_cmp_v")
-        sigma_term = table_value(tables, "offset.sigma_term_v")
-        if not 0 < sigma_cmp < 0.1 or not 0 < sigma_term < 0.1:
-            raise TableError("offset.sigma_cmp_v and offset.sigma_term_v must lie between 0 and 100 mV")
-        return sigma_cmp, sigma_term
+    def offset_spread(self, tables):
+        """Comparator offsets, carry errors and termination offsets of the mismatch run's seeds.
+
+        Each seed gives its comparator's offset at trim code 31, its carry error (its
+        threshold step from code 31 to 32 less the matched one) and its termination's
+        offset, with their sigmas over the seeds. An offset section without the seeds'
+        lists is that of the old offset bench, which the model no longer reads.
+        """
+        section = tables.get("offset")
+        if not isinstance(section, dict):
+            raise TableError("the tables have no offset section")
+        if "sigma_cmp_v" in section and "carry_error_v" not in section:
+            raise TableError("the offset section holds the old offset bench's sigmas without the seeds' offsets and "
+                             "carry errors; measure the tables again (python -m farpel.tables)")
+        self.cmp_offsets = table_array(tables, "offset.cmp_offset_v")
+        self.carry_errors = table_array(tables, "offset.carry_error_v", len(self.cmp_offsets))
+        self.term_offsets = table_array(tables, "offset.term_offset_v", len(self.cmp_offsets))
+        seeds = table_value(tables, "offset.seeds")
+        if seeds != len(self.cmp_offsets):
+            raise TableError(f"offset.seeds is {seeds:g} but the offset lists hold {len(self.cmp_offsets)} seeds")
+        for name, values in (("cmp", self.cmp_offsets), ("carry", self.carry_errors), ("term", self.term_offsets)):
+            sigma = table_value(tables, f"offset.sigma_{name}_v")
+            if not 0 < sigma < 0.1:
+                raise TableError(f"offset.sigma_{name}_v must lie between 0 and 100 mV")
+            if abs(sigma - np.std(values, ddof=1)) > 1e-3 * sigma:
+                raise TableError(f"offset.sigma_{name}_v is {sigma * 1e3:.3f} mV, but its seeds spread by "
+                                 f"{np.std(values, ddof=1) * 1e3:.3f} mV")
+            setattr(self, f"sigma_{name}", sigma)
 
     # step shaping
 
@@ -564,21 +585,54 @@ def per_lane(value, count):
 
 
 class Lane:
-    def __init__(self, index, skew_s, offset_even_v, offset_odd_v, term_offset_v, divider_state):
+    """One lane's skew, divider start state and mismatch.
+
+    A comparator's threshold at trim code k is the matched threshold of k plus its
+    offset, plus its carry error from code 32 on.
+    """
+
+    def __init__(self, index, skew_s, offset_even_v, offset_odd_v, term_offset_v, divider_state,
+                 carry_even_v=0.0, carry_odd_v=0.0):
         self.index = index
         self.skew_s = skew_s
         self.offset_even_v = offset_even_v
         self.offset_odd_v = offset_odd_v
+        self.carry_even_v = carry_even_v
+        self.carry_odd_v = carry_odd_v
         self.term_offset_v = term_offset_v
         self.divider_state = divider_state
 
     def as_dict(self):
         return {key: getattr(self, key) for key in
-                ("skew_s", "offset_even_v", "offset_odd_v", "term_offset_v", "divider_state")}
+                ("skew_s", "offset_even_v", "offset_odd_v", "carry_even_v", "carry_odd_v", "term_offset_v",
+                 "divider_state")}
+
+    def threshold_v(self, matched, side, codes=None):
+        """Thresholds of the even or odd comparator at `codes` (all 64 by default), from the matched table."""
+        matched = np.asarray(matched, dtype=float)
+        codes = np.arange(matched.size) if codes is None else np.asarray(codes, dtype=int)
+        offset = getattr(self, f"offset_{side}_v")
+        carry = getattr(self, f"carry_{side}_v")
+        return matched[codes] + offset + np.where(codes >= 32, carry, 0.0)
+
+
+def mismatch_picks(draw, count, seeds):
+    """Indices of `count` measured seeds, each used once while they last."""
+    return draw.choice(seeds, size=count, replace=count > seeds)
 
 
 class Link:
-    """Eight lanes clocked word by word from the bench."""
+    """Eight lanes clocked word by word from the bench.
+
+    Lane 0 is the twin of the transistor lane: no skew, no mismatch, divider state 0.
+    Every other lane draws its skew and divider state, and resamples the seeds of the
+    mismatch run rather than drawing from normals: each of its comparators takes the
+    offset and carry error of one seed together, which keeps their correlation and the
+    carry's skew, and its termination the offset of a seed from a separate draw. No seed
+    serves two comparators, nor two terminations, while the seeds last. Both draws come
+    from generators fixed by `seed`. lane_params override any lane's values by name
+    (skew_s, offset_even_v, carry_even_v, term_offset_v, ...).
+    """
 
     pipeline_words = 1
 
@@ -587,21 +641,29 @@ class Link:
         blocks = self.blocks
         self.tables = tables
         draw = np.random.default_rng(seed)
+        pick = np.random.default_rng([seed, 2])
+        seeds = len(blocks.cmp_offsets)
+        comparators = iter(mismatch_picks(pick, 2 * max(lanes - 1, 0), seeds))
+        terminations = iter(mismatch_picks(pick, max(lanes - 1, 0), seeds))
         self.lanes = []
         for index in range(lanes):
-            skew = draw.uniform(-0.5 * UI, 0.5 * UI)
-            offsets = draw.normal(0.0, [blocks.sigma_cmp, blocks.sigma_cmp, blocks.sigma_term])
+            skew = float(draw.uniform(-0.5 * UI, 0.5 * UI))
             state = int(draw.integers(0, 8))
             if index == 0:
-                skew, offsets, state = 0.0, (0.0, 0.0, 0.0), 0
-            lane = Lane(index, float(skew), float(offsets[0]), float(offsets[1]), float(offsets[2]), state)
+                lane = Lane(index, 0.0, 0.0, 0.0, 0.0, 0)
+            else:
+                even, odd, term = next(comparators), next(comparators), next(terminations)
+                lane = Lane(index, skew, float(blocks.cmp_offsets[even]), float(blocks.cmp_offsets[odd]),
+                            float(blocks.term_offsets[term]), state,
+                            float(blocks.carry_errors[even]), float(blocks.carry_errors[odd]))
             given = (lane_params or [None] * lanes)[index] if lane_params and index < len(lane_params) else None
             for key, value in (given or {}).items():
                 if not hasattr(lane, key):
                     raise KeyError(f"no lane parameter {key}")
                 setattr(lane, key, type(getattr(lane, key))(value))
             self.lanes.append(lane)
-        note(f"{self.blocks.corner}: offset sigma {blocks.sigma_cmp * 1e3:.2f} mV a comparator, "
+        note(f"{self.blocks.corner}: lanes resample {seeds} mismatch seeds, sigmas {blocks.sigma_cmp * 1e3:.2f} mV "
+             f"a comparator offset, {blocks.sigma_carry * 1e3:.2f} mV a carry error, "
              f"{blocks.sigma_term * 1e3:.2f} mV a termination, seed {seed}")
 
         # line state: levels launched, codes, and each lane's neighbour on the route
@@ -748,13 +810,13 @@ class Link:
             times[number, 1] = edges * PERIOD + odd_offset
         sampled = self.inputs(times + blocks.aperture, pads, pad_times) * terminated[:, None, None]
 
-        # each comparator against its offset less the trim
-        offsets = np.array([[lane.offset_even_v, lane.offset_odd_v, lane.term_offset_v] for lane in self.lanes])
-        thresholds = np.stack([
-            blocks.threshold[np.asarray(trims_even, dtype=int)] + offsets[:, 0],
-            blocks.threshold[np.asarray(trims_odd, dtype=int)] + offsets[:, 1],
-        ], axis=1)
-        margin = sampled + offsets[:, 2, None, None] - thresholds[:, :, None]
+        # each comparator against its own threshold at its trim, with the termination's offset
+        trims = (np.asarray(trims_even, dtype=int), np.asarray(trims_odd, dtype=int))
+        thresholds = np.array([[lane.threshold_v(blocks.threshold, side, trims[number][index])
+                                for number, side in enumerate(("even", "odd"))]
+                               for index, lane in enumerate(self.lanes)])
+        term_offsets = np.array([lane.term_offset_v for lane in self.lanes])
+        margin = sampled + term_offsets[:, None, None] - thresholds[:, :, None]
         decided = np.where(margin > blocks.resolution, 1, np.where(margin < -blocks.resolution, 0, -1))
 
         for number, lane in enumerate(self.lanes):

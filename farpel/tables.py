@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from farpel import complement as complements, lane, sim, waves
+from farpel import complement as complements, digest, lane, sim, waves
 
 ROOT = sim.ROOT
 UI = 62.5e-12
@@ -463,28 +463,43 @@ def threshold_table(measured):
 
 # mismatch
 
-def offset_table(rows, thresholds):
-    """Offset sigmas from the offset bench's rows.
+def offset_table(result):
+    """Offsets and carry errors of every seed from the mismatch run (farpel/mismatch.py).
 
-    A comparator's offset is its threshold at its final trim less the matched threshold
-    of that code, and a termination's is its output difference with no input, in the
-    data state.
+    A comparator's offset is its threshold at trim code 31 less that of the matched
+    comparator in the same run, its carry error is its step from code 31 to 32 less the
+    matched comparator's step, and a termination's offset is its output difference at
+    rest less the matched termination's. The sigmas are sample deviations over the seeds.
     """
-    if not rows:
-        raise TableError("the offset bench gave no rows")
-    comparator = np.array([row["threshold_v"] - thresholds[row["trim"]] for row in rows])
-    term = np.array([row["term_v"] for row in rows if row["side"] == "even"])
-    residual = np.array([row["residual_v"] for row in rows])
-    if term.size < 2:
-        raise TableError("the offset bench gave fewer than two seeds")
+    try:
+        seeds = [int(seed) for seed in result["seeds"]]
+        matched = [float(result["matched_threshold_v"][str(code)]) for code in (31, 32)]
+        at31, at32 = (np.asarray(result["threshold_v"][str(code)], dtype=float) for code in (31, 32))
+        term = np.asarray(result["term_v"], dtype=float)
+        term_matched = float(result["matched_term_v"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise TableError(f"the mismatch run's result is incomplete or garbled: {error!r}") from None
+    if len(seeds) < 2 or len(set(seeds)) != len(seeds):
+        raise TableError(f"the mismatch run needs two or more distinct seeds, not {seeds}")
+    for name, values in (("threshold at code 31", at31), ("threshold at code 32", at32), ("termination", term)):
+        if values.ndim != 1 or values.size != len(seeds):
+            raise TableError(f"the mismatch run gave {values.size} values of the {name} for {len(seeds)} seeds")
+    if not (np.all(np.isfinite(np.concatenate([at31, at32, term, matched]))) and np.isfinite(term_matched)):
+        raise TableError("the mismatch run holds non-finite values")
+
+    offsets = at31 - matched[0]
+    carries = (at32 - at31) - (matched[1] - matched[0])
+    terms = term - term_matched
     return {
-        "seeds": int(term.size),
-        "sigma_cmp_v": float(np.std(comparator, ddof=1)),
-        "sigma_term_v": float(np.std(term, ddof=1)),
-        "cmp_offset_v": [float(comparator.min()), float(comparator.max())],
-        "term_offset_v": [float(term.min()), float(term.max())],
-        "residual_worst_v": float(np.max(np.abs(residual))),
-        "trim_codes": [int(min(row["trim"] for row in rows)), int(max(row["trim"] for row in rows))],
+        "seeds": len(seeds),
+        "sigma_cmp_v": float(np.std(offsets, ddof=1)),
+        "sigma_term_v": float(np.std(terms, ddof=1)),
+        "sigma_carry_v": float(np.std(carries, ddof=1)),
+        "cmp_offset_v": offsets.tolist(),
+        "carry_error_v": carries.tolist(),
+        "term_offset_v": terms.tolist(),
+        "carry_worst_v": float(carries[np.argmax(np.abs(carries))]),
+        "matched_threshold_v": matched,
     }
 
 
@@ -559,8 +574,8 @@ def worker(name, corner, folder):
         aperture, flips = aperture_from_raw(data, vdd)
         result = {"aperture_s": aperture, "aperture_flips_s": flips}
 
-    elif name == "offset":
-        result = importlib.import_module("farpel.offset").measure(corner, folder, header=header, netlist=netlist)
+    elif name == "mismatch":
+        result = importlib.import_module("farpel.mismatch").measure(corner, folder, header=header, netlist=netlist)
         cpu = float(result["cpu_seconds"])
 
     elif name in ("complement", "sdelay", "clock"):
@@ -593,8 +608,11 @@ def jsonable(value):
     return value
 
 
+# workers that live in modules of their own, imported when they run
+WORKER_MODULES = ("mismatch", "complement", "sdelay", "clock")
+
 # longest first, so the pool stays busy
-WORKERS = ("complement", "offset", "sdelay", "clock", "threshold", "timing", "victim", "aggressor", "term", "source")
+WORKERS = ("complement", "sdelay", "clock", "mismatch", "threshold", "timing", "victim", "aggressor", "term", "source")
 
 
 def assemble(corner, results, cpu):
@@ -651,7 +669,7 @@ def assemble(corner, results, cpu):
             "aperture_s": timing["aperture_s"],
             "aperture_flips_s": timing["aperture_flips_s"],
         },
-        "offset": offset_table(results["offset"]["rows"], thresholds),
+        "offset": offset_table(results["mismatch"]),
         "pwm": {key: complement[key] for key in ("c_s", "codes", "delta_s", "latency_s")},
         "complement": {
             "time_s": complement["time_s"],
@@ -731,7 +749,11 @@ def main(argv=None):
     print(f"cpu_seconds = {tables['cpu_seconds_total']}", flush=True)
     if args.out:
         out = Path(args.out)
-        tables = {"generated_by": f"python -m farpel.tables --corner {args.corner} --out {out.as_posix()}", **tables}
+        stamp = {
+            "generated_by": f"python -m farpel.tables --corner {args.corner} --out {out.as_posix()}",
+            "source_digest": digest.tables_digest(args.corner),
+        }
+        tables = {**stamp, **tables}
         out.parent.mkdir(parents=True, exist_ok=True)
         write_tables(out, tables)
         note(f"wrote {out}")

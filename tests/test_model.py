@@ -80,7 +80,25 @@ def ideal_tables(rise, delay, swing, pole, threshold_step):
             "resolution_v": 0.1e-3,
             "aperture_s": 5e-12,
         },
-        "offset": {"sigma_cmp_v": 4.0e-3, "sigma_term_v": 2.0e-3},
+        "offset": offset_section(),
+    }
+
+
+# offsets, carry errors and termination offsets of four seeds, as the mismatch run gives them
+CMP_OFFSETS = [4e-3, -2e-3, 1e-3, -5e-3]
+CARRY_ERRORS = [2.5e-3, -1e-3, 0.5e-3, -3e-3]
+TERM_OFFSETS = [1e-3, -2e-3, 0.5e-3, 2.5e-3]
+
+
+def offset_section(cmp=CMP_OFFSETS, carry=CARRY_ERRORS, term=TERM_OFFSETS):
+    return {
+        "seeds": len(cmp),
+        "sigma_cmp_v": float(np.std(cmp, ddof=1)),
+        "sigma_term_v": float(np.std(term, ddof=1)),
+        "sigma_carry_v": float(np.std(carry, ddof=1)),
+        "cmp_offset_v": list(cmp),
+        "carry_error_v": list(carry),
+        "term_offset_v": list(term),
     }
 
 
@@ -173,7 +191,7 @@ def calibration_decisions(link, trim):
 def test_trim_moves_the_threshold_the_right_way():
     print("calibration sees the offset and the trim cancels it")
     tables = synthetic_tables()
-    params = [None, {"term_offset_v": 10e-3, "offset_even_v": 0.0, "offset_odd_v": 0.0}]
+    params = [None, {"term_offset_v": 10e-3, "offset_even_v": 0.0, "offset_odd_v": 0.0, "carry_even_v": 0.0}]
     link = model.Link(tables, lane_params=params)
     # threshold 2 mV a code, so 10 mV sits between codes 36 and 38
     assert calibration_decisions(link, 32) == 1.0
@@ -238,29 +256,107 @@ def test_lane_zero_is_the_twin_and_the_others_are_drawn():
     link = model.Link(tables, seed=3)
     first = link.lanes[0]
     assert (first.skew_s, first.offset_even_v, first.term_offset_v, first.divider_state) == (0.0, 0.0, 0.0, 0)
+    assert (first.offset_odd_v, first.carry_even_v, first.carry_odd_v) == (0.0, 0.0, 0.0)
     skews = [lane.skew_s for lane in link.lanes[1:]]
     assert all(abs(skew) <= UI / 2 for skew in skews) and len(set(skews)) == 7
     again = model.Link(tables, seed=3)
     assert [lane.as_dict() for lane in again.lanes] == [lane.as_dict() for lane in link.lanes]
-    override = model.Link(tables, seed=3, lane_params=[None, {"skew_s": 1e-12}])
+    override = model.Link(tables, seed=3, lane_params=[None, {"skew_s": 1e-12, "carry_odd_v": -7e-3}])
     assert override.lanes[1].skew_s == 1e-12
+    assert override.lanes[1].carry_odd_v == -7e-3
     assert override.lanes[2].as_dict() == link.lanes[2].as_dict()
 
 
-def test_offset_sigma_is_the_measured_one():
-    print("offset sigmas from the offset bench's table")
+def test_lanes_resample_the_measured_seeds():
+    print("each comparator takes one seed's offset and carry error together, no seed twice while they last")
+    cmp = [1e-3 * k for k in range(1, 21)]
+    carry = [-0.1e-3 * k for k in range(1, 21)]
+    term = [0.01e-3 * k for k in range(1, 21)]
+    tables = synthetic_tables()
+    tables["offset"] = offset_section(cmp, carry, term)
+    link = model.Link(tables, seed=5)
+    picked = []
+    for lane in link.lanes[1:]:
+        for side in ("even", "odd"):
+            seed = cmp.index(getattr(lane, f"offset_{side}_v"))
+            assert getattr(lane, f"carry_{side}_v") == carry[seed]
+            picked.append(seed)
+        assert lane.term_offset_v in term
+    assert len(picked) == 14 and len(set(picked)) == 14
+    assert len({lane.term_offset_v for lane in link.lanes[1:]}) == 7
+
+    # with fewer seeds than comparators, seeds repeat
+    link = model.Link(synthetic_tables(), seed=5)
+    assert all(lane.offset_even_v in CMP_OFFSETS and lane.carry_even_v in CARRY_ERRORS for lane in link.lanes[1:])
+
+
+def test_carry_error_moves_the_step_from_31_to_32():
+    print("a comparator's step from code 31 to 32 is the matched step plus its carry error, and no other step moves")
     tables = synthetic_tables()
     blocks = model.Blocks(tables)
-    assert blocks.sigma_cmp == pytest.approx(4.0e-3)
-    assert blocks.sigma_term == pytest.approx(2.0e-3)
+    matched = blocks.threshold
+    for carry in (-6.5e-3, 0.8e-3):
+        lane = model.Lane(1, 0.0, 1.5e-3, -2e-3, 0.0, 0, carry_even_v=carry, carry_odd_v=0.0)
+        even = lane.threshold_v(matched, "even")
+        odd = lane.threshold_v(matched, "odd")
+        assert (even[32] - even[31]) - (matched[32] - matched[31]) == pytest.approx(carry, abs=1e-15)
+        assert (odd[32] - odd[31]) == pytest.approx(matched[32] - matched[31], abs=1e-15)
+        others = [code for code in range(63) if code != 31]
+        assert np.diff(even)[others] == pytest.approx(np.diff(matched)[others], abs=1e-15)
+        assert even[31] == pytest.approx(matched[31] + 1.5e-3, abs=1e-15)
+        assert lane.threshold_v(matched, "even", [31, 32]) == pytest.approx(even[31:33], abs=1e-15)
+
+
+def test_link_decides_against_the_carried_threshold():
+    print("calibration of lane 1 at codes 31 and 32 with a carry error larger than the step")
+    tables = synthetic_tables()
+    # matched thresholds -2 mV at code 31 and 0 at 32; a -6 mV carry puts code 32 at -6 mV,
+    # so an input of -4 mV is below the threshold at 31 and above it at 32
+    params = [None, {"term_offset_v": -4e-3, "offset_even_v": 0.0, "carry_even_v": -6e-3}]
+    assert calibration_decisions(model.Link(tables, lane_params=params), 31) == 0.0
+    assert calibration_decisions(model.Link(tables, lane_params=params), 32) == 1.0
+    params[1]["carry_even_v"] = 0.0
+    assert calibration_decisions(model.Link(tables, lane_params=params), 32) == 0.0
+
+
+def test_offset_spread_is_the_measured_one():
+    print("offset sigmas and seeds from the mismatch run's table")
+    tables = synthetic_tables()
+    blocks = model.Blocks(tables)
+    assert blocks.sigma_cmp == pytest.approx(np.std(CMP_OFFSETS, ddof=1))
+    assert blocks.sigma_term == pytest.approx(np.std(TERM_OFFSETS, ddof=1))
+    assert blocks.sigma_carry == pytest.approx(np.std(CARRY_ERRORS, ddof=1))
+    assert blocks.carry_errors.tolist() == CARRY_ERRORS
     swapped = copy.deepcopy(tables)
-    swapped["offset"] = {"sigma_cmp_v": 2.0e-3, "sigma_term_v": 4.0e-3}
+    swapped["offset"] = offset_section(TERM_OFFSETS, CARRY_ERRORS, CMP_OFFSETS)
     other = model.Blocks(swapped)
-    assert (other.sigma_cmp, other.sigma_term) == pytest.approx((2.0e-3, 4.0e-3))
-    for broken in ({}, {"sigma_cmp_v": 4.0e-3}, {"sigma_cmp_v": "4 mV", "sigma_term_v": 2.0e-3},
-                   {"sigma_cmp_v": -4.0e-3, "sigma_term_v": 2.0e-3}):
+    assert (other.sigma_cmp, other.sigma_term) == pytest.approx((blocks.sigma_term, blocks.sigma_cmp))
+
+
+def test_old_or_garbled_offset_section_fails():
+    print("the old offset bench's sigmas, and garbled mismatch sections")
+    tables = synthetic_tables()
+    old = copy.deepcopy(tables)
+    old["offset"] = {"seeds": 20, "sigma_cmp_v": 4.0e-3, "sigma_term_v": 2.0e-3, "cmp_offset_v": [-9e-3, 8e-3],
+                     "term_offset_v": [-4e-3, 3e-3], "residual_worst_v": 8e-3, "trim_codes": [25, 36]}
+    with pytest.raises(model.TableError, match="old offset bench"):
+        model.Blocks(old)
+    broken = [{}, None]
+    for key in ("seeds", "sigma_cmp_v", "sigma_term_v", "sigma_carry_v", "cmp_offset_v", "carry_error_v",
+                "term_offset_v"):
+        section = offset_section()
+        del section[key]
+        broken.append(section)
+    for key, value in (("sigma_carry_v", 2 * offset_section()["sigma_carry_v"]), ("sigma_cmp_v", "4 mV"),
+                       ("sigma_term_v", -offset_section()["sigma_term_v"]), ("carry_error_v", CARRY_ERRORS[:3]),
+                       ("term_offset_v", [1e-3, "x", 0.0, 0.0]), ("cmp_offset_v", [float("nan")] * 4),
+                       ("seeds", 5)):
+        section = offset_section()
+        section[key] = value
+        broken.append(section)
+    for section in broken:
         garbled = copy.deepcopy(tables)
-        garbled["offset"] = broken
+        garbled["offset"] = section
         with pytest.raises(model.TableError):
             model.Blocks(garbled)
 

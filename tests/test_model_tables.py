@@ -1,5 +1,7 @@
 """Tests of the block table measurements"""
 
+import copy
+
 import numpy as np
 import pytest
 
@@ -135,25 +137,90 @@ def test_aperture_outside_the_sweep_fails():
         tables.aperture_from_raw(aperture_data(80e-12), 0.7)
 
 
-def test_offset_sigmas_from_the_offset_rows():
-    print("offset sigmas against the matched threshold of each final code")
-    thresholds = 2e-3 * (np.arange(64) - 32)
-    rows = []
-    for seed, (cmp_even, cmp_odd, term) in enumerate([(3e-3, -1e-3, 2e-3), (-3e-3, 1e-3, -2e-3)], start=1):
-        for side, shift, trim in (("even", cmp_even, 30), ("odd", cmp_odd, 35)):
-            rows.append({"seed": seed, "side": side, "trim": trim, "term_v": term,
-                         "threshold_v": thresholds[trim] + shift, "residual_v": thresholds[trim] + shift - term})
-    table = tables.offset_table(rows, thresholds)
-    assert table["seeds"] == 2
-    assert table["sigma_cmp_v"] == pytest.approx(np.std([3e-3, -1e-3, -3e-3, 1e-3], ddof=1))
-    assert table["sigma_term_v"] == pytest.approx(np.std([2e-3, -2e-3], ddof=1))
-    assert table["cmp_offset_v"] == pytest.approx([-3e-3, 3e-3])
-    assert table["trim_codes"] == [30, 35]
-    assert table["residual_worst_v"] == pytest.approx(9e-3)
-    with pytest.raises(tables.TableError):
-        tables.offset_table([], thresholds)
-    with pytest.raises(tables.TableError):
-        tables.offset_table(rows[:2], thresholds)
+def mismatch_result(offsets, carries, terms, matched=(-1.5e-3, 0.8e-3), term_matched=0.1e-3):
+    """A mismatch run whose seeds have the given offsets at code 31, carry errors and termination offsets."""
+    offsets, carries, terms = (np.asarray(values, dtype=float) for values in (offsets, carries, terms))
+    at31 = matched[0] + offsets
+    at32 = at31 + (matched[1] - matched[0]) + carries
+    return {
+        "seeds": list(range(1, len(offsets) + 1)),
+        "matched_threshold_v": {"31": matched[0], "32": matched[1]},
+        "threshold_v": {"31": at31.tolist(), "32": at32.tolist()},
+        "matched_term_v": term_matched,
+        "term_v": (term_matched + terms).tolist(),
+    }
+
+
+def test_offset_table_from_known_thresholds():
+    print("offsets, carry errors and termination offsets against the matched copies of the same run")
+    offsets = [3e-3, -1e-3, -5e-3]
+    carries = [1.2e-3, -2.5e-3, 4e-3]
+    terms = [2e-3, -0.5e-3, 1e-3]
+    table = tables.offset_table(mismatch_result(offsets, carries, terms))
+    assert table["seeds"] == 3
+    assert table["cmp_offset_v"] == pytest.approx(offsets, abs=1e-12)
+    assert table["carry_error_v"] == pytest.approx(carries, abs=1e-12)
+    assert table["term_offset_v"] == pytest.approx(terms, abs=1e-12)
+    # sample deviations over the seeds, worked by hand
+    assert table["sigma_cmp_v"] == pytest.approx(4.0e-3, rel=1e-9)
+    assert table["sigma_carry_v"] == pytest.approx(3.26036808e-3, rel=1e-6)
+    assert table["sigma_term_v"] == pytest.approx(1.25830574e-3, rel=1e-6)
+    assert table["matched_threshold_v"] == pytest.approx([-1.5e-3, 0.8e-3])
+
+
+def test_offset_table_takes_each_seed_against_its_own_code():
+    print("a seed with no offset but a carry error, and one with an offset but no carry error")
+    table = tables.offset_table(mismatch_result([0.0, 4e-3], [3e-3, 0.0], [0.0, 0.0], matched=(-2e-3, 0.3e-3)))
+    assert table["cmp_offset_v"] == pytest.approx([0.0, 4e-3], abs=1e-12)
+    assert table["carry_error_v"] == pytest.approx([3e-3, 0.0], abs=1e-12)
+
+
+def test_offset_table_picks_the_largest_carry_error_either_sign():
+    print("the worst carry error is the largest in size, whichever its sign and place")
+    for carries, worst in (([1e-3, -4.5e-3, 4e-3], -4.5e-3), ([1e-3, 4.5e-3, -4e-3], 4.5e-3),
+                           ([-4e-3, 1e-3, 4.5e-3], 4.5e-3), ([4.5e-3, 1e-3, -4.6e-3], -4.6e-3)):
+        table = tables.offset_table(mismatch_result([0.0, 1e-3, 2e-3], carries, [0.0, 1e-3, 0.0]))
+        assert table["carry_worst_v"] == pytest.approx(worst, abs=1e-12)
+
+
+def test_offset_table_refuses_a_short_or_garbled_run():
+    print("missing, short and garbled mismatch results")
+    good = mismatch_result([3e-3, -1e-3, -5e-3], [1.2e-3, -2.5e-3, 4e-3], [2e-3, -0.5e-3, 1e-3])
+    tables.offset_table(good)
+    broken = []
+    for key in ("seeds", "matched_threshold_v", "threshold_v", "matched_term_v", "term_v"):
+        result = copy.deepcopy(good)
+        del result[key]
+        broken.append(result)
+    result = copy.deepcopy(good)
+    del result["threshold_v"]["32"]
+    broken.append(result)
+    result = copy.deepcopy(good)
+    result["threshold_v"]["31"] = result["threshold_v"]["31"][:2]
+    broken.append(result)
+    result = copy.deepcopy(good)
+    result["term_v"] = ["2 mV"] * 3
+    broken.append(result)
+    result = copy.deepcopy(good)
+    result["threshold_v"]["32"][1] = float("nan")
+    broken.append(result)
+    result = copy.deepcopy(good)
+    result["matched_threshold_v"]["31"] = None
+    broken.append(result)
+    broken.append(mismatch_result([3e-3], [1e-3], [1e-3]))
+    result = copy.deepcopy(good)
+    result["seeds"] = [1, 1, 2]
+    broken.append(result)
+    broken.append({})
+    for result in broken:
+        with pytest.raises(tables.TableError):
+            tables.offset_table(result)
+
+
+def test_the_mismatch_run_replaces_the_offset_bench_in_the_tables():
+    print("the tables run the mismatch deck, not the offset bench")
+    assert "mismatch" in tables.WORKERS and "offset" not in tables.WORKERS
+    assert len(set(tables.WORKERS)) == len(tables.WORKERS)
 
 
 def test_source_impedance_from_a_current_step():

@@ -1,7 +1,6 @@
 """Logic bench cases"""
 
 import json
-import math
 import os
 import random
 import sys
@@ -99,15 +98,29 @@ def expect_steps(case, harness):
     case.expect(not faults, f"phase code stepped by more than 4 codes {len(faults)} times, first {faults[:1]}")
 
 
+def balance_codes(thresholds, target):
+    """Codes whose threshold lies below the input and the next code's above it.
+
+    A carry error larger than a step turns the trim back between codes 31 and 32, and
+    the input can then balance on either side of the carry.
+    """
+    codes = [code for code in range(len(thresholds) - 1) if thresholds[code] < target <= thresholds[code + 1]]
+    if target <= thresholds[0]:
+        codes.append(0)
+    if target > thresholds[-1]:
+        codes.append(len(thresholds) - 1)
+    return codes
+
+
 def expect_model_trims(case, harness, result, label, lanes=range(LANES)):
-    """Every trim within one code of the balance the model's offsets give."""
-    thresholds = list(harness.link.blocks.threshold)
+    """Every trim within one code of a balance that the model's offsets and carry errors give."""
+    matched = harness.link.blocks.threshold
     for lane in lanes:
         params = harness.link.lanes[lane]
         for side in ("even", "odd"):
-            target = params.term_offset_v - getattr(params, f"offset_{side}_v")
-            expected = wakeup.expected_trim(thresholds, target)
+            thresholds = list(params.threshold_v(matched, side))
             found = result["lanes"][lane][f"trim_{side}"]
+            expected = min(balance_codes(thresholds, params.term_offset_v), key=lambda code: abs(code - found))
             case.expect(abs(found - expected) <= 1, f"{label}: lane {lane} trim_{side} {found}, model offset gives {expected}")
 
 
@@ -180,12 +193,13 @@ async def train_ff(dut):
 # offset beyond the trim range
 
 async def beyond_trim_case(case, lane, side, sign):
-    # Place the offset past the measured end of the trim range by three of the offset
-    # bench's sigmas, so that the lane's own termination offset can't bring it back.
+    # Place the offset past the measured end of the trim range by three comparator sigmas
+    # beyond the largest termination offset and carry error of the mismatch run's seeds,
+    # which the lane's own draws can't exceed, so that they can't bring it back.
     tables = tables_for(TT)
     blocks = model.Blocks(tables)
     end = blocks.threshold[-1] if sign > 0 else blocks.threshold[0]
-    margin = 3 * math.hypot(blocks.sigma_cmp, blocks.sigma_term)
+    margin = 3 * blocks.sigma_cmp + max(abs(blocks.term_offsets)) + max(abs(blocks.carry_errors))
     params = [None] * LANES
     params[lane] = {f"offset_{side}_v": -(end + sign * margin)}
     harness = await started(case.dut, model.Link(tables, seed=1, lane_params=params), case.name)

@@ -231,25 +231,23 @@ source's step is shaped so that it also gives the code-0 toggles of the compleme
 because tx_driver does not act as one linear source while it switches into rx_term
 (doc/notes/model-toggles-ss.md), and the complements are added at the pads. Lane 0 is
 the twin of the transistor lane. Lanes 1 to 7 get fixed-seed skews within 0.5 UI either
-way, divider start states, and comparator and termination offsets drawn with the sigmas
-that the offset bench measures at the same corner (farpel/offset.py, an offset worker of
-the tables): a comparator's threshold at its final trim less the matched threshold of that
-code, and rx_term's output difference with no input in the data state, over 20 seeds.
+way, divider start states, and comparator offsets, trim carry errors and termination
+offsets drawn from a short mismatch run in the tables (farpel/mismatch.py): 20 fixed seeds
+of rx_term and rx_cmp as copies in one deck, with each comparator's threshold found at
+codes 31 and 32 by a search inside one transient, against a matched copy in the same deck
+(doc/notes/model-offsets-short-run.md). The offset bench's trim search on transistors
+stays the source of the offset rows.
 
 The model and lane benches share one script, farpel/bench.py. The model bench measures
-the blocks as parallel ngspice workers, runs the logic's wake-up on the model in Icarus
-through cocotb (farpel/wakeup.py) and prints the training time, the lanes trained and the
-estimated timing margin. The lane bench does the same and then runs the whole transistor
-lane at lane 0's trained codes, and compares the model's eye on the same bits with the
-transistor eye. Within one sign-off run the two benches of a corner measure the tables
-once: the first to start measures them into build/tables-store/, under a digest of the
-corner, header, netlist, leaf and route files and the measuring code, and the other waits
-for that file and reads it. Each bench prints tables_measured_here. Two block measurements
-inside the tables are also benches of their own, and are shared the same way through
-build/store/ under a digest of the corner, header, the leaves they use and their code: the
-offset bench with the tables' offset worker, and the clock bench with the tables' clock
-worker (it prints measured_here). The wire2x bench reads the tables of the slow corner in
-the same way and measures its own doubled-load runs.
+the blocks as parallel ngspice workers in its own run folder, runs the logic's wake-up on
+the model in Icarus through cocotb (farpel/wakeup.py) and prints the training time, the
+lanes trained and the estimated timing margin. The lane bench does the same and then runs
+the whole transistor lane at lane 0's trained codes, and compares the model's eye on the
+same bits with the transistor eye. The wire2x bench measures the same tables at the slow
+corner and then its own doubled-load runs. No bench reads a result that another bench or
+an earlier run wrote: each measures its tables, offsets and clock path itself and prints
+the CPU seconds of every part (tables_NAME_cpu_seconds for each worker, then the wake-up
+and the transistor lane).
 
 ## Using it
 
@@ -304,7 +302,7 @@ built.
 | channel/ | the route model |
 | rtl/ | the logic in SystemVerilog, one module a file |
 | benches/ | the channel deck, the logic bench (benches/logic/), block testbenches, and behavioural stand-ins used only to debug the lane bench |
-| farpel/ | the model, lane and wire2x benches, the model and its block tables, the pwm, sdelay, clock and offset benches, the store that benches of one run share, the transistor lane, the wake-up runner, the ngspice runner and the measurement code |
+| farpel/ | the model, lane and wire2x benches, the model and its block tables, the pwm, sdelay, clock and offset benches, the transistor lane, the wake-up runner, the ngspice runner and the measurement code |
 | scripts/ | the generators of the regular block testbenches (`make generate`), the synthesis check of the logic, the crossed-corner runs and the plots |
 | tests/ | pytest tests; tests/cases/ holds the corner tables and other test inputs, tests/faults/ the planted faults |
 | doc/ | the design review table, the logic's user guide, design notes of every failure met, and plots |
