@@ -1,9 +1,11 @@
 * farpel forwarded clock receiver and spine
-.subckt clock_rx padp padn term_en term_enb cal cal_b
+.subckt clock_rx padp padn
 + ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ckb1 ckb2 ckb3 ckb4 ckb5 ckb6 ckb7 ckb8 vdd vss
 
 * termination and restoring amplifier
-Xterm padp padn term_en term_enb cal cal_b cp cn vdd vss rx_term
+* The termination is tied on with its calibration short off, so the clock keeps
+* running while the data lanes calibrate.
+Xterm padp padn vdd vss vss vdd cp cn vdd vss rx_term
 Xamp cp cn ck ckb vdd vss clk_rx_amp
 
 * spine wire, one rx_sdelay tap a section

@@ -130,4 +130,6 @@ Ce1n e1n vss {0.15f*cspread}
 Ce2n e2n vss {0.15f*cspread}
 Co1n o1n vss {0.15f*cspread}
 Co2n o2n vss {0.15f*cspread}
+Coutp outp vss {0.15f*cspread}
+Coutn outn vss {0.15f*cspread}
 .ends tx_mux2

@@ -1,6 +1,7 @@
 """Forwarded clock from ck8 to the sampling clock"""
 
 import argparse
+import concurrent.futures
 import json
 import os
 import sys
@@ -18,13 +19,22 @@ FIRST_EDGE = 40e-12
 STOP = 2.0e-9
 WINDOW = (1.0e-9, 1.9e-9)
 TAPS = sdelay.SPINE_TAPS
+STATES = ("data", "cal")
+UI_EVALUATION = PERIOD / 2
 
 
 def note(text):
     print(f"[clock] {text}", file=sys.stderr, flush=True)
 
 
-def build_deck(header, netlist, code=MID_CODE):
+def build_deck(header, netlist, code=MID_CODE, state="data"):
+    """The clock path from ck8 to one lane's sampling clock.
+
+    state "data" has the data receiver terminated with a small steady input, "cal" has it
+    in the calibration state (short on, no driver on its pads) with the clock on ck_oe.
+    """
+    if state not in STATES:
+        raise ValueError(f"no clock bench state {state}")
     vdd = "{vdd}"
     taps = " ".join(f"tap{k}" for k in range(1, TAPS + 1))
     taps_b = " ".join(f"tapb{k}" for k in range(1, TAPS + 1))
@@ -53,7 +63,8 @@ def build_deck(header, netlist, code=MID_CODE):
         "",
         "* configuration",
     ]
-    config = {"oe": 1, "oeb": 0, "term_en": 1, "term_enb": 0, "cal": 0, "cal_b": 1}
+    calibrating = state == "cal"
+    config = {"ck_oe": 1, "ck_oeb": 0, "term_en": 1, "term_enb": 0, "cal": int(calibrating), "cal_b": int(not calibrating)}
     lines += [f"V{name} {name} 0 {vdd if level else 0}" for name, level in config.items()]
     for bit in range(6):
         lines.append(f"Vsd{bit} sd{bit} 0 {vdd if code >> bit & 1 else 0}")
@@ -64,22 +75,27 @@ def build_deck(header, netlist, code=MID_CODE):
         "Rrst rst_src rst 200",
         "",
         "* clock driver, route, termination, amplifier and spine",
-        "Xckdrv ck8 ck8b oe oeb ckp ckn vdd_ck 0 tx_driver",
+        "Xckdrv ck8 ck8b ck_oe ck_oeb ckp ckn vdd_ck 0 tx_driver",
         "Xckroute ckp ckn ckrxp ckrxn route_clock",
-        f"Xclock ckrxp ckrxn term_en term_enb cal cal_b {taps} {taps_b} vdd_ck 0 clock_rx",
+        f"Xclock ckrxp ckrxn {taps} {taps_b} vdd_ck 0 clock_rx",
         "",
         "* the other seven lanes' delay line inputs",
     ]
     for tap in range(1, TAPS):
         lines += sdelay.input_stage(f"tap{tap}", f"tapin{tap}")
         lines += sdelay.input_stage(f"tapb{tap}", f"tapbin{tap}")
+    if calibrating:
+        lines += ["", "* this lane's receiver on the last tap, its data driver off and the pads shorted by rx_term"]
+    else:
+        lines += [
+            "",
+            "* this lane's receiver on the last tap, a small steady input on its data pads",
+            "Vpadp padp_src 0 {vdd/2+50m}",
+            "Vpadn padn_src 0 {vdd/2-50m}",
+            "Rpadp padp_src padp 1k",
+            "Rpadn padn_src padn 1k",
+        ]
     lines += [
-        "",
-        "* this lane's receiver on the last tap, a small steady input on its data pads",
-        "Vpadp padp_src 0 {vdd/2+50m}",
-        "Vpadn padn_src 0 {vdd/2-50m}",
-        "Rpadp padp_src padp 1k",
-        "Rpadn padn_src padn 1k",
         "Cpadp padp 0 150f",
         "Cpadn padn 0 150f",
         f"Xrx padp padn term_en term_enb cal cal_b tap{TAPS} tapb{TAPS} {phase} {trims} rst {words} ck1 vdd_rx 0 rx",
@@ -89,6 +105,7 @@ def build_deck(header, netlist, code=MID_CODE):
     probes = ["v(ck8)", "v(ckp)", "v(ckn)", "v(ckrxp)", "v(ckrxn)", "v(xclock.cp)", "v(xclock.cn)",
               f"v(tap{TAPS})", f"v(tapb{TAPS})", "v(xrx.ckd)", "v(xrx.ckdb)"]
     probes += [f"v(xrx.xdly.s{k})" for k in sdelay.PROBES]
+    probes += ["v(ck1)"] + [f"v(xrx.xcmp{side}.{node})" for side in "eo" for node in ("dp", "dn")]
     lines += [
         "",
         "* The operating point of the whole path does not converge, so the run starts",
@@ -166,8 +183,37 @@ def figures_from(data, vdd):
     return figures
 
 
-def measure(corner, workdir, header=None, netlist=None):
-    """The clock path at the mid code."""
+def calibration_figures(data, vdd):
+    """Swing at the last tap, the word clock period and the comparator decisions in the calibration state."""
+    time = data["time"]
+    for name in (f"v(tap{TAPS})", "v(ck1)", "v(xrx.ckd)", "v(xrx.ckdb)"):
+        if name not in data:
+            raise sdelay.MeasureError(f"{name} is missing from the results")
+    keep = (time >= WINDOW[0]) & (time < WINDOW[1])
+    tap = data[f"v(tap{TAPS})"][keep]
+    figures = {"cal_swing_pct": float((tap.max() - tap.min()) / vdd * 100)}
+
+    # word clock from rx_clkdiv, eight ckd periods between its last two edges
+    ck1 = waves.crossings(time, data["v(ck1)"], vdd / 2, +1)
+    if ck1.size < 2:
+        raise sdelay.MeasureError(f"rx_clkdiv gave {ck1.size} word clock edges in the calibration state")
+    ckd = waves.crossings(time, data["v(xrx.ckd)"], vdd / 2, +1)
+    figures["cal_ck1_ckd_periods"] = int(np.count_nonzero((ckd >= ck1[-2]) & (ckd < ck1[-1])))
+
+    # a decision splits the latch nodes by more than half the supply before the clock falls
+    for side, clock_node in (("even", "v(xrx.ckd)"), ("odd", "v(xrx.ckdb)")):
+        edges = in_window(waves.crossings(time, data[clock_node], vdd / 2, +1), (WINDOW[0], WINDOW[1] - UI_EVALUATION))
+        if edges.size == 0:
+            raise sdelay.MeasureError(f"the {side} comparator clock has no edge in the window")
+        split = np.abs(data[f"v(xrx.xcmp{side[0]}.dp)"] - data[f"v(xrx.xcmp{side[0]}.dn)"])
+        decided = [np.max(split[(time >= edge) & (time < edge + UI_EVALUATION)], initial=0.0) > vdd / 2 for edge in edges]
+        figures[f"cal_{side}_decisions"] = int(sum(decided))
+        figures[f"cal_{side}_evaluations"] = int(edges.size)
+    return figures
+
+
+def measure(corner, workdir, header=None, netlist=None, state="data"):
+    """The clock path at the mid code, in the data or the calibration state."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     header = Path(header) if header else sim.header_path(corner, workdir)
@@ -176,15 +222,15 @@ def measure(corner, workdir, header=None, netlist=None):
     started = clock.process_time()
 
     # run the clock path at the mid code
-    deck = workdir / "clock.sp"
-    deck.write_text(build_deck(header, netlist))
-    note(f"running the clock path at {corner}, code {MID_CODE}")
-    log, cpu = sim.run(deck, workdir, raw="clock.raw")
-    data = sim.read_raw(workdir / "clock.raw")
-    figures = figures_from(data, vdd)
-    (workdir / "clock.raw").unlink()
+    deck = workdir / f"clock_{state}.sp"
+    deck.write_text(build_deck(header, netlist, state=state))
+    note(f"running the clock path at {corner}, code {MID_CODE}, {state} state")
+    log, cpu = sim.run(deck, workdir, raw=f"clock_{state}.raw")
+    data = sim.read_raw(workdir / f"clock_{state}.raw")
+    figures = figures_from(data, vdd) if state == "data" else calibration_figures(data, vdd)
+    (workdir / f"clock_{state}.raw").unlink()
     figures["cpu_seconds"] = round(cpu + clock.process_time() - started, 1)
-    (workdir / "clock.json").write_text(json.dumps(figures, indent=1))
+    (workdir / f"clock_{state}.json").write_text(json.dumps(figures, indent=1))
     return figures
 
 
@@ -193,18 +239,31 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_0p70v_25c"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     args = parser.parse_args(argv)
-    workdir = Path(args.dir or ROOT / "build" / "clock" / args.corner)
-    try:
-        figures = measure(args.corner, workdir)
-    except sim.SimError as error:
-        print(f"clock bench failed: {error}", file=sys.stderr)
-        return 1
+    workdir = Path(args.dir or ROOT / "build" / "clock" / args.corner).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    header = sim.header_path(args.corner, workdir)
+    netlist = lane.netlist_path(workdir)
 
+    # both states side by side, each in its own folder
+    with concurrent.futures.ProcessPoolExecutor(max_workers=len(STATES)) as pool:
+        runs = {state: pool.submit(measure, args.corner, workdir / state, header, netlist, state) for state in STATES}
+        try:
+            results = {state: run.result() for state, run in runs.items()}
+        except (sim.SimError, sdelay.MeasureError, waves.WaveError) as error:
+            print(f"clock bench failed: {error}", file=sys.stderr)
+            return 1
+
+    figures = results["data"]
     figures["latency_ps"] = figures.pop("latency_s") * 1e12
     for name in ("swing_pct", "duty_error_ps", "ckd_high_error_ps", "ckdb_spacing_error_ps",
                  "latency_ps", "d_even_mid_ps"):
         print(f"{name} = {figures[name]:.4g}")
-    print(f"cpu_seconds = {figures['cpu_seconds']:.4g}")
+    for name, value in results["cal"].items():
+        if name != "cpu_seconds":
+            print(f"{name} = {value:.4g}")
+    print(f"data_cpu_seconds = {figures['cpu_seconds']:.4g}")
+    print(f"cal_cpu_seconds = {results['cal']['cpu_seconds']:.4g}")
+    print(f"cpu_seconds = {figures['cpu_seconds'] + results['cal']['cpu_seconds']:.4g}")
     return 0
 
 

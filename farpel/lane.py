@@ -210,7 +210,7 @@ def build_deck(header, netlist, codes, stimulus, aggressor_bits, random_start=No
         "",
         "* configuration",
     ]
-    config = {"oe": 1, "oeb": 0, "term_en": 1, "term_enb": 0, "cal": 0, "cal_b": 1}
+    config = {"oe": 1, "oeb": 0, "ck_oe": 1, "ck_oeb": 0, "term_en": 1, "term_enb": 0, "cal": 0, "cal_b": 1}
     for name, level in config.items():
         lines.append(f"V{name} {name} 0 {vdd if level else 0}")
     for prefix, value, width in (
@@ -225,7 +225,7 @@ def build_deck(header, netlist, codes, stimulus, aggressor_bits, random_start=No
     lines += ["", "* the lane"]
     ports = (
         " ".join(f"d{bit}" for bit in reversed(range(16)))
-        + " ck8 ck8b rst_tx pw4 pw3 pw2 pw1 pw0 oe oeb agg_txp agg_txn agg_rxp agg_rxn"
+        + " ck8 ck8b rst_tx pw4 pw3 pw2 pw1 pw0 oe oeb ck_oe ck_oeb agg_txp agg_txn agg_rxp agg_rxn"
         + " rst_rx term_en term_enb cal cal_b sd5 sd4 sd3 sd2 sd1 sd0"
         + " te5 te4 te3 te2 te1 te0 to5 to4 to3 to2 to1 to0"
         + " " + " ".join(f"qe{bit}" for bit in reversed(range(8)))

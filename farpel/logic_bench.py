@@ -33,6 +33,7 @@ CASE_SECONDS = {
     "reset_after_wakeup": 132,
     "restart_after_wakeup": 137,
     "reset_outputs": 12,
+    "clock_off": 10,
 }
 UNKNOWN_CASE_SECONDS = 80
 

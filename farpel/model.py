@@ -679,6 +679,9 @@ class Link:
         self.dropped = 0
         self.next_edge = [None] * lanes
         self.counter = [None] * lanes
+        self.start_state = [lane.divider_state for lane in self.lanes]
+        self.clocked = True
+        self.restart_draw = np.random.default_rng([seed, 3])
         self.decisions = [np.zeros((2, 0), dtype=int) for _ in range(lanes)]
         self.last = [[0, 0] for _ in range(lanes)]
         self.phases = {}
@@ -768,7 +771,8 @@ class Link:
             sampled[lane] = self.blocks.terminate(level) @ self.weights
         return sampled
 
-    def clock(self, tx_words, tx_pw_codes, tx_oe, phase_codes, trims_even, trims_odd, cal, term_en, rx_rst):
+    def clock(self, tx_words, tx_pw_codes, tx_oe, phase_codes, trims_even, trims_odd, cal, term_en, rx_rst,
+              ck_oe=True):
         blocks = self.blocks
         start = self.word * WORD
         self.grow(tx_words, tx_pw_codes, tx_oe)
@@ -784,6 +788,19 @@ class Link:
             pad_times = np.concatenate([self.pad_tail[0], pad_times])
             pads = np.concatenate([self.pad_tail[1], pads], axis=1)
         self.pad_tail = (pad_times[-TAIL_SAMPLES:], pads[:, -TAIL_SAMPLES:])
+
+        # Without the forwarded clock no comparator samples and no divider counts, and a
+        # divider that lost its clock comes back in a random state, whatever rx_rst does.
+        if not ck_oe:
+            if self.clocked:
+                self.start_state = [int(state) for state in self.restart_draw.integers(0, 8, self.count)]
+                self.counter = [None] * self.count
+                self.next_edge = [None] * self.count
+            self.clocked = False
+            self.word += 1
+            self.trim_history()
+            return events
+        self.clocked = True
 
         # ckd edges whose odd sample falls in this word, lane by lane
         spans = []
@@ -838,11 +855,12 @@ class Link:
             self.decisions[number] = history[:, -8:]
             if rx_rst:
                 self.counter[number] = None
+                self.start_state[number] = lane.divider_state
                 continue
 
             # divide ckd by 8 from the divider start state
             if self.counter[number] is None:
-                self.counter[number] = lane.divider_state
+                self.counter[number] = self.start_state[number]
             counts = self.counter[number] + np.arange(count)
             for position in np.nonzero(counts % 8 == 0)[0]:
                 # the word holds the eight decisions ahead of this edge

@@ -31,6 +31,7 @@ module farpel_logic
   output logic [LANES*16-1:0]   tx_word,
   output logic [LANES*5-1:0]    tx_pw_code,
   output logic                  tx_oe,
+  output logic                  ck_oe,
   output logic                  done,
   output logic                  error
 );
@@ -225,6 +226,14 @@ module farpel_logic
   // Icarus 13 reads a wildcard-imported package constant as x in a port connection inside a
   // generate block, so the comparison is made here.
   assign tx_marker = tx_mode == MODE_MARKER;
+
+  // Enable the forwarded clock driver from reset release on
+  // No wake-up step lowers it, because the partner's dividers and comparators need the
+  // clock through power-up and calibration while tx_oe is off.
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) ck_oe <= 1'b0;
+    else ck_oe <= 1'b1;
+  end
 
   // Take the other die's commands while its sideband is valid
   // An unknown valid bit, as from a sideband that no reset has reached in simulation, leaves

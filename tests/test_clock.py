@@ -63,3 +63,51 @@ def test_stopped_clock_fails():
     data["v(xrx.ckd)"] = np.zeros_like(data["time"])
     with pytest.raises(sdelay.MeasureError):
         clock.figures_from(data, VDD)
+
+
+def calibration_data(decide_even=True, decide_odd=True, divide=8):
+    """Calibration-state waveforms: a running clock, a divided word clock and latch nodes that split or not."""
+    data = clock_data(latency=150e-12)
+    time = data["time"]
+    ckd = data["v(xrx.ckd)"]
+    word = divide * PERIOD
+    data["v(ck1)"] = VDD * ((time > 0.3e-9) & ((time - 0.3e-9) % word < word / 2))
+    for side, clock_node, decides in (("e", "v(xrx.ckd)", decide_even), ("o", "v(xrx.ckdb)", decide_odd)):
+        high = data[clock_node] > VDD / 2
+        data[f"v(xrx.xcmp{side}.dp)"] = np.full_like(time, VDD)
+        data[f"v(xrx.xcmp{side}.dn)"] = np.where(high & decides, 0.05, VDD)
+    return data
+
+
+def test_calibration_state_known_answers():
+    print("calibration state: swing, eight ckd periods a word clock, every evaluation decided")
+    figures = clock.calibration_figures(calibration_data(), VDD)
+    assert figures["cal_swing_pct"] == pytest.approx(94.3, abs=0.2)
+    assert figures["cal_ck1_ckd_periods"] == 8
+    assert figures["cal_even_decisions"] == figures["cal_even_evaluations"] > 0
+    assert figures["cal_odd_decisions"] == figures["cal_odd_evaluations"] > 0
+
+
+@pytest.mark.parametrize("even, odd", [(True, False), (False, True)])
+def test_calibration_state_counts_each_side_on_its_own(even, odd):
+    print(f"calibration state with only the {'even' if even else 'odd'} comparator deciding")
+    figures = clock.calibration_figures(calibration_data(decide_even=even, decide_odd=odd), VDD)
+    assert (figures["cal_even_decisions"] > 0) == even
+    assert (figures["cal_odd_decisions"] > 0) == odd
+
+
+def test_calibration_state_divide_by_four_shows():
+    print("a word clock at four ckd periods is reported as such")
+    figures = clock.calibration_figures(calibration_data(divide=4), VDD)
+    assert figures["cal_ck1_ckd_periods"] == 4
+
+
+def test_calibration_state_without_word_clock_fails():
+    print("a divider that never toggles stops the bench")
+    data = calibration_data()
+    data["v(ck1)"] = np.zeros_like(data["time"])
+    with pytest.raises(sdelay.MeasureError):
+        clock.calibration_figures(data, VDD)
+    del data["v(ck1)"]
+    with pytest.raises(sdelay.MeasureError):
+        clock.calibration_figures(data, VDD)

@@ -250,6 +250,47 @@ def test_one_event_a_word_per_lane_and_none_in_reset():
     assert np.all(counts >= 8) and np.all(counts <= 10)
 
 
+def word_clock(link, rx_rst=False, ck_oe=True):
+    return link.clock([0] * 8, [0] * 8, True, [0] * 8, [32] * 8, [32] * 8, False, True, rx_rst, ck_oe)
+
+
+def test_no_event_without_the_forwarded_clock():
+    print("no word clock event while ck_oe is off, even out of reset")
+    link = model.Link(synthetic_tables())
+    for _ in range(6):
+        assert all(not found for found in word_clock(link, ck_oe=False))
+    counts = np.zeros(8)
+    for _ in range(10):
+        counts += [len(found) for found in word_clock(link)]
+    assert np.all(counts >= 8) and np.all(counts <= 10)
+
+
+def test_dividers_restart_in_drawn_states_after_the_clock_stops():
+    print("a divider that lost its clock comes back in a seeded state, a reset while clocked restores its own")
+    link = model.Link(synthetic_tables(), seed=4)
+    word_clock(link, rx_rst=True)
+    word_clock(link)
+    own = list(link.start_state)
+    assert own == [lane.divider_state for lane in link.lanes]
+
+    # clock off, on again without a reset
+    word_clock(link, ck_oe=False)
+    drawn = list(link.start_state)
+    assert drawn != own
+    assert drawn == [int(state) for state in np.random.default_rng([4, 3]).integers(0, 8, 8)]
+    word_clock(link)
+    assert link.counter[0] is not None
+
+    # a reset while the clock is off does not restore the state
+    word_clock(link, ck_oe=False)
+    word_clock(link, rx_rst=True, ck_oe=False)
+    assert link.start_state != own
+
+    # a reset while clocked does
+    word_clock(link, rx_rst=True)
+    assert link.start_state == own
+
+
 def test_lane_zero_is_the_twin_and_the_others_are_drawn():
     print("lane parameters")
     tables = synthetic_tables()

@@ -30,7 +30,7 @@ STATUS_FIELDS = {
 
 OUTPUTS = [
     "prdata", "pready", "pslverr", "rx_rst", "term_en", "cal", "phase_code", "trim_even", "trim_odd",
-    "rx_data", "sb_out", "tx_word", "tx_pw_code", "tx_oe", "done", "error",
+    "rx_data", "sb_out", "tx_word", "tx_pw_code", "tx_oe", "ck_oe", "done", "error",
 ]
 
 
@@ -104,6 +104,7 @@ class Harness:
         self.observers = []
         self.now = {}
         self.user_words = None
+        self.clock_held_off = False
         self.trace = None
         self.trace_handles = None
 
@@ -149,7 +150,7 @@ class Harness:
 
     def sample(self):
         """The outputs the link and the checks need, as they stand at this edge."""
-        names = ("tx_word", "tx_pw_code", "tx_oe", "phase_code", "trim_even", "trim_odd",
+        names = ("tx_word", "tx_pw_code", "tx_oe", "ck_oe", "phase_code", "trim_even", "trim_odd",
                  "cal", "term_en", "rx_rst", "done", "error", "rx_data", "tx_data")
         return {name: value_of(getattr(self.dut, name))[0] for name in names}
 
@@ -181,6 +182,7 @@ class Harness:
                 bool(now["cal"]),
                 bool(now["term_en"]),
                 bool(now["rx_rst"]),
+                bool(now["ck_oe"]) and not self.clock_held_off,
             )
             try:
                 dut.lane_events.value = self.encode(self.link.clock(*inputs))

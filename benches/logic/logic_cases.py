@@ -190,6 +190,26 @@ async def train_ff(dut):
     await Case(dut, "train_ff").run(corner_case, FF)
 
 
+# forwarded clock held off
+
+async def clock_off_case(case):
+    # Hold the model's forwarded clock off whatever ck_oe says, so no divider runs.
+    harness = Harness(case.dut, model_link(TT), case.name)
+    harness.clock_held_off = True
+    await harness.start()
+    result = await wake(harness, case, case.name)
+    package = harness.package
+    case.expect(result["error"] == 1 and result["done"] == 0, f"error {result['error']} done {result['done']}")
+    case.expect(result["cause"] == package["CAUSE_DIVIDER"], f"cause {result['cause_name']} is not the divider cause")
+    case.expect(result["lane_errors"] == (1 << LANES) - 1, f"lane error bits {result['lane_errors']:02x}, all expected")
+    case.figures = {"cause": result["cause_name"], "lane_errors": result["lane_errors"], "clocks": result["clocks"]}
+
+
+@cocotb.test()
+async def clock_off(dut):
+    await Case(dut, "clock_off").run(clock_off_case)
+
+
 # offset beyond the trim range
 
 async def beyond_trim_case(case, lane, side, sign):

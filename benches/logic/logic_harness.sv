@@ -31,6 +31,7 @@ module logic_harness
   output logic [LANES*16-1:0]   tx_word,
   output logic [LANES*5-1:0]    tx_pw_code,
   output logic                  tx_oe,
+  output logic                  ck_oe,
   output logic                  done,
   output logic                  error,
   output logic [SB_WIDTH-1:0]   sb_out,
@@ -46,7 +47,7 @@ module logic_harness
     .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
     .rx_rst, .term_en, .cal, .phase_code, .trim_even, .trim_odd,
     .lane_ck1, .lane_even, .lane_odd, .rx_data,
-    .sb_out, .sb_in, .tx_data, .tx_word, .tx_pw_code, .tx_oe,
+    .sb_out, .sb_in, .tx_data, .tx_word, .tx_pw_code, .tx_oe, .ck_oe,
     .done, .error
   );
 

@@ -44,14 +44,14 @@ class EyeLane:
             return self.random.getrandbits(1)
         return int(margin > 0)
 
-    def clock(self, tx_word, pw_code, tx_oe, phase_code, trim_even, trim_odd, cal, term_en, rx_rst):
+    def clock(self, tx_word, pw_code, tx_oe, phase_code, trim_even, trim_odd, cal, term_en, rx_rst, ck_oe=True):
         live = tx_oe and not cal
         self.bits.extend((tx_word >> index) & 1 if live else None for index in range(WORD))
         self.words += 1
         if len(self.bits) > 64 * WORD:
             del self.bits[:32 * WORD]
             self.dropped += 32 * WORD
-        if rx_rst:
+        if rx_rst or not ck_oe:
             return []
 
         # sample the bits of this word
@@ -91,13 +91,14 @@ class StandInLink:
             base[lane] = standin
         return base
 
-    def clock(self, tx_words, tx_pw_codes, tx_oe, phase_codes, trims_even, trims_odd, cal, term_en, rx_rst):
+    def clock(self, tx_words, tx_pw_codes, tx_oe, phase_codes, trims_even, trims_odd, cal, term_en, rx_rst,
+              ck_oe=True):
         if self.base is not None:
             events = list(self.base.clock(tx_words, tx_pw_codes, tx_oe, phase_codes, trims_even, trims_odd,
-                                          cal, term_en, rx_rst))
+                                          cal, term_en, rx_rst, ck_oe))
         else:
             events = [[] for _ in range(self.lane_count)]
         for lane, standin in self.standins.items():
             events[lane] = standin.clock(tx_words[lane], tx_pw_codes[lane], tx_oe, phase_codes[lane],
-                                         trims_even[lane], trims_odd[lane], cal, term_en, rx_rst)
+                                         trims_even[lane], trims_odd[lane], cal, term_en, rx_rst, ck_oe)
         return events

@@ -43,7 +43,8 @@ Constants that a testbench needs (sideband fields, register addresses, defaults,
 | tx_data | in | LANES × 16 | user words to send once the link is up |
 | tx_word | out | LANES × 16 | words to the TX serialisers, bit 0 first on the line |
 | tx_pw_code | out | LANES × 5 | tx_pwm code of each lane, from `sb_in` |
-| tx_oe | out | 1 | tx_driver output enable, from `sb_in` |
+| tx_oe | out | 1 | tx_driver output enable of the data lanes, from `sb_in` |
+| ck_oe | out | 1 | tx_driver output enable of the forwarded clock, high from the release of `rst_n` on |
 | done, error | out | 1 | wake-up done, wake-up failed |
 
 Every output comes from registers with an asynchronous reset or is a constant, so every output is known once `rst_n` has been asserted.
@@ -52,7 +53,7 @@ The retime buffer captures `lane_even` and `lane_odd` on the rising edge of `lan
 
 ## Wake-up
 
-A wake-up starts when `rst_n` is released and again whenever you write 1 to the restart bit of CTRL. It runs the steps below in order. Each step has its own count in a register, and a step that fails sets `error`, the cause code and the lane error bits in STATUS. The sequence then stays in the error state until the next restart. Every wake-up first writes the other die's output enable off over the sideband, so that a retry never calibrates on live data.
+A wake-up starts when `rst_n` is released and again whenever you write 1 to the restart bit of CTRL. It runs the steps below in order. Each step has its own count in a register, and a step that fails sets `error`, the cause code and the lane error bits in STATUS. The sequence then stays in the error state until the next restart. Every wake-up first writes the other die's output enable off over the sideband, so that a retry never calibrates on live data. The forwarded clock has its own enable, `ck_oe`, which the transmitting die raises when its reset is released and which no wake-up step lowers, so every lane's rx_clkdiv and comparators are clocked through power-up and calibration. The clock's rx_term is tied on with its calibration short off in the clock receiver, so `cal` does not reach it.
 
 | state | step | what happens | length or time-out | cause on error |
 |---|---|---|---|---|

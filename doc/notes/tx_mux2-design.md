@@ -84,6 +84,8 @@ circuits/tx_mux2.sp is written by hand, and you edit it directly. Its repeated c
 
 The clock buffer outputs, the latch outputs and the complemented bits stay nets of tx_mux2 itself. Flattened, the netlist has the same 106 transistors and 64 wire capacitors on the same nets as the generated netlist it replaced.
 
+Wire loads on outp and outn were added later, which brings the count to 66 wire capacitors. The Results figures above are from the netlist without them, and doc/notes/tx_mux2-output-wire-loads.md gives the figures with them.
+
 tx_mux2_tb.sp at tt_0p70v_25c, with the other leaves unchanged, printed the same figures as before to the last digit. Both copies had 0 bit errors in 62 bits, Δ was −0.108, −0.016, −0.098 and 0.531 ps for the four kinds of edge, the complement width 26.0989 ps, the energy 14.5 fJ a bit and the clock port loads 3.21 to 3.24 fF. tx_path_tb.sp at tt_0p70v_25c, with tx_ser16 also rewritten, gave 0 bit errors in 80 bits, a complement width of 26.0971 ps and a latency of 1017.18 ps, as before, and its Δ and delay spread figures moved by 0.02 fs at most.
 
 ## Running the bench
