@@ -205,7 +205,13 @@ carries the fix is built in this tree and which test or run covers it.
      - The clock driver gets its own enable ck_oe, raised at the transmitting die's reset
        release and never lowered by a wake-up; the model runs its comparators and
        dividers only while ck_oe is on.
-     - Not built yet. Listed in signoff/pending (clock_enable).
+     - Built. circuits/lane.sp drives the clock's tx_driver from ck_oe, and the clock
+       receiver ties its rx_term on with the calibration short off, because the lane's
+       cal also shorted the clock. farpel_logic raises ck_oe at reset release, and the
+       model clocks its comparators and dividers only while ck_oe is on. The clock bench
+       runs the calibration state at every corner (swing at the last tap, rx_clkdiv
+       dividing by eight, both comparators deciding), and the logic bench case clock_off
+       ends in cause 1 with every lane flagged.
    * - DR16
      - The lane, model and wire2x benches read one set of tables from a store under
        build/, and the offset and clock benches shared results the same way, so a seeded
@@ -242,7 +248,8 @@ carries the fix is built in this tree and which test or run covers it.
      - The nets from tx_mux2 to tx_driver carry no wire load.
      - Breaks the wire-load rule and risks pw_max_step at ss.
      - Add the 0.15 fF loads in tx_mux2 and rerun the pwm bench at every corner.
-     - Not built yet. Listed in signoff/pending (mux2_wire_loads).
+     - Built in tx_mux2. The pwm bench at every corner gives a largest step of 2.111 /
+       2.763 / 1.935 ps at tt / ss / ff (doc/notes/tx_mux2-output-wire-loads.md).
    * - DR21
      - The only constraint for the retime crossing made its paths false, and the plain
        Yosys reader stops at the package's functions.

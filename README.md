@@ -83,20 +83,25 @@ driver). The residual is then measured in the data state, with each pad driven f
 source behind the 183 ohm of driver and route at DC: a successive approximation of the
 source finds where each comparator flips, and the residual is rx_term's output difference
 there less its output difference with no input, so it is the offset that the data meets
-at the comparator input. The figures below are from the offset workers of the corner
-tables in tests/cases/tables (`make tables` on this tree), which run the same measurement
-as the bench, and at tt also from `make offset` (9.019 mV, 750 CPU seconds). The offset
-bench of the sign-off runs of 07f2975 and 5cdf55d gave the same worst residuals and trims at
-every corner, with no comparator flagged by the range test and no search saturated.
+at the comparator input. The threshold sigma of one fin is measured too: the bench takes
+seed 1's drawn devices as written, sweeps each against its matched twin at 100 nA a fin
+and divides each threshold shift by its standard draw over the root of its fins
+(doc/notes/offset-sigma-measured.md). The worst residuals and trims below are from the
+offset bench's runs on this tree (`python -m farpel.offset`, 9.019 mV and 698 CPU seconds
+at tt) and from the sign-off runs of 07f2975 and 5cdf55d, which gave the same figures with
+no comparator flagged by the range test and no search saturated. The model's sigmas come
+from the short mismatch run of its own tables (`python -m farpel.mismatch`, 20 seeds at
+codes 31 and 32).
 
 | figure | source | tt_0p70v_25c | ss_0p665v_105c | ff_0p735v_0c | limit |
 |---|---|---|---|---|---|
 | seeds | schematic | 20 | 20 | 20 | at least 20 |
-| threshold sigma of one fin | schematic | 15 mV | 15 mV | 15 mV | 15 mV |
+| threshold sigma of one fin, measured on 96 drawn devices | schematic | 15.0 mV | 15.0 mV | 15.0 mV | 15 mV |
 | worst residual after trim | schematic | 9.02 mV | 10.94 mV | 8.00 mV | at most 12 mV |
 | final trims | schematic | 25 to 36 | 26 to 34 | 24 to 37 | |
-| comparator offset sigma (the model's) | schematic | 4.86 mV | 6.28 mV | 4.16 mV | |
-| termination offset sigma (the model's) | schematic | 2.16 mV | 2.45 mV | 1.90 mV | |
+| comparator offset sigma at code 31 (the model's) | schematic | 5.87 mV | 6.41 mV | 5.41 mV | |
+| carry error sigma from code 31 to 32 (the model's) | schematic | 4.20 mV | 5.27 mV | 3.22 mV | |
+| termination offset sigma (the model's) | schematic | 2.16 mV | 2.45 mV | 1.89 mV | |
 | trim step, matched | schematic | 2.32 mV | 3.62 mV | 1.54 mV | |
 
 The worst residuals come from rx_cmp's trim carry from code 31 to 32, whose sigma under
@@ -135,22 +140,35 @@ comparator, trim 31, the carry case above). Its threshold at code 31 moves from 
 
 ### Block benches
 
-The pwm, sdelay and clock benches ran at every corner in the sign-off run of the earlier
-commit 787307e on a clean clone (8 cores), except where the text says otherwise. None of
-the blocks they measure has changed since.
+The pulse-width rows are from `signoff sim signoff/farpel.toml pwm --corner CORNER` on this
+tree, after the tx_mux2 outputs got their wire loads (doc/notes/tx_mux2-output-wire-loads.md),
+and the clock rows from `python -m farpel.clock --corner CORNER` on this tree, after the
+forwarded clock got its own enable. The sdelay rows are from the sign-off run of 787307e
+and the runs named below; rx_sdelay has not changed since.
 
 | figure | source | tt_0p70v_25c | ss_0p665v_105c | ff_0p735v_0c | limit |
 |---|---|---|---|---|---|
 | pulse-width reversals | schematic | 0 | 0 | 0 | 0 |
-| largest pulse-width step | schematic | 2.11 ps | 2.75 ps | 1.94 ps | at most 3 ps |
-| narrowest pulse width (code 31) | schematic | 38.6 % | 25.2 % | 48.8 % | at most 55 % |
+| largest pulse-width step | schematic | 2.111 ps | 2.763 ps | 1.935 ps | at most 3 ps |
+| narrowest pulse width (code 31) | schematic | 38.69 % | 25.54 % | 48.72 % | at most 55 % |
 | complements at the pad with code 0 | schematic | 0 | 0 | 0 | 0 |
-| Delta, largest | schematic | 1.27 ps | 1.50 ps | 1.06 ps | within 2 ps |
+| Delta, largest | schematic | 1.269 ps | 1.494 ps | 1.067 ps | within 2 ps |
 | sampling delay reversals | schematic | 0 | 0 | 0 | 0 |
 | sampling delay range | schematic | 139.4 ps | 186.0 ps | 114.0 ps (1.82 UI) | at least 62.5 ps |
 | largest sampling delay step | schematic | 2.99 ps | 3.50 ps | 2.67 ps | at most 4 ps |
-| clock swing at the rx_sdelay input | schematic | 102.2 % | 97.5 % | 103.1 % | at least 90 % |
-| ckd duty error | schematic | 0.71 ps | 0.24 ps | 0.96 ps | at most 3 ps (stretch) |
+| clock swing at the rx_sdelay input | schematic | 102.2 % | 97.54 % | 103.1 % | at least 90 % |
+| ckd duty error | schematic | 0.7117 ps | 0.2453 ps | 0.9583 ps | at most 3 ps (stretch) |
+| clock swing at the last tap in the calibration state | schematic | 102.2 % | 97.54 % | 103.1 % | |
+| ckd periods a word clock in the calibration state | schematic | 8 | 8 | 8 | |
+| comparator evaluations decided in the calibration state, even and odd | schematic | 7 of 7, 7 of 7 | 7 of 7, 7 of 7 | 7 of 7, 7 of 7 | |
+
+The calibration state has the data driver off, the calibration short of the data rx_term on
+and the forwarded clock on ck_oe. Before the clock had its own enable, a run of the clock
+path in that state, made when the trained lane was reviewed, gave 66 nV of swing at the
+last spine tap, because the clock driver took the data enable. The clock's rx_term also
+took the lane's cal, so its calibration short sat across the clock pads during
+calibration. It is now tied off in the clock receiver. The effect of that short alone was
+not simulated.
 
 The sdelay figures at tt and ss are from `python -m farpel.sdelay` runs of the full
 64-code sweep on the circuits of this tree (1,114 and 1,125 CPU seconds); the sign-off run's sdelay bench
