@@ -42,6 +42,9 @@ write channel_fext.raw v(vout_p) v(vout_n) v(ain_p) v(ain_n)
 * Send the pulse down the victim
 tran 0.25p 2n 0 0.25p
 write channel_tran.raw v(src_p) v(src_n) v(vout_p) v(vout_n)
+
+* Report the time of the three analyses
+rusage time
 .endc
 
 .end
