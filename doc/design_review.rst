@@ -229,7 +229,12 @@ carries the fix is built in this tree and which test or run covers it.
      - Makes logic_failures hollow for DR2 and R4.
      - Cases check the phase within one code of the run's centre, and the tie stand-in
        puts its slips in the closed band.
-     - Not built yet. Listed in signoff/pending (logic_centring).
+     - Built. Every training case checks the phase: a stand-in lane within one code of
+       its run's centre, a model lane within two codes of the centre of the widest
+       interior run of an open-loop phase sweep (benches/logic/phase_sweep.py). The tie
+       case ties on its coarse counts. With train_search's target at the left end of the
+       run, eye_two_copies, tie_wider_eye and train_ss fail
+       (doc/notes/logic-phase-centring.md).
    * - DR18
      - offset.vt_sigma_1fin_mv is printed from a constant, so offset_sigma cannot fail.
      - Makes offset_sigma hollow.
@@ -261,7 +266,11 @@ carries the fix is built in this tree and which test or run covers it.
      - No logic bench case reaches most cause codes or retries after a time-out.
      - Leaves the error paths of lanes_trained untested.
      - A case for each cause and one retry after a time-out.
-     - Not built yet. Listed in signoff/pending (logic_causes).
+     - Built. Logic bench cases clock_off and cause_cal_timeout, cause_no_eye,
+       train_timeout_retry, cause_align_timeout, cause_check_timeout, cause_lane_order and
+       cause_check_errors reach causes 1 and 3 to 9, the retry trains after a training
+       time-out, and beyond_trim_high_ff and beyond_trim_low_ff end in the calibration
+       error flag (STATUS bit 2) at ff.
    * - DR23
      - The trim span is a quarter or less of the eye at tt and ff, so a scan over trims
        alone reads the trim range, not the eye.
@@ -275,7 +284,10 @@ carries the fix is built in this tree and which test or run covers it.
      - Fails an ordinary power-on and corrupts data after a partner reset.
      - Power-up waits for the partner's valid, then holds rx_rst for 8 clocks with the
        clock running; a loss of valid or a stopped write pointer ends done.
-     - Not built yet. Listed in signoff/pending (partner_reset).
+     - Partly built. Power-up waits for the partner's valid, and a loss of it ends done and
+       restarts the wake-up (logic case partner_reset). The wait's own time-out and cause,
+       the 8 clocks of rx_rst after the clock arrives, the stopped write pointer and the
+       late partner case are not built and stay in signoff/pending (partner_reset).
    * - DR25
      - A scan height taken as the distance between band ends reads the same with a
        reversed or shifted trim axis.

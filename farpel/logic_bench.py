@@ -16,6 +16,8 @@ from farpel import sim, wakeup
 ROOT = wakeup.ROOT
 MODULE = "logic_cases"
 JOBS = 4
+PENDING = ROOT / "signoff" / "pending"
+PENDING_KEY = "logic_case:"
 
 # CPU seconds of each case run alone, used only to share the cases out
 CASE_SECONDS = {
@@ -34,6 +36,17 @@ CASE_SECONDS = {
     "restart_after_wakeup": 137,
     "reset_outputs": 12,
     "clock_off": 10,
+    "beyond_trim_high_ff": 17,
+    "beyond_trim_low_ff": 15,
+    "cause_cal_timeout": 10,
+    "cause_no_eye": 60,
+    "cause_align_timeout": 60,
+    "cause_check_timeout": 60,
+    "cause_lane_order": 60,
+    "cause_check_errors": 60,
+    "train_timeout_retry": 80,
+    "skip_after_wakeup": 30,
+    "partner_reset": 30,
 }
 UNKNOWN_CASE_SECONDS = 80
 
@@ -62,6 +75,54 @@ def listed_cases(path=None):
     if not names:
         raise wakeup.WakeupError(f"{path.name} holds no cases")
     return names
+
+
+def pending_cases(path=None):
+    """Cases listed in signoff/pending as known misses, with their reasons.
+
+    A listing is a line `logic_case:NAME`, two spaces and the reason. Any other key is left to
+    its own owner, and a logic_case line in another form stops the bench.
+    """
+    path = Path(path or PENDING)
+    if not path.is_file():
+        raise wakeup.WakeupError(f"{path} is missing")
+    listed = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.startswith(PENDING_KEY):
+            continue
+        key, separator, reason = line.partition("  ")
+        name = key[len(PENDING_KEY):]
+        if not separator or not name.isidentifier() or not reason.strip():
+            raise wakeup.WakeupError(f"{path.name} line {number} is not 'logic_case:NAME  reason': {line!r}")
+        if name in listed:
+            raise wakeup.WakeupError(f"{path.name} line {number} lists {name} a second time")
+        listed[name] = reason.strip()
+    return listed
+
+
+def tally(listed, pending, names):
+    """Failures, listed misses and a printed line for each case and each stale listing.
+
+    A listed case that misses counts only as a listed miss. One that passes, or a listed
+    name that is no case, counts as a failure, because its listing is stale.
+    """
+    failures, misses, lines = 0, 0, []
+    for name, verdict, message in listed:
+        line = f"{name}: {verdict}" + (f" ({message})" if message else "")
+        if name in pending and verdict == "miss":
+            misses += 1
+            line = f"{name}: listed miss ({message}), listed because {pending[name]}"
+        elif name in pending and verdict == "pass":
+            failures += 1
+            line = f"{name}: pass, but signoff/pending still lists it as a miss"
+        elif verdict != "pass":
+            failures += 1
+        lines.append(line)
+    for name in pending:
+        if name not in names:
+            failures += 1
+            lines.append(f"{name}: listed in signoff/pending but there is no such case")
+    return failures, misses, lines
 
 
 def share(names, jobs):
@@ -226,12 +287,14 @@ def main(argv=None):
     note(f"the model runs on the committed corner tables in {wakeup.TABLES.relative_to(ROOT)}, "
          f"written by their generator, not on tables measured in this run")
 
-    # cases asked for
+    # cases asked for, and the misses listed as known
     try:
         names = listed_cases()
+        pending = pending_cases(PENDING)
     except wakeup.WakeupError as failure:
         note(f"the logic bench can't run: {failure}")
         return 2
+    every_case = list(names)
     if args.case is not None:
         asked = list(dict.fromkeys(name.strip() for name in args.case.split(",") if name.strip()))
         unknown = [name for name in asked if name not in names]
@@ -258,9 +321,9 @@ def main(argv=None):
 
     # list the cases
     listed = verdicts(cases, records)
-    for name, verdict, message in listed:
-        print(f"[logic] {name}: {verdict}" + (f" ({message})" if message else ""), file=sys.stderr)
-    failures = sum(verdict != "pass" for _, verdict, _ in listed)
+    failures, listed_misses, lines = tally(listed, pending, every_case)
+    for line in lines:
+        print(f"[logic] {line}", file=sys.stderr)
     crashed = [name for name, verdict, _ in listed if verdict == "error"]
 
     reset = records.get("reset_outputs")
@@ -268,10 +331,12 @@ def main(argv=None):
     if unknown is None and args.case is None:
         note("the reset case gave no count of unknown outputs")
         crashed.append("reset_outputs")
-    (workdir / "summary.json").write_text(json.dumps({"cases": listed, "records": records, "shares": shares}, indent=1))
+    (workdir / "summary.json").write_text(json.dumps({"cases": listed, "pending": pending, "records": records,
+                                                       "shares": shares}, indent=1))
     note(f"{len(listed)} cases in {time.monotonic() - wall:.0f} s wall")
 
     print(f"failures = {failures}")
+    print(f"listed_misses = {listed_misses}")
     print(f"cases = {len(listed)}")
     print(f"reset_unknown_outputs = {'none' if unknown is None else unknown}")
     print(f"cpu_seconds = {sim.cpu_now() - started:.1f}")

@@ -63,6 +63,7 @@ module farpel_logic
   logic sb_tx_oe, sb_pattern;
   logic [1:0] sb_mode;
   logic cal_start, train_start, centre, align_clear, align_search;
+  logic partner_valid, partner_was_valid, wake_restart;
   logic check_arm, count_enable, count_clear, deskew;
   logic [3:0] cause, state;
   logic [LANES-1:0] lane_error;
@@ -95,7 +96,8 @@ module farpel_logic
   );
 
   wake_seq #(.LANES(LANES)) sequencer (
-    .clk, .rst_n(reset_n), .restart, .skip_cal, .skip_train, .prbs_hold, .pattern,
+    .clk, .rst_n(reset_n), .restart(wake_restart), .partner_valid, .skip_cal, .skip_train,
+    .prbs_hold, .pattern,
     .power_clocks, .timeout_cal, .timeout_train, .timeout_align, .timeout_check, .check_words,
     .settle_sideband, .lane_ticked(ticked), .cal_done, .cal_range_error(range_error),
     .train_done, .trained, .locked, .started, .order_error, .errors_seen,
@@ -106,13 +108,15 @@ module farpel_logic
   );
 
   offset_cal #(.LANES(LANES)) calibration (
-    .clk, .rst_n(reset_n), .start(cal_start), .abort(restart), .settle(settle_trim),
+    .clk, .rst_n(reset_n), .start(cal_start), .abort(wake_restart), .stop(error),
+    .settle(settle_trim),
     .words(raw_word), .trim_even(cal_trim_even), .trim_odd(cal_trim_odd), .done(cal_done),
     .range_error
   );
 
   train_search #(.LANES(LANES)) training (
-    .clk, .rst_n(reset_n), .start(train_start), .abort(restart), .settle_phase, .settle_sideband,
+    .clk, .rst_n(reset_n), .start(train_start), .abort(wake_restart), .stop(error),
+    .settle_phase, .settle_sideband,
     .phase_ready, .word_error, .phase_target(train_phase), .pw_code(train_pw), .done(train_done),
     .trained
   );
@@ -240,22 +244,33 @@ module farpel_logic
   // these registers as they are.
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
+      partner_valid <= 1'b0;
       tx_oe <= 1'b0;
       tx_mode <= MODE_PRBS;
       tx_pattern <= PATTERN_PRBS7;
       tx_pw_code <= '0;
     end else if (sb_in[SB_VALID] == 1'b1) begin
+      partner_valid <= 1'b1;
       tx_oe <= sb_in[SB_TX_OE];
       tx_mode <= sb_in[SB_MODE +: 2];
       tx_pattern <= sb_in[SB_PATTERN];
       tx_pw_code <= sb_in[SB_PW_BASE +: 5 * LANES];
     end else if (sb_in[SB_VALID] == 1'b0) begin
+      partner_valid <= 1'b0;
       tx_oe <= 1'b0;
       tx_mode <= MODE_PRBS;
       tx_pattern <= PATTERN_PRBS7;
       tx_pw_code <= '0;
     end
   end
+
+  // Start the wake-up again when the other die goes into reset
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) partner_was_valid <= 1'b0;
+    else partner_was_valid <= partner_valid;
+  end
+
+  assign wake_restart = restart || (partner_was_valid && !partner_valid);
 
   for (genvar l = 0; l < LANES; l++) begin : tx_lane
     prbs_gen #(.LANE(l)) generator (

@@ -9,6 +9,7 @@ module offset_cal
   input  logic                 rst_n,
   input  logic                 start,
   input  logic                 abort,
+  input  logic                 stop,
   input  logic [7:0]           settle,
   input  logic [LANES*16-1:0]  words,
   output logic [LANES*6-1:0]   trim_even,
@@ -126,6 +127,9 @@ module offset_cal
 
         default: step <= IDLE;
       endcase
+
+      // Hold the trims once the wake-up has failed
+      if (stop) step <= IDLE;
 
       // Drop a search in progress when the wake-up restarts
       if (abort) begin

@@ -61,11 +61,15 @@ module regs
   logic [31:0] read_value;
   logic mapped;
   logic [2:0] lane;
+  logic cal_error;
 
   assign write_access = psel && penable && pwrite;
   assign read_setup = psel && !penable;
   assign lane = paddr[4:2];
   assign pready = 1'b1;
+
+  // Flag a calibration that ended in error, by its range test or its time-out
+  assign cal_error = error && (cause == CAUSE_CAL_RANGE || cause == CAUSE_CAL_TIMEOUT);
 
   // Decode reads
   always @(*) begin
@@ -73,7 +77,8 @@ module regs
     mapped = 1'b1;
     case (paddr)
       REG_CTRL: read_value = {26'd0, skip_train, skip_cal, prbs_hold, pattern, 2'b00};
-      REG_STATUS: read_value = {8'(lane_error), 8'(trained), 4'd0, state, cause, 2'd0, error, done};
+      REG_STATUS: read_value = {8'(lane_error), 8'(trained), 4'd0, state, cause, 1'b0, cal_error,
+                                error, done};
       REG_WAKE_CLOCKS: read_value = wake_clocks;
       REG_POWER_CLOCKS: read_value = {16'd0, power_clocks};
       REG_TIMEOUT_CAL: read_value = {16'd0, timeout_cal};

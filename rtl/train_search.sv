@@ -9,6 +9,7 @@ module train_search
   input  logic                rst_n,
   input  logic                start,
   input  logic                abort,
+  input  logic                stop,
   input  logic [7:0]          settle_phase,
   input  logic [7:0]          settle_sideband,
   input  logic                phase_ready,
@@ -41,6 +42,7 @@ module train_search
   logic list_pass;
   logic [LANES-1:0] failed;
   logic keep_now;
+  logic moved;
 
   // Coarse runs
   logic [LANES-1:0] in_run, ended, slipped, best_valid;
@@ -211,6 +213,7 @@ module train_search
       list_pass <= 1'b0;
       failed <= '0;
       keep_now <= 1'b0;
+      moved <= 1'b0;
       in_run <= '0;
       ended <= '0;
       slipped <= '0;
@@ -245,6 +248,7 @@ module train_search
       end
     end else begin
       keep_now <= step == COARSE_RECORD;
+      moved <= 1'b0;
 
       case (step)
 
@@ -262,6 +266,7 @@ module train_search
         // Send the next coarse code and go to the first phase of its sweep
         COARSE_CODE: begin
           step <= WAIT;
+          moved <= 1'b1;
           count <= settle_sideband;
           point <= '0;
           in_run <= '0;
@@ -275,9 +280,10 @@ module train_search
         end
 
         // Settle once every phase has arrived, noting any error on the way
+        // phase_ready lags a new target by a clock, so the clock after a move never counts.
         WAIT: begin
           slipped <= slipped | word_error;
-          if (!phase_ready) begin
+          if (moved || !phase_ready) begin
             if (count < settle_phase) count <= settle_phase;
           end else if (count == 0) begin
             step <= EVAL;
@@ -311,6 +317,7 @@ module train_search
             step <= COARSE_KEEP;
           end else begin
             step <= WAIT;
+            moved <= 1'b1;
             count <= settle_phase;
             point <= point + 4'd1;
             for (int l = 0; l < LANES; l++)
@@ -384,6 +391,7 @@ module train_search
         FINE_CODE: begin
           if (|slot_active) step <= WAIT;
           else step <= FINAL;
+          moved <= 1'b1;
           count <= settle_sideband;
           for (int l = 0; l < LANES; l++) begin
             fine_pass[l] <= '0;
@@ -400,6 +408,7 @@ module train_search
             step <= SCORE;
           end else begin
             step <= WAIT;
+            moved <= 1'b1;
             count <= settle_phase;
             fine_step <= fine_step + 3'd1;
             for (int l = 0; l < LANES; l++)
@@ -426,6 +435,7 @@ module train_search
         // Set the winning code and the centre of its run
         FINAL: begin
           step <= FINAL_WAIT;
+          moved <= 1'b1;
           count <= settle_sideband;
           for (int l = 0; l < LANES; l++) begin
             if (won[l]) begin
@@ -437,7 +447,7 @@ module train_search
 
         // Wait for the code and the phase to arrive
         FINAL_WAIT: begin
-          if (phase_ready && count == 0) begin
+          if (!moved && phase_ready && count == 0) begin
             step <= IDLE;
             done <= 1'b1;
           end else if (count != 0) begin
@@ -457,6 +467,9 @@ module train_search
           best_key[l] <= keep_key[l];
         end
       end
+
+      // Hold the codes once the wake-up has failed
+      if (stop) step <= IDLE;
 
       // Drop a search in progress when the wake-up restarts
       if (abort) begin

@@ -8,6 +8,7 @@ module wake_seq
   input  logic              clk,
   input  logic              rst_n,
   input  logic              restart,
+  input  logic              partner_valid,
   input  logic              skip_cal,
   input  logic              skip_train,
   input  logic              prbs_hold,
@@ -101,7 +102,7 @@ module wake_seq
         wake_clocks <= wake_clocks + 32'd1;
 
       if (restart || state == STATE_RESET) begin
-        // Turn the far driver off before anything else
+        // Turn the far driver off and drop the last lock and deskew
         state <= STATE_POWER;
         count <= '0;
         running <= '0;
@@ -114,20 +115,21 @@ module wake_seq
         rx_rst <= 1'b1;
         term_en <= 1'b0;
         cal <= 1'b0;
+        align_clear <= 1'b1;
         align_search <= 1'b0;
         check_arm <= 1'b0;
         count_enable <= 1'b0;
       end else begin
         case (state)
 
-          // Release the dividers and wait for every lane clock
+          // Release the dividers and wait for every lane clock and the other die
           STATE_POWER: begin
             if (count == RX_RESET_CLOCKS) begin
               rx_rst <= 1'b0;
               term_en <= 1'b1;
             end
             if (!rx_rst) running <= running | lane_ticked;
-            if (count >= power_clocks - 16'd1 && count > RX_RESET_CLOCKS) begin
+            if (count >= power_clocks - 16'd1 && count > RX_RESET_CLOCKS && partner_valid) begin
               count <= '0;
               if (&running) begin
                 centre <= 1'b1;

@@ -292,14 +292,29 @@ def run_post(folder):
     )
 
 
-def test_post_prints_exactly_three_figures(tmp_path):
+def test_post_prints_the_figures_and_the_deck_time(tmp_path):
     print("post script on a written bench")
     write_bench(tmp_path)
+    (tmp_path / "run.log").write_text("No. of Data Rows : 8020\nTotal analysis time (seconds) = 4.46357\n")
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == ["loss_8g_db", "fext_8g_db", "pulse_vs_fft_error_pct"]
+    assert [line.split(" = ")[0] for line in lines] == [
+        "loss_8g_db", "fext_8g_db", "pulse_vs_fft_error_pct", "deck_analysis_seconds", "post_cpu_seconds"]
     assert float(lines[1].split(" = ")[1]) == pytest.approx(-40.0, abs=0.01)
+    assert float(lines[3].split(" = ")[1]) == pytest.approx(4.5)
+
+
+@pytest.mark.parametrize("log", [None, "No. of Data Rows : 8020\n",
+                                 "Total analysis time (seconds) = 1.0\nTotal analysis time (seconds) = 2.0\n"])
+def test_post_fails_without_one_deck_time(tmp_path, log):
+    print("post script with a missing or doubled analysis time")
+    write_bench(tmp_path)
+    if log is not None:
+        (tmp_path / "run.log").write_text(log)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "analysis time" in result.stderr
 
 
 def test_post_fails_on_an_empty_folder(tmp_path):

@@ -26,7 +26,7 @@ def outcome(*names):
 def test_split_covers_every_case_once():
     print("every listed case in exactly one share, for every worker count")
     names = logic_bench.listed_cases()
-    assert len(names) == len(set(names)) == 15
+    assert len(names) == len(set(names)) == 26
     for jobs in range(1, 17):
         shares = logic_bench.share(names, jobs)
         assert len(shares) == min(jobs, len(names))
@@ -119,7 +119,10 @@ def test_records_twice_in_one_file_are_both_kept(tmp_path):
 
 # crashed worker
 
-def fake_bench(monkeypatch, simulate):
+def fake_bench(monkeypatch, simulate, tmp_path, pending=""):
+    path = tmp_path / "pending"
+    path.write_text(pending)
+    monkeypatch.setattr(logic_bench, "PENDING", path)
     monkeypatch.setattr(wakeup, "build", lambda build_dir: object())
     monkeypatch.setattr(wakeup, "simulate", simulate)
     monkeypatch.setattr(logic_bench, "listed_cases", lambda: list(NAMES))
@@ -133,7 +136,7 @@ def passing(simulator, build_dir, module, environment, testcase=None, test_dir=N
 
 def test_bench_merges_its_workers(tmp_path, monkeypatch, capsys):
     print("three cases in two forked workers")
-    fake_bench(monkeypatch, passing)
+    fake_bench(monkeypatch, passing, tmp_path)
     assert logic_bench.main(["--dir", str(tmp_path), "--jobs", "2", "--case", "first,third,second"]) == 0
     out = capsys.readouterr().out
     assert "failures = 0" in out and "cases = 3" in out
@@ -149,7 +152,7 @@ def test_bench_stops_on_a_crashed_worker(tmp_path, monkeypatch, capsys):
             raise wakeup.WakeupError("simulation of logic_cases failed: 139")
         return passing(simulator, build_dir, module, environment, testcase, test_dir)
 
-    fake_bench(monkeypatch, crashing)
+    fake_bench(monkeypatch, crashing, tmp_path)
     assert logic_bench.main(["--dir", str(tmp_path), "--jobs", "3", "--case", "first,second,third"]) == 2
     assert "failures =" not in capsys.readouterr().out
 
@@ -160,7 +163,7 @@ def test_bench_stops_on_a_worker_killed_outright(tmp_path, monkeypatch):
             raise MemoryError("out of memory")
         return passing(simulator, build_dir, module, environment, testcase, test_dir)
 
-    fake_bench(monkeypatch, dying)
+    fake_bench(monkeypatch, dying, tmp_path)
     assert logic_bench.main(["--dir", str(tmp_path), "--jobs", "2", "--case", "first,second,third"]) == 2
 
 
@@ -173,11 +176,83 @@ def test_bench_fails_a_case_that_ran_twice(tmp_path, monkeypatch, capsys):
             found += passing(simulator, build_dir, module, environment, "third", test_dir)
         return found
 
-    fake_bench(monkeypatch, greedy)
+    fake_bench(monkeypatch, greedy, tmp_path)
     assert logic_bench.main(["--dir", str(tmp_path), "--jobs", "2", "--case", "first,second,third"]) == 2
     assert "failures = 1" in capsys.readouterr().out
 
 
 def test_unknown_case_cannot_run(tmp_path, monkeypatch):
-    fake_bench(monkeypatch, passing)
+    fake_bench(monkeypatch, passing, tmp_path)
     assert logic_bench.main(["--dir", str(tmp_path), "--case", "fourth"]) == 2
+
+
+# misses listed in signoff/pending
+
+def missing(names):
+    def simulate(simulator, build_dir, module, environment, testcase=None, test_dir=None):
+        failures = ["lane 3 phase 20 is 9 codes from the centre 29"] if testcase in names else []
+        with open(environment["FARPEL_RESULTS"], "a") as handle:
+            handle.write(json.dumps(record(testcase, failures)) + "\n")
+        return [result(testcase, "miss" if failures else "pass")]
+    return simulate
+
+
+def figures(out):
+    return {key.strip(): value.strip() for key, _, value in
+            (line.partition("=") for line in out.splitlines() if "=" in line)}
+
+
+def test_listed_miss_counts_apart(tmp_path, monkeypatch, capsys):
+    print("a listed case that misses counts as a listed miss, not a failure")
+    fake_bench(monkeypatch, missing({"second"}), tmp_path, "other_key  text\nlogic_case:second  the tie is not built\n")
+    assert logic_bench.main(["--dir", str(tmp_path), "--jobs", "2", "--case", "first,second,third"]) == 0
+    captured = capsys.readouterr()
+    assert figures(captured.out)["failures"] == "0"
+    assert figures(captured.out)["listed_misses"] == "1"
+    assert "second: listed miss" in captured.err and "the tie is not built" in captured.err
+
+
+def test_unlisted_miss_is_a_failure(tmp_path, monkeypatch, capsys):
+    fake_bench(monkeypatch, missing({"first", "second"}), tmp_path, "logic_case:second  the tie is not built\n")
+    assert logic_bench.main(["--dir", str(tmp_path), "--jobs", "2", "--case", "first,second,third"]) == 0
+    found = figures(capsys.readouterr().out)
+    assert (found["failures"], found["listed_misses"]) == ("1", "1")
+
+
+def test_listed_case_that_passes_is_a_failure(tmp_path, monkeypatch, capsys):
+    print("a stale listing of a passing case counts as a failure")
+    fake_bench(monkeypatch, missing(set()), tmp_path, "logic_case:third  no longer true\n")
+    assert logic_bench.main(["--dir", str(tmp_path), "--jobs", "2", "--case", "first,second,third"]) == 0
+    captured = capsys.readouterr()
+    assert (figures(captured.out)["failures"], figures(captured.out)["listed_misses"]) == ("1", "0")
+    assert "third: pass, but signoff/pending still lists it" in captured.err
+
+
+def test_listed_name_that_is_no_case_is_a_failure(tmp_path, monkeypatch, capsys):
+    print("a listed name that is no case counts as a failure, even in a subset run")
+    fake_bench(monkeypatch, missing(set()), tmp_path, "logic_case:fourth  renamed\n")
+    assert logic_bench.main(["--dir", str(tmp_path), "--case", "first"]) == 0
+    captured = capsys.readouterr()
+    assert figures(captured.out)["failures"] == "1"
+    assert "fourth: listed in signoff/pending but there is no such case" in captured.err
+
+
+def test_pending_listing_must_parse(tmp_path, monkeypatch, capsys):
+    print("a logic_case line without its two spaces and reason stops the bench")
+    fake_bench(monkeypatch, missing(set()), tmp_path, "logic_case:second the tie\n")
+    assert logic_bench.main(["--dir", str(tmp_path)]) == 2
+    assert "failures =" not in capsys.readouterr().out
+    path = tmp_path / "pending"
+    path.write_text("logic_case:second  one\nlogic_case:second  two\n")
+    with pytest.raises(wakeup.WakeupError):
+        logic_bench.pending_cases(path)
+    with pytest.raises(wakeup.WakeupError):
+        logic_bench.pending_cases(tmp_path / "none")
+
+
+def test_tally_counts_each_kind():
+    listed = [("first", "pass", ""), ("second", "miss", "x"), ("third", "miss", "y"), ("fourth", "error", "z")]
+    failures, misses, lines = logic_bench.tally(listed, {"second": "a", "first": "b", "gone": "c"},
+                                                ["first", "second", "third", "fourth"])
+    assert (failures, misses) == (4, 1)
+    assert len(lines) == 5

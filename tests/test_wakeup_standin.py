@@ -72,5 +72,34 @@ def test_status_fields_follow_the_register_map():
     from harness import status_fields
 
     fields = status_fields(0x24FF_0385)
-    assert fields == {"done": 1, "error": 0, "cause": 8, "state": 3, "trained": 0xFF, "lane_errors": 0x24}
+    assert fields == {"done": 1, "error": 0, "cal_error": 1, "cause": 8, "state": 3, "trained": 0xFF,
+                      "lane_errors": 0x24}
     assert status_fields(0x0000_0002)["error"] == 1
+    assert status_fields(0x0000_0026)["cal_error"] == 1
+
+
+def test_crossed_link_swaps_the_routes():
+    print("lanes 2 and 3 crossed: each receives the other's words and codes")
+    from standin import CrossedLink
+
+    class Base:
+        pipeline_words = 0
+        lanes = ["model"] * 8
+
+        def clock(self, tx_words, tx_pw_codes, *others):
+            return [[(0.1e-9, word & 0xFF, code)] for word, code in zip(tx_words, tx_pw_codes)]
+
+    events = CrossedLink(Base(), [(2, 3)]).clock(list(range(8)), [10 + lane for lane in range(8)], True)
+    assert [event[0][1] for event in events] == [0, 1, 3, 2, 4, 5, 6, 7]
+    assert events[2][0][2] == 13 and events[3][0][2] == 12
+
+
+def test_corrupting_stand_in_flips_one_bit_a_few_words():
+    words = sent_words()
+    lane = EyeLane({7: [(0, 63)]})
+    clean = run_lane(lane, words, 7, 10)
+    lane = EyeLane({7: [(0, 63)]})
+    lane.corrupt_every = 4
+    corrupted = run_lane(lane, words, 7, 10)
+    flips = [bin((a[0] ^ b[0]) | (a[1] ^ b[1]) << 8).count("1") for a, b in zip(clean, corrupted)]
+    assert sum(flips) == len(words) // 4 and max(flips) == 1

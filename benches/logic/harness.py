@@ -17,11 +17,16 @@ WORD_PS = 1000
 STEP_LIMIT = 4
 APB_WAIT_LIMIT = 16
 HISTORY = 4096
+SETTLE_PHASE = 12
+
+# train_search's step code while it evaluates a point
+EVAL_STEP = 3
 
 # status register fields as (lowest bit, width)
 STATUS_FIELDS = {
     "done": (0, 1),
     "error": (1, 1),
+    "cal_error": (2, 1),
     "cause": (4, 4),
     "state": (8, 4),
     "trained": (16, 8),
@@ -101,6 +106,10 @@ class Harness:
         self.end_clock = None
         self.toggle = 0
         self.step_faults = []
+        self.settle_faults = []
+        self.evaluated = 0
+        self.phase_changed = None
+        self.search_step = getattr(getattr(dut, "core", None), "training", None)
         self.observers = []
         self.now = {}
         self.user_words = None
@@ -126,7 +135,7 @@ class Harness:
     # start the clock and the link loop
     async def start(self):
         dut = self.dut
-        for name in ("psel", "penable", "pwrite", "paddr", "pwdata", "tx_data", "lane_events"):
+        for name in ("psel", "penable", "pwrite", "paddr", "pwdata", "tx_data", "lane_events", "partner_reset"):
             getattr(dut, name).value = 0
         dut.rst_n.value = 0
 
@@ -146,6 +155,7 @@ class Harness:
         self.release_clock = self.clock
         self.end_clock = None
         self.previous_phase = None
+        self.phase_changed = None
         self.watching = True
 
     def sample(self):
@@ -169,7 +179,17 @@ class Harness:
                 for lane, (old, new) in enumerate(zip(self.previous_phase, phases)):
                     if abs(new - old) > STEP_LIMIT:
                         self.step_faults.append((self.clock, lane, old, new))
+            if self.previous_phase is not None and phases != self.previous_phase:
+                self.phase_changed = self.clock
             self.previous_phase = phases
+
+            # every point evaluated on a phase that has settled
+            if self.watching and self.search_step is not None:
+                step, _ = value_of(self.search_step.step)
+                since = None if self.phase_changed is None else self.clock - self.phase_changed
+                self.evaluated += step == EVAL_STEP
+                if step == EVAL_STEP and since is not None and since < SETTLE_PHASE:
+                    self.settle_faults.append((self.clock, since))
 
             # hand the edge to the model
             inputs = (

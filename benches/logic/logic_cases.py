@@ -9,8 +9,9 @@ import cocotb
 from cocotb.triggers import FallingEdge, Timer
 
 from farpel import model, wakeup
-from harness import LANES, OUTPUTS, CaseFault, Harness, fields, tables_for
-from standin import EyeLane, StandInLink
+from harness import LANES, OUTPUTS, CaseFault, Harness, fields, tables_for, value_of
+from phase_sweep import open_points, runs, widest_interior
+from standin import CrossedLink, EyeLane, StandInLink
 
 UI = 62.5e-12
 WAKE_LIMIT = 20000
@@ -18,6 +19,13 @@ TRAINING_LIMIT_US = 10.0
 USER_WORDS = 160
 RESET_CLOCKS = 256
 LEAD_LAG_PS = (400, 470)
+HOLD_CLOCKS = 256
+STANDIN_CENTRE_CODES = 1
+MODEL_CENTRE_CODES = 2
+STANDIN_EYES = [(8, 26), (40, 58)]
+STANDIN_CODES = (11, 15, 19)
+PARTNER_RESET_CLOCKS = 200
+PARTNER_DONE_CLOCKS = 40
 TT, SS, FF = wakeup.CORNERS
 
 
@@ -66,14 +74,22 @@ def user_source(seed):
     return lambda clock: [draw.getrandbits(16) for _ in range(LANES)]
 
 
-async def wake(harness, case, label, reset=True):
-    """Reset, run one wake-up and read back its results."""
+async def wake(harness, case, label, reset=True, registers=()):
+    """Reset, write any registers during power-up, run one wake-up and read back its results."""
+    evaluated = harness.evaluated
     if reset:
         await harness.reset()
+
+    # The registers leave reset two clocks after rst_n.
+    if registers:
+        await harness.clocks(4)
+    for name, value in registers:
+        await harness.write(name, value)
     clocks = await harness.wait_end(WAKE_LIMIT)
     case.expect(clocks is not None, f"{label}: no done or error within {WAKE_LIMIT} clocks")
     result = await harness.results()
     result["clocks"] = clocks
+    result["evaluated"] = harness.evaluated - evaluated
     harness.note(f"{label}: {clocks} clocks, cause {result['cause_name']}, "
                  f"lane errors {result['lane_errors']:02x}, trained {result['trained']:02x}")
     return result
@@ -88,6 +104,8 @@ def expect_trained(case, result, label, lanes=range(LANES)):
         case.expect(result["lanes"][lane]["prbs_errors"] == 0,
                     f"{label}: lane {lane} counted {result['lanes'][lane]['prbs_errors']} PRBS errors")
     case.expect(result["bits"] > 0, f"{label}: the PRBS check counted no bits")
+    if lanes:
+        case.expect(result["evaluated"] > 0, f"{label}: the settle monitor saw no training point evaluated")
     if result["clocks"] is not None:
         time_us = result["clocks"] * 1e-3
         case.expect(time_us < TRAINING_LIMIT_US, f"{label}: training took {time_us:.3f} us")
@@ -96,6 +114,75 @@ def expect_trained(case, result, label, lanes=range(LANES)):
 def expect_steps(case, harness):
     faults = harness.step_faults
     case.expect(not faults, f"phase code stepped by more than 4 codes {len(faults)} times, first {faults[:1]}")
+    settling = harness.settle_faults
+    case.expect(not settling, f"{len(settling)} clocks of point evaluation came less than 12 clocks after a "
+                              f"phase move, first (clock, clocks since the move) {settling[:1]}")
+
+
+def expect_centred(case, result, lane, run, label, within=STANDIN_CENTRE_CODES):
+    """The lane's phase within `within` codes of the centre of the run."""
+    phase = result["lanes"][lane]["phase_code"]
+    centre = (run[0] + run[1]) / 2
+    case.expect(abs(phase - centre) <= within,
+                f"{label}: lane {lane} phase {phase} is {abs(phase - centre):g} codes from the centre "
+                f"{centre:g} of the run {run[0]} to {run[1]}")
+    return phase - centre
+
+
+def expect_standin_centred(case, standins, result, label):
+    """Every trained stand-in lane at the centre of the run of its own eye that holds its phase."""
+    offsets = {}
+    for lane, standin in standins.items():
+        if not result["trained"] >> lane & 1:
+            continue
+        codes = result["lanes"][lane]
+        run = standin.run_at(codes["pw_code"], codes["phase_code"])
+        if case.expect(run is not None, f"{label}: lane {lane} phase {codes['phase_code']} at code "
+                                        f"{codes['pw_code']} lies in no open run"):
+            offsets[lane] = expect_centred(case, result, lane, run, label)
+    return offsets
+
+
+def expect_model_centred(case, harness, result, label, lanes=range(LANES)):
+    """Every lane within two codes of the centre of the widest interior run of an open-loop sweep."""
+    link = harness.link
+    codes = result["lanes"]
+    harness.note(f"{label}: sweeping 64 phases of the model lanes at their trained codes")
+    table = open_points(link, [lane["pw_code"] for lane in codes], [lane["trim_even"] for lane in codes],
+                        [lane["trim_odd"] for lane in codes])
+    found = {}
+    for lane in lanes:
+        column = [table[phase][lane] for phase in range(64)]
+        widest = widest_interior(column)
+        phase = codes[lane]["phase_code"]
+        found[lane] = {"runs": runs(column), "phase": phase}
+        if not case.expect(widest, f"{label}: lane {lane} has no interior open run at code "
+                                   f"{codes[lane]['pw_code']}, runs {runs(column)}"):
+            continue
+        run = min(widest, key=lambda run: abs(phase - (run[0] + run[1]) / 2))
+        found[lane]["offset"] = expect_centred(case, result, lane, run, label, MODEL_CENTRE_CODES)
+    harness.note(f"{label}: sweep runs and trained phases {found}")
+    return found
+
+
+def code_watch(record):
+    """Keep the codes that the logic drives on every clock from the end of the wake-up on."""
+    def observer(harness, now):
+        if harness.end_clock is not None:
+            core = harness.dut.core
+            codes = (value_of(core.phase_target)[0], value_of(core.pw_code)[0], now["trim_even"], now["trim_odd"])
+            record.append((harness.clock - harness.end_clock, codes))
+    return observer
+
+
+async def expect_codes_held(case, harness, record, label, clocks=HOLD_CLOCKS):
+    """No phase target, pulse-width code or trim moves from two clocks after the error on."""
+    await harness.clocks(clocks)
+    names = ("phase target", "pulse-width code", "trim_even", "trim_odd")
+    held = [codes for clock, codes in record if clock >= 2]
+    moved = {names[index] for codes in held for index in range(len(names)) if codes[index] != held[0][index]}
+    case.expect(held, f"{label}: no codes were kept after the error")
+    case.expect(not moved, f"{label}: {', '.join(sorted(moved))} moved after the error")
 
 
 def balance_codes(thresholds, target):
@@ -168,7 +255,9 @@ async def corner_case(case, corner):
     expect_trained(case, result, corner)
     expect_model_trims(case, harness, result, corner)
     expect_steps(case, harness)
+    sweep = expect_model_centred(case, harness, result, corner)
     case.figures = {
+        "sweep": sweep,
         "training_time_us": None if result["clocks"] is None else result["clocks"] * 1e-3,
         "codes": [{key: lane[key] for key in ("pw_code", "phase_code", "trim_even", "trim_odd")} for lane in result["lanes"]],
         "skews_ps": [round(lane.skew_s * 1e12, 2) for lane in harness.link.lanes],
@@ -212,11 +301,11 @@ async def clock_off(dut):
 
 # offset beyond the trim range
 
-async def beyond_trim_case(case, lane, side, sign):
+async def beyond_trim_case(case, corner, lane, side, sign):
     # Place the offset past the measured end of the trim range by three comparator sigmas
     # beyond the largest termination offset and carry error of the mismatch run's seeds,
     # which the lane's own draws can't exceed, so that they can't bring it back.
-    tables = tables_for(TT)
+    tables = tables_for(corner)
     blocks = model.Blocks(tables)
     end = blocks.threshold[-1] if sign > 0 else blocks.threshold[0]
     margin = 3 * blocks.sigma_cmp + max(abs(blocks.term_offsets)) + max(abs(blocks.carry_errors))
@@ -226,24 +315,40 @@ async def beyond_trim_case(case, lane, side, sign):
     result = await wake(harness, case, case.name)
     package = harness.package
     calibration = (package["CAUSE_CAL_RANGE"], package["CAUSE_CAL_TIMEOUT"])
+    limit = package["POWER_CLOCKS_DEFAULT"] + package["TIMEOUT_CAL_DEFAULT"] + 4
     case.expect(result["error"] == 1 and result["done"] == 0, f"error {result['error']} done {result['done']}")
+    case.expect(result["cal_error"] == 1, "the calibration error flag of STATUS is clear")
     case.expect(result["cause"] in calibration, f"cause {result['cause_name']} is not a calibration cause")
+    case.expect(result["clocks"] is not None and result["clocks"] <= limit,
+                f"the error came after {result['clocks']} clocks, past the calibration time-out at {limit}")
     case.expect(result["lane_errors"] >> lane & 1, f"lane {lane} error bit is clear")
     case.expect(result["lane_errors"] & ~(1 << lane) == 0,
                 f"lane error bits {result['lane_errors']:02x} flag healthy lanes besides lane {lane}")
     expect_steps(case, harness)
-    case.figures = {"cause": result["cause_name"], "lane_errors": result["lane_errors"],
-                    "offset_v": params[lane], "clocks": result["clocks"]}
+    case.figures = {"corner": corner, "cause": result["cause_name"], "lane_errors": result["lane_errors"],
+                    "offset_v": params[lane], "range_v": [float(blocks.threshold[0]), float(blocks.threshold[-1])],
+                    "clocks": result["clocks"]}
 
 
 @cocotb.test()
 async def beyond_trim_high(dut):
-    await Case(dut, "beyond_trim_high").run(beyond_trim_case, 5, "even", 1)
+    await Case(dut, "beyond_trim_high").run(beyond_trim_case, TT, 5, "even", 1)
 
 
 @cocotb.test()
 async def beyond_trim_low(dut):
-    await Case(dut, "beyond_trim_low").run(beyond_trim_case, 2, "odd", -1)
+    await Case(dut, "beyond_trim_low").run(beyond_trim_case, TT, 2, "odd", -1)
+
+
+# The fast corner has the narrowest trim range.
+@cocotb.test()
+async def beyond_trim_high_ff(dut):
+    await Case(dut, "beyond_trim_high_ff").run(beyond_trim_case, FF, 5, "even", 1)
+
+
+@cocotb.test()
+async def beyond_trim_low_ff(dut):
+    await Case(dut, "beyond_trim_low_ff").run(beyond_trim_case, FF, 2, "odd", -1)
 
 
 # eye runs across the scan
@@ -255,9 +360,10 @@ async def eye_case(case, runs, wanted, lane=3):
     result = await wake(harness, case, case.name)
     expect_trained(case, result, case.name)
     phase = result["lanes"][lane]["phase_code"]
-    case.expect(wanted[0] <= phase <= wanted[1], f"lane {lane} phase {phase} lies outside the run {wanted}")
+    offset = expect_centred(case, result, lane, wanted, case.name)
     expect_steps(case, harness)
-    case.figures = {"runs": runs, "phase_code": phase, "pw_code": result["lanes"][lane]["pw_code"]}
+    case.figures = {"runs": runs, "phase_code": phase, "centre_offset": offset,
+                    "pw_code": result["lanes"][lane]["pw_code"]}
 
 
 @cocotb.test()
@@ -288,6 +394,7 @@ async def word_offsets_case(case):
         harness.link = model_link(TT, lane_params=params)
         result = await wake(harness, case, label)
         expect_trained(case, result, label)
+        expect_model_centred(case, harness, result, label)
         latencies = await check_user_words(case, harness, label)
         offsets = measured_offsets(harness)
         for lane, offset in offsets.items():
@@ -318,6 +425,7 @@ async def skew_lead_lag_case(case):
         harness.link = model_link(SS, lane_params=params)
         result = await wake(harness, case, label)
         expect_trained(case, result, label)
+        expect_model_centred(case, harness, result, label)
         await check_user_words(case, harness, label)
         for lane in range(LANES):
             lags[f"{label} lane {lane}"] = round(wakeup.lag_behind_clock(harness.ck1_ps[lane][-1]), 1)
@@ -337,25 +445,245 @@ async def skew_lead_lag(dut):
 
 # tied coarse scores
 
+def coarse_runs(standin, pw_code):
+    """The stand-in's open coarse phases at a code, split where the bit offset slips."""
+    found = []
+    for phase in range(0, 64, 4):
+        if not standin.is_open(pw_code, phase):
+            continue
+        if found and found[-1][-1] == phase - 4 and (phase - 4) // standin.ui_codes == phase // standin.ui_codes:
+            found[-1].append(phase)
+        else:
+            found.append([phase])
+    return found
+
+
 async def tie_wider_eye_case(case):
+    # Both eyes repeat every UI of 24 codes and the bit offset slips at phases 24 and 48, inside
+    # the closed bands, so each code has three runs of three coarse points and the two codes tie.
     narrow, wide = 11, 19
     lane = 6
-    eyes = {narrow: [(19, 28)], wide: [(18, 30)]}
-    standin = EyeLane(eyes, ui_codes=24, phase_step_s=2.65e-12, seed=lane)
-    link = StandInLink(model_link(SS), {lane: standin})
-    harness = await started(case.dut, link, case.name)
+    ui_codes = 24
+    eyes = {narrow: [(3 + copy, 12 + copy) for copy in (0, ui_codes, 2 * ui_codes)],
+            wide: [(1 + copy, 13 + copy) for copy in (0, ui_codes, 2 * ui_codes)]}
+    standin = EyeLane(eyes, ui_codes=ui_codes, phase_step_s=2.65e-12, seed=lane)
+    coarse = {code: coarse_runs(standin, code) for code in eyes}
+    harness = await started(case.dut, StandInLink(model_link(SS), {lane: standin}), case.name)
+    harness.note(f"coarse runs of lane {lane}: {coarse}")
+    interior = {code: sorted(len(run) for run in found if run[0] > 0 and run[-1] < 60)
+                for code, found in coarse.items()}
+    case.expect(interior[narrow] == interior[wide], f"the coarse runs do not tie: {interior}")
     result = await wake(harness, case, "ss")
     expect_trained(case, result, "ss")
     codes = result["lanes"][lane]
     case.expect(codes["pw_code"] == wide, f"lane {lane} took code {codes['pw_code']}, the wider eye is at {wide}")
-    case.expect(18 <= codes["phase_code"] <= 30, f"lane {lane} phase {codes['phase_code']} is outside the wider eye")
+    run = standin.run_at(wide, codes["phase_code"])
+    if case.expect(run is not None, f"lane {lane} phase {codes['phase_code']} is outside the wider eye"):
+        expect_centred(case, result, lane, run, "ss")
     expect_steps(case, harness)
-    case.figures = {"pw_code": codes["pw_code"], "phase_code": codes["phase_code"], "eyes": eyes}
+    case.figures = {"pw_code": codes["pw_code"], "phase_code": codes["phase_code"], "eyes": eyes,
+                    "eye_ui": {code: (runs[0][1] - runs[0][0] + 1) / ui_codes for code, runs in eyes.items()},
+                    "coarse_runs": coarse}
 
 
 @cocotb.test()
 async def tie_wider_eye(dut):
     await Case(dut, "tie_wider_eye").run(tie_wider_eye_case)
+
+
+# wake-up causes on stand-in lanes
+
+def standin_link(closed=(), seed=0):
+    """Eight stand-ins open at the same two runs of codes 11, 15 and 19, the listed lanes shut."""
+    eyes = {code: STANDIN_EYES for code in STANDIN_CODES}
+    return StandInLink(None, {lane: EyeLane({} if lane in closed else eyes, bit_offset=lane, seed=seed + lane)
+                              for lane in range(LANES)})
+
+
+async def cause_case(case, cause, lane_errors, link=None, registers=(), observers=(), held=True):
+    """One wake-up that must end in error with the given cause and lane error bits."""
+    link = link or standin_link()
+    harness = await started(case.dut, link, case.name)
+    harness.observers.extend(observers)
+    watched = []
+    watcher = code_watch(watched)
+    if held:
+        harness.observers.append(watcher)
+    registers = [(name, value) for name, value in registers]
+    result = await wake(harness, case, case.name, registers=registers)
+    package = harness.package
+    case.expect(result["error"] == 1 and result["done"] == 0, f"error {result['error']} done {result['done']}")
+    case.expect(result["cause"] == package[cause], f"cause {result['cause_name']}, {cause} expected")
+    case.expect(result["lane_errors"] == lane_errors,
+                f"lane error bits {result['lane_errors']:02x}, {lane_errors:02x} expected")
+    calibration = cause in ("CAUSE_CAL_RANGE", "CAUSE_CAL_TIMEOUT")
+    case.expect(result["cal_error"] == calibration, f"calibration error flag {result['cal_error']}")
+    standins = getattr(link, "standins", None) or link.base.standins
+    offsets = expect_standin_centred(case, standins, result, case.name)
+    if held:
+        await expect_codes_held(case, harness, watched, case.name)
+        harness.observers.remove(watcher)
+    expect_steps(case, harness)
+    case.figures = {"cause": result["cause_name"], "lane_errors": result["lane_errors"], "clocks": result["clocks"],
+                    "trained": result["trained"], "centre_offsets": offsets, "registers": registers}
+    return harness, result
+
+
+@cocotb.test()
+async def cause_cal_timeout(dut):
+    # Calibration needs 8 trials of 18 clocks, so 100 clocks cut it short.
+    await Case(dut, "cause_cal_timeout").run(cause_case, "CAUSE_CAL_TIMEOUT", 0xFF, None,
+                                            [("REG_TIMEOUT_CAL", 100)])
+
+
+@cocotb.test()
+async def cause_no_eye(dut):
+    await Case(dut, "cause_no_eye").run(cause_case, "CAUSE_TRAIN_NO_EYE", 1 << 4, standin_link(closed=(4,)))
+
+
+# The search starts only after the sideband settle count of 56 clocks and locks after 8 words.
+@cocotb.test()
+async def cause_align_timeout(dut):
+    await Case(dut, "cause_align_timeout").run(cause_case, "CAUSE_ALIGN_TIMEOUT", 0xFF, None,
+                                              [("REG_TIMEOUT_ALIGN", 60)])
+
+
+# The first PRBS word needs the 32-clock sideband and the lane pipeline.
+@cocotb.test()
+async def cause_check_timeout(dut):
+    await Case(dut, "cause_check_timeout").run(cause_case, "CAUSE_CHECK_TIMEOUT", 0xFF, None,
+                                              [("REG_TIMEOUT_CHECK", 20)])
+
+
+@cocotb.test()
+async def cause_lane_order(dut):
+    await Case(dut, "cause_lane_order").run(cause_case, "CAUSE_CHECK_ORDER", 0b1100,
+                                           CrossedLink(standin_link(), [(2, 3)]))
+
+
+def corrupt_after_start(standin, lane):
+    """Start flipping bits in the stand-in once the lane's checker has seen its first PRBS word."""
+    def observer(harness, now):
+        if standin.corrupt_every is None and value_of(harness.dut.core.started)[0] >> lane & 1:
+            standin.corrupt_every = 4
+    return observer
+
+
+@cocotb.test()
+async def cause_check_errors(dut):
+    link = standin_link()
+    lane = 5
+    await Case(dut, "cause_check_errors").run(cause_case, "CAUSE_CHECK_ERRORS", 1 << lane, link, (),
+                                             [corrupt_after_start(link.standins[lane], lane)])
+
+
+async def train_timeout_retry_case(case):
+    link = standin_link()
+    harness, result = await cause_case(case, "CAUSE_TRAIN_TIMEOUT", 0xFF, link, [("REG_TIMEOUT_TRAIN", 2000)])
+    timed_out = result["clocks"]
+
+    # retry with the default time-out
+    await harness.write("REG_TIMEOUT_TRAIN", harness.package["TIMEOUT_TRAIN_DEFAULT"])
+    written = harness.clock
+    await harness.write("REG_CTRL", 1)
+    await harness.clocks(4)
+    case.expect(not harness.now["error"], "error is still set four clocks after the restart")
+    harness.release_clock = written
+    harness.end_clock = None
+    retry = await wake(harness, case, "retry", reset=False)
+    expect_trained(case, retry, "retry")
+    offsets = expect_standin_centred(case, link.standins, retry, "retry")
+    expect_steps(case, harness)
+    case.figures = {"timed_out_clocks": timed_out, "retry_clocks": retry["clocks"], "centre_offsets": offsets,
+                    "codes": [(lane["pw_code"], lane["phase_code"]) for lane in retry["lanes"]]}
+
+
+@cocotb.test()
+async def train_timeout_retry(dut):
+    await Case(dut, "train_timeout_retry").run(train_timeout_retry_case)
+
+
+# skipped steps and overrides
+
+async def skip_after_wakeup_case(case):
+    link = standin_link()
+    harness = await started(case.dut, link, case.name)
+    first = await wake(harness, case, "first wake-up")
+    expect_trained(case, first, "first wake-up")
+    expect_standin_centred(case, link.standins, first, "first wake-up")
+    codes = first["lanes"]
+
+    # move lane 0 one code up by override, keep the rest from training
+    lane = 0
+    phase = codes[lane]["phase_code"] + 1
+    value = phase | codes[lane]["trim_even"] << 8 | codes[lane]["trim_odd"] << 16 | codes[lane]["pw_code"] << 24
+    await harness.write("REG_CODE_SET", value, lane)
+    await harness.write("REG_OVERRIDE", 1 << lane)
+    written = harness.clock
+    await harness.write("REG_CTRL", 1 | 1 << 4 | 1 << 5)
+    await harness.clocks(4)
+    harness.release_clock = written
+    harness.end_clock = None
+    second = await wake(harness, case, "skipped", reset=False)
+    expect_trained(case, second, "skipped", lanes=())
+    limit = harness.package["POWER_CLOCKS_DEFAULT"] + 4 * harness.package["SETTLE_SIDEBAND_DEFAULT"] + 400
+    case.expect(second["clocks"] is not None and second["clocks"] < limit,
+                f"the wake-up without calibration and training took {second['clocks']} clocks, {limit} allowed")
+    for number, (before, after) in enumerate(zip(codes, second["lanes"])):
+        wanted = dict(before, phase_code=phase) if number == lane else before
+        for key in ("pw_code", "phase_code", "trim_even", "trim_odd"):
+            case.expect(after[key] == wanted[key], f"lane {number} {key} {after[key]}, {wanted[key]} expected")
+    expect_steps(case, harness)
+    case.figures = {"clocks": second["clocks"], "override_phase": phase}
+
+
+@cocotb.test()
+async def skip_after_wakeup(dut):
+    await Case(dut, "skip_after_wakeup").run(skip_after_wakeup_case)
+
+
+# partner reset after done
+
+async def partner_reset_case(case):
+    link = standin_link()
+    harness = await started(case.dut, link, case.name)
+    first = await wake(harness, case, "first wake-up")
+    expect_trained(case, first, "first wake-up")
+    expect_standin_centred(case, link.standins, first, "first wake-up")
+    await harness.clocks(64)
+
+    # hold the partner in reset, its sideband and forwarded clock off
+    dut = case.dut
+    dut.partner_reset.value = 1
+    harness.clock_held_off = True
+    held = harness.clock
+    states, fallen = [], None
+    for _ in range(PARTNER_RESET_CLOCKS):
+        await harness.edge()
+        states.append(value_of(dut.core.state)[0])
+        if fallen is None and not harness.now["done"]:
+            fallen = harness.clock - held
+    case.expect(fallen is not None and fallen <= PARTNER_DONE_CLOCKS,
+                f"done fell {fallen} clocks after the partner reset, {PARTNER_DONE_CLOCKS} allowed")
+    waiting = states[PARTNER_DONE_CLOCKS:]
+    case.expect(set(waiting) == {harness.package["STATE_POWER"]},
+                f"states {sorted(set(waiting))} while the partner was in reset, power-up expected")
+
+    # release it and wake up again
+    dut.partner_reset.value = 0
+    harness.clock_held_off = False
+    harness.release_clock = harness.clock
+    harness.end_clock = None
+    second = await wake(harness, case, "after the partner reset", reset=False)
+    expect_trained(case, second, "after the partner reset")
+    offsets = expect_standin_centred(case, link.standins, second, "after the partner reset")
+    expect_steps(case, harness)
+    case.figures = {"done_fell_clocks": fallen, "second_clocks": second["clocks"], "centre_offsets": offsets}
+
+
+@cocotb.test()
+async def partner_reset(dut):
+    await Case(dut, "partner_reset").run(partner_reset_case)
 
 
 # second wake-up
@@ -368,12 +696,19 @@ def oe_watch(record):
     return observer
 
 
+def deskew_state(dut):
+    """Each lane's deskew delay and lock, read inside word_align."""
+    return [(value_of(dut.core.rx_lane[lane].align.delay)[0], value_of(dut.core.rx_lane[lane].align.locked)[0])
+            for lane in range(LANES)]
+
+
 async def second_wakeup_case(case, restart):
     name = case.name
     harness = await started(case.dut, model_link(TT), case.name)
     first = await wake(harness, case, "first wake-up")
     expect_trained(case, first, "first wake-up")
     await harness.clocks(64)
+    deskew_before = deskew_state(case.dut)
 
     live = []
     harness.observers.append(oe_watch(live))
@@ -382,12 +717,17 @@ async def second_wakeup_case(case, restart):
         await harness.write("REG_CTRL", 1)
         await harness.clocks(4)
         case.expect(not harness.now["done"], "done is still set four clocks after the restart")
+        after = deskew_state(case.dut)
+        case.expect(all(state == (0, 0) for state in after),
+                    f"deskew delay and lock (delay, locked) {after} four clocks after the restart, "
+                    f"{deskew_before} before")
         harness.release_clock = written
         harness.end_clock = None
         second = await wake(harness, case, "restart", reset=False)
     else:
         second = await wake(harness, case, "reset")
     expect_trained(case, second, name)
+    expect_model_centred(case, harness, second, name)
     case.expect(not live, f"calibration ran with tx_oe on for {len(live)} clocks")
     for lane in range(LANES):
         for side in ("trim_even", "trim_odd"):
@@ -395,7 +735,8 @@ async def second_wakeup_case(case, restart):
             case.expect(abs(before - after) <= 1, f"lane {lane} {side} {after} after, {before} before")
     expect_model_trims(case, harness, second, name)
     expect_steps(case, harness)
-    case.figures = {"trims_first": [(lane["trim_even"], lane["trim_odd"]) for lane in first["lanes"]],
+    case.figures = {"deskew_before_restart": deskew_before,
+                    "trims_first": [(lane["trim_even"], lane["trim_odd"]) for lane in first["lanes"]],
                     "trims_second": [(lane["trim_even"], lane["trim_odd"]) for lane in second["lanes"]]}
 
 

@@ -39,7 +39,8 @@ module logic_harness
   output logic [LANES-1:0]      lane_ck1,
   output logic [LANES*8-1:0]    lane_even,
   output logic [LANES*8-1:0]    lane_odd,
-  input  logic [LANES*SLOTS*32-1:0] lane_events
+  input  logic [LANES*SLOTS*32-1:0] lane_events,
+  input  logic                  partner_reset
 );
 
   farpel_logic #(.LANES(LANES)) core (
@@ -59,8 +60,9 @@ module logic_harness
     for (int stage = 0; stage < SIDEBAND_WORDS; stage++)
       sideband[stage] = '0;
 
+  // A partner in reset sends zeros, which reach sb_in a sideband delay later.
   always @(posedge clk) begin
-    sideband[0] <= sb_out;
+    sideband[0] <= partner_reset ? '0 : sb_out;
     for (int stage = 1; stage < SIDEBAND_WORDS; stage++)
       sideband[stage] <= sideband[stage - 1];
   end

@@ -33,9 +33,17 @@ class EyeLane:
         self.bits = []
         self.words = 0
         self.dropped = 0
+        self.corrupt_every = None
 
     def is_open(self, pw_code, phase_code):
         return any(first <= phase_code <= last for first, last in self.eyes.get(pw_code, ()))
+
+    def run_at(self, pw_code, phase_code):
+        """The open run that holds the point, or None."""
+        for first, last in self.eyes.get(pw_code, ()):
+            if first <= phase_code <= last:
+                return first, last
+        return None
 
     def decide(self, input_v, offset_v, trim):
         """Comparator output with the trim lifting its threshold by one step a code."""
@@ -68,6 +76,10 @@ class EyeLane:
                 samples.append(bit)
             else:
                 samples.append(self.random.getrandbits(1))
+
+        # flip one bit in every few words once asked to
+        if self.corrupt_every and self.words % self.corrupt_every == 0:
+            samples[5] ^= 1
         even = sum(samples[2 * index] << index for index in range(8))
         odd = sum(samples[2 * index + 1] << index for index in range(8))
         return [(self.ck1_delay_s + phase_code * self.phase_step_s, even, odd)]
@@ -102,3 +114,22 @@ class StandInLink:
             events[lane] = standin.clock(tx_words[lane], tx_pw_codes[lane], tx_oe, phase_codes[lane],
                                          trims_even[lane], trims_odd[lane], cal, term_en, rx_rst, ck_oe)
         return events
+
+
+class CrossedLink:
+    """A link whose transmit words reach swapped lanes, as crossed package routes would."""
+
+    def __init__(self, base, pairs):
+        self.base = base
+        self.route = list(range(len(base.lanes)))
+        for first, second in pairs:
+            self.route[first], self.route[second] = second, first
+        self.pipeline_words = base.pipeline_words
+
+    @property
+    def lanes(self):
+        return self.base.lanes
+
+    def clock(self, tx_words, tx_pw_codes, *others):
+        return self.base.clock([tx_words[source] for source in self.route],
+                               [tx_pw_codes[source] for source in self.route], *others)

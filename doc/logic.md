@@ -57,7 +57,7 @@ A wake-up starts when `rst_n` is released and again whenever you write 1 to the 
 
 | state | step | what happens | length or time-out | cause on error |
 |---|---|---|---|---|
-| 1 | power-up | `tx_oe` off and PRBS7 go out on the sideband. `rx_rst` is held for 8 clocks and then released with `term_en` on. At the end every lane's `lane_ck1` must have been seen running, and every read pointer is centred. | POWER_CLOCKS (64) | 1 (a divider did not start) |
+| 1 | power-up | `tx_oe` off and PRBS7 go out on the sideband. `rx_rst` is held for 8 clocks and then released with `term_en` on. The step ends once POWER_CLOCKS have passed and the valid bit from the other die is 1. At the end every lane's `lane_ck1` must have been seen running, and every read pointer is centred. | POWER_CLOCKS (64), then as long as the other die is in reset | 1 (a divider did not start) |
 | 2 | calibration | `cal` on, trim search and range test | TIMEOUT_CAL (1024) | 2 (out of range), 3 (time-out) |
 | 3 | driver enable | `cal` off, `tx_oe` on, PRBS7 | SETTLE sideband field (56) | none |
 | 4 | training | coarse and fine search, then the read pointers are centred again | TIMEOUT_TRAIN (8192) | 4 (a lane has no eye), 5 (time-out) |
@@ -66,7 +66,11 @@ A wake-up starts when `rst_n` is released and again whenever you write 1 to the 
 | 7 | done | `done` high, `rx_data` carries `tx_data` | | |
 | 8 | error | `error` high, `cal` off | | |
 
-Skip bits in CTRL leave out calibration or training. The codes then come from the override registers or stay at their reset values (phase 32, trims 32, pulse-width code 0).
+Skip bits in CTRL leave out calibration or training. The codes then come from the override registers or keep the values that the last calibration or training left, whatever its outcome. After a reset these are the reset values (phase 32, trims 32, pulse-width code 0). A skipped training also leaves out the second centring of the read pointers, and the trained bits of STATUS then stay clear.
+
+The other die's reset also starts a wake-up. When the valid bit that it sends on the sideband falls, the logic restarts as it does on the CTRL restart bit, so `done` falls a sideband delay and about four clocks after the other die enters reset. Power-up then waits for the valid bit to return, with no time-out, because the lane clocks come from the other die.
+
+Every wake-up start, by reset or restart, clears each lane's marker lock and deskew delay. Once a wake-up has ended in error, calibration and training stop where they are, so no code moves until the next restart.
 
 The CTRL pattern bit selects PRBS7 or PRBS15 for the check. Training always uses PRBS7. With the hold bit set, the link keeps sending the selected PRBS after done instead of `tx_data`, and the checkers keep counting bits and errors.
 
@@ -77,6 +81,8 @@ WAKE_CLOCKS counts the clocks from the start of the power-up step to done or err
 All 16 comparators are searched at once while the pair is shorted and the other die's driver is off. Each trial sets a trim, waits the trim settle count (12 clocks), and takes the majority of 32 decisions (4 words). A comparator outputs 1 while its input is above the threshold, and a higher trim raises the threshold. The search is a 6-bit binary search that keeps each trial bit whose majority is 1. It ends at the code k for which the balance lies between k and k + 1.
 
 Two more trials then test the range. The majority at code 0 must be 1 and the majority at code 63 must be 0, so the input lies inside the trim range. A comparator that fails the test flags its lane, and the step ends with cause 2. An offset beyond the trim range fails it, and so does a comparator whose decision never changes. The final trim is k. Calibration takes 8 trials of 18 clocks at the default settle count.
+
+The calibration error bit of STATUS is the timed-out error flag of the calibration step. It is set when the step ends in error, with cause 2 after the range test or cause 3 when TIMEOUT_CAL runs out, so an offset beyond the trim range raises it within TIMEOUT_CAL clocks of the start of calibration whichever cause comes with it. With the default registers the range test ends first, 8 trials of 18 clocks after calibration starts.
 
 The range test does not use the codes next to k. A healthy comparator may repeat its last decision at k and k + 1 if both sit inside its dead band, and under mismatch the trim's carry from 31 to 32 can put code 31 above code 32 (doc/notes/rx_cmp-trim-carry-mismatch.md), so a test at k - 1 and k + 2 flagged healthy comparators in the offset bench.
 
@@ -90,7 +96,7 @@ A wide eye can leave a closed band between its two copies that is narrower than 
 
 The fine pass takes, for each lane, every coarse code whose candidate is within one point of the lane's best (same preference, length at least the best length less one), up to five codes, best length first and lower codes first. For each such code it tries the three phases below the run's first open phase and the three above its last, clamped to 0 to 63. The run's ends move out by the number of consecutive open fine phases, and the code is scored by the distance between the ends. The widest run wins, and ties go to the lower code because it costs less energy. The lane's phase is the centre of the winning run. A lane without any open point ends training with cause 4.
 
-The phase output never moves by more than 4 codes in one clock. A larger change of target is stepped, and the settle count starts after every lane's phase has arrived.
+The phase output never moves by more than 4 codes in one clock. A larger change of target is stepped, and the settle count starts after every lane's phase has arrived. The arrival flag lags a new target by one clock, so the clock after every move is not counted.
 
 The coarse pass takes about 8 × (sideband settle + 20) + 120 × (phase settle + 20) clocks, which is 4,450 at the defaults. Each fine slot takes about sideband settle + 23 + 5 × (phase settle + 20) clocks plus the phase moves, about 240 at the defaults.
 
@@ -125,7 +131,7 @@ The logic is timed on `clk` with a period of 1 ns. Each `lane_ck1` runs at the s
 
 ## Sideband
 
-The sideband is a parallel word of SB_WIDTH = 45 bits. `sb_out` is registered, and the transmitting side registers `sb_in` once more before use. The sender sets the valid bit from the first clock after reset. The transmitting side takes the other fields only while the valid bit is 1, and it returns to its reset state (driver off, PRBS7, code 0) while the bit is 0, so a die in reset never leaves its partner's drivers on.
+The sideband is a parallel word of SB_WIDTH = 45 bits. `sb_out` is registered, and the transmitting side registers `sb_in` once more before use. The sender sets the valid bit from the first clock after reset. The transmitting side takes the other fields only while the valid bit is 1, and it returns to its reset state (driver off, PRBS7, code 0) while the bit is 0, so a die in reset never leaves its partner's drivers on. A fall of the valid bit restarts the receiving die's wake-up.
 
 | bits | field | meaning |
 |---|---|---|
@@ -151,6 +157,7 @@ Registers are 32 bits wide at word addresses. An access to any other address set
 | | | skip training | 5 | 0 | RW |
 | 0x04 | STATUS | done | 0 | 0 | R |
 | | | error | 1 | 0 | R |
+| | | calibration error, cause 2 or 3 | 2 | 0 | R |
 | | | cause code | 7:4 | 0 | R |
 | | | state | 11:8 | 0 | R |
 | | | trained, one bit a lane | 23:16 | 0 | R |

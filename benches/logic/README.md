@@ -1,8 +1,8 @@
 # Logic bench
 
-The logic bench runs `farpel_logic` in Icarus under cocotb and closes every loop of the wake-up around the lane model (`farpel.model.Link`). The harness `logic_harness` wraps the logic with the package sideband, a 32-stage pipeline from `sb_out` to `sb_in` that starts at zero and ignores `rst_n`. cocotb drives `clk` at 1 GHz and `rst_n`, and at every rising edge of `clk` it hands the transmit side (`tx_word`, `tx_pw_code`, `tx_oe`) and the receive side (`phase_code`, the trims, `cal`, `term_en`, `rx_rst`) to `Link.clock`. Each event that the model returns is scheduled in the harness with a 1 ps time step. The lane's `lane_even` and `lane_odd` change 40 ps before the event (at once when the event is nearer than that), `lane_ck1` rises at the event and falls half a word clock later, so every lane keeps its own word clock phase. An APB driver reads STATUS, CODE, ERRORS, BITS and ALIGN after each wake-up.
+The logic bench runs `farpel_logic` in Icarus under cocotb and closes every loop of the wake-up around the lane model (`farpel.model.Link`). The harness `logic_harness` wraps the logic with the package sideband, a 32-stage pipeline from `sb_out` to `sb_in` that starts at zero and ignores `rst_n`. Its input `partner_reset` feeds zeros into the pipeline instead of `sb_out`, as the other die would while in reset. cocotb drives `clk` at 1 GHz and `rst_n`, and at every rising edge of `clk` it hands the transmit side (`tx_word`, `tx_pw_code`, `tx_oe`) and the receive side (`phase_code`, the trims, `cal`, `term_en`, `rx_rst`) to `Link.clock`. Each event that the model returns is scheduled in the harness with a 1 ps time step. The lane's `lane_even` and `lane_odd` change 40 ps before the event (at once when the event is nearer than that), `lane_ck1` rises at the event and falls half a word clock later, so every lane keeps its own word clock phase. An APB driver reads STATUS, CODE, ERRORS, BITS and ALIGN after each wake-up.
 
-A monitor compares every lane's `phase_code` on consecutive word clocks while `rst_n` is high, and any step of more than 4 codes fails the case. A reset moves the codes to their reset value in one step, but `rx_rst` holds the dividers at the same time, so the monitor starts again at each release.
+A monitor compares every lane's `phase_code` on consecutive word clocks while `rst_n` is high, and any step of more than 4 codes fails the case. A reset moves the codes to their reset value in one step, but `rx_rst` holds the dividers at the same time, so the monitor starts again at each release. A second monitor fails the case when train_search evaluates a point less than 12 clocks (the default phase settle count) after any lane's `phase_code` last moved.
 
 ## Running it
 
@@ -10,27 +10,40 @@ A monitor compares every lane's `phase_code` on consecutive word clocks while `r
 .venv/bin/python -m farpel.logic_bench
 ```
 
-The command compiles rtl/*.sv and the harness once with Icarus into build/logic/icarus. It then shares the cases out over four workers (`--jobs N` sets the count), and each worker runs its cases one after another in its own run folder (build/logic/run0, run1 and so on), every case in a fresh Icarus simulation. The share depends only on the case names and the worker count. Cases are placed longest first on the least loaded worker, by the CPU seconds that `CASE_SECONDS` in farpel/logic_bench.py lists for each case run alone, and each worker keeps the order of logic_cases.py. Because no case starts from the state that another case left, a case gives the same figures whatever the worker count. Each worker writes its own records file, which the bench merges before it prints one line a case with pass or miss on stderr. The last four lines on stdout are the figures `failures`, `cases`, `reset_unknown_outputs` and `cpu_seconds`, the last one counting the bench together with every worker and Icarus run. The model reads the committed corner tables in tests/cases/tables, which their generator wrote, so the bench runs no ngspice. `--case NAME,NAME` runs a subset while you debug.
+The command compiles rtl/*.sv and the harness once with Icarus into build/logic/icarus. It then shares the cases out over four workers (`--jobs N` sets the count), and each worker runs its cases one after another in its own run folder (build/logic/run0, run1 and so on), every case in a fresh Icarus simulation. The share depends only on the case names and the worker count. Cases are placed longest first on the least loaded worker, by the CPU seconds that `CASE_SECONDS` in farpel/logic_bench.py lists for each case run alone, and each worker keeps the order of logic_cases.py. Because no case starts from the state that another case left, a case gives the same figures whatever the worker count. Each worker writes its own records file, which the bench merges before it prints one line a case with pass or miss on stderr. The last five lines on stdout are the figures `failures`, `listed_misses`, `cases`, `reset_unknown_outputs` and `cpu_seconds`, the last one counting the bench together with every worker and Icarus run. The model reads the committed corner tables in tests/cases/tables, which their generator wrote, so the bench runs no ngspice. `--case NAME,NAME` runs a subset while you debug.
 
-A case that misses is a figure and not a crash. The command exits with 2 only when it can't run, for example when Icarus, a table or an RTL file is missing, the build fails, a worker fails or a case crashes in the bench's own code. A case that ran in no worker, ran twice or wrote two records is counted as a crash. A fault of the logic (an APB error, an unknown read) or of the model (an exception, an event outside 0 to 2 ns) ends that case as a miss and names the clock and the inputs.
+A case that misses is a figure and not a crash. A miss that is known and can't be fixed yet is listed in signoff/pending on a line of its own, `logic_case:NAME`, two spaces and the reason. The bench still runs a listed case and prints its miss, but counts it in `listed_misses` instead of `failures`. A listed case that passes counts in `failures`, because its listing is stale, and so does a listed name that is not a case. A `logic_case` line in any other form, or a missing signoff/pending, stops the bench with exit code 2. The command exits with 2 only when it can't run, for example when Icarus, a table or an RTL file is missing, the build fails, a worker fails or a case crashes in the bench's own code. A case that ran in no worker, ran twice or wrote two records is counted as a crash. A fault of the logic (an APB error, an unknown read) or of the model (an exception, an event outside 0 to 2 ns) ends that case as a miss and names the clock and the inputs.
 
 ## Cases
 
+Every case that trains checks the phase as well as the flags. A stand-in lane must end within one code of the centre of the open run that training should pick, the run that its own eye defines. A model lane must end within two codes of the centre of the widest interior run (one that touches neither phase 0 nor phase 63) of an open-loop sweep of the model at the lane's trained pulse-width code and trims. The sweep (phase_sweep.py) runs a fresh `Link` with the case's lane parameters at each phase code 0 to 63, holds the divider for 2 words, lets 12 words pass and then requires 16 words (256 bits) of clean PRBS7, as training does at a point. It takes about 12 CPU seconds for eight lanes.
+
 | case | set-up | what must hold |
 |---|---|---|
-| train_tt, train_ss, train_ff | eight model lanes at the corner's tables, lanes 1 to 7 with the seed 1 skews, offsets and divider states | done without error, every lane trained with no PRBS error and a non-zero bit count, training below 10 µs, every trim within one code of the balance that the model's offsets give |
-| beyond_trim_high, beyond_trim_low | one comparator offset past the measured end of the trim range by three times the offset bench's sigma (comparator and termination together), each sign | error, a calibration cause, that lane's error bit and no other |
-| eye_split | lane 3 is an `EyeLane` stand-in open at phases 0 to 9 and 52 to 63 at every code | done, lane 3 phase in 52 to 63 |
-| eye_two_copies | lane 3 open at phases 6 to 18 and 34 to 52 | done, lane 3 phase in 34 to 52 |
-| eye_two_copies_narrow | lane 3 open at phases 3 to 28 and 32 to 58, so the closed band falls between two coarse phases | done, lane 3 phase in 32 to 58 |
-| word_offsets | all lanes at divider states 0 to 7, once at skew -0.5 UI and once at +0.5 UI | every bit offset 0 to 15 measured on the raw demultiplexer words, and seeded user words on `tx_data` come out on `rx_data` intact, at one latency on all lanes |
-| skew_lead_lag | the same sixteen lanes at the slow corner, giving a word clock every 62.5 ps around `clk` | a lane whose `lane_ck1` leads `clk` by 400 to 470 ps and one that lags it by as much, user words intact |
-| tie_wider_eye | lane 6 is a stand-in with 24 phase codes a UI, open at phases 19 to 28 at code 11 (about 0.4 UI) and 18 to 30 at code 19 (about 0.55 UI), three coarse points each | lane 6 trains at code 19 with its phase in 18 to 30 |
-| reset_after_wakeup | a completed wake-up, then `rst_n` and a second wake-up | second wake-up done, `tx_oe` low on every clock with `cal` high, trims within one code of the first wake-up and of the model's offsets |
-| restart_after_wakeup | the same with the CTRL restart bit instead of `rst_n` | the same |
+| train_tt, train_ss, train_ff | eight model lanes at the corner's tables, lanes 1 to 7 with the seed 1 skews, offsets and divider states | done without error, every lane trained with no PRBS error and a non-zero bit count, training below 10 µs, every trim within one code of the balance that the model's offsets give, every phase centred in the sweep |
+| clock_off | the model's forwarded clock held off | error, cause 1, every lane's error bit |
+| beyond_trim_high, beyond_trim_low | at tt, one comparator offset past the measured end of the trim range by three times the offset bench's sigma plus the largest termination offset and carry error, each sign | error, the calibration error bit of STATUS, a calibration cause, the error within POWER_CLOCKS + TIMEOUT_CAL, that lane's error bit and no other |
+| beyond_trim_high_ff, beyond_trim_low_ff | the same at ff, where the trim range is narrowest | the same |
+| eye_split | lane 3 is an `EyeLane` stand-in open at phases 0 to 9 and 52 to 63 at every code | done, lane 3 within one code of 57.5 |
+| eye_two_copies | lane 3 open at phases 6 to 18 and 34 to 52 | done, lane 3 within one code of 43 |
+| eye_two_copies_narrow | lane 3 open at phases 3 to 28 and 32 to 58, so the closed band falls between two coarse phases | done, lane 3 within one code of 45 |
+| word_offsets | all lanes at divider states 0 to 7, once at skew -0.5 UI and once at +0.5 UI | every bit offset 0 to 15 measured on the raw demultiplexer words, seeded user words on `tx_data` come out on `rx_data` intact, at one latency on all lanes, every phase centred in the sweep |
+| skew_lead_lag | the same sixteen lanes at the slow corner, giving a word clock every 62.5 ps around `clk` | a lane whose `lane_ck1` leads `clk` by 400 to 470 ps and one that lags it by as much, user words intact, every phase centred in the sweep |
+| tie_wider_eye | lane 6 is a stand-in with 24 phase codes a UI, open at code 11 over 10 codes (0.42 UI) and at code 19 over 13 codes (0.54 UI), each eye repeated every UI with the bit slips at phases 24 and 48 inside the closed bands | both codes give three interior coarse runs of three points, lane 6 trains at code 19 within one code of the centre of a copy of the wider eye |
+| cause_cal_timeout | eight stand-ins, TIMEOUT_CAL written to 100 during power-up | error, cause 3, the calibration error bit, every lane flagged, no code moves after the error |
+| cause_no_eye | eight stand-ins, lane 4 never open | cause 4, only lane 4 flagged, no code moves after the error, every other lane trained at the centre of its run |
+| train_timeout_retry | eight stand-ins, TIMEOUT_TRAIN written to 2000, then the default and a CTRL restart | cause 5 with every lane flagged and no code moving after it, then the retry trains every lane within one code of its run's centre |
+| cause_align_timeout | eight stand-ins, TIMEOUT_ALIGN written to 60 | cause 6, every lane flagged, no code moves after the error, every lane trained at the centre of its run |
+| cause_check_timeout | eight stand-ins, TIMEOUT_CHECK written to 20 | cause 7, every lane flagged, no code moves after the error, every lane trained at the centre of its run |
+| cause_lane_order | eight stand-ins with the routes of lanes 2 and 3 crossed | cause 8, lanes 2 and 3 flagged, no code moves after the error, every lane trained at the centre of its run |
+| cause_check_errors | eight stand-ins, lane 5 flips one bit every four words once its checker has seen the first PRBS word | cause 9, only lane 5 flagged, no code moves after the error, every lane trained at the centre of its run |
+| skip_after_wakeup | eight stand-ins, a completed wake-up, then a restart with both skip bits and lane 0's phase overridden one code up | the first wake-up centred, the second done in fewer than 688 clocks, every code kept from the first wake-up except lane 0's phase, which takes the override |
+| partner_reset | eight stand-ins, a completed wake-up, then the other die held in reset for 200 clocks (zeros into the sideband and the forwarded clock off) and released | the first wake-up centred, `done` falls within 40 clocks, the logic stays in power-up while the other die is in reset, then wakes up again with every lane at the centre of its run |
+| reset_after_wakeup | a completed wake-up, then `rst_n` and a second wake-up | second wake-up done, `tx_oe` low on every clock with `cal` high, trims within one code of the first wake-up and of the model's offsets, every phase centred in the sweep |
+| restart_after_wakeup | the same with the CTRL restart bit instead of `rst_n` | the same, and every lane's deskew delay and marker lock cleared four clocks after the restart |
 | reset_outputs | stand-in lanes, seven clocks in reset and 256 after release | no output bit of `farpel_logic` is x or z at any falling edge |
 
-The stand-in in standin.py has the per-lane interface of a model lane. You give it the open phase runs for each pulse-width code, and it returns the transmitted bits inside them and random bits outside. Its comparators see only their own offsets while `cal` is high or `tx_oe` is low.
+The stand-in in standin.py has the per-lane interface of a model lane. You give it the open phase runs for each pulse-width code, and it returns the transmitted bits inside them and random bits outside. Its comparators see only their own offsets while `cal` is high or `tx_oe` is low. Set `corrupt_every` to N and it flips one bit in every Nth word. `CrossedLink` swaps the transmit words and pulse-width codes of lane pairs on their way to the lanes, as crossed package routes would.
 
 ## Wake-up runner
 
@@ -38,19 +51,29 @@ The stand-in in standin.py has the per-lane interface of a model lane. You give 
 
 ## Results
 
-The table below is from one run of `.venv/bin/python -m farpel.logic_bench` on the committed tables of all three corners, with the offset sigmas that the offset bench measured in them and offset_cal's range test at codes 0 and 63. Every figure comes from the model, not from the schematic.
+The table below is from one run of `.venv/bin/python -m farpel.logic_bench` on the regenerated committed tables of all three corners, with the offset sigmas that the offset bench measured in them and offset_cal's range test at codes 0 and 63. Every figure comes from the model or the stand-ins, not from the schematic. The trained phases of the corner cases and their distances from the sweep's run centres are in doc/notes/logic-phase-centring.md.
 
 | case | result | figure |
 |---|---|---|
-| train_tt | pass | training 6.290 µs |
-| train_ss | pass | training 5.798 µs |
-| train_ff | pass | training 6.281 µs |
-| beyond_trim_high, beyond_trim_low | pass | offsets -88.5 mV and +89.5 mV, cause CAUSE_CAL_RANGE after 215 clocks, only the offset lane flagged |
-| eye_split, eye_two_copies, eye_two_copies_narrow | pass | lane 3 phase 57, 43 and 45 |
+| train_tt | pass | training 6.312 µs, every phase within 1 code of its sweep centre |
+| train_ss | pass | training 5.564 µs, every phase within 1 code |
+| train_ff | pass | training 6.293 µs, every phase within 1.5 codes |
+| clock_off | pass | cause CAUSE_DIVIDER after 69 clocks, every lane flagged |
+| beyond_trim_high, beyond_trim_low | pass | offsets -105.0 mV and +106.0 mV against a trim range of -73.5 to +72.5 mV, cause CAUSE_CAL_RANGE and the calibration error bit after 215 clocks, only the offset lane flagged |
+| beyond_trim_high_ff, beyond_trim_low_ff | pass | offsets -75.7 mV and +77.3 mV against -49.3 to +47.7 mV, the same cause, bit and clock count |
+| eye_split, eye_two_copies, eye_two_copies_narrow | pass | lane 3 phase 57, 43 and 45, at most 0.5 codes from the run centres |
 | word_offsets | pass | all 16 offsets |
-| skew_lead_lag | pass | leads by 417 ps and lags by 461 ps |
-| tie_wider_eye | pass | code 19, phase 25 |
-| reset_after_wakeup, restart_after_wakeup | pass | |
+| skew_lead_lag | pass | leads by 414 ps and lags by 461 ps |
+| tie_wider_eye | pass | equal coarse runs at codes 11 and 19, code 19, phase 7 at the centre of the run 1 to 13 |
+| cause_cal_timeout | pass | cause 3 after 170 clocks |
+| cause_no_eye | pass | cause 4 after 5,566 clocks, lane 4 flagged |
+| train_timeout_retry | pass | cause 5 after 2,273 clocks, then done after 5,807 clocks with every lane at the centre of its run |
+| cause_align_timeout, cause_check_timeout | pass | cause 6 after 5,627 clocks and cause 7 after 5,653 clocks |
+| cause_lane_order | pass | cause 8, lanes 2 and 3 flagged, no code moves after the error, every lane trained at the centre of its run |
+| cause_check_errors | pass | cause 9, lane 5 flagged |
+| skip_after_wakeup | pass | done 368 clocks after the restart |
+| partner_reset | pass | `done` fell 36 clocks after the other die entered reset, then done again 5,772 clocks after its release with every lane at the centre of its run |
+| reset_after_wakeup, restart_after_wakeup | pass | six lanes had a deskew delay of 1 before the restart, all cleared after it |
 | reset_outputs | pass | no unknown output bit |
 
-The run took 960 CPU seconds and 247 s on four workers for 14 cases, about 70 CPU seconds a wake-up, most of it in the model and in the Icarus run of the logic.
+The figures were `failures = 0`, `listed_misses = 0`, `cases = 26` and `reset_unknown_outputs = 0`. The run took 1,209 CPU seconds and 333 s on four workers, on a machine that other jobs shared. The open-loop sweeps of the model add about 12 CPU seconds each, nine of them in the whole bench.
