@@ -176,10 +176,14 @@ had run past its time-out there. The channel bench gives 14.26 dB of differentia
 8 GHz, -39.0 dB of far-end crosstalk and 0.39 % of peak between the transient pulse and
 the inverse FFT of the route's S21 (schematic).
 
-The logic bench (cocotb on Icarus, 14 cases against the model on the corner tables in
-tests/cases/tables) gives 0 failures and 0 unknown outputs after reset (`python -m
-farpel.logic_bench` on this tree, 960 CPU seconds, 247 s on four workers). Its cases are
-listed in benches/logic/README.md.
+The logic bench (cocotb on Icarus, 26 cases against the model and stand-in lanes on the
+corner tables in tests/cases/tables) gives 0 failures, 0 listed misses and 0 unknown
+outputs after reset (`python -m farpel.logic_bench` on this tree, 1,209 CPU seconds, 333 s
+on four workers, model). Every training case checks that the trained phase lies at the
+centre of its eye, and a case reaches each cause code. Its cases are listed in
+benches/logic/README.md. A case that misses and cannot be mended at once is listed in
+signoff/pending as `logic_case:NAME` with its reason, and the bench then counts it in
+`listed_misses` instead of `failures`.
 
 ### CPU time
 
