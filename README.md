@@ -38,38 +38,36 @@ so no figure is from an extracted netlist. Each table names the runs that made i
 
 The lane bench measures the blocks, trains eight lanes with the logic on the model, and
 runs the whole transistor lane with PRBS7 and the aggressor switching at lane 0's codes.
-The figures below come from the same steps run one at a time on this tree: the corner
-tables of tests/cases/tables (`make tables`), the logic's wake-up on them
-(farpel/wakeup.py, seed 1), and the transistor lane at the trained codes (`python -m
-farpel.lane --corner CORNER --pw 15 --phase PHASE --trim-even 31 --trim-odd 31`). The
-model eyes are those of scripts/plot_model_fit.py on each lane run.
+The model bench measures the same blocks in its own folder and runs the same wake-up. The
+figures below are those that the lane and model benches printed in the sign-off run of
+aa368b7 (`.ci/run` on a clean clone, described under CPU time below).
 
 | figure | source | tt_0p70v_25c | ss_0p665v_105c | ff_0p735v_0c | limit |
 |---|---|---|---|---|---|
 | lanes trained | model | 8 | 8 | 8 | 8 |
-| training time | model | 6.29 us | 5.80 us | 6.28 us | at most 10 us |
-| timing margin at 1e-12, an estimate with 1 mV rms noise and 1 ps rms jitter | model | 0.62 UI | 0.47 UI | 0.71 UI | at least 0.3 UI (stretch) |
-| lane 0 pulse-width / phase code | model | 15 / 41 | 15 / 10 | 15 / 37 | |
+| training time | model | 6.312 us | 5.564 us | 6.293 us | at most 10 us |
+| timing margin at 1e-12, an estimate with 1 mV rms noise and 1 ps rms jitter | model | 0.62 UI | 0.48 UI | 0.684 UI | at least 0.3 UI (stretch) |
+| lane 0 pulse-width / phase code | model | 15 / 41 | 15 / 10 | 23 / 35 | |
 | lane 0 trims, even / odd | model | 31 / 31 | 31 / 31 | 31 / 31 | |
 | PRBS7 bits checked | schematic | 128 | 128 | 128 | at least 127 |
 | bit errors | schematic | 0 | 0 | 0 | 0 |
 | aggressor edges during the checked bits | schematic | 72 | 72 | 73 | at least 50 |
-| eye height at the comparator input | schematic | 566 mV | 389 mV | 704 mV | at least 50 mV at ss |
-| eye width at the comparator input | schematic | 0.777 UI | 0.797 UI | 0.845 UI | at least 0.5 UI at ss, 0.6 at tt (stretch) |
-| eye height, model on the same bits | model | 614 mV | 386 mV | 732 mV | |
-| eye width, model on the same bits | model | 0.805 UI | 0.693 UI | 0.813 UI | |
-| height error of the model | both | 8.5 % | -0.6 % | 3.9 % | at most 20 % |
-| width error of the model | both | 3.6 % | -13.0 % | -3.8 % | at most 20 % |
-| energy per bit (TX, RX, clock path / 8) | schematic | 0.409 pJ (0.241, 0.129, 0.039) | 0.297 pJ | 0.556 pJ | at most 1.2 pJ at tt |
-| complement skew Delta at the tx_driver input | schematic | 0.05 ps | 0.08 ps | 0.02 ps | |
+| eye height at the comparator input | schematic | 562.38 mV | 377.87 mV | 653.69 mV | at least 50 mV at ss |
+| eye width at the comparator input | schematic | 0.773 UI | 0.785 UI | 0.932 UI | at least 0.5 UI at ss, 0.6 at tt (stretch) |
+| eye height, model on the same bits | model | 613.83 mV | 391.12 mV | 654.49 mV | |
+| eye width, model on the same bits | model | 0.809 UI | 0.701 UI | 0.865 UI | |
+| height error of the model | both | 9.15 % | 3.51 % | 0.12 % | at most 20 % |
+| width error of the model | both | 4.63 % | 10.68 % | 7.24 % | at most 20 % |
+| energy per bit (TX, RX, clock path / 8) | schematic | 0.4081 pJ (0.2403, 0.1288, 0.0391) | 0.2967 pJ | 0.5849 pJ | at most 1.2 pJ at tt |
+| complement skew Delta at the tx_driver input | schematic | 0.053 ps | 0.082 ps | 0.109 ps | |
 
-The lane runs are those after rx_demux8 was changed to time each copy's capture from its
-own shift clock (doc/notes/rx_demux8-capture-per-copy.md). Before that change the ss run at
-the same codes lost one bit in rx_demux8 with every comparator decision right
-(doc/notes/lane-trained-code-ss.md). The lane and model benches of the sign-off run of
-07f2975 (below), on the hand-written leaf netlists and with the model's offsets drawn from
-the offset bench's sigmas, trained the same codes in the same times and gave the same bit
-errors, eyes, model errors and energy at every corner.
+At ff the logic now trains lane 0 at pulse-width code 23 instead of 15, because the
+model's comparators carry the offsets and trim carry errors of the short mismatch run
+(doc/notes/model-offsets-short-run.md), and the transistor lane at those codes is clean
+with a wider eye than before (0.932 against 0.845 UI). At tt and ss the codes are those
+of earlier runs, and the eyes are 3.9 and 10.7 mV lower (566.27 and 388.6 mV before). The
+circuits in the data path changed only by the tx_mux2 output loads, and the lane deck also
+moved to KLU. No run separated the two.
 The model's fit against lane runs at fixed codes is in doc/notes/model-fit-tt.md, and the
 slow corner's remaining disagreement at other codes in doc/notes/model-toggles-ss.md.
 
@@ -87,9 +85,9 @@ at the comparator input. The threshold sigma of one fin is measured too: the ben
 seed 1's drawn devices as written, sweeps each against its matched twin at 100 nA a fin
 and divides each threshold shift by its standard draw over the root of its fins
 (doc/notes/offset-sigma-measured.md). The worst residuals and trims below are from the
-offset bench's runs on this tree (`python -m farpel.offset`, 9.019 mV and 698 CPU seconds
-at tt) and from the sign-off runs of 07f2975 and 5cdf55d, which gave the same figures with
-no comparator flagged by the range test and no search saturated. The model's sigmas come
+offset bench of the sign-off run of aa368b7, which gave the same figures as the runs of
+07f2975 and 5cdf55d, with no comparator flagged by the range test and no search
+saturated. The model's sigmas come
 from the short mismatch run of its own tables (`python -m farpel.mismatch`, 20 seeds at
 codes 31 and 32).
 
@@ -97,7 +95,7 @@ codes 31 and 32).
 |---|---|---|---|---|---|
 | seeds | schematic | 20 | 20 | 20 | at least 20 |
 | threshold sigma of one fin, measured on 96 drawn devices | schematic | 15.0 mV | 15.0 mV | 15.0 mV | 15 mV |
-| worst residual after trim | schematic | 9.02 mV | 10.94 mV | 8.00 mV | at most 12 mV |
+| worst residual after trim | schematic | 9.019 mV | 10.943 mV | 7.995 mV | at most 12 mV |
 | final trims | schematic | 25 to 36 | 26 to 34 | 24 to 37 | |
 | comparator offset sigma at code 31 (the model's) | schematic | 5.87 mV | 6.41 mV | 5.41 mV | |
 | carry error sigma from code 31 to 32 (the model's) | schematic | 4.20 mV | 5.27 mV | 3.22 mV | |
@@ -122,21 +120,22 @@ No analog block is drawn on ASAP7, so the wire-load check stands in for layout. 
 bench (`make wire2x`) sets `wirescale=2`, which doubles the 0.15 fF load of every net of
 rx_term and rx_cmp, and runs at ss_0p665v_105c both the transistor lane at the codes that
 the logic trains on the model there and the 20 offset seeds. The figures are from the
-sign-off run of 07f2975 (schematic).
+lane, offset and wire2x benches of the sign-off run of aa368b7 (schematic).
 
 | figure at ss_0p665v_105c | single wire loads | doubled wire loads | limit |
 |---|---|---|---|
 | bit errors in 128 PRBS7 bits | 0 | 0 | 0 |
-| eye height at the comparator input | 388.6 mV | 386.9 mV | at least 50 mV (stretch for wire2x) |
-| eye width at the comparator input | 0.797 UI | 0.797 UI | at least 0.5 UI (stretch for wire2x) |
-| worst offset residual after trim, 20 seeds | 10.94 mV | 11.96 mV | at most 12 mV (stretch for wire2x) |
+| eye height at the comparator input | 377.87 mV | 375.66 mV | at least 50 mV (stretch for wire2x) |
+| eye width at the comparator input | 0.785 UI | 0.785 UI | at least 0.5 UI (stretch for wire2x) |
+| worst offset residual after trim, 20 seeds | 10.943 mV | 11.956 mV | at most 12 mV (stretch for wire2x) |
 | final trims | 26 to 34 | 26 to 34 | |
 
-Doubling the loads takes 1.8 mV from the eye height and leaves the width unchanged, so the
+Doubling the loads takes 2.2 mV from the eye height and leaves the width unchanged, so the
 eye margins hardly move. The offset margin does move: the worst residual grows by 1.0 mV and
-comes within 0.05 mV of the limit. The worst seed is the same in both runs (seed 12, even
-comparator, trim 31, the carry case above). Its threshold at code 31 moves from -16.6 to
--17.6 mV with the doubled loads, while rx_term's offset stays at -5.67 mV.
+comes within 0.05 mV of the limit. In the earlier runs of 07f2975, whose figures were the
+same, the worst seed was the same in both (seed 12, even comparator, trim 31, the carry
+case above), its threshold at code 31 moving from -16.6 to -17.6 mV with the doubled loads
+while rx_term's offset stayed at -5.67 mV.
 
 ### Block benches
 
@@ -187,50 +186,53 @@ signoff/pending as `logic_case:NAME` with its reason, and the bench then counts 
 
 ### CPU time
 
-The CPU seconds a corner are those that each bench printed in the sign-off run of 07f2975
-below (schematic runs on 8 cores). Benches of one run share the tables, the offset
-measurement and the clock path, so each is counted once, in the bench that measured it.
+Every bench measures what it needs in its own run folder: no bench reads a table, an
+offset result or a clock measurement that another bench or an earlier run wrote. The CPU
+seconds below are those that each bench printed in the sign-off run of aa368b7 (`.ci/run`
+on a clean clone with an empty HOME, 8 cores, nothing else running), as tt / ss / ff. The
+machine ran more processes than cores for most of the run, so these figures are 10 to 25 %
+above the same runs alone (the lane bench at tt printed 969 CPU seconds of tables and
+1,359 of transistor lane when run by itself, against 1,144 and 1,395 here).
 
-| bench | CPU seconds a corner |
-|---|---|
-| lane bench: tables, wake-up on the model and the transistor lane of 11 words | 2,390 to 2,510 |
-| of which the tables (complement, sdelay at ten codes, clock path, comparator, route) | 980 to 1,040 |
-| of which the wake-up on the model | 60 to 71 |
-| of which the transistor lane | 1,320 to 1,400 |
-| model bench, on the lane bench's tables | 63 to 76 |
-| offset, 20 seeds (the tables read it) | 780 to 880 |
-| pwm | 560 to 610 |
-| sdelay, 64 codes | 860 to 900 |
-| clock (the tables measured it) | 0 |
-| wire2x, at ss only: wake-up, transistor lane and 20 offset seeds with doubled wire loads | 2,169 |
-| logic (once, four Icarus workers) | 951 |
+| bench | CPU seconds a corner | budget a corner |
+|---|---|---|
+| lane: tables, wake-up on the model and the transistor lane of 11 words | 2,632 / 2,528 / 2,704 | 1,700 |
+| of which the tables | 1,144 / 1,099 / 1,175 | |
+| of which the complement run, sdelay at twelve codes and the clock path | 338 + 305 + 142 / 312 + 304 + 125 / 349 + 309 + 147 | |
+| of which the short mismatch run for the model's offsets | 129 / 126 / 133 | 150 |
+| of which the wake-up on the model | 90 / 68 / 93 | 70 |
+| of which the transistor lane | 1,395 / 1,358 / 1,433 | 880 |
+| model: tables and wake-up | 1,241 / 1,159 / 1,322 | 800 |
+| offset, 20 seeds trimmed on transistors and the one-fin sigma | 830 / 968 / 889 | 550 |
+| pwm | 626 / 604 / 689 | |
+| sdelay, 64 codes | 999 / 1,025 / 1,026 | |
+| clock, data and calibration states | 297 / 270 / 317 | |
+| channel (ngspice analysis time of the deck) | 6 at tt | |
+| pwm, sdelay, clock and channel together | 1,928 / 1,899 / 2,038 | 1,050 |
+| wire2x at ss: tables, wake-up, lane and 20 offset seeds with doubled wire loads | 3,271 (lane 1,251, offset seeds 823) | 2,200 |
+| logic, once (26 cases on four Icarus workers) | 1,467 | 950 |
 
-The specification check took about 17,500 CPU seconds and 2,703 s of wall time. The four
-transistor lane runs, about 1,300 to 1,400 CPU seconds each on one thread, start only after
-the tables of their corner, so they set the wall time. The planted faults come after it,
-and term_outputs_swapped measures the tables and offset seeds of every corner again with
-the swapped termination. The run fits 120 minutes on 8 cores, but not on 2, and it is
-above the 30-minute aim (signoff/pending, ci_time). The wire2x bench's own
-lane_cpu_seconds (2,107) also counts its offset seeds, which ran beside the lane and ended
-during it; ngspice runs are now reaped one by one, so a later run prints the lane alone.
+The specification check took 4,052 s of wall time for about 24,900 CPU seconds, and the
+three planted faults 1,325 s for about 7,800 (the model bench three times, the pwm bench
+three times and the logic bench once). `.ci/run` took 92 minutes. Every bench is above its
+share of the budget of the architecture, because the transient decks keep gear at a 1 ps
+maximum step: no trapezoidal setting was accepted, since the references at 0.25 ps that
+it needs were not run (doc/notes/bench-solver-and-run-length.md). KLU, the short mismatch
+run in place of the 20-seed trim search in every table and the shorter clock run are in.
 
-`.ci/run` on a clean clone of commit 07f2975 with an empty HOME, on 8 cores with nothing
-else running, took 71 minutes and ended SIGNOFF FAIL. The specification check passed 29 of
-37 items in 2,703 seconds, and the 8 it failed are the margin-scan and flow rows of the
-pending list. Two planted faults were caught (pwm_code_bits_swapped by pw_reversals and
-phase_step_down by logic_failures). term_outputs_swapped was not: with the termination's
-outputs swapped, the offset measurement inside the model bench's tables ran its threshold
-search to the end of its range and stopped the bench, so lanes_trained gave no value
-instead of a failing one. The search now keeps such a result, counts it as saturated and
-reports the residual it reached, which then fails offset_after_trim.
+In this run signoff started eight jobs at once and took the others, as jobs ended, in the
+order in which their benches' first rows stand in the locked limits (the start times of
+the run folders show it). The wire2x bench, whose rows come late, started 37 minutes into
+the run and ran its transistor lane for most of its 30 minutes nearly alone. The run fits 120 minutes on 8
+cores. It is above the 50 minutes that the CPU budget aims at and the specification's 30,
+and it would not fit 120 minutes on 2 cores (signoff/pending, ci_time).
 
-`.ci/run` on a clean clone of commit 5cdf55d, the same way, took 68 minutes and ended
-SIGNOFF OPEN with exit 0. The specification check passed 29 of 37 items in 2,782 seconds,
-and the 8 it failed are the margin-scan and flow rows of the pending list. All three planted
-faults were caught in 1,205 seconds: term_outputs_swapped (lanes_trained 0 at every
-corner), pwm_code_bits_swapped (pw_reversals) and phase_step_down (logic_failures). Its
-lane, wire2x and offset figures are those of 07f2975 above, and the wire2x bench printed
-1,338 CPU seconds for its lane alone.
+The sign-off run of aa368b7 ended `SIGNOFF OPEN farpel (not signed off): 2 passed; open:
+spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, exit 0. The
+specification check passed 29 of 37 items, and the 8 it failed are the margin-scan and
+flow rows of the pending list. All three planted faults were caught: term_outputs_swapped
+(lanes_trained 0 at every corner), pwm_code_bits_swapped (one pulse-width reversal at
+every corner) and phase_step_down (19 logic bench failures).
 
 ## Training
 
