@@ -789,8 +789,9 @@ class Link:
             pads = np.concatenate([self.pad_tail[1], pads], axis=1)
         self.pad_tail = (pad_times[-TAIL_SAMPLES:], pads[:, -TAIL_SAMPLES:])
 
-        # Without the forwarded clock no comparator samples and no divider counts, and a
-        # divider that lost its clock comes back in a random state, whatever rx_rst does.
+        # Without the forwarded clock no comparator samples and no divider counts. A
+        # divider that lost its clock comes back in a random state, because rx_rst reaches
+        # its stages only while the clock runs.
         if not ck_oe:
             if self.clocked:
                 self.start_state = [int(state) for state in self.restart_draw.integers(0, 8, self.count)]
