@@ -284,10 +284,14 @@ carries the fix is built in this tree and which test or run covers it.
      - Fails an ordinary power-on and corrupts data after a partner reset.
      - Power-up waits for the partner's valid, then holds rx_rst for 8 clocks with the
        clock running; a loss of valid or a stopped write pointer ends done.
-     - Partly built. Power-up waits for the partner's valid, and a loss of it ends done and
-       restarts the wake-up (logic case partner_reset). The wait's own time-out and cause,
-       the 8 clocks of rx_rst after the clock arrives, the stopped write pointer and the
-       late partner case are not built and stay in signoff/pending (partner_reset).
+     - Built. Power-up waits for 40 clocks of the partner's valid with its own time-out
+       and cause 10, then holds rx_rst for 8 clocks, and a loss of valid or a write pointer
+       stopped for 4 clocks ends done with cause 11 or 12 and restarts the wake-up. Logic
+       bench cases partner_late (partner released 200 clocks late) and
+       partner_reset_pulse (partner reset after done), both on model lanes with user words
+       checked and every divider reset while clocked, and partner_reset,
+       cause_partner_timeout, cause_partner_lost and cause_lane_stopped. The note Power-up
+       and the other die's reset in doc/notes shows the first two missing on the old RTL.
    * - DR25
      - A scan height taken as the distance between band ends reads the same with a
        reversed or shifted trim axis.

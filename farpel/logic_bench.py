@@ -47,6 +47,11 @@ CASE_SECONDS = {
     "train_timeout_retry": 80,
     "skip_after_wakeup": 30,
     "partner_reset": 30,
+    "partner_late": 65,
+    "partner_reset_pulse": 120,
+    "cause_partner_timeout": 28,
+    "cause_lane_stopped": 28,
+    "cause_partner_lost": 28,
 }
 UNKNOWN_CASE_SECONDS = 80
 

@@ -632,6 +632,9 @@ class Link:
     serves two comparators, nor two terminations, while the seeds last. Both draws come
     from generators fixed by `seed`. lane_params override any lane's values by name
     (skew_s, offset_even_v, carry_even_v, term_offset_v, ...).
+
+    rx_rst acts only on a word in which ck_oe is on, as it does on rx_clkdiv. reset_clocked
+    says, lane by lane, whether the divider has had such a reset since the clock last stopped.
     """
 
     pipeline_words = 1
@@ -680,6 +683,7 @@ class Link:
         self.next_edge = [None] * lanes
         self.counter = [None] * lanes
         self.start_state = [lane.divider_state for lane in self.lanes]
+        self.reset_clocked = [False] * lanes
         self.clocked = True
         self.restart_draw = np.random.default_rng([seed, 3])
         self.decisions = [np.zeros((2, 0), dtype=int) for _ in range(lanes)]
@@ -797,6 +801,7 @@ class Link:
                 self.start_state = [int(state) for state in self.restart_draw.integers(0, 8, self.count)]
                 self.counter = [None] * self.count
                 self.next_edge = [None] * self.count
+                self.reset_clocked = [False] * self.count
             self.clocked = False
             self.word += 1
             self.trim_history()
@@ -857,6 +862,7 @@ class Link:
             if rx_rst:
                 self.counter[number] = None
                 self.start_state[number] = lane.divider_state
+                self.reset_clocked[number] = True
                 continue
 
             # divide ckd by 8 from the divider start state

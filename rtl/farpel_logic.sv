@@ -53,7 +53,8 @@ module farpel_logic
 
   // Register outputs
   logic restart, clear, pattern, prbs_hold, skip_cal, skip_train;
-  logic [15:0] power_clocks, timeout_cal, timeout_train, timeout_align, timeout_check, check_words;
+  logic [15:0] power_clocks, timeout_partner, timeout_cal, timeout_train, timeout_align;
+  logic [15:0] timeout_check, check_words;
   logic [7:0] settle_phase, settle_trim, settle_sideband;
   logic [LANES-1:0] override_phase, override_trim_even, override_trim_odd, override_pw;
   logic [LANES*6-1:0] set_phase, set_trim_even, set_trim_odd;
@@ -63,7 +64,7 @@ module farpel_logic
   logic sb_tx_oe, sb_pattern;
   logic [1:0] sb_mode;
   logic cal_start, train_start, centre, align_clear, align_search;
-  logic partner_valid, partner_was_valid, wake_restart;
+  logic partner_valid, wake_abort;
   logic check_arm, count_enable, count_clear, deskew;
   logic [3:0] cause, state;
   logic [LANES-1:0] lane_error;
@@ -87,8 +88,8 @@ module farpel_logic
   regs #(.LANES(LANES)) registers (
     .clk, .rst_n(reset_n), .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
     .restart, .clear, .pattern, .prbs_hold, .skip_cal, .skip_train,
-    .power_clocks, .timeout_cal, .timeout_train, .timeout_align, .timeout_check, .check_words,
-    .settle_phase, .settle_trim, .settle_sideband,
+    .power_clocks, .timeout_partner, .timeout_cal, .timeout_train, .timeout_align, .timeout_check,
+    .check_words, .settle_phase, .settle_trim, .settle_sideband,
     .override_phase, .override_trim_even, .override_trim_odd, .override_pw,
     .set_phase, .set_trim_even, .set_trim_odd, .set_pw,
     .done, .error, .cause, .state, .trained, .lane_error, .wake_clocks, .bits, .offsets,
@@ -96,26 +97,26 @@ module farpel_logic
   );
 
   wake_seq #(.LANES(LANES)) sequencer (
-    .clk, .rst_n(reset_n), .restart(wake_restart), .partner_valid, .skip_cal, .skip_train,
+    .clk, .rst_n(reset_n), .restart, .partner_valid, .skip_cal, .skip_train,
     .prbs_hold, .pattern,
-    .power_clocks, .timeout_cal, .timeout_train, .timeout_align, .timeout_check, .check_words,
-    .settle_sideband, .lane_ticked(ticked), .cal_done, .cal_range_error(range_error),
+    .power_clocks, .timeout_partner, .timeout_cal, .timeout_train, .timeout_align, .timeout_check,
+    .check_words, .settle_sideband, .lane_ticked(ticked), .cal_done, .cal_range_error(range_error),
     .train_done, .trained, .locked, .started, .order_error, .errors_seen,
     .rx_rst, .term_en, .cal, .sb_tx_oe, .sb_mode, .sb_pattern,
-    .cal_start, .train_start, .centre, .align_clear, .align_search,
+    .cal_start, .train_start, .centre, .abort(wake_abort), .align_clear, .align_search,
     .check_arm, .count_enable, .count_clear, .deskew, .done, .error, .cause, .state, .lane_error,
     .wake_clocks
   );
 
   offset_cal #(.LANES(LANES)) calibration (
-    .clk, .rst_n(reset_n), .start(cal_start), .abort(wake_restart), .stop(error),
+    .clk, .rst_n(reset_n), .start(cal_start), .abort(wake_abort), .stop(error),
     .settle(settle_trim),
     .words(raw_word), .trim_even(cal_trim_even), .trim_odd(cal_trim_odd), .done(cal_done),
     .range_error
   );
 
   train_search #(.LANES(LANES)) training (
-    .clk, .rst_n(reset_n), .start(train_start), .abort(wake_restart), .stop(error),
+    .clk, .rst_n(reset_n), .start(train_start), .abort(wake_abort), .stop(error),
     .settle_phase, .settle_sideband,
     .phase_ready, .word_error, .phase_target(train_phase), .pw_code(train_pw), .done(train_done),
     .trained
@@ -263,14 +264,6 @@ module farpel_logic
       tx_pw_code <= '0;
     end
   end
-
-  // Start the wake-up again when the other die goes into reset
-  always_ff @(posedge clk or negedge reset_n) begin
-    if (!reset_n) partner_was_valid <= 1'b0;
-    else partner_was_valid <= partner_valid;
-  end
-
-  assign wake_restart = restart || (partner_was_valid && !partner_valid);
 
   for (genvar l = 0; l < LANES; l++) begin : tx_lane
     prbs_gen #(.LANE(l)) generator (

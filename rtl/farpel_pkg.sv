@@ -45,12 +45,14 @@ package farpel_pkg;
   localparam logic [7:0] REG_OVERRIDE = 8'h28;
   localparam logic [7:0] REG_BITS = 8'h2C;
   localparam logic [7:0] REG_ALIGN = 8'h30;
+  localparam logic [7:0] REG_TIMEOUT_PARTNER = 8'h34;
   localparam logic [7:0] REG_CODE_SET = 8'h40;
   localparam logic [7:0] REG_CODE = 8'h60;
   localparam logic [7:0] REG_ERRORS = 8'h80;
 
   // Register defaults
   localparam logic [15:0] POWER_CLOCKS_DEFAULT = 16'd64;
+  localparam logic [15:0] TIMEOUT_PARTNER_DEFAULT = 16'd2048;
   localparam logic [15:0] TIMEOUT_CAL_DEFAULT = 16'd1024;
   localparam logic [15:0] TIMEOUT_TRAIN_DEFAULT = 16'd8192;
   localparam logic [15:0] TIMEOUT_ALIGN_DEFAULT = 16'd512;
@@ -82,6 +84,16 @@ package farpel_pkg;
   localparam logic [3:0] CAUSE_CHECK_TIMEOUT = 4'd7;
   localparam logic [3:0] CAUSE_CHECK_ORDER = 4'd8;
   localparam logic [3:0] CAUSE_CHECK_ERRORS = 4'd9;
+  localparam logic [3:0] CAUSE_PARTNER_TIMEOUT = 4'd10;
+  localparam logic [3:0] CAUSE_PARTNER_LOST = 4'd11;
+  localparam logic [3:0] CAUSE_LANE_STOPPED = 4'd12;
+
+  // Power-up and lane watch
+  // The partner's valid bit must hold for longer than the sideband latency, so that a bit
+  // still in flight from before a partner reset can't end the wait.
+  localparam int RX_RESET_CLOCKS = 8;
+  localparam int PARTNER_VALID_CLOCKS = SB_LATENCY + 8;
+  localparam int STOP_CLOCKS = 4;
 
   // Code defaults before training
   localparam logic [5:0] PHASE_DEFAULT = 6'd32;

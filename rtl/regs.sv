@@ -23,6 +23,7 @@ module regs
   output logic                 skip_cal,
   output logic                 skip_train,
   output logic [15:0]          power_clocks,
+  output logic [15:0]          timeout_partner,
   output logic [15:0]          timeout_cal,
   output logic [15:0]          timeout_train,
   output logic [15:0]          timeout_align,
@@ -91,6 +92,7 @@ module regs
                                   8'(override_phase)};
       REG_BITS: read_value = bits;
       REG_ALIGN: read_value = 32'(offsets);
+      REG_TIMEOUT_PARTNER: read_value = {16'd0, timeout_partner};
       default: begin
         mapped = 1'b0;
         if (paddr[1:0] == 2'b00 && int'(lane) < LANES) begin
@@ -137,6 +139,7 @@ module regs
       skip_cal <= 1'b0;
       skip_train <= 1'b0;
       power_clocks <= POWER_CLOCKS_DEFAULT;
+      timeout_partner <= TIMEOUT_PARTNER_DEFAULT;
       timeout_cal <= TIMEOUT_CAL_DEFAULT;
       timeout_train <= TIMEOUT_TRAIN_DEFAULT;
       timeout_align <= TIMEOUT_ALIGN_DEFAULT;
@@ -167,6 +170,7 @@ module regs
             skip_train <= pwdata[5];
           end
           REG_POWER_CLOCKS: power_clocks <= pwdata[15:0];
+          REG_TIMEOUT_PARTNER: timeout_partner <= pwdata[15:0];
           REG_TIMEOUT_CAL: timeout_cal <= pwdata[15:0];
           REG_TIMEOUT_TRAIN: timeout_train <= pwdata[15:0];
           REG_TIMEOUT_ALIGN: timeout_align <= pwdata[15:0];

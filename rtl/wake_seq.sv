@@ -14,6 +14,7 @@ module wake_seq
   input  logic              prbs_hold,
   input  logic              pattern,
   input  logic [15:0]       power_clocks,
+  input  logic [15:0]       timeout_partner,
   input  logic [15:0]       timeout_cal,
   input  logic [15:0]       timeout_train,
   input  logic [15:0]       timeout_align,
@@ -38,6 +39,7 @@ module wake_seq
   output logic              cal_start,
   output logic              train_start,
   output logic              centre,
+  output logic              abort,
   output logic              align_clear,
   output logic              align_search,
   output logic              check_arm,
@@ -52,7 +54,9 @@ module wake_seq
   output logic [31:0]       wake_clocks
 );
 
-  localparam logic [15:0] RX_RESET_CLOCKS = 16'd8;
+  localparam logic [15:0] RX_RESET_COUNT = 16'(RX_RESET_CLOCKS);
+  localparam logic [5:0] VALID_COUNT = 6'(PARTNER_VALID_CLOCKS);
+  localparam logic [2:0] STOP_COUNT = 3'(STOP_CLOCKS);
 
   typedef enum logic [1:0] {CHECK_START, CHECK_COUNT, CHECK_USER} check_step_t;
 
@@ -61,14 +65,46 @@ module wake_seq
   check_step_t check_step;
   logic [LANES-1:0] running;
   logic [15:0] count_next;
+  logic waiting;
+  logic [5:0] valid_count;
+  logic [2:0] idle [LANES];
+  logic [LANES-1:0] stopped;
+  logic lost, partner_back;
 
   assign count_next = count == 16'hFFFF ? count : count + 16'd1;
+
+  // Count the clocks since each lane's write pointer last moved
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      for (int l = 0; l < LANES; l++) idle[l] <= '0;
+    end else begin
+      for (int l = 0; l < LANES; l++)
+        if (lane_ticked[l]) idle[l] <= '0;
+        else if (idle[l] != STOP_COUNT) idle[l] <= idle[l] + 3'd1;
+    end
+  end
+
+  // Watch every lane that has run since power-up released it, in every state but error
+  always_comb begin
+    for (int l = 0; l < LANES; l++)
+      stopped[l] = running[l] && idle[l] == STOP_COUNT && state != STATE_ERROR;
+  end
+
+  // Lose the partner in every state but the wait for it and the error it timed out in
+  assign lost = !partner_valid && state != STATE_RESET && !(state == STATE_POWER && waiting)
+                && !(state == STATE_ERROR && cause == CAUSE_PARTNER_TIMEOUT);
+  assign partner_back = partner_valid && state == STATE_ERROR && cause == CAUSE_PARTNER_TIMEOUT;
+
+  // Drop calibration and training whenever the wake-up starts again
+  assign abort = restart || lost || |stopped || partner_back;
 
   // Step through the wake-up
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state <= STATE_RESET;
       count <= '0;
+      waiting <= 1'b1;
+      valid_count <= '0;
       check_count <= '0;
       check_step <= CHECK_START;
       running <= '0;
@@ -100,14 +136,16 @@ module wake_seq
       deskew <= 1'b0;
       if (state != STATE_DONE && state != STATE_ERROR && wake_clocks != '1)
         wake_clocks <= wake_clocks + 32'd1;
+      if (!partner_valid) valid_count <= '0;
+      else if (valid_count != VALID_COUNT) valid_count <= valid_count + 6'd1;
 
-      if (restart || state == STATE_RESET) begin
+      if (abort || state == STATE_RESET) begin
         // Turn the far driver off and drop the last lock and deskew
         state <= STATE_POWER;
         count <= '0;
+        waiting <= 1'b1;
+        valid_count <= '0;
         running <= '0;
-        cause <= CAUSE_NONE;
-        lane_error <= '0;
         wake_clocks <= '0;
         sb_tx_oe <= 1'b0;
         sb_mode <= MODE_PRBS;
@@ -119,17 +157,43 @@ module wake_seq
         align_search <= 1'b0;
         check_arm <= 1'b0;
         count_enable <= 1'b0;
+
+        // Name what ended the last wake-up until the partner is back
+        if (lost) begin
+          cause <= CAUSE_PARTNER_LOST;
+          lane_error <= '0;
+        end else if (|stopped) begin
+          cause <= CAUSE_LANE_STOPPED;
+          lane_error <= stopped;
+        end else begin
+          cause <= CAUSE_NONE;
+          lane_error <= '0;
+        end
       end else begin
         case (state)
 
-          // Release the dividers and wait for every lane clock and the other die
+          // Wait for the partner, then reset the dividers while its clock runs
           STATE_POWER: begin
-            if (count == RX_RESET_CLOCKS) begin
-              rx_rst <= 1'b0;
-              term_en <= 1'b1;
+            if (waiting) begin
+              if (valid_count == VALID_COUNT) begin
+                waiting <= 1'b0;
+                count <= '0;
+                cause <= CAUSE_NONE;
+                lane_error <= '0;
+              end else if (count >= timeout_partner) begin
+                count <= '0;
+                state <= STATE_ERROR;
+                cause <= CAUSE_PARTNER_TIMEOUT;
+                lane_error <= '0;
+              end
+            end else begin
+              if (count == RX_RESET_COUNT) begin
+                rx_rst <= 1'b0;
+                term_en <= 1'b1;
+              end
+              if (!rx_rst) running <= running | lane_ticked;
             end
-            if (!rx_rst) running <= running | lane_ticked;
-            if (count >= power_clocks - 16'd1 && count > RX_RESET_CLOCKS && partner_valid) begin
+            if (!waiting && count >= power_clocks - 16'd1 && count > RX_RESET_COUNT) begin
               count <= '0;
               if (&running) begin
                 centre <= 1'b1;

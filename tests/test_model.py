@@ -268,27 +268,33 @@ def test_no_event_without_the_forwarded_clock():
 def test_dividers_restart_in_drawn_states_after_the_clock_stops():
     print("a divider that lost its clock comes back in a seeded state, a reset while clocked restores its own")
     link = model.Link(synthetic_tables(), seed=4)
+    assert link.reset_clocked == [False] * 8
     word_clock(link, rx_rst=True)
     word_clock(link)
     own = list(link.start_state)
     assert own == [lane.divider_state for lane in link.lanes]
+    assert link.reset_clocked == [True] * 8
 
     # clock off, on again without a reset
     word_clock(link, ck_oe=False)
     drawn = list(link.start_state)
     assert drawn != own
     assert drawn == [int(state) for state in np.random.default_rng([4, 3]).integers(0, 8, 8)]
+    assert link.reset_clocked == [False] * 8
     word_clock(link)
     assert link.counter[0] is not None
+    assert link.reset_clocked == [False] * 8
 
     # a reset while the clock is off does not restore the state
     word_clock(link, ck_oe=False)
     word_clock(link, rx_rst=True, ck_oe=False)
     assert link.start_state != own
+    assert link.reset_clocked == [False] * 8
 
     # a reset while clocked does
     word_clock(link, rx_rst=True)
     assert link.start_state == own
+    assert link.reset_clocked == [True] * 8
 
 
 def test_lane_zero_is_the_twin_and_the_others_are_drawn():

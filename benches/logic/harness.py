@@ -114,6 +114,10 @@ class Harness:
         self.now = {}
         self.user_words = None
         self.clock_held_off = False
+        self.partner_held = False
+        self.clocked_reset = 0
+        self.reset_before = False
+        self.releases = []
         self.trace = None
         self.trace_handles = None
 
@@ -158,6 +162,11 @@ class Harness:
         self.phase_changed = None
         self.watching = True
 
+    def hold_partner(self, held):
+        """Hold the partner in reset or release it: its sideband reads zero and its ck_oe is low."""
+        self.partner_held = bool(held)
+        self.dut.partner_reset.value = int(self.partner_held)
+
     def sample(self):
         """The outputs the link and the checks need, as they stand at this edge."""
         names = ("tx_word", "tx_pw_code", "tx_oe", "ck_oe", "phase_code", "trim_even", "trim_odd",
@@ -191,6 +200,18 @@ class Harness:
                 if step == EVAL_STEP and since is not None and since < SETTLE_PHASE:
                     self.settle_faults.append((self.clock, since))
 
+            # The forwarded clock runs on the partner's ck_oe. The harness loops the logic back
+            # as its own partner, so that is the logic's own ck_oe unless the partner is held.
+            forwarded = bool(now["ck_oe"]) and not self.partner_held and not self.clock_held_off
+
+            # clocks of rx_rst with the forwarded clock running, at each release
+            if now["rx_rst"]:
+                self.clocked_reset = self.clocked_reset + 1 if forwarded else 0
+            elif self.reset_before:
+                self.releases.append((self.clock, self.clocked_reset))
+                self.clocked_reset = 0
+            self.reset_before = bool(now["rx_rst"])
+
             # hand the edge to the model
             inputs = (
                 fields(now["tx_word"], 16),
@@ -202,7 +223,7 @@ class Harness:
                 bool(now["cal"]),
                 bool(now["term_en"]),
                 bool(now["rx_rst"]),
-                bool(now["ck_oe"]) and not self.clock_held_off,
+                forwarded,
             )
             try:
                 dut.lane_events.value = self.encode(self.link.clock(*inputs))

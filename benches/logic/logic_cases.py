@@ -9,7 +9,7 @@ import cocotb
 from cocotb.triggers import FallingEdge, Timer
 
 from farpel import model, wakeup
-from harness import LANES, OUTPUTS, CaseFault, Harness, fields, tables_for, value_of
+from harness import LANES, OUTPUTS, CaseFault, Harness, fields, status_fields, tables_for, value_of
 from phase_sweep import open_points, runs, widest_interior
 from standin import CrossedLink, EyeLane, StandInLink
 
@@ -26,6 +26,15 @@ STANDIN_EYES = [(8, 26), (40, 58)]
 STANDIN_CODES = (11, 15, 19)
 PARTNER_RESET_CLOCKS = 200
 PARTNER_DONE_CLOCKS = 40
+PARTNER_LATE_CLOCKS = 200
+PARTNER_PULSE_CLOCKS = 20
+PARTNER_TIMEOUT = 100
+PARTNER_TIMEOUT_RELEASE = 300
+STOPPED_DONE_CLOCKS = 12
+LOST_DONE_CLOCKS = 40
+STALL_CLOCKS = 60
+SIDEBAND_OFF_CLOCKS = 100
+RESTART_LIMIT = 200
 TT, SS, FF = wakeup.CORNERS
 
 
@@ -642,7 +651,81 @@ async def skip_after_wakeup(dut):
     await Case(dut, "skip_after_wakeup").run(skip_after_wakeup_case)
 
 
-# partner reset after done
+# partner reset
+
+def expect_clocked_resets(case, harness, label, link=None):
+    """Every release of rx_rst after 8 clocks of it with the forwarded clock running.
+
+    With a model link every divider must also have had a clocked reset since its clock last
+    stopped.
+    """
+    needed = harness.package["RX_RESET_CLOCKS"]
+    short = [(clock, clocked) for clock, clocked in harness.releases if clocked < needed]
+    case.expect(harness.releases, f"{label}: rx_rst was never released")
+    case.expect(not short, f"{label}: rx_rst released after fewer than {needed} clocked clocks "
+                           f"(clock, clocked clocks) {short}")
+    reset = getattr(link, "reset_clocked", None)
+    if reset is not None:
+        case.expect(all(reset), f"{label}: dividers of lanes {[lane for lane, done in enumerate(reset) if not done]} "
+                                f"run without a reset while clocked")
+
+
+def release_partner_after(clocks):
+    """Release the held partner the given number of clocks after this die's reset release."""
+    def observer(harness, now):
+        released = harness.release_clock is not None
+        if released and harness.partner_held and harness.clock - harness.release_clock >= clocks:
+            harness.hold_partner(False)
+            harness.note(f"partner released {clocks} clocks after this die")
+    return observer
+
+
+async def watch_done(harness, clocks):
+    """Clocks until done falls, within the given count, or None, and the states seen."""
+    fallen, states = None, []
+    start = harness.clock
+    for _ in range(clocks):
+        await harness.edge()
+        states.append(value_of(harness.dut.core.state)[0])
+        if fallen is None and not harness.now["done"]:
+            fallen = harness.clock - start
+    return fallen, states
+
+
+async def wake_again(harness, case, label, limit=RESTART_LIMIT):
+    """Wait for the logic to leave done or error by itself, then run the wake-up to its end."""
+    for _ in range(limit):
+        if not harness.now["done"] and not harness.now["error"]:
+            break
+        await harness.edge()
+    else:
+        case.expect(False, f"{label}: the logic did not start again within {limit} clocks")
+    harness.release_clock = harness.clock
+    harness.end_clock = None
+    return await wake(harness, case, label, reset=False)
+
+
+async def waiting_status(case, harness, label, cause, lane_errors=None):
+    """STATUS while power-up waits: the cause that ended done, its lanes, no done and no error.
+
+    Without lane_errors any lane may be flagged, but at least one must be.
+    """
+    package = harness.package
+    status = status_fields(await harness.read("REG_STATUS"))
+    causes = {value: name for name, value in package.items() if name.startswith("CAUSE_")}
+    status["cause_name"] = causes.get(status["cause"], f"unknown {status['cause']}")
+    case.expect(status["state"] == package["STATE_POWER"], f"{label}: state {status['state']}, power-up expected")
+    case.expect(status["done"] == 0 and status["error"] == 0,
+                f"{label}: done {status['done']} error {status['error']} while power-up waits")
+    case.expect(status["cause"] == package[cause], f"{label}: cause {status['cause_name']}, {cause} expected")
+    if lane_errors is None:
+        case.expect(status["lane_errors"] != 0, f"{label}: no lane error bit")
+    else:
+        case.expect(status["lane_errors"] == lane_errors,
+                    f"{label}: lane error bits {status['lane_errors']:02x}, {lane_errors:02x} expected")
+    harness.note(f"{label}: power-up waits with cause {status['cause_name']}, lane errors {status['lane_errors']:02x}")
+    return status
+
 
 async def partner_reset_case(case):
     link = standin_link()
@@ -653,16 +736,8 @@ async def partner_reset_case(case):
     await harness.clocks(64)
 
     # hold the partner in reset, its sideband and forwarded clock off
-    dut = case.dut
-    dut.partner_reset.value = 1
-    harness.clock_held_off = True
-    held = harness.clock
-    states, fallen = [], None
-    for _ in range(PARTNER_RESET_CLOCKS):
-        await harness.edge()
-        states.append(value_of(dut.core.state)[0])
-        if fallen is None and not harness.now["done"]:
-            fallen = harness.clock - held
+    harness.hold_partner(True)
+    fallen, states = await watch_done(harness, PARTNER_RESET_CLOCKS)
     case.expect(fallen is not None and fallen <= PARTNER_DONE_CLOCKS,
                 f"done fell {fallen} clocks after the partner reset, {PARTNER_DONE_CLOCKS} allowed")
     waiting = states[PARTNER_DONE_CLOCKS:]
@@ -670,13 +745,13 @@ async def partner_reset_case(case):
                 f"states {sorted(set(waiting))} while the partner was in reset, power-up expected")
 
     # release it and wake up again
-    dut.partner_reset.value = 0
-    harness.clock_held_off = False
+    harness.hold_partner(False)
     harness.release_clock = harness.clock
     harness.end_clock = None
     second = await wake(harness, case, "after the partner reset", reset=False)
     expect_trained(case, second, "after the partner reset")
     offsets = expect_standin_centred(case, link.standins, second, "after the partner reset")
+    expect_clocked_resets(case, harness, "after the partner reset")
     expect_steps(case, harness)
     case.figures = {"done_fell_clocks": fallen, "second_clocks": second["clocks"], "centre_offsets": offsets}
 
@@ -684,6 +759,165 @@ async def partner_reset_case(case):
 @cocotb.test()
 async def partner_reset(dut):
     await Case(dut, "partner_reset").run(partner_reset_case)
+
+
+async def partner_late_case(case):
+    # Hold the partner in reset from before this die's release, so that its forwarded clock
+    # first runs 200 clocks later.
+    link = model_link(TT)
+    harness = await started(case.dut, link, case.name, user_seed=17)
+    harness.hold_partner(True)
+    harness.observers.append(release_partner_after(PARTNER_LATE_CLOCKS))
+    result = await wake(harness, case, "partner late")
+    expect_trained(case, result, "partner late")
+    expect_model_trims(case, harness, result, "partner late")
+    latencies = await check_user_words(case, harness, "partner late")
+    expect_clocked_resets(case, harness, "partner late", link)
+    expect_steps(case, harness)
+    case.figures = {"clocks": result["clocks"], "releases": harness.releases, "latencies": latencies,
+                    "codes": [{key: lane[key] for key in ("pw_code", "phase_code", "trim_even", "trim_odd")}
+                              for lane in result["lanes"]]}
+
+
+@cocotb.test()
+async def partner_late(dut):
+    await Case(dut, "partner_late").run(partner_late_case)
+
+
+async def partner_pulse_case(case):
+    link = model_link(TT)
+    harness = await started(case.dut, link, case.name, user_seed=19)
+    first = await wake(harness, case, "first wake-up")
+    expect_trained(case, first, "first wake-up")
+    await check_user_words(case, harness, "first wake-up")
+
+    # Pulse the partner's reset for fewer clocks than the sideband latency, so that its valid
+    # bit is still high here when the clock stops.
+    harness.hold_partner(True)
+    fallen, _ = await watch_done(harness, PARTNER_PULSE_CLOCKS)
+    harness.hold_partner(False)
+    case.expect(fallen is not None and fallen <= STOPPED_DONE_CLOCKS,
+                f"done fell {fallen} clocks after the partner's clock stopped, {STOPPED_DONE_CLOCKS} allowed")
+    status = await waiting_status(case, harness, "partner reset", "CAUSE_LANE_STOPPED")
+
+    # wake up again with the partner back
+    harness.release_clock = harness.clock
+    harness.end_clock = None
+    second = await wake(harness, case, "after the partner reset", reset=False)
+    expect_trained(case, second, "after the partner reset")
+    expect_model_trims(case, harness, second, "after the partner reset")
+    latencies = await check_user_words(case, harness, "after the partner reset")
+    expect_clocked_resets(case, harness, "after the partner reset", link)
+    expect_steps(case, harness)
+    case.figures = {"done_fell_clocks": fallen, "lane_errors": status["lane_errors"], "second_clocks": second["clocks"],
+                    "releases": harness.releases, "latencies": latencies}
+
+
+@cocotb.test()
+async def partner_reset_pulse(dut):
+    await Case(dut, "partner_reset_pulse").run(partner_pulse_case)
+
+
+async def partner_timeout_case(case):
+    link = standin_link()
+    harness = await started(case.dut, link, case.name)
+    harness.hold_partner(True)
+    result = await wake(harness, case, "partner in reset", registers=[("REG_TIMEOUT_PARTNER", PARTNER_TIMEOUT)])
+    package = harness.package
+    case.expect(result["error"] == 1 and result["done"] == 0, f"error {result['error']} done {result['done']}")
+    case.expect(result["cause"] == package["CAUSE_PARTNER_TIMEOUT"],
+                f"cause {result['cause_name']}, CAUSE_PARTNER_TIMEOUT expected")
+    case.expect(result["lane_errors"] == 0, f"lane error bits {result['lane_errors']:02x}, none expected")
+    case.expect(result["cal_error"] == 0, "the calibration error flag is set")
+    case.expect(result["clocks"] is not None and PARTNER_TIMEOUT <= result["clocks"] <= PARTNER_TIMEOUT + 8,
+                f"the error came after {result['clocks']} clocks, the time-out is {PARTNER_TIMEOUT}")
+
+    # still in error while the partner stays in reset
+    held = True
+    while harness.clock - harness.release_clock < PARTNER_TIMEOUT_RELEASE:
+        await harness.edge()
+        held = held and harness.now["error"]
+    case.expect(held, "error fell while the partner was still in reset")
+
+    # the partner's release starts the wake-up again
+    harness.hold_partner(False)
+    second = await wake_again(harness, case, "after the partner's release")
+    expect_trained(case, second, "after the partner's release")
+    offsets = expect_standin_centred(case, link.standins, second, "after the partner's release")
+    expect_clocked_resets(case, harness, "after the partner's release")
+    expect_steps(case, harness)
+    case.figures = {"cause": result["cause_name"], "error_clocks": result["clocks"],
+                    "second_clocks": second["clocks"], "centre_offsets": offsets}
+
+
+@cocotb.test()
+async def cause_partner_timeout(dut):
+    await Case(dut, "cause_partner_timeout").run(partner_timeout_case)
+
+
+async def lane_stopped_case(case):
+    link = standin_link()
+    lane = 2
+    harness = await started(case.dut, link, case.name)
+    first = await wake(harness, case, "first wake-up")
+    expect_trained(case, first, "first wake-up")
+
+    # stop one lane's word clock alone, with the partner still valid
+    link.standins[lane].stalled = True
+    stalled = harness.clock
+    fallen, _ = await watch_done(harness, STOPPED_DONE_CLOCKS)
+    case.expect(fallen is not None, f"done did not fall within {STOPPED_DONE_CLOCKS} clocks of lane {lane} stopping")
+    status = await waiting_status(case, harness, "lane stopped", "CAUSE_LANE_STOPPED", 1 << lane)
+    while harness.clock - stalled < STALL_CLOCKS:
+        await harness.edge()
+    link.standins[lane].stalled = False
+
+    # power-up runs again once the lane is back
+    harness.release_clock = harness.clock
+    harness.end_clock = None
+    second = await wake(harness, case, "after the lane stopped", reset=False)
+    expect_trained(case, second, "after the lane stopped")
+    offsets = expect_standin_centred(case, link.standins, second, "after the lane stopped")
+    expect_clocked_resets(case, harness, "after the lane stopped")
+    expect_steps(case, harness)
+    case.figures = {"done_fell_clocks": fallen, "cause": status["cause_name"], "lane_errors": status["lane_errors"],
+                    "second_clocks": second["clocks"], "centre_offsets": offsets}
+
+
+@cocotb.test()
+async def cause_lane_stopped(dut):
+    await Case(dut, "cause_lane_stopped").run(lane_stopped_case)
+
+
+async def partner_lost_case(case):
+    link = standin_link()
+    harness = await started(case.dut, link, case.name)
+    first = await wake(harness, case, "first wake-up")
+    expect_trained(case, first, "first wake-up")
+
+    # zero the sideband alone, with the forwarded clock still running
+    dut = case.dut
+    dut.partner_reset.value = 1
+    fallen, _ = await watch_done(harness, LOST_DONE_CLOCKS)
+    case.expect(fallen is not None, f"done did not fall within {LOST_DONE_CLOCKS} clocks of the valid bit's loss")
+    status = await waiting_status(case, harness, "valid lost", "CAUSE_PARTNER_LOST", 0)
+    await harness.clocks(SIDEBAND_OFF_CLOCKS)
+    dut.partner_reset.value = 0
+
+    # wake up again once the valid bit is back
+    harness.release_clock = harness.clock
+    harness.end_clock = None
+    second = await wake(harness, case, "after the valid bit returned", reset=False)
+    expect_trained(case, second, "after the valid bit returned")
+    offsets = expect_standin_centred(case, link.standins, second, "after the valid bit returned")
+    expect_steps(case, harness)
+    case.figures = {"done_fell_clocks": fallen, "cause": status["cause_name"], "second_clocks": second["clocks"],
+                    "centre_offsets": offsets}
+
+
+@cocotb.test()
+async def cause_partner_lost(dut):
+    await Case(dut, "cause_partner_lost").run(partner_lost_case)
 
 
 # second wake-up

@@ -34,6 +34,7 @@ class EyeLane:
         self.words = 0
         self.dropped = 0
         self.corrupt_every = None
+        self.stalled = False
 
     def is_open(self, pw_code, phase_code):
         return any(first <= phase_code <= last for first, last in self.eyes.get(pw_code, ()))
@@ -59,7 +60,7 @@ class EyeLane:
         if len(self.bits) > 64 * WORD:
             del self.bits[:32 * WORD]
             self.dropped += 32 * WORD
-        if rx_rst or not ck_oe:
+        if rx_rst or not ck_oe or self.stalled:
             return []
 
         # sample the bits of this word

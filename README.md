@@ -175,14 +175,15 @@ had run past its time-out there. The channel bench gives 14.26 dB of differentia
 8 GHz, -39.0 dB of far-end crosstalk and 0.39 % of peak between the transient pulse and
 the inverse FFT of the route's S21 (schematic).
 
-The logic bench (cocotb on Icarus, 26 cases against the model and stand-in lanes on the
+The logic bench (cocotb on Icarus, 31 cases against the model and stand-in lanes on the
 corner tables in tests/cases/tables) gives 0 failures, 0 listed misses and 0 unknown
-outputs after reset (`python -m farpel.logic_bench` on this tree, 1,209 CPU seconds, 333 s
-on four workers, model). Every training case checks that the trained phase lies at the
-centre of its eye, and a case reaches each cause code. Its cases are listed in
-benches/logic/README.md. A case that misses and cannot be mended at once is listed in
-signoff/pending as `logic_case:NAME` with its reason, and the bench then counts it in
-`listed_misses` instead of `failures`.
+outputs after reset (`python -m farpel.logic_bench --jobs 2` on this tree, 1,433 CPU
+seconds, 717 s on two workers, model). Every training case checks that the trained phase
+lies at the centre of its eye, a case reaches each cause code, and six cases cover the
+other die's late release, its reset or lost sideband after done, and a stopped lane
+clock. Its cases are listed in benches/logic/README.md. A case that misses and cannot be
+mended at once is listed in signoff/pending as `logic_case:NAME` with its reason, and the
+bench then counts it in `listed_misses` instead of `failures`.
 
 ### CPU time
 
@@ -237,7 +238,8 @@ every corner) and phase_step_down (19 logic bench failures).
 ## Training
 
 The lane trains itself. On every wake-up the logic in rtl/ first writes the transmitting
-die's output enable off over the sideband, releases the receive dividers, trims the 16
+die's output enable off over the sideband, waits for the other die to be out of reset,
+resets the receive dividers while its forwarded clock runs and releases them, trims the 16
 comparators of eight lanes with the calibration short on, enables the drivers, searches
 the pulse-width code and the sampling phase of every lane at once, aligns each lane's
 words on a 16-bit marker and checks PRBS7. doc/logic.md has the sequence, its time-outs

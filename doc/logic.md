@@ -30,7 +30,7 @@ Constants that a testbench needs (sideband fields, register addresses, defaults,
 | pwdata | in | 32 | APB write data |
 | prdata | out | 32 | APB read data |
 | pready, pslverr | out | 1 | APB, `pready` is always high |
-| rx_rst | out | 1 | reset of every lane's rx_clkdiv |
+| rx_rst | out | 1 | reset of every lane's rx_clkdiv, released 8 clocks after power-up has found the other die valid |
 | term_en | out | 1 | rx_term feedback on |
 | cal | out | 1 | rx_term calibration short |
 | phase_code | out | LANES × 6 | rx_sdelay code, lane l at [6l+:6] |
@@ -44,7 +44,7 @@ Constants that a testbench needs (sideband fields, register addresses, defaults,
 | tx_word | out | LANES × 16 | words to the TX serialisers, bit 0 first on the line |
 | tx_pw_code | out | LANES × 5 | tx_pwm code of each lane, from `sb_in` |
 | tx_oe | out | 1 | tx_driver output enable of the data lanes, from `sb_in` |
-| ck_oe | out | 1 | tx_driver output enable of the forwarded clock, high from the release of `rst_n` on |
+| ck_oe | out | 1 | tx_driver output enable of the forwarded clock, high from the release of `rst_n` on, so the other die's `lane_ck1` runs only while this die is out of reset |
 | done, error | out | 1 | wake-up done, wake-up failed |
 
 Every output comes from registers with an asynchronous reset or is a constant, so every output is known once `rst_n` has been asserted.
@@ -55,9 +55,11 @@ The retime buffer captures `lane_even` and `lane_odd` on the rising edge of `lan
 
 A wake-up starts when `rst_n` is released and again whenever you write 1 to the restart bit of CTRL. It runs the steps below in order. Each step has its own count in a register, and a step that fails sets `error`, the cause code and the lane error bits in STATUS. The sequence then stays in the error state until the next restart. Every wake-up first writes the other die's output enable off over the sideband, so that a retry never calibrates on live data. The forwarded clock has its own enable, `ck_oe`, which the transmitting die raises when its reset is released and which no wake-up step lowers, so every lane's rx_clkdiv and comparators are clocked through power-up and calibration. The clock's rx_term is tied on with its calibration short off in the clock receiver, so `cal` does not reach it.
 
+The two dies leave reset at their own times, and the clock that reaches `lane_ck1` comes from the other die's `ck_oe`. Power-up therefore first waits for the other die. The logic counts its own `clk`, which runs whatever the other die does, and it can't see the forwarded clock while `rx_rst` holds the dividers. It takes the valid bit of the other die's sideband as the sign that the clock runs, because the other die sets that bit on the same clock as `ck_oe`. The bit must be 1 for PARTNER_VALID_CLOCKS (40) clocks in a row, which is longer than the sideband latency, so that a bit still in flight from before a reset of the other die can't end the wait. `rx_rst` is then held for RX_RESET_CLOCKS (8) more clocks, so every rx_clkdiv stage is reset while its clock runs.
+
 | state | step | what happens | length or time-out | cause on error |
 |---|---|---|---|---|
-| 1 | power-up | `tx_oe` off and PRBS7 go out on the sideband. `rx_rst` is held for 8 clocks and then released with `term_en` on. The step ends once POWER_CLOCKS have passed and the valid bit from the other die is 1. At the end every lane's `lane_ck1` must have been seen running, and every read pointer is centred. | POWER_CLOCKS (64), then as long as the other die is in reset | 1 (a divider did not start) |
+| 1 | power-up | `tx_oe` off and PRBS7 go out on the sideband. The step waits for the other die's valid bit, holds `rx_rst` for 8 clocks after the wait and then releases it with `term_en` on. At the end every lane's `lane_ck1` must have been seen running, and every read pointer is centred. | TIMEOUT_PARTNER (2048) for the wait, then POWER_CLOCKS (64) | 10 (the other die did not become valid), 1 (a divider did not start) |
 | 2 | calibration | `cal` on, trim search and range test | TIMEOUT_CAL (1024) | 2 (out of range), 3 (time-out) |
 | 3 | driver enable | `cal` off, `tx_oe` on, PRBS7 | SETTLE sideband field (56) | none |
 | 4 | training | coarse and fine search, then the read pointers are centred again | TIMEOUT_TRAIN (8192) | 4 (a lane has no eye), 5 (time-out) |
@@ -68,13 +70,24 @@ A wake-up starts when `rst_n` is released and again whenever you write 1 to the 
 
 Skip bits in CTRL leave out calibration or training. The codes then come from the override registers or keep the values that the last calibration or training left, whatever its outcome. After a reset these are the reset values (phase 32, trims 32, pulse-width code 0). A skipped training also leaves out the second centring of the read pointers, and the trained bits of STATUS then stay clear.
 
-The other die's reset also starts a wake-up. When the valid bit that it sends on the sideband falls, the logic restarts as it does on the CTRL restart bit, so `done` falls a sideband delay and about four clocks after the other die enters reset. Power-up then waits for the valid bit to return, with no time-out, because the lane clocks come from the other die.
+A wake-up that times out waiting for the other die ends in error with cause 10. It starts again by itself once the valid bit is 1, so a die released long after its partner still brings the link up.
 
-Every wake-up start, by reset or restart, clears each lane's marker lock and deskew delay. Once a wake-up has ended in error, calibration and training stop where they are, so no code moves until the next restart.
+## Losing the other die
+
+A reset of the other die stops the forwarded clock at once, and the retime read pointers would then slip against stopped write pointers while `done` stayed high. The sequencer therefore watches two things in every state, `done` included:
+
+- the other die's valid bit, which must stay 1 from the end of the wait of power-up on;
+- each lane's synchronised write pointer, which must move at least once in every STOP_CLOCKS (4) clocks from the lane's first move after the release of `rx_rst` on.
+
+Either event ends the wake-up at once. The logic turns the far driver off, asserts `rx_rst` and returns to the wait of power-up, as it does on a restart, and STATUS shows cause 11 for the valid bit or cause 12 for a stopped pointer, with `done` and `error` both low. The lane error bits name the lanes whose pointer stopped first. The wake-up then runs again on its own once the valid bit has been 1 for 40 clocks in a row, and the cause is cleared when the wait ends. A loss of the valid bit in the error state also returns to the wait with cause 11, but the pointer watch is off in the error state.
+
+A reset of the other die is seen first as stopped pointers, about 9 clocks later on the model lanes, because its valid bit takes a sideband delay to arrive. The wait for 40 clocks of valid bit then outlasts the valid bits that were sent before the reset. Calibration and training in progress are dropped whenever the wake-up starts again.
+
+Every wake-up start, by reset, restart or the loss of the other die, clears each lane's marker lock and deskew delay. Once a wake-up has ended in error, calibration and training stop where they are, so no code moves until the next restart.
 
 The CTRL pattern bit selects PRBS7 or PRBS15 for the check. Training always uses PRBS7. With the hold bit set, the link keeps sending the selected PRBS after done instead of `tx_data`, and the checkers keep counting bits and errors.
 
-WAKE_CLOCKS counts the clocks from the start of the power-up step to done or error. With the default registers and all five fine slots in use, the step lengths given below add up to about 6,300 clocks for a wake-up of eight lanes, against the specification's limit of 10 µs.
+WAKE_CLOCKS counts the clocks from the start of the power-up step to done or error. With the default registers and all five fine slots in use, the step lengths given below add up to about 6,400 clocks for a wake-up of eight lanes after a reset of both dies, against the specification's limit of 10 µs.
 
 ## Calibration
 
@@ -121,7 +134,7 @@ The seeds are generator states with bit 0 the latest bit, as `farpel.prbs.prbs(o
 
 ## Retiming
 
-Each lane writes its interleaved words into a four-entry buffer on its own `lane_ck1`, and the logic reads every buffer on `clk`. Only the 2-bit write pointer crosses into the `clk` domain. It is Gray coded and passes through a two-flop synchroniser, so the synchronised value is always the old or the new pointer and never a mix. Centring sets the read pointer to the synchronised write pointer, which makes each read take the entry written one to three words before. That entry stays unchanged for at least one word on either side of the read, whatever the phase of `lane_ck1`, so the data words need no synchroniser of their own. This covers a lane that leads or lags `clk` by up to 418 ps and the drift of up to 1.5 UI as the phase code moves. The pointers are centred after the dividers start and again after training.
+Each lane writes its interleaved words into a four-entry buffer on its own `lane_ck1`, and the logic reads every buffer on `clk`. Only the 2-bit write pointer crosses into the `clk` domain. It is Gray coded and passes through a two-flop synchroniser, so the synchronised value is always the old or the new pointer and never a mix. Centring sets the read pointer to the synchronised write pointer, which makes each read take the entry written one to three words before. That entry stays unchanged for at least one word on either side of the read, whatever the phase of `lane_ck1`, so the data words need no synchroniser of their own. This covers a lane that leads or lags `clk` by up to 418 ps and the drift of up to 1.5 UI as the phase code moves. The pointers are centred after the dividers start and again after training. The sequencer also takes each move of the synchronised write pointer as the sign that the lane's clock runs (see Losing the other die above).
 
 The write side takes the same reset as the rest of the logic, without synchronisation to `lane_ck1`. This is harmless because `rx_rst` stops the dividers in reset and the read pointer is centred after they start.
 
@@ -131,7 +144,7 @@ The logic is timed on `clk` with a period of 1 ns. Each `lane_ck1` runs at the s
 
 ## Sideband
 
-The sideband is a parallel word of SB_WIDTH = 45 bits. `sb_out` is registered, and the transmitting side registers `sb_in` once more before use. The sender sets the valid bit from the first clock after reset. The transmitting side takes the other fields only while the valid bit is 1, and it returns to its reset state (driver off, PRBS7, code 0) while the bit is 0, so a die in reset never leaves its partner's drivers on. A fall of the valid bit restarts the receiving die's wake-up.
+The sideband is a parallel word of SB_WIDTH = 45 bits. `sb_out` is registered, and the transmitting side registers `sb_in` once more before use. The sender sets the valid bit from the first clock after reset, the same clock on which it raises `ck_oe`. The transmitting side takes the other fields only while the valid bit is 1, and it returns to its reset state (driver off, PRBS7, code 0) while the bit is 0, so a die in reset never leaves its partner's drivers on. A fall of the valid bit ends the receiving die's wake-up with cause 11.
 
 | bits | field | meaning |
 |---|---|---|
@@ -178,6 +191,7 @@ Registers are 32 bits wide at word addresses. An access to any other address set
 | | | pulse-width override enable | 31:24 | 0 | RW |
 | 0x2C | BITS | bits checked on each lane, saturating | 31:0 | 0 | R |
 | 0x30 | ALIGN | bit offset of lane l | 4l+3:4l | 0 | R |
+| 0x34 | TIMEOUT_PARTNER | clocks that power-up waits for the other die's valid bit | 15:0 | 2048 | RW |
 | 0x40 + 4l | CODE_SET | phase override value of lane l | 5:0 | 32 | RW |
 | | | even trim override value | 13:8 | 32 | RW |
 | | | odd trim override value | 21:16 | 32 | RW |
@@ -203,8 +217,11 @@ The settle counts must cover the latency from a code change to the checker. On t
 | 7 | CAUSE_CHECK_TIMEOUT | a lane saw no PRBS word within TIMEOUT_CHECK |
 | 8 | CAUSE_CHECK_ORDER | a lane's first PRBS word is not its own, so lanes are swapped |
 | 9 | CAUSE_CHECK_ERRORS | a lane had bit errors during the check |
+| 10 | CAUSE_PARTNER_TIMEOUT | the other die's valid bit did not hold for 40 clocks within TIMEOUT_PARTNER |
+| 11 | CAUSE_PARTNER_LOST | the other die's valid bit fell after the wait of power-up |
+| 12 | CAUSE_LANE_STOPPED | a running lane's synchronised write pointer did not move for 4 clocks |
 
-The lane error bits of STATUS name the lanes that caused the error. After a time-out they name every lane that had not finished the step.
+The lane error bits of STATUS name the lanes that caused the error. After a time-out they name every lane that had not finished the step. Causes 10 and 11 flag no lane. Causes 11 and 12 are shown while power-up waits for the other die, with `error` low, and every other cause comes with `error` high.
 
 ## Checking the logic
 

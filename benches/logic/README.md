@@ -1,8 +1,8 @@
 # Logic bench
 
-The logic bench runs `farpel_logic` in Icarus under cocotb and closes every loop of the wake-up around the lane model (`farpel.model.Link`). The harness `logic_harness` wraps the logic with the package sideband, a 32-stage pipeline from `sb_out` to `sb_in` that starts at zero and ignores `rst_n`. Its input `partner_reset` feeds zeros into the pipeline instead of `sb_out`, as the other die would while in reset. cocotb drives `clk` at 1 GHz and `rst_n`, and at every rising edge of `clk` it hands the transmit side (`tx_word`, `tx_pw_code`, `tx_oe`) and the receive side (`phase_code`, the trims, `cal`, `term_en`, `rx_rst`) to `Link.clock`. Each event that the model returns is scheduled in the harness with a 1 ps time step. The lane's `lane_even` and `lane_odd` change 40 ps before the event (at once when the event is nearer than that), `lane_ck1` rises at the event and falls half a word clock later, so every lane keeps its own word clock phase. An APB driver reads STATUS, CODE, ERRORS, BITS and ALIGN after each wake-up.
+The logic bench runs `farpel_logic` in Icarus under cocotb and closes every loop of the wake-up around the lane model (`farpel.model.Link`). The harness `logic_harness` wraps the logic with the package sideband, a 32-stage pipeline from `sb_out` to `sb_in` that starts at zero and ignores `rst_n`. Its input `partner_reset` feeds zeros into the pipeline instead of `sb_out`, as the other die would while in reset. cocotb drives `clk` at 1 GHz and `rst_n`, and at every rising edge of `clk` it hands the transmit side (`tx_word`, `tx_pw_code`, `tx_oe`) and the receive side (`phase_code`, the trims, `cal`, `term_en`, `rx_rst`) to `Link.clock`, together with the forwarded clock's enable. That enable is the other die's `ck_oe`. The logic is looped back as its own partner, so the harness takes its own `ck_oe` and holds it low while `Harness.hold_partner` holds the other die in reset, which also drives `partner_reset`. Model and stand-in lanes then return no word clock event, so their write pointers stop, and `rx_rst` reaches a model divider only on a word with the clock running. Each event that the model returns is scheduled in the harness with a 1 ps time step. The lane's `lane_even` and `lane_odd` change 40 ps before the event (at once when the event is nearer than that), `lane_ck1` rises at the event and falls half a word clock later, so every lane keeps its own word clock phase. An APB driver reads STATUS, CODE, ERRORS, BITS and ALIGN after each wake-up.
 
-A monitor compares every lane's `phase_code` on consecutive word clocks while `rst_n` is high, and any step of more than 4 codes fails the case. A reset moves the codes to their reset value in one step, but `rx_rst` holds the dividers at the same time, so the monitor starts again at each release. A second monitor fails the case when train_search evaluates a point less than 12 clocks (the default phase settle count) after any lane's `phase_code` last moved.
+A monitor compares every lane's `phase_code` on consecutive word clocks while `rst_n` is high, and any step of more than 4 codes fails the case. A reset moves the codes to their reset value in one step, but `rx_rst` holds the dividers at the same time, so the monitor starts again at each release. A second monitor fails the case when train_search evaluates a point less than 12 clocks (the default phase settle count) after any lane's `phase_code` last moved. A third one counts, at every release of `rx_rst`, the clocks of `rx_rst` just before it with the forwarded clock running, and the partner cases require at least RX_RESET_CLOCKS (8) of them. On model lanes they also require `Link.reset_clocked` for every lane, which says that the divider has been reset while clocked since its clock last stopped.
 
 ## Running it
 
@@ -38,12 +38,17 @@ Every case that trains checks the phase as well as the flags. A stand-in lane mu
 | cause_lane_order | eight stand-ins with the routes of lanes 2 and 3 crossed | cause 8, lanes 2 and 3 flagged, no code moves after the error, every lane trained at the centre of its run |
 | cause_check_errors | eight stand-ins, lane 5 flips one bit every four words once its checker has seen the first PRBS word | cause 9, only lane 5 flagged, no code moves after the error, every lane trained at the centre of its run |
 | skip_after_wakeup | eight stand-ins, a completed wake-up, then a restart with both skip bits and lane 0's phase overridden one code up | the first wake-up centred, the second done in fewer than 688 clocks, every code kept from the first wake-up except lane 0's phase, which takes the override |
-| partner_reset | eight stand-ins, a completed wake-up, then the other die held in reset for 200 clocks (zeros into the sideband and the forwarded clock off) and released | the first wake-up centred, `done` falls within 40 clocks, the logic stays in power-up while the other die is in reset, then wakes up again with every lane at the centre of its run |
+| partner_reset | eight stand-ins, a completed wake-up, then the other die held in reset for 200 clocks (zeros into the sideband and the forwarded clock off) and released | the first wake-up centred, `done` falls within 40 clocks, the logic stays in power-up while the other die is in reset, then wakes up again with every lane at the centre of its run and 8 clocked clocks of `rx_rst` |
+| partner_late | eight model lanes at tt, the other die held in reset until 200 clocks after this die's release | done with every lane trained, trims at the model's balance, user words intact at one latency, 8 clocked clocks of `rx_rst` before its release and every model divider reset while clocked |
+| partner_reset_pulse | eight model lanes at tt, a completed wake-up with user words checked, then the other die's reset pulsed for 20 clocks, shorter than the sideband latency | `done` falls within 12 clocks, STATUS shows cause 12 with a lane flagged and neither done nor error while power-up waits, then done again with trims at the model's balance, user words intact, 8 clocked clocks of `rx_rst` and every model divider reset while clocked |
+| cause_partner_timeout | eight stand-ins, the other die in reset from the start, TIMEOUT_PARTNER written to 100, the other die released 300 clocks after this die | error with cause 10, no lane flagged, within 108 clocks, error held while the other die stays in reset, then a wake-up that starts by itself and trains every lane at the centre of its run |
+| cause_lane_stopped | eight stand-ins, a completed wake-up, then lane 2's word clock stopped alone for 60 clocks | `done` falls within 12 clocks, STATUS shows cause 12 with only lane 2 flagged while power-up waits, then done again with every lane at the centre of its run |
+| cause_partner_lost | eight stand-ins, a completed wake-up, then zeros into the sideband for 100 clocks with the forwarded clock running | `done` falls within 40 clocks, STATUS shows cause 11 with no lane flagged while power-up waits, then done again with every lane at the centre of its run |
 | reset_after_wakeup | a completed wake-up, then `rst_n` and a second wake-up | second wake-up done, `tx_oe` low on every clock with `cal` high, trims within one code of the first wake-up and of the model's offsets, every phase centred in the sweep |
 | restart_after_wakeup | the same with the CTRL restart bit instead of `rst_n` | the same, and every lane's deskew delay and marker lock cleared four clocks after the restart |
 | reset_outputs | stand-in lanes, seven clocks in reset and 256 after release | no output bit of `farpel_logic` is x or z at any falling edge |
 
-The stand-in in standin.py has the per-lane interface of a model lane. You give it the open phase runs for each pulse-width code, and it returns the transmitted bits inside them and random bits outside. Its comparators see only their own offsets while `cal` is high or `tx_oe` is low. Set `corrupt_every` to N and it flips one bit in every Nth word. `CrossedLink` swaps the transmit words and pulse-width codes of lane pairs on their way to the lanes, as crossed package routes would.
+The stand-in in standin.py has the per-lane interface of a model lane. You give it the open phase runs for each pulse-width code, and it returns the transmitted bits inside them and random bits outside. Its comparators see only their own offsets while `cal` is high or `tx_oe` is low. Set `corrupt_every` to N and it flips one bit in every Nth word, and set `stalled` to stop its word clock. `CrossedLink` swaps the transmit words and pulse-width codes of lane pairs on their way to the lanes, as crossed package routes would.
 
 ## Wake-up runner
 
@@ -51,29 +56,34 @@ The stand-in in standin.py has the per-lane interface of a model lane. You give 
 
 ## Results
 
-The table below is from one run of `.venv/bin/python -m farpel.logic_bench` on the regenerated committed tables of all three corners, with the offset sigmas that the offset bench measured in them and offset_cal's range test at codes 0 and 63. Every figure comes from the model or the stand-ins, not from the schematic. The trained phases of the corner cases and their distances from the sweep's run centres are in doc/notes/logic-phase-centring.md.
+The table below is from one run of `.venv/bin/python -m farpel.logic_bench --jobs 2` on the committed tables of all three corners, with the offset sigmas that the offset bench measured in them and offset_cal's range test at codes 0 and 63. Every figure comes from the model or the stand-ins, not from the schematic. The trained phases of the corner cases and their distances from the sweep's run centres are in doc/notes/logic-phase-centring.md. Every wake-up now waits for 40 clocks of the other die's valid bit, so the clock counts are about 75 clocks above those of the logic before that wait after a reset of both dies, and about 40 above after a restart.
 
 | case | result | figure |
 |---|---|---|
-| train_tt | pass | training 6.312 µs, every phase within 1 code of its sweep centre |
-| train_ss | pass | training 5.564 µs, every phase within 1 code |
-| train_ff | pass | training 6.293 µs, every phase within 1.5 codes |
-| clock_off | pass | cause CAUSE_DIVIDER after 69 clocks, every lane flagged |
-| beyond_trim_high, beyond_trim_low | pass | offsets -105.0 mV and +106.0 mV against a trim range of -73.5 to +72.5 mV, cause CAUSE_CAL_RANGE and the calibration error bit after 215 clocks, only the offset lane flagged |
+| train_tt | pass | training 6.386 µs, every phase within 1 code of its sweep centre |
+| train_ss | pass | training 5.638 µs, every phase within 1 code |
+| train_ff | pass | training 6.367 µs, every phase within 1.5 codes |
+| clock_off | pass | cause CAUSE_DIVIDER after 143 clocks, every lane flagged |
+| beyond_trim_high, beyond_trim_low | pass | offsets -105.0 mV and +106.0 mV against a trim range of -73.5 to +72.5 mV, cause CAUSE_CAL_RANGE and the calibration error bit after 289 clocks, only the offset lane flagged |
 | beyond_trim_high_ff, beyond_trim_low_ff | pass | offsets -75.7 mV and +77.3 mV against -49.3 to +47.7 mV, the same cause, bit and clock count |
 | eye_split, eye_two_copies, eye_two_copies_narrow | pass | lane 3 phase 57, 43 and 45, at most 0.5 codes from the run centres |
 | word_offsets | pass | all 16 offsets |
 | skew_lead_lag | pass | leads by 414 ps and lags by 461 ps |
 | tie_wider_eye | pass | equal coarse runs at codes 11 and 19, code 19, phase 7 at the centre of the run 1 to 13 |
-| cause_cal_timeout | pass | cause 3 after 170 clocks |
-| cause_no_eye | pass | cause 4 after 5,566 clocks, lane 4 flagged |
-| train_timeout_retry | pass | cause 5 after 2,273 clocks, then done after 5,807 clocks with every lane at the centre of its run |
-| cause_align_timeout, cause_check_timeout | pass | cause 6 after 5,627 clocks and cause 7 after 5,653 clocks |
+| cause_cal_timeout | pass | cause 3 after 244 clocks |
+| cause_no_eye | pass | cause 4 after 5,640 clocks, lane 4 flagged |
+| train_timeout_retry | pass | cause 5 after 2,347 clocks, then done after 5,848 clocks with every lane at the centre of its run |
+| cause_align_timeout, cause_check_timeout | pass | cause 6 after 5,701 clocks and cause 7 after 5,727 clocks |
 | cause_lane_order | pass | cause 8, lanes 2 and 3 flagged, no code moves after the error, every lane trained at the centre of its run |
 | cause_check_errors | pass | cause 9, lane 5 flagged |
-| skip_after_wakeup | pass | done 368 clocks after the restart |
-| partner_reset | pass | `done` fell 36 clocks after the other die entered reset, then done again 5,772 clocks after its release with every lane at the centre of its run |
+| skip_after_wakeup | pass | done 409 clocks after the restart |
+| partner_reset | pass | `done` fell 9 clocks after the other die entered reset, then done again 5,876 clocks after its release with every lane at the centre of its run |
+| partner_late | pass | done 6,582 clocks after this die's release, `rx_rst` released at clock 292 after 83 clocked clocks, user words intact at a latency of 10 clocks on every lane |
+| partner_reset_pulse | pass | `done` fell 9 clocks after the clock stopped, cause 12 with lane 0 flagged, then done again after 6,384 clocks with 84 clocked clocks of `rx_rst` and user words intact |
+| cause_partner_timeout | pass | cause 10 after 106 clocks, then done 5,844 clocks after the wake-up started again by itself |
+| cause_lane_stopped | pass | `done` fell 9 clocks after lane 2 stopped, cause 12 with lane 2 flagged, then done again after 5,790 clocks |
+| cause_partner_lost | pass | `done` fell 36 clocks after the sideband was zeroed, cause 11, then done again after 5,876 clocks |
 | reset_after_wakeup, restart_after_wakeup | pass | six lanes had a deskew delay of 1 before the restart, all cleared after it |
 | reset_outputs | pass | no unknown output bit |
 
-The figures were `failures = 0`, `listed_misses = 0`, `cases = 26` and `reset_unknown_outputs = 0`. The run took 1,209 CPU seconds and 333 s on four workers, on a machine that other jobs shared. The open-loop sweeps of the model add about 12 CPU seconds each, nine of them in the whole bench.
+The figures were `failures = 0`, `listed_misses = 0`, `cases = 31` and `reset_unknown_outputs = 0`. The run took 1,433 CPU seconds and 717 s on two workers. The open-loop sweeps of the model add about 12 CPU seconds each, nine of them in the whole bench.
