@@ -311,8 +311,11 @@ carries the fix is built in this tree and which test or run covers it.
      - Puts pw_max_step and delay_max_step at risk.
      - The reference is gear and trapezoidal at 0.25 ps, agreeing first, and a setting is
        accepted only within a quarter of each row's margin at every corner.
-     - No reference was run, so no bench uses trapezoidal integration
-       (doc/notes/bench-solver-and-run-length.md).
+     - Built as a comparison (scripts/solver_study.py, doc/notes/bench-solver-and-run-length.md)
+       of the tables, a cut lane at three corners and the wire2x lane at ss. Only the
+       wire2x bench's lane runs trapezoidal at 1.5 ps. The tables failed at ff with a
+       timestep too small in rx_sdelay's decoder, and the lane's two references disagree
+       on the eye width at ff, so every other bench keeps gear at 1 ps.
    * - DR28
      - The short offset run measured each seed at one code, so the model's trim could
        never show the carry from code 31 to 32.

@@ -87,7 +87,8 @@ def run_transistor_lane(corner, workdir, table, codes):
 def run_wire2x(corner, workdir, table, codes):
     """The transistor lane and the offset copies with every wire load of rx_term and rx_cmp doubled."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        lane_run = pool.submit(lane.run_lane, corner, workdir / "lane", codes, keep_raw=False, wirescale=2)
+        lane_run = pool.submit(lane.run_lane, corner, workdir / "lane", codes, keep_raw=False, wirescale=2,
+                               solver=lane.TRAP)
         offset_run = pool.submit(offset.measure, corner, workdir / "offset", wirescale=2)
         lane_figures, _ = lane_run.result()
         offsets = offset_run.result()

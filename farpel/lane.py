@@ -20,6 +20,11 @@ PERIOD = 2 * UI
 WORD = 16 * UI
 LEVELS = ["tx.sp", "rx.sp", "clock.sp", "lane.sp"]
 CODE_NAMES = ("pw_code", "phase_code", "trim_even", "trim_odd")
+# integration method and maximum step (ps) of the lane deck
+GEAR = ("gear", 1.0)
+# Trapezoidal at 1.5 ps is used only by the wire2x bench at ss, where it lay within a quarter
+# of every row's margin of gear and trapezoidal references at 0.25 ps.
+TRAP = ("trap", 1.5)
 # PRBS15 seed of the aggressor. Only 128 bits are checked, and some PRBS15 stretches of that
 # length hold fewer than 50 edges, so the seed is one whose every 128-bit window starting
 # in its first 100 bits holds 60 to 72 edges.
@@ -154,7 +159,7 @@ class Stimulus:
         return [0.0] + [start + WORD * index for index in range(len(self.words) - 1)]
 
 
-def build_deck(header, netlist, codes, stimulus, aggressor_bits, random_start=None, wirescale=1):
+def build_deck(header, netlist, codes, stimulus, aggressor_bits, random_start=None, wirescale=1, solver=GEAR):
     vdd = "{vdd}"
     lines = [
         "farpel lane, PRBS7 through route and pads",
@@ -267,9 +272,9 @@ def build_deck(header, netlist, codes, stimulus, aggressor_bits, random_start=No
         "* run",
         "* the switched-load nodes of the delay lines float in DC, so the run starts from",
         "* zero with the supplies up and settles before the resets release",
-        ".options method=gear rshunt=1e12 klu",
+        f".options method={solver[0]} rshunt=1e12 klu",
         f".save {' '.join(saves)}",
-        f".tran 0.5p {stimulus.stop:.4e} 0 1p uic",
+        f".tran 0.5p {stimulus.stop:.4e} 0 {solver[1]:g}p uic",
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -581,7 +586,8 @@ SETTINGS = {
 }
 
 
-def run_lane(corner, workdir, codes, random_start=None, settings=None, keep_raw=True, behavioural=(), wirescale=1):
+def run_lane(corner, workdir, codes, random_start=None, settings=None, keep_raw=True, behavioural=(), wirescale=1,
+             solver=GEAR):
     settings = dict(SETTINGS, **(settings or {}))
     codes = check_codes(codes)
     workdir = Path(workdir).resolve()
@@ -602,8 +608,9 @@ def run_lane(corner, workdir, codes, random_start=None, settings=None, keep_raw=
     header = sim.header_path(corner, workdir)
     netlist = netlist_path(workdir, behavioural)
     deck = workdir / "lane.sp"
-    deck.write_text(build_deck(header, netlist, codes, stimulus, aggressor_bits, random_start, wirescale))
-    note(f"running the lane at {corner}, {settings['words']} words, codes {codes}, wire loads x{wirescale}")
+    deck.write_text(build_deck(header, netlist, codes, stimulus, aggressor_bits, random_start, wirescale, solver))
+    note(f"running the lane at {corner}, {settings['words']} words, codes {codes}, wire loads x{wirescale}, "
+         f"{solver[0]} at {solver[1]:g} ps")
     started = clock.process_time()
     log, cpu = sim.run(deck, workdir, raw="lane.raw")
     note(f"ngspice done after {cpu:.0f} CPU seconds, measuring")

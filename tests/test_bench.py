@@ -55,11 +55,12 @@ def test_every_bench_measures_its_own_tables(tmp_path, monkeypatch):
 
 
 def test_wire2x_doubles_the_wire_loads_of_both_runs(tmp_path, monkeypatch):
-    print("wire2x runs the lane and the offset copies with wirescale 2")
+    print("wire2x runs the lane and the offset copies with wirescale 2, the lane trapezoidal")
     seen = {}
 
-    def fake_lane(corner, workdir, codes, keep_raw=True, wirescale=1):
+    def fake_lane(corner, workdir, codes, keep_raw=True, wirescale=1, solver=bench.lane.GEAR):
         seen["lane"] = wirescale
+        seen["solver"] = solver
         return {"eye_height_mv": 301.5, "eye_width_ui": 0.71, "bit_errors": 0, "bits_checked": 128,
                 "cpu_seconds": 10.0}, {}
 
@@ -74,7 +75,7 @@ def test_wire2x_doubles_the_wire_loads_of_both_runs(tmp_path, monkeypatch):
     monkeypatch.setattr(bench.lane, "run_lane", fake_lane)
     monkeypatch.setattr(bench.offset, "measure", fake_offset)
     figures = bench.run_wire2x("ss_0p665v_105c", tmp_path, {}, {"pw_code": 15})
-    assert seen == {"lane": 2, "offset": 2}
+    assert seen == {"lane": 2, "offset": 2, "solver": bench.lane.TRAP}
     assert figures["eye_height_mv"] == 301.5 and figures["eye_width_ui"] == 0.71
     assert figures["offset_residual_worst_mv"] == pytest.approx(7.0)
     assert (figures["offset_trim_min"], figures["offset_trim_max"]) == (30, 33)

@@ -63,6 +63,17 @@ def test_deck_drives_the_code_bits_msb_first(tmp_path):
     assert settings["checked_words"] * 16 >= 127
 
 
+def test_deck_integrates_gear_at_1ps_unless_told():
+    print("lane deck: gear at 1 ps by default, trapezoidal at 1.5 ps when asked")
+    words = prbs.words(prbs.prbs(7, 64))
+    stimulus = lane.Stimulus(words, 40e-12, 1.1e-9, 1.6e-9, 300e-12, 5e-9)
+    aggressor = prbs.prbs(15, 80, seed=3)
+    gear = lane.build_deck("header.spice", "cells.spice", CODES, stimulus, aggressor).splitlines()
+    trap = lane.build_deck("header.spice", "cells.spice", CODES, stimulus, aggressor, solver=lane.TRAP).splitlines()
+    assert ".options method=gear rshunt=1e12 klu" in gear and ".tran 0.5p 5.0000e-09 0 1p uic" in gear
+    assert ".options method=trap rshunt=1e12 klu" in trap and ".tran 0.5p 5.0000e-09 0 1.5p uic" in trap
+
+
 # alignment
 
 def test_repeats_of_a_prbs7_window_are_one_period_apart():

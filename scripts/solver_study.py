@@ -1,0 +1,373 @@
+"""Solver settings against 0.25 ps references"""
+
+import argparse
+import concurrent.futures
+import json
+import re
+import sys
+import time as clock
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import numpy as np  # noqa: E402
+
+from farpel import bench, lane, model, sim, tables, wakeup  # noqa: E402
+
+CORNERS = ("tt_0p70v_25c", "ss_0p665v_105c", "ff_0p735v_0c")
+
+# method, and the maximum step as a bound (reference) or a factor on the deck's own step
+SETTINGS = {
+    "gear1": None,
+    "gear0.25": ("gear", "bound", 0.25e-12),
+    "trap0.25": ("trap", "bound", 0.25e-12),
+    "trap1.5": ("trap", "factor", 1.5),
+    "trap2": ("trap", "factor", 2.0),
+}
+TABLE_SETTINGS = ("gear0.25", "trap0.25", "trap1.5", "trap2")
+LANE_SETTINGS = ("gear1", "gear0.25", "trap0.25", "trap1.5", "trap2")
+
+# a cut lane: three lead words and three checked words
+LANE_CUT = {"words": 6, "checked_words": 3}
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+ACTIVE = {"setting": None}
+original_run = sim.run
+
+
+def note(text):
+    print(f"[solver] {text}", file=sys.stderr, flush=True)
+
+
+def spice_value(text):
+    found = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text.strip().lower())
+    if not found:
+        raise ValueError(f"cannot read {text!r}")
+    return float(found.group(1)) * SUFFIX.get(found.group(2), 1.0)
+
+
+def rewrite(text, setting):
+    """The deck with its integration method and maximum step replaced."""
+    method, kind, amount = setting
+    lines = text.splitlines()
+    out, has_method = [], False
+    for line in lines:
+        low = line.strip().lower()
+        if low.startswith(".options") and "method=" in low:
+            line = re.sub(r"method=\w+", f"method={method}", line, flags=re.I)
+            has_method = True
+        if low.startswith(".tran"):
+            tokens = line.split()
+            uic = [t for t in tokens[1:] if t.lower() == "uic"]
+            values = [t for t in tokens[1:] if t.lower() != "uic"]
+            tstep, tstop = spice_value(values[0]), spice_value(values[1])
+            written = spice_value(values[3]) if len(values) > 3 else min(tstep, tstop / 50)
+            maximum = min(written, amount) if kind == "bound" else written * amount
+            line = f".tran {min(tstep, maximum):.4e} {tstop:.5e} 0 {maximum:.4e} {' '.join(uic)}".rstrip()
+            if not has_method:
+                out.append(f".options method={method}")
+                has_method = True
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+# Every bench writes its deck and then calls sim.run, so the setting under test is applied
+# there, to the deck file, without a switch in the benches.
+def patched_run(deck_path, workdir, raw=None):
+    setting = SETTINGS[ACTIVE["setting"]] if ACTIVE["setting"] else None
+    if setting:
+        path = Path(deck_path)
+        path.write_text(rewrite(path.read_text(), setting))
+    return original_run(deck_path, workdir, raw=raw)
+
+
+sim.run = patched_run
+
+
+def table_job(setting, corner, name, folder):
+    ACTIVE["setting"] = setting
+    started = clock.monotonic()
+    result = tables.worker(name, corner, folder)
+    note(f"table {name} {setting} {corner} done in {clock.monotonic() - started:.0f} s wall, {result[2]} CPU s")
+    return result
+
+
+def lane_job(setting, corner, codes, folder, wirescale=1):
+    ACTIVE["setting"] = setting
+    figures, detail = lane.run_lane(corner, folder, codes, settings=LANE_CUT, keep_raw=False, wirescale=wirescale)
+    note(f"lane {setting} {corner} done, {figures['cpu_seconds']} CPU s")
+    return figures, detail
+
+
+def committed_tables(corner):
+    return json.loads((ROOT / "tests" / "cases" / "tables" / f"{corner}.json").read_text())
+
+
+def model_figures(table, folder, lane_runs):
+    """The model bench's figures from one set of tables, and its eye on each cut lane's bits."""
+    result = wakeup.run(table, folder / "wakeup", seed=bench.SEED)
+    codes = bench.lane0_codes(result)
+    figures = {
+        "training_time_us": round(result["training_time_us"], 3),
+        "lanes_trained": int(result["lanes_trained"]),
+        "timing_margin_ui": round(model.timing_margin_ui(table, codes["pw_code"]), 3),
+        "codes": codes,
+        "model_eye": {},
+    }
+    for setting, (lane_figures, detail) in lane_runs.items():
+        height, width = model.eye(
+            table, detail["sent"], lane_figures["pw_code"], first=detail["start"], count=detail["checked"],
+            aggressor_bits=detail["aggressor_bits"], aggressor_delay_s=detail["aggressor_delay_s"],
+        )
+        figures["model_eye"][setting] = {"height_mv": round(height * 1e3, 2), "width_ui": round(width, 3)}
+    return figures
+
+
+# rows read from the cut lane and the model: figure, limit kind, limit, corners it binds at
+LANE_ROWS = (
+    ("bit_errors", "max", 0, CORNERS),
+    ("eye_height_mv", "min", 50, ("ss_0p665v_105c",)),
+    ("eye_width_ui", "min", 0.5, ("ss_0p665v_105c",)),
+    ("eye_width_ui", "min", 0.6, ("tt_0p70v_25c",)),
+    ("energy_pj_per_bit", "max", 1.2, ("tt_0p70v_25c",)),
+    ("model_height_error_pct", "max", 20, CORNERS),
+    ("model_width_error_pct", "max", 20, CORNERS),
+)
+MODEL_ROWS = (
+    ("training_time_us", "max", 10, CORNERS),
+    ("lanes_trained", "min", 8, CORNERS),
+    ("timing_margin_ui", "min", 0.3, CORNERS),
+)
+CLOCK_ROWS = (
+    ("swing_pct", "min", 90, CORNERS),
+    ("duty_error_ps", "max", 3, CORNERS),
+)
+REFERENCES = ("gear0.25", "trap0.25")
+CANDIDATES = ("gear1", "trap1.5", "trap2")
+
+
+def lane_figures(report, corner, setting):
+    """The cut lane's figures at one setting, with the model error on the committed tables."""
+    figures = dict(report["lane"][corner][setting])
+    model_set = report["tables"][corner]["gear1"]
+    eye = model_set["model_eye"][setting]
+    figures["model_height_error_pct"] = abs(eye["height_mv"] - figures["eye_height_mv"]) / abs(figures["eye_height_mv"]) * 100
+    figures["model_width_error_pct"] = abs(eye["width_ui"] - figures["eye_width_ui"]) / abs(figures["eye_width_ui"]) * 100
+    return figures
+
+
+def judge(rows, figures_of, corners):
+    """Markdown rows: references, their agreement, each candidate's distance and the quarter margin."""
+    lines = []
+    verdict = {candidate: True for candidate in CANDIDATES}
+    for figure, kind, limit, binding in rows:
+        for corner in corners:
+            if corner not in binding:
+                continue
+            values = {setting: figures_of(corner, setting) for setting in REFERENCES + CANDIDATES}
+            values = {key: value.get(figure) if value else None for key, value in values.items()}
+            if None in (values[REFERENCES[0]], values[REFERENCES[1]]):
+                lines.append(f"| {figure} | {corner} | reference missing |")
+                verdict = {candidate: False for candidate in CANDIDATES}
+                continue
+            reference = values[REFERENCES[0]]
+            agreement = abs(values[REFERENCES[1]] - reference)
+            margin = reference - limit if kind == "min" else limit - reference
+            quarter = margin / 4
+            cells = [f"{values[setting]:.4g}" if values[setting] is not None else "failed" for setting in REFERENCES]
+            for candidate in CANDIDATES:
+                value = values[candidate]
+                if value is None:
+                    cells.append("failed")
+                    verdict[candidate] = False
+                    continue
+                miss = abs(value - reference)
+                good = miss <= quarter and agreement <= quarter
+                verdict[candidate] &= good
+                cells.append(f"{value:.4g} ({miss:.3g}{'' if good else ', out'})")
+            lines.append(f"| {figure} | {corner} | " + " | ".join(cells) + f" | {quarter:.3g} |")
+    return lines, verdict
+
+
+def summary(top):
+    report = json.loads((top / "report.json").read_text())
+    corners = list(report["lane"])
+    head = "| figure | corner | " + " | ".join(REFERENCES + CANDIDATES) + " | quarter margin |"
+    rule = "|" + "---|" * (len(REFERENCES) + len(CANDIDATES) + 3)
+
+    def lane_of(corner, setting):
+        return lane_figures(report, corner, setting) if setting in report["lane"][corner] else None
+
+    def model_of(corner, setting):
+        return report["tables"][corner].get(setting)
+
+    print("Cut lane, model error on the committed tables\n")
+    lines, lane_verdict = judge(LANE_ROWS, lane_of, corners)
+    print("\n".join([head, rule] + lines))
+    print("\nModel from each setting's tables\n")
+    lines, model_verdict = judge(MODEL_ROWS, model_of, corners)
+    print("\n".join([head, rule] + lines))
+    print("\nCPU seconds")
+    for corner in corners:
+        lane_cpu = {s: report["lane"][corner][s]["cpu_seconds"] for s in report["lane"][corner]}
+        table_cpu = {s: round(sum(v["cpu_seconds"].values()), 1) for s, v in report["tables"][corner].items()}
+        print(f"{corner}: lane {lane_cpu}, tables {table_cpu}")
+        codes = {s: v["codes"] for s, v in report["tables"][corner].items()}
+        print(f"{corner}: trained lane 0 codes {codes}")
+    def table_of(corner, setting):
+        if setting == "gear1":
+            return committed_tables(corner)
+        path = top / "tables" / setting / f"{corner}.json"
+        return json.loads(path.read_text()) if path.is_file() else None
+
+    def clock_of(corner, setting):
+        table = table_of(corner, setting)
+        return table["clock"] if table else None
+
+    print("\nClock path in the data state, from the tables' clock worker\n")
+    lines, clock_verdict = judge(CLOCK_ROWS, clock_of, corners)
+    print("\n".join([head, rule] + lines))
+
+    # table entries against the gear reference, largest difference
+    print("\nTable entries, largest difference from gear at 0.25 ps")
+    for corner in corners:
+        reference = table_of(corner, "gear0.25")
+        if not reference:
+            continue
+        for setting in ("trap0.25",) + CANDIDATES:
+            table = table_of(corner, setting)
+            if not table:
+                continue
+            pairs = {
+                "pwm c_s (ps)": (reference["pwm"]["c_s"], table["pwm"]["c_s"], 1e12),
+                "sdelay d_even_s (ps)": (reference["sdelay"]["d_even_s"], table["sdelay"]["d_even_s"], 1e12),
+                "sdelay d_odd_s (ps)": (reference["sdelay"]["d_odd_s"], table["sdelay"]["d_odd_s"], 1e12),
+                "cmp threshold_v (mV)": (reference["cmp"]["threshold_v"], table["cmp"]["threshold_v"], 1e3),
+                "complement pad_v (mV)": (reference["complement"]["pad_v"], table["complement"]["pad_v"], 1e3),
+                "step victim_pad_v (mV)": (reference["step"]["victim_pad_v"], table["step"]["victim_pad_v"], 1e3),
+            }
+            text = []
+            for label, (first, second, scale) in pairs.items():
+                first, second = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
+                size = min(first.size, second.size)
+                text.append(f"{label} {np.max(np.abs(first.flat[:size] - second.flat[:size])) * scale:.3g}")
+            print(f"{corner} {setting}: " + ", ".join(text))
+
+    print(f"\naccepted for the clock bench: {[c for c, ok in clock_verdict.items() if ok]}")
+    print(f"\naccepted for the lane: {[c for c, ok in lane_verdict.items() if ok]}")
+    print(f"accepted for the tables: {[c for c, ok in model_verdict.items() if ok]}")
+    if report.get("failures"):
+        print(f"failed runs: {report['failures']}")
+
+
+def wire2x_study(top, jobs):
+    """The cut lane with every wire load of rx_term and rx_cmp doubled, at ss, at every setting."""
+    corner = "ss_0p665v_105c"
+    result = wakeup.run(committed_tables(corner), top / "codes" / corner, seed=bench.SEED)
+    codes = bench.lane0_codes(result)
+    runs, failures = {}, {}
+    with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(lane_job, setting, corner, codes, top / setting, 2): setting for setting in LANE_SETTINGS}
+        for future in concurrent.futures.as_completed(futures):
+            try:
+                runs[futures[future]] = future.result()[0]
+            except Exception as error:
+                failures[futures[future]] = str(error)
+    (top / "report.json").write_text(json.dumps({"codes": codes, "lane": runs, "failures": failures}, indent=1))
+    reference = runs.get("gear0.25", {})
+    for setting, figures in runs.items():
+        note(f"{setting}: " + ", ".join(f"{key} {figures[key]} ({figures[key] - reference.get(key, float('nan')):+.4g})"
+                                         for key in ("eye_height_mv", "eye_width_ui", "bit_errors", "cpu_seconds")))
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="solver_study")
+    parser.add_argument("--dir", default=str(ROOT / "build" / "solver"))
+    parser.add_argument("--jobs", type=int, default=7)
+    parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--summary", action="store_true", help="print the comparison of a finished study")
+    parser.add_argument("--wire2x", action="store_true", help="the cut lane with doubled wire loads at ss only")
+    args = parser.parse_args(argv)
+    top = Path(args.dir).resolve()
+    if args.summary:
+        summary(top)
+        return 0
+    if args.wire2x:
+        return wire2x_study(top, args.jobs)
+    corners = args.corners.split(",")
+
+    # lane 0's codes from the committed tables, as the benches train them today
+    codes = {}
+    for corner in corners:
+        result = wakeup.run(committed_tables(corner), top / "codes" / corner, seed=bench.SEED)
+        codes[corner] = bench.lane0_codes(result)
+        note(f"{corner}: lane 0 codes {codes[corner]}")
+
+    # every run as its own job, longest first
+    jobs = []
+    for corner in corners:
+        for setting in LANE_SETTINGS:
+            weight = 3200 if setting.endswith("0.25") else 800
+            jobs.append((weight, "lane", setting, corner, None))
+        for setting in TABLE_SETTINGS:
+            for name in tables.WORKERS:
+                base = committed_tables(corner)["cpu_seconds"][name]
+                weight = base * (4 if setting.endswith("0.25") else 0.7)
+                jobs.append((weight, "table", setting, corner, name))
+    jobs.sort(key=lambda job: -job[0])
+
+    lane_runs = {corner: {} for corner in corners}
+    table_parts = {(setting, corner): {} for setting in TABLE_SETTINGS for corner in corners}
+    table_cpu = {(setting, corner): {} for setting in TABLE_SETTINGS for corner in corners}
+    with concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs) as pool:
+        futures = {}
+        for _, kind, setting, corner, name in jobs:
+            if kind == "lane":
+                folder = top / "lane" / setting / corner
+                futures[pool.submit(lane_job, setting, corner, codes[corner], folder)] = (kind, setting, corner, name)
+            else:
+                folder = top / "tables" / setting / corner / name
+                futures[pool.submit(table_job, setting, corner, name, folder)] = (kind, setting, corner, name)
+        failures = {}
+        for future in concurrent.futures.as_completed(futures):
+            kind, setting, corner, name = futures[future]
+            try:
+                outcome = future.result()
+            except Exception as error:
+                failures[f"{kind} {setting} {corner} {name or ''}".strip()] = str(error)
+                note(f"{kind} {setting} {corner} {name or ''} failed: {error}")
+                continue
+            if kind == "lane":
+                lane_runs[corner][setting] = outcome
+            else:
+                worker_name, result, cpu = outcome
+                table_parts[(setting, corner)][worker_name] = result
+                table_cpu[(setting, corner)][worker_name] = cpu
+
+    # the model's figures from each set of tables
+    report = {"codes": codes, "failures": failures, "lane": {}, "tables": {}}
+    for corner in corners:
+        report["lane"][corner] = {setting: figures for setting, (figures, _) in lane_runs[corner].items()}
+        sets = {"gear1": committed_tables(corner)}
+        for setting in TABLE_SETTINGS:
+            if len(table_parts[(setting, corner)]) < len(tables.WORKERS):
+                continue
+            parts, cpu = table_parts[(setting, corner)], table_cpu[(setting, corner)]
+            sets[setting] = tables.resample_steps(tables.assemble(corner, parts, cpu))
+            (top / "tables" / setting / f"{corner}.json").write_text(json.dumps(sets[setting]))
+        report["tables"][corner] = {}
+        for setting, table in sets.items():
+            figures = model_figures(table, top / "model" / setting / corner, lane_runs[corner])
+            figures["cpu_seconds"] = table["cpu_seconds"]
+            report["tables"][corner][setting] = figures
+            note(f"{corner} {setting}: {figures['lanes_trained']} lanes, {figures['training_time_us']} us, "
+                 f"margin {figures['timing_margin_ui']} UI, codes {figures['codes']}")
+    (top / "report.json").write_text(json.dumps(report, indent=1, default=str))
+    note(f"report in {top / 'report.json'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -25,14 +25,115 @@ The KLU figures are the clock bench's printed ones (four digits). The decks that
 operating point first (the offset decks, the tables' step, source, rx_term, threshold,
 aperture and mismatch decks) keep Sparse, because KLU was not compared on them.
 
-## Trapezoidal integration not adopted
+## Trapezoidal integration compared and not adopted
 
-Trapezoidal integration at a 1.5 ps maximum step takes fewer Newton iterations than gear
-at 1 ps, but it can be accepted for a bench only against a reference of gear and
-trapezoidal at 0.25 ps that first agree with each other, at all three corners, with each
-row's figure within a quarter of that row's margin. Those references cost about four
-times a normal run each (about 5,400 CPU seconds for one transistor lane), and they were
-not run. Every bench therefore keeps gear at a 1 ps maximum step.
+Trapezoidal integration at 1.5 or 2 times a deck's own maximum step was compared with
+gear at its 1 ps step, against references of gear and of trapezoidal integration at a
+0.25 ps maximum step, at the three corners (schematic, `scripts/solver_study.py`, whose
+`--summary` prints the tables below from its report). The comparison covered the cut
+transistor lane and every table worker, and through the tables the model bench's figures
+and the clock bench's. A setting could be accepted for a bench only where the two
+references agree and each figure that the bench's rows read lies within a quarter of the
+row's margin of them. No setting passed, so every bench keeps gear at its written step with
+KLU where it had it.
+
+### Tables
+
+Every worker of the tables ran at each setting as its own job, and the model's wake-up
+(this tree's logic, seed 1) and timing margin were taken from each set.
+
+| corner | figure | gear 0.25 ps | trap 0.25 ps | gear 1 ps | trap 1.5 ps | trap 2 ps |
+|---|---|---|---|---|---|---|
+| tt | training time | 6.383 us | 6.383 us | 6.386 us | 6.380 us | 6.386 us |
+| tt | timing margin | 0.628 UI | 0.628 UI | 0.620 UI | 0.624 UI | 0.616 UI |
+| tt | lane 0 codes (pulse width / phase) | 15 / 41 | 15 / 41 | 15 / 41 | 15 / 41 | 15 / 41 |
+| tt | clock swing, duty error | 102.46 %, 0.747 ps | 102.48 %, 0.747 ps | 102.18 %, 0.712 ps | 102.14 %, 0.701 ps | 101.96 %, 0.678 ps |
+| tt | CPU seconds of the tables | 2,905 | 2,886 | 972 | 512 | 408 |
+| ss | training time | 5.638 us | failed | 5.638 us | 5.638 us | 5.882 us |
+| ss | timing margin | 0.468 UI | failed | 0.480 UI | 0.476 UI | 0.480 UI |
+| ss | lane 0 codes | 15 / 11 | failed | 15 / 10 | 15 / 10 | 15 / 10 |
+| ss | clock swing, duty error | 97.72 %, 0.237 ps | failed | 97.55 %, 0.245 ps | 97.55 %, 0.230 ps | 97.41 %, 0.273 ps |
+| ss | CPU seconds of the tables | 2,868 | | 917 | 529 | 432 |
+| ff | training time | 6.367 us | 6.367 us | 6.367 us | failed | failed |
+| ff | timing margin | 0.732 UI | 0.732 UI | 0.684 UI | failed | failed |
+| ff | lane 0 codes | 19 / 37 | 19 / 37 | 23 / 35 | failed | failed |
+| ff | clock swing, duty error | 103.42 %, 1.009 ps | 103.46 %, 1.012 ps | 103.08 %, 0.958 ps | failed | failed |
+| ff | CPU seconds of the tables | 2,615 | 2,834 | 982 | | |
+
+Every set trained 8 lanes. Three runs failed:
+
+- At ff the sdelay worker's probe run stopped with "timestep too small" on an output of
+  rx_sdelay's segment decoder (xdly.hi1b, a NOR output, at 1.5 times the step, and
+  xdly.hi3b, a NAND output, at twice it). These nodes drive the enables of the segment
+  switches on the line. ngspice cut its step to about 2e-24 s there, and the cause was not
+  traced further, so the tables cannot be made with trapezoidal integration as the decks
+  stand.
+- At ss the trapezoidal reference's mismatch run read one comparator's decision away from
+  its rail (seed 11, code 32), so that reference has no tables at ss.
+
+Trapezoidal integration at 1.5 times the step took 44 to 53 % off the complement, sdelay,
+clock and mismatch workers, far more than the 28 % fewer Newton iterations measured on a
+cut of the lane. Against the gear reference, gear at 1 ps misses the sdelay worker's
+delays by up to 2.2 to 2.7 ps, the pulse widths by 0.25 to 0.41 ps and the complement pad
+waveforms by up to 5 mV, and trapezoidal at 1.5 times the step misses them by 1.1 to 1.6 ps,
+0.11 to 0.31 ps and 4.4 mV. The two references agree within 0.19 ps, 0.024 ps and 0.44 mV.
+At ff the gear tables train lane 0 at pulse-width code 23 where both references train it
+at 19, and give 0.048 UI less timing margin.
+
+### Transistor lane
+
+The lane ran cut to six words, three ahead of three checked words (48 bits), at lane 0's
+codes trained on the committed tables. The model error is taken on the same bits with the
+committed tables, so that it moves with the transistor eye alone.
+
+| corner | figure | gear 0.25 ps | trap 0.25 ps | gear 1 ps | trap 1.5 ps | trap 2 ps |
+|---|---|---|---|---|---|---|
+| tt | eye height, width | 571.21 mV, 0.793 UI | 571.71 mV, 0.793 UI | 562.38 mV, 0.785 UI | 564.46 mV, 0.789 UI | 562.16 mV, 0.785 UI |
+| tt | energy per bit | 0.4099 pJ | 0.4099 pJ | 0.4096 pJ | 0.4097 pJ | 0.4097 pJ |
+| tt | model height, width error | 20.54 %, 9.08 % | 20.44 %, 9.08 % | 22.42 %, 10.19 % | 21.97 %, 9.63 % | 22.47 %, 10.19 % |
+| tt | CPU seconds | 1,996 | 1,989 | 762 | 539 | 470 |
+| ss | eye height, width | 394.76 mV, 0.797 UI | 395.34 mV, 0.797 UI | 384.63 mV, 0.789 UI | 388.56 mV, 0.793 UI | 383.91 mV, 0.789 UI |
+| ss | model height, width error | 1.06 %, 8.03 % | 0.91 %, 8.03 % | 3.65 %, 7.10 % | 2.63 %, 7.57 % | 3.83 %, 7.10 % |
+| ss | CPU seconds | 1,946 | 1,874 | 769 | 566 | 484 |
+| ff | eye height, width | 651.05 mV, 0.940 UI | 650.34 mV, 0.896 UI | 661.32 mV, 0.936 UI | 660.89 mV, 0.944 UI | 667.71 mV, 0.944 UI |
+| ff | model height, width error | 3.97 %, 4.68 % | 4.10 %, 0.00 % | 2.21 %, 4.27 % | 2.27 %, 5.08 % | 1.18 %, 5.08 % |
+| ff | CPU seconds | 2,045 | 2,025 | 830 | 624 | 545 |
+
+Every run had 0 errors in 48 bits. At tt and ss trapezoidal integration at 1.5 times the
+step lies closer to the references than gear at 1 ps on every figure, for 27 to 30 % less
+CPU. At ff the two references disagree by 0.044 UI on the eye width and by 4.7 % on the
+model's width error, more than a quarter of that row's margin (3.8 % on the cut). The eye's start moved
+between them, as the aggressor edges counted in the checked bits show (25 against 24). The lane
+bench's rows read that width at ff, so no setting can be accepted for the lane bench from
+these references. On the cut the model's height error at tt is above 20 % at every setting
+(9.15 % over the full lane's 128 bits in the sign-off run of aa368b7), so the cut gives no margin for that row there.
+
+### The wire2x lane
+
+The wire2x bench runs at ss alone, so its rows are judged there. The same cut lane with
+every wire load of rx_term and rx_cmp doubled (`scripts/solver_study.py --wire2x`, lane 0's
+codes 15 / 10 / 31 / 31) gave:
+
+| figure | gear 0.25 ps | trap 0.25 ps | gear 1 ps | trap 1.5 ps | trap 2 ps | quarter margin |
+|---|---|---|---|---|---|---|
+| eye height | 392.48 mV | 393.08 mV | 382.49 mV | 386.30 mV | 381.94 mV | 81 mV |
+| eye width | 0.797 UI | 0.797 UI | 0.789 UI | 0.789 UI | 0.789 UI | 0.071 UI |
+| bit errors in 48 bits | 0 | 0 | 0 | 0 | 0 | |
+| CPU seconds | 1,811 | 1,803 | 690 | 543 | 446 | |
+
+The references agree within 0.6 mV, and trapezoidal at 1.5 ps lies 6.2 mV and 0.008 UI
+from them, inside a quarter of each row's margin (from 375.66 mV and 0.785 UI in the
+sign-off run of aa368b7). The wire2x bench's transistor lane therefore runs trapezoidal at
+1.5 ps (farpel/lane.py, TRAP). Its tables and offset seeds keep their own settings.
+
+### What a further attempt needs
+
+The sdelay worker needs its failure at ff traced, or gear kept for that worker alone,
+before any table set can run trapezoidal at ff. The lane's eye width
+at ff needs a reference that agrees with itself, for example the full 11-word lane, whose
+wider span holds the same opening at both references. The tables' own integration error
+(up to 2.7 ps on the sdelay delays at gear 1 ps) is larger than the references' spread, so
+a finer gear step for the sdelay worker is worth weighing against its cost.
 
 ## Clock path run length
 
