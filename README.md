@@ -40,12 +40,12 @@ The lane bench measures the blocks, trains eight lanes with the logic on the mod
 runs the whole transistor lane with PRBS7 and the aggressor switching at lane 0's codes.
 The model bench measures the same blocks in its own folder and runs the same wake-up. The
 figures below are those that the lane and model benches printed in the sign-off run of
-aa368b7 (`.ci/run` on a clean clone, described under CPU time below).
+a20981b (`.ci/run` on a clean clone, described under CPU time below).
 
 | figure | source | tt_0p70v_25c | ss_0p665v_105c | ff_0p735v_0c | limit |
 |---|---|---|---|---|---|
 | lanes trained | model | 8 | 8 | 8 | 8 |
-| training time | model | 6.312 us | 5.564 us | 6.293 us | at most 10 us |
+| training time | model | 6.386 us | 5.638 us | 6.367 us | at most 10 us |
 | timing margin at 1e-12, an estimate with 1 mV rms noise and 1 ps rms jitter | model | 0.62 UI | 0.48 UI | 0.684 UI | at least 0.3 UI (stretch) |
 | lane 0 pulse-width / phase code | model | 15 / 41 | 15 / 10 | 23 / 35 | |
 | lane 0 trims, even / odd | model | 31 / 31 | 31 / 31 | 31 / 31 | |
@@ -85,8 +85,8 @@ at the comparator input. The threshold sigma of one fin is measured too: the ben
 seed 1's drawn devices as written, sweeps each against its matched twin at 100 nA a fin
 and divides each threshold shift by its standard draw over the root of its fins
 (doc/notes/offset-sigma-measured.md). The worst residuals and trims below are from the
-offset bench of the sign-off run of aa368b7, which gave the same figures as the runs of
-07f2975 and 5cdf55d, with no comparator flagged by the range test and no search
+offset bench of the sign-off run of a20981b, which gave the same figures as the runs of
+aa368b7, 07f2975 and 5cdf55d, with no comparator flagged by the range test and no search
 saturated. The model's sigmas come
 from the short mismatch run of its own tables (`python -m farpel.mismatch`, 20 seeds at
 codes 31 and 32).
@@ -119,19 +119,25 @@ the limit (schematic, 52 CPU seconds).
 No analog block is drawn on ASAP7, so the wire-load check stands in for layout. The wire2x
 bench (`make wire2x`) sets `wirescale=2`, which doubles the 0.15 fF load of every net of
 rx_term and rx_cmp, and runs at ss_0p665v_105c both the transistor lane at the codes that
-the logic trains on the model there and the 20 offset seeds. The figures are from the
-lane, offset and wire2x benches of the sign-off run of aa368b7 (schematic).
+the logic trains on the model there and the 20 offset seeds. Its transistor lane runs
+trapezoidal integration at a 1.5 ps maximum step, the one setting that the solver comparison
+accepted (doc/notes/bench-solver-and-run-length.md), while the lane bench keeps gear at 1 ps.
+The figures are from the lane, offset and wire2x benches of the sign-off run of a20981b
+(schematic).
 
 | figure at ss_0p665v_105c | single wire loads | doubled wire loads | limit |
 |---|---|---|---|
 | bit errors in 128 PRBS7 bits | 0 | 0 | 0 |
-| eye height at the comparator input | 377.87 mV | 375.66 mV | at least 50 mV (stretch for wire2x) |
+| eye height at the comparator input | 377.87 mV | 379.48 mV | at least 50 mV (stretch for wire2x) |
 | eye width at the comparator input | 0.785 UI | 0.785 UI | at least 0.5 UI (stretch for wire2x) |
 | worst offset residual after trim, 20 seeds | 10.943 mV | 11.956 mV | at most 12 mV (stretch for wire2x) |
 | final trims | 26 to 34 | 26 to 34 | |
 
-Doubling the loads takes 2.2 mV from the eye height and leaves the width unchanged, so the
-eye margins hardly move. The offset margin does move: the worst residual grows by 1.0 mV and
+With gear at 1 ps for both, doubling the loads took 2.2 mV from the eye height (375.66 mV
+in the sign-off run of aa368b7) and left the width unchanged, so the eye margins hardly
+move. The trapezoidal setting reads 3.8 mV higher than that run, as it did on the cut lane
+of the solver comparison, where it lay 6.2 mV below the 0.25 ps references and gear at 1 ps
+10.0 mV below them. The offset margin does move: the worst residual grows by 1.0 mV and
 comes within 0.05 mV of the limit. In the earlier runs of 07f2975, whose figures were the
 same, the worst seed was the same in both (seed 12, even comparator, trim 31, the carry
 case above), its threshold at code 31 moving from -16.6 to -17.6 mV with the doubled loads
@@ -177,8 +183,8 @@ the inverse FFT of the route's S21 (schematic).
 
 The logic bench (cocotb on Icarus, 31 cases against the model and stand-in lanes on the
 corner tables in tests/cases/tables) gives 0 failures, 0 listed misses and 0 unknown
-outputs after reset (`python -m farpel.logic_bench --jobs 2` on this tree, 1,433 CPU
-seconds, 717 s on two workers, model). Every training case checks that the trained phase
+outputs after reset (the logic bench of the sign-off run of a20981b, 1,642 CPU seconds,
+581 s on four workers, model). Every training case checks that the trained phase
 lies at the centre of its eye, a case reaches each cause code, and six cases cover the
 other die's late release, its reset or lost sideband after done, and a stopped lane
 clock. Its cases are listed in benches/logic/README.md. A case that misses and cannot be
@@ -189,51 +195,58 @@ bench then counts it in `listed_misses` instead of `failures`.
 
 Every bench measures what it needs in its own run folder: no bench reads a table, an
 offset result or a clock measurement that another bench or an earlier run wrote. The CPU
-seconds below are those that each bench printed in the sign-off run of aa368b7 (`.ci/run`
+seconds below are those that each bench printed in the sign-off run of a20981b (`.ci/run`
 on a clean clone with an empty HOME, 8 cores, nothing else running), as tt / ss / ff. The
-machine ran more processes than cores for most of the run, so these figures are 10 to 25 %
-above the same runs alone (the lane bench at tt printed 969 CPU seconds of tables and
-1,359 of transistor lane when run by itself, against 1,144 and 1,395 here).
+machine ran more processes than cores for most of the run, so these figures lie above the
+same runs alone. They also lie 17 to 32 % below those of the sign-off run of aa368b7 for the
+same decks (the transistor lane at tt printed 1,164 CPU seconds here and 1,395 there), and
+no run separated why.
 
 | bench | CPU seconds a corner | budget a corner |
 |---|---|---|
-| lane: tables, wake-up on the model and the transistor lane of 11 words | 2,632 / 2,528 / 2,704 | 1,700 |
-| of which the tables | 1,144 / 1,099 / 1,175 | |
-| of which the complement run, sdelay at twelve codes and the clock path | 338 + 305 + 142 / 312 + 304 + 125 / 349 + 309 + 147 | |
-| of which the short mismatch run for the model's offsets | 129 / 126 / 133 | 150 |
-| of which the wake-up on the model | 90 / 68 / 93 | 70 |
-| of which the transistor lane | 1,395 / 1,358 / 1,433 | 880 |
-| model: tables and wake-up | 1,241 / 1,159 / 1,322 | 800 |
-| offset, 20 seeds trimmed on transistors and the one-fin sigma | 830 / 968 / 889 | 550 |
-| pwm | 626 / 604 / 689 | |
-| sdelay, 64 codes | 999 / 1,025 / 1,026 | |
-| clock, data and calibration states | 297 / 270 / 317 | |
-| channel (ngspice analysis time of the deck) | 6 at tt | |
-| pwm, sdelay, clock and channel together | 1,928 / 1,899 / 2,038 | 1,050 |
-| wire2x at ss: tables, wake-up, lane and 20 offset seeds with doubled wire loads | 3,271 (lane 1,251, offset seeds 823) | 2,200 |
-| logic, once (26 cases on four Icarus workers) | 1,467 | 950 |
+| lane: tables, wake-up on the model and the transistor lane of 11 words | 2,003 / 1,934 / 2,079 | 1,700 |
+| of which the tables | 784 / 753 / 805 | |
+| of which the complement run, sdelay at twelve codes and the clock path | 233 + 218 + 97 / 221 + 212 + 84 / 245 + 219 + 100 | |
+| of which the short mismatch run for the model's offsets | 86 / 84 / 88 | 150 |
+| of which the wake-up on the model | 52 / 48 / 57 | 70 |
+| of which the transistor lane | 1,164 / 1,131 / 1,214 | 880 |
+| model: tables and wake-up | 857 / 811 / 877 | 800 |
+| offset, 20 seeds trimmed on transistors and the one-fin sigma | 580 / 667 / 622 | 550 |
+| pwm | 440 / 420 / 445 | |
+| sdelay, 64 codes | 676 / 696 / 728 | |
+| clock, data and calibration states | 207 / 183 / 253 | |
+| channel (ngspice analysis time of the deck) | 5 at tt | |
+| pwm, sdelay, clock and channel together | 1,328 / 1,299 / 1,426 | 1,050 |
+| wire2x at ss: tables, wake-up, lane and 20 offset seeds with doubled wire loads | 2,660 (lane 794, trapezoidal at 1.5 ps, offset seeds 780) | 2,200 |
+| logic, once (31 cases on four Icarus workers) | 1,642 | 950 |
 
-The specification check took 4,052 s of wall time for about 24,900 CPU seconds, and the
-three planted faults 1,325 s for about 7,800 (the model bench three times, the pwm bench
-three times and the logic bench once). `.ci/run` took 92 minutes. Every bench is above its
-share of the budget of the architecture, because the transient decks keep gear at a 1 ps
-maximum step: no trapezoidal setting was accepted, since the references at 0.25 ps that
-it needs were not run (doc/notes/bench-solver-and-run-length.md). KLU, the short mismatch
-run in place of the 20-seed trim search in every table and the shorter clock run are in.
+The specification check took 2,857 s of wall time for about 18,800 CPU seconds, and the
+three planted faults 1,177 s for about 7,600 (the model bench three times, the pwm bench
+three times and the logic bench once). `.ci/run` took 68 minutes. Only the wire2x bench's
+transistor lane runs trapezoidal integration. The comparison against gear and trapezoidal
+references at 0.25 ps (doc/notes/bench-solver-and-run-length.md) accepted no setting for
+the other benches: the tables failed at ff with trapezoidal integration, and the lane's two
+references disagree on its eye width at ff. KLU, the short mismatch run in place of the
+20-seed trim search in every table and the shorter clock run are in.
 
 In this run signoff started eight jobs at once and took the others, as jobs ended, in the
 order in which their benches' first rows stand in the locked limits (the start times of
-the run folders show it). The wire2x bench, whose rows come late, started 37 minutes into
-the run and ran its transistor lane for most of its 30 minutes nearly alone. The run fits 120 minutes on 8
-cores. It is above the 50 minutes that the CPU budget aims at and the specification's 30,
-and it would not fit 120 minutes on 2 cores (signoff/pending, ci_time).
+the run folders show it). The wire2x bench started 27 minutes into the run and ended it,
+22 minutes later. The run fits 120 minutes on 8 cores. It is above the 50 minutes that the
+CPU budget aims at and the specification's 30, and its 26,500 CPU seconds would not fit
+120 minutes on 2 cores (signoff/pending, ci_time).
 
-The sign-off run of aa368b7 ended `SIGNOFF OPEN farpel (not signed off): 2 passed; open:
+The sign-off run of a20981b ended `SIGNOFF OPEN farpel (not signed off): 2 passed; open:
 spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, exit 0. The
 specification check passed 29 of 37 items, and the 8 it failed are the margin-scan and
 flow rows of the pending list. All three planted faults were caught: term_outputs_swapped
-(lanes_trained 0 at every corner), pwm_code_bits_swapped (one pulse-width reversal at
-every corner) and phase_step_down (19 logic bench failures).
+(lanes_trained 0 at tt and ss), pwm_code_bits_swapped (one pulse-width reversal at every
+corner) and phase_step_down (24 logic bench failures). At ff the model with rx_term's
+outputs swapped still trained 8 lanes, every one at pulse-width code 31 with 0 PRBS errors
+and 0.072 UI of timing margin. A wake-up on that run's ff tables with the logic of dd0c03d
+trained the same 8 lanes, so the logic's changes since did not cause it. The run of
+aa368b7 was recorded with 0 lanes at every corner, and its logs were not kept. This is open
+in signoff/pending (term_fault_ff).
 
 ## Training
 

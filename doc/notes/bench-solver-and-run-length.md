@@ -130,8 +130,13 @@ sign-off run of aa368b7). The wire2x bench's transistor lane therefore runs trap
 
 The sdelay worker needs its failure at ff traced, or gear kept for that worker alone,
 before any table set can run trapezoidal at ff. The lane's eye width
-at ff needs a reference that agrees with itself, for example the full 11-word lane, whose
-wider span holds the same opening at both references. The tables' own integration error
+at ff needs references that agree with each other. eye.best_eye folds the waveform at the
+alignment, searched in 0.5 ps steps, that gives the largest height, and counts the open
+phases at that alignment alone. With a 0.94 UI eye the height hardly changes over a few
+picoseconds of alignment, so a small change of the waveform can move the chosen alignment
+and take part of the opening out of the folded UI. That reading of the code was not
+checked by a run. A width taken over the opening itself, independent of the alignment
+that maximises height, would remove it. The tables' own integration error
 (up to 2.7 ps on the sdelay delays at gear 1 ps) is larger than the references' spread, so
 a finer gear step for the sdelay worker is worth weighing against its cost.
 
