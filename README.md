@@ -244,9 +244,13 @@ flow rows of the pending list. All three planted faults were caught: term_output
 corner) and phase_step_down (24 logic bench failures). At ff the model with rx_term's
 outputs swapped still trained 8 lanes, every one at pulse-width code 31 with 0 PRBS errors
 and 0.072 UI of timing margin. A wake-up on that run's ff tables with the logic of dd0c03d
-trained the same 8 lanes, so the logic's changes since did not cause it. The run of
-aa368b7 was recorded with 0 lanes at every corner, and its logs were not kept. This is open
-in signoff/pending (term_fault_ff).
+trained the same 8 lanes, so the logic's changes since did not cause it. With those tables
+the model's eye of PRBS7 is closed at codes 15 and 23 and open at code 31 (96.8 mV and
+0.247 UI at ff, 29.1 mV and 0.104 UI at tt, `model.eye` over 254 bits), so at the longest
+complement the inverted lane still carries the data in part of the UI, and the logic trains
+there. At tt four lanes found that eye and the wake-up ended in the no-eye cause. The run of
+aa368b7 was recorded with 0 lanes at every corner, and its logs were not kept. The fault is
+therefore caught at tt and ss only (signoff/pending, term_fault_ff).
 
 ## Training
 
