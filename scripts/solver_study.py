@@ -282,6 +282,53 @@ def wire2x_study(top, jobs):
     return 0
 
 
+def mixed_study(top, jobs):
+    """The model's figures from tables with every worker but sdelay trapezoidal at 1.5 times its step.
+
+    The sdelay worker failed at ff with trapezoidal integration, so its gear result from the
+    committed tables takes its place. At ss the trapezoidal reference has no tables, because
+    its mismatch run failed, so the gear reference stands alone there.
+    """
+    names = [name for name in tables.WORKERS if name != "sdelay"]
+    parts = {corner: {} for corner in CORNERS}
+    cpu = {corner: {} for corner in CORNERS}
+    with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(table_job, "trap1.5", corner, name, top / "mixed" / corner / name): (corner, name)
+                   for corner in CORNERS for name in names}
+        for future in concurrent.futures.as_completed(futures):
+            corner, _ = futures[future]
+            name, result, seconds = future.result()
+            parts[corner][name] = result
+            cpu[corner][name] = seconds
+    report = {}
+    for corner in CORNERS:
+        committed = committed_tables(corner)
+        parts[corner]["sdelay"] = committed["sdelay"]
+        cpu[corner]["sdelay"] = committed["cpu_seconds"]["sdelay"]
+        sets = {"mixed": tables.resample_steps(tables.assemble(corner, parts[corner], cpu[corner])), "gear1": committed}
+        for setting in REFERENCES:
+            path = top / "tables" / setting / f"{corner}.json"
+            if path.is_file():
+                sets[setting] = json.loads(path.read_text())
+        if "trap0.25" not in sets:
+            note(f"{corner}: no trapezoidal reference tables")
+        report[corner] = {}
+        for setting, table in sets.items():
+            result = wakeup.run(table, top / "mixed-model" / setting / corner, seed=bench.SEED)
+            codes = bench.lane0_codes(result)
+            report[corner][setting] = {
+                "training_time_us": round(result["training_time_us"], 3),
+                "lanes_trained": int(result["lanes_trained"]),
+                "timing_margin_ui": round(model.timing_margin_ui(table, codes["pw_code"]), 3),
+                "codes": codes,
+                "clock": {key: table["clock"][key] for key in ("swing_pct", "duty_error_ps")},
+                "cpu_seconds": round(sum(table["cpu_seconds"].values()), 1),
+            }
+            note(f"{corner} {setting}: {report[corner][setting]}")
+    (top / "mixed.json").write_text(json.dumps(report, indent=1))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="solver_study")
     parser.add_argument("--dir", default=str(ROOT / "build" / "solver"))
@@ -289,6 +336,8 @@ def main(argv=None):
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--summary", action="store_true", help="print the comparison of a finished study")
     parser.add_argument("--wire2x", action="store_true", help="the cut lane with doubled wire loads at ss only")
+    parser.add_argument("--mixed", action="store_true",
+                        help="tables trapezoidal at 1.5 times the step but the sdelay worker gear, after a study")
     args = parser.parse_args(argv)
     top = Path(args.dir).resolve()
     if args.summary:
@@ -296,6 +345,8 @@ def main(argv=None):
         return 0
     if args.wire2x:
         return wire2x_study(top, args.jobs)
+    if args.mixed:
+        return mixed_study(top, args.jobs)
     corners = args.corners.split(",")
 
     # lane 0's codes from the committed tables, as the benches train them today

@@ -30,12 +30,13 @@ aperture and mismatch decks) keep Sparse, because KLU was not compared on them.
 Trapezoidal integration at 1.5 or 2 times a deck's own maximum step was compared with
 gear at its 1 ps step, against references of gear and of trapezoidal integration at a
 0.25 ps maximum step, at the three corners (schematic, `scripts/solver_study.py`, whose
-`--summary` prints the tables below from its report). The comparison covered the cut
-transistor lane and every table worker, and through the tables the model bench's figures
-and the clock bench's. A setting could be accepted for a bench only where the two
+`--summary` prints the comparisons of the tables and the cut lane from its report, and
+whose `--wire2x` and `--mixed` runs print theirs as they end). The comparison covered the
+cut transistor lane and every table worker, and through the tables the model bench's
+figures and the clock bench's. A setting could be accepted for a bench only where the two
 references agree and each figure that the bench's rows read lies within a quarter of the
-row's margin of them. No setting passed, so every bench keeps gear at its written step with
-KLU where it had it.
+row's margin of them. Only the wire2x bench's transistor lane, which runs at ss alone,
+passed. Every other bench keeps gear at its written step, with KLU where it had it.
 
 ### Tables
 
@@ -71,14 +72,43 @@ Every set trained 8 lanes. Three runs failed:
 - At ss the trapezoidal reference's mismatch run read one comparator's decision away from
   its rail (seed 11, code 32), so that reference has no tables at ss.
 
-Trapezoidal integration at 1.5 times the step took 44 to 53 % off the complement, sdelay,
-clock and mismatch workers, far more than the 28 % fewer Newton iterations measured on a
-cut of the lane. Against the gear reference, gear at 1 ps misses the sdelay worker's
+The CPU seconds in this table were taken under unlike loads. The references ran with 7 to
+12 runs on 8 cores, gear at 1 ps is the committed tables' own run, and the trapezoidal sets
+ran at the end of the study with cores to spare, so the table overstates what trapezoidal
+integration saves. Under like loads (gear at 1 ps from the regeneration of the committed
+tables, three corners of three workers each, against trapezoidal at 1.5 times the step,
+eight workers at once) it took 16 % off the complement run, 10 % off the clock path and the
+mismatch run, 9 % off the threshold run, and the aperture run took 19 % more.
+Against the gear reference, gear at 1 ps misses the sdelay worker's
 delays by up to 2.2 to 2.7 ps, the pulse widths by 0.25 to 0.41 ps and the complement pad
 waveforms by up to 5 mV, and trapezoidal at 1.5 times the step misses them by 1.1 to 1.6 ps,
 0.11 to 0.31 ps and 4.4 mV. The two references agree within 0.19 ps, 0.024 ps and 0.44 mV.
 At ff the gear tables train lane 0 at pulse-width code 23 where both references train it
 at 19, and give 0.048 UI less timing margin.
+
+### Tables with the sdelay worker on gear
+
+`scripts/solver_study.py --mixed` ran every table worker but sdelay trapezoidal at 1.5
+times its step, eight at a time, and took the sdelay worker's gear result from the committed
+tables.
+
+| corner | figure | gear 0.25 ps | trap 0.25 ps | gear 1 ps | mixed |
+|---|---|---|---|---|---|
+| tt | training time, lanes, timing margin | 6.383 us, 8, 0.628 UI | 6.383 us, 8, 0.628 UI | 6.386 us, 8, 0.620 UI | 6.386 us, 8, 0.624 UI |
+| tt | clock swing, duty error | 102.46 %, 0.747 ps | 102.48 %, 0.747 ps | 102.18 %, 0.712 ps | 102.14 %, 0.701 ps |
+| tt | CPU seconds of the tables | | | 727 | 681 |
+| ss | training time, lanes, timing margin | 5.638 us, 8, 0.468 UI | none | 5.638 us, 8, 0.480 UI | 5.638 us, 8, 0.476 UI |
+| ss | clock swing, duty error | 97.72 %, 0.237 ps | none | 97.54 %, 0.245 ps | 97.55 %, 0.230 ps |
+| ss | CPU seconds of the tables | | | 704 | 681 |
+| ff | training time, lanes, timing margin | 6.367 us, 8, 0.732 UI | 6.367 us, 8, 0.732 UI | 6.367 us, 8, 0.684 UI | 6.366 us, 8, 0.712 UI |
+| ff | lane 0 pulse-width / phase code | 19 / 37 | 19 / 37 | 23 / 35 | 15 / 37 |
+| ff | clock swing, duty error | 103.42 %, 1.009 ps | 103.46 %, 1.012 ps | 103.08 %, 0.958 ps | 103.07 %, 0.976 ps |
+| ff | CPU seconds of the tables | | | 741 | 679 |
+
+The gear 1 ps CPU seconds are those of the regeneration of the committed tables (three
+corners of three workers at once). Every figure of the mixed set lies within a quarter of
+its row's margin of the references where they exist, but at ss there is no trapezoidal
+reference to agree with, and the set saves 3 to 8 % of the tables' CPU. It was not adopted.
 
 ### Transistor lane
 
@@ -100,8 +130,8 @@ committed tables, so that it moves with the transistor eye alone.
 | ff | CPU seconds | 2,045 | 2,025 | 830 | 624 | 545 |
 
 Every run had 0 errors in 48 bits. At tt and ss trapezoidal integration at 1.5 times the
-step lies closer to the references than gear at 1 ps on every figure, for 27 to 30 % less
-CPU. At ff the two references disagree by 0.044 UI on the eye width and by 4.7 % on the
+step lies closer to the references than gear at 1 ps on every figure, for 25 to 29 % less
+CPU in runs side by side. At ff the two references disagree by 0.044 UI on the eye width and by 4.7 % on the
 model's width error, more than a quarter of that row's margin (3.8 % on the cut). The eye's start moved
 between them, as the aggressor edges counted in the checked bits show (25 against 24). The lane
 bench's rows read that width at ff, so no setting can be accepted for the lane bench from
