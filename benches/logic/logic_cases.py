@@ -104,6 +104,13 @@ async def wake(harness, case, label, reset=True, registers=()):
     return result
 
 
+async def wake_from(harness, case, label, start=None):
+    """Run a wake-up that the logic starts by itself, timed from start (this clock by default)."""
+    harness.release_clock = harness.clock if start is None else start
+    harness.end_clock = None
+    return await wake(harness, case, label, reset=False)
+
+
 def expect_trained(case, result, label, lanes=range(LANES)):
     case.expect(result["done"] == 1 and result["error"] == 0,
                 f"{label}: done {result['done']} error {result['error']} cause {result['cause_name']}")
@@ -597,9 +604,7 @@ async def train_timeout_retry_case(case):
     await harness.write("REG_CTRL", 1)
     await harness.clocks(4)
     case.expect(not harness.now["error"], "error is still set four clocks after the restart")
-    harness.release_clock = written
-    harness.end_clock = None
-    retry = await wake(harness, case, "retry", reset=False)
+    retry = await wake_from(harness, case, "retry", start=written)
     expect_trained(case, retry, "retry")
     offsets = expect_standin_centred(case, link.standins, retry, "retry")
     expect_steps(case, harness)
@@ -631,9 +636,7 @@ async def skip_after_wakeup_case(case):
     written = harness.clock
     await harness.write("REG_CTRL", 1 | 1 << 4 | 1 << 5)
     await harness.clocks(4)
-    harness.release_clock = written
-    harness.end_clock = None
-    second = await wake(harness, case, "skipped", reset=False)
+    second = await wake_from(harness, case, "skipped", start=written)
     expect_trained(case, second, "skipped", lanes=())
     limit = harness.package["POWER_CLOCKS_DEFAULT"] + 4 * harness.package["SETTLE_SIDEBAND_DEFAULT"] + 400
     case.expect(second["clocks"] is not None and second["clocks"] < limit,
@@ -700,9 +703,7 @@ async def wake_again(harness, case, label, limit=RESTART_LIMIT):
         await harness.edge()
     else:
         case.expect(False, f"{label}: the logic did not start again within {limit} clocks")
-    harness.release_clock = harness.clock
-    harness.end_clock = None
-    return await wake(harness, case, label, reset=False)
+    return await wake_from(harness, case, label)
 
 
 async def waiting_status(case, harness, label, cause, lane_errors=None):
@@ -746,9 +747,7 @@ async def partner_reset_case(case):
 
     # release it and wake up again
     harness.hold_partner(False)
-    harness.release_clock = harness.clock
-    harness.end_clock = None
-    second = await wake(harness, case, "after the partner reset", reset=False)
+    second = await wake_from(harness, case, "after the partner reset")
     expect_trained(case, second, "after the partner reset")
     offsets = expect_standin_centred(case, link.standins, second, "after the partner reset")
     expect_clocked_resets(case, harness, "after the partner reset")
@@ -801,9 +800,7 @@ async def partner_pulse_case(case):
     status = await waiting_status(case, harness, "partner reset", "CAUSE_LANE_STOPPED")
 
     # wake up again with the partner back
-    harness.release_clock = harness.clock
-    harness.end_clock = None
-    second = await wake(harness, case, "after the partner reset", reset=False)
+    second = await wake_from(harness, case, "after the partner reset")
     expect_trained(case, second, "after the partner reset")
     expect_model_trims(case, harness, second, "after the partner reset")
     latencies = await check_user_words(case, harness, "after the partner reset")
@@ -873,9 +870,7 @@ async def lane_stopped_case(case):
     link.standins[lane].stalled = False
 
     # power-up runs again once the lane is back
-    harness.release_clock = harness.clock
-    harness.end_clock = None
-    second = await wake(harness, case, "after the lane stopped", reset=False)
+    second = await wake_from(harness, case, "after the lane stopped")
     expect_trained(case, second, "after the lane stopped")
     offsets = expect_standin_centred(case, link.standins, second, "after the lane stopped")
     expect_clocked_resets(case, harness, "after the lane stopped")
@@ -905,9 +900,7 @@ async def partner_lost_case(case):
     dut.partner_reset.value = 0
 
     # wake up again once the valid bit is back
-    harness.release_clock = harness.clock
-    harness.end_clock = None
-    second = await wake(harness, case, "after the valid bit returned", reset=False)
+    second = await wake_from(harness, case, "after the valid bit returned")
     expect_trained(case, second, "after the valid bit returned")
     offsets = expect_standin_centred(case, link.standins, second, "after the valid bit returned")
     expect_steps(case, harness)
@@ -955,9 +948,7 @@ async def second_wakeup_case(case, restart):
         case.expect(all(state == (0, 0) for state in after),
                     f"deskew delay and lock (delay, locked) {after} four clocks after the restart, "
                     f"{deskew_before} before")
-        harness.release_clock = written
-        harness.end_clock = None
-        second = await wake(harness, case, "restart", reset=False)
+        second = await wake_from(harness, case, "restart", start=written)
     else:
         second = await wake(harness, case, "reset")
     expect_trained(case, second, name)
