@@ -340,14 +340,20 @@ class Blocks:
             drop_state = signal.lfilter_zi(numerator, denominator)[None, :] * rest[:, None]
             pad_state = signal.lfilter_zi(denominator, closed)[None, :] * driven[:, None]
             state = (drop_state, pad_state)
-        pads = source / (1 + conductance * self.source_weights.sum())
+        # The pads are linear in the rest of the current: pads = free - (numerator / closed) rest,
+        # where free holds the source and both filters' states. So each iteration takes one
+        # filter, and the two filters run once more on the settled rest for the next call's state.
+        drop_free = signal.lfilter(numerator, denominator, np.zeros_like(source), axis=1, zi=state[0])[0]
+        free = signal.lfilter(denominator, closed, source - drop_free, axis=1, zi=state[1])[0]
+        pads = free
         for _ in range(SOLVE_ITERATIONS):
             rest = self.load_current(pads, cal) - conductance * pads
-            drop, drop_end = signal.lfilter(numerator, denominator, rest, axis=1, zi=state[0])
-            update, pad_end = signal.lfilter(denominator, closed, source - drop, axis=1, zi=state[1])
+            update = free - signal.lfilter(numerator, closed, rest, axis=1)
             change = np.max(np.abs(update - pads))
             pads = update
             if change < SOLVE_TOLERANCE:
+                drop, drop_end = signal.lfilter(numerator, denominator, rest, axis=1, zi=state[0])
+                _, pad_end = signal.lfilter(denominator, closed, source - drop, axis=1, zi=state[1])
                 return pads, (drop_end, pad_end)
         raise TableError(f"the pad voltages did not settle within {SOLVE_ITERATIONS} iterations ({change:.2g} V)")
 
@@ -584,6 +590,19 @@ def per_lane(value, count):
     return [bool(value)] * count
 
 
+def launched(array, first, count, mode):
+    """Columns first to first + count of a lane-by-bit array, padded past either end by np.pad's mode."""
+    stop = first + count
+    low, high = max(first, 0), min(stop, array.shape[1])
+    if low >= high:
+        edge = array[:, :1] if stop <= 0 else array[:, -1:]
+        return np.repeat(edge, count, axis=1) if mode == "edge" else np.zeros((array.shape[0], count), array.dtype)
+    part = array[:, low:high]
+    if low > first or stop > high:
+        part = np.pad(part, ((0, 0), (low - first, stop - high)), mode=mode)
+    return part
+
+
 class Lane:
     """One lane's skew, divider start state and mismatch.
 
@@ -738,14 +757,17 @@ class Link:
         first = int(np.floor(-self.blocks.tx_latency / UI)) + int(round(start / UI)) - self.taps + 1 - self.dropped
         width = self.taps + 4
         groups = self.window.size // self.repeat
-        span = first + 4 * (groups - 1) + width
-        padding = max(0, -first), max(0, span - self.levels.shape[1])
-        levels = np.pad(self.levels, ((0, 0), padding))
-        codes = np.pad(self.codes, ((0, 0), padding), mode="edge")
-        first += padding[0]
+        span = 4 * (groups - 1) + width
+        # the launched levels of this word's taps, zero before the first bit and after the newest;
+        # the codes reach four bits further and repeat the nearest launched code
+        levels = launched(self.levels, first, span, "constant")
+        codes = launched(self.codes, first, span + 4, "edge")
+        present = np.unique(codes)
+        codes = codes[:, :span]
+        # group g of four UI reads the taps from 4 g on
+        taps = 4 * np.arange(groups)[:, None] + np.arange(width)[None, :]
         source = np.zeros((self.count, groups, self.repeat))
         complements = np.zeros((self.count, groups, self.repeat))
-        present = np.unique(codes[:, first:first + 4 * groups + width])
         parts = (
             ("victim", slice(None), source, [0]),
             ("crosstalk", self.neighbour_index, source, present),
@@ -756,14 +778,12 @@ class Link:
                 continue
             for code in kind_codes:
                 matrix = self.phase_matrix(kind, int(code))
-                for group in range(groups):
-                    window = slice(first + 4 * group, first + 4 * group + width)
-                    chosen = levels[lanes, window]
-                    if kind != "victim" and len(kind_codes) > 1:
-                        chosen = np.where(codes[lanes, window] == code, chosen, 0.0)
-                    if kind == "crosstalk":
-                        chosen = chosen * self.has_neighbour
-                    total[:, group] += chosen @ matrix.T
+                chosen = levels[lanes][:, taps]
+                if kind != "victim" and len(kind_codes) > 1:
+                    chosen = np.where(codes[lanes][:, taps] == code, chosen, 0.0)
+                if kind == "crosstalk":
+                    chosen = chosen * self.has_neighbour[:, :, None]
+                total += chosen @ matrix.T
         return source.reshape(self.count, -1), complements.reshape(self.count, -1)
 
     def inputs(self, times, pads, pad_times):
@@ -834,10 +854,8 @@ class Link:
         sampled = self.inputs(times + blocks.aperture, pads, pad_times) * terminated[:, None, None]
 
         # each comparator against its own threshold at its trim, with the termination's offset
-        trims = (np.asarray(trims_even, dtype=int), np.asarray(trims_odd, dtype=int))
-        thresholds = np.array([[lane.threshold_v(blocks.threshold, side, trims[number][index])
-                                for number, side in enumerate(("even", "odd"))]
-                               for index, lane in enumerate(self.lanes)])
+        trims = np.stack([np.asarray(trims_even, dtype=int), np.asarray(trims_odd, dtype=int)], axis=1)
+        thresholds = self.thresholds_v(trims)
         term_offsets = np.array([lane.term_offset_v for lane in self.lanes])
         margin = sampled + term_offsets[:, None, None] - thresholds[:, :, None]
         decided = np.where(margin > blocks.resolution, 1, np.where(margin < -blocks.resolution, 0, -1))
@@ -882,6 +900,13 @@ class Link:
         self.word += 1
         self.trim_history()
         return events
+
+    def thresholds_v(self, trims):
+        """Each lane's even (column 0) and odd (column 1) threshold at its trims, as Lane.threshold_v gives them."""
+        matched = np.asarray(self.blocks.threshold, dtype=float)
+        offsets = np.array([[lane.offset_even_v, lane.offset_odd_v] for lane in self.lanes])
+        carries = np.array([[lane.carry_even_v, lane.carry_odd_v] for lane in self.lanes])
+        return matched[trims] + offsets + np.where(trims >= 32, carries, 0.0)
 
     def trim_history(self):
         keep = self.taps + 64
