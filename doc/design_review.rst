@@ -147,7 +147,11 @@ carries the fix is built in this tree and which test or run covers it.
      - Blocks margin_scan_height_agreement.
      - Give the scan a threshold range wider than half the largest eye, or define the
        height where the eye lies within range, and say which in the datasheet.
-     - margin_scan is not built yet.
+     - Built. The scan measures the eye where it lies inside the trim range (see DR23),
+       and the datasheet gives the definition and the trim span at each corner. The
+       model bench prints scan_width_error_pct and scan_height_error_pct at the three
+       corners, and tests/test_scan.py has a scan whose every band is clipped, which
+       gives no height.
    * - DR11
      - Summed step responses ignore that rx_term limits on long runs, so the model's
        intersymbol interference comes out 11 to 30% low and it favours a smaller
@@ -277,7 +281,9 @@ carries the fix is built in this tree and which test or run covers it.
      - Blocks margin_scan_height_agreement.
      - The scan measures the band of error-free codes at each phase where the eye lies in
        range, leaves clipped points out and reports no height when nothing is unclipped.
-     - Not built yet. The margin-scan rows are listed in signoff/pending.
+     - Built in rtl/margin_scan.sv. Band ends at code 0 or 63 are left out and counted,
+       and farpel/scan.py gives no height when no end is unclipped. The margin_scan case
+       of the logic bench and the model bench at the three corners.
    * - DR24
      - The receiving die's power-up depends on the partner's reset, and a partner reset
        after done corrupts words in silence.
@@ -298,7 +304,10 @@ carries the fix is built in this tree and which test or run covers it.
      - Makes both margin-scan rows hollow.
      - Compare the band ends with the model's at the same codes, on a lane trimmed 8 codes
        off the middle, and report the points each figure rests on.
-     - Not built yet. The margin-scan rows are listed in signoff/pending.
+     - Built. The model bench scans lane 1's even comparator with a fixed offset of 8 trim
+       steps, compares each unclipped band end with the model's at the same phase in mV,
+       and prints the rows that each flank rests on. tests/test_scan.py shows a reversed
+       code axis missing by more than 50 %.
    * - DR26
      - The CPU table of the first fix was short on its own rows.
      - CI past its budget.

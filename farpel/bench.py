@@ -34,8 +34,8 @@ def lane0_codes(result):
     return {key: int(first[key]) for key in ("pw_code", "phase_code", "trim_even", "trim_odd")}
 
 
-def run_model(corner, workdir):
-    """Block tables, the logic's wake-up on the model, and the model's own figures."""
+def run_model(corner, workdir, scan=False):
+    """Block tables, the logic's wake-up on the model, its margin scan if asked, and the model's own figures."""
     figures = {}
 
     # measure the blocks as parallel workers in this bench's own folder
@@ -48,7 +48,7 @@ def run_model(corner, workdir):
 
     # train eight lanes with the logic
     started = sim.cpu_now()
-    result = wakeup.run(table, workdir / "wakeup", seed=SEED)
+    result = wakeup.run(table, workdir / "wakeup", seed=SEED, scan=scan)
     figures["wakeup_cpu_seconds"] = round(sim.cpu_now() - started, 1)
     figures["training_time_us"] = round(result["training_time_us"], 3)
     figures["lanes_trained"] = int(result["lanes_trained"])
@@ -59,8 +59,34 @@ def run_model(corner, workdir):
     figures["timing_margin_ui"] = round(model.timing_margin_ui(table, codes["pw_code"]), 3)
     for key, value in codes.items():
         figures[f"lane0_{key}"] = value
+    if scan:
+        figures.update(scan_figures(result["scan"]))
     (workdir / "model.json").write_text(json.dumps({"figures": figures, "wakeup": result}, indent=1, default=str))
     return table, codes, figures
+
+
+def scan_figures(scanned):
+    """The margin scan's figures against the model's own eye; a missing height or width is left out."""
+    compared = scanned["figures"]
+    figures = {
+        "scan_lane": scanned["lane"],
+        "scan_phase": scanned["phase"],
+        "scan_trim": scanned["trim"],
+        "scan_run_first": scanned["run_first"],
+        "scan_run_last": scanned["run_last"],
+        "scan_clocks": scanned["clocks"],
+        "scan_height_rows_lower": compared["height_rows_lower"],
+        "scan_height_rows_upper": compared["height_rows_upper"],
+        "scan_clipped_rows": compared["clipped_rows"],
+    }
+    if scanned["refused"] or scanned["empty"]:
+        note(f"the margin scan was {'refused' if scanned['refused'] else 'empty'}, so it gives no figures")
+    for name in ("width_error_pct", "height_error_pct"):
+        if compared[name] is None:
+            note(f"the margin scan gives no {name.split('_')[0]}: no unclipped point to compare")
+        else:
+            figures[f"scan_{name}"] = round(compared[name], 2)
+    return figures
 
 
 def run_transistor_lane(corner, workdir, table, codes):
@@ -121,7 +147,7 @@ def main(argv=None):
     started = sim.cpu_now()
     wall = time.monotonic()
 
-    table, codes, model_figures = run_model(args.corner, workdir)
+    table, codes, model_figures = run_model(args.corner, workdir, scan=args.stage == "model")
     if args.stage == "model":
         figures = model_figures
     elif args.stage == "wire2x":

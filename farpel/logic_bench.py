@@ -52,6 +52,7 @@ CASE_SECONDS = {
     "cause_partner_timeout": 28,
     "cause_lane_stopped": 28,
     "cause_partner_lost": 28,
+    "margin_scan": 55,
 }
 UNKNOWN_CASE_SECONDS = 80
 

@@ -545,11 +545,12 @@ def eye(tables, bits, pw_code, aggressor_bits=None, aggressor_delay_s=0.0, step_
     return height, width
 
 
-def timing_margin_ui(tables, pw_code, noise_v=1e-3, jitter_s=1e-12, ber=1e-12, blocks=None):
-    """Bathtub estimate of the open share of the UI at `ber`, from the model eye of PRBS7.
+def bathtub(tables, pw_code, noise_v=1e-3, jitter_s=1e-12, blocks=None):
+    """Estimated bit error rate of lane 0 at each phase of the UI, from the model eye of PRBS7.
 
     Each bit's error probability at a phase takes the Gaussian noise and the random
     jitter times the local slope of that bit's waveform. It is an estimate only.
+    Returns the phases in seconds from the start of the folded UI and the rate at each.
     """
     from farpel import prbs
 
@@ -569,9 +570,12 @@ def timing_margin_ui(tables, pw_code, noise_v=1e-3, jitter_s=1e-12, ber=1e-12, b
     sign = 2.0 * bits[first:first + count, None] - 1.0
     sigma = np.sqrt(noise_v ** 2 + (slopes * jitter_s) ** 2)
     errors = 0.5 * special.erfc(sign * samples / (sigma * math.sqrt(2)))
-    rate = errors.mean(axis=0)
+    return phases, errors.mean(axis=0)
 
-    # longest run of phases at or below the target rate
+
+def timing_margin_ui(tables, pw_code, noise_v=1e-3, jitter_s=1e-12, ber=1e-12, blocks=None):
+    """Bathtub estimate of the open share of the UI at `ber`: the longest run of phases at or below it."""
+    phases, rate = bathtub(tables, pw_code, noise_v, jitter_s, blocks)
     good = rate <= ber
     best = run = 0
     for flag in np.concatenate([good, good]):
@@ -710,6 +714,7 @@ class Link:
         self.phases = {}
         self.pad_state = None
         self.pad_tail = None
+        self.word_pads = None
         self.weights = blocks.pole_weights()
         self.sub = np.arange(self.weights.size) * SUB_STEP
         self.window = np.arange(int(round(WORD / PAD_STEP))) * PAD_STEP
@@ -808,6 +813,7 @@ class Link:
         pads, self.pad_state = blocks.solve(source, PAD_STEP, bool(cal), self.pad_state)
         pads = pads + complements
         pad_times = start + self.window
+        self.word_pads = (pad_times, pads)
         if self.pad_tail is not None:
             pad_times = np.concatenate([self.pad_tail[0], pad_times])
             pads = np.concatenate([self.pad_tail[1], pads], axis=1)

@@ -245,8 +245,8 @@ def summary(record):
     }
 
 
-def run(tables, workdir, seed=1):
-    """One wake-up of the RTL against Link(tables, seed=seed) in Icarus."""
+def run(tables, workdir, seed=1, scan=False):
+    """One wake-up of the RTL against Link(tables, seed=seed) in Icarus, and the margin scan after it if asked."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     build_dir = workdir / "icarus"
@@ -267,6 +267,7 @@ def run(tables, workdir, seed=1):
         "FARPEL_RECORD": record_path,
         "FARPEL_TRACE": trace_path,
         "FARPEL_LIMIT": WAKE_LIMIT_CLOCKS,
+        "FARPEL_SCAN": int(bool(scan)),
     }
     cases = simulate(simulator, build_dir, "wakeup_case", environment)
     for case in cases:
@@ -274,8 +275,13 @@ def run(tables, workdir, seed=1):
             raise WakeupError(f"the wake-up case did not run: {case['status']} {case['message']}")
     if not record_path.is_file():
         raise WakeupError(f"the wake-up case wrote no {record_path.name}")
-    result = summary(json.loads(record_path.read_text()))
+    record = json.loads(record_path.read_text())
+    result = summary(record)
     note(f"{result['lanes_trained']} lanes trained, {result['training_time_us']:.3f} us, status {result['status']}")
+    if scan:
+        if not record.get("scan"):
+            raise WakeupError("the wake-up ended without done, so the margin scan did not run")
+        result["scan"] = record["scan"]
     return result
 
 

@@ -82,8 +82,17 @@ module farpel_logic
   logic [LANES-1:0] range_error, trained;
   logic [LANES*6-1:0] cal_trim_even, cal_trim_odd, train_phase;
   logic [LANES*5-1:0] train_pw, pw_code;
-  logic [LANES*6-1:0] phase_target;
+  logic [LANES*6-1:0] base_phase, base_trim_even, base_trim_odd, phase_target;
   logic phase_ready;
+
+  // Margin scan
+  logic scan_start, scan_side, scan_drive, scan_driven_side, scan_busy, scan_done, scan_refused;
+  logic scan_empty, count_on;
+  logic [2:0] scan_lane, scan_driven_lane;
+  logic [5:0] scan_row, scan_phase, scan_trim, scan_run_first, scan_run_last, scan_start_phase;
+  logic [5:0] scan_start_trim, scan_lowest, scan_highest;
+  logic [1:0] scan_kind;
+  logic [63:0] scan_bitmap;
 
   regs #(.LANES(LANES)) registers (
     .clk, .rst_n(reset_n), .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
@@ -92,8 +101,12 @@ module farpel_logic
     .check_words, .settle_phase, .settle_trim, .settle_sideband,
     .override_phase, .override_trim_even, .override_trim_odd, .override_pw,
     .set_phase, .set_trim_even, .set_trim_odd, .set_pw,
+    .scan_start, .scan_lane, .scan_side, .scan_row,
     .done, .error, .cause, .state, .trained, .lane_error, .wake_clocks, .bits, .offsets,
-    .phase_code, .trim_even, .trim_odd, .pw_code, .errors(error_counts)
+    .phase_code, .trim_even, .trim_odd, .pw_code, .errors(error_counts),
+    .scan_busy, .scan_done, .scan_refused, .scan_empty, .scan_run_first, .scan_run_last,
+    .scan_phase(scan_start_phase), .scan_trim(scan_start_trim), .scan_kind, .scan_lowest,
+    .scan_highest, .scan_bitmap
   );
 
   wake_seq #(.LANES(LANES)) sequencer (
@@ -122,6 +135,19 @@ module farpel_logic
     .trained
   );
 
+  margin_scan #(.LANES(LANES)) scanner (
+    .clk, .rst_n(reset_n), .start(scan_start), .lane(scan_lane), .side(scan_side), .row(scan_row),
+    .state, .prbs_hold, .settle_phase, .phase_ready, .word_error, .base_phase, .base_trim_even,
+    .base_trim_odd, .drive(scan_drive), .scan_lane(scan_driven_lane), .scan_side(scan_driven_side),
+    .scan_phase, .scan_trim, .busy(scan_busy), .done(scan_done), .refused(scan_refused),
+    .empty(scan_empty), .run_first(scan_run_first), .run_last(scan_run_last),
+    .start_phase(scan_start_phase), .start_trim(scan_start_trim), .row_kind(scan_kind),
+    .row_lowest(scan_lowest), .row_highest(scan_highest), .row_bitmap(scan_bitmap)
+  );
+
+  // Hold the PRBS counts while a scan, whose points fail on purpose, is busy
+  assign count_on = count_enable && !scan_busy;
+
   // Receive lanes
   for (genvar l = 0; l < LANES; l++) begin : rx_lane
     retime retiming (
@@ -146,7 +172,7 @@ module farpel_logic
 
     prbs_chk #(.LANE(l)) check (
       .clk, .rst_n(reset_n), .pattern(sb_pattern), .word(aligned_word[16 * l +: 16]),
-      .arm(check_arm), .count_enable, .clear(count_clear || clear), .word_error(word_error[l]),
+      .arm(check_arm), .count_enable(count_on), .clear(count_clear || clear), .word_error(word_error[l]),
       .started(started[l]), .order_error(order_error[l]), .error_count(error_counts[32 * l +: 32])
     );
 
@@ -163,13 +189,20 @@ module farpel_logic
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) bits <= '0;
     else if (count_clear || clear) bits <= '0;
-    else if (count_enable && bits < 32'hFFFF_FFF0) bits <= bits + 32'd16;
+    else if (count_on && bits < 32'hFFFF_FFF0) bits <= bits + 32'd16;
   end
 
-  // Apply overrides
+  // Apply overrides, then the scan's codes on its own lane
   for (genvar l = 0; l < LANES; l++) begin : codes
-    assign phase_target[6 * l +: 6] = override_phase[l] ? set_phase[6 * l +: 6]
-                                                         : train_phase[6 * l +: 6];
+    logic scanned;
+    assign scanned = scan_drive && scan_driven_lane == 3'(l);
+
+    assign base_phase[6 * l +: 6] = override_phase[l] ? set_phase[6 * l +: 6] : train_phase[6 * l +: 6];
+    assign base_trim_even[6 * l +: 6] = override_trim_even[l] ? set_trim_even[6 * l +: 6]
+                                                              : cal_trim_even[6 * l +: 6];
+    assign base_trim_odd[6 * l +: 6] = override_trim_odd[l] ? set_trim_odd[6 * l +: 6]
+                                                            : cal_trim_odd[6 * l +: 6];
+    assign phase_target[6 * l +: 6] = scanned ? scan_phase : base_phase[6 * l +: 6];
     assign pw_code[5 * l +: 5] = override_pw[l] ? set_pw[5 * l +: 5] : train_pw[5 * l +: 5];
 
     always_ff @(posedge clk or negedge reset_n) begin
@@ -177,10 +210,8 @@ module farpel_logic
         trim_even[6 * l +: 6] <= TRIM_DEFAULT;
         trim_odd[6 * l +: 6] <= TRIM_DEFAULT;
       end else begin
-        trim_even[6 * l +: 6] <= override_trim_even[l] ? set_trim_even[6 * l +: 6]
-                                                       : cal_trim_even[6 * l +: 6];
-        trim_odd[6 * l +: 6] <= override_trim_odd[l] ? set_trim_odd[6 * l +: 6]
-                                                     : cal_trim_odd[6 * l +: 6];
+        trim_even[6 * l +: 6] <= scanned && !scan_driven_side ? scan_trim : base_trim_even[6 * l +: 6];
+        trim_odd[6 * l +: 6] <= scanned && scan_driven_side ? scan_trim : base_trim_odd[6 * l +: 6];
       end
     end
 

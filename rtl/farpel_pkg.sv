@@ -46,9 +46,14 @@ package farpel_pkg;
   localparam logic [7:0] REG_BITS = 8'h2C;
   localparam logic [7:0] REG_ALIGN = 8'h30;
   localparam logic [7:0] REG_TIMEOUT_PARTNER = 8'h34;
+  localparam logic [7:0] REG_SCAN = 8'h38;
+  localparam logic [7:0] REG_SCAN_STATUS = 8'h3C;
   localparam logic [7:0] REG_CODE_SET = 8'h40;
   localparam logic [7:0] REG_CODE = 8'h60;
   localparam logic [7:0] REG_ERRORS = 8'h80;
+  localparam logic [7:0] REG_SCAN_LOW = 8'hA0;
+  localparam logic [7:0] REG_SCAN_HIGH = 8'hA4;
+  localparam logic [7:0] REG_SCAN_BAND = 8'hA8;
 
   // Register defaults
   localparam logic [15:0] POWER_CLOCKS_DEFAULT = 16'd64;
@@ -94,6 +99,14 @@ package farpel_pkg;
   localparam int RX_RESET_CLOCKS = 8;
   localparam int PARTNER_VALID_CLOCKS = SB_LATENCY + 8;
   localparam int STOP_CLOCKS = 4;
+
+  // Margin scan
+  localparam int SCAN_WATCH_WORDS = 16;
+  localparam int SCAN_FLANK_ROWS = 16;
+  localparam logic [1:0] SCAN_KIND_NONE = 2'd0;
+  localparam logic [1:0] SCAN_KIND_FAILED = 2'd1;
+  localparam logic [1:0] SCAN_KIND_PASSED = 2'd2;
+  localparam logic [1:0] SCAN_KIND_BAND = 2'd3;
 
   // Code defaults before training
   localparam logic [5:0] PHASE_DEFAULT = 6'd32;

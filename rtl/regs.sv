@@ -40,6 +40,10 @@ module regs
   output logic [LANES*6-1:0]   set_trim_even,
   output logic [LANES*6-1:0]   set_trim_odd,
   output logic [LANES*5-1:0]   set_pw,
+  output logic                 scan_start,
+  output logic [2:0]           scan_lane,
+  output logic                 scan_side,
+  output logic [5:0]           scan_row,
 
   input  logic                 done,
   input  logic                 error,
@@ -54,7 +58,19 @@ module regs
   input  logic [LANES*6-1:0]   trim_even,
   input  logic [LANES*6-1:0]   trim_odd,
   input  logic [LANES*5-1:0]   pw_code,
-  input  logic [LANES*32-1:0]  errors
+  input  logic [LANES*32-1:0]  errors,
+  input  logic                 scan_busy,
+  input  logic                 scan_done,
+  input  logic                 scan_refused,
+  input  logic                 scan_empty,
+  input  logic [5:0]           scan_run_first,
+  input  logic [5:0]           scan_run_last,
+  input  logic [5:0]           scan_phase,
+  input  logic [5:0]           scan_trim,
+  input  logic [1:0]           scan_kind,
+  input  logic [5:0]           scan_lowest,
+  input  logic [5:0]           scan_highest,
+  input  logic [63:0]          scan_bitmap
 );
 
   logic write_access;
@@ -93,6 +109,14 @@ module regs
       REG_BITS: read_value = bits;
       REG_ALIGN: read_value = 32'(offsets);
       REG_TIMEOUT_PARTNER: read_value = {16'd0, timeout_partner};
+      REG_SCAN: read_value = {10'd0, scan_phase, 2'd0, scan_row, 3'd0, scan_side, scan_lane, 1'b0};
+      // A start on its way to the scan reads as busy, so a poll just after the write can't
+      // take the last scan's flags for its own.
+      REG_SCAN_STATUS: read_value = {2'd0, scan_trim, 2'd0, scan_run_last, 2'd0, scan_run_first, 4'd0,
+                                     scan_empty, scan_refused, scan_done, scan_busy || scan_start};
+      REG_SCAN_LOW: read_value = scan_bitmap[31:0];
+      REG_SCAN_HIGH: read_value = scan_bitmap[63:32];
+      REG_SCAN_BAND: read_value = {14'd0, scan_kind, 2'd0, scan_highest, 2'd0, scan_lowest};
       default: begin
         mapped = 1'b0;
         if (paddr[1:0] == 2'b00 && int'(lane) < LANES) begin
@@ -156,9 +180,14 @@ module regs
       set_trim_even <= {LANES{TRIM_DEFAULT}};
       set_trim_odd <= {LANES{TRIM_DEFAULT}};
       set_pw <= {LANES{PW_DEFAULT}};
+      scan_start <= 1'b0;
+      scan_lane <= '0;
+      scan_side <= 1'b0;
+      scan_row <= '0;
     end else begin
       restart <= 1'b0;
       clear <= 1'b0;
+      scan_start <= 1'b0;
       if (write_access) begin
         case (paddr)
           REG_CTRL: begin
@@ -182,6 +211,12 @@ module regs
             override_trim_even <= pwdata[8 +: LANES];
             override_trim_odd <= pwdata[16 +: LANES];
             override_pw <= pwdata[24 +: LANES];
+          end
+          REG_SCAN: begin
+            scan_start <= pwdata[0];
+            scan_lane <= pwdata[3:1];
+            scan_side <= pwdata[4];
+            scan_row <= pwdata[13:8];
           end
           default: begin
             if (paddr[7:5] == REG_CODE_SET[7:5] && paddr[1:0] == 2'b00 && int'(lane) < LANES) begin

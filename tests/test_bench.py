@@ -39,17 +39,31 @@ def test_every_bench_measures_its_own_tables(tmp_path, monkeypatch):
         calls.append((corner, workdir))
         return {"corner": corner, "cpu_seconds": {"term": 1.5}}
 
-    def fake_wakeup(table, workdir, seed):
-        return {"training_time_us": 6.0, "lanes_trained": 8,
-                "lanes": [{"pw_code": 15, "phase_code": 41, "trim_even": 31, "trim_odd": 30}]}
+    scans = []
+
+    def fake_wakeup(table, workdir, seed, scan=False):
+        scans.append(scan)
+        result = {"training_time_us": 6.0, "lanes_trained": 8,
+                  "lanes": [{"pw_code": 15, "phase_code": 41, "trim_even": 31, "trim_odd": 30}]}
+        if scan:
+            result["scan"] = {"lane": 1, "phase": 23, "trim": 23, "run_first": 12, "run_last": 34, "clocks": 3000,
+                              "refused": 0, "empty": 0,
+                              "figures": {"height_rows_lower": 0, "height_rows_upper": 0, "clipped_rows": 6,
+                                          "width_error_pct": 1.25, "height_error_pct": None}}
+        return result
 
     monkeypatch.setattr(bench.tables, "measure", fake_measure)
     monkeypatch.setattr(bench.wakeup, "run", fake_wakeup)
     monkeypatch.setattr(bench.model, "timing_margin_ui", lambda table, code: 0.5)
     for name in ("model", "lane"):
         (tmp_path / name).mkdir()
-        _, _, figures = bench.run_model("tt_0p70v_25c", tmp_path / name)
+        _, _, figures = bench.run_model("tt_0p70v_25c", tmp_path / name, scan=name == "model")
         assert figures["tables_term_cpu_seconds"] == 1.5
+        if name == "model":
+            print("the model bench prints the scan's width and leaves out a height that every clipped row denies")
+            assert figures["scan_width_error_pct"] == 1.25
+            assert "scan_height_error_pct" not in figures and figures["scan_clipped_rows"] == 6
+    assert scans == [True, False]
     assert calls == [("tt_0p70v_25c", tmp_path / "model" / "tables"), ("tt_0p70v_25c", tmp_path / "lane" / "tables")]
     assert not (tmp_path / "build").exists()
 

@@ -22,6 +22,18 @@ SETTLE_PHASE = 12
 # train_search's step code while it evaluates a point
 EVAL_STEP = 3
 
+# scan status fields as (lowest bit, width)
+SCAN_FIELDS = {
+    "busy": (0, 1),
+    "done": (1, 1),
+    "refused": (2, 1),
+    "empty": (3, 1),
+    "run_first": (8, 6),
+    "run_last": (16, 6),
+    "trim": (24, 6),
+}
+SCAN_ROWS = 64
+
 # status register fields as (lowest bit, width)
 STATUS_FIELDS = {
     "done": (0, 1),
@@ -76,8 +88,8 @@ def pack(values, width):
     return number
 
 
-def status_fields(status):
-    return {name: (status >> low) & ((1 << width) - 1) for name, (low, width) in STATUS_FIELDS.items()}
+def status_fields(status, table=STATUS_FIELDS):
+    return {name: (status >> low) & ((1 << width) - 1) for name, (low, width) in table.items()}
 
 
 def constants():
@@ -369,3 +381,50 @@ class Harness:
         status["align"] = await self.read("REG_ALIGN")
         status["lanes"] = lanes
         return status
+
+    async def scan(self, lane, side, limit):
+        """Start a margin scan of one comparator, wait for it and read back every row.
+
+        side is 0 for the even comparator and 1 for the odd one. A scan still busy after limit
+        clocks is a fault of the logic.
+        """
+        select = (lane & 0x7) << 1 | (side & 1) << 4
+        started = self.clock
+        await self.write("REG_SCAN", select | 1)
+        while True:
+            status = status_fields(await self.read("REG_SCAN_STATUS"), SCAN_FIELDS)
+            if not status["busy"]:
+                break
+            if self.clock - started > limit:
+                raise LogicFault(f"the scan of lane {lane} side {side} was still busy after {limit} clocks")
+        clocks = self.clock - started
+        phase = (await self.read("REG_SCAN")) >> 16 & 0x3F
+
+        # read every row, its band and its bitmap
+        rows, bitmap = {}, {}
+        for row in range(SCAN_ROWS):
+            await self.write("REG_SCAN", select | row << 8)
+            band = await self.read("REG_SCAN_BAND")
+            low = await self.read("REG_SCAN_LOW")
+            high = await self.read("REG_SCAN_HIGH")
+            kind = band >> 16 & 0x3
+            if kind:
+                rows[row] = {"kind": kind, "low": band & 0x3F, "high": band >> 8 & 0x3F}
+            bitmap[row] = high << 32 | low
+        self.note(f"scan of lane {lane} side {side}: {clocks} clocks, phase {phase}, trim {status['trim']}, "
+                  f"run {status['run_first']} to {status['run_last']}, {len(rows)} rows, "
+                  f"refused {status['refused']}, empty {status['empty']}")
+        return {
+            "lane": lane,
+            "side": side,
+            "phase": phase,
+            "trim": status["trim"],
+            "run_first": status["run_first"],
+            "run_last": status["run_last"],
+            "refused": status["refused"],
+            "empty": status["empty"],
+            "done": status["done"],
+            "rows": rows,
+            "bitmap": bitmap,
+            "clocks": clocks,
+        }

@@ -1,5 +1,6 @@
 """Logic bench cases"""
 
+import inspect
 import json
 import os
 import random
@@ -9,7 +10,7 @@ import cocotb
 from cocotb.triggers import FallingEdge, Timer
 
 from farpel import model, wakeup
-from harness import LANES, OUTPUTS, CaseFault, Harness, fields, status_fields, tables_for, value_of
+from harness import LANES, OUTPUTS, SCAN_ROWS, CaseFault, Harness, fields, status_fields, tables_for, value_of
 from phase_sweep import open_points, runs, widest_interior
 from standin import CrossedLink, EyeLane, StandInLink
 
@@ -35,6 +36,12 @@ LOST_DONE_CLOCKS = 40
 STALL_CLOCKS = 60
 SIDEBAND_OFF_CLOCKS = 100
 RESTART_LIMIT = 200
+PRBS_HOLD = 1 << 3
+SCAN_LANE = 1
+SCAN_OFFSET_STEPS = 8
+SCAN_LIMIT = 40000
+SCAN_CLOCKS = 20000
+SCAN_ERROR_PCT = 20
 TT, SS, FF = wakeup.CORNERS
 
 
@@ -973,6 +980,152 @@ async def reset_after_wakeup(dut):
 @cocotb.test()
 async def restart_after_wakeup(dut):
     await Case(dut, "restart_after_wakeup").run(second_wakeup_case, True)
+
+
+# margin scan of one comparator
+
+def band_bitmap(row, trim):
+    """The bitmap that a row's kind and ends give, the start trim alone for a row without a band."""
+    if row is None or row["kind"] == 1:
+        return 0
+    if row["kind"] == 2:
+        return 1 << trim
+    return (1 << (row["high"] + 1)) - (1 << row["low"])
+
+
+def count_watch(record):
+    """Keep the checked-bit count and the error counts on every clock of a busy scan."""
+    def observer(harness, now):
+        core = harness.dut.core
+        if value_of(core.scan_busy)[0]:
+            record.append((value_of(core.bits)[0], value_of(core.error_counts)[0]))
+    return observer
+
+
+def plain(value):
+    """The value with numpy scalars turned into Python numbers, ready for the record."""
+    return json.loads(json.dumps(value, default=lambda item: item.item() if hasattr(item, "item") else str(item)))
+
+
+def model_comparison(case, harness, scan, codes):
+    """The figures of farpel.scan's comparison with the model's own eye, or None without that module."""
+    try:
+        from farpel import scan as scan_model
+    except ImportError:
+        harness.note("farpel.scan is not there, so the scan is not compared with the model's eye")
+        return None
+    if not (hasattr(scan_model, "model_eye") and hasattr(scan_model, "compare")):
+        harness.note("farpel.scan has no model_eye and compare, so the scan is not compared with the model's eye")
+        return None
+    harness.note(f"comparing the scan with the model's eye of lane {scan['lane']}")
+
+    # Give the start phase only where model_eye takes it, to pick the bit each sample carries.
+    side = ("even", "odd")[scan["side"]]
+    extra = {"start_phase": scan["phase"]} if "start_phase" in inspect.signature(scan_model.model_eye).parameters else {}
+    try:
+        eye = scan_model.model_eye(harness.link, scan["lane"], side, [lane["pw_code"] for lane in codes],
+                                   [lane["trim_even"] for lane in codes], [lane["trim_odd"] for lane in codes], **extra)
+        figures = plain(scan_model.compare(scan, eye))
+    except Exception as failure:
+        case.expect(False, f"farpel.scan failed on the scan: {failure!r}")
+        return {"failure": repr(failure)}
+    for name in ("width_error_pct", "height_error_pct"):
+        found = figures.get(name)
+        case.expect(found is not None and found <= SCAN_ERROR_PCT,
+                    f"{name} {found} against the model's eye, {SCAN_ERROR_PCT} allowed")
+    return figures
+
+
+async def margin_scan_case(case):
+    # Offset lane 1's even comparator by 8 trim steps at code 32, so that its trim trains
+    # about 8 codes away from mid-scale.
+    lane, side = SCAN_LANE, 0
+    blocks = model.Blocks(tables_for(TT))
+    step_v = float(blocks.threshold[33] - blocks.threshold[32])
+    params = [None] * LANES
+    params[lane] = {"offset_even_v": SCAN_OFFSET_STEPS * step_v}
+    harness = await started(case.dut, model_link(TT, lane_params=params), case.name)
+
+    # hold the PRBS after done, and try a scan during the wake-up
+    await harness.reset()
+    await harness.clocks(4)
+    await harness.write("REG_CTRL", PRBS_HOLD)
+    early = await harness.scan(lane, side, SCAN_LIMIT)
+    case.expect(early["refused"] == 1 and early["done"] == 0,
+                f"a scan during the wake-up gave refused {early['refused']} done {early['done']}")
+    case.expect(not early["rows"], f"a refused scan left rows {sorted(early['rows'])}")
+
+    # wake up
+    woken = await wake_from(harness, case, "wake-up", start=harness.release_clock)
+    expect_trained(case, woken, "wake-up")
+    expect_model_trims(case, harness, woken, "wake-up")
+    before = woken["lanes"]
+
+    # scan with the counts watched
+    counts = []
+    watcher = count_watch(counts)
+    harness.observers.append(watcher)
+    scan = await harness.scan(lane, side, SCAN_LIMIT)
+    harness.observers.remove(watcher)
+    after = await harness.results()
+    phase, trim = scan["phase"], scan["trim"]
+    rows = scan["rows"]
+
+    # flags, start codes and the run
+    case.expect(scan["refused"] == 0 and scan["empty"] == 0 and scan["done"] == 1,
+                f"refused {scan['refused']} empty {scan['empty']} done {scan['done']}")
+    case.expect(phase == before[lane]["phase_code"],
+                f"the scan started at phase {phase}, the trained phase is {before[lane]['phase_code']}")
+    case.expect(trim == before[lane]["trim_even"],
+                f"the scan started at trim {trim}, the trained trim is {before[lane]['trim_even']}")
+    case.expect(scan["run_first"] <= phase <= scan["run_last"],
+                f"the run {scan['run_first']} to {scan['run_last']} does not hold phase {phase}")
+    inside = [row for row in range(scan["run_first"], scan["run_last"] + 1) if rows.get(row, {}).get("kind", 0) < 2]
+    case.expect(not inside, f"rows {inside} inside the run did not pass at the start trim")
+    for edge in (scan["run_first"] - 1, scan["run_last"] + 1):
+        if 0 <= edge < SCAN_ROWS:
+            case.expect(rows.get(edge, {}).get("kind") == 1, f"row {edge} next to the run is {rows.get(edge)}, "
+                                                            f"a fail at the start trim expected")
+
+    # bands and bitmaps
+    bands = {row: found for row, found in rows.items() if found["kind"] == 3}
+    case.expect(bands, "no row was band searched")
+    outside = {row: found for row, found in bands.items() if not found["low"] <= trim <= found["high"]}
+    case.expect(not outside, f"bands {outside} do not hold the start trim {trim}")
+    differ = [row for row in range(SCAN_ROWS) if scan["bitmap"][row] != band_bitmap(rows.get(row), trim)]
+    case.expect(not differ, f"the bitmaps of rows {differ} disagree with their bands")
+    unclipped = {row: found for row, found in bands.items() if found["low"] > 0 or found["high"] < 63}
+    case.expect(unclipped, "every band searched is clipped at both ends of the trim range")
+
+    # codes back and counts held
+    for number, (old, new) in enumerate(zip(before, after["lanes"])):
+        for key in ("pw_code", "phase_code", "trim_even", "trim_odd"):
+            case.expect(new[key] == old[key], f"lane {number} {key} {new[key]} after the scan, {old[key]} before")
+        case.expect(new["prbs_errors"] == old["prbs_errors"],
+                    f"lane {number} counted {new['prbs_errors'] - old['prbs_errors']} PRBS errors over the scan")
+    case.expect(counts, "the scan was never seen busy")
+    case.expect(len(set(counts)) <= 1, f"the bit or error counts moved on {len(set(counts)) - 1} clocks of the scan")
+    case.expect(after["done"] == 1 and after["error"] == 0, f"done {after['done']} error {after['error']} after the scan")
+    case.expect(scan["clocks"] < SCAN_CLOCKS, f"the scan took {scan['clocks']} clocks, {SCAN_CLOCKS} allowed")
+    expect_steps(case, harness)
+
+    comparison = model_comparison(case, harness, scan, before)
+    case.figures = {
+        "scan": scan,
+        "offset_even_v": params[lane]["offset_even_v"],
+        "trim_step_v": step_v,
+        "early_refused": early["refused"],
+        "wake_clocks": woken["clocks"],
+        "codes": [{key: entry[key] for key in ("pw_code", "phase_code", "trim_even", "trim_odd")} for entry in before],
+        "band_rows": len(bands),
+        "unclipped_rows": sorted(unclipped),
+        "comparison": comparison,
+    }
+
+
+@cocotb.test()
+async def margin_scan(dut):
+    await Case(dut, "margin_scan").run(margin_scan_case)
 
 
 # outputs known from reset on

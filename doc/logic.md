@@ -17,6 +17,7 @@ Constants that a testbench needs (sideband fields, register addresses, defaults,
 | word_align | marker search, 32-to-16 bit selection and lane-to-lane deskew |
 | prbs_gen | PRBS7 and PRBS15 generator, 16 bits a clock, one seed a lane |
 | prbs_chk | self-synchronising checker, lane order check and error counter |
+| margin_scan | phase against trim scan of one comparator on command, with its rows and bitmap |
 | regs | APB register block |
 
 ## Ports
@@ -132,6 +133,18 @@ For the check the other die restarts each lane's generator from that lane's own 
 
 The seeds are generator states with bit 0 the latest bit, as `farpel.prbs.prbs(order, count, seed)` takes them, and the first words are the first 16 bits it returns, bit 0 first. PRBS7 is x^7 + x^6 + 1 and PRBS15 is x^15 + x^14 + 1.
 
+## Margin scan
+
+The margin scan maps the opening that one comparator of one lane sees while the link runs. It needs the link in done with the PRBS held, so set the hold bit of CTRL before the wake-up. Write SCAN with the start bit, the lane and the comparator. A start in any other state, without the hold bit or for a lane beyond LANES is refused, and a start while a scan is busy is ignored. A scan is also ended as refused when the wake-up leaves done or the hold bit falls. The other comparator of the lane stays at its own trim throughout.
+
+A point is a phase of the lane and a trim of the scanned comparator. The scan waits for the phase to arrive and for the phase settle count (12 clocks), then watches the lane's checker for 16 words, and the point passes when no word shows an error. That is about 28 clocks a point.
+
+The scan first steps the phase down from its starting value at the starting trim until a point fails or phase 0 passes, and then up from it until a point fails or phase 63 passes. The passing phases are the run, and SCAN_STATUS gives its first and last phase. If the starting phase itself fails, the scan ends with the empty bit set. The scan then searches the band at the phases at each end of the run, up to 16 rows a flank and never past the starting phase. At each row a binary search finds the lowest passing trim between 0 and the starting trim, and another the highest between the starting trim and 63. A flank ends after the first row whose band reaches both code 0 and code 63, because the rows further in are clipped too. Each search assumes that the passing codes form one band.
+
+When the scan ends, the phase returns to its trained target and the trim to its calibrated or overridden value, and busy falls once the phase is back and has settled. The bit and error counters do not count while a scan is busy, because the scan makes errors on purpose.
+
+Each of the 64 rows keeps a kind and two ends. A row that was band searched gives its lowest and highest passing codes, a row that passed only at the starting trim gives that trim as both ends, and the other kinds read their ends as 0. SCAN_LOW and SCAN_HIGH return the row as a bitmap, built from the kind and the ends. The bit and error counters keep their values from before the scan. A scan of one comparator of one lane on the model at tt took 3,232 clocks (the margin_scan case of the logic bench).
+
 ## Retiming
 
 Each lane writes its interleaved words into a four-entry buffer on its own `lane_ck1`, and the logic reads every buffer on `clk`. Only the 2-bit write pointer crosses into the `clk` domain. It is Gray coded and passes through a two-flop synchroniser, so the synchronised value is always the old or the new pointer and never a mix. Centring sets the read pointer to the synchronised write pointer, which makes each read take the entry written one to three words before. That entry stays unchanged for at least one word on either side of the read, whatever the phase of `lane_ck1`, so the data words need no synchroniser of their own. This covers a lane that leads or lags `clk` by up to 418 ps and the drift of up to 1.5 UI as the phase code moves. The pointers are centred after the dividers start and again after training. The sequencer also takes each move of the synchronised write pointer as the sign that the lane's clock runs (see Losing the other die above).
@@ -192,12 +205,29 @@ Registers are 32 bits wide at word addresses. An access to any other address set
 | 0x2C | BITS | bits checked on each lane, saturating | 31:0 | 0 | R |
 | 0x30 | ALIGN | bit offset of lane l | 4l+3:4l | 0 | R |
 | 0x34 | TIMEOUT_PARTNER | clocks that power-up waits for the other die's valid bit | 15:0 | 2048 | RW |
+| 0x38 | SCAN | start, write 1 to start a scan | 0 | 0 | W, reads 0 |
+| | | lane to scan | 3:1 | 0 | RW |
+| | | comparator, 0 even, 1 odd | 4 | 0 | RW |
+| | | row, the phase that SCAN_LOW, SCAN_HIGH and SCAN_BAND return | 13:8 | 0 | RW |
+| | | phase at the start of the last scan | 21:16 | 0 | R |
+| 0x3C | SCAN_STATUS | busy | 0 | 0 | R |
+| | | done | 1 | 0 | R |
+| | | refused | 2 | 0 | R |
+| | | empty, the starting phase failed | 3 | 0 | R |
+| | | first phase of the run | 13:8 | 0 | R |
+| | | last phase of the run | 21:16 | 0 | R |
+| | | trim of the scanned comparator at the start | 29:24 | 0 | R |
 | 0x40 + 4l | CODE_SET | phase override value of lane l | 5:0 | 32 | RW |
 | | | even trim override value | 13:8 | 32 | RW |
 | | | odd trim override value | 21:16 | 32 | RW |
 | | | pulse-width override value | 28:24 | 0 | RW |
 | 0x60 + 4l | CODE | codes in use for lane l, same fields as CODE_SET | | | R |
 | 0x80 + 4l | ERRORS | bit errors of lane l, saturating | 31:0 | 0 | R |
+| 0xA0 | SCAN_LOW | passing codes 0 to 31 of the selected row, bit c for code c | 31:0 | 0 | R |
+| 0xA4 | SCAN_HIGH | passing codes 32 to 63 of the selected row | 31:0 | 0 | R |
+| 0xA8 | SCAN_BAND | lowest passing code of the selected row | 5:0 | 0 | R |
+| | | highest passing code | 13:8 | 0 | R |
+| | | kind of the row, 0 not evaluated, 1 failed at the trim, 2 passed at the trim, 3 band searched | 17:16 | 0 | R |
 
 An override replaces the code that the logic drives at all times, including during calibration and training, so set the skip bits when you override a code for a whole wake-up. A phase override still moves in steps of at most 4 codes a clock. The pulse-width code in CODE is the one sent on the sideband, which reaches `tx_pw_code` 34 clocks later.
 

@@ -2,6 +2,18 @@
 
 The logic bench runs `farpel_logic` in Icarus under cocotb and closes every loop of the wake-up around the lane model (`farpel.model.Link`). The harness `logic_harness` wraps the logic with the package sideband, a 32-stage pipeline from `sb_out` to `sb_in` that starts at zero and ignores `rst_n`. Its input `partner_reset` feeds zeros into the pipeline instead of `sb_out`, as the other die would while in reset. cocotb drives `clk` at 1 GHz and `rst_n`, and at every rising edge of `clk` it hands the transmit side (`tx_word`, `tx_pw_code`, `tx_oe`) and the receive side (`phase_code`, the trims, `cal`, `term_en`, `rx_rst`) to `Link.clock`, together with the forwarded clock's enable. That enable is the other die's `ck_oe`. The logic is looped back as its own partner, so the harness takes its own `ck_oe` and holds it low while `Harness.hold_partner` holds the other die in reset, which also drives `partner_reset`. Model and stand-in lanes then return no word clock event, so their write pointers stop, and `rx_rst` reaches a model divider only on a word with the clock running. Each event that the model returns is scheduled in the harness with a 1 ps time step. The lane's `lane_even` and `lane_odd` change 40 ps before the event (at once when the event is nearer than that), `lane_ck1` rises at the event and falls half a word clock later, so every lane keeps its own word clock phase. An APB driver reads STATUS, CODE, ERRORS, BITS and ALIGN after each wake-up.
 
+`Harness.scan(lane, side, limit)` runs the margin scan of one comparator (side 0 even, 1 odd). It writes the start bit of SCAN, polls SCAN_STATUS until busy falls and ends the case as a logic fault when the scan is still busy after `limit` clocks. It then selects each of the 64 rows in turn through the row field of SCAN and reads SCAN_BAND, SCAN_LOW and SCAN_HIGH. The scan comes back as a dictionary with the entries below.
+
+| entry | contents |
+|---|---|
+| `lane`, `side` | the comparator scanned |
+| `phase`, `trim` | the phase target and the trim of that comparator when the scan started (P0 and T0) |
+| `run_first`, `run_last` | the ends of the run of passing phases around P0 at T0 |
+| `refused`, `empty`, `done` | the flags of SCAN_STATUS |
+| `rows` | `kind`, `low` and `high` (the lowest and highest passing code) of every row of kind 1 to 3, by phase |
+| `bitmap` | the 64-bit bitmap of every row, bit c set when code c passed |
+| `clocks` | clocks from the start write to the poll that found the scan idle |
+
 A monitor compares every lane's `phase_code` on consecutive word clocks while `rst_n` is high, and any step of more than 4 codes fails the case. A reset moves the codes to their reset value in one step, but `rx_rst` holds the dividers at the same time, so the monitor starts again at each release. A second monitor fails the case when train_search evaluates a point less than 12 clocks (the default phase settle count) after any lane's `phase_code` last moved. A third one counts, at every release of `rx_rst`, the clocks of `rx_rst` just before it with the forwarded clock running, and the partner cases require at least RX_RESET_CLOCKS (8) of them. On model lanes they also require `Link.reset_clocked` for every lane, which says that the divider has been reset while clocked since its clock last stopped.
 
 ## Running it
@@ -46,6 +58,7 @@ Every case that trains checks the phase as well as the flags. A stand-in lane mu
 | cause_partner_lost | eight stand-ins, a completed wake-up, then zeros into the sideband for 100 clocks with the forwarded clock running | `done` falls within 40 clocks, STATUS shows cause 11 with no lane flagged while power-up waits, then done again with every lane at the centre of its run |
 | reset_after_wakeup | a completed wake-up, then `rst_n` and a second wake-up | second wake-up done, `tx_oe` low on every clock with `cal` high, trims within one code of the first wake-up and of the model's offsets, every phase centred in the sweep |
 | restart_after_wakeup | the same with the CTRL restart bit instead of `rst_n` | the same, and every lane's deskew delay and marker lock cleared four clocks after the restart |
+| margin_scan | eight model lanes at tt, lane 1's even comparator offset by 8 trim steps at code 32 (`blocks.threshold[33] - blocks.threshold[32]`), the PRBS held after done | a scan started during the wake-up is refused and leaves no row, then a scan of lane 1 even after done is neither refused nor empty, starts at the trained phase and trim, has a run that holds P0 with a failed row at T0 next to each end inside the scan, every band holds T0, every bitmap agrees with its row's kind and ends, at least one band is unclipped at an end, every code of every lane returns to its value before the scan, no bit or error count moves on any clock of the scan and the scan takes fewer than 20,000 clocks. When farpel/scan.py is there with `model_eye` and `compare`, the width and height errors against the model's own eye must each be present and at most 20 % |
 | reset_outputs | stand-in lanes, seven clocks in reset and 256 after release | no output bit of `farpel_logic` is x or z at any falling edge |
 
 The stand-in in standin.py has the per-lane interface of a model lane. You give it the open phase runs for each pulse-width code, and it returns the transmitted bits inside them and random bits outside. Its comparators see only their own offsets while `cal` is high or `tx_oe` is low. Set `corrupt_every` to N and it flips one bit in every Nth word, and set `stalled` to stop its word clock. `CrossedLink` swaps the transmit words and pulse-width codes of lane pairs on their way to the lanes, as crossed package routes would.
@@ -84,6 +97,7 @@ The table below is from one run of `.venv/bin/python -m farpel.logic_bench --job
 | cause_lane_stopped | pass | `done` fell 9 clocks after lane 2 stopped, cause 12 with lane 2 flagged, then done again after 5,790 clocks |
 | cause_partner_lost | pass | `done` fell 36 clocks after the sideband was zeroed, cause 11, then done again after 5,876 clocks |
 | reset_after_wakeup, restart_after_wakeup | pass | six lanes had a deskew delay of 1 before the restart, all cleared after it |
+| margin_scan | pass | lane 1 even trained at trim 23 and phase 23, run 12 to 34 at trim 23, 7 rows band searched and 5 of them unclipped at an end, 3,232 clocks, width error 0 % and height error 6.6 % against the model's own eye |
 | reset_outputs | pass | no unknown output bit |
 
-The figures were `failures = 0`, `listed_misses = 0`, `cases = 31` and `reset_unknown_outputs = 0`. The run took 1,433 CPU seconds and 717 s on two workers. The open-loop sweeps of the model add about 12 CPU seconds each, nine of them in the whole bench.
+The figures were `failures = 0`, `listed_misses = 0`, `cases = 31` and `reset_unknown_outputs = 0`. The margin_scan row comes from a later run of the whole bench with four workers, which gave `failures = 0`, `listed_misses = 0`, `cases = 32` and `reset_unknown_outputs = 0` in 1,033 CPU seconds and 298 s. The run took 1,433 CPU seconds and 717 s on two workers. The open-loop sweeps of the model add about 12 CPU seconds each, nine of them in the whole bench.
