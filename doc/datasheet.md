@@ -1,0 +1,192 @@
+# farpel 16 Gb/s die-to-die lane
+
+farpel carries 16 Gb/s a lane between two chiplets on an organic package. A macro holds eight data lanes and one forwarded clock lane, and the same macro sits on both dies. Each lane sends one bit stream as a differential pair over a fine-line substrate route. The transmitter equalises with pulse-width pre-emphasis: in every UI it drives the bit and then, for the last part of the UI, its complement, which drains the charge that the RC-like route would carry into the next bit. The receiver ends the route in a feedback-inverter termination and samples it with two StrongARM comparators on opposite edges of the forwarded half-rate clock. The training logic calibrates the comparator offsets, chooses the pulse-width code and the sampling phase of every lane, aligns the words and checks the link with PRBS7 before it hands the lanes to you.
+
+The analog blocks are transistor-level designs on the ASAP7 low-threshold FinFET models (nmos_lvt, pmos_lvt). No layout is drawn, so every transistor figure below comes from the schematic netlists. Figures marked model come from the bit-by-bit model of eight lanes, whose tables are measured on the same schematics at the same corner.
+
+## Key figures
+
+| figure | value | corner | source | run |
+|---|---|---|---|---|
+| data rate a lane | 16 Gb/s (UI 62.5 ps) | all | design | |
+| lanes a macro | 8 data, 1 forwarded clock | all | design | |
+| word interface | 16 bits a lane at 1 GHz | all | design | |
+| route loss at 8 GHz | 14.26 dB | tt_0p70v_25c | schematic | channel bench, sign-off run of a20981b |
+| far-end crosstalk at 8 GHz | -39.0 dB | tt_0p70v_25c | schematic | channel bench, sign-off run of a20981b |
+| energy per bit (TX, RX and an eighth of the clock path) | 0.4081 pJ | tt_0p70v_25c | schematic | lane bench, sign-off run of a20981b |
+| eye at the comparator input | 377.87 mV, 0.785 UI | ss_0p665v_105c | schematic | lane bench, sign-off run of a20981b |
+| training time, eight lanes | 5.638 to 6.386 us | all three | model | model bench, sign-off run of a20981b |
+| worst offset residual after trim, 20 mismatch seeds | 10.943 mV | ss_0p665v_105c | schematic | offset bench, sign-off run of a20981b |
+
+## Operating conditions
+
+| parameter | min | typical | max | unit |
+|---|---|---|---|---|
+| supply (vdd_tx, vdd_rx, vdd_ck) | 0.665 | 0.70 | 0.735 | V |
+| junction temperature | 0 | 25 | 105 | °C |
+| word clock `clk` | | 1.0 | | GHz |
+| forwarded clock | | 8.0 | | GHz (half rate) |
+| route | 14 dB at 8 GHz, RC-like, 150 fF of pad and ESD at each end | | | |
+
+Every figure is given at the three corners of the sign-off: tt_0p70v_25c (typical models, 0.70 V, 25 °C), ss_0p665v_105c (slow models, 0.665 V, 105 °C) and ff_0p735v_0c (fast models, 0.735 V, 0 °C).
+
+## Pins
+
+### Analog lane
+
+The lane subcircuit (circuits/lane.sp) connects the transmitter of one die to the receiver of the other over the route and takes its share of the forwarded clock.
+
+| pin | direction | width | function |
+|---|---|---|---|
+| d15 to d0 | in | 16 | word to send, d0 first on the line |
+| ck8, ck8b | in | 2 | 8 GHz transmit clock, differential |
+| rst_tx | in | 1 | transmit divider and serialiser reset |
+| pw4 to pw0 | in | 5 | pulse-width code, 0 (no complement) to 31 (longest complement) |
+| oe, oeb | in | 2 | data driver output enable |
+| ck_oe, ck_oeb | in | 2 | forwarded clock driver output enable |
+| rst_rx | in | 1 | rx_clkdiv reset, released while the clock runs |
+| term_en, term_enb | in | 2 | rx_term feedback on |
+| cal, cal_b | in | 2 | rx_term calibration short |
+| sd5 to sd0 | in | 6 | rx_sdelay sampling phase code |
+| te5 to te0, to5 to to0 | in | 12 | even and odd comparator trims |
+| qe7 to qe0, qo7 to qo0 | out | 16 | even and odd demultiplexer words |
+| txck1, rxck1 | out | 2 | transmit and receive word clocks (1 GHz) |
+| vdd_tx, vdd_rx, vdd_ck, vss | supply | 4 | transmitter, receiver, clock path and ground |
+
+### Logic
+
+The logic (rtl/, top module `farpel_logic`) drives the lanes of its own die's receiver and the transmitter of the other die's lanes over the sideband. Its full port list, timing and register fields are in the logic's user guide (doc/logic.md). The ports that you connect are:
+
+| port | direction | width | function |
+|---|---|---|---|
+| clk | in | 1 | word clock, 1 GHz |
+| rst_n | in | 1 | reset, asserted low |
+| psel, penable, pwrite, paddr, pwdata, prdata, pready, pslverr | APB | | register access, 8-bit byte address, 32-bit data |
+| tx_data | in | 8 × 16 | user words to send once the link is up |
+| rx_data | out | 8 × 16 | received words, aligned and deskewed |
+| sb_out, sb_in | out, in | 45 each | package sideband to and from the other die, 32 word clocks of latency |
+| done, error | out | 1 each | wake-up done, wake-up failed |
+| rx_rst, term_en, cal, phase_code, trim_even, trim_odd, tx_word, tx_pw_code, tx_oe, ck_oe, lane_ck1, lane_even, lane_odd | | | to and from the analog lanes |
+
+## Registers
+
+| address | register | function |
+|---|---|---|
+| 0x00 | CTRL | restart, clear counters, PRBS7 or PRBS15, hold the PRBS after done, skip calibration, skip training |
+| 0x04 | STATUS | done, error, calibration error, cause code, state, trained lanes, lanes in error |
+| 0x08 | WAKE_CLOCKS | clocks of the current or last wake-up |
+| 0x0C | POWER_CLOCKS | length of power-up (64) |
+| 0x10 to 0x20 | TIMEOUT_CAL, TIMEOUT_TRAIN, TIMEOUT_ALIGN, TIMEOUT_CHECK, CHECK_WORDS | time-outs of the wake-up steps and the words of the check |
+| 0x24 | SETTLE | phase, trim and sideband settle clocks (12, 12, 56) |
+| 0x28 | OVERRIDE | per-lane enables of the phase, trim and pulse-width overrides |
+| 0x2C | BITS | bits checked on each lane |
+| 0x30 | ALIGN | bit offset of each lane |
+| 0x34 | TIMEOUT_PARTNER | clocks that power-up waits for the other die (2048) |
+| 0x38 | SCAN | margin scan command: start, lane, comparator, row to read |
+| 0x3C | SCAN_STATUS | margin scan busy, done, refused, empty, the run's first and last phase, the trim of the scanned comparator |
+| 0x40 + 4l | CODE_SET | override values of lane l |
+| 0x60 + 4l | CODE | codes in use on lane l |
+| 0x80 + 4l | ERRORS | bit errors of lane l |
+| 0xA0, 0xA4 | SCAN_LOW, SCAN_HIGH | bitmap of the selected scan row, codes 0 to 31 and 32 to 63 |
+| 0xA8 | SCAN_BAND | lowest and highest passing code of the selected scan row, and the row's kind |
+
+## Wake-up
+
+The logic brings the link up by itself after `rst_n` is released, and again when you write 1 to the restart bit of CTRL. It first turns the other die's drivers off over the sideband, so that a retry never calibrates on live data. The forwarded clock has its own enable and runs from the release of reset on.
+
+| step | what happens | length or time-out | cause on error |
+|---|---|---|---|
+| power-up | waits until the other die's sideband has been valid for 40 clocks, holds rx_rst for 8 clocks with the clock running, then checks that every lane's divider runs | TIMEOUT_PARTNER (2048), then POWER_CLOCKS (64) | 10, 1 |
+| calibration | calibration short on, binary trim search of all 16 comparators, range test at codes 0 and 63 | TIMEOUT_CAL (1024) | 2, 3 |
+| driver enable | short off, drivers on with PRBS7 | sideband settle (56) | |
+| training | coarse and fine search of pulse-width code and phase, all lanes at once | TIMEOUT_TRAIN (8192) | 4, 5 |
+| alignment | the other die repeats a 16-bit marker and each lane locks to it | TIMEOUT_ALIGN (512) | 6 |
+| check | PRBS from each lane's own seed, CHECK_WORDS words counted without error, lanes deskewed | TIMEOUT_CHECK (256), CHECK_WORDS (64) | 7, 8, 9 |
+| done | rx_data carries the other die's tx_data | | |
+
+In every state, done included, a loss of the other die's valid bit (cause 11) or a lane whose write pointer stops for 4 clocks (cause 12) ends the wake-up, and it starts again by itself once the other die is valid.
+
+| cause | name | meaning |
+|---|---|---|
+| 1 | CAUSE_DIVIDER | a lane's word clock was not seen at the end of power-up |
+| 2 | CAUSE_CAL_RANGE | a comparator offset beyond the trim range, or a decision that never changes |
+| 3 | CAUSE_CAL_TIMEOUT | calibration ran past TIMEOUT_CAL |
+| 4 | CAUSE_TRAIN_NO_EYE | a lane found no open point |
+| 5 | CAUSE_TRAIN_TIMEOUT | training ran past TIMEOUT_TRAIN |
+| 6 | CAUSE_ALIGN_TIMEOUT | a lane did not lock to the marker |
+| 7 | CAUSE_CHECK_TIMEOUT | a lane saw no PRBS word |
+| 8 | CAUSE_CHECK_ORDER | a lane received another lane's PRBS, so lanes are swapped |
+| 9 | CAUSE_CHECK_ERRORS | a lane had bit errors in the check |
+| 10 | CAUSE_PARTNER_TIMEOUT | the other die did not become valid within TIMEOUT_PARTNER |
+| 11 | CAUSE_PARTNER_LOST | the other die's valid bit fell |
+| 12 | CAUSE_LANE_STOPPED | a lane's word clock stopped |
+
+The STATUS lane error bits name the lanes behind the cause. The figure below is the trace of lane 0 through a wake-up on the model at tt_0p70v_25c: the serpentine coarse pass over eight pulse-width codes, the fine pass at the ends of the best runs, then alignment and the check.
+
+![Training trace of lane 0](img/training.png)
+
+## Margin scan
+
+The margin scan maps the opening that one comparator of one lane sees, on command, while the link runs. Set the PRBS hold bit of CTRL before the wake-up, wait for done, and write SCAN with the start bit, the lane and the comparator (0 even, 1 odd). The other comparator of that lane stays at its trained trim. A start outside done, or without the hold bit, is refused, and a wake-up that leaves done during a scan ends it as refused. While a scan runs, the bit and error counters do not count.
+
+The scan first steps the lane's phase down and then up from its trained phase, at the trained trim, until a point shows an error. These phases are the run, and its width is the scan's width. It then searches, at the phases at each end of the run, the lowest and the highest trim code that pass, and stops on each flank at the first phase whose band reaches both code 0 and code 63. A point passes when the lane's PRBS checker sees no error in 16 words after the phase and trim have settled (about 28 clocks a point). Read each row by writing its phase to the row field of SCAN and reading SCAN_BAND, or the row's bitmap from SCAN_LOW and SCAN_HIGH.
+
+The trims span a band smaller than the eye (about 146 mV at tt, 228 mV at ss and 97 mV at ff, from the matched trim step of the corner tables, against an eye of 378 to 654 mV at the comparator input). Near the centre of the eye every code passes, so a height read there would be the trim range and not the eye. The scan therefore measures the eye only where it lies inside the range, on both flanks. A band end at code 0 or 63 is clipped, and it is left out of the height and counted. The model bench holds the scan against the model's own eye at the same phases: the width error is the difference of the runs in delay over the model's run, and the height error is the sum of the band-end differences, in mV on the comparator's own threshold table, over the sum of the model's openings at those phases. A scan with no unclipped band end gives no height at all, so an agreement is never reported on a height that the range clipped.
+
+## Performance
+
+Every figure names its corner, its source and the run that made it. The sign-off run of a20981b is `.ci/run` on a clean clone of that commit, which runs every bench of `signoff run signoff/farpel.toml` at the three corners.
+
+### Transistor lane and model
+
+| figure | source | tt_0p70v_25c | ss_0p665v_105c | ff_0p735v_0c | limit |
+|---|---|---|---|---|---|
+| lanes trained | model | 8 | 8 | 8 | 8 |
+| training time | model | 6.386 us | 5.638 us | 6.367 us | at most 10 us |
+| timing margin at 1e-12, an estimate | model | 0.62 UI | 0.48 UI | 0.684 UI | at least 0.3 UI (stretch) |
+| PRBS7 bits checked | schematic | 128 | 128 | 128 | at least 127 |
+| bit errors | schematic | 0 | 0 | 0 | 0 |
+| eye height at the comparator input | schematic | 562.38 mV | 377.87 mV | 653.69 mV | at least 50 mV at ss |
+| eye width at the comparator input | schematic | 0.773 UI | 0.785 UI | 0.932 UI | at least 0.5 UI at ss |
+| height error of the model | model against schematic | 9.15 % | 3.51 % | 0.12 % | at most 20 % |
+| width error of the model | model against schematic | 4.63 % | 10.68 % | 7.24 % | at most 20 % |
+| energy per bit | schematic | 0.4081 pJ | 0.2967 pJ | 0.5849 pJ | at most 1.2 pJ at tt |
+
+All figures in this table are from the lane and model benches of the sign-off run of a20981b.
+
+![Eyes at the three corners](img/eyes.png)
+
+The bathtub below is a model estimate for lane 0 at its trained pulse-width code, with 1 mV rms of Gaussian noise and 1 ps rms of random jitter added to the model's PRBS7 eye (scripts/plot_bathtub.py on the committed corner tables). It does not hold the deterministic jitter of the forwarded clock beyond what the model carries, nor supply noise.
+
+![Bathtub estimate](img/bathtub.png)
+
+### Offsets
+
+| figure | source | tt_0p70v_25c | ss_0p665v_105c | ff_0p735v_0c | limit |
+|---|---|---|---|---|---|
+| seeds | schematic | 20 | 20 | 20 | at least 20 |
+| threshold sigma of one fin | schematic | 15.0 mV | 15.0 mV | 15.0 mV | 15 mV |
+| worst residual after trim | schematic | 9.019 mV | 10.943 mV | 7.995 mV | at most 12 mV |
+| trim step, matched | schematic | 2.32 mV | 3.62 mV | 1.54 mV | |
+
+From the offset bench of the sign-off run of a20981b. The worst residual comes from the trim DAC's carry from code 31 to 32, whose sigma under mismatch is about two trim steps.
+
+### Channel and blocks
+
+![Channel loss and crosstalk](img/channel_loss.png)
+
+| figure | source | tt_0p70v_25c | ss_0p665v_105c | ff_0p735v_0c | limit |
+|---|---|---|---|---|---|
+| route loss at 8 GHz | schematic | 14.26 dB | | | |
+| far-end crosstalk at 8 GHz | schematic | -39.0 dB | | | |
+| largest pulse-width step | schematic | 2.111 ps | 2.763 ps | 1.935 ps | at most 3 ps |
+| sampling delay range | schematic | 139.4 ps | 186.0 ps | 114.0 ps | at least 62.5 ps |
+| largest sampling delay step | schematic | 2.99 ps | 3.50 ps | 2.67 ps | at most 4 ps |
+| clock swing at the rx_sdelay input | schematic | 102.2 % | 97.54 % | 103.1 % | at least 90 % |
+| ckd duty error | schematic | 0.7117 ps | 0.2453 ps | 0.9583 ps | at most 3 ps (stretch) |
+
+The channel rows are from the channel bench of the sign-off run of a20981b, the others from the block benches named in the README.
+
+## Limitations
+
+No layout is drawn, so no figure is from an extracted netlist. The wire2x bench doubles every wire load of the termination and comparators in its place and keeps 0 errors and the eye at ss. The trim DAC's carry from code 31 to 32 sets the worst residual offset, about 1 mV inside its limit at ss. With the termination's outputs swapped, a planted fault, the lane still trains at ff on the longest complement, because no check of the data's polarity or of a trained lane's margin is built.
