@@ -321,10 +321,12 @@ carries the fix is built in this tree and which test or run covers it.
      - The reference is gear and trapezoidal at 0.25 ps, agreeing first, and a setting is
        accepted only within a quarter of each row's margin at every corner.
      - Built as a comparison (scripts/solver_study.py, doc/notes/bench-solver-and-run-length.md)
-       of the tables, a cut lane at three corners and the wire2x lane at ss. Only the
-       wire2x bench's lane runs trapezoidal at 1.5 ps. The tables failed at ff with a
-       timestep too small in rx_sdelay's decoder, and the lane's two references disagree
-       on the eye width at ff, so every other bench keeps gear at 1 ps.
+       of the tables, a cut lane at three corners, the whole lane at tt and the wire2x lane
+       at ss. The transistor lanes of the lane and wire2x benches run trapezoidal at
+       1.5 ps, after the eye width was taken as the largest over the fold alignments, which
+       brought the two references together at ff. The tables failed at ff with a timestep
+       too small in rx_sdelay's decoder, so the tables and the block benches keep gear at
+       1 ps.
    * - DR28
      - The short offset run measured each seed at one code, so the model's trim could
        never show the carry from code 31 to 32.

@@ -91,7 +91,7 @@ def scan_figures(scanned):
 
 def run_transistor_lane(corner, workdir, table, codes):
     """The whole transistor lane at lane 0's trained codes, and the model's eye on the same bits."""
-    figures, detail = lane.run_lane(corner, workdir / "lane", codes, keep_raw=False)
+    figures, detail = lane.run_lane(corner, workdir / "lane", codes, keep_raw=False, solver=lane.TRAP)
     figures["lane_cpu_seconds"] = figures.pop("cpu_seconds")
     height, width = model.eye(
         table, detail["sent"], codes["pw_code"],

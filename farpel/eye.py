@@ -47,10 +47,17 @@ def eye_opening(time, value, bits, start, ui=UI, step=0.25e-12):
 
 
 def best_eye(time, value, bits, first_start, ui=UI, step=0.25e-12, search_step=0.5e-12):
-    """The eye at the alignment, within one UI after first_start, that opens it most."""
-    best = None
+    """The eye within one UI after first_start: its largest height with the alignment that gives
+    it (the wider on a tie), and its largest width.
+
+    Many alignments give the same height to rounding, and a fold whose edge lies inside the
+    open part of the eye counts only the part that it holds, so the width at the height's own
+    alignment depends on rounding. The width is therefore the largest over the alignments.
+    """
+    best, widest = None, 0.0
     for offset in np.arange(0.0, ui, search_step):
         height, width, _, _ = eye_opening(time, value, bits, first_start + offset, ui, step)
+        widest = max(widest, width)
         if best is None or (height, width) > (best[0], best[1]):
             best = (height, width, first_start + offset)
-    return best
+    return best[0], widest, best[2]

@@ -22,8 +22,8 @@ LEVELS = ["tx.sp", "rx.sp", "clock.sp", "lane.sp"]
 CODE_NAMES = ("pw_code", "phase_code", "trim_even", "trim_odd")
 # integration method and maximum step (ps) of the lane deck
 GEAR = ("gear", 1.0)
-# Trapezoidal at 1.5 ps is used only by the wire2x bench at ss, where it lay within a quarter
-# of every row's margin of gear and trapezoidal references at 0.25 ps.
+# Trapezoidal at 1.5 ps runs the lane and wire2x benches' transistor lanes, where it lay within
+# a quarter of every row's margin of gear and trapezoidal references at 0.25 ps.
 TRAP = ("trap", 1.5)
 # PRBS15 seed of the aggressor. Only 128 bits are checked, and some PRBS15 stretches of that
 # length hold fewer than 50 edges, so the seed is one whose every 128-bit window starting

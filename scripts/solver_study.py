@@ -93,9 +93,10 @@ def table_job(setting, corner, name, folder):
     return result
 
 
-def lane_job(setting, corner, codes, folder, wirescale=1):
+def lane_job(setting, corner, codes, folder, wirescale=1, cut=True):
     ACTIVE["setting"] = setting
-    figures, detail = lane.run_lane(corner, folder, codes, settings=LANE_CUT, keep_raw=False, wirescale=wirescale)
+    figures, detail = lane.run_lane(corner, folder, codes, settings=LANE_CUT if cut else None, keep_raw=False,
+                                    wirescale=wirescale)
     note(f"lane {setting} {corner} done, {figures['cpu_seconds']} CPU s")
     return figures, detail
 
@@ -336,6 +337,8 @@ def main(argv=None):
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--summary", action="store_true", help="print the comparison of a finished study")
     parser.add_argument("--wire2x", action="store_true", help="the cut lane with doubled wire loads at ss only")
+    parser.add_argument("--lane-only", action="store_true", help="the cut lane alone, its model eye on the committed tables")
+    parser.add_argument("--full-lane", action="store_true", help="the lane bench's whole lane in place of the cut one")
     parser.add_argument("--mixed", action="store_true",
                         help="tables trapezoidal at 1.5 times the step but the sdelay worker gear, after a study")
     args = parser.parse_args(argv)
@@ -362,7 +365,7 @@ def main(argv=None):
         for setting in LANE_SETTINGS:
             weight = 3200 if setting.endswith("0.25") else 800
             jobs.append((weight, "lane", setting, corner, None))
-        for setting in TABLE_SETTINGS:
+        for setting in () if args.lane_only else TABLE_SETTINGS:
             for name in tables.WORKERS:
                 base = committed_tables(corner)["cpu_seconds"][name]
                 weight = base * (4 if setting.endswith("0.25") else 0.7)
@@ -377,7 +380,8 @@ def main(argv=None):
         for _, kind, setting, corner, name in jobs:
             if kind == "lane":
                 folder = top / "lane" / setting / corner
-                futures[pool.submit(lane_job, setting, corner, codes[corner], folder)] = (kind, setting, corner, name)
+                futures[pool.submit(lane_job, setting, corner, codes[corner], folder, 1, not args.full_lane)] = (
+                    kind, setting, corner, name)
             else:
                 folder = top / "tables" / setting / corner / name
                 futures[pool.submit(table_job, setting, corner, name, folder)] = (kind, setting, corner, name)

@@ -93,3 +93,20 @@ def test_wire2x_doubles_the_wire_loads_of_both_runs(tmp_path, monkeypatch):
     assert figures["eye_height_mv"] == 301.5 and figures["eye_width_ui"] == 0.71
     assert figures["offset_residual_worst_mv"] == pytest.approx(7.0)
     assert (figures["offset_trim_min"], figures["offset_trim_max"]) == (30, 33)
+
+
+def test_the_lane_bench_runs_its_transistor_lane_trapezoidal(tmp_path, monkeypatch):
+    print("the lane bench's transistor lane runs trapezoidal at 1.5 ps, and the model error follows its eye")
+    seen = {}
+
+    def fake_lane(corner, workdir, codes, keep_raw=True, wirescale=1, solver=bench.lane.GEAR):
+        seen["solver"], seen["wirescale"] = solver, wirescale
+        return {"eye_height_mv": 500.0, "eye_width_ui": 0.8, "cpu_seconds": 10.0}, {
+            "sent": [0, 1], "start": 0, "checked": 2, "aggressor_bits": None, "aggressor_delay_s": 0.0}
+
+    monkeypatch.setattr(bench.lane, "run_lane", fake_lane)
+    monkeypatch.setattr(bench.model, "eye", lambda *args, **kwargs: (0.45, 0.84))
+    figures = bench.run_transistor_lane("tt_0p70v_25c", tmp_path, {}, {"pw_code": 15})
+    assert seen == {"solver": bench.lane.TRAP, "wirescale": 1}
+    assert figures["model_height_error_pct"] == pytest.approx(10.0)
+    assert figures["model_width_error_pct"] == pytest.approx(5.0)

@@ -113,6 +113,16 @@ def test_eye_best_alignment_recovers_a_shift():
     assert where == pytest.approx(131e-12, abs=6e-12)
 
 
+def test_eye_width_does_not_follow_the_fold_start():
+    print("edges of one shape all cross zero at one instant, so the eye is closed only there, "
+          "whatever the search starts from")
+    pattern = prbs.prbs(7, 127)
+    time, value = nrz_wave(pattern, start=131e-12, edge=10e-12)
+    widths = {eye.best_eye(time, value, pattern, first_start)[1] for first_start in (100e-12, 117e-12, 128e-12)}
+    assert len(widths) == 1
+    assert widths.pop() == pytest.approx(1.0, abs=0.01)
+
+
 def test_eye_height_halves_with_half_swing():
     pattern = prbs.prbs(7, 127)
     time, value = nrz_wave(pattern, high=0.05, low=-0.05)

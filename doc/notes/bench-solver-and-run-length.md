@@ -36,7 +36,7 @@ cut transistor lane and every table worker, and through the tables the model ben
 figures and the clock bench's. A setting could be accepted for a bench only where the two
 references agree and each figure that the bench's rows read lies within a quarter of the
 row's margin of them. Only the wire2x bench's transistor lane, which runs at ss alone,
-passed. Every other bench keeps gear at its written step, with KLU where it had it.
+passed then. A later run, after the eye width was taken over the alignments, accepted it for the lane bench's transistor lane as well (below). Every other bench keeps gear at its written step, with KLU where it had it.
 
 ### Tables
 
@@ -156,17 +156,50 @@ from them, inside a quarter of each row's margin (from 375.66 mV and 0.785 UI in
 sign-off run of aa368b7). The wire2x bench's transistor lane therefore runs trapezoidal at
 1.5 ps (farpel/lane.py, TRAP). Its tables and offset seeds keep their own settings.
 
+### Eye width over the alignments, and the lane compared again
+
+eye.best_eye took the width at the alignment, searched in 0.5 ps steps, that gave the
+largest height. Many alignments give that height to rounding, so the chosen one moved with
+rounding, and a fold whose edge lies inside the open part of the eye counts only the part
+it holds. The trapezoidal reference's 0.896 UI at ff came from such a fold. The width is now
+the largest over the alignments searched, while the height and its alignment are as
+before. tests/test_measure.py holds a trapezoidal NRZ eye whose edges all cross zero at one
+instant, which now reads the same width from every search start.
+
+The cut lane at the three corners (`scripts/solver_study.py --lane-only`) and the lane
+bench's whole lane of 128 checked bits at tt (`--lane-only --full-lane --corners
+tt_0p70v_25c`) then ran again at each setting, with lane 0's codes from the committed
+tables and the model's error on those tables. The whole lane at tt stands in for the cut
+there, because the cut's model height error at tt lies above its limit at every setting.
+These runs used the ngspice build that FARM_NGSPICE=1 selects, whose CPU seconds are about
+a seventh of the stock build's that CI runs (the complement deck at tt took 39 and 280 CPU
+seconds, one run of each beside other jobs on the machine).
+
+| run | corner | figure | gear 0.25 ps | trap 0.25 ps | gear 1 ps | trap 1.5 ps | trap 2 ps | quarter margin |
+|---|---|---|---|---|---|---|---|---|
+| whole | tt | eye width | 0.777 UI | 0.777 UI | 0.773 UI | 0.773 UI | 0.769 UI | 0.044 UI |
+| whole | tt | energy per bit | 0.4086 pJ | 0.4086 pJ | 0.4081 pJ | 0.4083 pJ | 0.4083 pJ | 0.198 pJ |
+| whole | tt | model height error | 7.46 % | 7.37 % | 9.15 % | 8.75 % | 9.19 % | 3.14 % |
+| whole | tt | model width error | 4.12 % | 4.12 % | 4.66 % | 4.66 % | 5.20 % | 3.97 % |
+| whole | tt | CPU seconds | 587 | 554 | 215 | 159 | 137 | |
+| cut | ss | eye height | 394.8 mV | 395.3 mV | 384.6 mV | 388.6 mV | 383.9 mV | 86.2 mV |
+| cut | ss | eye width | 0.797 UI | 0.797 UI | 0.789 UI | 0.793 UI | 0.789 UI | 0.074 UI |
+| cut | ss | model height error | 1.06 % | 0.91 % | 3.65 % | 2.62 % | 3.83 % | 4.74 % |
+| cut | ss | model width error | 8.03 % | 8.03 % | 7.10 % | 7.57 % | 7.10 % | 2.99 % |
+| cut | ff | model height error | 3.99 % | 4.12 % | 2.23 % | 2.29 % | 1.20 % | 4.00 % |
+| cut | ff | model width error | 4.68 % | 4.27 % | 5.09 % | 5.09 % | 5.09 % | 3.83 % |
+
+Every run had 0 errors. The references now agree within a quarter of every row's margin at
+every corner, and trapezoidal integration at 1.5 ps lies within a quarter of each margin of
+the gear reference on every row, closer than gear at 1 ps on all but the ff model errors.
+It took 26 % less CPU than gear at 1 ps on the whole lane at tt. The lane bench's transistor
+lane therefore runs trapezoidal at 1.5 ps, as the wire2x lane does. Trapezoidal at 2 ps also
+lay within the quarters, with errors about those of gear at 1 ps, and was not taken.
+
 ### What a further attempt needs
 
 The sdelay worker needs its failure at ff traced, or gear kept for that worker alone,
-before any table set can run trapezoidal at ff. The lane's eye width
-at ff needs references that agree with each other. eye.best_eye folds the waveform at the
-alignment, searched in 0.5 ps steps, that gives the largest height, and counts the open
-phases at that alignment alone. With a 0.94 UI eye the height hardly changes over a few
-picoseconds of alignment, so a small change of the waveform can move the chosen alignment
-and take part of the opening out of the folded UI. That reading of the code was not
-checked by a run. A width taken over the opening itself, independent of the alignment
-that maximises height, would remove it. The tables' own integration error
+before any table set can run trapezoidal at ff. The tables' own integration error
 (up to 2.7 ps on the sdelay delays at gear 1 ps) is larger than the references' spread, so
 a finer gear step for the sdelay worker is worth weighing against its cost.
 
