@@ -59,8 +59,11 @@ def run_model(corner, workdir, scan=False):
     figures["timing_margin_ui"] = round(model.timing_margin_ui(table, codes["pw_code"]), 3)
     for key, value in codes.items():
         figures[f"lane0_{key}"] = value
-    if scan:
+    if scan and result.get("scan"):
         figures.update(scan_figures(result["scan"]))
+    elif scan:
+        # the scan rows then have no figure and fail, while the wake-up's own rows still print
+        note("no margin scan: the wake-up did not end in done")
     (workdir / "model.json").write_text(json.dumps({"figures": figures, "wakeup": result}, indent=1, default=str))
     return table, codes, figures
 

@@ -279,9 +279,9 @@ def run(tables, workdir, seed=1, scan=False):
     result = summary(record)
     note(f"{result['lanes_trained']} lanes trained, {result['training_time_us']:.3f} us, status {result['status']}")
     if scan:
-        if not record.get("scan"):
-            raise WakeupError("the wake-up ended without done, so the margin scan did not run")
-        result["scan"] = record["scan"]
+        result["scan"] = record.get("scan")
+        if not result["scan"]:
+            note("the wake-up ended without done, so the margin scan did not run")
     return result
 
 

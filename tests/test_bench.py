@@ -110,3 +110,18 @@ def test_the_lane_bench_runs_its_transistor_lane_trapezoidal(tmp_path, monkeypat
     assert seen == {"solver": bench.lane.TRAP, "wirescale": 1}
     assert figures["model_height_error_pct"] == pytest.approx(10.0)
     assert figures["model_width_error_pct"] == pytest.approx(5.0)
+
+
+def test_a_wake_up_without_done_still_prints_its_lanes(tmp_path, monkeypatch):
+    print("a wake-up that ends in error leaves no scan, and the model bench still prints lanes_trained")
+
+    def fake_wakeup(table, workdir, seed, scan=False):
+        return {"training_time_us": 9.5, "lanes_trained": 0, "scan": None,
+                "lanes": [{"pw_code": 31, "phase_code": 12, "trim_even": 31, "trim_odd": 30}]}
+
+    monkeypatch.setattr(bench.tables, "measure", lambda corner, workdir: {"corner": corner, "cpu_seconds": {}})
+    monkeypatch.setattr(bench.wakeup, "run", fake_wakeup)
+    monkeypatch.setattr(bench.model, "timing_margin_ui", lambda table, code: 0.1)
+    _, _, figures = bench.run_model("tt_0p70v_25c", tmp_path, scan=True)
+    assert figures["lanes_trained"] == 0
+    assert not any(name.startswith("scan_") for name in figures)
