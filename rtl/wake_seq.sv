@@ -65,6 +65,7 @@ module wake_seq
   check_step_t check_step;
   logic [LANES-1:0] running;
   logic [15:0] count_next;
+  logic [15:0] power_last;
   logic waiting;
   logic [5:0] valid_count;
   logic [2:0] idle [LANES];
@@ -72,6 +73,14 @@ module wake_seq
   logic lost, partner_back;
 
   assign count_next = count == 16'hFFFF ? count : count + 16'd1;
+
+  // Register the last count of power-up
+  // The subtraction ahead of the compare made this path miss the slow corner in the asap7 flow.
+  // A write to POWER_CLOCKS therefore takes effect a clock later.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) power_last <= POWER_CLOCKS_DEFAULT - 16'd1;
+    else power_last <= power_clocks - 16'd1;
+  end
 
   // Count the clocks since each lane's write pointer last moved
   always_ff @(posedge clk or negedge rst_n) begin
@@ -193,7 +202,7 @@ module wake_seq
               end
               if (!rx_rst) running <= running | lane_ticked;
             end
-            if (!waiting && count >= power_clocks - 16'd1 && count > RX_RESET_COUNT) begin
+            if (!waiting && count >= power_last && count > RX_RESET_COUNT) begin
               count <= '0;
               if (&running) begin
                 centre <= 1'b1;
