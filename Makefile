@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CORNER ?= tt_0p70v_25c
 
-.PHONY: all setup lane lane-start lane-behavioural model logic pwm sdelay clock offset offset-short wire2x tables model-fit crossed-corners channel test pytest signoff clean
+.PHONY: all setup lane lane-start lane-behavioural model logic flow pwm sdelay clock offset offset-short wire2x tables model-fit crossed-corners channel test pytest signoff clean
 
 all: test
 
@@ -27,6 +27,10 @@ model: setup
 # the logic bench, cocotb on Icarus
 logic: setup
 	$(PY) -m farpel.logic_bench
+
+# the logic through the ORFS asap7 flow, routed and timed at the slow and fast corners
+flow:
+	$(PYTHON) scripts/flow.py
 
 # committed corner tables of the logic bench, from their generator
 CORNERS := tt_0p70v_25c ss_0p665v_105c ff_0p735v_0c

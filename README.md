@@ -297,7 +297,8 @@ and the transistor lane).
 You need the ASAP7 models under `$PDK_ROOT/asap7`, ngspice with OSDI, Icarus Verilog,
 Python 3.11 and `signoff`, the project's sign-off tool. `make test` is the test command:
 it builds the Python environment, runs the pytest tests and the whole sign-off,
-`signoff run signoff/farpel.toml`.
+`signoff run signoff/farpel.toml`. `make flow` also needs OpenROAD-flow-scripts with the
+asap7 platform in `$FLOW_HOME` (default /opt/orfs/flow).
 
 | command | what it does |
 |---|---|
@@ -305,6 +306,7 @@ it builds the Python environment, runs the pytest tests and the whole sign-off,
 | `make lane` | block tables, training on the model and the transistor lane at `CORNER` (default tt_0p70v_25c) |
 | `make model` | block tables and training on the model at `CORNER` |
 | `make logic` | the logic bench, cocotb on Icarus |
+| `make flow` | the logic through the stock OpenROAD flow for asap7 to a routed design, timed at its slow and fast corners (doc/notes/logic-flow.md) |
 | `make pwm`, `make sdelay`, `make clock`, `make offset`, `make channel` | one block bench at `CORNER` through signoff |
 | `make offset-short` | one seed (`SEED`, default 12) calibrated in the calibration state and with a hard short across the pads, each residual measured in the data state |
 | `make wire2x` | the wire2x bench at ss_0p665v_105c through signoff |
