@@ -36,7 +36,7 @@ export PLACE_DENSITY = 0.50
 export GPL_ROUTABILITY_DRIVEN = 0
 
 # Route with the access points of global routing
-# Pin access takes about 700 CPU seconds, and the detailed router would otherwise repeat it.
+# Pin access takes 500 to 700 CPU seconds, and the detailed router would otherwise repeat it.
 export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -verbose 1
 
 # Skip the drop analysis of the final report

@@ -1,0 +1,170 @@
+# Logic through the stock asap7 flow
+
+`make flow` runs scripts/flow.py, which takes farpel_logic with all eight lanes through
+the stock OpenROAD-flow-scripts flow in $FLOW_HOME for asap7, from synthesis to the final
+report, and then times the routed design in OpenSTA at the slow and the fast corner, each
+on its own, with the flow's SPEF and the 5 % derate of the SDC. The design's settings are
+in flow/config.mk, its constraints in flow/constraint.sdc (in ps, as asap7 wants) and the
+timing script in flow/corner_timing.tcl. The run folder is build/flow, or $SIGNOFF_DIR
+when it is set. It holds ORFS's results, logs and reports, the make log of each stage
+under make/ and the OpenSTA logs under timing/. The flow's `make lvs` fails as installed
+and is not run, and no GDS is written, because no figure needs one.
+
+The slow corner is the platform's SS library at 0.63 V and 100 °C, the fast corner its FF
+library at 0.77 V and 25 °C. Synthesis maps for the slow corner, and every repair after it
+works at both corners with 20 ps of setup and hold margin. The script prints its progress
+to stderr and its figures to stdout, one `name = number` a line, and exits non-zero with a
+one-line reason when a stage fails or a report or figure is missing.
+
+## Figures
+
+These are from `make flow` on commit 4f03c02, with NUM_CORES = 4 on a shared 8-core
+machine that ran other benches at the same time.
+
+| figure | value |
+|---|---|
+| route_violations | 0 |
+| setup_slack_slow_ns | 0.049 |
+| hold_slack_slow_ns | 0.0536 |
+| setup_slack_fast_ns | 0.4602 |
+| hold_slack_fast_ns | 0.0224 |
+| derate_pct | 5 |
+| die_area_um2 | 11,870.3 |
+| core_area_um2 | 11,403 |
+| cell_count | 40,317 |
+| register_count | 5,215 |
+| power_mw | 21.7 |
+| cpu_seconds | 6,121.8 |
+| wall_seconds | 1,933.6 |
+
+The cell count is that of the routed netlist without fill and tap cells. It includes
+1,088 hold buffers, the clock trees and one tie cell for every register, because every
+register is a DFFASRHQNx1 whose unused asynchronous set or reset input is tied high. The
+power is the flow's final report at the fast corner, with OpenSTA's default activity. The
+worst setup path at the slow corner runs in train_search (training.code_index[1] to
+training.candidate[68]), and the worst hold path at both corners is in word_align
+(rx_lane[4].align.delayed[63] to delayed[47]).
+
+| stage | CPU seconds | wall seconds |
+|---|---|---|
+| synthesis | 58.9 | 58.2 |
+| floorplan | 50.1 | 45.5 |
+| placement | 222.3 | 132.2 |
+| clock tree synthesis | 49.3 | 34.7 |
+| global routing | 589.7 | 184.4 |
+| detailed routing and fill cells | 4,995.5 | 1,351.3 |
+| final report with extraction | 129.5 | 100.8 |
+| OpenSTA at both corners | 25.6 | 25.7 |
+| whole run | 6,121.8 | 1,933.6 |
+
+The detailed router took five iterations, 1,888, 2,026, 761 and 222 CPU seconds for the
+first four, which ended with 8,567, 688, 332 and 3 violations, and peaked at 12.2 GB of
+memory. Global routing spent 493 CPU seconds of its 590 on pin access.
+
+## Constraints
+
+| clock | port | period |
+|---|---|---|
+| clk | clk | 1000 ps |
+| lane_ck1_0 to lane_ck1_7 | lane_ck1[n] | 1000 ps |
+
+Every input but the clocks and the demultiplexer words, and every output, has 200 ps of
+input or output delay against clk. The words lane_even and lane_odd of lane n have
+200 ps against lane_ck1_n.
+
+The retime buffer and its write pointer cross from each lane clock into clk. These paths
+carry `set_max_delay 1000 -ignore_clock_latency`, one word, and `set_false_path -hold`,
+because the read pointer takes an entry written one to three words earlier, which stays
+unchanged for at least a word on either side of the read. No clock groups are set, since
+they would make the crossing false and drop the bound. The reset release into the lane
+clocks is a false path, because rx_rst holds every receive divider until after reset_n
+is released. The SDC bounds every net to 16 loads and sets the derate with
+`set_timing_derate -early 0.95` and `-late 1.05`.
+
+## Failures met
+
+### CPU budget
+
+The CI budget is 1,800 CPU seconds, and the run above took 6,122, of which the detailed
+router took 82 %. An earlier run of the same settings, on the same machine under a heavier
+load, took about 7,950 CPU seconds (6,449 in detailed routing), so the figure moves by
+about a third with the load. Running pin access once and the metrics reports only at the
+end saved about 1,000 CPU seconds, and no setting tried here brought the detailed router
+near the budget. Its first
+iteration alone took 1,888 CPU seconds, and the second, which repairs the 8,567 violations
+that the first leaves on M2 (end-of-line keep-out, shorts and spacing), about as much. The
+budget is not met.
+
+### Adder cells in ripple chains
+
+With the platform's ADDER_MAP_FILE, Yosys maps each adder to the half and full adder
+cells of asap7 ahead of ABC, which cannot restructure them. The incrementer of wake_clocks
+became a chain of 13 half adders and missed the slow corner by 370 ps after floorplan,
+and the error counters of prbs_chk by up to 176 ps. flow/config.mk sets ADDER_MAP_FILE
+empty, so ABC maps the adders for delay. The worst register path then had 129 ps of slack
+after synthesis, and the netlist grew from 31,689 to 32,860 cells.
+
+### Power-up compare
+
+An earlier run of the flow missed the slow corner by 341 ps on the compare of power-up's
+count with `power_clocks - 1` in wake_seq. wake_seq now registers `power_clocks - 1` in
+power_last and compares the count with it. A write to POWER_CLOCKS therefore takes effect
+a clock later. The logic bench passed all 31 cases with this change.
+
+### Reset as a chain of buffers
+
+reset_n drives about 5,200 registers. With no fanout bound, the placer's repair drove it
+through a chain of BUFx24 cells, and recovery at the slow corner failed by 228 ps after
+detailed placement. `set_max_fanout 16` makes the same repair build a tree, and recovery
+then had 347 ps of slack after placement (336 ps after routing). No other net exceeds 16
+loads, because ABC's own buffers keep them at 10.
+
+### Placement without timing
+
+With GPL_TIMING_DRIVEN off, 448 register paths (mostly in train_search) missed the slow
+corner by up to 164 ps after placement, because the placer spread their logic. Removing
+ABC's buffers at floorplan (REMOVE_ABC_BUFFERS) made it worse, with 511 ps missed. With
+timing-driven placement every path met after placement (27 ps worst), for about 100 CPU
+seconds more in global placement, and repair after clock tree synthesis had 5 endpoints
+to fix. A placement density of 0.65 in place of 0.50 cut the global route by 8 % but left
+7 ps of setup slack at the slow corner after global routing, against 20 ps.
+
+### Hold buffers on the crossing
+
+An earlier run without `set_false_path -hold` on the lane-clock crossing added 3,929 hold
+buffers there. With it, clock tree synthesis adds 1,085 hold buffers on 482 endpoints,
+nearly all on paths from ports (tx_data into tx_word, the sideband into tx_pw_code, the
+APB into the registers), because the 200 ps input delay is shorter than clk's tree
+latency of about 300 ps at the slow corner.
+
+### Metrics reports
+
+Each metrics report of ORFS runs `report_power` at both corners, which took 33 s on this
+design, and the whole report added about a minute of CPU time to each step that writes
+one (floorplan, global placement, resizing, detailed placement, clock tree synthesis and
+global routing). flow.py sets SKIP_REPORT_METRICS on every stage but the final report,
+whose metrics give the power and the areas.
+
+### Pin access twice
+
+Pin access took 8 to 12 CPU minutes (2 to 3 minutes on 4 threads) in global routing,
+and the detailed router repeated it. DETAILED_ROUTE_ARGS adds `-no_pin_access`, so the detailed
+router uses the access points that global routing stored. Its first iteration then ended
+with 8,567 violations against 8,566 when it computed them again. The arguments list
+`-droute_end_iter 64 -verbose 1` as well, which DETAILED_ROUTE_ARGS replaces. Fewer vias
+between the M1 and M2 rails (a cut pitch of 1.08 µm, 149,000 V1 shapes against 1.29
+million) shortened pin access by less than a fifth, so the stock grid is kept.
+
+### Final SDC
+
+The target of the final report (logs/.../6_report.log) writes 6_final.v and 6_final.spef
+but not 6_final.sdc, which `make finish` copies, so the first timing step found no SDC.
+flow.py now makes 6_final.sdc with the report.
+
+### Mismatched libraries at the fast corner
+
+The FF libraries of the platform name themselves with a later date than the SS ones
+(asap7sc7p5t_SIMPLE_RVT_FF_nldm_250407 against _SS_nldm_211120), and some arcs differ in
+kind, so a session with both corners warns (STA-1111) that arcs of XOR2, XNOR2 and HA
+cells are not found in the slow library. The figures come from OpenSTA runs with one
+corner loaded, which these warnings do not touch.
