@@ -265,7 +265,11 @@ carries the fix is built in this tree and which test or run covers it.
      - Makes the flow's slack rows hollow for the crossing.
      - One clock on clk and one on each lane_ck1, a maximum delay without clock groups,
        the slang front end, and a flow that fails on an unclocked register.
-     - Not built yet. The flow rows are listed in signoff/pending.
+     - Built in flow/constraint.sdc and scripts/flow.py: a clock on clk and one on each
+       lane_ck1, a maximum delay of one word clock on the crossing with no hold check and
+       no clock groups, and the slang front end. `make flow` on ead9ebb routed clean with
+       non-negative slack at both corners (doc/notes/logic-flow.md). The flow is not yet a
+       bench of the sign-off, so the flow rows stay in signoff/pending.
    * - DR22
      - No logic bench case reaches most cause codes or retries after a time-out.
      - Leaves the error paths of lanes_trained untested.

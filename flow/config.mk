@@ -8,7 +8,7 @@ export PLATFORM = asap7
 # Sources, package first
 export VERILOG_FILES = $(addprefix $(FARPEL_ROOT)/rtl/, \
 	farpel_pkg.sv prbs_gen.sv prbs_chk.sv retime.sv word_align.sv offset_cal.sv \
-	train_search.sv wake_seq.sv regs.sv farpel_logic.sv)
+	train_search.sv wake_seq.sv margin_scan.sv regs.sv farpel_logic.sv)
 export SDC_FILE = $(FARPEL_ROOT)/flow/constraint.sdc
 
 # Read with slang, because the plain reader stops at the package functions

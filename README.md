@@ -38,9 +38,9 @@ so no figure is from an extracted netlist. Each table names the runs that made i
 
 The lane bench measures the blocks, trains eight lanes with the logic on the model, and
 runs the whole transistor lane with PRBS7 and the aggressor switching at lane 0's codes.
-The model bench measures the same blocks in its own folder and runs the same wake-up. The
-figures below are those that the lane and model benches printed in the sign-off run of
-a20981b (`.ci/run` on a clean clone, described under CPU time below).
+The model bench measures the same blocks in its own folder, runs the same wake-up and then
+the margin scan. The figures below are those that the lane and model benches printed in the
+sign-off run of be85dd6 (`.ci/run` on a clean clone, described under CPU time below).
 
 | figure | source | tt_0p70v_25c | ss_0p665v_105c | ff_0p735v_0c | limit |
 |---|---|---|---|---|---|
@@ -52,24 +52,40 @@ a20981b (`.ci/run` on a clean clone, described under CPU time below).
 | PRBS7 bits checked | schematic | 128 | 128 | 128 | at least 127 |
 | bit errors | schematic | 0 | 0 | 0 | 0 |
 | aggressor edges during the checked bits | schematic | 72 | 72 | 73 | at least 50 |
-| eye height at the comparator input | schematic | 562.38 mV | 377.87 mV | 653.69 mV | at least 50 mV at ss |
-| eye width at the comparator input | schematic | 0.773 UI | 0.785 UI | 0.932 UI | at least 0.5 UI at ss, 0.6 at tt (stretch) |
-| eye height, model on the same bits | model | 613.83 mV | 391.12 mV | 654.49 mV | |
-| eye width, model on the same bits | model | 0.809 UI | 0.701 UI | 0.865 UI | |
-| height error of the model | both | 9.15 % | 3.51 % | 0.12 % | at most 20 % |
-| width error of the model | both | 4.63 % | 10.68 % | 7.24 % | at most 20 % |
-| energy per bit (TX, RX, clock path / 8) | schematic | 0.4081 pJ (0.2403, 0.1288, 0.0391) | 0.2967 pJ | 0.5849 pJ | at most 1.2 pJ at tt |
-| complement skew Delta at the tx_driver input | schematic | 0.053 ps | 0.082 ps | 0.109 ps | |
+| eye height at the comparator input | schematic | 564.46 mV | 381.75 mV | 652.04 mV | at least 50 mV at ss |
+| eye width at the comparator input | schematic | 0.773 UI | 0.785 UI | 0.928 UI | at least 0.5 UI at ss, 0.6 at tt (stretch) |
+| eye height, model on the same bits | model | 613.82 mV | 391.24 mV | 654.96 mV | |
+| eye width, model on the same bits | model | 0.809 UI | 0.701 UI | 0.869 UI | |
+| height error of the model | both | 8.74 % | 2.49 % | 0.45 % | at most 20 % |
+| width error of the model | both | 4.63 % | 10.68 % | 6.41 % | at most 20 % |
+| energy per bit | schematic | 0.4083 pJ | 0.2968 pJ | 0.5851 pJ | at most 1.2 pJ at tt |
+| complement skew Delta at the tx_driver input | schematic | 0.059 ps | 0.091 ps | 0.087 ps | |
 
-At ff the logic now trains lane 0 at pulse-width code 23 instead of 15, because the
-model's comparators carry the offsets and trim carry errors of the short mismatch run
-(doc/notes/model-offsets-short-run.md), and the transistor lane at those codes is clean
-with a wider eye than before (0.932 against 0.845 UI). At tt and ss the codes are those
-of earlier runs, and the eyes are 3.9 and 10.7 mV lower (566.27 and 388.6 mV before). The
-circuits in the data path changed only by the tx_mux2 output loads, and the lane deck also
-moved to KLU. No run separated the two.
+The transistor lane runs trapezoidal integration at a 1.5 ps maximum step, which lay within
+a quarter of every row's margin of gear and trapezoidal references at 0.25 ps
+(doc/notes/bench-solver-and-run-length.md). Against gear at 1 ps in the sign-off run of
+a20981b, the eye heights moved by +2.08, +3.88 and -1.65 mV at tt, ss and ff, and the
+width at ff from 0.932 to 0.928 UI. The eye width is now the largest over the fold
+alignments of the eye search, which took the disagreement of the two references at ff away.
 The model's fit against lane runs at fixed codes is in doc/notes/model-fit-tt.md, and the
 slow corner's remaining disagreement at other codes in doc/notes/model-toggles-ss.md.
+
+### Margin scan
+
+After its wake-up the model bench sets the PRBS hold, scans the even comparator of lane 1,
+whose offset the bench fixes at 8 trim steps, and holds the scan against the model's own
+eye of that comparator (farpel/scan.py). The datasheet gives the definition. From the
+model bench of the sign-off run of be85dd6 (model):
+
+| figure | tt_0p70v_25c | ss_0p665v_105c | ff_0p735v_0c | limit |
+|---|---|---|---|---|
+| trained phase and trim of the scanned comparator | 23 / 23 | 18 / 23 | 16 / 23 | |
+| run of phases at the trained trim | 12 to 34 | 12 to 25 | 3 to 30 | |
+| band-searched rows with an unclipped end, lower / upper flank | 3 / 2 | 4 / 5 | 1 / 2 | |
+| rows clipped at both ends | 2 | 2 | 2 | |
+| clocks the scan took | 3232 | 4296 | 2716 | |
+| width error against the model's eye | 0.0 % | 0.0 % | 2.9 % | at most 20 % |
+| height error against the model's eye | 6.55 % | 2.87 % | 10.46 % | at most 20 % |
 
 ### Offset over mismatch
 
@@ -85,8 +101,8 @@ at the comparator input. The threshold sigma of one fin is measured too: the ben
 seed 1's drawn devices as written, sweeps each against its matched twin at 100 nA a fin
 and divides each threshold shift by its standard draw over the root of its fins
 (doc/notes/offset-sigma-measured.md). The worst residuals and trims below are from the
-offset bench of the sign-off run of a20981b, which gave the same figures as the runs of
-aa368b7, 07f2975 and 5cdf55d, with no comparator flagged by the range test and no search
+offset bench of the sign-off run of be85dd6, which gave the same figures as the runs of
+a20981b, aa368b7, 07f2975 and 5cdf55d, with no comparator flagged by the range test and no search
 saturated. The model's sigmas come
 from the short mismatch run of its own tables (`python -m farpel.mismatch`, 20 seeds at
 codes 31 and 32).
@@ -120,24 +136,22 @@ No analog block is drawn on ASAP7, so the wire-load check stands in for layout. 
 bench (`make wire2x`) sets `wirescale=2`, which doubles the 0.15 fF load of every net of
 rx_term and rx_cmp, and runs at ss_0p665v_105c both the transistor lane at the codes that
 the logic trains on the model there and the 20 offset seeds. Its transistor lane runs
-trapezoidal integration at a 1.5 ps maximum step, the one setting that the solver comparison
-accepted (doc/notes/bench-solver-and-run-length.md), while the lane bench keeps gear at 1 ps.
-The figures are from the lane, offset and wire2x benches of the sign-off run of a20981b
+trapezoidal integration at a 1.5 ps maximum step, as the lane bench's does
+(doc/notes/bench-solver-and-run-length.md).
+The figures are from the lane, offset and wire2x benches of the sign-off run of be85dd6
 (schematic).
 
 | figure at ss_0p665v_105c | single wire loads | doubled wire loads | limit |
 |---|---|---|---|
 | bit errors in 128 PRBS7 bits | 0 | 0 | 0 |
-| eye height at the comparator input | 377.87 mV | 379.48 mV | at least 50 mV (stretch for wire2x) |
+| eye height at the comparator input | 381.75 mV | 379.48 mV | at least 50 mV (stretch for wire2x) |
 | eye width at the comparator input | 0.785 UI | 0.785 UI | at least 0.5 UI (stretch for wire2x) |
 | worst offset residual after trim, 20 seeds | 10.943 mV | 11.956 mV | at most 12 mV (stretch for wire2x) |
 | final trims | 26 to 34 | 26 to 34 | |
 
-With gear at 1 ps for both, doubling the loads took 2.2 mV from the eye height (375.66 mV
-in the sign-off run of aa368b7) and left the width unchanged, so the eye margins hardly
-move. The trapezoidal setting reads 3.8 mV higher than that run, as it did on the cut lane
-of the solver comparison, where it lay 6.2 mV below the 0.25 ps references and gear at 1 ps
-10.0 mV below them. The offset margin does move: the worst residual grows by 1.0 mV and
+With trapezoidal integration for both, doubling the loads took 2.3 mV from the eye height
+and left the width unchanged, so the eye margins hardly move (with gear at 1 ps for both,
+in the sign-off run of aa368b7, it took 2.2 mV). The offset margin does move: the worst residual grows by 1.0 mV and
 comes within 0.05 mV of the limit. In the earlier runs of 07f2975, whose figures were the
 same, the worst seed was the same in both (seed 12, even comparator, trim 31, the carry
 case above), its threshold at code 31 moving from -16.6 to -17.6 mV with the doubled loads
@@ -181,13 +195,15 @@ had run past its time-out there. The channel bench gives 14.26 dB of differentia
 8 GHz, -39.0 dB of far-end crosstalk and 0.39 % of peak between the transient pulse and
 the inverse FFT of the route's S21 (schematic).
 
-The logic bench (cocotb on Icarus, 31 cases against the model and stand-in lanes on the
+The logic bench (cocotb on Icarus, 32 cases against the model and stand-in lanes on the
 corner tables in tests/cases/tables) gives 0 failures, 0 listed misses and 0 unknown
-outputs after reset (the logic bench of the sign-off run of a20981b, 1,642 CPU seconds,
-581 s on four workers, model). Every training case checks that the trained phase
-lies at the centre of its eye, a case reaches each cause code, and six cases cover the
+outputs after reset (the logic bench of the sign-off run of be85dd6, 614 CPU seconds,
+284 s on four workers, model). Every training case checks that the trained phase
+lies at the centre of its eye, a case reaches each cause code, six cases cover the
 other die's late release, its reset or lost sideband after done, and a stopped lane
-clock. Its cases are listed in benches/logic/README.md. A case that misses and cannot be
+clock, and the margin_scan case scans a comparator after done and holds the scan against
+the model's own eye. The model's pad solve now takes one filter an iteration, which took
+train_tt from 61 to 48 CPU seconds (one run of each case). Its cases are listed in benches/logic/README.md. A case that misses and cannot be
 mended at once is listed in signoff/pending as `logic_case:NAME` with its reason, and the
 bench then counts it in `listed_misses` instead of `failures`.
 
@@ -195,62 +211,63 @@ bench then counts it in `listed_misses` instead of `failures`.
 
 Every bench measures what it needs in its own run folder: no bench reads a table, an
 offset result or a clock measurement that another bench or an earlier run wrote. The CPU
-seconds below are those that each bench printed in the sign-off run of a20981b (`.ci/run`
-on a clean clone with an empty HOME, 8 cores, nothing else running), as tt / ss / ff. The
-machine ran more processes than cores for most of the run, so these figures lie above the
-same runs alone. They also lie 17 to 32 % below those of the sign-off run of aa368b7 for the
-same decks (the transistor lane at tt printed 1,164 CPU seconds here and 1,395 there), and
-no run separated why.
+seconds below are those that each bench printed in the sign-off run of be85dd6 (`.ci/run`
+on a clean clone with an empty HOME, 8 cores), as tt / ss / ff. For the first 27 minutes an OpenROAD run of the logic's flow (4 threads) ran beside it, and from minute 29 on another one, so the machine was loaded beyond the sign-off's own jobs.
 
 | bench | CPU seconds a corner | budget a corner |
 |---|---|---|
-| lane: tables, wake-up on the model and the transistor lane of 11 words | 2,003 / 1,934 / 2,079 | 1,700 |
-| of which the tables | 784 / 753 / 805 | |
-| of which the complement run, sdelay at twelve codes and the clock path | 233 + 218 + 97 / 221 + 212 + 84 / 245 + 219 + 100 | |
-| of which the short mismatch run for the model's offsets | 86 / 84 / 88 | 150 |
-| of which the wake-up on the model | 52 / 48 / 57 | 70 |
-| of which the transistor lane | 1,164 / 1,131 / 1,214 | 880 |
-| model: tables and wake-up | 857 / 811 / 877 | 800 |
-| offset, 20 seeds trimmed on transistors and the one-fin sigma | 580 / 667 / 622 | 550 |
-| pwm | 440 / 420 / 445 | |
-| sdelay, 64 codes | 676 / 696 / 728 | |
-| clock, data and calibration states | 207 / 183 / 253 | |
-| channel (ngspice analysis time of the deck) | 5 at tt | |
-| pwm, sdelay, clock and channel together | 1,328 / 1,299 / 1,426 | 1,050 |
-| wire2x at ss: tables, wake-up, lane and 20 offset seeds with doubled wire loads | 2,660 (lane 794, trapezoidal at 1.5 ps, offset seeds 780) | 2,200 |
-| logic, once (31 cases on four Icarus workers) | 1,642 | 950 |
+| lane: tables, wake-up on the model and the transistor lane of 11 words | 1,170 / 1,149 / 1,213 | 1,700 |
+| of which the tables | 585 / 568 / 613 | |
+| of which the wake-up on the model | 26 / 28 / 26 | 70 |
+| of which the transistor lane, trapezoidal at 1.5 ps | 558 / 552 / 573 | 880 |
+| model: tables, wake-up and margin scan | 630 / 598 / 624 | 900 |
+| of which the wake-up and the margin scan | 36 / 35 / 38 | 100 |
+| offset, 20 seeds trimmed on transistors and the one-fin sigma | 423 / 481 / 454 | 550 |
+| pwm | 313 / 303 / 327 | |
+| sdelay, 64 codes | 480 / 472 / 495 | |
+| clock, data and calibration states | 156 / 141 / 157 | |
+| wire2x at ss: tables, wake-up, lane and 20 offset seeds with doubled wire loads | 1,544 (tables 564, lane 532 trapezoidal at 1.5 ps, offset seeds 428) | 2,200 |
+| logic, once (32 cases on four Icarus workers) | 614 | 950 |
 
-The specification check took 2,857 s of wall time for about 18,800 CPU seconds, and the
-three planted faults 1,177 s for about 7,600 (the model bench three times, the pwm bench
-three times and the logic bench once). `.ci/run` took 68 minutes. Only the wire2x bench's
-transistor lane runs trapezoidal integration. The comparison against gear and trapezoidal
-references at 0.25 ps (doc/notes/bench-solver-and-run-length.md) accepted no setting for
-the other benches: the tables failed at ff with trapezoidal integration, and the lane's two
-references disagree on its eye width at ff. KLU, the short mismatch run in place of the
-20-seed trim search in every table and the shorter clock run are in.
+The pwm, sdelay and clock benches together took 949 / 915 / 979 CPU seconds a corner against a
+budget of 1,050 with the channel. Every bench was within its budget in this run.
+The same decks printed 28 to 40 % more CPU seconds in the sign-off run of a1635f1 an hour
+earlier (the lane bench at tt 1,636 against 1,170), so a bench's CPU seconds move by about
+a third from run to run on this machine, and no run separated why.
 
-In this run signoff started eight jobs at once and took the others, as jobs ended, in the
-order in which their benches' first rows stand in the locked limits (the start times of
-the run folders show it). The wire2x bench started 27 minutes into the run and ended it,
-22 minutes later. The run fits 120 minutes on 8 cores. It is above the 50 minutes that the
-CPU budget aims at and the specification's 30, and its 26,500 CPU seconds would not fit
-120 minutes on 2 cores (signoff/pending, ci_time).
+The specification check took 2,382 s of wall time for about 11,700 CPU seconds, and the
+four planted faults 764 s for about 4,240 (the model bench three times, the pwm bench
+three times and the logic bench twice). `.ci/run` took 53 minutes, against the 50 minutes
+of the CPU budget and the specification's 30 (signoff/pending, ci_time). The flow is not
+yet a bench of the sign-off, and its run of this tree took about 6,000 CPU seconds more
+(doc/notes/logic-flow.md).
 
-The sign-off run of a20981b ended `SIGNOFF OPEN farpel (not signed off): 2 passed; open:
+Every ngspice run of a sign-off goes through the stock ngspice build. The machine also
+holds a faster build, which `FARM_NGSPICE=1` selects in an interactive shell, and CPU
+seconds measured with it are about a seventh of the stock build's (the complement deck at
+tt took 39 and 280 CPU seconds, one run of each beside other jobs). Figures in the notes say which
+build they used where it matters.
+
+signoff takes the bench runs in the order of their first rows in the locked limits, eight
+at a time, so the wire2x bench, whose rows stand late, starts last and its transistor lane
+ends the specification check.In this run the wire2x bench started 26 minutes in and ended the check 13.5 minutes later.
+
+The sign-off run of be85dd6 ended `SIGNOFF OPEN farpel (not signed off): 2 passed; open:
 spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, exit 0. The
-specification check passed 29 of 37 items, and the 8 it failed are the margin-scan and
-flow rows of the pending list. All three planted faults were caught: term_outputs_swapped
-(lanes_trained 0 at tt and ss), pwm_code_bits_swapped (one pulse-width reversal at every
-corner) and phase_step_down (24 logic bench failures). At ff the model with rx_term's
-outputs swapped still trained 8 lanes, every one at pulse-width code 31 with 0 PRBS errors
-and 0.072 UI of timing margin. A wake-up on that run's ff tables with the logic of dd0c03d
-trained the same 8 lanes, so the logic's changes since did not cause it. With those tables
+specification check passed 31 of 37 items, and the 6 it failed are the flow rows of the
+pending list. All four planted faults were caught: term_outputs_swapped (lanes_trained 0
+at tt and ss), pwm_code_bits_swapped (one pulse-width reversal at every corner),
+phase_step_down (25 logic bench failures) and scan_trim_reversed (the margin_scan case
+missed on its height, 1 failure). At ff the model with rx_term's outputs swapped still
+trained 8 lanes, as it did in the sign-off run of a20981b, where every lane trained at
+pulse-width code 31 with 0 PRBS errors and 0.072 UI of timing margin. With those tables
 the model's eye of PRBS7 is closed at codes 15 and 23 and open at code 31 (96.8 mV and
 0.247 UI at ff, 29.1 mV and 0.104 UI at tt, `model.eye` over 254 bits), so at the longest
 complement the inverted lane still carries the data in part of the UI, and the logic trains
-there. At tt four lanes found that eye and the wake-up ended in the no-eye cause. The run of
-aa368b7 was recorded with 0 lanes at every corner, and its logs were not kept. The fault is
-therefore caught at tt and ss only (signoff/pending, term_fault_ff).
+there. The fault is therefore caught at tt and ss only (signoff/pending, term_fault_ff).
+The sign-off run of a1635f1 an hour earlier had failed this fault outright: the model bench
+stopped when its wake-up ended without done, so lanes_trained printed nothing
+(doc/notes/model-bench-scan-without-done.md).
 
 ## Training
 
@@ -363,7 +380,7 @@ Its plots are generated, each by its own script in scripts/:
 | plot | generator | made from |
 |---|---|---|
 | doc/img/channel_loss.png | plot_channel.py | the channel bench run (schematic) |
-| doc/img/eyes.png | plot_eye.py | three `python -m farpel.lane` runs at lane 0's trained codes, one a corner (schematic) |
+| doc/img/eyes.png | plot_eye.py | three `python -m farpel.lane` runs at lane 0's trained codes, one a corner, gear at 1 ps (schematic) |
 | doc/img/bathtub.png | plot_bathtub.py | the committed corner tables (model, an estimate) |
 | doc/img/training.png | plot_training.py | the trace.json of a wake-up on the committed tt tables (model) |
 | doc/img/margin_scan.png | plot_scan.py | the wakeup.json of a wake-up and scan on the committed tt tables (model) |

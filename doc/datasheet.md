@@ -11,12 +11,12 @@ The analog blocks are transistor-level designs on the ASAP7 low-threshold FinFET
 | data rate a lane | 16 Gb/s (UI 62.5 ps) | all | design | |
 | lanes a macro | 8 data, 1 forwarded clock | all | design | |
 | word interface | 16 bits a lane at 1 GHz | all | design | |
-| route loss at 8 GHz | 14.26 dB | tt_0p70v_25c | schematic | channel bench, sign-off run of a20981b |
-| far-end crosstalk at 8 GHz | -39.0 dB | tt_0p70v_25c | schematic | channel bench, sign-off run of a20981b |
-| energy per bit (TX, RX and an eighth of the clock path) | 0.4081 pJ | tt_0p70v_25c | schematic | lane bench, sign-off run of a20981b |
-| eye at the comparator input | 377.87 mV, 0.785 UI | ss_0p665v_105c | schematic | lane bench, sign-off run of a20981b |
-| training time, eight lanes | 5.638 to 6.386 us | all three | model | model bench, sign-off run of a20981b |
-| worst offset residual after trim, 20 mismatch seeds | 10.943 mV | ss_0p665v_105c | schematic | offset bench, sign-off run of a20981b |
+| route loss at 8 GHz | 14.26 dB | tt_0p70v_25c | schematic | channel bench, sign-off run of be85dd6 |
+| far-end crosstalk at 8 GHz | -39.0 dB | tt_0p70v_25c | schematic | channel bench, sign-off run of be85dd6 |
+| energy per bit (TX, RX and an eighth of the clock path) | 0.4083 pJ | tt_0p70v_25c | schematic | lane bench, sign-off run of be85dd6 |
+| eye at the comparator input | 381.75 mV, 0.785 UI | ss_0p665v_105c | schematic | lane bench, sign-off run of be85dd6 |
+| training time, eight lanes | 5.638 to 6.386 us | all three | model | model bench, sign-off run of be85dd6 |
+| worst offset residual after trim, 20 mismatch seeds | 10.943 mV | ss_0p665v_105c | schematic | offset bench, sign-off run of be85dd6 |
 
 ## Operating conditions
 
@@ -131,11 +131,11 @@ The margin scan maps the opening that one comparator of one lane sees, on comman
 
 The scan first steps the lane's phase down and then up from its trained phase, at the trained trim, until a point shows an error. These phases are the run, and its width is the scan's width. It then searches, at the phases at each end of the run, the lowest and the highest trim code that pass, and stops on each flank at the first phase whose band reaches both code 0 and code 63. A point passes when the lane's PRBS checker sees no error in 16 words after the phase and trim have settled (about 28 clocks a point). Read each row by writing its phase to the row field of SCAN and reading SCAN_BAND, or the row's bitmap from SCAN_LOW and SCAN_HIGH.
 
-The trims span a band smaller than the eye (about 146 mV at tt, 228 mV at ss and 97 mV at ff, from the matched trim step of the corner tables, against an eye of 378 to 654 mV at the comparator input). Near the centre of the eye every code passes, so a height read there would be the trim range and not the eye. The scan therefore measures the eye only where it lies inside the range, on both flanks. A band end at code 0 or 63 is clipped, and it is left out of the height and counted. The model bench holds the scan against the model's own eye at the same phases: the width error is the difference of the runs in delay over the model's run, and the height error is the sum of the band-end differences, in mV on the comparator's own threshold table, over the sum of the model's openings at those phases. A scan with no unclipped band end gives no height at all, so an agreement is never reported on a height that the range clipped.
+The trims span a band smaller than the eye (about 146 mV at tt, 228 mV at ss and 97 mV at ff, from the matched trim step of the corner tables, against an eye of 382 to 652 mV at the comparator input in the lane bench). Near the centre of the eye every code passes, so a height read there would be the trim range and not the eye. The scan therefore measures the eye only where it lies inside the range, on both flanks. A band end at code 0 or 63 is clipped, and it is left out of the height and counted. The model bench holds the scan against the model's own eye at the same phases: the width error is the difference of the runs in delay over the model's run, and the height error is the sum of the band-end differences, in mV on the comparator's own threshold table, over the sum of the model's openings at those phases. A scan with no unclipped band end gives no height at all, so an agreement is never reported on a height that the range clipped.
 
 ## Performance
 
-Every figure names its corner, its source and the run that made it. The sign-off run of a20981b is `.ci/run` on a clean clone of that commit, which runs every bench of `signoff run signoff/farpel.toml` at the three corners.
+Every figure names its corner, its source and the run that made it. The sign-off run of be85dd6 is `.ci/run` on a clean clone of that commit, which runs every bench of `signoff run signoff/farpel.toml` at the three corners.
 
 ### Transistor lane and model
 
@@ -146,15 +146,19 @@ Every figure names its corner, its source and the run that made it. The sign-off
 | timing margin at 1e-12, an estimate | model | 0.62 UI | 0.48 UI | 0.684 UI | at least 0.3 UI (stretch) |
 | PRBS7 bits checked | schematic | 128 | 128 | 128 | at least 127 |
 | bit errors | schematic | 0 | 0 | 0 | 0 |
-| eye height at the comparator input | schematic | 562.38 mV | 377.87 mV | 653.69 mV | at least 50 mV at ss |
-| eye width at the comparator input | schematic | 0.773 UI | 0.785 UI | 0.932 UI | at least 0.5 UI at ss |
-| height error of the model | model against schematic | 9.15 % | 3.51 % | 0.12 % | at most 20 % |
-| width error of the model | model against schematic | 4.63 % | 10.68 % | 7.24 % | at most 20 % |
-| energy per bit | schematic | 0.4081 pJ | 0.2967 pJ | 0.5849 pJ | at most 1.2 pJ at tt |
+| eye height at the comparator input | schematic | 564.46 mV | 381.75 mV | 652.04 mV | at least 50 mV at ss |
+| eye width at the comparator input | schematic | 0.773 UI | 0.785 UI | 0.928 UI | at least 0.5 UI at ss |
+| height error of the model | model against schematic | 8.74 % | 2.49 % | 0.45 % | at most 20 % |
+| width error of the model | model against schematic | 4.63 % | 10.68 % | 6.41 % | at most 20 % |
+| energy per bit | schematic | 0.4083 pJ | 0.2968 pJ | 0.5851 pJ | at most 1.2 pJ at tt |
+| margin scan width error | model | 0.0 % | 0.0 % | 2.9 % | at most 20 % |
+| margin scan height error | model | 6.55 % | 2.87 % | 10.46 % | at most 20 % |
 
-All figures in this table are from the lane and model benches of the sign-off run of a20981b.
+All figures in this table are from the lane and model benches of the sign-off run of be85dd6.
 
 ![Eyes at the three corners](img/eyes.png)
+
+The eyes are from `python -m farpel.lane` runs at lane 0's trained codes with gear integration at a 1 ps step (schematic), so their heights differ from the table's by up to 4 mV.
 
 The bathtub below is a model estimate for lane 0 at its trained pulse-width code, with 1 mV rms of Gaussian noise and 1 ps rms of random jitter added to the model's PRBS7 eye (scripts/plot_bathtub.py on the committed corner tables). It does not hold the deterministic jitter of the forwarded clock beyond what the model carries, nor supply noise.
 
@@ -169,7 +173,7 @@ The bathtub below is a model estimate for lane 0 at its trained pulse-width code
 | worst residual after trim | schematic | 9.019 mV | 10.943 mV | 7.995 mV | at most 12 mV |
 | trim step, matched | schematic | 2.32 mV | 3.62 mV | 1.54 mV | |
 
-From the offset bench of the sign-off run of a20981b. The worst residual comes from the trim DAC's carry from code 31 to 32, whose sigma under mismatch is about two trim steps.
+From the offset bench of the sign-off run of be85dd6, and the trim step from the committed corner tables. The worst residual comes from the trim DAC's carry from code 31 to 32, whose sigma under mismatch is about two trim steps.
 
 ### Channel and blocks
 
@@ -180,12 +184,27 @@ From the offset bench of the sign-off run of a20981b. The worst residual comes f
 | route loss at 8 GHz | schematic | 14.26 dB | | | |
 | far-end crosstalk at 8 GHz | schematic | -39.0 dB | | | |
 | largest pulse-width step | schematic | 2.111 ps | 2.763 ps | 1.935 ps | at most 3 ps |
-| sampling delay range | schematic | 139.4 ps | 186.0 ps | 114.0 ps | at least 62.5 ps |
-| largest sampling delay step | schematic | 2.99 ps | 3.50 ps | 2.67 ps | at most 4 ps |
+| sampling delay range | schematic | 139.4 ps | 186 ps | 114 ps | at least 62.5 ps |
+| largest sampling delay step | schematic | 2.99 ps | 3.5 ps | 2.667 ps | at most 4 ps |
 | clock swing at the rx_sdelay input | schematic | 102.2 % | 97.54 % | 103.1 % | at least 90 % |
 | ckd duty error | schematic | 0.7117 ps | 0.2453 ps | 0.9583 ps | at most 3 ps (stretch) |
 
-The channel rows are from the channel bench of the sign-off run of a20981b, the others from the block benches named in the README.
+The channel rows are from the channel bench of the sign-off run of be85dd6, and the other rows from the pwm, sdelay and clock benches of the same run.
+
+## Logic implementation
+
+The logic goes through the stock OpenROAD flow for ASAP7 (`make flow`, scripts/flow.py), read with the slang front end and timed with a 1 GHz clock on `clk` and on each `lane_ck1`. OpenSTA then times the routed design at the slow and the fast corner, one corner at a time, with a 5 % derate early and late. The figures below are from `make flow` on ead9ebb, whose logic did not yet hold the margin scan, so they are short of this tree's logic by the scan's row memory. The run took about 6,100 CPU seconds and 32 minutes, most of it in detailed routing, and the flow is not yet part of the sign-off.
+
+| figure | value |
+|---|---|
+| detailed routing violations | 0 |
+| worst setup slack, slow corner | 0.049 ns |
+| worst hold slack, slow corner | 0.054 ns |
+| worst setup slack, fast corner | 0.460 ns |
+| worst hold slack, fast corner | 0.022 ns |
+| die area | 11,870 µm² |
+| cells, of which registers | 40,317, 5,215 |
+| power at the fast corner (FF, 0.77 V, 25 °C), from the flow's final report | 21.7 mW |
 
 ## Limitations
 

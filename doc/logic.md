@@ -153,7 +153,7 @@ The write side takes the same reset as the rest of the logic, without synchronis
 
 ## Timing constraints
 
-The logic is timed on `clk` with a period of 1 ns. Each `lane_ck1` runs at the same frequency with any phase to `clk`, so declare it as a clock of its own and make it asynchronous to `clk` (for example with `set_clock_groups -asynchronous`). Two kinds of path cross between them. The Gray write pointer goes to the first synchroniser flop, and the buffer entries go to the read multiplexer. An entry is read at least one word after it is written, so a maximum delay of one word clock on those paths is enough. The reset `rst_n` is released through two flops on `clk`, and every other flop takes the synchronised reset asynchronously.
+The logic is timed on `clk` with a period of 1 ns. Each `lane_ck1` runs at the same frequency with any phase to `clk`, so declare it as a clock of its own. Two kinds of path cross between them. The Gray write pointer goes to the first synchroniser flop, and the buffer entries go to the read multiplexer. An entry is read at least one word after it is written, so bound those paths with a maximum delay of one word clock and give them no hold check. Do not put the clocks in asynchronous clock groups, because that makes the paths false and drops the bound. flow/constraint.sdc holds these constraints for the flow. The reset `rst_n` is released through two flops on `clk`, and every other flop takes the synchronised reset asynchronously.
 
 ## Sideband
 
