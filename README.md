@@ -239,7 +239,7 @@ The specification check took 2,382 s of wall time for about 11,700 CPU seconds, 
 four planted faults 764 s for about 4,240 (the model bench three times, the pwm bench
 three times and the logic bench twice). `.ci/run` took 53 minutes, against the 50 minutes
 of the CPU budget and the specification's 30 (signoff/pending, ci_time). The flow is not
-yet a bench of the sign-off, and its run of this tree took about 6,000 CPU seconds more
+yet a bench of the sign-off, and its run of ead9ebb took about 6,100 CPU seconds
 (doc/notes/logic-flow.md).
 
 Every ngspice run of a sign-off goes through the stock ngspice build. The machine also
@@ -250,7 +250,7 @@ build they used where it matters.
 
 signoff takes the bench runs in the order of their first rows in the locked limits, eight
 at a time, so the wire2x bench, whose rows stand late, starts last and its transistor lane
-ends the specification check.In this run the wire2x bench started 26 minutes in and ended the check 13.5 minutes later.
+ends the specification check. In this run the wire2x bench started 26 minutes in and ended the check 13.5 minutes later.
 
 The sign-off run of be85dd6 ended `SIGNOFF OPEN farpel (not signed off): 2 passed; open:
 spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, exit 0. The
