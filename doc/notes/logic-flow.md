@@ -168,3 +168,11 @@ The FF libraries of the platform name themselves with a later date than the SS o
 kind, so a session with both corners warns (STA-1111) that arcs of XOR2, XNOR2 and HA
 cells are not found in the slow library. The figures come from OpenSTA runs with one
 corner loaded, which these warnings do not touch.
+
+## The logic with the margin scan
+
+The figures above are for the logic of ead9ebb, before rtl/margin_scan.sv joined it, and
+flow/config.mk now lists that file too. A run of the logic with the scan (`python3
+scripts/flow.py`) passed synthesis, placement, the clock tree and global routing, and was
+stopped in detailed routing with 7,210 violations after the router's first pass, so it gave
+no figures. The flow's figures for the logic with the scan are therefore still to be made.
