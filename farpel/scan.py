@@ -14,9 +14,7 @@ EVAL_WORDS = 24
 LONGEST_LAG_BITS = 96
 NEAR_LAG_BITS = 3
 
-# kinds of a scan row, as the logic reports them
-ROW_FAILED = 1
-ROW_PASSED = 2
+# kind of a scan row whose band the logic searched
 ROW_SEARCHED = 3
 
 
@@ -32,7 +30,7 @@ def lane_words(lanes, count):
         own = bits[16 * lane:16 * (lane + count)]
         words.append([int(sum(int(bit) << index for index, bit in enumerate(own[16 * word:16 * word + 16])))
                       for word in range(count)])
-    return np.array(words), bits
+    return np.array(words)
 
 
 def recorded_pads(link, pw_codes):
@@ -42,7 +40,7 @@ def recorded_pads(link, pw_codes):
     fresh = model.Link(link.tables, lanes=lanes, lane_params=params, blocks=link.blocks)
     fresh.phases = link.phases
     count = RESET_WORDS + SETTLE_WORDS + EVAL_WORDS
-    words, _ = lane_words(lanes, count)
+    words = lane_words(lanes, count)
     times, pads = [], []
     for word in range(count):
         fresh.clock(words[:, word], pw_codes, True, [0] * lanes, [32] * lanes, [32] * lanes, False, True,
@@ -67,7 +65,7 @@ def side_samples(link, times, pads, lane, side, phase):
     return instants, values + link.lanes[lane].term_offset_v
 
 
-def carried_bits(instants, values, sent, lag):
+def carried_bits(instants, sent, lag):
     """The sent bit of each sample when a sample at t carries bit floor(t / UI) - lag."""
     index = np.floor(instants / model.UI + 1e-9).astype(int) - lag
     if index.min() < 0 or index.max() >= sent.size:
@@ -85,7 +83,7 @@ def best_lag(instants, values, sent, lags):
     """The lag whose bit assignment leaves the widest opening, and that opening (low, high)."""
     best = None
     for lag in lags:
-        found = opening(values, carried_bits(instants, values, sent, lag))
+        found = opening(values, carried_bits(instants, sent, lag))
         if found is not None and (best is None or found[0] - found[1] > best[1][0] - best[1][1]):
             best = (lag, found)
     if best is None:

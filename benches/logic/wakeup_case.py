@@ -24,6 +24,7 @@ async def wakeup(dut):
     scanning = os.environ.get("FARPEL_SCAN") == "1"
     tables = tables_for(None)
     lane_params = None
+    blocks = None
     if scanning:
         # Give the scanned comparator an offset, so that its trained trim sits away from code 32
         # and a reversed code axis would move both band ends.
@@ -31,7 +32,7 @@ async def wakeup(dut):
         step = float(blocks.threshold[33] - blocks.threshold[32])
         lane_params = [None] * 8
         lane_params[SCAN_LANE] = {"offset_even_v" if SCAN_SIDE == 0 else "offset_odd_v": SCAN_OFFSET_STEPS * step}
-    link = model.Link(tables, seed=seed, lane_params=lane_params)
+    link = model.Link(tables, seed=seed, lane_params=lane_params, blocks=blocks)
     harness = Harness(dut, link, "wakeup")
     harness.trace = []
     harness.trace_handles = (dut.core.state, dut.core.word_error)
