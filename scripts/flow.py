@@ -17,7 +17,7 @@ TIMING_TCL = ROOT / "flow" / "corner_timing.tcl"
 DESIGN = "farpel_logic"
 PLATFORM = "asap7"
 VARIANT = "base"
-CORES = 4
+CORES = 8
 
 # ORFS targets of each stage, in order
 # The final report is made without the GDS of `make finish`, which no figure needs.
