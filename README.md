@@ -242,11 +242,7 @@ of the CPU budget and the specification's 30 (signoff/pending, ci_time). The flo
 yet a bench of the sign-off, and its run of ead9ebb took about 6,100 CPU seconds
 (doc/notes/logic-flow.md).
 
-Every ngspice run of a sign-off goes through the stock ngspice build. The machine also
-holds a faster build, which `FARM_NGSPICE=1` selects in an interactive shell, and CPU
-seconds measured with it are about a seventh of the stock build's (the complement deck at
-tt took 39 and 280 CPU seconds, one run of each beside other jobs). Figures in the notes say which
-build they used where it matters.
+Every figure in this README comes from the ngspice on PATH, which CI runs.
 
 signoff takes the bench runs in the order of their first rows in the locked limits, eight
 at a time, so the wire2x bench, whose rows stand late, starts last and its transistor lane
