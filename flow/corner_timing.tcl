@@ -12,8 +12,9 @@ read_sdc $::env(TIMING_RESULTS)/6_final.sdc
 set_propagated_clock [all_clocks]
 read_spef $::env(TIMING_RESULTS)/6_final.spef
 
-# List what is left untimed
+# List what is left untimed, then count it
 check_setup -verbose
+source [file join [file dirname [info script]] untimed.tcl]
 
 # Report the worst paths
 report_checks -path_delay max -format full_clock_expanded -digits 2
