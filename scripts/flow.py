@@ -145,6 +145,60 @@ def derate_pct(sdc):
     return round(late_pct, 6)
 
 
+# Untimed figures of each corner, and the clocks that must be found on ports
+UNTIMED = ("unclocked_pins", "unconstrained_endpoints", "clocks")
+CLOCK_PORTS = ("clk",) + tuple(f"lane_ck1[{lane}]" for lane in range(8))
+TIMING_FIGURES = ("setup_slack_ns", "hold_slack_ns", "cell_count", "register_count") + UNTIMED
+
+
+def timing_report(log, corner):
+    """Figures of one corner's OpenSTA log, and why it leaves logic untimed (None if it does not).
+
+    A log with an error, a missing or repeated figure line, or a clock count that its clock_port
+    lines contradict raises FlowError.
+    """
+    try:
+        text = Path(log).read_text()
+    except OSError as error:
+        raise FlowError(f"cannot read {log}: {error}") from error
+    if re.search(r"^Error", text, re.M):
+        raise FlowError(f"OpenSTA at {corner} reported an error, see {log}")
+    values = {}
+    for name, value in re.findall(r"^figure (\w+) (\S+)$", text, re.M):
+        if name in values:
+            raise FlowError(f"OpenSTA at {corner} printed {name} twice, see {log}")
+        try:
+            values[name] = int(value) if name in UNTIMED else float(value)
+        except ValueError as error:
+            raise FlowError(f"OpenSTA at {corner} printed {name} {value}, see {log}") from error
+    for name in TIMING_FIGURES:
+        if name not in values:
+            raise FlowError(f"OpenSTA at {corner} printed no {name}, see {log}")
+    for name in ("setup_slack_ns", "hold_slack_ns"):
+        if abs(values[name]) > 1e6:
+            raise FlowError(f"OpenSTA at {corner} timed no path for {name}, see {log}")
+    clock_ports = {}
+    for clock, port in re.findall(r"^clock_port (\S+) (\S+)$", text, re.M):
+        clock_ports.setdefault(clock, set()).add(port)
+    if len(clock_ports) != values["clocks"]:
+        raise FlowError(f"OpenSTA at {corner} printed {values['clocks']} clocks but "
+                        f"{len(clock_ports)} on ports, see {log}")
+
+    problems = []
+    if values["unclocked_pins"] != 0:
+        problems.append(f"{values['unclocked_pins']} unclocked register clock pins")
+    if values["unconstrained_endpoints"] != 0:
+        problems.append(f"{values['unconstrained_endpoints']} unconstrained endpoints")
+    found = set().union(*clock_ports.values())
+    missing = [port for port in CLOCK_PORTS if port not in found]
+    if missing:
+        problems.append(f"no clock on {', '.join(missing)}")
+    if values["clocks"] != len(CLOCK_PORTS):
+        problems.append(f"{values['clocks']} clocks on ports, not {len(CLOCK_PORTS)}")
+    reason = f"OpenSTA at {corner}: {'; '.join(problems)}, see {log}" if problems else None
+    return values, reason
+
+
 def corner_timing(run_dir, results, corner, libraries, env):
     out = run_dir / "timing" / corner
     out.mkdir(parents=True, exist_ok=True)
@@ -154,18 +208,11 @@ def corner_timing(run_dir, results, corner, libraries, env):
     sta = flow_home().parent / "tools" / "install" / "OpenROAD" / "bin" / "sta"
     cpu, wall = run_logged([str(sta), "-no_splash", "-exit", str(TIMING_TCL)], log, timing_env,
                            f"OpenSTA at {corner}")
-    text = log.read_text()
-    if re.search(r"^Error", text, re.M):
-        raise FlowError(f"OpenSTA at {corner} reported an error, see {log}")
-    figures = dict(re.findall(r"^figure (\w+) (\S+)$", text, re.M))
-    for name in ("setup_slack_ns", "hold_slack_ns", "cell_count", "register_count"):
-        if name not in figures:
-            raise FlowError(f"OpenSTA at {corner} printed no {name}, see {log}")
-    values = {name: float(value) for name, value in figures.items()}
-    for name in ("setup_slack_ns", "hold_slack_ns"):
-        if abs(values[name]) > 1e6:
-            raise FlowError(f"OpenSTA at {corner} timed no path for {name}, see {log}")
-    return values, cpu, wall
+    values, reason = timing_report(log, corner)
+    excepted = len(re.findall(r"^excepted_endpoint ", log.read_text(), re.M))
+    if excepted:
+        note(f"{excepted} endpoints at {corner} are bounded or cut by the SDC's exceptions")
+    return values, reason, cpu, wall
 
 
 def main():
@@ -204,11 +251,14 @@ def main():
 
     # Time the routed design at each corner on its own
     timing = {}
+    untimed = []
     timing_cpu = timing_wall = 0.0
     for corner, variable in CORNER_LIBS.items():
         libraries = make_variable(run_dir, variable, env)
         note(f"timing at {corner}")
-        timing[corner], cpu, wall = corner_timing(run_dir, results, corner, libraries, env)
+        timing[corner], reason, cpu, wall = corner_timing(run_dir, results, corner, libraries, env)
+        if reason:
+            untimed.append(reason)
         timing_cpu += cpu
         timing_wall += wall
     times["timing"] = (timing_cpu, timing_wall)
@@ -242,6 +292,7 @@ def main():
         "setup_slack_fast_ns": timing["fast"]["setup_slack_ns"],
         "hold_slack_fast_ns": timing["fast"]["hold_slack_ns"],
         "derate_pct": derate_pct(results / "6_final.sdc"),
+        **{f"{name}_{corner}": timing[corner][name] for corner in CORNER_LIBS for name in UNTIMED},
         "die_area_um2": die_area,
         "core_area_um2": core_area,
         "cell_count": int(timing["slow"]["cell_count"]),
@@ -256,6 +307,9 @@ def main():
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    # Fail on untimed logic only now, so that its figures are printed
+    if untimed:
+        raise FlowError("; ".join(untimed))
     return 0
 
 
