@@ -28,6 +28,11 @@ set_false_path -to [get_pins sideband_meta/D]
 NO_INPUT_DELAY = "unset_input_delay -clock clk [get_ports sb_in]\n"
 SIDEBAND_MAX_DELAY = NO_INPUT_DELAY + "set_max_delay $clk_period -from [get_ports sb_in]\n"
 SIDEBAND_FALSE_PATH = "set_false_path -from [get_ports sb_in]\n"
+SIDEBAND_THROUGH = "set_false_path -through [get_ports sb_in]\n"
+SIDEBAND_CUT = NO_INPUT_DELAY + SIDEBAND
+
+# The same false path into the synchroniser, named by its cell
+SIDEBAND_CELL = SIDEBAND.replace("[get_pins sideband_meta/D]", "[get_cells sideband_meta]")
 
 # pwdata into the sideband flop through a gate, bounded only into its own register
 PARTLY_BOUNDED = ("unset_input_delay -clock clk [get_ports {sb_in pwdata}]\n"
@@ -119,7 +124,10 @@ def main():
     cases = {
         "clean": (netlist(), constraints + SIDEBAND),
         "sideband_max_delay": (netlist(), constraints + SIDEBAND_MAX_DELAY),
+        "sideband_cell": (netlist(), constraints + SIDEBAND_CELL),
         "sideband_false_path": (netlist(), constraints + SIDEBAND_FALSE_PATH),
+        "sideband_through": (netlist(), constraints + SIDEBAND_THROUGH),
+        "sideband_cut": (netlist(), constraints + SIDEBAND_CUT),
         "unclocked": (netlist(apb_clock="lane_odd[0]"), constraints + SIDEBAND),
         "unconstrained": (netlist(), constraints + NO_INPUT_DELAY),
         "partly_bounded": (netlist(sideband_data="sb_mix"), constraints + PARTLY_BOUNDED),
