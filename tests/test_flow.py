@@ -34,7 +34,15 @@ def test_clean_log_passes():
     assert (values["cell_count"], values["register_count"]) == (21, 19)
 
 
-@pytest.mark.parametrize("name", ["sideband_max_delay", "sideband_false_path"])
+def test_sideband_false_path_to_its_cell_passes():
+    print("false path named by the synchroniser's cell, which OpenSTA's check does not list")
+    values, reason = flow.timing_report(CASES / "sideband_cell.log", "slow")
+    assert reason is None
+    assert counts(values) == (0, 0, 9)
+
+
+@pytest.mark.parametrize("name", ["sideband_cut", "sideband_max_delay", "sideband_false_path",
+                                  "sideband_through"])
 def test_deliberate_sideband_exceptions_pass(name):
     print(f"{name}: the sideband flop is listed by OpenSTA's check but bounded or cut by the SDC")
     text = (CASES / f"{name}.log").read_text()
