@@ -16,6 +16,69 @@ works at both corners with 20 ps of setup and hold margin. The script prints its
 to stderr and its figures to stdout, one `name = number` a line, and exits non-zero with a
 one-line reason when a stage fails or a report or figure is missing.
 
+## What the constraints leave untimed
+
+A slack covers only the paths that OpenSTA times, so at each corner corner_timing.tcl also
+counts what the constraints leave untimed, with flow/untimed.tcl, after the SDC and the SPEF
+are read. It prints three figures:
+
+| figure | what is counted |
+|---|---|
+| unclocked_pins | register and latch clock pins that no clock reaches, as `check_setup -no_clock` lists them |
+| unconstrained_endpoints | endpoints that `check_setup -unconstrained_endpoints` lists, less those that the SDC's exceptions account for |
+| clocks | clocks whose source is a port, with a `clock_port CLOCK PORT` line for each port |
+
+Both lists come from sta::check_timing_cmd, the function behind check_setup, so they match
+what `check_setup -verbose` writes above them in the log. The installed OpenSTA (3.1.0) also
+lists an endpoint that has no clocked arrival when a `set_max_delay` from an input without
+an input delay bounds every path into it, or when `set_false_path -from` or `-through` an
+input cuts them. Such an endpoint is constrained on purpose, so untimed.tcl searches the
+paths from each of its startpoints in turn and leaves it out of the count, with an
+`excepted_endpoint` line, when none of them is unconstrained. The startpoints are searched
+one at a time because OpenSTA reports no unconstrained path to an endpoint that also has a
+bounded one. An endpoint that nothing drives is always counted. A virtual clock, or a clock
+whose port pattern matched nothing (which OpenSTA makes virtual, with warning 366), is not
+counted in clocks.
+
+flow.py reads every figure of a corner's log with one reader (timing_report) and prints
+unclocked_pins_slow, unconstrained_endpoints_slow, clocks_slow and the same three for fast
+among its figures. After printing them it exits non-zero, with a one-line reason naming the
+corner, unless at each corner both counts are 0, clocks is 9 and the clock_port lines put a
+clock on clk and on each of lane_ck1[0] to lane_ck1[7]. A missing or repeated figure line, a
+count that is not a whole number, an `Error` line, or a clocks figure that its clock_port
+lines contradict fails at once, before any figure is printed, so a missing count never reads
+as 0. The sign-off holds the six figures to rows of signoff/farpel.toml
+(flow_unclocked_pins_* and flow_unconstrained_endpoints_* at most 0, flow_clocks_* at
+exactly 9).
+
+### Sideband exceptions
+
+The sideband is to be timed as a toggle into a two-flop synchroniser, with a `set_max_delay`
+of one period on the sideband inputs and a false path into the first flop. The counts were
+checked against such constraints on a netlist of 21 asap7 cells with the logic's clock ports
+and a sideband synchroniser, timed at the slow corner by corner_timing.tcl with
+flow/constraint.sdc and the lines below (`.venv/bin/python scripts/flow_cases.py` on commit
+cd1a8fe, logs under tests/cases/flow/).
+
+| sideband constraints | listed by check_setup | unconstrained_endpoints |
+|---|---|---|
+| max delay from sb_in, `set_false_path -to` the first flop's D pin | none | 0 |
+| the same, with the false path to the first flop's cell | none | 0 |
+| the same, with no input delay on sb_in | the first flop's D | 0 |
+| no input delay on sb_in, max delay from it | the first flop's D | 0 |
+| `set_false_path -from` sb_in | the first flop's D | 0 |
+| `set_false_path -through` sb_in | the first flop's D | 0 |
+| no input delay on sb_in and no exception | the first flop's D | 1 |
+| sb_in and pwdata into the first flop through a gate, neither with an input delay, max delay from sb_in only | the first flop's D | 1 |
+
+Each of these spellings of the sideband exceptions passes, while an input that is left out
+of the input delays, on its own or next to a bounded one, is still counted.
+
+tests/test_flow.py feeds these logs to the reader, and also ones with an unclocked register
+pin, a lane clock on a port that does not exist and a missing figure line, each of which
+fails. The logs do not come from the routed design, and the full flow has not been run with
+these counts, so no count of the routed design is given here.
+
 ## Figures
 
 These are from `make flow` on commit 4f03c02, with NUM_CORES = 4 on a shared 8-core
@@ -154,6 +217,18 @@ with 8,567 violations against 8,566 when it computed them again. The arguments l
 `-droute_end_iter 64 -verbose 1` as well, which DETAILED_ROUTE_ARGS replaces. Fewer vias
 between the M1 and M2 rails (a cut pitch of 1.08 µm, 149,000 V1 shapes against 1.29
 million) shortened pin access by less than a fifth, so the stock grid is kept.
+
+### Untimed paths
+
+corner_timing.tcl only listed what check_setup finds, and flow.py failed only on lines
+starting with `Error` (DR31 in the design review). An SDC whose lane clock pattern matches
+no port therefore passed, because OpenSTA makes the clock virtual and still prints a met
+slack. On the small netlist of the sideband check above, with lane 7's clock created on
+lane_ck1[8], OpenSTA warned of 1 unclocked register pin and 2 unconstrained endpoints and
+printed a setup slack of 0.7118 ns, the same as with the clock on its port
+(tests/cases/flow/missing_clock.log). The counts and the failure rule in "What the
+constraints leave untimed" fix this, and that log now fails with 8 clocks on ports and no
+clock on lane_ck1[7].
 
 ### Final SDC
 
