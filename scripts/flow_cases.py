@@ -115,34 +115,37 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--work", default=ROOT / "build" / "flow_cases", type=Path)
     parser.add_argument("--out", default=ROOT / "tests" / "cases" / "flow", type=Path)
+    parser.add_argument("--corner", default="slow", choices=sorted(flow.CORNER_LIBS))
     args = parser.parse_args()
 
     constraints = CONSTRAINTS.read_text()
     if constraints.count(LANE_PORT) != 1:
         raise flow.FlowError(f"{CONSTRAINTS} has {LANE_PORT} {constraints.count(LANE_PORT)} times")
     virtual_lane = constraints.replace(LANE_PORT, NO_LANE_PORT)
+    # Netlist, SDC and the expected unclocked pins, unconstrained endpoints and clocks
     cases = {
-        "clean": (netlist(), constraints + SIDEBAND),
-        "sideband_max_delay": (netlist(), constraints + SIDEBAND_MAX_DELAY),
-        "sideband_cell": (netlist(), constraints + SIDEBAND_CELL),
-        "sideband_false_path": (netlist(), constraints + SIDEBAND_FALSE_PATH),
-        "sideband_through": (netlist(), constraints + SIDEBAND_THROUGH),
-        "sideband_cut": (netlist(), constraints + SIDEBAND_CUT),
-        "unclocked": (netlist(apb_clock="lane_odd[0]"), constraints + SIDEBAND),
-        "unconstrained": (netlist(), constraints + NO_INPUT_DELAY),
-        "partly_bounded": (netlist(sideband_data="sb_mix"), constraints + PARTLY_BOUNDED),
-        "missing_clock": (netlist(), virtual_lane + SIDEBAND),
+        "clean": (netlist(), constraints + SIDEBAND, (0, 0, 9)),
+        "sideband_max_delay": (netlist(), constraints + SIDEBAND_MAX_DELAY, (0, 0, 9)),
+        "sideband_cell": (netlist(), constraints + SIDEBAND_CELL, (0, 0, 9)),
+        "sideband_false_path": (netlist(), constraints + SIDEBAND_FALSE_PATH, (0, 0, 9)),
+        "sideband_through": (netlist(), constraints + SIDEBAND_THROUGH, (0, 0, 9)),
+        "sideband_cut": (netlist(), constraints + SIDEBAND_CUT, (0, 0, 9)),
+        "unclocked": (netlist(apb_clock="lane_odd[0]"), constraints + SIDEBAND, (1, 2, 9)),
+        "unconstrained": (netlist(), constraints + NO_INPUT_DELAY, (0, 1, 9)),
+        "partly_bounded": (netlist(sideband_data="sb_mix"), constraints + PARTLY_BOUNDED,
+                           (0, 1, 9)),
+        "missing_clock": (netlist(), virtual_lane + SIDEBAND, (1, 2, 8)),
     }
 
-    # Time each case at the slow corner with the flow's own script
+    # Time each case at one corner with the flow's own script
     env = flow.flow_env()
     args.work.mkdir(parents=True, exist_ok=True)
-    libraries = flow.make_variable(args.work, flow.CORNER_LIBS["slow"], env)
+    libraries = flow.make_variable(args.work, flow.CORNER_LIBS[args.corner], env)
     sta = flow.flow_home().parent / "tools" / "install" / "OpenROAD" / "bin" / "sta"
     args.out.mkdir(parents=True, exist_ok=True)
-    for name, (case_netlist, case_sdc) in cases.items():
-        print(f"case {name}", flush=True)
-        results = args.work / name
+    mismatches = []
+    for name, (case_netlist, case_sdc, expected) in cases.items():
+        results = args.work / args.corner / name
         shutil.rmtree(results, ignore_errors=True)
         results.mkdir(parents=True)
         (results / "6_final.v").write_text(case_netlist)
@@ -157,6 +160,14 @@ def main():
         if result.returncode != 0:
             raise flow.FlowError(f"OpenSTA failed on case {name}")
 
+        # Check the counts against the expected ones
+        values, _ = flow.timing_report(args.out / f"{name}.log", args.corner)
+        found = tuple(values[figure] for figure in flow.UNTIMED)
+        print(f"case {name}: unclocked_pins, unconstrained_endpoints, clocks = {found}",
+              flush=True)
+        if found != expected:
+            mismatches.append(f"{name} gave {found}, not {expected}")
+
     # Drop the count of unconstrained endpoints from the clean log
     print("case missing_figure", flush=True)
     clean = (args.out / "clean.log").read_text()
@@ -164,6 +175,9 @@ def main():
     if clean.count(line) != 1:
         raise flow.FlowError(f"the clean log has {clean.count(line)} lines '{line.strip()}'")
     (args.out / "missing_figure.log").write_text(clean.replace(line, ""))
+
+    if mismatches:
+        raise flow.FlowError("; ".join(mismatches))
     return 0
 
 
