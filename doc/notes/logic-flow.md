@@ -58,7 +58,8 @@ of one period on the sideband inputs and a false path into the first flop. The c
 checked against such constraints on a netlist of 21 asap7 cells with the logic's clock ports
 and a sideband synchroniser, timed at the slow corner by corner_timing.tcl with
 flow/constraint.sdc and the lines below (`.venv/bin/python scripts/flow_cases.py` on commit
-cd1a8fe, logs under tests/cases/flow/).
+d9161f9, logs under tests/cases/flow/). The same cases at the fast corner (`--corner fast`,
+logs not kept) gave the same counts.
 
 | sideband constraints | listed by check_setup | unconstrained_endpoints |
 |---|---|---|
