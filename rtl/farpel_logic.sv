@@ -66,6 +66,7 @@ module farpel_logic
   logic cal_start, train_start, centre, align_clear, align_search;
   logic partner_valid, wake_abort;
   logic check_arm, count_enable, count_clear, deskew;
+  logic prbs_ready;
   logic [3:0] cause, state;
   logic [LANES-1:0] lane_error;
   logic [31:0] wake_clocks;
@@ -104,6 +105,7 @@ module farpel_logic
     .scan_start, .scan_lane, .scan_side, .scan_row,
     .done, .error, .cause, .state, .trained, .lane_error, .wake_clocks, .bits, .offsets,
     .phase_code, .trim_even, .trim_odd, .pw_code, .errors(error_counts),
+    .scan_ready(prbs_ready), .scanned_lane(scan_driven_lane), .scanned_side(scan_driven_side),
     .scan_busy, .scan_done, .scan_refused, .scan_empty, .scan_run_first, .scan_run_last,
     .scan_phase(scan_start_phase), .scan_trim(scan_start_trim), .scan_kind, .scan_lowest,
     .scan_highest, .scan_bitmap
@@ -118,6 +120,7 @@ module farpel_logic
     .rx_rst, .term_en, .cal, .sb_tx_oe, .sb_mode, .sb_pattern,
     .cal_start, .train_start, .centre, .abort(wake_abort), .align_clear, .align_search,
     .check_arm, .count_enable, .count_clear, .deskew, .done, .error, .cause, .state, .lane_error,
+    .prbs_ready,
     .wake_clocks
   );
 
@@ -137,7 +140,7 @@ module farpel_logic
 
   margin_scan #(.LANES(LANES)) scanner (
     .clk, .rst_n(reset_n), .start(scan_start), .lane(scan_lane), .side(scan_side), .row(scan_row),
-    .state, .prbs_hold, .settle_phase, .phase_ready, .word_error, .base_phase, .base_trim_even,
+    .ready(prbs_ready), .settle_phase, .phase_ready, .word_error, .base_phase, .base_trim_even,
     .base_trim_odd, .drive(scan_drive), .scan_lane(scan_driven_lane), .scan_side(scan_driven_side),
     .scan_phase, .scan_trim, .busy(scan_busy), .done(scan_done), .refused(scan_refused),
     .empty(scan_empty), .run_first(scan_run_first), .run_last(scan_run_last),

@@ -11,8 +11,7 @@ module margin_scan
   input  logic [2:0]          lane,
   input  logic                side,
   input  logic [5:0]          row,
-  input  logic [3:0]          state,
-  input  logic                prbs_hold,
+  input  logic                ready,
   input  logic [7:0]          settle_phase,
   input  logic                phase_ready,
   input  logic [LANES-1:0]    word_error,
@@ -62,10 +61,11 @@ module margin_scan
   logic [5:0] ends_high [64];
   logic ends_write;
 
-  // Take a scan only while the link is up and the partner keeps sending the PRBS
-  logic allowed, known_lane;
-  assign allowed = state == STATE_DONE && prbs_hold;
+  // Take a scan only while the link is up and the partner's PRBS has reached the checkers
+  // Any other start is refused and leaves the running or last scan as it is.
+  logic known_lane, accepted;
   assign known_lane = int'(lane) < LANES;
+  assign accepted = start && !busy && ready && known_lane;
 
   // Widen the error flags to the lane field
   logic [MAX_LANES-1:0] errors;
@@ -122,7 +122,7 @@ module margin_scan
 
         // Take the lane's codes as they stand and start at the trained phase
         IDLE: begin
-          if (start) begin
+          if (accepted) begin
             done <= 1'b0;
             refused <= 1'b0;
             empty <= 1'b0;
@@ -136,15 +136,11 @@ module margin_scan
             scan_trim <= asked_trim;
             run_first <= asked_phase;
             run_last <= asked_phase;
-            if (allowed && known_lane) begin
-              step <= SETTLE;
-              stage <= WIDTH_DOWN;
-              first <= 1'b1;
-              drive <= 1'b1;
-              busy <= 1'b1;
-            end else begin
-              refused <= 1'b1;
-            end
+            step <= SETTLE;
+            stage <= WIDTH_DOWN;
+            first <= 1'b1;
+            drive <= 1'b1;
+            busy <= 1'b1;
           end
         end
 
@@ -334,8 +330,9 @@ module margin_scan
         default: step <= IDLE;
       endcase
 
-      // Drop the scan once the link leaves done or the PRBS stops
-      if (busy && !allowed) begin
+      // Refuse any other start, and drop the scan once the link leaves done or the PRBS stops
+      if (start && !accepted) refused <= 1'b1;
+      if (busy && !ready) begin
         step <= IDLE;
         drive <= 1'b0;
         busy <= 1'b0;

@@ -59,10 +59,13 @@ module regs
   input  logic [LANES*6-1:0]   trim_odd,
   input  logic [LANES*5-1:0]   pw_code,
   input  logic [LANES*32-1:0]  errors,
+  input  logic                 scan_ready,
   input  logic                 scan_busy,
   input  logic                 scan_done,
   input  logic                 scan_refused,
   input  logic                 scan_empty,
+  input  logic [2:0]           scanned_lane,
+  input  logic                 scanned_side,
   input  logic [5:0]           scan_run_first,
   input  logic [5:0]           scan_run_last,
   input  logic [5:0]           scan_phase,
@@ -109,11 +112,12 @@ module regs
       REG_BITS: read_value = bits;
       REG_ALIGN: read_value = 32'(offsets);
       REG_TIMEOUT_PARTNER: read_value = {16'd0, timeout_partner};
-      REG_SCAN: read_value = {10'd0, scan_phase, 2'd0, scan_row, 3'd0, scan_side, scan_lane, 1'b0};
+      REG_SCAN: read_value = {10'd0, scan_phase, 2'd0, scan_row, 3'd0, scanned_side, scanned_lane, 1'b0};
       // A start on its way to the scan reads as busy, so a poll just after the write can't
       // take the last scan's flags for its own.
-      REG_SCAN_STATUS: read_value = {2'd0, scan_trim, 2'd0, scan_run_last, 2'd0, scan_run_first, 4'd0,
-                                     scan_empty, scan_refused, scan_done, scan_busy || scan_start};
+      REG_SCAN_STATUS: read_value = {2'd0, scan_trim, 2'd0, scan_run_last, 2'd0, scan_run_first, 3'd0,
+                                     scan_ready, scan_empty, scan_refused, scan_done,
+                                     scan_busy || scan_start};
       REG_SCAN_LOW: read_value = scan_bitmap[31:0];
       REG_SCAN_HIGH: read_value = scan_bitmap[63:32];
       REG_SCAN_BAND: read_value = {14'd0, scan_kind, 2'd0, scan_highest, 2'd0, scan_lowest};
@@ -212,10 +216,10 @@ module regs
             override_trim_odd <= pwdata[16 +: LANES];
             override_pw <= pwdata[24 +: LANES];
           end
+          // Keep the lane and comparator of a start only, so that a row select leaves them
           REG_SCAN: begin
             scan_start <= pwdata[0];
-            scan_lane <= pwdata[3:1];
-            scan_side <= pwdata[4];
+            if (pwdata[0]) {scan_side, scan_lane} <= pwdata[4:1];
             scan_row <= pwdata[13:8];
           end
           default: begin

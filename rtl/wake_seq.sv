@@ -45,6 +45,7 @@ module wake_seq
   output logic              check_arm,
   output logic              count_enable,
   output logic              count_clear,
+  output logic              prbs_ready,
   output logic              deskew,
   output logic              done,
   output logic              error,
@@ -106,6 +107,20 @@ module wake_seq
 
   // Drop calibration and training whenever the wake-up starts again
   assign abort = restart || lost || |stopped || partner_back;
+
+  // Count the clocks since the sideband began to command the selected PRBS
+  // The PRBS reaches the checkers a sideband latency and a lane pipeline after the command, the
+  // span that the sideband settle count covers, and the checkers see other data until then.
+  logic [7:0] prbs_clocks;
+  logic prbs_arrived;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) prbs_clocks <= '0;
+    else if (sb_mode != MODE_PRBS || sb_pattern != pattern) prbs_clocks <= '0;
+    else if (prbs_clocks != 8'hFF) prbs_clocks <= prbs_clocks + 8'd1;
+  end
+
+  assign prbs_arrived = sb_mode == MODE_PRBS && sb_pattern == pattern && prbs_clocks >= settle_sideband;
 
   // Step through the wake-up
   always_ff @(posedge clk or negedge rst_n) begin
@@ -349,7 +364,7 @@ module wake_seq
                 if (count >= {8'd0, settle_sideband}) begin
                   state <= STATE_DONE;
                   check_arm <= 1'b0;
-                  count_enable <= prbs_hold;
+                  count_enable <= prbs_hold && prbs_arrived;
                 end
               end
             endcase
@@ -359,7 +374,7 @@ module wake_seq
           STATE_DONE: begin
             sb_mode <= prbs_hold ? MODE_PRBS : MODE_USER;
             sb_pattern <= pattern;
-            count_enable <= prbs_hold;
+            count_enable <= prbs_hold && prbs_arrived;
           end
 
           default: ;
@@ -370,5 +385,6 @@ module wake_seq
 
   assign done = state == STATE_DONE;
   assign error = state == STATE_ERROR;
+  assign prbs_ready = done && prbs_hold && prbs_arrived;
 
 endmodule
