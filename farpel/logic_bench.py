@@ -53,6 +53,8 @@ CASE_SECONDS = {
     "cause_lane_stopped": 28,
     "cause_partner_lost": 28,
     "margin_scan": 55,
+    "scan_hold_in_done": 70,
+    "scan_start_busy": 90,
 }
 UNKNOWN_CASE_SECONDS = 80
 

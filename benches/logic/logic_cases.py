@@ -10,7 +10,7 @@ import cocotb
 from cocotb.triggers import FallingEdge, Timer
 
 from farpel import model, wakeup
-from harness import LANES, OUTPUTS, SCAN_ROWS, CaseFault, Harness, fields, status_fields, tables_for, value_of
+from harness import LANES, OUTPUTS, SCAN_FIELDS, SCAN_ROWS, CaseFault, Harness, fields, status_fields, tables_for, value_of
 from phase_sweep import open_points, runs, widest_interior
 from standin import CrossedLink, EyeLane, StandInLink
 
@@ -42,6 +42,12 @@ SCAN_OFFSET_STEPS = 8
 SCAN_LIMIT = 40000
 SCAN_CLOCKS = 20000
 SCAN_ERROR_PCT = 20
+PRBS15 = 1 << 2
+SCAN_USER_SEED = 5
+SCAN_READY_LIMIT = 200
+SECOND_SCAN_LANE = 2
+SECOND_START_CLOCKS = 300
+COUNTED_CLOCKS = 64
 TT, SS, FF = wakeup.CORNERS
 
 
@@ -1126,6 +1132,273 @@ async def margin_scan_case(case):
 @cocotb.test()
 async def margin_scan(dut):
     await Case(dut, "margin_scan").run(margin_scan_case)
+
+
+# scan starts against the PRBS hold and a running scan
+
+def scan_select(lane, side):
+    return (lane & 0x7) << 1 | (side & 1) << 4
+
+
+async def scan_status(harness):
+    """SCAN_STATUS with its ready bit, and the lane, comparator and start phase that SCAN reads."""
+    status = status_fields(await harness.read("REG_SCAN_STATUS"), {**SCAN_FIELDS, "ready": (4, 1)})
+    scan = await harness.read("REG_SCAN")
+    status.update(lane=scan >> 1 & 0x7, side=scan >> 4 & 1, phase=scan >> 16 & 0x3F)
+    return status
+
+
+async def start_scan(harness, lane, side):
+    """Write a scan start and wait until it has reached the scan, so that SCAN_STATUS shows its outcome."""
+    await harness.write("REG_SCAN", scan_select(lane, side) | 1)
+    await harness.clocks(2)
+
+
+async def scan_rows(harness, select):
+    """Every row's kind, ends and bitmap, selected by writes that carry select without the start bit."""
+    rows = {}
+    for row in range(SCAN_ROWS):
+        await harness.write("REG_SCAN", select | row << 8)
+        band = await harness.read("REG_SCAN_BAND")
+        low = await harness.read("REG_SCAN_LOW")
+        high = await harness.read("REG_SCAN_HIGH")
+        rows[row] = (band, high << 32 | low)
+    return rows
+
+
+async def wait_scan_ready(case, harness, label, limit=SCAN_READY_LIMIT):
+    """Poll SCAN_STATUS until its ready bit is set, and give the clock it was seen, or None."""
+    for _ in range(limit):
+        status = await scan_status(harness)
+        if status["ready"]:
+            return harness.clock
+    case.expect(False, f"{label}: SCAN_STATUS was not ready after {limit} polls")
+    return None
+
+
+def scan_watch(record):
+    """Keep what the scan starts can move, on every clock."""
+    def observer(harness, now):
+        core = harness.dut.core
+        record.append({
+            "clock": harness.clock,
+            "word_error": value_of(core.word_error)[0],
+            "errors": value_of(core.error_counts)[0],
+            "bits": value_of(core.bits)[0],
+            "count_on": value_of(core.count_on)[0],
+            "ready": value_of(core.prbs_ready)[0],
+            "busy": value_of(core.scan_busy)[0],
+            "codes": (value_of(core.phase_target)[0], now["trim_even"], now["trim_odd"]),
+        })
+    return observer
+
+
+def expect_scan(case, scan, codes, label):
+    """A finished scan of the lane and comparator asked for, at its trained codes, with rows that agree."""
+    lane, side = scan["lane"], scan["side"]
+    trim_key = ("trim_even", "trim_odd")[side]
+    rows = scan["rows"]
+    case.expect(scan["refused"] == 0 and scan["empty"] == 0 and scan["done"] == 1,
+                f"{label}: refused {scan['refused']} empty {scan['empty']} done {scan['done']}")
+    case.expect(scan["phase"] == codes[lane]["phase_code"] and scan["trim"] == codes[lane][trim_key],
+                f"{label}: the scan started at phase {scan['phase']} trim {scan['trim']}, lane {lane} is at "
+                f"phase {codes[lane]['phase_code']} {trim_key} {codes[lane][trim_key]}")
+    case.expect(scan["run_first"] <= scan["phase"] <= scan["run_last"],
+                f"{label}: the run {scan['run_first']} to {scan['run_last']} does not hold phase {scan['phase']}")
+    bands = {row: found for row, found in rows.items() if found["kind"] == 3}
+    case.expect(bands, f"{label}: no row was band searched")
+    differ = [row for row in range(SCAN_ROWS) if scan["bitmap"][row] != band_bitmap(rows.get(row), scan["trim"])]
+    case.expect(not differ, f"{label}: the bitmaps of rows {differ} disagree with their bands")
+    return len(bands)
+
+
+def expect_only_scanned(case, record, before, lane, side, label):
+    """No code but the scanned lane's phase and the scanned comparator's trim moves while the scan is busy."""
+    moved = set()
+    for entry in record:
+        if not entry["busy"]:
+            continue
+        for index, name in enumerate(("phase", "trim_even", "trim_odd")):
+            width = 6
+            for number in range(LANES):
+                if (number == lane and (name == "phase" or name == ("trim_even", "trim_odd")[side])):
+                    continue
+                if fields(entry["codes"][index], width)[number] != fields(before[index], width)[number]:
+                    moved.add(f"lane {number} {name}")
+    case.expect(not moved, f"{label}: {', '.join(sorted(moved))} moved during the scan")
+
+
+async def scan_hold_case(case):
+    lane, side = SCAN_LANE, 0
+    harness = await started(case.dut, model_link(TT), case.name, user_seed=SCAN_USER_SEED)
+    woken = await wake(harness, case, "wake-up")
+    expect_trained(case, woken, "wake-up")
+    before = woken["lanes"]
+
+    # hold the PRBS in done and start a scan at once
+    record = []
+    harness.observers.append(scan_watch(record))
+    hold_clock = harness.clock
+    await harness.write("REG_CTRL", PRBS_HOLD)
+    await start_scan(harness, lane, side)
+    early = await scan_status(harness)
+    case.expect(early["refused"] == 1 and early["busy"] == 0 and early["done"] == 0 and early["ready"] == 0,
+                f"a start just after the hold gave refused {early['refused']} busy {early['busy']} "
+                f"done {early['done']} ready {early['ready']}")
+
+    # start again once the PRBS has arrived
+    ready_clock = await wait_scan_ready(case, harness, "hold")
+    await harness.clocks(COUNTED_CLOCKS)
+    scan_clock = harness.clock
+    scan = await harness.scan(lane, side, SCAN_LIMIT)
+    after = await harness.results()
+    band_rows = expect_scan(case, scan, before, "scan after the wait")
+
+    # counts held until the PRBS arrived
+    since = [entry for entry in record if entry["clock"] > hold_clock]
+    errors = [entry["clock"] - hold_clock for entry in since if entry["word_error"] and entry["clock"] <= scan_clock]
+    arrival = max(errors) if errors else None
+    enabled = next((entry["clock"] - hold_clock for entry in since if entry["count_on"]), None)
+    ready = next((entry["clock"] - hold_clock for entry in since if entry["ready"]), None)
+    case.expect(arrival is not None, "the checkers flagged no user word after the hold was written")
+    case.expect(ready is not None and enabled is not None, f"ready at {ready}, counts enabled at {enabled}")
+    if arrival is not None and ready is not None and enabled is not None:
+        case.expect(arrival < ready <= enabled, f"the last word error came {arrival} clocks after the hold, "
+                                                f"ready {ready} and the counts {enabled}")
+    moved = sorted({entry["clock"] - hold_clock for entry in since if entry["errors"] != since[0]["errors"]})
+    case.expect(not moved, f"the error counts moved {len(moved)} times after the hold, first {moved[:1]} clocks after it")
+    for number, (old, new) in enumerate(zip(before, after["lanes"])):
+        case.expect(new["prbs_errors"] == old["prbs_errors"],
+                    f"lane {number} counted {new['prbs_errors'] - old['prbs_errors']} PRBS errors after the hold")
+    counted = [entry["bits"] for entry in since if entry["clock"] - hold_clock <= (enabled or 0)]
+    case.expect(len(set(counted)) <= 1, "the bit count moved before the counts were enabled")
+    case.expect(after["bits"] > woken["bits"], f"the bit count stayed at {after['bits']} with the PRBS held")
+
+    # change the pattern with the hold set, which starts the wait again
+    pattern_clock = harness.clock
+    await harness.write("REG_CTRL", PRBS_HOLD | PRBS15)
+    await wait_scan_ready(case, harness, "PRBS15")
+    await harness.clocks(COUNTED_CLOCKS)
+    window = [entry for entry in record if entry["clock"] > pattern_clock]
+    fell = next((index for index, entry in enumerate(window) if not entry["ready"]), None)
+    rose = None if fell is None else next((index for index in range(fell, len(window)) if window[index]["ready"]), None)
+    case.expect(rose is not None, "ready did not fall and rise again after the pattern changed")
+    waited = window[: (rose or 0) + COUNTED_CLOCKS]
+    switched = [entry["clock"] - pattern_clock for entry in waited if entry["word_error"]]
+    case.expect(switched, "the checkers flagged no word after the pattern changed")
+    case.expect(len({entry["errors"] for entry in waited}) <= 1,
+                f"the error counts moved within {COUNTED_CLOCKS} clocks of ready after the change to PRBS15")
+    harness.observers.clear()
+    expect_steps(case, harness)
+    case.figures = {
+        "settle_sideband": harness.package["SETTLE_SIDEBAND_DEFAULT"],
+        "last_word_error_clocks": arrival,
+        "ready_clocks": ready,
+        "counts_enabled_clocks": enabled,
+        "ready_seen_clocks": None if ready_clock is None else ready_clock - hold_clock,
+        "early": {key: early[key] for key in ("busy", "done", "refused", "ready")},
+        "scan": {key: scan[key] for key in ("lane", "side", "phase", "trim", "run_first", "run_last", "clocks")},
+        "band_rows": band_rows,
+        "prbs15_last_word_error_clocks": max(switched) if switched else None,
+        "prbs15_ready_clocks": None if rose is None else window[rose]["clock"] - pattern_clock,
+        "prbs15_flags_after_ready": None if rose is None else sum(bool(entry["word_error"]) for entry in window[rose:]),
+    }
+
+
+@cocotb.test()
+async def scan_hold_in_done(dut):
+    await Case(dut, "scan_hold_in_done").run(scan_hold_case)
+
+
+async def scan_busy_case(case):
+    first, second = (SCAN_LANE, 0), (SECOND_SCAN_LANE, 1)
+    harness = await started(case.dut, model_link(TT), case.name)
+    await harness.reset()
+    await harness.clocks(4)
+    await harness.write("REG_CTRL", PRBS_HOLD)
+    woken = await wake_from(harness, case, "wake-up", start=harness.release_clock)
+    expect_trained(case, woken, "wake-up")
+    before = woken["lanes"]
+    watched = []
+    harness.observers.append(scan_watch(watched))
+
+    # start a scan, then another while it runs
+    await start_scan(harness, *first)
+    await harness.clocks(SECOND_START_CLOCKS)
+    running = await scan_status(harness)
+    await start_scan(harness, *second)
+    during = await scan_status(harness)
+    case.expect(running["busy"] == 1 and during["busy"] == 1 and during["refused"] == 1,
+                f"busy {running['busy']} before the second start, then busy {during['busy']} "
+                f"refused {during['refused']}")
+    case.expect((during["lane"], during["side"]) == first,
+                f"SCAN read lane {during['lane']} side {during['side']} during the scan of lane {first[0]} "
+                f"side {first[1]}")
+
+    # the first scan runs to its end on its own lane and comparator
+    for _ in range(SCAN_LIMIT):
+        ended = await scan_status(harness)
+        if not ended["busy"]:
+            break
+    trim_key = ("trim_even", "trim_odd")[first[1]]
+    case.expect(ended["busy"] == 0 and ended["done"] == 1 and ended["refused"] == 1 and ended["empty"] == 0,
+                f"after the scan busy {ended['busy']} done {ended['done']} refused {ended['refused']} "
+                f"empty {ended['empty']}")
+    case.expect((ended["lane"], ended["side"]) == first and ended["phase"] == before[first[0]]["phase_code"]
+                and ended["trim"] == before[first[0]][trim_key],
+                f"SCAN read lane {ended['lane']} side {ended['side']} phase {ended['phase']} trim {ended['trim']} "
+                f"after the scan of lane {first[0]} side {first[1]}")
+    start_codes = next(entry["codes"] for entry in watched if not entry["busy"])
+    expect_only_scanned(case, watched, start_codes, *first, "first scan")
+    kept = await scan_rows(harness, scan_select(*second))
+    kinds = {row: band >> 16 & 3 for row, (band, _) in kept.items() if band >> 16 & 3}
+    case.expect(any(kind == 3 for kind in kinds.values()), f"the first scan left no band searched row, kinds {kinds}")
+
+    # a refused start with the hold off leaves the finished scan readable
+    await harness.write("REG_CTRL", 0)
+    await harness.clocks(4)
+    await start_scan(harness, *second)
+    refused = await scan_status(harness)
+    again = await scan_rows(harness, scan_select(*second))
+    same = ("done", "empty", "run_first", "run_last", "trim", "lane", "side", "phase")
+    changed = [key for key in same if refused[key] != ended[key]]
+    case.expect(refused["refused"] == 1 and refused["busy"] == 0 and not changed,
+                f"a start with the hold off gave refused {refused['refused']} busy {refused['busy']} "
+                f"and changed {changed}")
+    differ = [row for row in range(SCAN_ROWS) if again[row] != kept[row]]
+    case.expect(not differ, f"rows {differ} changed after a refused start")
+
+    # the hold again, and a start taken once the PRBS has arrived
+    await harness.write("REG_CTRL", PRBS_HOLD)
+    await start_scan(harness, *second)
+    waiting = await scan_status(harness)
+    case.expect(waiting["refused"] == 1 and waiting["done"] == 1 and (waiting["lane"], waiting["side"]) == first,
+                f"a start before the PRBS arrived gave refused {waiting['refused']} done {waiting['done']} "
+                f"lane {waiting['lane']} side {waiting['side']}")
+    await wait_scan_ready(case, harness, "hold again")
+    watched.clear()
+    scan = await harness.scan(*second, SCAN_LIMIT)
+    band_rows = expect_scan(case, scan, before, "second scan")
+    latest = await scan_status(harness)
+    case.expect((latest["lane"], latest["side"]) == second and latest["refused"] == 0,
+                f"SCAN read lane {latest['lane']} side {latest['side']} refused {latest['refused']} after the scan "
+                f"of lane {second[0]} side {second[1]}")
+    start_codes = next(entry["codes"] for entry in watched if not entry["busy"])
+    expect_only_scanned(case, watched, start_codes, *second, "second scan")
+    harness.observers.clear()
+    expect_steps(case, harness)
+    case.figures = {
+        "second_start_clocks": SECOND_START_CLOCKS,
+        "first": {key: ended[key] for key in ("lane", "side", "phase", "trim", "run_first", "run_last")},
+        "first_rows": kinds,
+        "second": {key: scan[key] for key in ("lane", "side", "phase", "trim", "run_first", "run_last", "clocks")},
+        "second_band_rows": band_rows,
+    }
+
+
+@cocotb.test()
+async def scan_start_busy(dut):
+    await Case(dut, "scan_start_busy").run(scan_busy_case)
 
 
 # outputs known from reset on
