@@ -129,7 +129,7 @@ The STATUS lane error bits name the lanes behind the cause. The figure below is 
 
 The margin scan maps the opening that one comparator of one lane sees, on command, while the link runs. Set the PRBS hold bit of CTRL before the wake-up, wait for done, and write SCAN with the start bit, the lane and the comparator (0 even, 1 odd). The other comparator of that lane stays at its trained trim. A start outside done, or without the hold bit, is refused, and a wake-up that leaves done during a scan ends it as refused. While a scan runs, the bit and error counters do not count.
 
-The scan first steps the lane's phase down and then up from its trained phase, at the trained trim, until a point shows an error. These phases are the run, and its width is the scan's width. It then searches, at the phases at each end of the run, the lowest and the highest trim code that pass, and stops on each flank at the first phase whose band reaches both code 0 and code 63. A point passes when the lane's PRBS checker sees no error in 16 words after the phase and trim have settled (about 28 clocks a point). Read each row by writing its phase to the row field of SCAN and reading SCAN_BAND, or the row's bitmap from SCAN_LOW and SCAN_HIGH.
+The scan first steps the lane's phase down and then up from its trained phase, at the trained trim, until a point shows an error. These phases are the run, and its width is the scan's width. It then searches the lowest and the highest trim code that pass at the phases of the run, on two flanks that start at the run's ends and move towards the trained phase. A flank stops after its 16th row, after the row at the trained phase, or after the first row whose band reaches both code 0 and code 63, and the upper flank also stops when it reaches a row that the lower flank has searched. A point passes when the lane's PRBS checker sees no error in 16 words after the phase and trim have settled (about 28 clocks a point). Read each row by writing its phase to the row field of SCAN and reading SCAN_BAND, or the row's bitmap from SCAN_LOW and SCAN_HIGH.
 
 The trims span a band smaller than the eye (about 146 mV at tt, 228 mV at ss and 97 mV at ff, from the matched trim step of the corner tables, against an eye of 382 to 652 mV at the comparator input in the lane bench). Near the centre of the eye every code passes, so a height read there would be the trim range and not the eye. The scan therefore measures the eye only where it lies inside the range, on both flanks. A band end at code 0 or 63 is clipped, and it is left out of the height and counted. The model bench holds the scan against the model's own eye at the same phases: the width error is the difference of the runs in delay over the model's run, and the height error is the sum of the band-end differences, in mV on the comparator's own threshold table, over the sum of the model's openings at those phases. A scan with no unclipped band end gives no height at all, so an agreement is never reported on a height that the range clipped.
 

@@ -54,7 +54,7 @@ The retime buffer captures `lane_even` and `lane_odd` on the rising edge of `lan
 
 ## Wake-up
 
-A wake-up starts when `rst_n` is released and again whenever you write 1 to the restart bit of CTRL. It runs the steps below in order. Each step has its own count in a register, and a step that fails sets `error`, the cause code and the lane error bits in STATUS. The sequence then stays in the error state until the next restart. Every wake-up first writes the other die's output enable off over the sideband, so that a retry never calibrates on live data. The forwarded clock has its own enable, `ck_oe`, which the transmitting die raises when its reset is released and which no wake-up step lowers, so every lane's rx_clkdiv and comparators are clocked through power-up and calibration. The clock's rx_term is tied on with its calibration short off in the clock receiver, so `cal` does not reach it.
+A wake-up starts when `rst_n` is released and again whenever you write 1 to the restart bit of CTRL. It runs the steps below in order. Each step has its own count in a register, and a step that fails sets `error`, the cause code and the lane error bits in STATUS. The sequence then stays in the error state until a restart or a reset, or until the other die's valid bit changes. After cause 10 the wake-up starts again by itself once the bit is 1, and after any other cause a fall of the bit returns the logic to the wait of power-up with cause 11 (see Losing the other die below). Every wake-up first writes the other die's output enable off over the sideband, so that a retry never calibrates on live data. The forwarded clock has its own enable, `ck_oe`, which the transmitting die raises when its reset is released and which no wake-up step lowers, so every lane's rx_clkdiv and comparators are clocked through power-up and calibration. The clock's rx_term is tied on with its calibration short off in the clock receiver, so `cal` does not reach it.
 
 The two dies leave reset at their own times, and the clock that reaches `lane_ck1` comes from the other die's `ck_oe`. Power-up therefore first waits for the other die. The logic counts its own `clk`, which runs whatever the other die does, and it can't see the forwarded clock while `rx_rst` holds the dividers. It takes the valid bit of the other die's sideband as the sign that the clock runs, because the other die sets that bit on the same clock as `ck_oe`. The bit must be 1 for PARTNER_VALID_CLOCKS (40) clocks in a row, which is longer than the sideband latency, so that a bit still in flight from before a reset of the other die can't end the wait. `rx_rst` is then held for RX_RESET_CLOCKS (8) more clocks, so every rx_clkdiv stage is reset while its clock runs.
 
@@ -84,7 +84,7 @@ Either event ends the wake-up at once. The logic turns the far driver off, asser
 
 A reset of the other die is seen first as stopped pointers, about 9 clocks later on the model lanes, because its valid bit takes a sideband delay to arrive. The wait for 40 clocks of valid bit then outlasts the valid bits that were sent before the reset. Calibration and training in progress are dropped whenever the wake-up starts again.
 
-Every wake-up start, by reset, restart or the loss of the other die, clears each lane's marker lock and deskew delay. Once a wake-up has ended in error, calibration and training stop where they are, so no code moves until the next restart.
+Every wake-up start, by reset, restart or the loss of the other die, clears each lane's marker lock and deskew delay. Once a wake-up has ended in error, calibration and training stop where they are, so no code moves until the next wake-up starts.
 
 The CTRL pattern bit selects PRBS7 or PRBS15 for the check. Training always uses PRBS7. With the hold bit set, the link keeps sending the selected PRBS after done instead of `tx_data`, and the checkers keep counting bits and errors.
 
@@ -139,7 +139,7 @@ The margin scan maps the opening that one comparator of one lane sees while the 
 
 A point is a phase of the lane and a trim of the scanned comparator. The scan waits for the phase to arrive and for the phase settle count (12 clocks), then watches the lane's checker for 16 words, and the point passes when no word shows an error. That is about 28 clocks a point.
 
-The scan first steps the phase down from its starting value at the starting trim until a point fails or phase 0 passes, and then up from it until a point fails or phase 63 passes. The passing phases are the run, and SCAN_STATUS gives its first and last phase. If the starting phase itself fails, the scan ends with the empty bit set. The scan then searches the band at the phases at each end of the run, up to 16 rows a flank and never past the starting phase. At each row a binary search finds the lowest passing trim between 0 and the starting trim, and another the highest between the starting trim and 63. A flank ends after the first row whose band reaches both code 0 and code 63, because the rows further in are clipped too. Each search assumes that the passing codes form one band.
+The scan first steps the phase down from its starting value at the starting trim until a point fails or phase 0 passes, and then up from it until a point fails or phase 63 passes. The passing phases are the run, and SCAN_STATUS gives its first and last phase. If the starting phase itself fails, the scan ends with the empty bit set. The scan then searches the band row by row on two flanks, the lower flank from the first phase of the run upwards and the upper flank from the last phase downwards. At each row a binary search finds the lowest passing trim between 0 and the starting trim, and another the highest between the starting trim and 63. Each search assumes that the passing codes form one band. A flank ends after its 16th row, after the row at the starting phase, or after the first row whose band reaches both code 0 and code 63, because the rows further in are clipped too. The upper flank also ends, without a search, at a row that the lower flank has already searched.
 
 When the scan ends, the phase returns to its trained target and the trim to its calibrated or overridden value, and busy falls once the phase is back and has settled. The bit and error counters do not count while a scan is busy, because the scan makes errors on purpose.
 
