@@ -83,7 +83,7 @@ The logic (rtl/, top module `farpel_logic`) drives the lanes of its own die's re
 | 0x30 | ALIGN | bit offset of each lane |
 | 0x34 | TIMEOUT_PARTNER | clocks that power-up waits for the other die (2048) |
 | 0x38 | SCAN | margin scan command: start, lane, comparator, row to read |
-| 0x3C | SCAN_STATUS | margin scan busy, done, refused, empty, the run's first and last phase, the trim of the scanned comparator |
+| 0x3C | SCAN_STATUS | margin scan busy, done, refused, empty, ready, the run's first and last phase, the trim of the scanned comparator |
 | 0x40 + 4l | CODE_SET | override values of lane l |
 | 0x60 + 4l | CODE | codes in use on lane l |
 | 0x80 + 4l | ERRORS | bit errors of lane l |
@@ -127,7 +127,7 @@ The STATUS lane error bits name the lanes behind the cause. The figure below is 
 
 ## Margin scan
 
-The margin scan maps the opening that one comparator of one lane sees, on command, while the link runs. Set the PRBS hold bit of CTRL before the wake-up, wait for done, and write SCAN with the start bit, the lane and the comparator (0 even, 1 odd). The other comparator of that lane stays at its trained trim. A start outside done, or without the hold bit, is refused, and a wake-up that leaves done during a scan ends it as refused. While a scan runs, the bit and error counters do not count.
+The margin scan maps the opening that one comparator of one lane sees, on command, while the link runs. Set the PRBS hold bit of CTRL before the wake-up, wait for done, and write SCAN with the start bit, the lane and the comparator (0 even, 1 odd). The other comparator of that lane stays at its trained trim. If you set the hold bit after done instead, wait for the ready bit of SCAN_STATUS, which rises once the sideband has commanded the PRBS for the sideband settle count, so that the PRBS has reached the checkers. Until then the bit and error counters do not count either. A start outside done, without the hold bit, before ready or while a scan runs is refused. It sets the refused bit and changes nothing else, so the running scan goes on and the last scan's rows stay readable, and SCAN reads back the lane and comparator of that scan. A wake-up that leaves done during a scan ends it as refused. While a scan runs, the bit and error counters do not count.
 
 The scan first steps the lane's phase down and then up from its trained phase, at the trained trim, until a point shows an error. These phases are the run, and its width is the scan's width. It then searches the lowest and the highest trim code that pass at the phases of the run, on two flanks that start at the run's ends and move towards the trained phase. A flank stops after its 16th row, after the row at the trained phase, or after the first row whose band reaches both code 0 and code 63, and the upper flank also stops when it reaches a row that the lower flank has searched. A point passes when the lane's PRBS checker sees no error in 16 words after the phase and trim have settled (about 28 clocks a point). Read each row by writing its phase to the row field of SCAN and reading SCAN_BAND, or the row's bitmap from SCAN_LOW and SCAN_HIGH.
 

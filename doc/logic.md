@@ -86,7 +86,7 @@ A reset of the other die is seen first as stopped pointers, about 9 clocks later
 
 Every wake-up start, by reset, restart or the loss of the other die, clears each lane's marker lock and deskew delay. Once a wake-up has ended in error, calibration and training stop where they are, so no code moves until the next wake-up starts.
 
-The CTRL pattern bit selects PRBS7 or PRBS15 for the check. Training always uses PRBS7. With the hold bit set, the link keeps sending the selected PRBS after done instead of `tx_data`, and the checkers keep counting bits and errors.
+The CTRL pattern bit selects PRBS7 or PRBS15 for the check. Training always uses PRBS7. With the hold bit set, the link keeps sending the selected PRBS after done instead of `tx_data`, and the checkers keep counting bits and errors. The counters start only once the sideband has commanded the selected PRBS for the sideband settle count, so that the PRBS has reached the checkers. With the hold bit set before the wake-up, that has happened by done. When you set the hold bit in done, or change the pattern with the hold bit set, the counters stay off for that count and a few clocks more, because until then the checkers see user words or the old pattern.
 
 WAKE_CLOCKS counts the clocks from the start of the power-up step to done or error. With the default registers and all five fine slots in use, the step lengths given below add up to about 6,400 clocks for a wake-up of eight lanes after a reset of both dies, against the specification's limit of 10 µs.
 
@@ -135,7 +135,9 @@ The seeds are generator states with bit 0 the latest bit, as `farpel.prbs.prbs(o
 
 ## Margin scan
 
-The margin scan maps the opening that one comparator of one lane sees while the link runs. It needs the link in done with the PRBS held, so set the hold bit of CTRL before the wake-up. Write SCAN with the start bit, the lane and the comparator. A start in any other state, without the hold bit or for a lane beyond LANES is refused, and a start while a scan is busy is ignored. A scan is also ended as refused when the wake-up leaves done or the hold bit falls. The other comparator of the lane stays at its own trim throughout.
+The margin scan maps the opening that one comparator of one lane sees while the link runs. It needs the link in done with the PRBS held and arrived at the checkers, which the ready bit of SCAN_STATUS shows. Ready rises at done when the hold bit of CTRL was set before the wake-up. When you set the hold bit in done, ready rises once the sideband has commanded the selected PRBS for the sideband settle count, a clock before the counters start, and a change of the pattern with the hold bit set clears it for as long. Write SCAN with the start bit, the lane and the comparator. The other comparator of the lane stays at its own trim throughout.
+
+A start is taken only while ready is set, no scan is busy and the lane is below LANES. A start that is taken clears done, refused, empty and every row. Any other start is refused. It sets the refused bit and changes nothing else, so a scan that is busy runs on with its own lane and comparator, and the rows, bitmaps, flags and start codes of the last scan stay readable. The lane and comparator fields of SCAN read back the scan that is busy or was last taken, not the last value written, and only a write with the start bit changes the lane and comparator that the next start takes. A scan that is busy is also ended as refused, without done, when ready falls (the wake-up leaves done, the hold bit falls or the pattern changes), and the rows it had filled stay.
 
 A point is a phase of the lane and a trim of the scanned comparator. The scan waits for the phase to arrive and for the phase settle count (12 clocks), then watches the lane's checker for 16 words, and the point passes when no word shows an error. That is about 28 clocks a point.
 
@@ -206,14 +208,15 @@ Registers are 32 bits wide at word addresses. An access to any other address set
 | 0x30 | ALIGN | bit offset of lane l | 4l+3:4l | 0 | R |
 | 0x34 | TIMEOUT_PARTNER | clocks that power-up waits for the other die's valid bit | 15:0 | 2048 | RW |
 | 0x38 | SCAN | start, write 1 to start a scan | 0 | 0 | W, reads 0 |
-| | | lane to scan | 3:1 | 0 | RW |
-| | | comparator, 0 even, 1 odd | 4 | 0 | RW |
+| | | lane to scan, written with the start bit, reads the lane of the busy or last taken scan | 3:1 | 0 | RW |
+| | | comparator, 0 even, 1 odd, written and read as the lane | 4 | 0 | RW |
 | | | row, the phase that SCAN_LOW, SCAN_HIGH and SCAN_BAND return | 13:8 | 0 | RW |
 | | | phase at the start of the last scan | 21:16 | 0 | R |
-| 0x3C | SCAN_STATUS | busy | 0 | 0 | R |
-| | | done | 1 | 0 | R |
-| | | refused | 2 | 0 | R |
+| 0x3C | SCAN_STATUS | busy, also on the clock of a start on its way | 0 | 0 | R |
+| | | done, the rows hold a finished scan | 1 | 0 | R |
+| | | refused, the last start was refused or its scan was ended early, cleared by a start that is taken | 2 | 0 | R |
 | | | empty, the starting phase failed | 3 | 0 | R |
+| | | ready, a start is taken unless a scan is busy | 4 | 0 | R |
 | | | first phase of the run | 13:8 | 0 | R |
 | | | last phase of the run | 21:16 | 0 | R |
 | | | trim of the scanned comparator at the start | 29:24 | 0 | R |
@@ -231,7 +234,7 @@ Registers are 32 bits wide at word addresses. An access to any other address set
 
 An override replaces the code that the logic drives at all times, including during calibration and training, so set the skip bits when you override a code for a whole wake-up. A phase override still moves in steps of at most 4 codes a clock. The pulse-width code in CODE is the one sent on the sideband, which reaches `tx_pw_code` 34 clocks later.
 
-The settle counts must cover the latency from a code change to the checker. On the receiving side that latency is about 6 words (retime buffer, alignment and checker) plus the lane's own latency from `tx_word` and `phase_code` to `lane_even` and `lane_odd`. The sideband settle count must also cover the 32-clock sideband and one register on each side.
+The settle counts must cover the latency from a code change to the checker. On the receiving side that latency is about 6 words (retime buffer, alignment and checker) plus the lane's own latency from `tx_word` and `phase_code` to `lane_even` and `lane_odd`. The sideband settle count must also cover the 32-clock sideband and one register on each side. It also sets the wait for the PRBS after the hold bit is set in done (see Margin scan).
 
 ## Cause codes
 

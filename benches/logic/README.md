@@ -59,6 +59,8 @@ Every case that trains checks the phase as well as the flags. A stand-in lane mu
 | reset_after_wakeup | a completed wake-up, then `rst_n` and a second wake-up | second wake-up done, `tx_oe` low on every clock with `cal` high, trims within one code of the first wake-up and of the model's offsets, every phase centred in the sweep |
 | restart_after_wakeup | the same with the CTRL restart bit instead of `rst_n` | the same, and every lane's deskew delay and marker lock cleared four clocks after the restart |
 | margin_scan | eight model lanes at tt, lane 1's even comparator offset by 8 trim steps at code 32 (`blocks.threshold[33] - blocks.threshold[32]`), the PRBS held after done | a scan started during the wake-up is refused and leaves no row, then a scan of lane 1 even after done is neither refused nor empty, starts at the trained phase and trim, has a run that holds P0 with a failed row at T0 next to each end inside the scan, every band holds T0, every bitmap agrees with its row's kind and ends, at least one band is unclipped at an end, every code of every lane returns to its value before the scan, no bit or error count moves on any clock of the scan and the scan takes fewer than 20,000 clocks. When farpel/scan.py is there with `model_eye` and `compare`, the width and height errors against the model's own eye must each be present and at most 20 % |
+| scan_hold_in_done | eight model lanes at tt with seeded user words, the PRBS hold bit written after done and a scan of lane 1 even started at once, then PRBS15 selected with the hold bit set | the start is refused with neither busy nor done, ready rises after the checkers' last flag on the user words and no later than the counters start, no lane's error count moves from the hold write through the scan, the bit count stays until ready and then runs, a start after ready gives a scan of lane 1 even at its trained phase and trim whose run holds that phase, with a band searched row and every bitmap agreeing with its row, and the change to PRBS15 clears ready and moves no error count until 64 clocks after ready rises again |
+| scan_start_busy | eight model lanes at tt, the PRBS held from power-up, a scan of lane 1 even and 300 clocks later a start of lane 2 odd | the second start is refused while the first scan stays busy, SCAN reads lane 1 even during and after the scan, which ends done at lane 1's trained phase and even trim and moves no other code, then a start with the hold bit cleared is refused and leaves done, the flags, SCAN and all 64 rows and bitmaps as they were, a start just after the hold bit is set again is refused with done and SCAN kept, and a start after ready gives a scan of lane 2 odd that SCAN then reads back |
 | reset_outputs | stand-in lanes, seven clocks in reset and 256 after release | no output bit of `farpel_logic` is x or z at any falling edge |
 
 The stand-in in standin.py has the per-lane interface of a model lane. You give it the open phase runs for each pulse-width code, and it returns the transmitted bits inside them and random bits outside. Its comparators see only their own offsets while `cal` is high or `tx_oe` is low. Set `corrupt_every` to N and it flips one bit in every Nth word, and set `stalled` to stop its word clock. `CrossedLink` swaps the transmit words and pulse-width codes of lane pairs on their way to the lanes, as crossed package routes would.
