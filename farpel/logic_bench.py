@@ -53,6 +53,10 @@ CASE_SECONDS = {
     "cause_lane_stopped": 28,
     "cause_partner_lost": 28,
     "margin_scan": 55,
+    "sideband_timing": 90,
+    "retime_jitter": 35,
+    "retime_slow_lanes": 22,
+    "retime_fast_lanes": 20,
 }
 UNKNOWN_CASE_SECONDS = 80
 

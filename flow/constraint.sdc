@@ -12,15 +12,30 @@ for {set lane 0} {$lane < $lanes} {incr lane} {
   create_clock -name lane_ck1_$lane -period $clk_period [get_ports "lane_ck1\[$lane\]"]
 }
 
-# APB, sideband and transmit ports
+# APB and transmit ports
 set clk_inputs {}
 foreach port [all_inputs -no_clocks] {
-  if {![string match {lane_*} [get_name $port]]} {
+  set name [get_name $port]
+  if {![string match {lane_*} $name] && ![string match {sb_in*} $name]} {
     lappend clk_inputs $port
   }
 }
 set_input_delay $io_delay -clock clk $clk_inputs
 set_output_delay $io_delay -clock clk [all_outputs]
+
+# Sideband from the other die
+# The other die's clk has this frequency but any phase, so no edge of clk times sb_in. Every path
+# from it, the valid bit, the toggle and the payload alike, is bounded to one period instead, and
+# the synchronisers' first flops and the payload registers take it with no hold check. The
+# receiver takes the payload two clocks after the first flop has taken the toggle, so the payload
+# has settled if neither path is longer than a period. A false path into the first flops would
+# drop the toggle's bound, because a false path outranks a maximum delay. The input delay of 0
+# only gives the ports a clock, so that every path from them is counted as timed, and the
+# maximum delay replaces its setup check.
+set sideband [get_ports sb_in*]
+set_input_delay 0 -clock clk $sideband
+set_max_delay $clk_period -ignore_clock_latency -from $sideband
+set_false_path -hold -from $sideband
 
 # Demultiplexer words against their own lane clock
 for {set lane 0} {$lane < $lanes} {incr lane} {

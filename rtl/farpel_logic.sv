@@ -72,7 +72,7 @@ module farpel_logic
 
   // Lanes
   logic [LANES*16-1:0] raw_word, aligned_word;
-  logic [LANES-1:0] ticked, locked, word_error, started, order_error, errors_seen;
+  logic [LANES-1:0] ticked, slipped, locked, word_error, started, order_error, errors_seen;
   logic [LANES*4-1:0] offsets;
   logic [LANES*32-1:0] error_counts;
   logic [31:0] bits;
@@ -113,7 +113,7 @@ module farpel_logic
     .clk, .rst_n(reset_n), .restart, .partner_valid, .skip_cal, .skip_train,
     .prbs_hold, .pattern,
     .power_clocks, .timeout_partner, .timeout_cal, .timeout_train, .timeout_align, .timeout_check,
-    .check_words, .settle_sideband, .lane_ticked(ticked), .cal_done, .cal_range_error(range_error),
+    .check_words, .settle_sideband, .lane_ticked(ticked), .lane_slipped(slipped), .cal_done, .cal_range_error(range_error),
     .train_done, .trained, .locked, .started, .order_error, .errors_seen,
     .rx_rst, .term_en, .cal, .sb_tx_oe, .sb_mode, .sb_pattern,
     .cal_start, .train_start, .centre, .abort(wake_abort), .align_clear, .align_search,
@@ -152,7 +152,8 @@ module farpel_logic
   for (genvar l = 0; l < LANES; l++) begin : rx_lane
     retime retiming (
       .clk, .rst_n(reset_n), .lane_ck1(lane_ck1[l]), .even(lane_even[8 * l +: 8]),
-      .odd(lane_odd[8 * l +: 8]), .centre, .word(raw_word[16 * l +: 16]), .ticked(ticked[l])
+      .odd(lane_odd[8 * l +: 8]), .centre, .word(raw_word[16 * l +: 16]), .ticked(ticked[l]),
+      .slipped(slipped[l])
     );
 
     // Count the words by which this lane's first PRBS word leads the last lane's
@@ -240,16 +241,41 @@ module farpel_logic
   end
 
   // Send the sideband
+  // The other die's clk has any phase to this one, so the payload changes only together with a
+  // toggle of SB_TOGGLE and then holds for SB_HOLD_CLOCKS. It is also sent again every
+  // SB_REFRESH_CLOCKS, so that a receiver reset alone takes the current payload. The valid bit
+  // is a level of its own.
+  localparam logic [3:0] HOLD_LAST = 4'(SB_HOLD_CLOCKS - 1);
+  localparam logic [3:0] REFRESH_LAST = 4'(SB_REFRESH_CLOCKS - 1);
+
+  logic [SB_TOGGLE-1:0] sb_fields;
+  logic [3:0] sb_held;
+  logic sb_send;
+
+  always_comb begin
+    sb_fields = '0;
+    sb_fields[SB_VALID] = 1'b1;
+    sb_fields[SB_TX_OE] = sb_tx_oe;
+    sb_fields[SB_MODE +: 2] = sb_mode;
+    sb_fields[SB_PATTERN] = sb_pattern;
+    sb_fields[SB_PW_BASE +: 5 * LANES] = pw_code;
+  end
+
+  assign sb_send = sb_held >= HOLD_LAST && (sb_fields != sb_out[SB_TOGGLE-1:0] || sb_held == REFRESH_LAST);
+
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       sb_out <= '0;
+      sb_held <= '0;
     end else begin
-      sb_out <= '0;
       sb_out[SB_VALID] <= 1'b1;
-      sb_out[SB_TX_OE] <= sb_tx_oe;
-      sb_out[SB_MODE +: 2] <= sb_mode;
-      sb_out[SB_PATTERN] <= sb_pattern;
-      sb_out[SB_PW_BASE +: 5 * LANES] <= pw_code;
+      if (sb_send) begin
+        sb_out[SB_TOGGLE-1:0] <= sb_fields;
+        sb_out[SB_TOGGLE] <= !sb_out[SB_TOGGLE];
+        sb_held <= '0;
+      end else if (sb_held != REFRESH_LAST) begin
+        sb_held <= sb_held + 4'd1;
+      end
     end
   end
 
@@ -271,28 +297,39 @@ module farpel_logic
     else ck_oe <= 1'b1;
   end
 
-  // Take the other die's commands while its sideband is valid
-  // An unknown valid bit, as from a sideband that no reset has reached in simulation, leaves
-  // these registers as they are.
+  // Synchronise the valid bit and the toggle of the other die's sideband
+  logic valid_meta, toggle_meta, toggle_sync, toggle_seen;
+
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
-      partner_valid <= 1'b0;
+      {partner_valid, valid_meta} <= 2'b00;
+      {toggle_seen, toggle_sync, toggle_meta} <= 3'b000;
+    end else begin
+      {partner_valid, valid_meta} <= {valid_meta, sb_in[SB_VALID]};
+      {toggle_seen, toggle_sync, toggle_meta} <= {toggle_sync, toggle_meta, sb_in[SB_TOGGLE]};
+    end
+  end
+
+  // Take the other die's commands when its toggle changes
+  // The payload has then been steady for at least a clock, and the sender's hold keeps it so
+  // for most of a clock more, so it needs no synchroniser. While the valid bit is low the
+  // transmit side stays in its reset state.
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       tx_oe <= 1'b0;
       tx_mode <= MODE_PRBS;
       tx_pattern <= PATTERN_PRBS7;
       tx_pw_code <= '0;
-    end else if (sb_in[SB_VALID] == 1'b1) begin
-      partner_valid <= 1'b1;
+    end else if (!partner_valid) begin
+      tx_oe <= 1'b0;
+      tx_mode <= MODE_PRBS;
+      tx_pattern <= PATTERN_PRBS7;
+      tx_pw_code <= '0;
+    end else if (toggle_sync != toggle_seen) begin
       tx_oe <= sb_in[SB_TX_OE];
       tx_mode <= sb_in[SB_MODE +: 2];
       tx_pattern <= sb_in[SB_PATTERN];
       tx_pw_code <= sb_in[SB_PW_BASE +: 5 * LANES];
-    end else if (sb_in[SB_VALID] == 1'b0) begin
-      partner_valid <= 1'b0;
-      tx_oe <= 1'b0;
-      tx_mode <= MODE_PRBS;
-      tx_pattern <= PATTERN_PRBS7;
-      tx_pw_code <= '0;
     end
   end
 

@@ -16,8 +16,19 @@ package farpel_pkg;
   localparam int SB_PATTERN = 3;
   localparam int SB_VALID = 4;
   localparam int SB_PW_BASE = 5;
-  localparam int SB_WIDTH = SB_PW_BASE + PW_BITS * MAX_LANES;
+  localparam int SB_TOGGLE = SB_PW_BASE + PW_BITS * MAX_LANES;
+  localparam int SB_WIDTH = SB_TOGGLE + 1;
+
+  // Sideband timing
+  // The other die's clk has this die's frequency but any phase. The package takes about
+  // SB_LATENCY clocks, and the receiver's synchroniser and capture register up to SB_SYNC_CLOCKS
+  // more. A payload is held for SB_HOLD_CLOCKS after its toggle, which covers a toggle that
+  // arrives a clock after its launch and then resolves late, and it is sent again every
+  // SB_REFRESH_CLOCKS.
   localparam int SB_LATENCY = 32;
+  localparam int SB_SYNC_CLOCKS = 3;
+  localparam int SB_HOLD_CLOCKS = 5;
+  localparam int SB_REFRESH_CLOCKS = 16;
 
   // Transmit modes carried in the sideband
   localparam logic [1:0] MODE_PRBS = 2'd0;
@@ -92,13 +103,22 @@ package farpel_pkg;
   localparam logic [3:0] CAUSE_PARTNER_TIMEOUT = 4'd10;
   localparam logic [3:0] CAUSE_PARTNER_LOST = 4'd11;
   localparam logic [3:0] CAUSE_LANE_STOPPED = 4'd12;
+  localparam logic [3:0] CAUSE_RETIME_SLIP = 4'd13;
 
   // Power-up and lane watch
   // The partner's valid bit must hold for longer than the sideband latency, so that a bit
   // still in flight from before a partner reset can't end the wait.
   localparam int RX_RESET_CLOCKS = 8;
-  localparam int PARTNER_VALID_CLOCKS = SB_LATENCY + 8;
+  localparam int PARTNER_VALID_CLOCKS = SB_LATENCY + SB_SYNC_CLOCKS + 8;
   localparam int STOP_CLOCKS = 4;
+
+  // Retime buffer
+  // The read pointer is centred RETIME_CENTRE entries behind the synchronised write pointer,
+  // and a distance of RETIME_NEAR or less, or RETIME_FAR or more, is a slip.
+  localparam int RETIME_WORDS = 8;
+  localparam int RETIME_CENTRE = 4;
+  localparam int RETIME_NEAR = 1;
+  localparam int RETIME_FAR = 7;
 
   // Margin scan
   localparam int SCAN_WATCH_WORDS = 16;

@@ -78,7 +78,7 @@ module regs
   logic [31:0] read_value;
   logic mapped;
   logic [2:0] lane;
-  logic cal_error;
+  logic cal_error, slip_error;
 
   assign write_access = psel && penable && pwrite;
   assign read_setup = psel && !penable;
@@ -87,6 +87,7 @@ module regs
 
   // Flag a calibration that ended in error, by its range test or its time-out
   assign cal_error = error && (cause == CAUSE_CAL_RANGE || cause == CAUSE_CAL_TIMEOUT);
+  assign slip_error = error && cause == CAUSE_RETIME_SLIP;
 
   // Decode reads
   always @(*) begin
@@ -94,7 +95,7 @@ module regs
     mapped = 1'b1;
     case (paddr)
       REG_CTRL: read_value = {26'd0, skip_train, skip_cal, prbs_hold, pattern, 2'b00};
-      REG_STATUS: read_value = {8'(lane_error), 8'(trained), 4'd0, state, cause, 1'b0, cal_error,
+      REG_STATUS: read_value = {8'(lane_error), 8'(trained), 4'd0, state, cause, slip_error, cal_error,
                                 error, done};
       REG_WAKE_CLOCKS: read_value = wake_clocks;
       REG_POWER_CLOCKS: read_value = {16'd0, power_clocks};

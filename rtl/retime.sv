@@ -1,6 +1,8 @@
 // Lane retiming buffer
 
-module retime (
+module retime
+  import farpel_pkg::*;
+(
   input  logic        clk,
   input  logic        rst_n,
   input  logic        lane_ck1,
@@ -8,23 +10,24 @@ module retime (
   input  logic [7:0]  odd,
   input  logic        centre,
   output logic [15:0] word,
-  output logic        ticked
+  output logic        ticked,
+  output logic        slipped
 );
 
-  logic [1:0] write_gray;
-  logic [15:0] buffer [4];
+  logic [2:0] write_gray;
+  logic [15:0] buffer [RETIME_WORDS];
   logic [15:0] interleaved;
-  logic [1:0] write_gray_meta, write_gray_sync, write_gray_seen;
-  logic [1:0] read_pointer;
+  logic [2:0] write_gray_meta, write_gray_sync, write_gray_seen;
+  logic [2:0] write_synced, read_pointer, distance;
 
-  function automatic logic [1:0] gray_to_binary(input logic [1:0] gray);
-    return {gray[1], gray[1] ^ gray[0]};
+  function automatic logic [2:0] gray_to_binary(input logic [2:0] gray);
+    return {gray[2], gray[2] ^ gray[1], gray[2] ^ gray[1] ^ gray[0]};
   endfunction
 
-  function automatic logic [1:0] gray_next(input logic [1:0] gray);
-    logic [1:0] count;
-    count = gray_to_binary(gray) + 2'd1;
-    return {count[1], count[1] ^ count[0]};
+  function automatic logic [2:0] gray_next(input logic [2:0] gray);
+    logic [2:0] count;
+    count = gray_to_binary(gray) + 3'd1;
+    return count ^ (count >> 1);
   endfunction
 
   // Interleave with the odd sample one UI after the even one
@@ -41,7 +44,7 @@ module retime (
   always_ff @(posedge lane_ck1 or negedge rst_n) begin
     if (!rst_n) begin
       write_gray <= '0;
-      for (int i = 0; i < 4; i++) buffer[i] <= '0;
+      for (int i = 0; i < RETIME_WORDS; i++) buffer[i] <= '0;
     end else begin
       buffer[gray_to_binary(write_gray)] <= interleaved;
       write_gray <= gray_next(write_gray);
@@ -62,17 +65,25 @@ module retime (
   end
 
   assign ticked = write_gray_sync != write_gray_seen;
+  assign write_synced = gray_to_binary(write_gray_sync);
+
+  // Measure the distance from the read pointer to the synchronised write pointer
+  // The synchronised pointer is two clocks old, so it is set against the read pointer of two
+  // clocks before. The distance is then the age in words of the entry that the next read takes,
+  // or one less when the synchroniser kept the old pointer.
+  assign distance = write_synced - (read_pointer - 3'd2);
+  assign slipped = distance <= 3'(RETIME_NEAR) || distance >= 3'(RETIME_FAR);
 
   // Read on the word clock
-  // Centring makes each read take the entry written one to three words earlier. That entry
-  // stays unchanged for at least one word on either side of the read, whatever the phase of
-  // lane_ck1, so the data words need no synchroniser.
+  // Centring gives a distance of RETIME_CENTRE on the next clock, one word more than now. Entries
+  // two to seven words old stay unchanged for at least a word on either side of the read,
+  // whatever the phase of lane_ck1, so the data words need no synchroniser.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       read_pointer <= '0;
       word <= '0;
     end else begin
-      read_pointer <= centre ? gray_to_binary(write_gray_sync) : read_pointer + 2'd1;
+      read_pointer <= centre ? write_synced + 3'(3 - RETIME_CENTRE) : read_pointer + 3'd1;
       word <= buffer[read_pointer];
     end
   end

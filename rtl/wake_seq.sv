@@ -22,6 +22,7 @@ module wake_seq
   input  logic [15:0]       check_words,
   input  logic [7:0]        settle_sideband,
   input  logic [LANES-1:0]  lane_ticked,
+  input  logic [LANES-1:0]  lane_slipped,
   input  logic              cal_done,
   input  logic [LANES-1:0]  cal_range_error,
   input  logic              train_done,
@@ -71,6 +72,8 @@ module wake_seq
   logic [2:0] idle [LANES];
   logic [LANES-1:0] stopped;
   logic lost, partner_back;
+  logic slip_armed;
+  logic [LANES-1:0] slipped;
 
   assign count_next = count == 16'hFFFF ? count : count + 16'd1;
 
@@ -104,6 +107,12 @@ module wake_seq
                 && !(state == STATE_ERROR && cause == CAUSE_PARTNER_TIMEOUT);
   assign partner_back = partner_valid && state == STATE_ERROR && cause == CAUSE_PARTNER_TIMEOUT;
 
+  // Watch the retime distances from the last centring on
+  // Training's phase sweep moves the distances before it, so a wake-up that trains arms the
+  // watch only at the centring after training. A distance counts only on a clock on which the
+  // lane's pointer moved, so that a lane whose clock stops is reported as stopped.
+  assign slipped = slip_armed && state != STATE_ERROR ? lane_slipped & lane_ticked : '0;
+
   // Drop calibration and training whenever the wake-up starts again
   assign abort = restart || lost || |stopped || partner_back;
 
@@ -117,6 +126,7 @@ module wake_seq
       check_count <= '0;
       check_step <= CHECK_START;
       running <= '0;
+      slip_armed <= 1'b0;
       cause <= CAUSE_NONE;
       lane_error <= '0;
       wake_clocks <= '0;
@@ -155,6 +165,7 @@ module wake_seq
         waiting <= 1'b1;
         valid_count <= '0;
         running <= '0;
+        slip_armed <= 1'b0;
         wake_clocks <= '0;
         sb_tx_oe <= 1'b0;
         sb_mode <= MODE_PRBS;
@@ -178,7 +189,17 @@ module wake_seq
           cause <= CAUSE_NONE;
           lane_error <= '0;
         end
+      end else if (|slipped) begin
+        // End the link on a slip, which delivers a word twice or drops one
+        state <= STATE_ERROR;
+        cause <= CAUSE_RETIME_SLIP;
+        lane_error <= slipped;
+        align_search <= 1'b0;
+        check_arm <= 1'b0;
+        count_enable <= 1'b0;
       end else begin
+        if (centre && (state == STATE_ALIGN || skip_train)) slip_armed <= 1'b1;
+
         case (state)
 
           // Wait for the partner, then reset the dividers while its clock runs

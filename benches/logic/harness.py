@@ -2,12 +2,15 @@
 
 import json
 import os
+import random
 import sys
+import zlib
 from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 from farpel import wakeup
 
@@ -18,6 +21,12 @@ STEP_LIMIT = 4
 APB_WAIT_LIMIT = 16
 HISTORY = 4096
 SETTLE_PHASE = 12
+
+# package sideband: clocks beyond SB_LATENCY, drawn from the case's seed
+SIDEBAND_EXTRA = (2, 3)
+
+# edges closer than this are metastable at a synchroniser
+WINDOW_PS = 20
 
 # train_search's step code while it evaluates a point
 EVAL_STEP = 3
@@ -39,6 +48,7 @@ STATUS_FIELDS = {
     "done": (0, 1),
     "error": (1, 1),
     "cal_error": (2, 1),
+    "slip": (3, 1),
     "cause": (4, 4),
     "state": (8, 4),
     "trained": (16, 8),
@@ -74,6 +84,18 @@ def value_of(handle):
     if unknown:
         text = "".join(bit if bit in "01" else "0" for bit in text)
     return int(text, 2), unknown
+
+
+def gray_of(number):
+    return number ^ (number >> 1)
+
+
+def binary_of(gray):
+    number = 0
+    while gray:
+        number ^= gray
+        gray >>= 1
+    return number
 
 
 def fields(number, width, count=LANES):
@@ -133,6 +155,18 @@ class Harness:
         self.trace = None
         self.trace_handles = None
 
+        # The other die's clk runs at this die's frequency with a phase of its own, and the
+        # package adds two or three clocks to SB_LATENCY, both fixed by the case's name.
+        draw = random.Random(zlib.crc32(name.encode()))
+        self.sb_clocks = self.package["SB_LATENCY"] + draw.choice(SIDEBAND_EXTRA)
+        self.sb_phase_ps = draw.randrange(WORD_PS)
+        self.sb_seed = draw.randrange(1, 1 << 30)
+
+        # lanes whose write pointer synchroniser is metastable, each with its own draw
+        self.metastable = {}
+        self.metastable_picks = 0
+        self.ck1_edges = {}
+
         # words kept for the checks, lane by lane
         self.recording = False
         self.sent = [[] for _ in range(LANES)]
@@ -153,7 +187,11 @@ class Harness:
         dut = self.dut
         for name in ("psel", "penable", "pwrite", "paddr", "pwdata", "tx_data", "lane_events", "partner_reset"):
             getattr(dut, name).value = 0
+        dut.sb_clocks.value = self.sb_clocks
+        dut.sb_phase_ps.value = self.sb_phase_ps
+        dut.sb_seed.value = self.sb_seed
         dut.rst_n.value = 0
+        self.note(f"sideband of {self.sb_clocks} clocks at a phase of {self.sb_phase_ps} ps")
 
         # Assert the reset ahead of the first clock edge, so that the sideband pipeline never
         # takes an sb_out that no reset has set yet.
@@ -191,6 +229,8 @@ class Harness:
         while True:
             await RisingEdge(dut.clk)
             self.clock += 1
+            if self.metastable:
+                self.settle_synchronisers()
             now = self.sample()
             self.now = now
 
@@ -243,6 +283,8 @@ class Harness:
                 self.fault = f"the model failed at clock {self.clock} on {inputs}: {failure!r}"
                 self.note(self.fault)
                 return
+            if self.metastable:
+                self.keep_edges()
 
             # drive user words and keep what the checks compare
             if self.user_words is not None:
@@ -257,6 +299,41 @@ class Harness:
                 self.record_trace(now, phases)
             for observer in self.observers:
                 observer(self, now)
+
+    def watch_metastable(self, lane, seed):
+        """Draw the lane's write pointer synchroniser from a seed whenever ck1 comes near clk."""
+        self.metastable[lane] = random.Random(seed)
+        self.ck1_edges[lane] = []
+
+    def keep_edges(self):
+        now = get_sim_time(unit="ps")
+        for lane, edges in self.ck1_edges.items():
+            edges.extend(now + int(round(delay_s * 1e12)) for delay_s, _, _ in self.events[lane])
+
+    def settle_synchronisers(self):
+        """Set each watched first synchroniser flop to the old or the new pointer by its draw.
+
+        A ck1 edge within the window of this clk edge leaves the flop's value to the draw, the
+        pointer before the edge or after it. The value is written 1 ps after the clk edge, once
+        the flop has taken its own.
+        """
+        now = get_sim_time(unit="ps")
+        for lane, edges in self.ck1_edges.items():
+            edges[:] = [edge for edge in edges if edge > now - WORD_PS]
+            near = [edge for edge in edges if abs(edge - now) < WINDOW_PS]
+            if not near:
+                continue
+            retiming = self.dut.core.rx_lane[lane].retiming
+            pointer, _ = value_of(retiming.write_gray)
+            before = binary_of(pointer) - sum(edge <= now for edge in near)
+            after = binary_of(pointer) + sum(edge > now for edge in near)
+            taken = before if self.metastable[lane].random() < 0.5 else after
+            self.metastable_picks += 1
+            cocotb.start_soon(self.deposit(retiming.write_gray_meta, gray_of(taken % 8)))
+
+    async def deposit(self, handle, value):
+        await Timer(1, unit="ps")
+        handle.value = value
 
     def encode(self, events):
         self.events = events

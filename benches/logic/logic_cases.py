@@ -12,7 +12,7 @@ from cocotb.triggers import FallingEdge, Timer
 from farpel import model, wakeup
 from harness import LANES, OUTPUTS, SCAN_ROWS, CaseFault, Harness, fields, status_fields, tables_for, value_of
 from phase_sweep import open_points, runs, widest_interior
-from standin import CrossedLink, EyeLane, StandInLink
+from standin import CrossedLink, DriftLane, EyeLane, JitterLane, StandInLink
 
 UI = 62.5e-12
 WAKE_LIMIT = 20000
@@ -42,6 +42,12 @@ SCAN_OFFSET_STEPS = 8
 SCAN_LIMIT = 40000
 SCAN_CLOCKS = 20000
 SCAN_ERROR_PCT = 20
+SIDEBAND_TIMINGS = ((34, 995), (35, 992), (35, 0), (34, 500))
+JITTER_LANE = 5
+JITTER_CLOCKS = 10000
+DRIFT_PPM = 1000
+SLIP_LIMIT = 6000
+SLIP_WORDS = (1900, 3100)
 TT, SS, FF = wakeup.CORNERS
 
 
@@ -1169,3 +1175,152 @@ async def reset_outputs_case(case):
 @cocotb.test()
 async def reset_outputs(dut):
     await Case(dut, "reset_outputs").run(reset_outputs_case)
+
+
+# sideband at the other die's clock phase
+
+async def sideband_timing_case(case):
+    # Each wake-up resets both dies with the package at its own length and phase. The phases near
+    # 1000 ps put every change of the valid bit and the toggle within the metastable window.
+    link = standin_link()
+    harness = await started(case.dut, link, case.name)
+    dut = case.dut
+    found = {}
+    for clocks, phase in SIDEBAND_TIMINGS:
+        label = f"{clocks} clocks at {phase} ps"
+        dut.sb_clocks.value = clocks
+        dut.sb_phase_ps.value = phase
+        await harness.reset(2 * clocks)
+        result = await wake(harness, case, label)
+        expect_trained(case, result, label)
+        expect_standin_centred(case, link.standins, result, label)
+
+        # The transmit side must carry every code that the other die sent.
+        await harness.clocks(2 * clocks)
+        sent = [lane["pw_code"] for lane in result["lanes"]]
+        carried = fields(harness.now["tx_pw_code"], 5)
+        case.expect(carried == sent, f"{label}: tx_pw_code {carried}, the sideband sent {sent}")
+        case.expect(harness.now["tx_oe"] == 1, f"{label}: tx_oe is off after done")
+        found[label] = result["clocks"]
+    expect_steps(case, harness)
+    case.figures = {"wake_clocks": found}
+
+
+@cocotb.test()
+async def sideband_timing(dut):
+    await Case(dut, "sideband_timing").run(sideband_timing_case)
+
+
+# retime buffer
+
+def distance_watch(record, lane):
+    """Keep every retime distance of the lane while done is high."""
+    def observer(harness, now):
+        if now["done"]:
+            record.add(value_of(harness.dut.core.rx_lane[lane].retiming.distance)[0])
+    return observer
+
+
+async def retime_jitter_case(case):
+    # Lane 5's word clock comes within 20 ps of every clk edge, and its first synchroniser flop
+    # takes the old or the new pointer by a fixed-seed draw.
+    eyes = {code: STANDIN_EYES for code in STANDIN_CODES}
+    lane = JITTER_LANE
+    standins = {number: EyeLane(eyes, bit_offset=number, seed=number) for number in range(LANES)}
+    standins[lane] = JitterLane(eyes, bit_offset=lane, seed=lane, jitter_seed=29)
+    link = StandInLink(None, standins)
+    harness = await started(case.dut, link, case.name, user_seed=29)
+    harness.watch_metastable(lane, 31)
+    result = await wake(harness, case, case.name)
+    expect_trained(case, result, case.name)
+    expect_standin_centred(case, standins, result, case.name)
+
+    # hold done for the jittered clocks
+    distances = set()
+    harness.observers.append(distance_watch(distances, lane))
+    picks = harness.metastable_picks
+    held = True
+    for _ in range(JITTER_CLOCKS):
+        await harness.edge()
+        held = held and bool(harness.now["done"])
+    picks = harness.metastable_picks - picks
+    status = status_fields(await harness.read("REG_STATUS"))
+    case.expect(held, f"done fell within {JITTER_CLOCKS} clocks of jitter, cause {status['cause']}, "
+                      f"lane errors {status['lane_errors']:02x}")
+    case.expect(status["slip"] == 0 and status["cause"] == 0, f"STATUS {status} after the jitter")
+    case.expect(picks >= JITTER_CLOCKS // 2, f"only {picks} synchroniser draws in {JITTER_CLOCKS} clocks")
+    latencies = await check_user_words(case, harness, case.name)
+    expect_steps(case, harness)
+    harness.note(f"{picks} synchroniser draws, distances {sorted(distances)}")
+    case.figures = {"metastable_draws": picks, "distances": sorted(distances), "latencies": latencies,
+                    "wake_clocks": result["clocks"]}
+
+
+@cocotb.test()
+async def retime_jitter(dut):
+    await Case(dut, "retime_jitter").run(retime_jitter_case)
+
+
+def centre_watch(record):
+    """Note every clock on which the read pointers are centred."""
+    def observer(harness, now):
+        if value_of(harness.dut.core.centre)[0]:
+            record.append(harness.clock)
+    return observer
+
+
+async def retime_drift_case(case, ppm):
+    # Every lane clock runs ppm off clk from reset on, slow for a positive ppm. Training sees the
+    # buffers slip, and only the centring after it holds them.
+    eyes = {code: STANDIN_EYES for code in STANDIN_CODES}
+    standins = {lane: DriftLane(eyes, ppm, bit_offset=lane, seed=lane) for lane in range(LANES)}
+    link = StandInLink(None, standins)
+    harness = await started(case.dut, link, case.name, user_seed=37)
+    centred = []
+    harness.observers.append(centre_watch(centred))
+    result = await wake(harness, case, "wake-up")
+    expect_trained(case, result, "wake-up")
+
+    # user words from done until done falls
+    harness.start_recording()
+    ends = []
+    harness.observers.append(lambda harness, now: ends.append(bool(now["done"])))
+    while ends[-1:] != [False] and len(ends) < SLIP_LIMIT:
+        await harness.edge()
+    held = ends.index(False) if False in ends else len(ends)
+    slipped = harness.clock
+    status = await harness.results()
+    package = harness.package
+    case.expect(status["error"] == 1 and status["done"] == 0, f"done {status['done']} error {status['error']} "
+                                                              f"{held} clocks after done")
+    case.expect(status["cause"] == package["CAUSE_RETIME_SLIP"],
+                f"cause {status['cause_name']}, CAUSE_RETIME_SLIP expected")
+    case.expect(status["slip"] == 1, "the slip bit of STATUS is clear")
+    case.expect(status["lane_errors"] != 0, "no lane error bit")
+    words = slipped - centred[-1] if centred else None
+    case.expect(words is not None and SLIP_WORDS[0] <= words <= SLIP_WORDS[1],
+                f"the slip came {words} words after the centring, {SLIP_WORDS} expected at {ppm} ppm")
+
+    # every word delivered while done was high at one latency
+    latencies = {}
+    for lane in range(LANES):
+        sent = [fields(word, 16)[lane] for word in harness.user_sent[:held]]
+        received = [fields(word, 16)[lane] for word in harness.received[:held]]
+        latencies[lane] = wakeup.word_latency(sent, received)
+        case.expect(latencies[lane] is not None, f"lane {lane} delivered a wrong word in the {held} clocks before "
+                                                 f"done fell")
+    expect_steps(case, harness)
+    harness.note(f"slip {words} words after the centring, {held} words checked, lane errors "
+                 f"{status['lane_errors']:02x}, latencies {latencies}")
+    case.figures = {"ppm": ppm, "wake_clocks": result["clocks"], "words_to_slip": words, "words_checked": held,
+                    "lane_errors": status["lane_errors"], "latencies": latencies}
+
+
+@cocotb.test()
+async def retime_slow_lanes(dut):
+    await Case(dut, "retime_slow_lanes").run(retime_drift_case, DRIFT_PPM)
+
+
+@cocotb.test()
+async def retime_fast_lanes(dut):
+    await Case(dut, "retime_fast_lanes").run(retime_drift_case, -DRIFT_PPM)

@@ -5,7 +5,8 @@ module logic_harness
   import farpel_pkg::*;
 #(
   parameter int LANES = 8,
-  parameter int SIDEBAND_WORDS = 32,
+  parameter int SIDEBAND_DEPTH = 40,
+  parameter int WINDOW_PS = 20,
   parameter int SLOTS = 2,
   parameter int SETUP_PS = 40,
   parameter int HALF_WORD_PS = 500
@@ -40,7 +41,10 @@ module logic_harness
   output logic [LANES*8-1:0]    lane_even,
   output logic [LANES*8-1:0]    lane_odd,
   input  logic [LANES*SLOTS*32-1:0] lane_events,
-  input  logic                  partner_reset
+  input  logic                  partner_reset,
+  input  int                    sb_clocks,
+  input  int                    sb_phase_ps,
+  input  int                    sb_seed
 );
 
   farpel_logic #(.LANES(LANES)) core (
@@ -54,20 +58,45 @@ module logic_harness
 
   // package sideband
   // The pipeline starts at zero and ignores rst_n, because package wires keep no reset and an idle line reads low.
-  logic [SB_WIDTH-1:0] sideband [SIDEBAND_WORDS];
+  logic [SB_WIDTH-1:0] sideband [SIDEBAND_DEPTH];
 
-  initial
-    for (int stage = 0; stage < SIDEBAND_WORDS; stage++)
+  initial begin
+    sb_in = '0;
+    for (int stage = 0; stage < SIDEBAND_DEPTH; stage++)
       sideband[stage] = '0;
+  end
 
   // A partner in reset sends zeros, which reach sb_in a sideband delay later.
   always @(posedge clk) begin
     sideband[0] <= partner_reset ? '0 : sb_out;
-    for (int stage = 1; stage < SIDEBAND_WORDS; stage++)
+    for (int stage = 1; stage < SIDEBAND_DEPTH; stage++)
       sideband[stage] <= sideband[stage - 1];
   end
 
-  assign sb_in = sideband[SIDEBAND_WORDS - 1];
+  // other die's clock phase
+  // sb_in changes sb_clocks clocks after sb_out, plus the phase and half the window. A change
+  // within half the window of the next clk edge is metastable at the synchronisers, so it is
+  // taken at that edge or the one after, a draw from sb_seed for the valid bit and another for
+  // the toggle and the payload.
+  integer draw;
+
+  always @(sb_seed) draw = sb_seed;
+
+  always @(posedge clk) begin : deliver
+    logic [SB_WIDTH-1:0] tapped;
+    int delay, valid_delay, toggle_delay;
+    tapped = sideband[sb_clocks - 2];
+    delay = sb_phase_ps + WINDOW_PS / 2;
+    valid_delay = delay;
+    toggle_delay = delay;
+    if (delay > HALF_WORD_PS * 2 - WINDOW_PS / 2) begin
+      valid_delay = $random(draw) & 1 ? HALF_WORD_PS * 2 - 1 : HALF_WORD_PS * 2 + 1;
+      toggle_delay = $random(draw) & 1 ? HALF_WORD_PS * 2 - 1 : HALF_WORD_PS * 2 + 1;
+    end
+    sb_in[SB_VALID] <= #(valid_delay) tapped[SB_VALID];
+    sb_in[SB_VALID-1:0] <= #(toggle_delay) tapped[SB_VALID-1:0];
+    sb_in[SB_WIDTH-1:SB_VALID+1] <= #(toggle_delay) tapped[SB_WIDTH-1:SB_VALID+1];
+  end
 
   // lane word clocks and demultiplexer words
   // Each slot holds even [7:0], odd [15:8], delay in ps [27:16] and valid [28]. Bit 31 of slot 0

@@ -65,6 +65,11 @@ class EyeLane:
 
         # sample the bits of this word
         start = WORD * (self.words - 1 - self.latency_words) + self.bit_offset + phase_code // self.ui_codes
+        even, odd = self.sample(start, pw_code, phase_code, trim_even, trim_odd)
+        return [(self.ck1_delay_s + phase_code * self.phase_step_s, even, odd)]
+
+    def sample(self, start, pw_code, phase_code, trim_even, trim_odd):
+        """The even and odd words of the 16 bits from stream bit start on."""
         open_eye = self.is_open(pw_code, phase_code)
         samples = []
         for index in range(WORD):
@@ -83,7 +88,64 @@ class EyeLane:
             samples[5] ^= 1
         even = sum(samples[2 * index] << index for index in range(8))
         odd = sum(samples[2 * index + 1] << index for index in range(8))
-        return [(self.ck1_delay_s + phase_code * self.phase_step_s, even, odd)]
+        return even, odd
+
+
+class DriftLane(EyeLane):
+    """A stand-in whose word clock runs ppm off clk.
+
+    Its edges come every (1 + ppm * 1e-6) ns from ck1_delay_s after rx_rst releases it, each
+    returned in the call whose clk edge lies 0.5 to 1.5 ns before it, so a call returns no edge
+    or two now and then. Each edge carries the next 16 bits of the stream, which starts
+    latency_words behind the first edge.
+    """
+
+    def __init__(self, eyes, ppm, latency_words=16, **others):
+        super().__init__(eyes, latency_words=latency_words, **others)
+        self.period_s = 1e-9 * (1 + ppm * 1e-6)
+        self.next_edge_s = None
+        self.first_word = None
+        self.edges = 0
+
+    def clock(self, tx_word, pw_code, tx_oe, phase_code, trim_even, trim_odd, cal, term_en, rx_rst, ck_oe=True):
+        live = tx_oe and not cal
+        self.bits.extend((tx_word >> index) & 1 if live else None for index in range(WORD))
+        self.words += 1
+        if len(self.bits) > 64 * WORD:
+            del self.bits[:32 * WORD]
+            self.dropped += 32 * WORD
+        if rx_rst or not ck_oe or self.stalled:
+            self.next_edge_s = None
+            return []
+
+        # edges of the lane clock, from the start of this call
+        if self.next_edge_s is None:
+            self.next_edge_s = self.ck1_delay_s
+            self.first_word = self.words - 1 - self.latency_words
+            self.edges = 0
+        events = []
+        while self.next_edge_s < 1.5e-9:
+            start = WORD * (self.first_word + self.edges) + self.bit_offset + phase_code // self.ui_codes
+            even, odd = self.sample(start, pw_code, phase_code, trim_even, trim_odd)
+            events.append((self.next_edge_s, even, odd))
+            self.next_edge_s += self.period_s
+            self.edges += 1
+        self.next_edge_s -= 1e-9
+        return events
+
+
+class JitterLane(EyeLane):
+    """A stand-in whose word clock edge lies within jitter_s of a clk edge, by a fixed-seed draw."""
+
+    def __init__(self, eyes, jitter_s=20e-12, jitter_seed=1, **others):
+        super().__init__(eyes, ck1_delay_s=1e-9, **others)
+        self.jitter_ps = int(round(jitter_s * 1e12))
+        self.jitter = random.Random(jitter_seed)
+
+    def clock(self, *arguments, **others):
+        events = super().clock(*arguments, **others)
+        shifts = [self.jitter.randint(1, self.jitter_ps) * self.jitter.choice((-1, 1)) for _ in events]
+        return [(self.ck1_delay_s + shift * 1e-12, even, odd) for shift, (_, even, odd) in zip(shifts, events)]
 
 
 class StandInLink:

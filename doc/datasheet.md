@@ -25,8 +25,11 @@ The analog blocks are transistor-level designs on the ASAP7 low-threshold FinFET
 | supply (vdd_tx, vdd_rx, vdd_ck) | 0.665 | 0.70 | 0.735 | V |
 | junction temperature | 0 | 25 | 105 | °C |
 | word clock `clk` | | 1.0 | | GHz |
+| frequency offset between the two dies' `clk` | | 0 | | ppm, both from one reference |
 | forwarded clock | | 8.0 | | GHz (half rate) |
 | route | 14 dB at 8 GHz, RC-like, 150 fF of pad and ESD at each end | | | |
+
+Both dies must take their word clocks from one reference, so that the two `clk` are locked in frequency. Their phases may differ by any amount. The retime buffers hold a lane whose word clock drifts from `clk` by up to two words from the centring at the end of training. Beyond that the logic ends the link with cause 13, which a lane running 1,000 ppm off `clk` reaches 2,000 to 3,000 words after the centring.
 
 Every figure is given at the three corners of the sign-off: tt_0p70v_25c (typical models, 0.70 V, 25 °C), ss_0p665v_105c (slow models, 0.665 V, 105 °C) and ff_0p735v_0c (fast models, 0.735 V, 0 °C).
 
@@ -64,16 +67,29 @@ The logic (rtl/, top module `farpel_logic`) drives the lanes of its own die's re
 | psel, penable, pwrite, paddr, pwdata, prdata, pready, pslverr | APB | | register access, 8-bit byte address, 32-bit data |
 | tx_data | in | 8 × 16 | user words to send once the link is up |
 | rx_data | out | 8 × 16 | received words, aligned and deskewed |
-| sb_out, sb_in | out, in | 45 each | package sideband to and from the other die, 32 word clocks of latency |
+| sb_out, sb_in | out, in | 46 each | package sideband to and from the other die, see Sideband timing below |
 | done, error | out | 1 each | wake-up done, wake-up failed |
 | rx_rst, term_en, cal, phase_code, trim_even, trim_odd, tx_word, tx_pw_code, tx_oe, ck_oe, lane_ck1, lane_even, lane_odd | | | to and from the analog lanes |
+
+### Sideband timing
+
+`sb_out` is registered on `clk`, and `sb_in` is taken on this die's `clk` whatever the phase of the other die's. The valid bit (bit 4) is a level, set from the first clock after reset, and the receiver synchronises it with two flops. The other fields are a payload that changes only together with a flip of the toggle bit (bit 45), after which the sender holds both for 5 clocks. The sender also flips the toggle and sends the payload again every 16 clocks. The receiver synchronises the toggle with two flops and takes the payload on the clock after the synchronised toggle changes.
+
+| parameter | value |
+|---|---|
+| delay of every sideband bit from the register that launches it on the other die's `clk` to the receiving flop on this die | at most 1 ns, one period, for the valid bit, the toggle and the payload alike |
+| payload held after its toggle | 5 clocks |
+| payload sent again | every 16 clocks |
+| latency of a field change, beyond the package's own | 2 or 3 clocks, up to 4 more while a hold runs |
+
+The logic bench models the package as 34 or 35 clocks, a fixed-seed draw for each case, at a fixed-seed phase to `clk`, and draws each change within 10 ps of a `clk` edge as taken at that edge or the next.
 
 ## Registers
 
 | address | register | function |
 |---|---|---|
 | 0x00 | CTRL | restart, clear counters, PRBS7 or PRBS15, hold the PRBS after done, skip calibration, skip training |
-| 0x04 | STATUS | done, error, calibration error, cause code, state, trained lanes, lanes in error |
+| 0x04 | STATUS | done, error, calibration error, retime slip, cause code, state, trained lanes, lanes in error |
 | 0x08 | WAKE_CLOCKS | clocks of the current or last wake-up |
 | 0x0C | POWER_CLOCKS | length of power-up (64) |
 | 0x10 to 0x20 | TIMEOUT_CAL, TIMEOUT_TRAIN, TIMEOUT_ALIGN, TIMEOUT_CHECK, CHECK_WORDS | time-outs of the wake-up steps and the words of the check |
@@ -96,7 +112,7 @@ The logic brings the link up by itself after `rst_n` is released, and again when
 
 | step | what happens | length or time-out | cause on error |
 |---|---|---|---|
-| power-up | waits until the other die's sideband has been valid for 40 clocks, holds rx_rst for 8 clocks with the clock running, then checks that every lane's divider runs | TIMEOUT_PARTNER (2048), then POWER_CLOCKS (64) | 10, 1 |
+| power-up | waits until the other die's sideband has been valid for 43 clocks, holds rx_rst for 8 clocks with the clock running, then checks that every lane's divider runs | TIMEOUT_PARTNER (2048), then POWER_CLOCKS (64) | 10, 1 |
 | calibration | calibration short on, binary trim search of all 16 comparators, range test at codes 0 and 63 | TIMEOUT_CAL (1024) | 2, 3 |
 | driver enable | short off, drivers on with PRBS7 | sideband settle (56) | |
 | training | coarse and fine search of pulse-width code and phase, all lanes at once | TIMEOUT_TRAIN (8192) | 4, 5 |
@@ -104,7 +120,7 @@ The logic brings the link up by itself after `rst_n` is released, and again when
 | check | PRBS from each lane's own seed, CHECK_WORDS words counted without error, lanes deskewed | TIMEOUT_CHECK (256), CHECK_WORDS (64) | 7, 8, 9 |
 | done | rx_data carries the other die's tx_data | | |
 
-In every state, done included, a loss of the other die's valid bit (cause 11) or a lane whose write pointer stops for 4 clocks (cause 12) ends the wake-up, and it starts again by itself once the other die is valid.
+In every state, done included, a loss of the other die's valid bit (cause 11) or a lane whose write pointer stops for 4 clocks (cause 12) ends the wake-up, and it starts again by itself once the other die is valid. From the end of training on, a lane whose retime buffer drifts to within one entry of either end (cause 13) ends the wake-up in error, and it stays there until you restart it, because the two dies' clocks are then not locked in frequency.
 
 | cause | name | meaning |
 |---|---|---|
@@ -120,6 +136,7 @@ In every state, done included, a loss of the other die's valid bit (cause 11) or
 | 10 | CAUSE_PARTNER_TIMEOUT | the other die did not become valid within TIMEOUT_PARTNER |
 | 11 | CAUSE_PARTNER_LOST | the other die's valid bit fell |
 | 12 | CAUSE_LANE_STOPPED | a lane's word clock stopped |
+| 13 | CAUSE_RETIME_SLIP | a lane's retime buffer drifted to within one entry of either end, so its word clock is off the frequency of `clk` |
 
 The STATUS lane error bits name the lanes behind the cause. The figure below is the trace of lane 0 through a wake-up on the model at tt_0p70v_25c: the serpentine coarse pass over eight pulse-width codes, the fine pass at the ends of the best runs, then alignment and the check.
 

@@ -1,6 +1,6 @@
 # farpel logic
 
-The farpel logic wakes up, calibrates and trains eight lanes and then carries user words across them. It is synthesisable SystemVerilog in rtl/, one module a file, and runs on one 1 GHz word clock `clk` with a 16-bit word a lane. The lane count is the parameter LANES of the top, 8 by default and at most 8. The same IP sits on both dies, so the top `farpel_logic` holds the receiving side of its own lanes and the transmitting side of the other die's lanes. The two sides talk only through the package sideband, which you model as a delay of 32 word clocks from `sb_out` to `sb_in`.
+The farpel logic wakes up, calibrates and trains eight lanes and then carries user words across them. It is synthesisable SystemVerilog in rtl/, one module a file, and runs on one 1 GHz word clock `clk` with a 16-bit word a lane. The lane count is the parameter LANES of the top, 8 by default and at most 8. The same IP sits on both dies, so the top `farpel_logic` holds the receiving side of its own lanes and the transmitting side of the other die's lanes. The two sides talk only through the package sideband. Both dies must take their `clk` from one reference, so the two word clocks have the same frequency, but their phases may differ by any amount. A testbench models the sideband as a delay of SB_LATENCY (32) word clocks or a few more from `sb_out` to `sb_in`, at any phase to `clk`.
 
 Constants that a testbench needs (sideband fields, register addresses, defaults, cause codes, state codes, the marker and the lane seeds) are in the package `farpel_pkg` (rtl/farpel_pkg.sv). Read them from there rather than copying numbers.
 
@@ -13,7 +13,7 @@ Constants that a testbench needs (sideband fields, register addresses, defaults,
 | wake_seq | wake-up sequence, time-outs, cause codes and lane error bits |
 | offset_cal | trim search and range test of all 16 comparators at once |
 | train_search | coarse-to-fine search of pulse-width code and sampling phase, all lanes at once |
-| retime | four-word buffer a lane from the lane's own `lane_ck1` to `clk` |
+| retime | eight-word buffer a lane from the lane's own `lane_ck1` to `clk`, with the watch of its pointer distance |
 | word_align | marker search, 32-to-16 bit selection and lane-to-lane deskew |
 | prbs_gen | PRBS7 and PRBS15 generator, 16 bits a clock, one seed a lane |
 | prbs_chk | self-synchronising checker, lane order check and error counter |
@@ -39,8 +39,8 @@ Constants that a testbench needs (sideband fields, register addresses, defaults,
 | lane_ck1 | in | LANES | each lane's word clock from its rx_clkdiv |
 | lane_even, lane_odd | in | LANES × 8 | demultiplexer words, lane l at [8l+:8], bit 0 the earliest |
 | rx_data | out | LANES × 16 | aligned received words, bit 0 first on the line |
-| sb_out | out | SB_WIDTH | sideband to the other die |
-| sb_in | in | SB_WIDTH | sideband from the other die |
+| sb_out | out | SB_WIDTH | sideband to the other die, registered on `clk` |
+| sb_in | in | SB_WIDTH | sideband from the other die, asynchronous to `clk` |
 | tx_data | in | LANES × 16 | user words to send once the link is up |
 | tx_word | out | LANES × 16 | words to the TX serialisers, bit 0 first on the line |
 | tx_pw_code | out | LANES × 5 | tx_pwm code of each lane, from `sb_in` |
@@ -56,20 +56,20 @@ The retime buffer captures `lane_even` and `lane_odd` on the rising edge of `lan
 
 A wake-up starts when `rst_n` is released and again whenever you write 1 to the restart bit of CTRL. It runs the steps below in order. Each step has its own count in a register, and a step that fails sets `error`, the cause code and the lane error bits in STATUS. The sequence then stays in the error state until the next restart. Every wake-up first writes the other die's output enable off over the sideband, so that a retry never calibrates on live data. The forwarded clock has its own enable, `ck_oe`, which the transmitting die raises when its reset is released and which no wake-up step lowers, so every lane's rx_clkdiv and comparators are clocked through power-up and calibration. The clock's rx_term is tied on with its calibration short off in the clock receiver, so `cal` does not reach it.
 
-The two dies leave reset at their own times, and the clock that reaches `lane_ck1` comes from the other die's `ck_oe`. Power-up therefore first waits for the other die. The logic counts its own `clk`, which runs whatever the other die does, and it can't see the forwarded clock while `rx_rst` holds the dividers. It takes the valid bit of the other die's sideband as the sign that the clock runs, because the other die sets that bit on the same clock as `ck_oe`. The bit must be 1 for PARTNER_VALID_CLOCKS (40) clocks in a row, which is longer than the sideband latency, so that a bit still in flight from before a reset of the other die can't end the wait. `rx_rst` is then held for RX_RESET_CLOCKS (8) more clocks, so every rx_clkdiv stage is reset while its clock runs.
+The two dies leave reset at their own times, and the clock that reaches `lane_ck1` comes from the other die's `ck_oe`. Power-up therefore first waits for the other die. The logic counts its own `clk`, which runs whatever the other die does, and it can't see the forwarded clock while `rx_rst` holds the dividers. It takes the valid bit of the other die's sideband as the sign that the clock runs, because the other die sets that bit on the same clock as `ck_oe`. The bit must be 1 for PARTNER_VALID_CLOCKS (43) clocks in a row, which is longer than the sideband latency and the synchroniser together, so that a bit still in flight from before a reset of the other die can't end the wait. `rx_rst` is then held for RX_RESET_CLOCKS (8) more clocks, so every rx_clkdiv stage is reset while its clock runs.
 
 | state | step | what happens | length or time-out | cause on error |
 |---|---|---|---|---|
 | 1 | power-up | `tx_oe` off and PRBS7 go out on the sideband. The step waits for the other die's valid bit, holds `rx_rst` for 8 clocks after the wait and then releases it with `term_en` on. At the end every lane's `lane_ck1` must have been seen running, and every read pointer is centred. | TIMEOUT_PARTNER (2048) for the wait, then POWER_CLOCKS (64) | 10 (the other die did not become valid), 1 (a divider did not start) |
 | 2 | calibration | `cal` on, trim search and range test | TIMEOUT_CAL (1024) | 2 (out of range), 3 (time-out) |
 | 3 | driver enable | `cal` off, `tx_oe` on, PRBS7 | SETTLE sideband field (56) | none |
-| 4 | training | coarse and fine search, then the read pointers are centred again | TIMEOUT_TRAIN (8192) | 4 (a lane has no eye), 5 (time-out) |
+| 4 | training | coarse and fine search, then the read pointers are centred again and the slip watch is armed | TIMEOUT_TRAIN (8192) | 4 (a lane has no eye), 5 (time-out) |
 | 5 | alignment | the other die repeats the marker, each lane locks to it | TIMEOUT_ALIGN (512) | 6 (time-out) |
 | 6 | check | the other die restarts its PRBS from each lane's seed, the first word is compared and CHECK_WORDS words are counted, then the lanes are deskewed and user data is commanded | TIMEOUT_CHECK (256) for the first PRBS word, CHECK_WORDS (64) | 7 (no PRBS seen), 8 (lane order), 9 (bit errors) |
 | 7 | done | `done` high, `rx_data` carries `tx_data` | | |
 | 8 | error | `error` high, `cal` off | | |
 
-Skip bits in CTRL leave out calibration or training. The codes then come from the override registers or keep the values that the last calibration or training left, whatever its outcome. After a reset these are the reset values (phase 32, trims 32, pulse-width code 0). A skipped training also leaves out the second centring of the read pointers, and the trained bits of STATUS then stay clear.
+Skip bits in CTRL leave out calibration or training. The codes then come from the override registers or keep the values that the last calibration or training left, whatever its outcome. After a reset these are the reset values (phase 32, trims 32, pulse-width code 0). A skipped training also leaves out the second centring of the read pointers, so the slip watch is armed at the centring of power-up, and the trained bits of STATUS stay clear.
 
 A wake-up that times out waiting for the other die ends in error with cause 10. It starts again by itself once the valid bit is 1, so a die released long after its partner still brings the link up.
 
@@ -80,9 +80,11 @@ A reset of the other die stops the forwarded clock at once, and the retime read 
 - the other die's valid bit, which must stay 1 from the end of the wait of power-up on;
 - each lane's synchronised write pointer, which must move at least once in every STOP_CLOCKS (4) clocks from the lane's first move after the release of `rx_rst` on.
 
-Either event ends the wake-up at once. The logic turns the far driver off, asserts `rx_rst` and returns to the wait of power-up, as it does on a restart, and STATUS shows cause 11 for the valid bit or cause 12 for a stopped pointer, with `done` and `error` both low. The lane error bits name the lanes whose pointer stopped first. The wake-up then runs again on its own once the valid bit has been 1 for 40 clocks in a row, and the cause is cleared when the wait ends. A loss of the valid bit in the error state also returns to the wait with cause 11, but the pointer watch is off in the error state.
+Either event ends the wake-up at once. The logic turns the far driver off, asserts `rx_rst` and returns to the wait of power-up, as it does on a restart, and STATUS shows cause 11 for the valid bit or cause 12 for a stopped pointer, with `done` and `error` both low. The lane error bits name the lanes whose pointer stopped first. The wake-up then runs again on its own once the valid bit has been 1 for 43 clocks in a row, and the cause is cleared when the wait ends. A loss of the valid bit in the error state also returns to the wait with cause 11, but the pointer watch is off in the error state.
 
-A reset of the other die is seen first as stopped pointers, about 9 clocks later on the model lanes, because its valid bit takes a sideband delay to arrive. The wait for 40 clocks of valid bit then outlasts the valid bits that were sent before the reset. Calibration and training in progress are dropped whenever the wake-up starts again.
+A reset of the other die is seen first as stopped pointers, about 9 clocks later on the model lanes, because its valid bit takes a sideband delay to arrive. The wait for 43 clocks of valid bit then outlasts the valid bits that were sent before the reset. Calibration and training in progress are dropped whenever the wake-up starts again.
+
+From the last centring of a wake-up on, the sequencer also watches each lane's retime distance (see Retiming below). A lane whose distance reaches RETIME_NEAR (1) or less, or RETIME_FAR (7) or more, ends the wake-up in error with cause 13 and its lane error bit, from any state, done included. This is the sign that the lane's word clock does not run at the frequency of `clk`, so the wake-up does not start again by itself. Write the restart bit once the clocks are mended.
 
 Every wake-up start, by reset, restart or the loss of the other die, clears each lane's marker lock and deskew delay. Once a wake-up has ended in error, calibration and training stop where they are, so no code moves until the next restart.
 
@@ -147,25 +149,36 @@ Each of the 64 rows keeps a kind and two ends. A row that was band searched give
 
 ## Retiming
 
-Each lane writes its interleaved words into a four-entry buffer on its own `lane_ck1`, and the logic reads every buffer on `clk`. Only the 2-bit write pointer crosses into the `clk` domain. It is Gray coded and passes through a two-flop synchroniser, so the synchronised value is always the old or the new pointer and never a mix. Centring sets the read pointer to the synchronised write pointer, which makes each read take the entry written one to three words before. That entry stays unchanged for at least one word on either side of the read, whatever the phase of `lane_ck1`, so the data words need no synchroniser of their own. This covers a lane that leads or lags `clk` by up to 418 ps and the drift of up to 1.5 UI as the phase code moves. The pointers are centred after the dividers start and again after training. The sequencer also takes each move of the synchronised write pointer as the sign that the lane's clock runs (see Losing the other die above).
+Each lane writes its interleaved words into an eight-entry buffer on its own `lane_ck1`, and the logic reads every buffer on `clk`. Only the 3-bit write pointer crosses into the `clk` domain. It is Gray coded and passes through a two-flop synchroniser, so the synchronised value is always the old or the new pointer and never a mix. The read pointer advances by one entry every clock.
+
+The distance of a lane is the synchronised write pointer less the read pointer of two clocks before, because the synchroniser makes the write pointer two clocks old. It is the age in words of the entry that the next read takes, or one less when the synchroniser kept the old pointer. Centring sets the read pointer for a distance of RETIME_CENTRE (4) on the next clock. An entry two to seven words old stays unchanged for at least one word on either side of the read, whatever the phase of `lane_ck1`, so the data words need no synchroniser of their own. At a distance of 4 a lane can lead or lag its centred phase by two words before a read is at risk, which covers the drift of up to 1.5 UI as the phase code moves and the one-count wobble of a synchroniser whose clocks have edges close together.
+
+The pointers are centred after the dividers start and again after training. Until the last centring the distances are not watched, because training's sweep of the phase code moves them. From then on a distance of 1 or less, or 7 or more, on a clock on which the lane's pointer moved ends the wake-up with cause 13. A lane whose word clock runs 1,000 ppm off `clk` reaches it 2,000 to 3,000 words after the centring, before any word is read twice or skipped. A lane whose clock stops is reported as stopped (cause 12) instead, because its pointer no longer moves. The sequencer also takes each move of the synchronised write pointer as the sign that the lane's clock runs (see Losing the other die above).
 
 The write side takes the same reset as the rest of the logic, without synchronisation to `lane_ck1`. This is harmless because `rx_rst` stops the dividers in reset and the read pointer is centred after they start.
 
 ## Timing constraints
 
-The logic is timed on `clk` with a period of 1 ns. Each `lane_ck1` runs at the same frequency with any phase to `clk`, so declare it as a clock of its own. Two kinds of path cross between them. The Gray write pointer goes to the first synchroniser flop, and the buffer entries go to the read multiplexer. An entry is read at least one word after it is written, so bound those paths with a maximum delay of one word clock and give them no hold check. Do not put the clocks in asynchronous clock groups, because that makes the paths false and drops the bound. flow/constraint.sdc holds these constraints for the flow. The reset `rst_n` is released through two flops on `clk`, and every other flop takes the synchronised reset asynchronously.
+The logic is timed on `clk` with a period of 1 ns. Each `lane_ck1` runs at the same frequency with any phase to `clk`, so declare it as a clock of its own. Two kinds of path cross between them. The Gray write pointer goes to the first synchroniser flop, and the buffer entries go to the read multiplexer. An entry is read at least one word after it is written, so bound those paths with a maximum delay of one word clock and give them no hold check. Do not put the clocks in asynchronous clock groups, because that makes the paths false and drops the bound.
+
+`sb_in` comes from the other die's `clk`, whose phase is unknown, so it has no input delay against `clk`. Bound every path from `sb_in`, the valid bit, the toggle and the payload alike, to one period (1 ns) with a maximum delay and give the paths into the synchronisers' first flops no hold check. The payload's capture relies on that bound. It takes the payload two clocks after its first flop has taken the toggle, and the sender holds the payload for five clocks, so the payload must arrive within a clock of the toggle and the toggle within a clock of its launch. The other die's own part of the path, from its `sb_out` register through the package, must fit the same budget, and `sb_out` is constrained against `clk` as an output. flow/constraint.sdc holds these constraints for the flow. The reset `rst_n` is released through two flops on `clk`, and every other flop takes the synchronised reset asynchronously.
 
 ## Sideband
 
-The sideband is a parallel word of SB_WIDTH = 45 bits. `sb_out` is registered, and the transmitting side registers `sb_in` once more before use. The sender sets the valid bit from the first clock after reset, the same clock on which it raises `ck_oe`. The transmitting side takes the other fields only while the valid bit is 1, and it returns to its reset state (driver off, PRBS7, code 0) while the bit is 0, so a die in reset never leaves its partner's drivers on. A fall of the valid bit ends the receiving die's wake-up with cause 11.
+The sideband is a parallel word of SB_WIDTH = 46 bits, registered in `sb_out`. The valid bit is a level. The sender sets it from the first clock after reset, the same clock on which it raises `ck_oe`, and the receiver passes it through a two-flop synchroniser. The other fields form the payload, which changes only together with the toggle bit SB_TOGGLE. The sender changes the payload and flips the toggle on the same clock and then holds both for SB_HOLD_CLOCKS (5) clocks. A change that the sequencer makes within that time waits for its end. The payload is also sent again, with a flip of the toggle, every SB_REFRESH_CLOCKS (16) clocks, so that a die reset on its own takes its partner's payload within 16 clocks.
+
+The receiver passes the toggle through a two-flop synchroniser and takes the payload on the clock after the synchronised toggle changes. The payload has then been steady for at least a clock, so it needs no synchroniser. The transmitting side takes the fields only while the synchronised valid bit is 1, and it returns to its reset state (driver off, PRBS7, code 0) while the bit is 0, so a die in reset never leaves its partner's drivers on. A fall of the valid bit ends the receiving die's wake-up with cause 11.
+
+A field change therefore reaches the other die's transmitting side SB_LATENCY plus two or three clocks after `sb_out` changes, the third when the synchroniser resolves late, and up to four clocks more when it waits for the hold. The sideband settle count (56) covers this with the lane and checker latency, and no count in the logic relies on a sideband of exactly 32 clocks.
 
 | bits | field | meaning |
 |---|---|---|
 | 0 | SB_TX_OE | tx_driver output enable |
 | 2:1 | SB_MODE | 0 PRBS, 1 marker, 2 user data (3 is read as user data) |
 | 3 | SB_PATTERN | 0 PRBS7, 1 PRBS15 |
-| 4 | SB_VALID | the sender is out of reset |
+| 4 | SB_VALID | the sender is out of reset, a level with its own synchroniser |
 | 5 + 5l +: 5 | SB_PW_BASE | pulse-width code of lane l |
+| 45 | SB_TOGGLE | flips whenever the payload is sent |
 
 In marker mode every lane's generator is held at its seed for the selected pattern, so the PRBS that follows starts from the seed.
 
@@ -184,6 +197,7 @@ Registers are 32 bits wide at word addresses. An access to any other address set
 | 0x04 | STATUS | done | 0 | 0 | R |
 | | | error | 1 | 0 | R |
 | | | calibration error, cause 2 or 3 | 2 | 0 | R |
+| | | retime slip, cause 13 | 3 | 0 | R |
 | | | cause code | 7:4 | 0 | R |
 | | | state | 11:8 | 0 | R |
 | | | trained, one bit a lane | 23:16 | 0 | R |
@@ -229,9 +243,9 @@ Registers are 32 bits wide at word addresses. An access to any other address set
 | | | highest passing code | 13:8 | 0 | R |
 | | | kind of the row, 0 not evaluated, 1 failed at the trim, 2 passed at the trim, 3 band searched | 17:16 | 0 | R |
 
-An override replaces the code that the logic drives at all times, including during calibration and training, so set the skip bits when you override a code for a whole wake-up. A phase override still moves in steps of at most 4 codes a clock. The pulse-width code in CODE is the one sent on the sideband, which reaches `tx_pw_code` 34 clocks later.
+An override replaces the code that the logic drives at all times, including during calibration and training, so set the skip bits when you override a code for a whole wake-up. A phase override still moves in steps of at most 4 codes a clock. The pulse-width code in CODE is the one sent on the sideband, which reaches `tx_pw_code` of the other die the sideband latency and three to eight clocks later (see Sideband).
 
-The settle counts must cover the latency from a code change to the checker. On the receiving side that latency is about 6 words (retime buffer, alignment and checker) plus the lane's own latency from `tx_word` and `phase_code` to `lane_even` and `lane_odd`. The sideband settle count must also cover the 32-clock sideband and one register on each side.
+The settle counts must cover the latency from a code change to the checker. On the receiving side that latency is about 8 words (retime buffer, alignment and checker) plus the lane's own latency from `tx_word` and `phase_code` to `lane_even` and `lane_odd`. The sideband settle count must also cover the sideband's latency, its synchroniser and the sender's hold.
 
 ## Cause codes
 
@@ -247,11 +261,12 @@ The settle counts must cover the latency from a code change to the checker. On t
 | 7 | CAUSE_CHECK_TIMEOUT | a lane saw no PRBS word within TIMEOUT_CHECK |
 | 8 | CAUSE_CHECK_ORDER | a lane's first PRBS word is not its own, so lanes are swapped |
 | 9 | CAUSE_CHECK_ERRORS | a lane had bit errors during the check |
-| 10 | CAUSE_PARTNER_TIMEOUT | the other die's valid bit did not hold for 40 clocks within TIMEOUT_PARTNER |
+| 10 | CAUSE_PARTNER_TIMEOUT | the other die's valid bit did not hold for 43 clocks within TIMEOUT_PARTNER |
 | 11 | CAUSE_PARTNER_LOST | the other die's valid bit fell after the wait of power-up |
 | 12 | CAUSE_LANE_STOPPED | a running lane's synchronised write pointer did not move for 4 clocks |
+| 13 | CAUSE_RETIME_SLIP | a lane's retime distance reached 1 or less, or 7 or more, after the last centring, so its word clock does not run at the frequency of `clk` |
 
-The lane error bits of STATUS name the lanes that caused the error. After a time-out they name every lane that had not finished the step. Causes 10 and 11 flag no lane. Causes 11 and 12 are shown while power-up waits for the other die, with `error` low, and every other cause comes with `error` high.
+The lane error bits of STATUS name the lanes that caused the error. After a time-out they name every lane that had not finished the step. Causes 10 and 11 flag no lane. Causes 11 and 12 are shown while power-up waits for the other die, with `error` low, and every other cause comes with `error` high. Cause 13 also sets the retime slip bit of STATUS.
 
 ## Checking the logic
 
