@@ -75,9 +75,10 @@ module retime
   assign slipped = distance <= 3'(RETIME_NEAR) || distance >= 3'(RETIME_FAR);
 
   // Read on the word clock
-  // Centring gives a distance of RETIME_CENTRE on the next clock, one word more than now. Entries
-  // two to seven words old stay unchanged for at least a word on either side of the read,
-  // whatever the phase of lane_ck1, so the data words need no synchroniser.
+  // Centring sets the read pointer for a distance of RETIME_CENTRE on the next clock, by which
+  // the synchronised pointer has moved on by one. Entries two to seven words old stay unchanged
+  // for at least a word on either side of the read, whatever the phase of lane_ck1, so the data
+  // words need no synchroniser.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       read_pointer <= '0;

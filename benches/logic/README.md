@@ -1,6 +1,6 @@
 # Logic bench
 
-The logic bench runs `farpel_logic` in Icarus under cocotb and closes every loop of the wake-up around the lane model (`farpel.model.Link`). The harness `logic_harness` wraps the logic with the package sideband, a 32-stage pipeline from `sb_out` to `sb_in` that starts at zero and ignores `rst_n`. Its input `partner_reset` feeds zeros into the pipeline instead of `sb_out`, as the other die would while in reset. cocotb drives `clk` at 1 GHz and `rst_n`, and at every rising edge of `clk` it hands the transmit side (`tx_word`, `tx_pw_code`, `tx_oe`) and the receive side (`phase_code`, the trims, `cal`, `term_en`, `rx_rst`) to `Link.clock`, together with the forwarded clock's enable. That enable is the other die's `ck_oe`. The logic is looped back as its own partner, so the harness takes its own `ck_oe` and holds it low while `Harness.hold_partner` holds the other die in reset, which also drives `partner_reset`. Model and stand-in lanes then return no word clock event, so their write pointers stop, and `rx_rst` reaches a model divider only on a word with the clock running. Each event that the model returns is scheduled in the harness with a 1 ps time step. The lane's `lane_even` and `lane_odd` change 40 ps before the event (at once when the event is nearer than that), `lane_ck1` rises at the event and falls half a word clock later, so every lane keeps its own word clock phase. An APB driver reads STATUS, CODE, ERRORS, BITS and ALIGN after each wake-up.
+The logic bench runs `farpel_logic` in Icarus under cocotb and closes every loop of the wake-up around the lane model (`farpel.model.Link`). The harness `logic_harness` wraps the logic with the package sideband, a pipeline from `sb_out` to `sb_in` that starts at zero and ignores `rst_n`. Its length is SB_LATENCY (32) plus two or three clocks, and `sb_in` changes at a phase to `clk` that stands for the other die's clock phase, both drawn from a seed fixed by the case's name. A change within 10 ps of a `clk` edge is taken at that edge or the next, a fixed-seed draw for the valid bit and another for the toggle and the payload. Its input `partner_reset` feeds zeros into the pipeline instead of `sb_out`, as the other die would while in reset. cocotb drives `clk` at 1 GHz and `rst_n`, and at every rising edge of `clk` it hands the transmit side (`tx_word`, `tx_pw_code`, `tx_oe`) and the receive side (`phase_code`, the trims, `cal`, `term_en`, `rx_rst`) to `Link.clock`, together with the forwarded clock's enable. That enable is the other die's `ck_oe`. The logic is looped back as its own partner, so the harness takes its own `ck_oe` and holds it low while `Harness.hold_partner` holds the other die in reset, which also drives `partner_reset`. Model and stand-in lanes then return no word clock event, so their write pointers stop, and `rx_rst` reaches a model divider only on a word with the clock running. Each event that the model returns is scheduled in the harness with a 1 ps time step. The lane's `lane_even` and `lane_odd` change 40 ps before the event (at once when the event is nearer than that), `lane_ck1` rises at the event and falls half a word clock later, so every lane keeps its own word clock phase. An APB driver reads STATUS, CODE, ERRORS, BITS and ALIGN after each wake-up.
 
 `Harness.scan(lane, side, limit)` runs the margin scan of one comparator (side 0 even, 1 odd). It writes the start bit of SCAN, polls SCAN_STATUS until busy falls and ends the case as a logic fault when the scan is still busy after `limit` clocks. It then selects each of the 64 rows in turn through the row field of SCAN and reads SCAN_BAND, SCAN_LOW and SCAN_HIGH. The scan comes back as a dictionary with the entries below.
 
@@ -60,8 +60,11 @@ Every case that trains checks the phase as well as the flags. A stand-in lane mu
 | restart_after_wakeup | the same with the CTRL restart bit instead of `rst_n` | the same, and every lane's deskew delay and marker lock cleared four clocks after the restart |
 | margin_scan | eight model lanes at tt, lane 1's even comparator offset by 8 trim steps at code 32 (`blocks.threshold[33] - blocks.threshold[32]`), the PRBS held after done | a scan started during the wake-up is refused and leaves no row, then a scan of lane 1 even after done is neither refused nor empty, starts at the trained phase and trim, has a run that holds P0 with a failed row at T0 next to each end inside the scan, every band holds T0, every bitmap agrees with its row's kind and ends, at least one band is unclipped at an end, every code of every lane returns to its value before the scan, no bit or error count moves on any clock of the scan and the scan takes fewer than 20,000 clocks. When farpel/scan.py is there with `model_eye` and `compare`, the width and height errors against the model's own eye must each be present and at most 20 % |
 | reset_outputs | stand-in lanes, seven clocks in reset and 256 after release | no output bit of `farpel_logic` is x or z at any falling edge |
+| sideband_timing | eight stand-ins, four wake-ups after a reset, with the package 34 or 35 clocks long and `sb_in` at 995, 992, 0 and 500 ps to `clk`, the first two inside the metastable window | every wake-up done with every lane at the centre of its run, and `tx_pw_code` and `tx_oe` carry the codes that the sideband sent |
+| retime_jitter | eight stand-ins, lane 5's word clock 1 to 20 ps either side of every `clk` edge (`JitterLane`), its first synchroniser flop taking the old or the new pointer by a fixed-seed draw whenever the edges are within 20 ps | done, then 10,000 clocks with done held, no slip and at least 5,000 draws, user words intact |
+| retime_slow_lanes, retime_fast_lanes | eight stand-ins whose word clocks run 1,000 ppm slow or fast from reset on (`DriftLane`) | done, then error with cause 13, the slip bit and a lane error bit 1,900 to 3,100 words after the last centring, and every user word delivered while done was high at one latency |
 
-The stand-in in standin.py has the per-lane interface of a model lane. You give it the open phase runs for each pulse-width code, and it returns the transmitted bits inside them and random bits outside. Its comparators see only their own offsets while `cal` is high or `tx_oe` is low. Set `corrupt_every` to N and it flips one bit in every Nth word, and set `stalled` to stop its word clock. `CrossedLink` swaps the transmit words and pulse-width codes of lane pairs on their way to the lanes, as crossed package routes would.
+The stand-in in standin.py has the per-lane interface of a model lane. You give it the open phase runs for each pulse-width code, and it returns the transmitted bits inside them and random bits outside. Its comparators see only their own offsets while `cal` is high or `tx_oe` is low. Set `corrupt_every` to N and it flips one bit in every Nth word, and set `stalled` to stop its word clock. `DriftLane` runs its word clock ppm off `clk`, each edge carrying the next word of the stream, so a call returns no edge or two now and then. `JitterLane` puts its edge within a given jitter either side of the next `clk` edge. `Harness.watch_metastable` then sets that lane's first synchroniser flop to the old or the new pointer by a fixed-seed draw, 1 ps after every `clk` edge that has a word clock edge within 20 ps of it. `CrossedLink` swaps the transmit words and pulse-width codes of lane pairs on their way to the lanes, as crossed package routes would.
 
 ## Wake-up runner
 
