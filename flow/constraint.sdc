@@ -24,17 +24,20 @@ set_input_delay $io_delay -clock clk $clk_inputs
 set_output_delay $io_delay -clock clk [all_outputs]
 
 # Sideband from the other die
-# The other die's clk has this frequency but any phase, so no edge of clk times sb_in. Every path
-# from it, the valid bit, the toggle and the payload alike, is bounded to one period instead, and
-# the synchronisers' first flops and the payload registers take it with no hold check. The
-# receiver takes the payload two clocks after the first flop has taken the toggle, so the payload
-# has settled if neither path is longer than a period. A false path into the first flops would
-# drop the toggle's bound, because a false path outranks a maximum delay. The input delay of 0
-# only gives the ports a clock, so that every path from them is counted as timed, and the
-# maximum delay replaces its setup check.
+# sb_in is launched on the other die's clk, which has this frequency but any phase, so its
+# input delay is set against a virtual clock of that die and never against clk. Every path
+# from it, the valid bit, the toggle and the payload alike, is bounded to one period, which
+# replaces the setup check between the two clocks. The receiver takes the payload two clocks
+# after the synchroniser's first flop has taken the toggle, so the payload has settled while
+# neither path is longer than a period.
+create_clock -name partner_clk -period $clk_period
 set sideband [get_ports sb_in*]
-set_input_delay 0 -clock clk $sideband
+set_input_delay 0 -clock partner_clk $sideband
 set_max_delay $clk_period -ignore_clock_latency -from $sideband
+
+# False path into the synchronisers' first flops and the payload registers
+# Only the hold check is made false. A setup false path outranks a maximum delay in OpenSTA
+# and would leave the toggle with no bound.
 set_false_path -hold -from $sideband
 
 # Demultiplexer words against their own lane clock
@@ -53,7 +56,7 @@ for {set lane 0} {$lane < $lanes} {incr lane} {
 set lane_clocks [get_clocks lane_ck1_*]
 set_max_delay $clk_period -ignore_clock_latency -from $lane_clocks -to [get_clocks clk]
 
-# The read takes an entry written one to three words earlier, which stays unchanged for at
+# The read takes an entry written two to seven words earlier, which stays unchanged for at
 # least a word on either side of the read, so the crossing has no hold requirement.
 set_false_path -hold -from $lane_clocks -to [get_clocks clk]
 

@@ -161,7 +161,7 @@ The write side takes the same reset as the rest of the logic, without synchronis
 
 The logic is timed on `clk` with a period of 1 ns. Each `lane_ck1` runs at the same frequency with any phase to `clk`, so declare it as a clock of its own. Two kinds of path cross between them. The Gray write pointer goes to the first synchroniser flop, and the buffer entries go to the read multiplexer. An entry is read at least one word after it is written, so bound those paths with a maximum delay of one word clock and give them no hold check. Do not put the clocks in asynchronous clock groups, because that makes the paths false and drops the bound.
 
-`sb_in` comes from the other die's `clk`, whose phase is unknown, so it has no input delay against `clk`. Bound every path from `sb_in`, the valid bit, the toggle and the payload alike, to one period (1 ns) with a maximum delay and give the paths into the synchronisers' first flops no hold check. The payload's capture relies on that bound. It takes the payload two clocks after its first flop has taken the toggle, and the sender holds the payload for five clocks, so the payload must arrive within a clock of the toggle and the toggle within a clock of its launch. The other die's own part of the path, from its `sb_out` register through the package, must fit the same budget, and `sb_out` is constrained against `clk` as an output. flow/constraint.sdc holds these constraints for the flow. The reset `rst_n` is released through two flops on `clk`, and every other flop takes the synchronised reset asynchronously.
+`sb_in` comes from the other die's `clk`, whose phase is unknown, so its input delay of 0 is set against a virtual clock of that die (`partner_clk`) and never against `clk`. Bound every path from `sb_in`, the valid bit, the toggle and the payload alike, to one period (1 ns) with a maximum delay. The payload's capture relies on that bound. It takes the payload two clocks after the synchroniser's first flop has taken the toggle, and the sender holds the payload for five clocks, so the payload must arrive within a clock of the toggle and the toggle within a clock of its launch. The paths into the synchronisers' first flops and the payload registers get a false path for hold only. A false path for setup would outrank the maximum delay and leave the toggle unbounded. The other die's own part of the path, from its `sb_out` register through the package, must fit the same budget, and `sb_out` is constrained against `clk` as an output. flow/constraint.sdc holds these constraints for the flow. The reset `rst_n` is released through two flops on `clk`, and every other flop takes the synchronised reset asynchronously.
 
 ## Sideband
 
