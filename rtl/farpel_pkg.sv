@@ -21,10 +21,10 @@ package farpel_pkg;
 
   // Sideband timing
   // The other die's clk has this die's frequency but any phase. The package takes about
-  // SB_LATENCY clocks, and the receiver's synchroniser and capture register up to SB_SYNC_CLOCKS
-  // more. A payload is held for SB_HOLD_CLOCKS after its toggle, which covers a toggle that
-  // arrives a clock after its launch and then resolves late, and it is sent again every
-  // SB_REFRESH_CLOCKS.
+  // SB_LATENCY clocks, and the receiver's synchroniser adds up to SB_SYNC_CLOCKS to the valid
+  // bit and one more to the payload, which is registered after the toggle's synchroniser. A
+  // payload is held for SB_HOLD_CLOCKS after its toggle, which covers a toggle that arrives a
+  // clock after its launch and then resolves late, and it is sent again every SB_REFRESH_CLOCKS.
   localparam int SB_LATENCY = 32;
   localparam int SB_SYNC_CLOCKS = 3;
   localparam int SB_HOLD_CLOCKS = 5;

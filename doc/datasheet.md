@@ -29,7 +29,7 @@ The analog blocks are transistor-level designs on the ASAP7 low-threshold FinFET
 | forwarded clock | | 8.0 | | GHz (half rate) |
 | route | 14 dB at 8 GHz, RC-like, 150 fF of pad and ESD at each end | | | |
 
-Both dies must take their word clocks from one reference, so that the two `clk` are locked in frequency. Their phases may differ by any amount. The retime buffers hold a lane whose word clock drifts from `clk` by up to two words from the centring at the end of training. Beyond that the logic ends the link with cause 13, which a lane running 1,000 ppm off `clk` reaches 2,000 to 3,000 words after the centring.
+Both dies must take their word clocks from one reference, so that the two `clk` are locked in frequency. Their phases may differ by any amount. The retime buffers hold a lane whose word clock drifts from `clk` by up to two words from the centring at the end of training. Beyond that the logic ends the link with cause 13, which a lane running 1,000 ppm off `clk` reaches 2,000 to 3,000 words after the centring. The logic bench on stand-in lanes gave 2,862 words for slow lanes and 2,044 for fast ones (`.venv/bin/python -m farpel.logic_bench --jobs 2 --dir build/logic` at commit 799a911).
 
 Every figure is given at the three corners of the sign-off: tt_0p70v_25c (typical models, 0.70 V, 25 °C), ss_0p665v_105c (slow models, 0.665 V, 105 °C) and ff_0p735v_0c (fast models, 0.735 V, 0 °C).
 
@@ -80,7 +80,8 @@ The logic (rtl/, top module `farpel_logic`) drives the lanes of its own die's re
 | delay of every sideband bit from the register that launches it on the other die's `clk` to the receiving flop on this die | at most 1 ns, one period, for the valid bit, the toggle and the payload alike |
 | payload held after its toggle | 5 clocks |
 | payload sent again | every 16 clocks |
-| latency of a field change, beyond the package's own | 2 or 3 clocks, up to 4 more while a hold runs |
+| delay of `sb_out` behind a field change | 1 clock, up to 4 more while a hold runs |
+| latency from `sb_in` to the transmitting side's registers | 3 clocks, 4 when the synchroniser resolves late |
 
 The logic bench models the package as 34 or 35 clocks, a fixed-seed draw for each case, at a fixed-seed phase to `clk`, and draws each change within 10 ps of a `clk` edge as taken at that edge or the next.
 

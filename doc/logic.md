@@ -153,7 +153,7 @@ Each lane writes its interleaved words into an eight-entry buffer on its own `la
 
 The distance of a lane is the synchronised write pointer less the read pointer of two clocks before, because the synchroniser makes the write pointer two clocks old. It is the age in words of the entry that the next read takes, or one less when the synchroniser kept the old pointer. Centring sets the read pointer for a distance of RETIME_CENTRE (4) on the next clock. An entry two to seven words old stays unchanged for at least one word on either side of the read, whatever the phase of `lane_ck1`, so the data words need no synchroniser of their own. At a distance of 4 a lane can lead or lag its centred phase by two words before a read is at risk, which covers the drift of up to 1.5 UI as the phase code moves and the one-count wobble of a synchroniser whose clocks have edges close together.
 
-The pointers are centred after the dividers start and again after training. Until the last centring the distances are not watched, because training's sweep of the phase code moves them. From then on a distance of 1 or less, or 7 or more, on a clock on which the lane's pointer moved ends the wake-up with cause 13. A lane whose word clock runs 1,000 ppm off `clk` reaches it 2,000 to 3,000 words after the centring, before any word is read twice or skipped. A lane whose clock stops is reported as stopped (cause 12) instead, because its pointer no longer moves. The sequencer also takes each move of the synchronised write pointer as the sign that the lane's clock runs (see Losing the other die above).
+The pointers are centred after the dividers start and again after training. Until the last centring the distances are not watched, because training's sweep of the phase code moves them. From then on a distance of 1 or less, or 7 or more, on a clock on which the lane's pointer moved ends the wake-up with cause 13. A lane whose word clock runs 1,000 ppm off `clk` reaches it 2,000 to 3,000 words after the centring, before any word is read twice or skipped. The logic bench on stand-in lanes gave 2,862 words for slow lanes and 2,044 for fast ones (cases retime_slow_lanes and retime_fast_lanes, `.venv/bin/python -m farpel.logic_bench --jobs 2 --dir build/logic` at commit 799a911). A lane whose clock stops is reported as stopped (cause 12) instead, because its pointer no longer moves. The sequencer also takes each move of the synchronised write pointer as the sign that the lane's clock runs (see Losing the other die above).
 
 The write side takes the same reset as the rest of the logic, without synchronisation to `lane_ck1`. This is harmless because `rx_rst` stops the dividers in reset and the read pointer is centred after they start.
 
@@ -169,7 +169,7 @@ The sideband is a parallel word of SB_WIDTH = 46 bits, registered in `sb_out`. T
 
 The receiver passes the toggle through a two-flop synchroniser and takes the payload on the clock after the synchronised toggle changes. The payload has then been steady for at least a clock, so it needs no synchroniser. The transmitting side takes the fields only while the synchronised valid bit is 1, and it returns to its reset state (driver off, PRBS7, code 0) while the bit is 0, so a die in reset never leaves its partner's drivers on. A fall of the valid bit ends the receiving die's wake-up with cause 11.
 
-A field change therefore reaches the other die's transmitting side SB_LATENCY plus two or three clocks after `sb_out` changes, the third when the synchroniser resolves late, and up to four clocks more when it waits for the hold. The sideband settle count (56) covers this with the lane and checker latency, and no count in the logic relies on a sideband of exactly 32 clocks.
+A field change reaches `sb_out` on the next clock, or up to four clocks later while a hold runs. It reaches the other die's transmitting side three clocks after it arrives at `sb_in`, or four when the synchroniser resolves late. With a package of SB_LATENCY (32) clocks, a change therefore takes 36 or 37 clocks from the sequencer to the other die's transmitting side, and up to 41 with a hold. The sideband settle count (56) covers this with the lane and checker latency, and no count in the logic relies on a sideband of exactly 32 clocks.
 
 | bits | field | meaning |
 |---|---|---|
@@ -243,7 +243,7 @@ Registers are 32 bits wide at word addresses. An access to any other address set
 | | | highest passing code | 13:8 | 0 | R |
 | | | kind of the row, 0 not evaluated, 1 failed at the trim, 2 passed at the trim, 3 band searched | 17:16 | 0 | R |
 
-An override replaces the code that the logic drives at all times, including during calibration and training, so set the skip bits when you override a code for a whole wake-up. A phase override still moves in steps of at most 4 codes a clock. The pulse-width code in CODE is the one sent on the sideband, which reaches `tx_pw_code` of the other die the sideband latency and three to eight clocks later (see Sideband).
+An override replaces the code that the logic drives at all times, including during calibration and training, so set the skip bits when you override a code for a whole wake-up. A phase override still moves in steps of at most 4 codes a clock. The pulse-width code in CODE is the one sent on the sideband, which reaches `tx_pw_code` of the other die four or five clocks after the package's own latency, and up to four clocks more while a hold runs (see Sideband).
 
 The settle counts must cover the latency from a code change to the checker. On the receiving side that latency is about 8 words (retime buffer, alignment and checker) plus the lane's own latency from `tx_word` and `phase_code` to `lane_even` and `lane_odd`. The sideband settle count must also cover the sideband's latency, its synchroniser and the sender's hold.
 
