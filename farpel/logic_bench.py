@@ -55,6 +55,10 @@ CASE_SECONDS = {
     "margin_scan": 55,
     "scan_hold_in_done": 70,
     "scan_start_busy": 90,
+    "sideband_timing": 90,
+    "retime_jitter": 35,
+    "retime_slow_lanes": 22,
+    "retime_fast_lanes": 20,
 }
 UNKNOWN_CASE_SECONDS = 80
 
