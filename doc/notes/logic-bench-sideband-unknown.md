@@ -4,4 +4,4 @@ The reset case of the logic bench first counted 169 unknown output bits when it 
 
 The harness now asserts `rst_n` 1 ps before it starts `clk`, as the other die's own reset would hold its `sb_out` at power-up. The pipeline still starts at zero and ignores `rst_n`, because package wires keep no reset. The reset case now finds no unknown output bit whether it runs alone or after the other cases (`python -m farpel.logic_bench --case reset_outputs`, model tables at tt).
 
-Note that the transmit side takes `sb_in` without any qualification. A sideband word that is unknown in simulation reaches `tx_oe` one clock later, so every bench of the two dies must reset both before their first word clock.
+At the time of this failure the transmit side took `sb_in` without any qualification, so an unknown sideband word reached `tx_oe` one clock later. The sideband now passes a toggle and the valid bit through two-flop synchronisers and takes the payload only when the synchronised toggle changes (doc/notes/logic-sideband-crossing.md), but an unknown toggle still makes the synchronised toggle unknown in simulation. Every bench of the two dies must therefore still reset both before their first word clock.
