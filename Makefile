@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CORNER ?= tt_0p70v_25c
 
-.PHONY: all setup lane lane-start lane-behavioural model logic flow pwm sdelay clock offset offset-short wire2x tables model-fit crossed-corners channel test pytest signoff clean
+.PHONY: all setup lane lane-start lane-behavioural model logic flow pwm sdelay clock offset offset-short wire2x tables model-fit crossed-corners solver-lane channel test pytest signoff clean
 
 all: test
 
@@ -46,6 +46,15 @@ model-fit: setup
 			--dir $(CURDIR)/build/fit/tt_pw$$code > build/fit/tt_pw$$code.log 2>&1 || exit 1; done
 	$(PY) scripts/plot_model_fit.py --tables tests/cases/tables/tt_0p70v_25c.json \
 		--run build/fit/tt_pw16 16 --run build/fit/tt_pw23 23
+
+# the lane bench's whole lane at ss and ff with gear and trapezoidal integration at a 0.25 ps
+# maximum step, at the codes the sign-off run of be85dd6 recorded for lane 0: the references
+# for the lane's trapezoidal 1.5 ps setting (doc/notes/bench-solver-and-run-length.md)
+SOLVER_LANE_DIR := build/solver-lane
+solver-lane: setup
+	$(PY) scripts/solver_study.py --lane-only --full-lane --codes signoff --settings gear0.25,trap0.25 \
+		--corners ss_0p665v_105c,ff_0p735v_0c --jobs 4 --dir $(CURDIR)/$(SOLVER_LANE_DIR)
+	$(PY) scripts/solver_study.py --lane-signoff --dir $(CURDIR)/$(SOLVER_LANE_DIR)
 
 # every block's bench at the crossed corners, outside CI
 crossed-corners: setup

@@ -4,6 +4,7 @@ import argparse
 import concurrent.futures
 import json
 import re
+import shutil
 import sys
 import time as clock
 from pathlib import Path
@@ -27,6 +28,16 @@ SETTINGS = {
 }
 TABLE_SETTINGS = ("gear0.25", "trap0.25", "trap1.5", "trap2")
 LANE_SETTINGS = ("gear1", "gear0.25", "trap0.25", "trap1.5", "trap2")
+
+# lane 0's codes that the sign-off run of be85dd6 recorded (README), for --codes signoff
+SIGNOFF_CODES = {
+    "tt_0p70v_25c": {"pw_code": 15, "phase_code": 41, "trim_even": 31, "trim_odd": 31},
+    "ss_0p665v_105c": {"pw_code": 15, "phase_code": 10, "trim_even": 31, "trim_odd": 31},
+    "ff_0p735v_0c": {"pw_code": 23, "phase_code": 35, "trim_even": 31, "trim_odd": 31},
+}
+# the figures that every lane run must give; a run without one of them failed
+LANE_KEYS = ("bits_checked", "bit_errors", "aggressor_edges", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit",
+             "cpu_seconds")
 
 # a cut lane: three lead words and three checked words
 LANE_CUT = {"words": 6, "checked_words": 3}
@@ -95,9 +106,17 @@ def table_job(setting, corner, name, folder):
 
 def lane_job(setting, corner, codes, folder, wirescale=1, cut=True):
     ACTIVE["setting"] = setting
+    started = clock.monotonic()
     figures, detail = lane.run_lane(corner, folder, codes, settings=LANE_CUT if cut else None, keep_raw=False,
                                     wirescale=wirescale)
-    note(f"lane {setting} {corner} done, {figures['cpu_seconds']} CPU s")
+    missing = [key for key in LANE_KEYS if key not in figures]
+    if missing:
+        raise RuntimeError(f"lane {setting} {corner} gave no {', '.join(missing)}")
+    # each run's figures in its own folder as soon as it ends, so a later failure keeps them
+    record = {"setting": setting, "corner": corner, "codes": codes, "ngspice": shutil.which("ngspice"),
+              "wall_seconds": round(clock.monotonic() - started), "figures": figures, "detail": detail}
+    (Path(folder) / "run.json").write_text(json.dumps(record, indent=1, default=str))
+    note(f"lane {setting} {corner} done, {figures['cpu_seconds']} CPU s, {record['wall_seconds']} s wall")
     return figures, detail
 
 
@@ -262,6 +281,105 @@ def summary(top):
         print(f"failed runs: {report['failures']}")
 
 
+# The lane bench's figures at ss and ff in the sign-off run of be85dd6 (README), whole lane,
+# trapezoidal at 1.5 ps on the ngspice that CI runs, with the model's errors on that run's tables.
+SIGNOFF_LANE = {
+    "ss_0p665v_105c": {"bits_checked": 128, "bit_errors": 0, "aggressor_edges": 72, "eye_height_mv": 381.75,
+                       "eye_width_ui": 0.785, "model_height_error_pct": 2.49, "model_width_error_pct": 10.68,
+                       "energy_pj_per_bit": 0.2968, "model_eye_height_mv": 391.24, "model_eye_width_ui": 0.701,
+                       "cpu_seconds": 552},
+    "ff_0p735v_0c": {"bits_checked": 128, "bit_errors": 0, "aggressor_edges": 73, "eye_height_mv": 652.04,
+                     "eye_width_ui": 0.928, "model_height_error_pct": 0.45, "model_width_error_pct": 6.41,
+                     "energy_pj_per_bit": 0.5851, "model_eye_height_mv": 654.96, "model_eye_width_ui": 0.869,
+                     "cpu_seconds": 573},
+}
+# the lane bench's rows from signoff/farpel.limits.toml: figure, limit kind, limit, corners (None: every corner)
+WHOLE_LANE_ROWS = (
+    ("bits_checked", "min", 127, None),
+    ("bit_errors", "max", 0, None),
+    ("aggressor_edges", "min", 50, None),
+    ("eye_height_mv", "min", 50, ("ss_0p665v_105c",)),
+    ("eye_width_ui", "min", 0.5, ("ss_0p665v_105c",)),
+    ("eye_width_ui", "min", 0.6, ("tt_0p70v_25c",)),
+    ("energy_pj_per_bit", "max", 1.2, ("tt_0p70v_25c",)),
+    ("model_height_error_pct", "max", 20, None),
+    ("model_width_error_pct", "max", 20, None),
+)
+
+
+def whole_lane_run(folder, table):
+    """One reference run's figures from its run.json, with the model's eye on the committed tables."""
+    record = json.loads((folder / "run.json").read_text())
+    figures, detail = dict(record["figures"]), record["detail"]
+    height, width = model.eye(
+        table, detail["sent"], figures["pw_code"], first=detail["start"], count=detail["checked"],
+        aggressor_bits=detail["aggressor_bits"], aggressor_delay_s=detail["aggressor_delay_s"],
+    )
+    figures["model_eye_height_mv"] = round(height * 1e3, 2)
+    figures["model_eye_width_ui"] = round(width, 3)
+    # as the lane bench takes them
+    figures["model_height_error_pct"] = round(bench.error_pct(height * 1e3, figures["eye_height_mv"]), 2)
+    figures["model_width_error_pct"] = round(bench.error_pct(width, figures["eye_width_ui"]), 2)
+    figures["ngspice"] = record["ngspice"]
+    figures["wall_seconds"] = record["wall_seconds"]
+    return figures
+
+
+def log_problems(folder):
+    """Lines of a run's ngspice log that mark an aborted or failed run."""
+    path = folder / "lane.log"
+    if not path.is_file():
+        return ["no ngspice log"]
+    keys = ("timestep too small", "aborted", "error", "fatal")
+    return [line for line in path.read_text().splitlines() if any(key in line.lower() for key in keys)]
+
+
+def lane_signoff(top):
+    """The whole-lane references at ss and ff against each other and the sign-off's trapezoidal 1.5 ps figures."""
+    verdicts = {}
+    for corner in SIGNOFF_LANE:
+        table = committed_tables(corner)
+        runs = {}
+        for setting in REFERENCES:
+            folder = top / "lane" / setting / corner
+            problems = log_problems(folder) if folder.is_dir() else ["not run"]
+            if (folder / "run.json").is_file() and not problems:
+                runs[setting] = whole_lane_run(folder, table)
+            else:
+                print(f"{corner} {setting}: no figures ({'; '.join(problems[:3]) or 'no run.json'})")
+        signoff = SIGNOFF_LANE[corner]
+        print(f"\n{corner}, whole lane, codes {SIGNOFF_CODES[corner]}\n")
+        print("| figure | gear 0.25 ps | trap 0.25 ps | sign-off trap 1.5 ps | limit | margin | quarter margin "
+              "| references apart | sign-off from gear, trap | within |")
+        print("|---|---|---|---|---|---|---|---|---|---|")
+        good = len(runs) == len(REFERENCES)
+        for figure, kind, limit, binding in WHOLE_LANE_ROWS:
+            if binding is not None and corner not in binding:
+                continue
+            values = [runs.get(setting, {}).get(figure) for setting in REFERENCES] + [signoff[figure]]
+            cells = [f"{value:g}" if value is not None else "none" for value in values]
+            if None in values:
+                print(f"| {figure} | " + " | ".join(cells) + f" | {kind} {limit:g} | | | | | no |")
+                good = False
+                continue
+            gear, trap, given = values
+            margin = gear - limit if kind == "min" else limit - gear
+            quarter = margin / 4
+            apart = abs(trap - gear)
+            miss = (abs(given - gear), abs(given - trap))
+            within = apart <= quarter and max(miss) <= quarter
+            good &= within
+            print(f"| {figure} | " + " | ".join(cells) + f" | {kind} {limit:g} | {margin:.4g} | {quarter:.4g} "
+                  f"| {apart:.4g} | {miss[0]:.4g}, {miss[1]:.4g} | {'yes' if within else 'no'} |")
+        for figure in ("eye_height_mv", "eye_width_ui", "energy_pj_per_bit", "model_eye_height_mv",
+                       "model_eye_width_ui", "cpu_seconds", "wall_seconds", "ngspice"):
+            cells = [str(runs.get(setting, {}).get(figure, "none")) for setting in REFERENCES]
+            print(f"{figure}: {', '.join(cells)}, sign-off {signoff.get(figure, '')}")
+        verdicts[corner] = good
+    print(f"\ntrapezoidal at 1.5 ps within a quarter of every row's margin of both references: {verdicts}")
+    return 0 if all(verdicts.values()) else 1
+
+
 def wire2x_study(top, jobs):
     """The cut lane with every wire load of rx_term and rx_cmp doubled, at ss, at every setting."""
     corner = "ss_0p665v_105c"
@@ -339,6 +457,11 @@ def main(argv=None):
     parser.add_argument("--wire2x", action="store_true", help="the cut lane with doubled wire loads at ss only")
     parser.add_argument("--lane-only", action="store_true", help="the cut lane alone, its model eye on the committed tables")
     parser.add_argument("--full-lane", action="store_true", help="the lane bench's whole lane in place of the cut one")
+    parser.add_argument("--settings", default=",".join(LANE_SETTINGS), help="lane settings to run, comma-separated")
+    parser.add_argument("--codes", choices=("tables", "signoff"), default="tables",
+                        help="lane 0's codes trained on the committed tables, or those the sign-off run recorded")
+    parser.add_argument("--lane-signoff", action="store_true",
+                        help="the whole-lane references at ss and ff against the sign-off's trapezoidal 1.5 ps figures")
     parser.add_argument("--mixed", action="store_true",
                         help="tables trapezoidal at 1.5 times the step but the sdelay worker gear, after a study")
     args = parser.parse_args(argv)
@@ -346,23 +469,34 @@ def main(argv=None):
     if args.summary:
         summary(top)
         return 0
+    if args.lane_signoff:
+        return lane_signoff(top)
     if args.wire2x:
         return wire2x_study(top, args.jobs)
     if args.mixed:
         return mixed_study(top, args.jobs)
     corners = args.corners.split(",")
 
-    # lane 0's codes from the committed tables, as the benches train them today
+    lane_settings = args.settings.split(",")
+    unknown = [setting for setting in lane_settings if setting not in SETTINGS]
+    if unknown:
+        parser.error(f"unknown settings {unknown}")
+    note(f"ngspice {shutil.which('ngspice')}")
+
+    # lane 0's codes from the committed tables, as the benches train them today, or the sign-off's
     codes = {}
     for corner in corners:
-        result = wakeup.run(committed_tables(corner), top / "codes" / corner, seed=bench.SEED)
-        codes[corner] = bench.lane0_codes(result)
-        note(f"{corner}: lane 0 codes {codes[corner]}")
+        if args.codes == "signoff":
+            codes[corner] = dict(SIGNOFF_CODES[corner])
+        else:
+            result = wakeup.run(committed_tables(corner), top / "codes" / corner, seed=bench.SEED)
+            codes[corner] = bench.lane0_codes(result)
+        note(f"{corner}: lane 0 codes {codes[corner]} ({args.codes})")
 
     # every run as its own job, longest first
     jobs = []
     for corner in corners:
-        for setting in LANE_SETTINGS:
+        for setting in lane_settings:
             weight = 3200 if setting.endswith("0.25") else 800
             jobs.append((weight, "lane", setting, corner, None))
         for setting in () if args.lane_only else TABLE_SETTINGS:
@@ -402,7 +536,8 @@ def main(argv=None):
                 table_cpu[(setting, corner)][worker_name] = cpu
 
     # the model's figures from each set of tables
-    report = {"codes": codes, "failures": failures, "lane": {}, "tables": {}}
+    report = {"codes": codes, "codes_from": args.codes, "ngspice": shutil.which("ngspice"), "failures": failures,
+              "lane": {}, "tables": {}}
     for corner in corners:
         report["lane"][corner] = {setting: figures for setting, (figures, _) in lane_runs[corner].items()}
         sets = {"gear1": committed_tables(corner)}
