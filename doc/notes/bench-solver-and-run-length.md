@@ -171,9 +171,9 @@ bench's whole lane of 128 checked bits at tt (`--lane-only --full-lane --corners
 tt_0p70v_25c`) then ran again at each setting, with lane 0's codes from the committed
 tables and the model's error on those tables. The whole lane at tt stands in for the cut
 there, because the cut's model height error at tt lies above its limit at every setting.
-These runs used the ngspice build that FARM_NGSPICE=1 selects, whose CPU seconds are about
-a seventh of the stock build's that CI runs (the complement deck at tt took 39 and 280 CPU
-seconds, one run of each beside other jobs on the machine).
+These runs were not made on the ngspice that CI runs, so their CPU seconds do not compare
+with the sign-off's, and the acceptance of the lane's setting now rests on the whole-lane
+runs at ss and ff in the next section.
 
 | run | corner | figure | gear 0.25 ps | trap 0.25 ps | gear 1 ps | trap 1.5 ps | trap 2 ps | quarter margin |
 |---|---|---|---|---|---|---|---|---|
@@ -195,6 +195,40 @@ the gear reference on every row, closer than gear at 1 ps on all but the ff mode
 It took 26 % less CPU than gear at 1 ps on the whole lane at tt. The lane bench's transistor
 lane therefore runs trapezoidal at 1.5 ps, as the wire2x lane does. Trapezoidal at 2 ps also
 lay within the quarters, with errors about those of gear at 1 ps, and was not taken.
+
+### The whole lane at ss and ff on the ngspice that CI runs
+
+`make solver-lane` runs the lane bench's whole lane (11 words, 128 checked bits) at ss and ff
+with gear and trapezoidal integration at a 0.25 ps maximum step, four ngspice runs at once
+on the ngspice on PATH (ngspice-45), at the codes that the sign-off run of be85dd6
+recorded for lane 0. It then holds the trapezoidal 1.5 ps figures of that sign-off run
+against both references, with the model's errors taken on the committed tables. The run
+on ea8afb1 gave the figures below (schematic, and model for the model's eye).
+
+| corner | figure | gear 0.25 ps | trap 0.25 ps | sign-off, trap 1.5 ps | limit | quarter margin | sign-off from gear, trap |
+|---|---|---|---|---|---|---|---|
+| ss | bits checked / errors | 128 / 0 | 128 / 0 | 128 / 0 | at least 127 / 0 | | 0 |
+| ss | aggressor edges | 72 | 72 | 72 | at least 50 | 5.5 | 0 |
+| ss | eye height | 388.4 mV | 389.01 mV | 381.75 mV | at least 50 mV | 84.6 mV | 6.65, 7.26 mV |
+| ss | eye width | 0.793 UI | 0.793 UI | 0.785 UI | at least 0.5 UI | 0.073 UI | 0.008 UI |
+| ss | model height error | 0.78 % | 0.63 % | 2.49 % | at most 20 % | 4.81 % | 1.71, 1.86 % |
+| ss | model width error | 11.58 % | 11.58 % | 10.68 % | at most 20 % | 2.11 % | 0.9 % |
+| ss | energy per bit | 0.2968 pJ | 0.2968 pJ | 0.2968 pJ | | | 0 |
+| ss | CPU seconds | 1,903 | 1,871 | 552 | | | |
+| ff | bits checked / errors | 128 / 0 | 128 / 0 | 128 / 0 | at least 127 / 0 | | 0 |
+| ff | aggressor edges | 73 | 73 | 73 | at least 50 | 5.75 | 0 |
+| ff | eye height | 641.46 mV | 640.65 mV | 652.04 mV | | | 10.6, 11.4 mV |
+| ff | eye width | 0.904 UI | 0.900 UI | 0.928 UI | | | 0.024, 0.028 UI |
+| ff | model height error | 2.14 % | 2.28 % | 0.45 % | at most 20 % | 4.47 % | 1.69, 1.83 % |
+| ff | model width error | 3.92 % | 3.94 % | 6.41 % | at most 20 % | 4.02 % | 2.49, 2.47 % |
+| ff | energy per bit | 0.5851 pJ | 0.5850 pJ | 0.5851 pJ | | | 0 |
+| ff | CPU seconds | 1,952 | 2,015 | 573 | | | |
+
+The two references agree within 0.61 mV and 0.004 UI, and every row's figure of the
+trapezoidal 1.5 ps run lies within a quarter of that row's margin of both, so the lane
+bench keeps trapezoidal integration at 1.5 ps. The eye height and width bind at ss only,
+and at ff they enter only through the model's errors. The four runs took 1,871 to 2,015
+CPU seconds each beside other jobs, about 3.5 times the sign-off's lane.
 
 ### What a further attempt needs
 
