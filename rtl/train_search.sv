@@ -21,13 +21,14 @@ module train_search
 );
 
   localparam int CODES = 8;
-  localparam int POINTS = 16;
+  localparam int POINTS = 17;
   localparam int EVAL_WORDS = 16;
-  localparam int SLOTS = 5;
+  localparam int SLOTS = 8;
   localparam int FINE_POINTS = 6;
 
+  // EVAL keeps code 3, which the logic bench watches
   typedef enum logic [3:0] {
-    IDLE, COARSE_CODE, WAIT, EVAL, COARSE_RECORD, COARSE_KEEP, RANK, LIST,
+    IDLE, COARSE_CODE, WAIT, EVAL, COARSE_RECORD, COARSE_KEEP, LIST_LAST,
     FINE_LOAD, FINE_CODE, FINE_RECORD, SCORE, FINAL, FINAL_WAIT
   } step_t;
 
@@ -36,44 +37,52 @@ module train_search
   logic [7:0] count;
   logic [4:0] eval_count;
   logic [2:0] code_index;
-  logic [3:0] point;
+  logic [4:0] point;
   logic [2:0] slot;
   logic [2:0] fine_step;
-  logic list_pass;
   logic [LANES-1:0] failed;
   logic keep_now;
   logic moved;
 
   // Coarse runs
-  logic [LANES-1:0] in_run, ended, slipped, best_valid;
-  logic [3:0] run_low [LANES], run_high [LANES];
-  logic [3:0] ended_low [LANES], ended_high [LANES];
-  logic [3:0] best_low [LANES], best_high [LANES];
-  logic [5:0] best_key [LANES];
-  logic [5:0] code_key [LANES][CODES];
-  logic [3:0] code_low [LANES][CODES], code_high [LANES][CODES];
+  logic [LANES-1:0] in_run, ended, slipped;
+  logic [4:0] run_low [LANES], run_high [LANES];
+  logic [4:0] ended_low [LANES], ended_high [LANES];
 
-  // Ranking and candidates
+  // Candidate list: every run within one point of the lane's best so far, each copy of an
+  // eye on its own. top marks the runs at the best key, the others are one point below it.
   logic [5:0] lane_key [LANES];
-  logic [2:0] candidate [LANES][SLOTS];
-  logic [2:0] candidates [LANES];
+  logic [SLOTS-1:0] list_valid [LANES], list_top [LANES];
+  logic [2:0] list_code [LANES][SLOTS];
+  logic [4:0] list_low [LANES][SLOTS], list_high [LANES][SLOTS];
+
+  // Listing of an ended run, decided a clock before it is written
+  logic [LANES-1:0] add_on, add_top, add_demote, add_clear;
+  logic [2:0] add_code;
 
   // Fine pass
+  logic [LANES-1:0] slot_on;
+  logic pass_on;
   logic [2:0] slot_code [LANES];
-  logic [3:0] slot_low [LANES], slot_high [LANES];
+  logic [4:0] slot_low [LANES], slot_high [LANES];
   logic [FINE_POINTS-1:0] fine_pass [LANES];
-  logic [LANES-1:0] won;
+  logic [LANES-1:0] won, win_inner;
   logic [2:0] win_code [LANES];
-  logic [6:0] win_left [LANES], win_right [LANES];
+  logic [6:0] win_left [LANES], win_width [LANES];
 
   logic [5:0] target [LANES];
   logic [4:0] code_out [LANES];
 
   // Rank a run, any interior run ahead of any run at an end of the scan
-  function automatic logic [5:0] run_key(input logic [3:0] low, input logic [3:0] high);
+  function automatic logic [5:0] run_key(input logic [4:0] low, input logic [4:0] high);
     logic [4:0] length;
-    length = {1'b0, high} - {1'b0, low} + 5'd1;
-    return {low != 4'd0 && high != 4'(POINTS - 1), length};
+    length = high - low + 5'd1;
+    return {low != 5'd0 && high != 5'(POINTS - 1), length};
+  endfunction
+
+  // Lowest set bit as a one-hot vector
+  function automatic logic [SLOTS-1:0] first_one(input logic [SLOTS-1:0] bits);
+    return bits & (~bits + SLOTS'(1));
   endfunction
 
   // Space the coarse codes 4 apart, from 3 to 31
@@ -82,16 +91,22 @@ module train_search
   endfunction
 
   // Sweep the phase up or down
-  function automatic logic [3:0] coarse_point(input logic reverse, input logic [3:0] step_count);
-    return reverse ? 4'(POINTS - 1) - step_count : step_count;
+  function automatic logic [4:0] coarse_point(input logic reverse, input logic [4:0] step_count);
+    return reverse ? 5'(POINTS - 1) - step_count : step_count;
+  endfunction
+
+  // Place the coarse points 4 codes apart from 0 to 60, and the last one at 63
+  // Phase 63 tells a run that ends at 60 from one that reaches the end of the scan.
+  function automatic logic [5:0] point_phase(input logic [4:0] index);
+    return index[4] ? 6'd63 : {index[3:0], 2'b00};
   endfunction
 
   // Place fine point j beyond either end of a coarse run, or at -1 outside the scan
-  function automatic logic signed [7:0] fine_phase(input logic [3:0] low, input logic [3:0] high,
+  function automatic logic signed [7:0] fine_phase(input logic [4:0] low, input logic [4:0] high,
                                                    input logic [2:0] j);
     logic signed [7:0] phase;
-    if (j < 3'd3) phase = $signed({2'b00, low, 2'b00}) - 8'sd1 - $signed({5'd0, j});
-    else phase = $signed({2'b00, high, 2'b00}) + $signed({5'd0, j}) - 8'sd2;
+    if (j < 3'd3) phase = $signed({2'b00, point_phase(low)}) - 8'sd1 - $signed({5'd0, j});
+    else phase = $signed({2'b00, point_phase(high)}) + $signed({5'd0, j}) - 8'sd2;
     return phase > 8'sd63 ? -8'sd1 : phase;
   endfunction
 
@@ -104,8 +119,8 @@ module train_search
   // A phase step across a UI boundary slips the received stream by one bit, which the checker
   // shows as errors while the phase moves. Such a step between two open points ends the run,
   // because a closed band narrower than the coarse step lies between them.
-  logic [3:0] here;
-  logic [3:0] next_low [LANES], next_high [LANES], end_low [LANES], end_high [LANES];
+  logic [4:0] here;
+  logic [4:0] next_low [LANES], next_high [LANES], end_low [LANES], end_high [LANES];
   logic [LANES-1:0] next_running, end_now;
 
   assign here = coarse_point(code_index[0], point);
@@ -135,7 +150,7 @@ module train_search
           next_high[l] = here;
         end
         next_running[l] = 1'b1;
-        if (point == 4'(POINTS - 1)) begin
+        if (point == 5'(POINTS - 1)) begin
           end_now[l] = 1'b1;
           end_low[l] = next_low[l];
           end_high[l] = next_high[l];
@@ -144,36 +159,48 @@ module train_search
     end
   end
 
-  // Keep an ended run that beats the best one of this code
-  logic [LANES-1:0] keep_valid;
-  logic [3:0] keep_low [LANES], keep_high [LANES];
-  logic [5:0] keep_key [LANES], indexed_key [LANES], wanted_key [LANES];
+  // Decide how an ended run enters the list: as the new best, which drops every run more
+  // than one point below it, level with the best or one point below it
+  logic [LANES-1:0] rank_clear, rank_demote, rank_top, rank_on;
 
   always @(*) begin
     for (int l = 0; l < LANES; l++) begin
       logic [5:0] key;
+      logic [6:0] rise;
       key = run_key(ended_low[l], ended_high[l]);
-      if (ended[l] && key > best_key[l]) begin
-        keep_valid[l] = 1'b1;
-        keep_low[l] = ended_low[l];
-        keep_high[l] = ended_high[l];
-        keep_key[l] = key;
-      end else begin
-        keep_valid[l] = best_valid[l];
-        keep_low[l] = best_low[l];
-        keep_high[l] = best_high[l];
-        keep_key[l] = best_key[l];
-      end
-      indexed_key[l] = code_key[l][code_index];
-      wanted_key[l] = list_pass ? lane_key[l] - 6'd1 : lane_key[l];
+      rise = {1'b0, key} - {1'b0, lane_key[l]};
+      rank_clear[l] = !rise[6] && rise[5:1] != 5'd0;
+      rank_demote[l] = rise == 7'd1;
+      rank_top[l] = !rise[6];
+      rank_on[l] = ended[l] && (!rise[6] || rise == 7'h7F);
+    end
+  end
+
+  // Write the run into the first free slot, or over the first run below the best when the
+  // list is full and the run is at the best
+  logic [SLOTS-1:0] add_slot [LANES], kept_valid [LANES], kept_top [LANES];
+
+  always @(*) begin
+    for (int l = 0; l < LANES; l++) begin
+      logic [SLOTS-1:0] free, lower;
+      kept_valid[l] = add_clear[l] ? '0 : add_demote[l] ? list_valid[l] & list_top[l] : list_valid[l];
+      kept_top[l] = add_clear[l] || add_demote[l] ? '0 : list_top[l];
+      free = ~kept_valid[l];
+      lower = kept_valid[l] & ~kept_top[l];
+      if (!add_on[l]) add_slot[l] = '0;
+      else if (free != '0) add_slot[l] = first_one(free);
+      else if (add_top[l]) add_slot[l] = first_one(lower);
+      else add_slot[l] = '0;
     end
   end
 
   // Place each lane's fine points and score its run
   logic [2:0] fine_j, next_j;
-  logic [LANES-1:0] slot_active, fine_valid, next_valid, score_better;
+  logic [LANES-1:0] fine_valid, next_valid, score_inner, score_better;
   logic signed [7:0] fine_target [LANES], next_target [LANES];
-  logic [6:0] score_left [LANES], score_right [LANES];
+  logic [6:0] score_left [LANES], score_width [LANES];
+
+  logic [LANES-1:0] code_kept;
 
   assign fine_j = slot[0] ? 3'(FINE_POINTS - 1) - fine_step : fine_step;
   assign next_j = slot[0] ? 3'(FINE_POINTS - 2) - fine_step : fine_step + 3'd1;
@@ -184,19 +211,21 @@ module train_search
       logic [6:0] left, right;
       here_phase = fine_phase(slot_low[l], slot_high[l], fine_j);
       next_phase = fine_phase(slot_low[l], slot_high[l], next_j);
-      left = {1'b0, slot_low[l], 2'b00} - {5'd0, extension(fine_pass[l][2:0])};
-      right = {1'b0, slot_high[l], 2'b00} + {5'd0, extension(fine_pass[l][5:3])};
-      slot_active[l] = slot < candidates[l];
+      left = {1'b0, point_phase(slot_low[l])} - {5'd0, extension(fine_pass[l][2:0])};
+      right = {1'b0, point_phase(slot_high[l])} + {5'd0, extension(fine_pass[l][5:3])};
+      code_kept[l] = !slot_on[l] || code_out[l] == coarse_code(slot_code[l]);
       fine_target[l] = here_phase;
-      fine_valid[l] = slot < candidates[l] && here_phase >= 8'sd0;
+      fine_valid[l] = slot_on[l] && here_phase >= 8'sd0;
       next_target[l] = next_phase;
-      next_valid[l] = slot < candidates[l] && next_phase >= 8'sd0;
+      next_valid[l] = slot_on[l] && next_phase >= 8'sd0;
       score_left[l] = left;
-      score_right[l] = right;
-      score_better[l] = slot < candidates[l]
+      score_width[l] = right - left;
+      score_inner[l] = left != 7'd0 && right != 7'd63;
+      score_better[l] = slot_on[l]
                      && (!won[l]
-                         || right - left > win_right[l] - win_left[l]
-                         || (right - left == win_right[l] - win_left[l] && slot_code[l] < win_code[l]));
+                         || {score_inner[l], score_width[l]} > {win_inner[l], win_width[l]}
+                         || ({score_inner[l], score_width[l]} == {win_inner[l], win_width[l]}
+                             && slot_code[l] < win_code[l]));
     end
   end
 
@@ -210,45 +239,49 @@ module train_search
       point <= '0;
       slot <= '0;
       fine_step <= '0;
-      list_pass <= 1'b0;
       failed <= '0;
       keep_now <= 1'b0;
       moved <= 1'b0;
       in_run <= '0;
       ended <= '0;
       slipped <= '0;
-      best_valid <= '0;
+      add_on <= '0;
+      add_top <= '0;
+      add_demote <= '0;
+      add_clear <= '0;
+      add_code <= '0;
+      slot_on <= '0;
+      pass_on <= 1'b0;
       won <= '0;
+      win_inner <= '0;
       done <= 1'b0;
       for (int l = 0; l < LANES; l++) begin
         run_low[l] <= '0;
         run_high[l] <= '0;
         ended_low[l] <= '0;
         ended_high[l] <= '0;
-        best_low[l] <= '0;
-        best_high[l] <= '0;
-        best_key[l] <= '0;
         lane_key[l] <= '0;
-        candidates[l] <= '0;
+        list_valid[l] <= '0;
+        list_top[l] <= '0;
         slot_code[l] <= '0;
         slot_low[l] <= '0;
         slot_high[l] <= '0;
         fine_pass[l] <= '0;
         win_code[l] <= '0;
         win_left[l] <= '0;
-        win_right[l] <= '0;
+        win_width[l] <= '0;
         target[l] <= PHASE_DEFAULT;
         code_out[l] <= PW_DEFAULT;
-        for (int c = 0; c < CODES; c++) begin
-          code_key[l][c] <= '0;
-          code_low[l][c] <= '0;
-          code_high[l][c] <= '0;
+        for (int s = 0; s < SLOTS; s++) begin
+          list_code[l][s] <= '0;
+          list_low[l][s] <= '0;
+          list_high[l][s] <= '0;
         end
-        for (int s = 0; s < SLOTS; s++) candidate[l][s] <= '0;
       end
     end else begin
       keep_now <= step == COARSE_RECORD;
       moved <= 1'b0;
+      add_on <= '0;
 
       case (step)
 
@@ -260,6 +293,11 @@ module train_search
             fine <= 1'b0;
             code_index <= '0;
             won <= '0;
+            for (int l = 0; l < LANES; l++) begin
+              lane_key[l] <= '0;
+              list_valid[l] <= '0;
+              list_top[l] <= '0;
+            end
           end
         end
 
@@ -271,11 +309,9 @@ module train_search
           point <= '0;
           in_run <= '0;
           slipped <= '0;
-          best_valid <= '0;
           for (int l = 0; l < LANES; l++) begin
-            best_key[l] <= '0;
             code_out[l] <= coarse_code(code_index);
-            target[l] <= {coarse_point(code_index[0], 4'd0), 2'b00};
+            target[l] <= point_phase(coarse_point(code_index[0], 5'd0));
           end
         end
 
@@ -313,89 +349,59 @@ module train_search
             ended_high[l] <= end_high[l];
           end
           slipped <= '0;
-          if (point == 4'(POINTS - 1)) begin
+          if (point == 5'(POINTS - 1)) begin
             step <= COARSE_KEEP;
           end else begin
             step <= WAIT;
             moved <= 1'b1;
             count <= settle_phase;
-            point <= point + 4'd1;
+            point <= point + 5'd1;
             for (int l = 0; l < LANES; l++)
-              target[l] <= {coarse_point(code_index[0], point + 4'd1), 2'b00};
+              target[l] <= point_phase(coarse_point(code_index[0], point + 5'd1));
           end
         end
 
-        // Store the best run of this code
+        // Go to the next code, or to the fine pass once the last run is listed
         COARSE_KEEP: begin
-          for (int l = 0; l < LANES; l++) begin
-            code_key[l][code_index] <= keep_key[l];
-            code_low[l][code_index] <= keep_low[l];
-            code_high[l][code_index] <= keep_high[l];
-          end
           code_index <= code_index + 3'd1;
-          if (code_index == 3'(CODES - 1)) begin
-            step <= RANK;
-            for (int l = 0; l < LANES; l++) lane_key[l] <= '0;
-          end else begin
-            step <= COARSE_CODE;
-          end
+          if (code_index == 3'(CODES - 1)) step <= LIST_LAST;
+          else step <= COARSE_CODE;
         end
 
-        // Find each lane's best key, ties to the lower code
-        RANK: begin
-          for (int l = 0; l < LANES; l++)
-            if (indexed_key[l] > lane_key[l]) lane_key[l] <= indexed_key[l];
-          code_index <= code_index + 3'd1;
-          if (code_index == 3'(CODES - 1)) begin
-            step <= LIST;
-            list_pass <= 1'b0;
-            for (int l = 0; l < LANES; l++) candidates[l] <= '0;
-          end
+        // The last run of the coarse pass enters the list on this clock
+        LIST_LAST: begin
+          step <= FINE_LOAD;
+          slot <= '0;
+          fine_step <= '0;
+          fine <= 1'b1;
         end
 
-        // List the codes within one point of the best, the best ones first
-        LIST: begin
-          for (int l = 0; l < LANES; l++) begin
-            if (lane_key[l][4:0] != 0 && indexed_key[l][4:0] != 0 && indexed_key[l] == wanted_key[l]
-                && candidates[l] < 3'(SLOTS)) begin
-              candidate[l][candidates[l]] <= code_index;
-              candidates[l] <= candidates[l] + 3'd1;
-            end
-          end
-          code_index <= code_index + 3'd1;
-          if (code_index == 3'(CODES - 1)) begin
-            list_pass <= 1'b1;
-            if (list_pass) begin
-              step <= FINE_LOAD;
-              slot <= '0;
-              fine_step <= '0;
-              fine <= 1'b1;
-            end
-          end
-        end
-
-        // Look up each lane's code and run for this slot
+        // Look up each lane's run for this slot
+        // The pass ends at the first slot at and beyond which no lane lists a run.
         FINE_LOAD: begin
           step <= FINE_CODE;
+          pass_on <= 1'b0;
           for (int l = 0; l < LANES; l++) begin
-            logic [2:0] code;
-            code = candidate[l][slot < 3'(SLOTS) ? slot : 3'd0];
-            slot_code[l] <= code;
-            slot_low[l] <= code_low[l][code];
-            slot_high[l] <= code_high[l][code];
+            slot_on[l] <= list_valid[l][slot];
+            slot_code[l] <= list_code[l][slot];
+            slot_low[l] <= list_low[l][slot];
+            slot_high[l] <= list_high[l][slot];
+            if ((list_valid[l] >> slot) != '0) pass_on <= 1'b1;
           end
         end
 
         // Send each lane's candidate code and go to its first fine phase
-        // Lanes fill their slots in order, so the pass ends at the first slot that no lane uses.
+        // A slot that changes no lane's code needs no sideband settle, and a slot that no lane
+        // lists is passed over.
         FINE_CODE: begin
-          if (|slot_active) step <= WAIT;
+          if (|slot_on) step <= WAIT;
+          else if (pass_on) step <= SCORE;
           else step <= FINAL;
           moved <= 1'b1;
-          count <= settle_sideband;
+          count <= &code_kept ? settle_phase : settle_sideband;
           for (int l = 0; l < LANES; l++) begin
             fine_pass[l] <= '0;
-            if (slot_active[l]) code_out[l] <= coarse_code(slot_code[l]);
+            if (slot_on[l]) code_out[l] <= coarse_code(slot_code[l]);
             if (fine_valid[l]) target[l] <= fine_target[l][5:0];
           end
         end
@@ -416,14 +422,15 @@ module train_search
           end
         end
 
-        // Score the distance between the ends of the run
+        // Score the run by its ends, one clear of phases 0 and 63 ahead of one at either
         SCORE: begin
           for (int l = 0; l < LANES; l++) begin
             if (score_better[l]) begin
               won[l] <= 1'b1;
+              win_inner[l] <= score_inner[l];
               win_code[l] <= slot_code[l];
               win_left[l] <= score_left[l];
-              win_right[l] <= score_right[l];
+              win_width[l] <= score_width[l];
             end
           end
           slot <= slot + 3'd1;
@@ -440,7 +447,7 @@ module train_search
           for (int l = 0; l < LANES; l++) begin
             if (won[l]) begin
               code_out[l] <= coarse_code(win_code[l]);
-              target[l] <= 6'((win_left[l] + win_right[l]) >> 1);
+              target[l] <= 6'(win_left[l] + (win_width[l] >> 1));
             end
           end
         end
@@ -458,13 +465,29 @@ module train_search
         default: step <= IDLE;
       endcase
 
-      // Keep the best run so far, a clock after each coarse point
+      // Rank a run that ended at the last coarse point, a clock after it, and raise the best
       if (keep_now) begin
-        best_valid <= keep_valid;
-        for (int l = 0; l < LANES; l++) begin
-          best_low[l] <= keep_low[l];
-          best_high[l] <= keep_high[l];
-          best_key[l] <= keep_key[l];
+        add_on <= rank_on;
+        add_top <= rank_top;
+        add_demote <= rank_demote;
+        add_clear <= rank_clear;
+        add_code <= code_index;
+        for (int l = 0; l < LANES; l++)
+          if (rank_on[l] && (rank_clear[l] || rank_demote[l])) lane_key[l] <= run_key(ended_low[l], ended_high[l]);
+      end
+
+      // List it on the clock after
+      for (int l = 0; l < LANES; l++) begin
+        if (add_on[l]) begin
+          list_valid[l] <= kept_valid[l] | add_slot[l];
+          list_top[l] <= kept_top[l] | (add_top[l] ? add_slot[l] : '0);
+          for (int s = 0; s < SLOTS; s++) begin
+            if (add_slot[l][s]) begin
+              list_code[l][s] <= add_code;
+              list_low[l][s] <= ended_low[l];
+              list_high[l][s] <= ended_high[l];
+            end
+          end
         end
       end
 
