@@ -1,11 +1,30 @@
 """Open-loop phase sweep of model lanes"""
 
+import re
+
 from farpel import model, prbs, wakeup
 
 PHASES = 64
 RESET_WORDS = 2
 SETTLE_WORDS = 12
 EVAL_WORDS = 16
+
+
+def lane_seeds(path=None):
+    """Each lane's PRBS7 seed from lane_seed in the package, lane 0 first and the default case last."""
+    path = path or wakeup.package_path()
+    text = path.read_text()
+    body = re.search(r"function\s+automatic\s+logic\s*\[14:0\]\s*lane_seed\b(.*?)endfunction", text, re.S)
+    if body is None:
+        raise ValueError(f"{path} holds no lane_seed function")
+    cases = re.findall(r"^\s*(\d+|default)\s*:\s*begin\s+seed7\s*=\s*7'h([0-9A-Fa-f]+)\s*;", body.group(1), re.M)
+    labels = [label for label, _ in cases]
+    if labels != [*map(str, range(len(cases) - 1)), "default"] or len(cases) < 2:
+        raise ValueError(f"lane_seed in {path} does not read as cases 0, 1 ... default: {labels}")
+    seeds = [int(value, 16) for _, value in cases]
+    if 0 in seeds:
+        raise ValueError(f"lane_seed in {path} gives a zero PRBS7 seed")
+    return seeds
 
 
 def prbs7_clean(bits):
@@ -20,19 +39,27 @@ def open_points(link, pw_codes, trims_even, trims_odd, phases=range(PHASES)):
     divider or line state of another. The lane runs open loop with no logic: its divider is held
     for RESET_WORDS, SETTLE_WORDS pass, and the next EVAL_WORDS words of decisions (256 bits) must
     be clean PRBS7, as a training point demands.
+
+    Each lane sends PRBS7 from its own lane seed, as the logic does while it trains. The same
+    stream on every lane would give each victim a crosstalk pattern in step with its own bits,
+    which moves the eye's edges by a phase code against the trained link.
     """
     params = [lane.as_dict() for lane in link.lanes]
     lanes = len(params)
-    bits = prbs.prbs(7, 16 * (RESET_WORDS + SETTLE_WORDS + EVAL_WORDS + 8))
-    words = [int(sum(int(bit) << index for index, bit in enumerate(bits[16 * word:16 * word + 16])))
-             for word in range(len(bits) // 16)]
+    seeds = lane_seeds()
+    if lanes > len(seeds):
+        raise ValueError(f"{lanes} lanes but the package seeds only {len(seeds)}")
+    count = RESET_WORDS + SETTLE_WORDS + EVAL_WORDS + 8
+    streams = [prbs.prbs(7, 16 * count, seed) for seed in seeds[:lanes]]
+    words = [[int(sum(int(bit) << index for index, bit in enumerate(bits[16 * word:16 * word + 16])))
+              for bits in streams] for word in range(count)]
     table = {}
     for phase in phases:
         fresh = model.Link(link.tables, lanes=lanes, lane_params=params, blocks=link.blocks)
         fresh.phases = link.phases
         delivered = [[] for _ in range(lanes)]
-        for word, value in enumerate(words):
-            events = fresh.clock([value] * lanes, pw_codes, True, [phase] * lanes, trims_even, trims_odd,
+        for word, values in enumerate(words):
+            events = fresh.clock(values, pw_codes, True, [phase] * lanes, trims_even, trims_odd,
                                  False, True, word < RESET_WORDS)
             if word >= RESET_WORDS + SETTLE_WORDS:
                 for lane in range(lanes):
