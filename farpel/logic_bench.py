@@ -18,6 +18,7 @@ MODULE = "logic_cases"
 JOBS = 4
 PENDING = ROOT / "signoff" / "pending"
 PENDING_KEY = "logic_case:"
+LINK_SEED = "FARPEL_LINK_SEED"
 
 # CPU seconds of each case run alone, used only to share the cases out
 CASE_SECONDS = {
@@ -32,6 +33,7 @@ CASE_SECONDS = {
     "word_offsets": 136,
     "skew_lead_lag": 116,
     "tie_wider_eye": 55,
+    "widest_copy": 55,
     "reset_after_wakeup": 132,
     "restart_after_wakeup": 137,
     "reset_outputs": 12,
@@ -276,9 +278,16 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--case", help="run only the named cases, comma separated")
     parser.add_argument("--jobs", type=int, default=JOBS, help=f"parallel Icarus runs (default {JOBS})")
+    parser.add_argument("--link-seed", type=int,
+                        help=f"seed of the model link in train_tt, train_ss and train_ff (default 1, or {LINK_SEED})")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
+    # The runner hands the whole environment to every Icarus run, where the corner cases read it.
+    if args.link_seed is not None:
+        os.environ[LINK_SEED] = str(args.link_seed)
+    if os.environ.get(LINK_SEED, "").strip() not in ("", "1"):
+        note(f"train_tt, train_ss and train_ff run on link seed {os.environ[LINK_SEED].strip()}")
     workdir = Path(args.dir or ROOT / "build" / "logic").resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     started = sim.cpu_now()

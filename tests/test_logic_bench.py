@@ -26,7 +26,7 @@ def outcome(*names):
 def test_split_covers_every_case_once():
     print("every listed case in exactly one share, for every worker count")
     names = logic_bench.listed_cases()
-    assert len(names) == len(set(names)) == 32
+    assert len(names) == len(set(names)) == 33
     for jobs in range(1, 17):
         shares = logic_bench.share(names, jobs)
         assert len(shares) == min(jobs, len(names))

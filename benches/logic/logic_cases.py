@@ -7,7 +7,7 @@ import random
 import sys
 
 import cocotb
-from cocotb.triggers import FallingEdge, Timer
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from farpel import model, wakeup
 from harness import LANES, OUTPUTS, SCAN_ROWS, CaseFault, Harness, fields, status_fields, tables_for, value_of
@@ -43,6 +43,14 @@ SCAN_LIMIT = 40000
 SCAN_CLOCKS = 20000
 SCAN_ERROR_PCT = 20
 TT, SS, FF = wakeup.CORNERS
+
+# Link seed of the corner cases, 1 unless the bench is asked for another (farpel.logic_bench --link-seed)
+LINK_SEED_VARIABLE = "FARPEL_LINK_SEED"
+
+
+def link_seed():
+    text = os.environ.get(LINK_SEED_VARIABLE, "").strip()
+    return int(text) if text else 1
 
 
 class Case:
@@ -262,6 +270,21 @@ def measured_offsets(harness, lanes=range(LANES)):
     return offsets
 
 
+async def fine_pass_clocks(harness, found):
+    """Clocks from the start of the fine pass to the end of training."""
+    training = harness.search_step
+    await RisingEdge(training.fine)
+    start = harness.clock
+    await RisingEdge(training.done)
+    found["fine_clocks"] = harness.clock - start
+
+
+def watch_fine_pass(harness):
+    found = {}
+    cocotb.start_soon(fine_pass_clocks(harness, found))
+    return found
+
+
 async def started(dut, link, name, user_seed=None):
     harness = Harness(dut, link, name)
     if user_seed is not None:
@@ -273,7 +296,9 @@ async def started(dut, link, name, user_seed=None):
 # all lanes at each corner
 
 async def corner_case(case, corner):
-    harness = await started(case.dut, model_link(corner), case.name)
+    seed = link_seed()
+    harness = await started(case.dut, model_link(corner, seed=seed), case.name)
+    fine = watch_fine_pass(harness)
     result = await wake(harness, case, corner)
     expect_trained(case, result, corner)
     expect_model_trims(case, harness, result, corner)
@@ -284,6 +309,9 @@ async def corner_case(case, corner):
         "training_time_us": None if result["clocks"] is None else result["clocks"] * 1e-3,
         "codes": [{key: lane[key] for key in ("pw_code", "phase_code", "trim_even", "trim_odd")} for lane in result["lanes"]],
         "skews_ps": [round(lane.skew_s * 1e12, 2) for lane in harness.link.lanes],
+        "link_seed": seed,
+        "fine_clocks": fine.get("fine_clocks"),
+        "points": result["evaluated"] // 16,
     }
 
 
@@ -512,6 +540,39 @@ async def tie_wider_eye_case(case):
 @cocotb.test()
 async def tie_wider_eye(dut):
     await Case(dut, "tie_wider_eye").run(tie_wider_eye_case)
+
+
+# copies of one eye a code apart
+
+async def widest_copy_case(case):
+    # The eye repeats every UI of 21 codes, as at ss, with the bit slips at phases 21 and 42
+    # inside the closed bands. The first copy holds four coarse phases in 14 codes, and the
+    # second, one code wider, holds only three.
+    lane = 3
+    code = 15
+    ui_codes = 21
+    copies = [(4, 17), (25, 39), (46, 59)]
+    wanted = (25, 39)
+    standin = EyeLane({code: copies}, ui_codes=ui_codes, phase_step_s=UI / ui_codes, seed=lane)
+    coarse = coarse_runs(standin, code)
+    harness = await started(case.dut, StandInLink(model_link(SS), {lane: standin}), case.name)
+    harness.note(f"coarse runs of lane {lane}: {coarse}")
+    case.expect([len(run) for run in coarse] == [4, 3, 3], f"the coarse runs are not 4, 3 and 3 points: {coarse}")
+    fine = watch_fine_pass(harness)
+    result = await wake(harness, case, "ss")
+    expect_trained(case, result, "ss")
+    codes = result["lanes"][lane]
+    case.expect(codes["pw_code"] == code, f"lane {lane} took code {codes['pw_code']}, the eye is at {code}")
+    offset = expect_centred(case, result, lane, wanted, "ss")
+    expect_steps(case, harness)
+    case.figures = {"pw_code": codes["pw_code"], "phase_code": codes["phase_code"], "copies": copies,
+                    "coarse_runs": coarse, "centre_offset": offset, "clocks": result["clocks"],
+                    "fine_clocks": fine.get("fine_clocks")}
+
+
+@cocotb.test()
+async def widest_copy(dut):
+    await Case(dut, "widest_copy").run(widest_copy_case)
 
 
 # wake-up causes on stand-in lanes
