@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CORNER ?= tt_0p70v_25c
 
-.PHONY: all setup lane lane-start lane-behavioural model logic flow pwm sdelay clock offset offset-short wire2x tables model-fit crossed-corners channel test pytest signoff clean
+.PHONY: all setup lane lane-start lane-behavioural model logic logic-seeds flow pwm sdelay clock offset offset-short wire2x tables model-fit crossed-corners channel test pytest signoff clean
 
 all: test
 
@@ -27,6 +27,12 @@ model: setup
 # the logic bench, cocotb on Icarus
 logic: setup
 	$(PY) -m farpel.logic_bench
+
+# train_tt, train_ss and train_ff of the logic bench on other link seeds, with a table of the results
+LINK_SEEDS ?= 101,102,103,104
+SEED_JOBS ?= 2
+logic-seeds: setup
+	$(PY) scripts/link_seeds.py --seeds $(LINK_SEEDS) --jobs $(SEED_JOBS)
 
 # the logic through the ORFS asap7 flow, routed and timed at the slow and fast corners
 flow:
