@@ -88,7 +88,7 @@ Every wake-up start, by reset, restart or the loss of the other die, clears each
 
 The CTRL pattern bit selects PRBS7 or PRBS15 for the check. Training always uses PRBS7. With the hold bit set, the link keeps sending the selected PRBS after done instead of `tx_data`, and the checkers keep counting bits and errors.
 
-WAKE_CLOCKS counts the clocks from the start of the power-up step to done or error. With the default registers and all five fine slots in use, the step lengths given below add up to about 6,400 clocks for a wake-up of eight lanes after a reset of both dies, against the specification's limit of 10 µs.
+WAKE_CLOCKS counts the clocks from the start of the power-up step to done or error. With the default registers and all eight fine slots in use, the step lengths given below add up to about 7,300 clocks for a wake-up of eight lanes after a reset of both dies, against the specification's limit of 10 µs.
 
 ## Calibration
 
@@ -104,15 +104,17 @@ The range test does not use the codes next to k. A healthy comparator may repeat
 
 Training runs on all lanes at once, and each lane is scored on its own. A point is a pulse-width code and a phase code. At every point the logic waits for the phase to arrive, waits the phase settle count (12 clocks), and then looks for any checker error over 16 words (256 bits). A point is open if there is none. The checker is the self-synchronising PRBS7 checker, so it works at any bit offset.
 
-The coarse pass tries the pulse-width codes 3, 7, 11, 15, 19, 23, 27 and 31 against the 16 phases 0, 4, 8 ... 60. Phases are swept up for even code indices and down for odd ones, so the phase never jumps between codes. After each code change the logic waits the sideband settle count (56 clocks) because the code travels over the sideband. A code's candidate is its longest run of open phases. A run that touches neither phase 0 nor phase 60 is preferred to any run that does, because its true width is known.
+The coarse pass tries the pulse-width codes 3, 7, 11, 15, 19, 23, 27 and 31 against the 17 phases 0, 4, 8 ... 60 and 63. Phases are swept up for even code indices and down for odd ones, so the phase never jumps between codes. After each code change the logic waits the sideband settle count (56 clocks) because the code travels over the sideband. The last point sits at phase 63 rather than 64 so that a run ending between 60 and 62 can be told from one that reaches the end of the scan. A run that touches neither phase 0 nor phase 63 is an interior run, and it is preferred to any run that does, because its true width is known.
 
 A wide eye can leave a closed band between its two copies that is narrower than the coarse step, so two open points can lie on either side of it. The logic therefore also watches the checker while the phase moves from one point to the next. A step across a UI boundary slips the received stream by one bit, which the checker shows as errors during the move. Such errors between two open points end the run at the first point and start a new one at the second. A slip at the last point of a sweep drops the one-point run that it would start.
 
-The fine pass takes, for each lane, every coarse code whose candidate is within one point of the lane's best (same preference, length at least the best length less one), up to five codes, best length first and lower codes first. For each such code it tries the three phases below the run's first open phase and the three above its last, clamped to 0 to 63. The run's ends move out by the number of consecutive open fine phases, and the code is scored by the distance between the ends. The widest run wins, and ties go to the lower code because it costs less energy. The lane's phase is the centre of the winning run. A lane without any open point ends training with cause 4.
+rx_sdelay spans up to about three UI, so each code can show two or three runs, one a copy of the eye. The copies of one eye differ in width only by the quantisation of the phase code, but a copy of 14 codes can hold four coarse points while one of 15 codes holds three. The coarse pass therefore keeps a list of runs for each lane rather than one run a code. Every run that ends is ranked by its key (interior first, then its count of points) and listed when its key is at least the lane's best key so far less one. A run that raises the best key drops every listed run more than one point below it. The list holds eight runs. When it is full, a run at the best key takes the place of the first run one point below it, and a run one point below the best is not listed.
+
+A run with one point fewer than the best can still be the wider one, by at most two codes, but a run with two points fewer can't. The fine pass therefore measures every listed run, each copy of every code on its own, in slots. In each slot every lane takes its next listed run and tries the three phases below the run's first open phase and the three above its last, clamped to 0 to 63. The run's ends move out by the number of consecutive open fine phases, and the run is scored by the distance between its ends, an interior run ahead of any other. The widest run wins, and ties go to the lower code because it costs less energy. A tie between copies of one code goes to the copy measured first. The lane's code is the winning run's code and its phase is the centre of that run, so the lane ends at the widest copy of its code to one phase code. A lane without any open point ends training with cause 4.
 
 The phase output never moves by more than 4 codes in one clock. A larger change of target is stepped, and the settle count starts after every lane's phase has arrived. The arrival flag lags a new target by one clock, so the clock after every move is not counted.
 
-The coarse pass takes about 8 × (sideband settle + 20) + 120 × (phase settle + 20) clocks, which is 4,450 at the defaults. Each fine slot takes about sideband settle + 23 + 5 × (phase settle + 20) clocks plus the phase moves, about 240 at the defaults.
+The coarse pass takes about 8 × (sideband settle + 20) + 128 × (phase settle + 20) clocks, which is 4,700 at the defaults. Each fine slot takes about sideband settle + 23 + 5 × (phase settle + 20) clocks plus the phase moves, about 240 at the defaults. A slot in which no lane changes its code waits the phase settle count instead of the sideband settle count, and a slot in which no lane has a run is passed over. The fine pass runs as many slots as the longest list, at most eight.
 
 ## Alignment, check and user data
 

@@ -22,17 +22,17 @@ A monitor compares every lane's `phase_code` on consecutive word clocks while `r
 .venv/bin/python -m farpel.logic_bench
 ```
 
-The command compiles rtl/*.sv and the harness once with Icarus into build/logic/icarus. It then shares the cases out over four workers (`--jobs N` sets the count), and each worker runs its cases one after another in its own run folder (build/logic/run0, run1 and so on), every case in a fresh Icarus simulation. The share depends only on the case names and the worker count. Cases are placed longest first on the least loaded worker, by the CPU seconds that `CASE_SECONDS` in farpel/logic_bench.py lists for each case run alone, and each worker keeps the order of logic_cases.py. Because no case starts from the state that another case left, a case gives the same figures whatever the worker count. Each worker writes its own records file, which the bench merges before it prints one line a case with pass or miss on stderr. The last five lines on stdout are the figures `failures`, `listed_misses`, `cases`, `reset_unknown_outputs` and `cpu_seconds`, the last one counting the bench together with every worker and Icarus run. The model reads the committed corner tables in tests/cases/tables, which their generator wrote, so the bench runs no ngspice. `--case NAME,NAME` runs a subset while you debug.
+The command compiles rtl/*.sv and the harness once with Icarus into build/logic/icarus. It then shares the cases out over four workers (`--jobs N` sets the count), and each worker runs its cases one after another in its own run folder (build/logic/run0, run1 and so on), every case in a fresh Icarus simulation. The share depends only on the case names and the worker count. Cases are placed longest first on the least loaded worker, by the CPU seconds that `CASE_SECONDS` in farpel/logic_bench.py lists for each case run alone, and each worker keeps the order of logic_cases.py. Because no case starts from the state that another case left, a case gives the same figures whatever the worker count. Each worker writes its own records file, which the bench merges before it prints one line a case with pass or miss on stderr. The last five lines on stdout are the figures `failures`, `listed_misses`, `cases`, `reset_unknown_outputs` and `cpu_seconds`, the last one counting the bench together with every worker and Icarus run. The model reads the committed corner tables in tests/cases/tables, which their generator wrote, so the bench runs no ngspice. `--case NAME,NAME` runs a subset while you debug. `--link-seed N` gives train_tt, train_ss and train_ff the lane draws of link seed N instead of 1. `make logic-seeds` runs those three cases on the seeds 101 to 104 with two workers (scripts/link_seeds.py), each seed in its own folder under build/logic-seeds, and prints one row a case and seed with its result, training time, fine-pass clocks and worst distance from the sweep's centre. It exits with 1 when a case misses and with 2 when a seed's bench can't run or its summary does not read.
 
 A case that misses is a figure and not a crash. A miss that is known and can't be fixed yet is listed in signoff/pending on a line of its own, `logic_case:NAME`, two spaces and the reason. The bench still runs a listed case and prints its miss, but counts it in `listed_misses` instead of `failures`. A listed case that passes counts in `failures`, because its listing is stale, and so does a listed name that is not a case. A `logic_case` line in any other form, or a missing signoff/pending, stops the bench with exit code 2. The command exits with 2 only when it can't run, for example when Icarus, a table or an RTL file is missing, the build fails, a worker fails or a case crashes in the bench's own code. A case that ran in no worker, ran twice or wrote two records is counted as a crash. A fault of the logic (an APB error, an unknown read) or of the model (an exception, an event outside 0 to 2 ns) ends that case as a miss and names the clock and the inputs.
 
 ## Cases
 
-Every case that trains checks the phase as well as the flags. A stand-in lane must end within one code of the centre of the open run that training should pick, the run that its own eye defines. A model lane must end within two codes of the centre of the widest interior run (one that touches neither phase 0 nor phase 63) of an open-loop sweep of the model at the lane's trained pulse-width code and trims. The sweep (phase_sweep.py) runs a fresh `Link` with the case's lane parameters at each phase code 0 to 63, holds the divider for 2 words, lets 12 words pass and then requires 16 words (256 bits) of clean PRBS7, as training does at a point. It takes about 12 CPU seconds for eight lanes.
+Every case that trains checks the phase as well as the flags. A stand-in lane must end within one code of the centre of the open run that training should pick, the run that its own eye defines. A model lane must end within two codes of the centre of the widest interior run (one that touches neither phase 0 nor phase 63) of an open-loop sweep of the model at the lane's trained pulse-width code and trims. The sweep (phase_sweep.py) runs a fresh `Link` with the case's lane parameters at each phase code 0 to 63, holds the divider for 2 words, lets 12 words pass and then requires 16 words (256 bits) of clean PRBS7, as training does at a point. Each lane sends PRBS7 from its own lane seed in farpel_pkg, as it does while the logic trains, because one stream on every lane puts each lane's crosstalk in step with its own bits and moves the eye's edges by a phase code (doc/notes/logic-sweep-lane-seeds.md). It takes about 12 CPU seconds for eight lanes.
 
 | case | set-up | what must hold |
 |---|---|---|
-| train_tt, train_ss, train_ff | eight model lanes at the corner's tables, lanes 1 to 7 with the seed 1 skews, offsets and divider states | done without error, every lane trained with no PRBS error and a non-zero bit count, training below 10 µs, every trim within one code of the balance that the model's offsets give, every phase centred in the sweep |
+| train_tt, train_ss, train_ff | eight model lanes at the corner's tables, lanes 1 to 7 with the seed 1 skews, offsets and divider states, or those of the seed that `--link-seed N` gives | done without error, every lane trained with no PRBS error and a non-zero bit count, training below 10 µs, every trim within one code of the balance that the model's offsets give, every phase centred in the sweep |
 | clock_off | the model's forwarded clock held off | error, cause 1, every lane's error bit |
 | beyond_trim_high, beyond_trim_low | at tt, one comparator offset past the measured end of the trim range by three times the offset bench's sigma plus the largest termination offset and carry error, each sign | error, the calibration error bit of STATUS, a calibration cause, the error within POWER_CLOCKS + TIMEOUT_CAL, that lane's error bit and no other |
 | beyond_trim_high_ff, beyond_trim_low_ff | the same at ff, where the trim range is narrowest | the same |
@@ -42,6 +42,7 @@ Every case that trains checks the phase as well as the flags. A stand-in lane mu
 | word_offsets | all lanes at divider states 0 to 7, once at skew -0.5 UI and once at +0.5 UI | every bit offset 0 to 15 measured on the raw demultiplexer words, seeded user words on `tx_data` come out on `rx_data` intact, at one latency on all lanes, every phase centred in the sweep |
 | skew_lead_lag | the same sixteen lanes at the slow corner, giving a word clock every 62.5 ps around `clk` | a lane whose `lane_ck1` leads `clk` by 400 to 470 ps and one that lags it by as much, user words intact, every phase centred in the sweep |
 | tie_wider_eye | lane 6 is a stand-in with 24 phase codes a UI, open at code 11 over 10 codes (0.42 UI) and at code 19 over 13 codes (0.54 UI), each eye repeated every UI with the bit slips at phases 24 and 48 inside the closed bands | both codes give three interior coarse runs of three points, lane 6 trains at code 19 within one code of the centre of a copy of the wider eye |
+| widest_copy | at ss, lane 3 is a stand-in open at code 15 only, at phases 4 to 17, 25 to 39 and 46 to 59, with 21 phase codes a UI and the bit slips in the closed bands, so the first copy holds four coarse points and the second, one code wider, holds three | the coarse runs hold 4, 3 and 3 points, lane 3 trains at code 15 within one code of 32 |
 | cause_cal_timeout | eight stand-ins, TIMEOUT_CAL written to 100 during power-up | error, cause 3, the calibration error bit, every lane flagged, no code moves after the error |
 | cause_no_eye | eight stand-ins, lane 4 never open | cause 4, only lane 4 flagged, no code moves after the error, every other lane trained at the centre of its run |
 | train_timeout_retry | eight stand-ins, TIMEOUT_TRAIN written to 2000, then the default and a CTRL restart | cause 5 with every lane flagged and no code moving after it, then the retry trains every lane within one code of its run's centre |
