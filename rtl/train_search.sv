@@ -49,8 +49,8 @@ module train_search
   logic [4:0] run_low [LANES], run_high [LANES];
   logic [4:0] ended_low [LANES], ended_high [LANES];
 
-  // Candidate list: every run within one point of the lane's best so far, each copy of an
-  // eye on its own. top marks the runs at the best key, the others are one point below it.
+  // Listed runs, each copy of an eye on its own
+  // list_top marks the runs at the lane's best key so far, and the others lie one point below it.
   logic [5:0] lane_key [LANES];
   logic [SLOTS-1:0] list_valid [LANES], list_top [LANES];
   logic [2:0] list_code [LANES][SLOTS];
