@@ -9,6 +9,7 @@ import time
 from pathlib import Path
 
 from farpel import lane, model, offset, sim, tables, wakeup
+from farpel.scan import SIDES
 
 ROOT = sim.ROOT
 SEED = 1
@@ -59,36 +60,54 @@ def run_model(corner, workdir, scan=False):
     figures["timing_margin_ui"] = round(model.timing_margin_ui(table, codes["pw_code"]), 3)
     for key, value in codes.items():
         figures[f"lane0_{key}"] = value
-    if scan and result.get("scan"):
-        figures.update(scan_figures(result["scan"]))
+    if scan and result.get("scans"):
+        figures.update(scan_figures(result["scans"]))
     elif scan:
         # the scan rows then have no figure and fail, while the wake-up's own rows still print
-        note("no margin scan: the wake-up did not end in done")
+        note("no margin scans: the wake-up did not end in done")
     (workdir / "model.json").write_text(json.dumps({"figures": figures, "wakeup": result}, indent=1, default=str))
     return table, codes, figures
 
 
-def scan_figures(scanned):
-    """The margin scan's figures against the model's own eye; a missing height or width is left out."""
-    compared = scanned["figures"]
-    figures = {
-        "scan_lane": scanned["lane"],
-        "scan_phase": scanned["phase"],
-        "scan_trim": scanned["trim"],
-        "scan_run_first": scanned["run_first"],
-        "scan_run_last": scanned["run_last"],
-        "scan_clocks": scanned["clocks"],
-        "scan_height_rows_lower": compared["height_rows_lower"],
-        "scan_height_rows_upper": compared["height_rows_upper"],
-        "scan_clipped_rows": compared["clipped_rows"],
-    }
-    if scanned["refused"] or scanned["empty"]:
-        note(f"the margin scan was {'refused' if scanned['refused'] else 'empty'}, so it gives no figures")
-    for name in ("width_error_pct", "height_error_pct"):
-        if compared[name] is None:
-            note(f"the margin scan gives no {name.split('_')[0]}: no unclipped point to compare")
-        else:
-            figures[f"scan_{name}"] = round(compared[name], 2)
+def scan_figures(scans):
+    """Both margin scans against the model's own eye, each side under its own names and the worse under the row's.
+
+    A side with no width or height leaves its own figure out, and the row's figure too, so
+    that the row fails. scan_width_worst_odd and scan_height_worst_odd say which comparator
+    the row's figure, or the missing one, belongs to (0 even, 1 odd).
+    """
+    by_side = {SIDES[int(scanned["side"])]: scanned for scanned in scans}
+    first = scans[0]
+    figures = {"scan_lane": first["lane"], "scan_phase": first["phase"],
+               "scan_clipped_rows": sum(scanned["figures"]["clipped_rows"] for scanned in scans)}
+
+    # each comparator under its own names
+    for side, scanned in by_side.items():
+        compared = scanned["figures"]
+        if scanned["refused"] or scanned["empty"]:
+            note(f"the {side} margin scan was {'refused' if scanned['refused'] else 'empty'}, so it gives no figures")
+        for name in ("trim", "run_first", "run_last", "clocks"):
+            figures[f"scan_{side}_{name}"] = scanned[name]
+        for name in ("height_rows_lower", "height_rows_upper", "height_ends", "clipped_ends", "clipped_rows",
+                     "missed_rows"):
+            figures[f"scan_{side}_{name}"] = compared[name]
+        for name in ("band_height_mv", "model_band_height_mv", "width_error_pct", "height_error_pct"):
+            if compared[name] is None:
+                note(f"the {side} margin scan gives no {name}")
+            else:
+                figures[f"scan_{side}_{name}"] = round(compared[name], 2)
+
+    # the worse comparator for each row
+    for name, flag in (("width_error_pct", "scan_width_worst_odd"), ("height_error_pct", "scan_height_worst_odd")):
+        missing = [side for side in SIDES if by_side.get(side, {}).get("figures", {}).get(name) is None]
+        if missing:
+            figures[flag] = SIDES.index(missing[0])
+            note(f"the {missing[0]} margin scan has no {name}, so model.scan_{name} is left out")
+            continue
+        values = [by_side[side]["figures"][name] for side in SIDES]
+        worst = 1 if values[1] > values[0] else 0
+        figures[flag] = worst
+        figures[f"scan_{name}"] = round(values[worst], 2)
     return figures
 
 

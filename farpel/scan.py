@@ -10,12 +10,17 @@ SIDES = ("even", "odd")
 RESET_WORDS = 2
 SETTLE_WORDS = 12
 EVAL_WORDS = 24
+EYE_WORDS = RESET_WORDS + SETTLE_WORDS + EVAL_WORDS
 # searched for the bit that each sample carries at the scan's starting phase
 LONGEST_LAG_BITS = 96
 NEAR_LAG_BITS = 3
 
 # kind of a scan row whose band the logic searched
 ROW_SEARCHED = 3
+
+# height agreement: codes of common offset that read 100 %, and the inward rounding of each end
+HEIGHT_SCALE_CODES = 5.0
+ROUNDING_CODES = 0.5
 
 
 class ScanError(ValueError):
@@ -33,14 +38,23 @@ def lane_words(lanes, count):
     return np.array(words)
 
 
-def recorded_pads(link, pw_codes):
-    """Pads of every lane of a fresh copy of link over an open-loop PRBS7 run, with the bits each lane sent."""
+def recorded_pads(link, pw_codes, words=None):
+    """Pads of every lane of a fresh copy of link over an open-loop run, with the bits each lane sent.
+
+    The run sends words (lanes by clocks) when given, and otherwise a PRBS7 on every lane.
+    """
     params = [lane.as_dict() for lane in link.lanes]
     lanes = len(params)
     fresh = model.Link(link.tables, lanes=lanes, lane_params=params, blocks=link.blocks)
     fresh.phases = link.phases
-    count = RESET_WORDS + SETTLE_WORDS + EVAL_WORDS
-    words = lane_words(lanes, count)
+    count = EYE_WORDS
+    if words is None:
+        words = lane_words(lanes, count)
+    else:
+        words = np.asarray(words, dtype=int)
+        if words.ndim != 2 or words.shape[0] != lanes or words.shape[1] < count:
+            raise ScanError(f"the run needs {count} words of each of {lanes} lanes, not {words.shape}")
+        words = words[:, :count]
     times, pads = [], []
     for word in range(count):
         fresh.clock(words[:, word], pw_codes, True, [0] * lanes, [32] * lanes, [32] * lanes, False, True,
@@ -91,16 +105,20 @@ def best_lag(instants, values, sent, lags):
     return best
 
 
-def model_eye(link, lane, side, pw_codes, trims_even, trims_odd, start_phase):
+def model_eye(link, lane, side, pw_codes, trims_even, trims_odd, start_phase, words=None):
     """The model's own eye of both comparators of one lane, phase by phase, on a fresh copy of link.
 
     At each phase the opening is the lowest sample of a one and the highest of a zero, in the
     comparator's own frame (rx_term's offset added), with each sample given the bit that opens
     the eye most within a few bits of the bit it carries at start_phase.
+
+    Crosstalk from the neighbouring lane moves the ends by several codes with the data that
+    lane sends alongside, so a scan is compared with the eye of the words that every lane sent
+    during it (words, lanes by clocks), as the logic's own generators line them up.
     """
     if side not in SIDES:
         raise ScanError(f"no comparator side {side!r}")
-    fresh, times, pads, sent = recorded_pads(link, pw_codes)
+    fresh, times, pads, sent = recorded_pads(link, pw_codes, words)
     lane_of = fresh.lanes[lane]
     matched = fresh.blocks.threshold
     eye = {"lane": lane, "side": side, "resolution_v": fresh.blocks.resolution,
@@ -150,19 +168,70 @@ def model_run(eye, start_phase):
     return first, last
 
 
+def end_steps(thresholds, code):
+    """Threshold steps below and above a code, each taken from the nearest pair inside the table."""
+    below = thresholds[max(code, 1)] - thresholds[max(code, 1) - 1]
+    above = thresholds[min(code, CODES - 2) + 1] - thresholds[min(code, CODES - 2)]
+    return float(below), float(above)
+
+
+def crossing(thresholds, value, below):
+    """Fractional code where the threshold table crosses value, between codes below and below + 1.
+
+    A step that turns back (a carry error larger than a step) has no crossing inside it, so
+    its middle is taken.
+    """
+    step = thresholds[below + 1] - thresholds[below]
+    if step <= 0:
+        return below + 0.5
+    return float(np.clip(below + (value - thresholds[below]) / step, below, below + 1))
+
+
+def expected_ends(eye, side, band, row):
+    """Lower and upper code, fractional, that a faultless scan reports on average at a band's ends.
+
+    The model's ends lie where the threshold table crosses the row's opening. A scan reports
+    the last error-free code at each end, so it lands inward of these crossings by half a code
+    on average and by the comparator's resolution. Both are added inward here, and an end
+    beyond the trim range is held at the range edge, which is what the scan reports there.
+    """
+    thresholds = np.asarray(eye["thresholds_v"][side], dtype=float)
+    resolution = float(eye["resolution_v"])
+    low_step = end_steps(thresholds, band[0])[0]
+    high_step = end_steps(thresholds, band[1])[1]
+    low = crossing(thresholds, row["low_v"], band[0] - 1) if band[0] > 0 else \
+        (row["low_v"] - thresholds[0]) / low_step
+    high = crossing(thresholds, row["high_v"], band[1]) if band[1] < CODES - 1 else \
+        CODES - 1 + (row["high_v"] - thresholds[-1]) / high_step
+    low += ROUNDING_CODES + resolution / low_step
+    high -= ROUNDING_CODES + resolution / high_step
+    return float(np.clip(low, 0, CODES - 1)), float(np.clip(high, 0, CODES - 1))
+
+
 def compare(result, eye):
     """Width and height errors of a scan against the model's own eye, with the points they rest on.
 
-    The width is the span of the run in delay. The height compares each unclipped band end of a
-    searched row with the model's band end at the same phase, in mV on the scanned comparator's
-    own threshold table, and the error is the sum of the end differences over the sum of the
-    model's openings at those rows. An end at code 0 or 63, in the scan or the model, is clipped
-    and left out. With no unclipped end the height error is None.
+    The width is the span of the run in delay, against the model's run.
+
+    The height compares each band end of a searched row with the code that a faultless scan
+    reports at the model's end (expected_ends), as a signed difference in codes. The ends of
+    one row are averaged first: rounding and a phase slightly off on a flank move the two ends
+    apart or together, and cancel there, while a shifted or reversed trim axis moves both the
+    same way. The height error is the mean over the compared ends of the size of their row's
+    average, against HEIGHT_SCALE_CODES, so that one code of common offset reads 20 %.
+
+    An end is left out, and counted as clipped, only where the scan and the model both sit at
+    the same range edge. A searched row where the model has no band is a miss whose two ends
+    each differ by the scan's whole band. With no compared end the height error is None.
+
+    The band height is the mean of the scan's band heights in mV, with the code of rounding
+    added back, over the rows where neither end is clipped, beside the model's own opening
+    at the same rows.
     """
     side = SIDES[int(result["side"])] if not isinstance(result["side"], str) else result["side"]
     start = int(result["phase"])
     delays = np.array(eye["delays_s"][side])
-    thresholds = np.array(eye["thresholds_v"][side])
+    thresholds = np.asarray(eye["thresholds_v"][side], dtype=float)
     figures = {"side": side, "lane": int(result["lane"])}
 
     # width of the run at the trained codes
@@ -177,29 +246,51 @@ def compare(result, eye):
         figures["width_error_pct"] = None if own <= 0 else abs(scanned - own) / own * 100.0
 
     # band ends on both flanks
-    differences, openings = 0.0, 0.0
+    weighted, ends = 0.0, 0
     points = {"lower": 0, "upper": 0}
-    clipped = 0
+    clipped_ends = clipped_rows = missed_rows = 0
+    heights, openings = [], []
+    offsets = {}
     rows = {int(phase): row for phase, row in result.get("rows", {}).items()}
     for phase, row in sorted(rows.items()):
         if int(row["kind"]) != ROW_SEARCHED:
             continue
+        low, high = int(row["low"]), int(row["high"])
         band = model_band(eye, side, phase)
-        ends = []
-        if band is not None:
-            for scanned_end, own_end in ((int(row["low"]), band[0]), (int(row["high"]), band[1])):
-                if scanned_end in (0, CODES - 1) or own_end in (0, CODES - 1):
+        if band is None:
+            differences = [float(high - low + 1)] * 2
+            missed_rows += 1
+        else:
+            own_row = eye["rows"][side][phase]
+            expected = expected_ends(eye, side, band, own_row)
+            differences = []
+            for scanned_end, own_end, edge, wanted in ((low, band[0], 0, expected[0]),
+                                                        (high, band[1], CODES - 1, expected[1])):
+                if scanned_end == edge and own_end == edge:
+                    clipped_ends += 1
                     continue
-                ends.append(abs(thresholds[scanned_end] - thresholds[own_end]))
-        if not ends:
-            clipped += 1
+                differences.append(scanned_end - wanted)
+            if 0 < low and high < CODES - 1:
+                heights.append(thresholds[high] - thresholds[low]
+                               + 0.5 * (end_steps(thresholds, low)[0] + end_steps(thresholds, high)[1]))
+                openings.append(own_row["high_v"] - own_row["low_v"])
+        if not differences:
+            clipped_rows += 1
             continue
-        own_row = eye["rows"][side][phase]
-        differences += sum(ends)
-        openings += own_row["high_v"] - own_row["low_v"]
+        offset = float(np.mean(differences))
+        offsets[phase] = offset
+        weighted += abs(offset) * len(differences)
+        ends += len(differences)
         points["lower" if phase <= start else "upper"] += 1
     figures["height_rows_lower"] = points["lower"]
     figures["height_rows_upper"] = points["upper"]
-    figures["clipped_rows"] = clipped
-    figures["height_error_pct"] = differences / openings * 100.0 if openings > 0 else None
+    figures["height_ends"] = ends
+    figures["clipped_ends"] = clipped_ends
+    figures["clipped_rows"] = clipped_rows
+    figures["missed_rows"] = missed_rows
+    figures["row_offsets_codes"] = {str(phase): round(offset, 3) for phase, offset in offsets.items()}
+    figures["height_error_pct"] = weighted / ends / HEIGHT_SCALE_CODES * 100.0 if ends else None
+    figures["band_height_mv"] = float(np.mean(heights)) * 1e3 if heights else None
+    figures["model_band_height_mv"] = float(np.mean(openings)) * 1e3 if openings else None
+    figures["band_height_rows"] = len(heights)
     return figures

@@ -246,7 +246,7 @@ def summary(record):
 
 
 def run(tables, workdir, seed=1, scan=False):
-    """One wake-up of the RTL against Link(tables, seed=seed) in Icarus, and the margin scan after it if asked."""
+    """One wake-up of the RTL against Link(tables, seed=seed) in Icarus, and the margin scans after it if asked."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     build_dir = workdir / "icarus"
@@ -279,9 +279,9 @@ def run(tables, workdir, seed=1, scan=False):
     result = summary(record)
     note(f"{result['lanes_trained']} lanes trained, {result['training_time_us']:.3f} us, status {result['status']}")
     if scan:
-        result["scan"] = record.get("scan")
-        if not result["scan"]:
-            note("the wake-up ended without done, so the margin scan did not run")
+        result["scans"] = record.get("scans")
+        if not result["scans"]:
+            note("the wake-up ended without done, so the margin scans did not run")
     return result
 
 

@@ -25,13 +25,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="plot_scan")
     parser.add_argument("record", help="wakeup.json of a model bench run")
     parser.add_argument("--title", default="", help="the run, for the title")
+    parser.add_argument("--side", choices=scan.SIDES, default="even", help="the comparator to plot")
     args = parser.parse_args(argv)
     print(f"plot_scan: reading {args.record}")
-    scanned = json.loads(Path(args.record).read_text()).get("scan")
-    if not scanned:
-        raise SystemExit("plot_scan: the record holds no margin scan")
+    scans = json.loads(Path(args.record).read_text()).get("scans") or []
+    found = [scanned for scanned in scans if scan.SIDES[int(scanned["side"])] == args.side]
+    if not found:
+        raise SystemExit(f"plot_scan: the record holds no margin scan of the {args.side} comparator")
+    scanned = found[0]
     eye = scanned["eye"]
-    side = scan.SIDES[int(scanned["side"])]
+    side = args.side
 
     # passing points of the scan, from its bitmap
     bitmap = np.zeros((scan.CODES, scan.PHASES))

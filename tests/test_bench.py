@@ -31,6 +31,15 @@ def test_lane0_codes_need_every_code():
         bench.lane0_codes({"lanes": [{"pw_code": 23}]})
 
 
+def scanned(side, width, height, clipped=0):
+    """A margin scan of lane 1 as the wake-up runner returns it, with its comparison's figures."""
+    return {"lane": 1, "side": side, "phase": 23, "trim": 23 + 16 * side, "run_first": 12, "run_last": 34,
+            "clocks": 3000, "refused": 0, "empty": 0,
+            "figures": {"height_rows_lower": 2, "height_rows_upper": 2, "height_ends": 6, "clipped_ends": 2,
+                        "clipped_rows": clipped, "missed_rows": 0, "band_height_mv": 41.5,
+                        "model_band_height_mv": 43.0, "width_error_pct": width, "height_error_pct": height}}
+
+
 def test_every_bench_measures_its_own_tables(tmp_path, monkeypatch):
     print("two benches at one corner each measure the tables in their own folder")
     calls = []
@@ -46,10 +55,8 @@ def test_every_bench_measures_its_own_tables(tmp_path, monkeypatch):
         result = {"training_time_us": 6.0, "lanes_trained": 8,
                   "lanes": [{"pw_code": 15, "phase_code": 41, "trim_even": 31, "trim_odd": 30}]}
         if scan:
-            result["scan"] = {"lane": 1, "phase": 23, "trim": 23, "run_first": 12, "run_last": 34, "clocks": 3000,
-                              "refused": 0, "empty": 0,
-                              "figures": {"height_rows_lower": 0, "height_rows_upper": 0, "clipped_rows": 6,
-                                          "width_error_pct": 1.25, "height_error_pct": None}}
+            result["scans"] = [scanned(0, width=1.25, height=None, clipped=6),
+                               scanned(1, width=0.5, height=3.0, clipped=0)]
         return result
 
     monkeypatch.setattr(bench.tables, "measure", fake_measure)
@@ -125,3 +132,24 @@ def test_a_wake_up_without_done_still_prints_its_lanes(tmp_path, monkeypatch):
     _, _, figures = bench.run_model("tt_0p70v_25c", tmp_path, scan=True)
     assert figures["lanes_trained"] == 0
     assert not any(name.startswith("scan_") for name in figures)
+
+
+def test_the_scan_rows_take_the_worse_comparator_in_either_order():
+    print("the model bench prints the worse side of each scan row, names it, and keeps each side's own figures")
+    for even, odd, worst in ((4.0, 12.5, 1), (12.5, 4.0, 0)):
+        figures = bench.scan_figures([scanned(0, width=even / 2, height=even), scanned(1, width=odd / 2, height=odd)])
+        assert figures["scan_height_error_pct"] == max(even, odd)
+        assert figures["scan_width_error_pct"] == max(even, odd) / 2
+        assert figures["scan_height_worst_odd"] == worst and figures["scan_width_worst_odd"] == worst
+        assert figures["scan_even_height_error_pct"] == even and figures["scan_odd_height_error_pct"] == odd
+        assert figures["scan_even_trim"] == 23 and figures["scan_odd_trim"] == 39
+
+
+def test_a_scan_row_without_both_comparators_has_no_figure():
+    print("a side without a height, or a missing side, leaves the row's figure out and names that side")
+    figures = bench.scan_figures([scanned(0, width=2.0, height=3.0), scanned(1, width=2.5, height=None)])
+    assert "scan_height_error_pct" not in figures and figures["scan_height_worst_odd"] == 1
+    assert figures["scan_width_error_pct"] == 2.5 and "scan_odd_height_error_pct" not in figures
+    figures = bench.scan_figures([scanned(1, width=2.0, height=3.0)])
+    assert "scan_height_error_pct" not in figures and "scan_width_error_pct" not in figures
+    assert figures["scan_height_worst_odd"] == 0

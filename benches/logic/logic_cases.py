@@ -42,6 +42,7 @@ SCAN_OFFSET_STEPS = 8
 SCAN_LIMIT = 40000
 SCAN_CLOCKS = 20000
 SCAN_ERROR_PCT = 20
+SCAN_EYE_WORDS = 64
 TT, SS, FF = wakeup.CORNERS
 
 
@@ -982,7 +983,7 @@ async def restart_after_wakeup(dut):
     await Case(dut, "restart_after_wakeup").run(second_wakeup_case, True)
 
 
-# margin scan of one comparator
+# margin scans of both comparators of one lane
 
 def band_bitmap(row, trim):
     """The bitmap that a row's kind and ends give, the start trim alone for a row without a band."""
@@ -1007,8 +1008,8 @@ def plain(value):
     return json.loads(json.dumps(value, default=lambda item: item.item() if hasattr(item, "item") else str(item)))
 
 
-def model_comparison(case, harness, scan, codes):
-    """The figures of farpel.scan's comparison with the model's own eye, or None without that module."""
+def model_comparison(case, harness, scan, codes, words):
+    """The figures of farpel.scan's comparison with the model's own eye of the words sent, or None without that module."""
     try:
         from farpel import scan as scan_model
     except ImportError:
@@ -1017,51 +1018,29 @@ def model_comparison(case, harness, scan, codes):
     if not (hasattr(scan_model, "model_eye") and hasattr(scan_model, "compare")):
         harness.note("farpel.scan has no model_eye and compare, so the scan is not compared with the model's eye")
         return None
-    harness.note(f"comparing the scan with the model's eye of lane {scan['lane']}")
-
-    # Give the start phase only where model_eye takes it, to pick the bit each sample carries.
     side = ("even", "odd")[scan["side"]]
-    extra = {"start_phase": scan["phase"]} if "start_phase" in inspect.signature(scan_model.model_eye).parameters else {}
+    harness.note(f"comparing the {side} scan with the model's eye of lane {scan['lane']}")
+
+    # Give the start phase and the words only where model_eye takes them.
+    accepted = inspect.signature(scan_model.model_eye).parameters
+    extra = {key: value for key, value in (("start_phase", scan["phase"]), ("words", words)) if key in accepted}
     try:
         eye = scan_model.model_eye(harness.link, scan["lane"], side, [lane["pw_code"] for lane in codes],
                                    [lane["trim_even"] for lane in codes], [lane["trim_odd"] for lane in codes], **extra)
         figures = plain(scan_model.compare(scan, eye))
     except Exception as failure:
-        case.expect(False, f"farpel.scan failed on the scan: {failure!r}")
+        case.expect(False, f"{side}: farpel.scan failed on the scan: {failure!r}")
         return {"failure": repr(failure)}
     for name in ("width_error_pct", "height_error_pct"):
         found = figures.get(name)
         case.expect(found is not None and found <= SCAN_ERROR_PCT,
-                    f"{name} {found} against the model's eye, {SCAN_ERROR_PCT} allowed")
+                    f"{side}: {name} {found} against the model's eye, {SCAN_ERROR_PCT} allowed")
     return figures
 
 
-async def margin_scan_case(case):
-    # Offset lane 1's even comparator by 8 trim steps at code 32, so that its trim trains
-    # about 8 codes away from mid-scale.
-    lane, side = SCAN_LANE, 0
-    blocks = model.Blocks(tables_for(TT))
-    step_v = float(blocks.threshold[33] - blocks.threshold[32])
-    params = [None] * LANES
-    params[lane] = {"offset_even_v": SCAN_OFFSET_STEPS * step_v}
-    harness = await started(case.dut, model_link(TT, lane_params=params), case.name)
-
-    # hold the PRBS after done, and try a scan during the wake-up
-    await harness.reset()
-    await harness.clocks(4)
-    await harness.write("REG_CTRL", PRBS_HOLD)
-    early = await harness.scan(lane, side, SCAN_LIMIT)
-    case.expect(early["refused"] == 1 and early["done"] == 0,
-                f"a scan during the wake-up gave refused {early['refused']} done {early['done']}")
-    case.expect(not early["rows"], f"a refused scan left rows {sorted(early['rows'])}")
-
-    # wake up
-    woken = await wake_from(harness, case, "wake-up", start=harness.release_clock)
-    expect_trained(case, woken, "wake-up")
-    expect_model_trims(case, harness, woken, "wake-up")
-    before = woken["lanes"]
-
-    # scan with the counts watched
+async def checked_scan(case, harness, lane, side, before):
+    """Scan one comparator of the lane with the counts watched, and check its flags, rows and codes."""
+    name = ("even", "odd")[side]
     counts = []
     watcher = count_watch(counts)
     harness.observers.append(watcher)
@@ -1073,53 +1052,94 @@ async def margin_scan_case(case):
 
     # flags, start codes and the run
     case.expect(scan["refused"] == 0 and scan["empty"] == 0 and scan["done"] == 1,
-                f"refused {scan['refused']} empty {scan['empty']} done {scan['done']}")
+                f"{name}: refused {scan['refused']} empty {scan['empty']} done {scan['done']}")
+    case.expect(scan["side"] == side, f"{name}: the scan reports side {scan['side']}")
     case.expect(phase == before[lane]["phase_code"],
-                f"the scan started at phase {phase}, the trained phase is {before[lane]['phase_code']}")
-    case.expect(trim == before[lane]["trim_even"],
-                f"the scan started at trim {trim}, the trained trim is {before[lane]['trim_even']}")
+                f"{name}: the scan started at phase {phase}, the trained phase is {before[lane]['phase_code']}")
+    case.expect(trim == before[lane][f"trim_{name}"],
+                f"{name}: the scan started at trim {trim}, the trained trim is {before[lane][f'trim_{name}']}")
     case.expect(scan["run_first"] <= phase <= scan["run_last"],
-                f"the run {scan['run_first']} to {scan['run_last']} does not hold phase {phase}")
+                f"{name}: the run {scan['run_first']} to {scan['run_last']} does not hold phase {phase}")
     inside = [row for row in range(scan["run_first"], scan["run_last"] + 1) if rows.get(row, {}).get("kind", 0) < 2]
-    case.expect(not inside, f"rows {inside} inside the run did not pass at the start trim")
+    case.expect(not inside, f"{name}: rows {inside} inside the run did not pass at the start trim")
     for edge in (scan["run_first"] - 1, scan["run_last"] + 1):
         if 0 <= edge < SCAN_ROWS:
-            case.expect(rows.get(edge, {}).get("kind") == 1, f"row {edge} next to the run is {rows.get(edge)}, "
-                                                            f"a fail at the start trim expected")
+            case.expect(rows.get(edge, {}).get("kind") == 1, f"{name}: row {edge} next to the run is "
+                                                            f"{rows.get(edge)}, a fail at the start trim expected")
 
     # bands and bitmaps
     bands = {row: found for row, found in rows.items() if found["kind"] == 3}
-    case.expect(bands, "no row was band searched")
+    case.expect(bands, f"{name}: no row was band searched")
     outside = {row: found for row, found in bands.items() if not found["low"] <= trim <= found["high"]}
-    case.expect(not outside, f"bands {outside} do not hold the start trim {trim}")
+    case.expect(not outside, f"{name}: bands {outside} do not hold the start trim {trim}")
     differ = [row for row in range(SCAN_ROWS) if scan["bitmap"][row] != band_bitmap(rows.get(row), trim)]
-    case.expect(not differ, f"the bitmaps of rows {differ} disagree with their bands")
+    case.expect(not differ, f"{name}: the bitmaps of rows {differ} disagree with their bands")
     unclipped = {row: found for row, found in bands.items() if found["low"] > 0 or found["high"] < 63}
-    case.expect(unclipped, "every band searched is clipped at both ends of the trim range")
+    case.expect(unclipped, f"{name}: every band searched is clipped at both ends of the trim range")
 
     # codes back and counts held
     for number, (old, new) in enumerate(zip(before, after["lanes"])):
         for key in ("pw_code", "phase_code", "trim_even", "trim_odd"):
-            case.expect(new[key] == old[key], f"lane {number} {key} {new[key]} after the scan, {old[key]} before")
+            case.expect(new[key] == old[key], f"{name}: lane {number} {key} {new[key]} after the scan, {old[key]} before")
         case.expect(new["prbs_errors"] == old["prbs_errors"],
-                    f"lane {number} counted {new['prbs_errors'] - old['prbs_errors']} PRBS errors over the scan")
-    case.expect(counts, "the scan was never seen busy")
-    case.expect(len(set(counts)) <= 1, f"the bit or error counts moved on {len(set(counts)) - 1} clocks of the scan")
-    case.expect(after["done"] == 1 and after["error"] == 0, f"done {after['done']} error {after['error']} after the scan")
-    case.expect(scan["clocks"] < SCAN_CLOCKS, f"the scan took {scan['clocks']} clocks, {SCAN_CLOCKS} allowed")
+                    f"{name}: lane {number} counted {new['prbs_errors'] - old['prbs_errors']} PRBS errors over the scan")
+    case.expect(counts, f"{name}: the scan was never seen busy")
+    case.expect(len(set(counts)) <= 1,
+                f"{name}: the bit or error counts moved on {len(set(counts)) - 1} clocks of the scan")
+    case.expect(after["done"] == 1 and after["error"] == 0,
+                f"{name}: done {after['done']} error {after['error']} after the scan")
+    case.expect(scan["clocks"] < SCAN_CLOCKS, f"{name}: the scan took {scan['clocks']} clocks, {SCAN_CLOCKS} allowed")
+    return scan, {"band_rows": len(bands), "unclipped_rows": sorted(unclipped)}
+
+
+async def margin_scan_case(case):
+    # Offset lane 1's comparators by 8 trim steps at code 32, the even one up and the odd one
+    # down, so that their trims train about 8 codes either side of mid-scale.
+    lane = SCAN_LANE
+    blocks = model.Blocks(tables_for(TT))
+    step_v = float(blocks.threshold[33] - blocks.threshold[32])
+    params = [None] * LANES
+    params[lane] = {"offset_even_v": SCAN_OFFSET_STEPS * step_v, "offset_odd_v": -SCAN_OFFSET_STEPS * step_v}
+    harness = await started(case.dut, model_link(TT, lane_params=params), case.name)
+
+    # hold the PRBS after done, and try a scan during the wake-up
+    await harness.reset()
+    await harness.clocks(4)
+    await harness.write("REG_CTRL", PRBS_HOLD)
+    early = await harness.scan(lane, 0, SCAN_LIMIT)
+    case.expect(early["refused"] == 1 and early["done"] == 0,
+                f"a scan during the wake-up gave refused {early['refused']} done {early['done']}")
+    case.expect(not early["rows"], f"a refused scan left rows {sorted(early['rows'])}")
+
+    # wake up
+    woken = await wake_from(harness, case, "wake-up", start=harness.release_clock)
+    expect_trained(case, woken, "wake-up")
+    expect_model_trims(case, harness, woken, "wake-up")
+    before = woken["lanes"]
+
+    # scan the even and then the odd comparator, one at a time because the error flag is lane-wide
+    scans, checks, comparisons = {}, {}, {}
+    harness.start_recording()
+    for side, name in enumerate(("even", "odd")):
+        scans[name], checks[name] = await checked_scan(case, harness, lane, side, before)
+    harness.recording = False
     expect_steps(case, harness)
 
-    comparison = model_comparison(case, harness, scan, before)
+    # compare each side with the model's eye of the words that every lane sent during the scans
+    words = [sent[-SCAN_EYE_WORDS:] for sent in harness.sent]
+    for name, scan in scans.items():
+        comparisons[name] = model_comparison(case, harness, scan, before, words)
+
     case.figures = {
-        "scan": scan,
+        "scans": scans,
         "offset_even_v": params[lane]["offset_even_v"],
+        "offset_odd_v": params[lane]["offset_odd_v"],
         "trim_step_v": step_v,
         "early_refused": early["refused"],
         "wake_clocks": woken["clocks"],
         "codes": [{key: entry[key] for key in ("pw_code", "phase_code", "trim_even", "trim_odd")} for entry in before],
-        "band_rows": len(bands),
-        "unclipped_rows": sorted(unclipped),
-        "comparison": comparison,
+        "checks": checks,
+        "comparisons": comparisons,
     }
 
 

@@ -9,10 +9,9 @@ import cocotb
 from farpel import model, scan
 from harness import Harness, tables_for
 
-# the margin scan's lane and comparator, and its offset in trim steps
+# the margin scan's lane, and the offset of each of its comparators in trim steps
 SCAN_LANE = 1
-SCAN_SIDE = 0
-SCAN_OFFSET_STEPS = 8
+SCAN_OFFSET_STEPS = {"even": 8, "odd": -8}
 SCAN_LIMIT = 40000
 PRBS_HOLD = 1 << 3
 
@@ -26,12 +25,12 @@ async def wakeup(dut):
     lane_params = None
     blocks = None
     if scanning:
-        # Give the scanned comparator an offset, so that its trained trim sits away from code 32
-        # and a reversed code axis would move both band ends.
+        # Give the scanned comparators offsets of opposite sign, so that their trained trims sit
+        # away from code 32 on either side and a reversed code axis would move both band ends.
         blocks = model.Blocks(tables)
         step = float(blocks.threshold[33] - blocks.threshold[32])
         lane_params = [None] * 8
-        lane_params[SCAN_LANE] = {"offset_even_v" if SCAN_SIDE == 0 else "offset_odd_v": SCAN_OFFSET_STEPS * step}
+        lane_params[SCAN_LANE] = {f"offset_{side}_v": steps * step for side, steps in SCAN_OFFSET_STEPS.items()}
     link = model.Link(tables, seed=seed, lane_params=lane_params, blocks=blocks)
     harness = Harness(dut, link, "wakeup")
     harness.trace = []
@@ -47,18 +46,26 @@ async def wakeup(dut):
     last = harness.clock
     result = await harness.results()
 
-    # scan one comparator and hold it against the model's own eye
-    scanned = None
+    # scan the even and then the odd comparator, each against its own side of the model's eye
+    scans = None
+    words = None
     trace = harness.trace
     if scanning and result["done"]:
         harness.trace = None
-        scanned = await harness.scan(SCAN_LANE, SCAN_SIDE, SCAN_LIMIT)
+        harness.start_recording()
+        scanned = [await harness.scan(SCAN_LANE, number, SCAN_LIMIT) for number in range(len(scan.SIDES))]
+        harness.recording = False
+        words = [sent[-scan.EYE_WORDS:] for sent in harness.sent]
         codes = result["lanes"]
-        eye = scan.model_eye(link, SCAN_LANE, scan.SIDES[SCAN_SIDE], [lane["pw_code"] for lane in codes],
-                             [lane["trim_even"] for lane in codes], [lane["trim_odd"] for lane in codes],
-                             scanned["phase"])
-        scanned["figures"] = scan.compare(scanned, eye)
-        scanned["eye"] = eye
+        scans = []
+        for found in scanned:
+            side = scan.SIDES[found["side"]]
+            eye = scan.model_eye(link, SCAN_LANE, side, [lane["pw_code"] for lane in codes],
+                                 [lane["trim_even"] for lane in codes], [lane["trim_odd"] for lane in codes],
+                                 found["phase"], words=words)
+            found["figures"] = scan.compare(found, eye)
+            found["eye"] = eye
+            scans.append(found)
 
     record = {
         "done": result["done"],
@@ -74,7 +81,8 @@ async def wakeup(dut):
         "lanes": result["lanes"],
         "step_faults": harness.step_faults,
         "lane_params": [lane.as_dict() for lane in link.lanes],
-        "scan": scanned,
+        "scans": scans,
+        "scan_words": words,
     }
     Path(os.environ["FARPEL_RECORD"]).write_text(json.dumps(record, indent=1))
     Path(os.environ["FARPEL_TRACE"]).write_text(json.dumps(trace))

@@ -131,7 +131,21 @@ The margin scan maps the opening that one comparator of one lane sees, on comman
 
 The scan first steps the lane's phase down and then up from its trained phase, at the trained trim, until a point shows an error. These phases are the run, and its width is the scan's width. It then searches, at the phases at each end of the run, the lowest and the highest trim code that pass, and stops on each flank at the first phase whose band reaches both code 0 and code 63. A point passes when the lane's PRBS checker sees no error in 16 words after the phase and trim have settled (about 28 clocks a point). Read each row by writing its phase to the row field of SCAN and reading SCAN_BAND, or the row's bitmap from SCAN_LOW and SCAN_HIGH.
 
-The trims span a band smaller than the eye (about 146 mV at tt, 228 mV at ss and 97 mV at ff, from the matched trim step of the corner tables, against an eye of 382 to 652 mV at the comparator input in the lane bench). Near the centre of the eye every code passes, so a height read there would be the trim range and not the eye. The scan therefore measures the eye only where it lies inside the range, on both flanks. A band end at code 0 or 63 is clipped, and it is left out of the height and counted. The model bench holds the scan against the model's own eye at the same phases: the width error is the difference of the runs in delay over the model's run, and the height error is the sum of the band-end differences, in mV on the comparator's own threshold table, over the sum of the model's openings at those phases. A scan with no unclipped band end gives no height at all, so an agreement is never reported on a height that the range clipped.
+The trims span a band smaller than the eye (about 146 mV at tt, 228 mV at ss and 97 mV at ff, from the matched trim step of the corner tables, against an eye of 382 to 652 mV at the comparator input in the lane bench). Near the centre of the eye every code passes, so a height read there would be the trim range and not the eye. The scan therefore measures the eye only where it lies inside the range, on both flanks.
+
+### Agreement with the model
+
+The model bench and the margin_scan case of the logic bench scan both comparators of lane 1, the even one first and then the odd one. The two scans run one at a time because the checker's error flag covers the whole lane. The bench gives the even comparator an offset of 8 trim steps and the odd one an offset of -8 steps, so their trims train about 8 codes either side of mid-scale and a shifted or reversed trim axis moves their band ends. Each scan is held against its own side of the model's eye, taken at the same phases on the words that every lane sent during the scans. Crosstalk from the neighbouring lane moves the model's band ends by several codes with the data that lane sends alongside, so an eye of other data is not a fair reference.
+
+The width error is the difference between the scan's run and the model's run, in delay, over the model's run.
+
+The height error compares both band ends of every searched row with the model's ends at the same phase, in trim codes on the scanned comparator's own threshold table. The model's end is where that table crosses the edge of the model's opening, between two codes. A scan reports the last error-free code, so a correct scan lands inward of that end by half a code on average and by the comparator's resolution, and both are taken off each end's signed difference. The differences of the two ends of a row are then averaged. Rounding, and a sampling instant slightly off on a steep flank (at ff a flank crosses more than 10 codes a phase step), move the two ends apart or together and cancel in that average, while a shifted or reversed trim axis moves both ends the same way and does not. The height error is the mean, over the compared ends, of the size of their row's average, taken against 5 codes, so one code of common offset reads 20 %. A correct scan never exceeds half a code, or 10 %.
+
+An end is left out, and counted as clipped, only where the scan's end and the model's end both sit at the same range edge (code 0 or 63). An end at the edge in only one of the two counts its difference from the other, and a searched row where only one of the two has a band counts as a miss, whose difference is the whole band. The model bench prints how many ends each figure rests on. A scan with no compared end gives no height error, and its row then fails.
+
+The band height is reported beside the height error as a figure of its own. It is the mean height of the scan's bands in mV, with one code added back for the rounding at the two ends, over the rows where neither end of the scan sits at a range edge, and the model bench prints the model's opening at the same rows beside it. A band that is wrong by the same amount at both ends, too wide or too narrow, shows in the band height and not in the height error.
+
+The model bench prints, for each scan row, the worse of the two comparators as scan_width_error_pct and scan_height_error_pct, and names it in scan_width_worst_odd and scan_height_worst_odd (0 even, 1 odd). A comparator without a figure counts as the worse one, so the row has no figure and fails. Each comparator's own figures follow under scan_even_ and scan_odd_ names.
 
 ## Performance
 
