@@ -221,8 +221,9 @@ def compare(result, eye):
     average, against HEIGHT_SCALE_CODES, so that one code of common offset reads 20 %.
 
     An end is left out, and counted as clipped, only where the scan and the model both sit at
-    the same range edge. A searched row where the model has no band is a miss whose two ends
-    each differ by the scan's whole band. With no compared end the height error is None.
+    the same range edge. A searched row where only one of the two has a band (the scan's
+    reads low above high) is a miss whose two ends each differ by that whole band, and a row
+    where neither has one is left out. With no compared end the height error is None.
 
     The band height is the mean of the scan's band heights in mV, with the code of rounding
     added back, over the rows where neither end is clipped, beside the model's own opening
@@ -257,8 +258,11 @@ def compare(result, eye):
             continue
         low, high = int(row["low"]), int(row["high"])
         band = model_band(eye, side, phase)
-        if band is None:
-            differences = [float(high - low + 1)] * 2
+        if band is None and low > high:
+            continue
+        if band is None or low > high:
+            width = high - low + 1 if band is None else band[1] - band[0] + 1
+            differences = [float(width)] * 2
             missed_rows += 1
         else:
             own_row = eye["rows"][side][phase]

@@ -123,7 +123,7 @@ def test_a_wake_up_without_done_still_prints_its_lanes(tmp_path, monkeypatch):
     print("a wake-up that ends in error leaves no scan, and the model bench still prints lanes_trained")
 
     def fake_wakeup(table, workdir, seed, scan=False):
-        return {"training_time_us": 9.5, "lanes_trained": 0, "scan": None,
+        return {"training_time_us": 9.5, "lanes_trained": 0, "scans": None,
                 "lanes": [{"pw_code": 31, "phase_code": 12, "trim_even": 31, "trim_odd": 30}]}
 
     monkeypatch.setattr(bench.tables, "measure", lambda corner, workdir: {"corner": corner, "cpu_seconds": {}})

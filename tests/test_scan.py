@@ -130,6 +130,24 @@ def test_a_row_where_the_model_has_no_band_misses_by_the_whole_band():
     assert figures["height_error_pct"] == pytest.approx(7 / scan.HEIGHT_SCALE_CODES * 100)
 
 
+def test_a_row_where_only_the_model_has_a_band_misses_by_the_model_band():
+    print("a searched row that reads no band where the model has one misses by the model's whole band")
+    eye = synthetic_eye()
+    result = scan_of(eye)
+    first = min(result["rows"])
+    low, high = scan.model_band(eye, "even", first)
+    assert 0 < low <= high < 63
+    result["rows"] = {first: {"kind": scan.ROW_SEARCHED, "low": 40, "high": 39}}
+    figures = scan.compare(result, eye)
+    assert figures["missed_rows"] == 1 and figures["height_ends"] == 2
+    assert figures["height_error_pct"] == pytest.approx((high - low + 1) / scan.HEIGHT_SCALE_CODES * 100)
+
+    # a row where neither has a band is left out
+    result["rows"] = {first - 1: {"kind": scan.ROW_SEARCHED, "low": 40, "high": 39}}
+    figures = scan.compare(result, eye)
+    assert figures["missed_rows"] == 0 and figures["height_ends"] == 0 and figures["height_error_pct"] is None
+
+
 def test_a_garbled_scan_fails():
     eye = synthetic_eye()
     result = scan_of(eye)
