@@ -139,9 +139,9 @@ The model bench and the margin_scan case of the logic bench scan both comparator
 
 The width error is the difference between the scan's run and the model's run, in delay, over the model's run.
 
-The height error compares both band ends of every searched row with the model's ends at the same phase, in trim codes on the scanned comparator's own threshold table. The model's end is where that table crosses the edge of the model's opening, between two codes. A scan reports the last error-free code, so a correct scan lands inward of that end by half a code on average and by the comparator's resolution, and both are taken off each end's signed difference. The differences of the two ends of a row are then averaged. Rounding, and a sampling instant slightly off on a steep flank (at ff a flank crosses more than 10 codes a phase step), move the two ends apart or together and cancel in that average, while a shifted or reversed trim axis moves both ends the same way and does not. The height error is the mean, over the compared ends, of the size of their row's average, taken against 5 codes, so one code of common offset reads 20 %. A correct scan never exceeds half a code, or 10 %.
+The height error compares both band ends of every searched row with the model's ends at the same phase, in trim codes on the scanned comparator's own threshold table. The model's end is where that table crosses the edge of the model's opening, between two codes. A scan reports the last error-free code, so a correct scan lands inward of that end by half a code on average and by the comparator's resolution, and both are taken off each end's signed difference. The differences of the two ends of a row are then averaged. Rounding, and a sampling instant slightly off on a steep flank (at ff a flank crosses more than 10 codes a phase step), move the two ends apart or together and cancel in that average, while a shifted or reversed trim axis moves both ends the same way and does not. The height error is the mean, over the compared ends, of the size of their row's average, taken against 5 codes, so one code of common offset reads 20 %. A faultless scan of the model's own eye reads at most half a code, or 10 %.
 
-An end is left out, and counted as clipped, only where the scan's end and the model's end both sit at the same range edge (code 0 or 63). An end at the edge in only one of the two counts its difference from the other, and a searched row where only one of the two has a band counts as a miss, whose difference is the whole band. The model bench prints how many ends each figure rests on. A scan with no compared end gives no height error, and its row then fails.
+An end is left out, and counted as clipped, only where the scan's end and the model's end both sit at the same range edge (code 0 or 63). An end at the edge in only one of the two counts its difference from the other, and a searched row where only one of the two has a band counts as a miss, whose difference is that whole band. A row where neither has a band is left out. The model bench prints how many ends each figure rests on. A scan with no compared end gives no height error, and its row then fails.
 
 The band height is reported beside the height error as a figure of its own. It is the mean height of the scan's bands in mV, with one code added back for the rounding at the two ends, over the rows where neither end of the scan sits at a range edge, and the model bench prints the model's opening at the same rows beside it. A band that is wrong by the same amount at both ends, too wide or too narrow, shows in the band height and not in the height error.
 
