@@ -21,3 +21,7 @@ A stuck end reads less on the comparator whose trim lies nearer that edge, becau
 ## Reference eye of other data
 
 The first version of the fix still took the model's eye from its own PRBS7 line-up of the eight lanes, each lane 16 bits further along the sequence than the one before. The logic's generators line the lanes up differently, and crosstalk moves lane 1's band ends by up to 4.4 codes with the data that the neighbouring lanes send alongside. Against that eye the logic's own scans read 20.9 to 32.4 % at tt, 20.6 to 29.7 % at ss and 44.1 to 57.7 % at ff, so a correct scan failed the row. The eye is now taken on the words that every lane sent during the scans (model_eye's words argument), and the same scans read 2.7 to 6.7 %. These figures come from farpel.scan.compare of the scans in tests/cases/scans against model_eye with and without the recorded words, on 189fc38 (model).
+
+## Odd comparator
+
+Every bench scanned the even comparator only, so a trim axis reversed on the odd side passed the margin_scan case (DR30). The case and the model bench now scan both comparators of lane 1, the odd one with an offset of 8 trim steps the other way. The planted fault scan_trim_reversed_odd (tests/faults/scan_trim_reversed_odd.patch) reverses the odd trim during a scan. On a copy of cd557c5 with that patch, `.venv/bin/python -m farpel.logic_bench --case margin_scan --jobs 1` failed the case with the odd comparator's height error at 252.9 % (model), while the even comparator passed.
