@@ -153,3 +153,13 @@ def test_a_scan_row_without_both_comparators_has_no_figure():
     figures = bench.scan_figures([scanned(1, width=2.0, height=3.0)])
     assert "scan_height_error_pct" not in figures and "scan_width_error_pct" not in figures
     assert figures["scan_height_worst_odd"] == 0
+
+
+def test_a_garbled_scan_fails_the_scan_rows():
+    print("a scan without its comparison, or with a side that does not exist, stops the scan figures")
+    broken = scanned(1, width=2.0, height=3.0)
+    del broken["figures"]
+    with pytest.raises(KeyError):
+        bench.scan_figures([scanned(0, width=2.0, height=3.0), broken])
+    with pytest.raises(IndexError):
+        bench.scan_figures([scanned(0, width=2.0, height=3.0), scanned(2, width=2.0, height=3.0)])
