@@ -58,7 +58,7 @@ Every case that trains checks the phase as well as the flags. A stand-in lane mu
 | cause_partner_lost | eight stand-ins, a completed wake-up, then zeros into the sideband for 100 clocks with the forwarded clock running | `done` falls within 40 clocks, STATUS shows cause 11 with no lane flagged while power-up waits, then done again with every lane at the centre of its run |
 | reset_after_wakeup | a completed wake-up, then `rst_n` and a second wake-up | second wake-up done, `tx_oe` low on every clock with `cal` high, trims within one code of the first wake-up and of the model's offsets, every phase centred in the sweep |
 | restart_after_wakeup | the same with the CTRL restart bit instead of `rst_n` | the same, and every lane's deskew delay and marker lock cleared four clocks after the restart |
-| margin_scan | eight model lanes at tt, lane 1's even comparator offset by 8 trim steps at code 32 (`blocks.threshold[33] - blocks.threshold[32]`), the PRBS held after done | a scan started during the wake-up is refused and leaves no row, then a scan of lane 1 even after done is neither refused nor empty, starts at the trained phase and trim, has a run that holds P0 with a failed row at T0 next to each end inside the scan, every band holds T0, every bitmap agrees with its row's kind and ends, at least one band is unclipped at an end, every code of every lane returns to its value before the scan, no bit or error count moves on any clock of the scan and the scan takes fewer than 20,000 clocks. When farpel/scan.py is there with `model_eye` and `compare`, the width and height errors against the model's own eye must each be present and at most 20 % |
+| margin_scan | eight model lanes at tt, lane 1's even comparator offset by 8 trim steps at code 32 (`blocks.threshold[33] - blocks.threshold[32]`) and its odd comparator by -8 steps, the PRBS held after done | a scan started during the wake-up is refused and leaves no row. After done, lane 1's even and then its odd comparator are scanned, and each scan is neither refused nor empty, reports its own side, starts at the trained phase and at that comparator's trained trim, has a run that holds P0 with a failed row at T0 next to each end inside the scan, every band holds T0, every bitmap agrees with its row's kind and ends, at least one band is unclipped at an end, every code of every lane returns to its value before the scan, no bit or error count moves on any clock of the scan and the scan takes fewer than 20,000 clocks. When farpel/scan.py is there with `model_eye` and `compare`, each scan's width and height errors against its own side of the model's eye, on the words that every lane sent during the scans, must each be present and at most 20 % |
 | reset_outputs | stand-in lanes, seven clocks in reset and 256 after release | no output bit of `farpel_logic` is x or z at any falling edge |
 
 The stand-in in standin.py has the per-lane interface of a model lane. You give it the open phase runs for each pulse-width code, and it returns the transmitted bits inside them and random bits outside. Its comparators see only their own offsets while `cal` is high or `tx_oe` is low. Set `corrupt_every` to N and it flips one bit in every Nth word, and set `stalled` to stop its word clock. `CrossedLink` swaps the transmit words and pulse-width codes of lane pairs on their way to the lanes, as crossed package routes would.
@@ -97,7 +97,7 @@ The table below is from one run of `.venv/bin/python -m farpel.logic_bench --job
 | cause_lane_stopped | pass | `done` fell 9 clocks after lane 2 stopped, cause 12 with lane 2 flagged, then done again after 5,790 clocks |
 | cause_partner_lost | pass | `done` fell 36 clocks after the sideband was zeroed, cause 11, then done again after 5,876 clocks |
 | reset_after_wakeup, restart_after_wakeup | pass | six lanes had a deskew delay of 1 before the restart, all cleared after it |
-| margin_scan | pass | lane 1 even trained at trim 23 and phase 23, run 12 to 34 at trim 23, 7 rows band searched and 5 of them unclipped at an end, 3,232 clocks, width error 0 % and height error 6.6 % against the model's own eye |
+| margin_scan | pass | lane 1 trained at phase 23 with trims 23 (even) and 38 (odd), both runs 12 to 34, 7 rows band searched on each side and 5 of them unclipped at an end, 3,232 and 3,264 clocks, width error 0 % on both sides and height error 2.7 % (even) and 3.7 % (odd) against the model's own eye |
 | reset_outputs | pass | no unknown output bit |
 
-The figures were `failures = 0`, `listed_misses = 0`, `cases = 31` and `reset_unknown_outputs = 0`. The margin_scan row comes from a later run of the whole bench with four workers, which gave `failures = 0`, `listed_misses = 0`, `cases = 32` and `reset_unknown_outputs = 0` in 1,033 CPU seconds and 298 s. The run took 1,433 CPU seconds and 717 s on two workers. The open-loop sweeps of the model add about 12 CPU seconds each, nine of them in the whole bench.
+The figures were `failures = 0`, `listed_misses = 0`, `cases = 31` and `reset_unknown_outputs = 0`. A later run of the whole bench with four workers gave `failures = 0`, `listed_misses = 0`, `cases = 32` and `reset_unknown_outputs = 0` in 1,033 CPU seconds and 298 s. The run took 1,433 CPU seconds and 717 s on two workers. The open-loop sweeps of the model add about 12 CPU seconds each, nine of them in the whole bench. The margin_scan row comes from `.venv/bin/python -m farpel.logic_bench --case margin_scan --jobs 1` on 7b9335b, which gave `failures = 0` in 48 CPU seconds, and the whole bench was not run on that commit.
