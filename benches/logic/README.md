@@ -100,4 +100,4 @@ The table below is from one run of `.venv/bin/python -m farpel.logic_bench --job
 | margin_scan | pass | lane 1 trained at phase 23 with trims 23 (even) and 38 (odd), both runs 12 to 34, 7 rows band searched on each side and 5 of them unclipped at an end, 3,232 and 3,264 clocks, width error 0 % on both sides and height error 2.7 % (even) and 3.7 % (odd) against the model's own eye |
 | reset_outputs | pass | no unknown output bit |
 
-The figures were `failures = 0`, `listed_misses = 0`, `cases = 31` and `reset_unknown_outputs = 0`. A later run of the whole bench with four workers gave `failures = 0`, `listed_misses = 0`, `cases = 32` and `reset_unknown_outputs = 0` in 1,033 CPU seconds and 298 s. The run took 1,433 CPU seconds and 717 s on two workers. The open-loop sweeps of the model add about 12 CPU seconds each, nine of them in the whole bench. The margin_scan row comes from `.venv/bin/python -m farpel.logic_bench --case margin_scan --jobs 1` on 7b9335b, which gave `failures = 0` in 48 CPU seconds, and the whole bench was not run on that commit.
+The figures were `failures = 0`, `listed_misses = 0`, `cases = 31` and `reset_unknown_outputs = 0`. A later run of the whole bench with four workers gave `failures = 0`, `listed_misses = 0`, `cases = 32` and `reset_unknown_outputs = 0` in 1,033 CPU seconds and 298 s. The run took 1,433 CPU seconds and 717 s on two workers. The open-loop sweeps of the model add about 12 CPU seconds each, nine of them in the whole bench. The margin_scan row comes from `.venv/bin/python -m farpel.logic_bench --case margin_scan --jobs 1` on 7b9335b, which gave `failures = 0` in 48 CPU seconds. A run of the whole bench on one worker on 07a9589, with the same logic and cases, gave `failures = 0`, `listed_misses = 0`, `cases = 32` and `reset_unknown_outputs = 0` in 687 CPU seconds and 665 s.
