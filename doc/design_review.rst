@@ -6,7 +6,8 @@ who saw only the specification and the plan. Each finding below is a fault they 
 The plan was changed for every one of them, and no limit of the specification was eased.
 A second reading of the plan added the cases R1 to R5, and the offset bench added R6.
 A reading of the trained lane, with short runs on copies of the project, added DR15 to
-DR28. Status says whether the part that
+DR28. A review of the margin scan, the two dies' resets and the flow added DR29 to DR34, and a
+reading of their fixes DR35 and DR38. Status says whether the part that
 carries the fix is built in this tree and which test or run covers it.
 
 .. list-table::
@@ -339,3 +340,91 @@ carries the fix is built in this tree and which test or run covers it.
        carry spread.
      - Built in farpel/mismatch.py and farpel/model.py
        (doc/notes/model-offsets-short-run.md).
+   * - DR29
+     - The scan comparison dropped an end whenever the scan's or the model's end sat at
+       code 0 or 63, counted a row without a model band as clipped, and divided by the
+       model's whole opening, so a scan stuck at 0 or 63 read 0 % and a 2-code shift 5.9
+       to 9.5 %.
+     - Makes margin_scan_height_agreement hollow.
+     - An end is left out only where both ends sit at the same range edge, a one-sided clip
+       counts its difference, and a searched row where only one of the two has a band is a
+       miss.
+     - Built in farpel/scan.py (doc/notes/scan-height-comparison.md). tests/test_scan.py
+       on the committed tables at tt, ss and ff: every lower end at 0, every upper end at
+       63, a 2-code shift and a reversed axis read 38 to 289 %. Model bench at the three
+       corners.
+   * - DR30
+     - Every bench scanned the even comparator only, and a copy with the odd trim axis
+       reversed passed the margin_scan case.
+     - Makes the scan rows and logic_failures hollow for the odd comparators, which carry
+       the clock's duty error.
+     - The margin_scan case and the model bench scan both comparators of lane 1, the odd
+       one at -8 steps, each against its own side of the model's eye, and the model bench
+       prints the worse one and names it.
+     - Built. Logic bench case margin_scan. Planted fault scan_trim_reversed_odd fails it
+       (odd height 252.9 % on a copy). Model bench at the three corners.
+   * - DR31
+     - An SDC whose lane clock pattern matches no port leaves registers unclocked and
+       endpoints unconstrained, and OpenSTA still prints a met setup slack (0.7118 ns on a
+       small netlist), so the flow's slack rows pass.
+     - Makes the flow's slack rows hollow.
+     - corner_timing.tcl counts unclocked register pins, unconstrained endpoints (less those
+       that the SDC's maximum delays bound or false paths cut) and clocks on ports
+       (flow/untimed.tcl), and flow.py prints them and fails unless they are 0, 0 and 9 at
+       both corners.
+     - Built. tests/test_flow.py on OpenSTA logs of a small asap7 netlist written by
+       scripts/flow_cases.py. Rows flow_unclocked_pins, flow_unconstrained_endpoints and
+       flow_clocks at the slow and fast corners of the flow bench.
+   * - DR32
+     - wake_seq enabled the counters as soon as the PRBS hold bit was written in done,
+       and margin_scan took a start then, though the PRBS reaches the checkers a sideband
+       latency and a lane pipeline later. Every lane counted 12 to 21 errors on user words.
+     - A false closed eye and error counts on healthy lanes.
+     - The counters and the scan's ready bit (SCAN_STATUS bit 4) wait until the sideband
+       has commanded the selected PRBS for the sideband settle count. A change of pattern
+       starts the wait again.
+     - Built in wake_seq and margin_scan (doc/notes/logic-scan-starts.md). Logic bench
+       case scan_hold_in_done.
+   * - DR33
+     - margin_scan looked at a start only when idle, while regs took the lane and comparator
+       of every SCAN write and read them back. A start during a scan was dropped unflagged,
+       yet SCAN named its lane, and a refused start erased the last finished scan.
+     - Results attributed to the wrong comparator.
+     - A start while busy or not ready is refused and changes nothing else. regs keeps the
+       lane and comparator only from a write with the start bit, and SCAN reads back those
+       that margin_scan holds.
+     - Built in margin_scan and regs (doc/notes/logic-scan-starts.md). Logic bench case
+       scan_start_busy.
+   * - DR34
+     - sb_in from the other die went straight into functional registers and was timed as
+       an input of clk, though the other die's clk has any phase. Nothing required a common
+       reference, and at 100 ppm the four-word retime buffer slipped with done still set.
+     - Metastable sideband captures on silicon and silent word slips.
+     - The payload is set with its toggle and held for 5 clocks, and the toggle and the
+       valid bit pass two-flop synchronisers. flow/constraint.sdc times sb_in against a
+       virtual clock of the other die with a maximum delay of one period and a false path
+       for hold into the first flop. The datasheet requires both dies to take their clocks
+       from one reference. The logic bench's sideband is 32 plus 2 or 3 clocks at a
+       fixed-seed phase.
+     - Built (doc/notes/logic-sideband-crossing.md). Logic bench cases sideband_timing,
+       retime_slow_lanes and retime_fast_lanes. The flow bench's untimed counts.
+   * - DR35
+     - Weighing each end by its distance from the trained threshold depended on the phase
+       grid at ff, so a 2-code shift read 9 to 15 % and a correct scan up to 33 %.
+     - Blocks or hollows margin_scan_height_agreement.
+     - Judge the signed offset in codes, less the half code of rounding and the
+       comparator's resolution, averaged over the ends paired at a phase, against 5 codes
+       (one code reads 20 %), with the band height printed beside it.
+     - Built in farpel/scan.py. tests/test_scan.py: 2-code shifts read 38.1 to 41.7 %,
+       correct scans with random sub-code ends at most 7.1 %, and the logic's recorded
+       scans 2.7 to 6.7 %.
+   * - DR38
+     - A four-word retime buffer that alarms within one entry fires on the synchroniser's
+       one-count wobble of a lane whose write edge sits near a clk edge, and training's
+       sweep of rx_sdelay gives any distance before centring.
+     - Ends done on healthy lanes on silicon, invisible to the bench.
+     - An eight-word buffer centred at 4 that alarms at a distance of 1 or less or 7 or
+       more with cause 13, armed only after centring.
+     - Built (doc/notes/logic-retime-slip.md). Logic bench cases retime_jitter (10,000
+       clocks with 9,517 drawn synchroniser outcomes, no alarm), retime_slow_lanes and
+       retime_fast_lanes (cause 13 after 2,862 and 2,044 words, no wrong word).
