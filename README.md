@@ -319,7 +319,9 @@ asap7 platform in `$FLOW_HOME` (default /opt/orfs/flow).
 | `make lane` | block tables, training on the model and the transistor lane at `CORNER` (default tt_0p70v_25c) |
 | `make model` | block tables and training on the model at `CORNER` |
 | `make logic` | the logic bench, cocotb on Icarus |
-| `make flow` | the logic through the stock OpenROAD flow for asap7 to a routed design, timed at its slow and fast corners (doc/notes/logic-flow.md) |
+| `make flow` | the logic through the stock OpenROAD flow for asap7 to a routed design, timed at its slow and fast corners, failing if a corner has an unclocked register pin, an unconstrained endpoint or fewer than the 9 clocks on `clk` and `lane_ck1[0]` to `[7]` (doc/notes/logic-flow.md) |
+| `make logic-seeds` | train_tt, train_ss and train_ff of the logic bench on the link seeds 101 to 104, with a table of the results (`LINK_SEEDS`, `SEED_JOBS`) |
+| `make solver-lane` | the whole transistor lane at ss and ff with gear and trapezoidal integration at 0.25 ps, four runs at once, against the sign-off's trapezoidal 1.5 ps figures (doc/notes/bench-solver-and-run-length.md) |
 | `make pwm`, `make sdelay`, `make clock`, `make offset`, `make channel` | one block bench at `CORNER` through signoff |
 | `make offset-short` | one seed (`SEED`, default 12) calibrated in the calibration state and with a hard short across the pads, each residual measured in the data state |
 | `make wire2x` | the wire2x bench at ss_0p665v_105c through signoff |
@@ -339,7 +341,7 @@ part of the specification not built yet. CI (`.ci/run`) installs what it needs a
 
 ## Faults
 
-Four planted faults run in sign-off, each a patch in tests/faults/ that signoff applies
+Five planted faults run in sign-off, each a patch in tests/faults/ that signoff applies
 to a copy of the project:
 
 | fault | slip | row it must fail |
@@ -348,6 +350,7 @@ to a copy of the project:
 | pwm_code_bits_swapped | the two upper code bits of tx_pwm in the wrong order on its subcircuit line | pw_reversals |
 | phase_step_down | the phase stepper limits only upward moves of the sampling code | logic_failures |
 | scan_trim_reversed | the margin scan drives the even comparator's trim with its code axis reversed | logic_failures (the margin_scan case's height against the model) |
+| scan_trim_reversed_odd | the margin scan drives the odd comparator's trim with its code axis reversed | logic_failures (the margin_scan case's odd height against the model) |
 
 The specification also asks for a fault in the layout where there is one. Nothing analog
 is drawn on ASAP7 in this project, so that fault has nothing to be planted in and is not
