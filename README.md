@@ -70,6 +70,27 @@ alignments of the eye search, which took the disagreement of the two references 
 The model's fit against lane runs at fixed codes is in doc/notes/model-fit-tt.md, and the
 slow corner's remaining disagreement at other codes in doc/notes/model-toggles-ss.md.
 
+### Training on other link seeds
+
+The logic bench's corner cases train eight model lanes whose skews and offsets come from
+link seed 1. At ss the error-free phases of a lane form three copies one UI apart whose
+widths differ by a code, and training takes the widest copy of the winning pulse-width
+code after its fine pass has measured the ends of every copy it might pick
+(doc/notes/logic-widest-copy.md). `make logic-seeds SEED_JOBS=2` on c53e77e ran the
+corner cases on link seeds 101 to 104 (model):
+
+| seed | train_tt | train_ss | train_ff | training time tt / ss / ff | worst distance from the sweep's centre |
+|---|---|---|---|---|---|
+| 101 | pass | pass | pass | 7.372 / 7.027 / 6.866 us | 0.5 codes |
+| 102 | pass | pass | pass | 7.327 / 6.775 / 6.864 us | 0.5 codes |
+| 103 | pass | pass | pass | 7.334 / 7.028 / 6.871 us | 1 code |
+| 104 | pass | pass | pass | 7.362 / 6.783 / 6.864 us | 0.5 codes |
+
+On the training logic alone (47654e4, before the sideband's longer latency), seed 102's
+train_ss missed on lane 4, whose phase 16 passes or fails with the words that happen to be
+checked there, so its two copies of 14 and 15 codes swap order between the sweep and
+training (doc/notes/logic-sweep-lane-seeds.md). The miss can come back on another seed.
+
 ### Margin scan
 
 After its wake-up the model bench sets the PRBS hold, scans the even comparator of lane 1,

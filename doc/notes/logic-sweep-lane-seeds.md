@@ -20,3 +20,5 @@ The sweep now sends PRBS7 from each lane's own seed, which it reads from lane_se
 On link seed 102, train_ss still misses on lane 4. The sweep with each lane's own seed finds the copies 16 to 30 (15 codes) and 38 to 51 (14 codes) at code 15, but the coarse pass found phase 16 closed on that lane (not a bit slip), and the fine pass measured both copies as 17 to 30 and 38 to 51. The tie went to the copy measured first, 38 to 51, and the check failed by 21 codes. Repeating the fine pass of each lane's copies with every lane at its winning code did not change the outcome and cost 460 to 670 clocks at tt and ss, so it was not kept.
 
 Phase 16 of that lane is marginal in the model. With the sweep's divider hold of 2 words it is open, with 24 or 40 words (the line running longer before the 16 words are checked) it is closed, and with 64 words it is open again, while every other lane's runs stay the same. Those sweeps were run by hand with RESET_WORDS changed and are not committed. Whether a marginal phase passes therefore depends on where the 16 checked words fall, so copies that differ by one code can swap order between the sweep and training. This miss is not mended.
+
+On c53e77e, with the sideband 2 or 3 clocks longer and the scan starts repaired, `make logic-seeds SEED_JOBS=2` passed all 12 runs, seed 102's train_ss included (lane 4 trained at phase 23, the centre of the sweep's run 16 to 30). Those clocks move the words that are checked at each phase, which is the likely reason that the marginal phase fell the other way, but no run separated it. The cause above is unchanged, and another seed or latency can show the same miss again.
