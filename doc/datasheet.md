@@ -225,18 +225,20 @@ The channel rows are from the channel bench of the sign-off run of be85dd6, and 
 
 ## Logic implementation
 
-The logic goes through the stock OpenROAD flow for ASAP7 (`make flow`, scripts/flow.py), read with the slang front end and timed with a 1 GHz clock on `clk` and on each `lane_ck1`. OpenSTA then times the routed design at the slow and the fast corner, one corner at a time, with a 5 % derate early and late. The figures below are from `make flow` on ead9ebb, whose logic did not yet hold the margin scan, so they are short of this tree's logic by the scan's row memory. The run took about 6,100 CPU seconds and 32 minutes, most of it in detailed routing, and the flow is not yet part of the sign-off.
+The logic goes through the stock OpenROAD flow for ASAP7 (`make flow`, scripts/flow.py), read with the slang front end and timed with a 1 GHz clock on `clk` and on each `lane_ck1`. OpenSTA then times the routed design at the slow and the fast corner, one corner at a time, with a 5 % derate early and late. The figures below are from the flow bench of the sign-off
+(`signoff sim signoff/farpel.toml flow --corner tt_0p70v_25c`) on 88dade7, which took 11,854 CPU seconds and 39 minutes on 8 threads, most of it in detailed routing.
 
 | figure | value |
 |---|---|
 | detailed routing violations | 0 |
-| worst setup slack, slow corner | 0.049 ns |
-| worst hold slack, slow corner | 0.054 ns |
-| worst setup slack, fast corner | 0.460 ns |
-| worst hold slack, fast corner | 0.022 ns |
-| die area | 11,870 µm² |
-| cells, of which registers | 40,317, 5,215 |
-| power at the fast corner (FF, 0.77 V, 25 °C), from the flow's final report | 21.7 mW |
+| worst setup slack, slow corner | 0.019 ns |
+| worst hold slack, slow corner | 0.052 ns |
+| worst setup slack, fast corner | 0.445 ns |
+| worst hold slack, fast corner | 0.018 ns |
+| unclocked register pins, unconstrained endpoints, clocks | 0, 0, 9 at both corners |
+| die area | 15,574 µm² |
+| cells, of which registers | 52,815, 6,706 |
+| power at the fast corner (FF, 0.77 V, 25 °C), from the flow's final report | 25.4 mW |
 
 ## Limitations
 
