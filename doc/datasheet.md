@@ -225,8 +225,7 @@ The channel rows are from the channel bench of the sign-off run of be85dd6, and 
 
 ## Logic implementation
 
-The logic goes through the stock OpenROAD flow for ASAP7 (`make flow`, scripts/flow.py), read with the slang front end and timed with a 1 GHz clock on `clk` and on each `lane_ck1`. OpenSTA then times the routed design at the slow and the fast corner, one corner at a time, with a 5 % derate early and late. The figures below are from the flow bench of the sign-off
-(`signoff sim signoff/farpel.toml flow --corner tt_0p70v_25c`) on 88dade7, which took 11,854 CPU seconds and 39 minutes on 8 threads, most of it in detailed routing.
+The logic goes through the stock OpenROAD flow for ASAP7 (`make flow`, scripts/flow.py), read with the slang front end and timed with a 1 GHz clock on `clk` and on each `lane_ck1`. OpenSTA then times the routed design at the slow and the fast corner, one corner at a time, with a 5 % derate early and late. The figures below are from the flow bench of the sign-off (`signoff sim signoff/farpel.toml flow --corner tt_0p70v_25c`) on 88dade7, which took 11,854 CPU seconds and 39 minutes on 8 threads, most of it in detailed routing.
 
 | figure | value |
 |---|---|
