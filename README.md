@@ -40,29 +40,35 @@ The lane bench measures the blocks, trains eight lanes with the logic on the mod
 runs the whole transistor lane with PRBS7 and the aggressor switching at lane 0's codes.
 The model bench measures the same blocks in its own folder, runs the same wake-up and then
 the margin scan. The figures below are those that the lane and model benches printed in the
-sign-off run of be85dd6 (`.ci/run` on a clean clone, described under CPU time below).
+sign-off run of 8790088 (`.ci/run` on a clean clone, described under CPU time below).
 
 | figure | source | tt_0p70v_25c | ss_0p665v_105c | ff_0p735v_0c | limit |
 |---|---|---|---|---|---|
 | lanes trained | model | 8 | 8 | 8 | 8 |
-| training time | model | 6.386 us | 5.638 us | 6.367 us | at most 10 us |
+| training time | model | 7.326 us | 6.781 us | 6.863 us | at most 10 us |
 | timing margin at 1e-12, an estimate with 1 mV rms noise and 1 ps rms jitter | model | 0.62 UI | 0.48 UI | 0.684 UI | at least 0.3 UI (stretch) |
-| lane 0 pulse-width / phase code | model | 15 / 41 | 15 / 10 | 23 / 35 | |
+| lane 0 pulse-width / phase code | model | 15 / 41 | 15 / 52 | 23 / 35 | |
 | lane 0 trims, even / odd | model | 31 / 31 | 31 / 31 | 31 / 31 | |
 | PRBS7 bits checked | schematic | 128 | 128 | 128 | at least 127 |
 | bit errors | schematic | 0 | 0 | 0 | 0 |
 | aggressor edges during the checked bits | schematic | 72 | 72 | 73 | at least 50 |
-| eye height at the comparator input | schematic | 564.46 mV | 381.75 mV | 652.04 mV | at least 50 mV at ss |
+| eye height at the comparator input | schematic | 564.46 mV | 382.82 mV | 652.04 mV | at least 50 mV at ss |
 | eye width at the comparator input | schematic | 0.773 UI | 0.785 UI | 0.928 UI | at least 0.5 UI at ss, 0.6 at tt (stretch) |
 | eye height, model on the same bits | model | 613.82 mV | 391.24 mV | 654.96 mV | |
 | eye width, model on the same bits | model | 0.809 UI | 0.701 UI | 0.869 UI | |
-| height error of the model | both | 8.74 % | 2.49 % | 0.45 % | at most 20 % |
+| height error of the model | both | 8.74 % | 2.20 % | 0.45 % | at most 20 % |
 | width error of the model | both | 4.63 % | 10.68 % | 6.41 % | at most 20 % |
-| energy per bit | schematic | 0.4083 pJ | 0.2968 pJ | 0.5851 pJ | at most 1.2 pJ at tt |
+| energy per bit | schematic | 0.4083 pJ | 0.3043 pJ | 0.5851 pJ | at most 1.2 pJ at tt |
 | complement skew Delta at the tx_driver input | schematic | 0.059 ps | 0.091 ps | 0.087 ps | |
 
-The transistor lane runs trapezoidal integration at a 1.5 ps maximum step, which lay within
-a quarter of every row's margin of gear and trapezoidal references at 0.25 ps
+The training time grew by about 0.5 to 1.1 us against the run of be85dd6, because the fine
+pass now measures the ends of every copy of the eye that training might pick (see
+Training on other link seeds below). The transistor lane runs trapezoidal integration at a
+1.5 ps maximum step, which lay within a quarter of every row's margin of gear and
+trapezoidal references at 0.25 ps. `make solver-lane` on ea8afb1 ran those references on
+the whole lane at ss and ff on the ngspice that CI runs, at the codes of the sign-off run
+of be85dd6, and the sign-off's figures lay within the quarters there too, the eye height
+at ss 6.65 mV below the gear reference against a quarter margin of 84.6 mV
 (doc/notes/bench-solver-and-run-length.md). Against gear at 1 ps in the sign-off run of
 a20981b, the eye heights moved by +2.08, +3.88 and -1.65 mV at tt, ss and ff, and the
 width at ff from 0.932 to 0.928 UI. The eye width is now the largest over the fold
@@ -93,20 +99,29 @@ training (doc/notes/logic-sweep-lane-seeds.md). The miss can come back on anothe
 
 ### Margin scan
 
-After its wake-up the model bench sets the PRBS hold, scans the even comparator of lane 1,
-whose offset the bench fixes at 8 trim steps, and holds the scan against the model's own
-eye of that comparator (farpel/scan.py). The datasheet gives the definition. From the
-model bench of the sign-off run of be85dd6 (model):
+After its wake-up the model bench sets the PRBS hold and scans the even and then the odd
+comparator of lane 1, whose offsets the bench fixes at 8 and -8 trim steps. It holds each
+scan against its own side of the model's eye, taken on the words that every lane sent
+during the scans, and judges the height on the signed offset of each row's band ends in
+codes against 5 codes (farpel/scan.py). The datasheet gives the definition. From the model
+bench of the sign-off run of 8790088 (model):
 
 | figure | tt_0p70v_25c | ss_0p665v_105c | ff_0p735v_0c | limit |
 |---|---|---|---|---|
-| trained phase and trim of the scanned comparator | 23 / 23 | 18 / 23 | 16 / 23 | |
-| run of phases at the trained trim | 12 to 34 | 12 to 25 | 3 to 30 | |
-| band-searched rows with an unclipped end, lower / upper flank | 3 / 2 | 4 / 5 | 1 / 2 | |
-| rows clipped at both ends | 2 | 2 | 2 | |
-| clocks the scan took | 3232 | 4296 | 2716 | |
-| width error against the model's eye | 0.0 % | 0.0 % | 2.9 % | at most 20 % |
-| height error against the model's eye | 6.55 % | 2.87 % | 10.46 % | at most 20 % |
+| trained phase, trims even / odd | 51, 23 / 38 | 18, 23 / 39 | 16, 23 / 38 | |
+| run of phases at the trained trims | 40 to 62 | 12 to 25 | 3 to 30 | |
+| compared band ends, even / odd | 8 / 8 | 13 / 14 | 5 / 4 | |
+| clocks of the scans, even / odd | 3200 / 3168 | 4296 / 4168 | 2716 / 2748 | |
+| band height, scan against model, even | 57.93 / 56.80 mV | 85.13 / 85.13 mV | 57.08 / 56.57 mV | |
+| band height, scan against model, odd | 56.55 / 54.80 mV | 87.23 / 87.52 mV | 43.73 / 41.93 mV | |
+| width error, worse comparator | 0.0 % | 0.0 % | 0.0 % | at most 20 % |
+| height error, even / odd | 2.18 / 2.86 % | 5.56 / 6.65 % | 5.17 / 2.72 % | |
+| height error, worse comparator | 2.86 % (odd) | 6.65 % (odd) | 5.17 % (even) | at most 20 % |
+
+tests/test_scan.py holds the comparison's known answers on the committed tables at the
+three corners: scans with every lower end at 0, every upper end at 63, the trim axis
+shifted by two codes and the axis reversed read 38 to 289 %, and correct scans with random
+sub-code end positions at most 7.1 % (doc/notes/scan-height-comparison.md).
 
 ### Offset over mismatch
 
@@ -122,8 +137,8 @@ at the comparator input. The threshold sigma of one fin is measured too: the ben
 seed 1's drawn devices as written, sweeps each against its matched twin at 100 nA a fin
 and divides each threshold shift by its standard draw over the root of its fins
 (doc/notes/offset-sigma-measured.md). The worst residuals and trims below are from the
-offset bench of the sign-off run of be85dd6, which gave the same figures as the runs of
-a20981b, aa368b7, 07f2975 and 5cdf55d, with no comparator flagged by the range test and no search
+offset bench of the sign-off run of 8790088, which gave the same figures as the runs of
+be85dd6, a20981b, aa368b7, 07f2975 and 5cdf55d, with no comparator flagged by the range test and no search
 saturated. The model's sigmas come
 from the short mismatch run of its own tables (`python -m farpel.mismatch`, 20 seeds at
 codes 31 and 32).
@@ -159,18 +174,18 @@ rx_term and rx_cmp, and runs at ss_0p665v_105c both the transistor lane at the c
 the logic trains on the model there and the 20 offset seeds. Its transistor lane runs
 trapezoidal integration at a 1.5 ps maximum step, as the lane bench's does
 (doc/notes/bench-solver-and-run-length.md).
-The figures are from the lane, offset and wire2x benches of the sign-off run of be85dd6
-(schematic).
+The figures are from the lane, offset and wire2x benches of the sign-off run of 8790088
+(schematic), whose training on the model put lane 0 at phase code 52 at ss.
 
 | figure at ss_0p665v_105c | single wire loads | doubled wire loads | limit |
 |---|---|---|---|
 | bit errors in 128 PRBS7 bits | 0 | 0 | 0 |
-| eye height at the comparator input | 381.75 mV | 379.48 mV | at least 50 mV (stretch for wire2x) |
+| eye height at the comparator input | 382.82 mV | 380.43 mV | at least 50 mV (stretch for wire2x) |
 | eye width at the comparator input | 0.785 UI | 0.785 UI | at least 0.5 UI (stretch for wire2x) |
 | worst offset residual after trim, 20 seeds | 10.943 mV | 11.956 mV | at most 12 mV (stretch for wire2x) |
 | final trims | 26 to 34 | 26 to 34 | |
 
-With trapezoidal integration for both, doubling the loads took 2.3 mV from the eye height
+With trapezoidal integration for both, doubling the loads took 2.4 mV from the eye height
 and left the width unchanged, so the eye margins hardly move (with gear at 1 ps for both,
 in the sign-off run of aa368b7, it took 2.2 mV). The offset margin does move: the worst residual grows by 1.0 mV and
 comes within 0.05 mV of the limit. In the earlier runs of 07f2975, whose figures were the
@@ -216,75 +231,82 @@ had run past its time-out there. The channel bench gives 14.26 dB of differentia
 8 GHz, -39.0 dB of far-end crosstalk and 0.39 % of peak between the transient pulse and
 the inverse FFT of the route's S21 (schematic).
 
-The logic bench (cocotb on Icarus, 32 cases against the model and stand-in lanes on the
+The logic bench (cocotb on Icarus, 39 cases against the model and stand-in lanes on the
 corner tables in tests/cases/tables) gives 0 failures, 0 listed misses and 0 unknown
-outputs after reset (the logic bench of the sign-off run of be85dd6, 614 CPU seconds,
-284 s on four workers, model). Every training case checks that the trained phase
-lies at the centre of its eye, a case reaches each cause code, six cases cover the
-other die's late release, its reset or lost sideband after done, and a stopped lane
-clock, and the margin_scan case scans a comparator after done and holds the scan against
-the model's own eye. The model's pad solve now takes one filter an iteration, which took
-train_tt from 61 to 48 CPU seconds (one run of each case). Its cases are listed in benches/logic/README.md. A case that misses and cannot be
-mended at once is listed in signoff/pending as `logic_case:NAME` with its reason, and the
-bench then counts it in `listed_misses` instead of `failures`.
+outputs after reset (the logic bench of the sign-off run of 8790088, 1,176 CPU seconds,
+732 s on four workers, model). Every training case checks that the trained phase lies at
+the centre of its eye, and widest_copy checks that training takes the wider of two copies
+one code apart. A case reaches each cause code, and six cases cover the other die's late
+release, its reset or lost sideband after done, and a stopped lane clock. The sideband runs
+34 or 35 clocks long at a fixed-seed phase to `clk`, and four cases cover the sideband at
+phases inside the metastable window, a lane clock jittered around a `clk` edge with drawn
+synchroniser outcomes, and lane clocks 1,000 ppm slow or fast, which end with cause 13. The
+margin_scan case scans both comparators of lane 1 after done and holds each scan against
+its own side of the model's eye, and two more cases start a scan before the held PRBS has
+reached the checkers and during a running scan. Its cases are listed in
+benches/logic/README.md. A case that misses and cannot be mended at once is listed in
+signoff/pending as `logic_case:NAME` with its reason, and the bench then counts it in
+`listed_misses` instead of `failures`.
 
 ### CPU time
 
 Every bench measures what it needs in its own run folder: no bench reads a table, an
 offset result or a clock measurement that another bench or an earlier run wrote. The CPU
-seconds below are those that each bench printed in the sign-off run of be85dd6 (`.ci/run`
-on a clean clone with an empty HOME, 8 cores), as tt / ss / ff. For the first 27 minutes an OpenROAD run of the logic's flow (4 threads) ran beside it, and from minute 29 on another one, so the machine was loaded beyond the sign-off's own jobs.
+seconds below are those that each bench printed in the sign-off run of 8790088 (`.ci/run`
+on a clean clone with an empty HOME, 8 cores, nothing else running), as tt / ss / ff.
 
 | bench | CPU seconds a corner | budget a corner |
 |---|---|---|
-| lane: tables, wake-up on the model and the transistor lane of 11 words | 1,170 / 1,149 / 1,213 | 1,700 |
-| of which the tables | 585 / 568 / 613 | |
-| of which the wake-up on the model | 26 / 28 / 26 | 70 |
-| of which the transistor lane, trapezoidal at 1.5 ps | 558 / 552 / 573 | 880 |
-| model: tables, wake-up and margin scan | 630 / 598 / 624 | 900 |
-| of which the wake-up and the margin scan | 36 / 35 / 38 | 100 |
-| offset, 20 seeds trimmed on transistors and the one-fin sigma | 423 / 481 / 454 | 550 |
-| pwm | 313 / 303 / 327 | |
-| sdelay, 64 codes | 480 / 472 / 495 | |
-| clock, data and calibration states | 156 / 141 / 157 | |
-| wire2x at ss: tables, wake-up, lane and 20 offset seeds with doubled wire loads | 1,544 (tables 564, lane 532 trapezoidal at 1.5 ps, offset seeds 428) | 2,200 |
-| logic, once (32 cases on four Icarus workers) | 614 | 950 |
+| flow, once, 8 threads | 9,804 (detailed routing 7,412), 3,225 s of wall time | 8,500 |
+| lane: tables, wake-up on the model and the transistor lane of 11 words | 1,387 / 1,362 / 1,423 | 1,700 |
+| of which the tables | 716 / 698 / 737 | |
+| of which the wake-up on the model | 27 / 23 / 32 | 70 |
+| of which the transistor lane, trapezoidal at 1.5 ps | 643 / 640 / 652 | 880 |
+| model: tables, wake-up and the scans of both comparators | 803 / 765 / 800 | 900 |
+| of which the wake-up and the scans | 64 / 68 / 60 | 100 |
+| offset, 20 seeds trimmed on transistors and the one-fin sigma | 525 / 603 / 551 | 550 |
+| pwm | 296 / 275 / 274 | |
+| sdelay, 64 codes | 517 / 500 / 502 | |
+| clock, data and calibration states | 129 / 115 / 133 | |
+| wire2x at ss: tables, wake-up, lane and 20 offset seeds with doubled wire loads | 1,922 (tables 706, lane 618 trapezoidal at 1.5 ps, offset seeds 574) | 2,200 |
+| logic, once (39 cases on four Icarus workers) | 1,176 | 950 |
 
-The pwm, sdelay and clock benches together took 949 / 915 / 979 CPU seconds a corner against a
-budget of 1,050 with the channel. Every bench was within its budget in this run.
-The same decks printed 28 to 40 % more CPU seconds in the sign-off run of a1635f1 an hour
-earlier (the lane bench at tt 1,636 against 1,170), so a bench's CPU seconds move by about
-a third from run to run on this machine, and no run separated why.
+The pwm, sdelay and clock benches together took 942 / 890 / 909 CPU seconds a corner against a
+budget of 1,050 with the channel. Three benches missed their budgets in this run: the flow
+by 1,304 CPU seconds, because the logic gained 4,409 cells with the eight-word retime
+buffers and the synchronisers (signoff/pending, flow_cpu), the logic bench by 226 with its
+seven new cases, and the offset bench at ss and ff by 53 and 1. The flow's own run on
+88dade7 beside the logic bench took 11,854 CPU seconds for the same design, so its figure
+moves by about a fifth with the load. The lane and model benches took 13 to 28 % more than
+in the run of be85dd6 on the same decks, as they did from run to run before.
 
-The specification check took 2,382 s of wall time for about 11,700 CPU seconds, and the
-four planted faults 764 s for about 4,240 (the model bench three times, the pwm bench
-three times and the logic bench twice). `.ci/run` took 53 minutes, against the 50 minutes
-of the CPU budget and the specification's 30 (signoff/pending, ci_time). The flow is not
-yet a bench of the sign-off, and its run of ead9ebb took about 6,100 CPU seconds
-(doc/notes/logic-flow.md).
+The specification check took 3,226 s of wall time and the five planted faults 977 s, and
+`.ci/run` took 70.8 minutes for about 29,600 CPU seconds (user time), against the 60
+minutes of the CPU budget and the specification's 30 (signoff/pending, ci_time). The flow
+started first, as the locked rows order it, and its 53.8 minutes of wall time ended the
+specification check, while every other bench had ended by minute 41.
 
 Every figure in this README comes from the ngspice on PATH, which CI runs.
 
-signoff takes the bench runs in the order of their first rows in the locked limits, eight
-at a time, so the wire2x bench, whose rows stand late, starts last and its transistor lane
-ends the specification check. In this run the wire2x bench started 26 minutes in and ended the check 13.5 minutes later.
+The sign-off run of 8790088 ended `SIGNOFF PASS farpel: 2 passed; not applicable: lock,
+logic, liberty, arcs, reference, rebuilt, goals`, exit 0. The clean clone had no locked
+limits beside it to compare, so the lock was not applicable there, and `signoff lock` in
+the working tree gave LOCK PASS on the same files. The specification check passed 43 of 43
+items, the flow's twelve rows among them. All five planted faults were caught:
+term_outputs_swapped (lanes_trained 0 at tt and ss), pwm_code_bits_swapped (one
+pulse-width reversal at every corner), phase_step_down (32 logic bench failures),
+scan_trim_reversed and scan_trim_reversed_odd (the margin_scan case missed on the even and
+on the odd height, 1 failure each). SIGNOFF PASS here covers the rows that the
+specification check holds, and signoff/pending still lists what it does not: the trim
+carry, the CI time, the flow's CPU and the term fault at ff.
 
-The sign-off run of be85dd6 ended `SIGNOFF OPEN farpel (not signed off): 2 passed; open:
-spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, exit 0. The
-specification check passed 31 of 37 items, and the 6 it failed are the flow rows of the
-pending list. All four planted faults were caught: term_outputs_swapped (lanes_trained 0
-at tt and ss), pwm_code_bits_swapped (one pulse-width reversal at every corner),
-phase_step_down (25 logic bench failures) and scan_trim_reversed (the margin_scan case
-missed on its height, 1 failure). At ff the model with rx_term's outputs swapped still
-trained 8 lanes, as it did in the sign-off run of a20981b, where every lane trained at
-pulse-width code 31 with 0 PRBS errors and 0.072 UI of timing margin. With those tables
-the model's eye of PRBS7 is closed at codes 15 and 23 and open at code 31 (96.8 mV and
-0.247 UI at ff, 29.1 mV and 0.104 UI at tt, `model.eye` over 254 bits), so at the longest
-complement the inverted lane still carries the data in part of the UI, and the logic trains
-there. The fault is therefore caught at tt and ss only (signoff/pending, term_fault_ff).
-The sign-off run of a1635f1 an hour earlier had failed this fault outright: the model bench
-stopped when its wake-up ended without done, so lanes_trained printed nothing
-(doc/notes/model-bench-scan-without-done.md).
+At ff the model with rx_term's outputs swapped still trained 8 lanes, as it did in the
+sign-off run of a20981b, where every lane trained at pulse-width code 31 with 0 PRBS errors
+and 0.072 UI of timing margin. With those tables the model's eye of PRBS7 is closed at
+codes 15 and 23 and open at code 31 (96.8 mV and 0.247 UI at ff, 29.1 mV and 0.104 UI at
+tt, `model.eye` over 254 bits), so at the longest complement the inverted lane still
+carries the data in part of the UI, and the logic trains there. The fault is therefore
+caught at tt and ss only (signoff/pending, term_fault_ff).
 
 ## Training
 

@@ -13,10 +13,10 @@ The analog blocks are transistor-level designs on the ASAP7 low-threshold FinFET
 | word interface | 16 bits a lane at 1 GHz | all | design | |
 | route loss at 8 GHz | 14.26 dB | tt_0p70v_25c | schematic | channel bench, sign-off run of be85dd6 |
 | far-end crosstalk at 8 GHz | -39.0 dB | tt_0p70v_25c | schematic | channel bench, sign-off run of be85dd6 |
-| energy per bit (TX, RX and an eighth of the clock path) | 0.4083 pJ | tt_0p70v_25c | schematic | lane bench, sign-off run of be85dd6 |
-| eye at the comparator input | 381.75 mV, 0.785 UI | ss_0p665v_105c | schematic | lane bench, sign-off run of be85dd6 |
-| training time, eight lanes | 5.638 to 6.386 us | all three | model | model bench, sign-off run of be85dd6 |
-| worst offset residual after trim, 20 mismatch seeds | 10.943 mV | ss_0p665v_105c | schematic | offset bench, sign-off run of be85dd6 |
+| energy per bit (TX, RX and an eighth of the clock path) | 0.4083 pJ | tt_0p70v_25c | schematic | lane bench, sign-off run of 8790088 |
+| eye at the comparator input | 382.82 mV, 0.785 UI | ss_0p665v_105c | schematic | lane bench, sign-off run of 8790088 |
+| training time, eight lanes | 6.781 to 7.326 us | all three | model | model bench, sign-off run of 8790088 |
+| worst offset residual after trim, 20 mismatch seeds | 10.943 mV | ss_0p665v_105c | schematic | offset bench, sign-off run of 8790088 |
 
 ## Operating conditions
 
@@ -167,26 +167,26 @@ The model bench prints, for each scan row, the worse of the two comparators as s
 
 ## Performance
 
-Every figure names its corner, its source and the run that made it. The sign-off run of be85dd6 is `.ci/run` on a clean clone of that commit, which runs every bench of `signoff run signoff/farpel.toml` at the three corners.
+Every figure names its corner, its source and the run that made it. The sign-off runs of be85dd6 and 8790088 are `.ci/run` on a clean clone of that commit, which runs every bench of `signoff run signoff/farpel.toml` at the three corners.
 
 ### Transistor lane and model
 
 | figure | source | tt_0p70v_25c | ss_0p665v_105c | ff_0p735v_0c | limit |
 |---|---|---|---|---|---|
 | lanes trained | model | 8 | 8 | 8 | 8 |
-| training time | model | 6.386 us | 5.638 us | 6.367 us | at most 10 us |
+| training time | model | 7.326 us | 6.781 us | 6.863 us | at most 10 us |
 | timing margin at 1e-12, an estimate | model | 0.62 UI | 0.48 UI | 0.684 UI | at least 0.3 UI (stretch) |
 | PRBS7 bits checked | schematic | 128 | 128 | 128 | at least 127 |
 | bit errors | schematic | 0 | 0 | 0 | 0 |
-| eye height at the comparator input | schematic | 564.46 mV | 381.75 mV | 652.04 mV | at least 50 mV at ss |
+| eye height at the comparator input | schematic | 564.46 mV | 382.82 mV | 652.04 mV | at least 50 mV at ss |
 | eye width at the comparator input | schematic | 0.773 UI | 0.785 UI | 0.928 UI | at least 0.5 UI at ss |
-| height error of the model | model against schematic | 8.74 % | 2.49 % | 0.45 % | at most 20 % |
+| height error of the model | model against schematic | 8.74 % | 2.20 % | 0.45 % | at most 20 % |
 | width error of the model | model against schematic | 4.63 % | 10.68 % | 6.41 % | at most 20 % |
-| energy per bit | schematic | 0.4083 pJ | 0.2968 pJ | 0.5851 pJ | at most 1.2 pJ at tt |
-| margin scan width error | model | 0.0 % | 0.0 % | 2.9 % | at most 20 % |
-| margin scan height error | model | 6.55 % | 2.87 % | 10.46 % | at most 20 % |
+| energy per bit | schematic | 0.4083 pJ | 0.3043 pJ | 0.5851 pJ | at most 1.2 pJ at tt |
+| margin scan width error, worse comparator | model | 0.0 % | 0.0 % | 0.0 % | at most 20 % |
+| margin scan height error, worse comparator | model | 2.86 % (odd) | 6.65 % (odd) | 5.17 % (even) | at most 20 % |
 
-All figures in this table are from the lane and model benches of the sign-off run of be85dd6.
+All figures in this table are from the lane and model benches of the sign-off run of 8790088.
 
 ![Eyes at the three corners](img/eyes.png)
 
@@ -205,7 +205,7 @@ The bathtub below is a model estimate for lane 0 at its trained pulse-width code
 | worst residual after trim | schematic | 9.019 mV | 10.943 mV | 7.995 mV | at most 12 mV |
 | trim step, matched | schematic | 2.32 mV | 3.62 mV | 1.54 mV | |
 
-From the offset bench of the sign-off run of be85dd6, and the trim step from the committed corner tables. The worst residual comes from the trim DAC's carry from code 31 to 32, whose sigma under mismatch is about two trim steps.
+From the offset bench of the sign-off run of 8790088, which gave the same figures as that of be85dd6, and the trim step from the committed corner tables. The worst residual comes from the trim DAC's carry from code 31 to 32, whose sigma under mismatch is about two trim steps.
 
 ### Channel and blocks
 
@@ -225,7 +225,7 @@ The channel rows are from the channel bench of the sign-off run of be85dd6, and 
 
 ## Logic implementation
 
-The logic goes through the stock OpenROAD flow for ASAP7 (`make flow`, scripts/flow.py), read with the slang front end and timed with a 1 GHz clock on `clk` and on each `lane_ck1`. OpenSTA then times the routed design at the slow and the fast corner, one corner at a time, with a 5 % derate early and late. The figures below are from the flow bench of the sign-off (`signoff sim signoff/farpel.toml flow --corner tt_0p70v_25c`) on 88dade7, which took 11,854 CPU seconds and 39 minutes on 8 threads, most of it in detailed routing.
+The logic goes through the stock OpenROAD flow for ASAP7 (`make flow`, scripts/flow.py), read with the slang front end and timed with a 1 GHz clock on `clk` and on each `lane_ck1`. OpenSTA then times the routed design at the slow and the fast corner, one corner at a time, with a 5 % derate early and late. The figures below are from the flow bench of the sign-off (`signoff sim signoff/farpel.toml flow --corner tt_0p70v_25c`) on 88dade7, which took 11,854 CPU seconds and 39 minutes on 8 threads, most of it in detailed routing. The flow bench of the sign-off run of 8790088 gave the same figures.
 
 | figure | value |
 |---|---|

@@ -283,6 +283,10 @@ The detailed router's first two iterations took 3,585 and 3,098 CPU seconds and 
 more words of every retime buffer and the synchronisers, and the run took 3,758 CPU
 seconds more, so the budget of 8,500 is not met (signoff/pending, flow_cpu).
 
+The flow bench of the sign-off run of 8790088, beside every other bench of `.ci/run`, gave
+the same slack, counts, area, cells and power, and took 9,804 CPU seconds (7,412 in
+detailed routing) and 3,225 s of wall time. Both runs are over the budget.
+
 ### Lower density
 
 A copy with CORE_UTILIZATION 30 and PLACE_DENSITY 0.40 (against 40 and 0.50) was run
