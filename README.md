@@ -300,6 +300,13 @@ on the odd height, 1 failure each). SIGNOFF PASS here covers the rows that the
 specification check holds, and signoff/pending still lists what it does not: the trim
 carry, the CI time, the flow's CPU and the term fault at ff.
 
+`signoff run signoff/farpel.toml --release` ran once on a clean clone of 8790088 beside the
+locked limits, with nothing else on the machine, and ended `SIGNOFF PASS farpel: 3
+passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` after 68.5
+minutes: the lock 2 of 2, the specification 43 of 43 in 3,042 s and the faults 5 of 5 in
+1,068 s. The release bars of signoff cover its own items only, so the rows of
+signoff/pending above stand beside that verdict as open.
+
 At ff the model with rx_term's outputs swapped still trained 8 lanes, as it did in the
 sign-off run of a20981b, where every lane trained at pulse-width code 31 with 0 PRBS errors
 and 0.072 UI of timing margin. With those tables the model's eye of PRBS7 is closed at
