@@ -293,18 +293,11 @@ SIGNOFF_LANE = {
                      "energy_pj_per_bit": 0.5851, "model_eye_height_mv": 654.96, "model_eye_width_ui": 0.869,
                      "cpu_seconds": 573},
 }
-# the lane bench's rows from signoff/farpel.limits.toml: figure, limit kind, limit, corners (None: every corner)
+# the lane bench's rows from signoff/farpel.limits.toml: the cut lane's rows and the whole lane's counts
 WHOLE_LANE_ROWS = (
-    ("bits_checked", "min", 127, None),
-    ("bit_errors", "max", 0, None),
-    ("aggressor_edges", "min", 50, None),
-    ("eye_height_mv", "min", 50, ("ss_0p665v_105c",)),
-    ("eye_width_ui", "min", 0.5, ("ss_0p665v_105c",)),
-    ("eye_width_ui", "min", 0.6, ("tt_0p70v_25c",)),
-    ("energy_pj_per_bit", "max", 1.2, ("tt_0p70v_25c",)),
-    ("model_height_error_pct", "max", 20, None),
-    ("model_width_error_pct", "max", 20, None),
-)
+    ("bits_checked", "min", 127, CORNERS),
+    ("aggressor_edges", "min", 50, CORNERS),
+) + LANE_ROWS
 
 
 def whole_lane_run(folder, table):
@@ -354,7 +347,7 @@ def lane_signoff(top):
         print("|---|---|---|---|---|---|---|---|---|---|")
         good = len(runs) == len(REFERENCES)
         for figure, kind, limit, binding in WHOLE_LANE_ROWS:
-            if binding is not None and corner not in binding:
+            if corner not in binding:
                 continue
             values = [runs.get(setting, {}).get(figure) for setting in REFERENCES] + [signoff[figure]]
             cells = [f"{value:g}" if value is not None else "none" for value in values]

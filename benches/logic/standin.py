@@ -53,13 +53,17 @@ class EyeLane:
             return self.random.getrandbits(1)
         return int(margin > 0)
 
-    def clock(self, tx_word, pw_code, tx_oe, phase_code, trim_even, trim_odd, cal, term_en, rx_rst, ck_oe=True):
+    def record(self, tx_word, tx_oe, cal):
+        """Append one transmitted word to the stream, None for bits sent with the driver off."""
         live = tx_oe and not cal
         self.bits.extend((tx_word >> index) & 1 if live else None for index in range(WORD))
         self.words += 1
         if len(self.bits) > 64 * WORD:
             del self.bits[:32 * WORD]
             self.dropped += 32 * WORD
+
+    def clock(self, tx_word, pw_code, tx_oe, phase_code, trim_even, trim_odd, cal, term_en, rx_rst, ck_oe=True):
+        self.record(tx_word, tx_oe, cal)
         if rx_rst or not ck_oe or self.stalled:
             return []
 
@@ -108,12 +112,7 @@ class DriftLane(EyeLane):
         self.edges = 0
 
     def clock(self, tx_word, pw_code, tx_oe, phase_code, trim_even, trim_odd, cal, term_en, rx_rst, ck_oe=True):
-        live = tx_oe and not cal
-        self.bits.extend((tx_word >> index) & 1 if live else None for index in range(WORD))
-        self.words += 1
-        if len(self.bits) > 64 * WORD:
-            del self.bits[:32 * WORD]
-            self.dropped += 32 * WORD
+        self.record(tx_word, tx_oe, cal)
         if rx_rst or not ck_oe or self.stalled:
             self.next_edge_s = None
             return []
