@@ -426,5 +426,6 @@ carries the fix is built in this tree and which test or run covers it.
      - An eight-word buffer centred at 4 that alarms at a distance of 1 or less or 7 or
        more with cause 13, armed only after centring.
      - Built (doc/notes/logic-retime-slip.md). Logic bench cases retime_jitter (10,000
-       clocks with 9,517 drawn synchroniser outcomes, no alarm), retime_slow_lanes and
-       retime_fast_lanes (cause 13 after 2,862 and 2,044 words, no wrong word).
+       clocks with 9,507 drawn synchroniser outcomes and distances of 4 and 5, no alarm),
+       retime_slow_lanes and retime_fast_lanes (cause 13 after 2,027 and 2,208 words, no
+       wrong word), in the sign-off run of 8790088.

@@ -29,7 +29,7 @@ The analog blocks are transistor-level designs on the ASAP7 low-threshold FinFET
 | forwarded clock | | 8.0 | | GHz (half rate) |
 | route | 14 dB at 8 GHz, RC-like, 150 fF of pad and ESD at each end | | | |
 
-Both dies must take their word clocks from one reference, so that the two `clk` are locked in frequency. Their phases may differ by any amount. The retime buffers hold a lane whose word clock drifts from `clk` by up to two words from the centring at the end of training. Beyond that the logic ends the link with cause 13, which a lane running 1,000 ppm off `clk` reaches 2,000 to 3,000 words after the centring. The logic bench on stand-in lanes gave 2,862 words for slow lanes and 2,044 for fast ones (`.venv/bin/python -m farpel.logic_bench --jobs 2 --dir build/logic` at commit 799a911).
+Both dies must take their word clocks from one reference, so that the two `clk` are locked in frequency. Their phases may differ by any amount. The retime buffers hold a lane whose word clock drifts from `clk` by up to two words from the centring at the end of training. Beyond that the logic ends the link with cause 13, which a lane running 1,000 ppm off `clk` reaches 2,000 to 3,000 words after the centring. The logic bench on stand-in lanes gave 2,027 words for slow lanes and 2,208 for fast ones (cases retime_slow_lanes and retime_fast_lanes in the logic bench of the sign-off run of 8790088, model and stand-ins).
 
 Every figure is given at the three corners of the sign-off: tt_0p70v_25c (typical models, 0.70 V, 25 °C), ss_0p665v_105c (slow models, 0.665 V, 105 °C) and ff_0p735v_0c (fast models, 0.735 V, 0 °C).
 

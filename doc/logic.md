@@ -157,7 +157,7 @@ Each lane writes its interleaved words into an eight-entry buffer on its own `la
 
 The distance of a lane is the synchronised write pointer less the read pointer of two clocks before, because the synchroniser makes the write pointer two clocks old. It is the age in words of the entry that the next read takes, or one less when the synchroniser kept the old pointer. Centring sets the read pointer for a distance of RETIME_CENTRE (4) on the next clock. An entry two to seven words old stays unchanged for at least one word on either side of the read, whatever the phase of `lane_ck1`, so the data words need no synchroniser of their own. At a distance of 4 a lane can lead or lag its centred phase by two words before a read is at risk, which covers the drift of up to 1.5 UI as the phase code moves and the one-count wobble of a synchroniser whose clocks have edges close together.
 
-The pointers are centred after the dividers start and again after training. Until the last centring the distances are not watched, because training's sweep of the phase code moves them. From then on a distance of 1 or less, or 7 or more, on a clock on which the lane's pointer moved ends the wake-up with cause 13. A lane whose word clock runs 1,000 ppm off `clk` reaches it 2,000 to 3,000 words after the centring, before any word is read twice or skipped. The logic bench on stand-in lanes gave 2,862 words for slow lanes and 2,044 for fast ones (cases retime_slow_lanes and retime_fast_lanes, `.venv/bin/python -m farpel.logic_bench --jobs 2 --dir build/logic` at commit 799a911). A lane whose clock stops is reported as stopped (cause 12) instead, because its pointer no longer moves. The sequencer also takes each move of the synchronised write pointer as the sign that the lane's clock runs (see Losing the other die above).
+The pointers are centred after the dividers start and again after training. Until the last centring the distances are not watched, because training's sweep of the phase code moves them. From then on a distance of 1 or less, or 7 or more, on a clock on which the lane's pointer moved ends the wake-up with cause 13. A lane whose word clock runs 1,000 ppm off `clk` reaches it 2,000 to 3,000 words after the centring, before any word is read twice or skipped. The logic bench on stand-in lanes gave 2,027 words for slow lanes and 2,208 for fast ones (cases retime_slow_lanes and retime_fast_lanes in the logic bench of the sign-off run of 8790088, model and stand-ins). A lane whose clock stops is reported as stopped (cause 12) instead, because its pointer no longer moves. The sequencer also takes each move of the synchronised write pointer as the sign that the lane's clock runs (see Losing the other die above).
 
 The write side takes the same reset as the rest of the logic, without synchronisation to `lane_ck1`. This is harmless because `rx_rst` stops the dividers in reset and the read pointer is centred after they start.
 
