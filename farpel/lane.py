@@ -4,6 +4,8 @@ import argparse
 import os
 import random
 import re
+import shutil
+import subprocess
 import sys
 import time as clock
 import tomllib
@@ -368,6 +370,8 @@ def first_checked_word(edges, settings):
 def compare_words(data, sent, vdd, settings):
     """Received bits against those sent, in whichever comparator order matches best.
 
+    This places the checked bits on the line and names the order that the comparators' own
+    decisions follow. It gates nothing, because the logic takes one order only (check_words).
     Returns the word clock edges and (start, errors, checked, order). A PRBS repeats, so
     start is the first of the equally good alignments; measure picks the one the timing gives.
     """
@@ -380,6 +384,79 @@ def compare_words(data, sent, vdd, settings):
         if best is None or errors < best[1]:
             best = (start, errors, checked, order)
     return edges, best
+
+
+WORD_CHECK = ROOT / "benches" / "lane" / "word_check.sv"
+WORD_CHECK_RTL = ("farpel_pkg.sv", "retime.sv", "prbs_chk.sv")
+
+
+def logic_words(even, odd, first_checked, workdir):
+    """The demultiplexer words as the logic takes them, through retime and the PRBS7 checker.
+
+    even and odd hold eight bits a row, bit k in column k, for every word clock edge. Icarus
+    runs rtl/retime.sv and rtl/prbs_chk.sv on them. Returns the checked words that retime
+    delivered, one row of 16 bits a word with bit 0 first, and the bit errors that prbs_chk
+    counted over them.
+    """
+    even = np.asarray(even, dtype=np.uint8)
+    odd = np.asarray(odd, dtype=np.uint8)
+    if even.shape != odd.shape or even.ndim != 2 or even.shape[1] != 8:
+        raise sim.SimError("the even and odd words must be rows of eight bits of one shape")
+    words = even.shape[0]
+    if not 1 <= first_checked < words:
+        raise sim.SimError(f"{words} words leave none to check from word {first_checked}")
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise sim.SimError(f"{tool} is not on PATH")
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+
+    # pairs as odd word in the high byte, even word in the low byte
+    weights = 1 << np.arange(8)
+    lines = [f"{int(o @ weights) << 8 | int(e @ weights):04x}" for e, o in zip(even, odd)]
+    (workdir / "pairs.hex").write_text("\n".join(lines) + "\n")
+
+    # compile and run
+    sources = [str(ROOT / "rtl" / name) for name in WORD_CHECK_RTL] + [str(WORD_CHECK)]
+    build = subprocess.run(["iverilog", "-g2012", "-o", "word_check.vvp", *sources],
+                           cwd=workdir, capture_output=True, text=True)
+    if build.returncode != 0:
+        raise sim.SimError(f"Icarus could not build the word check: {build.stderr.strip()}")
+    run = subprocess.run(["vvp", "-n", "word_check.vvp", f"+words={words}", f"+first_checked={first_checked}"],
+                         cwd=workdir, capture_output=True, text=True)
+    (workdir / "word_check.log").write_text(run.stdout + run.stderr)
+    failed = [line for line in run.stdout.splitlines() if line.startswith("error:")]
+    if run.returncode != 0 or failed:
+        raise sim.SimError(f"the word check failed: {' '.join(failed) or run.stderr.strip()}")
+
+    # words in the order retime read them
+    read = []
+    total = None
+    for line in run.stdout.splitlines():
+        if match := re.fullmatch(r"word (\d+) ([0-9a-fA-F]{4})", line.strip()):
+            read.append((int(match.group(1)), int(match.group(2), 16)))
+        elif match := re.fullmatch(r"checked (\d+) words, (\d+) bit errors", line.strip()):
+            total = (int(match.group(1)), int(match.group(2)))
+        elif "$finish called" not in line:
+            raise sim.SimError(f"the word check printed a line that it does not know: {line.strip()!r}")
+    if total is None or total[0] != words - first_checked:
+        raise sim.SimError("the word check gave no count of the checked words")
+    checked = [(index, value) for index, value in read if index >= first_checked]
+    if [index for index, _ in checked] != list(range(first_checked, words)):
+        raise sim.SimError("retime did not deliver each checked word once and in order")
+    delivered = np.array([[(value >> bit) & 1 for bit in range(16)] for _, value in checked], dtype=np.uint8)
+    return delivered, total[1]
+
+
+def check_words(even, odd, sent, first_checked, workdir):
+    """Bits of the checked words in the logic's order against those sent.
+
+    Returns (start, errors, checked, checker_errors): the run of sent bits that the delivered
+    words match best, the bits that differ from it, and the errors that prbs_chk counted.
+    """
+    delivered, checker_errors = logic_words(even, odd, first_checked, workdir)
+    start, errors, checked = bitcheck.align(sent, delivered.reshape(-1), 0)
+    return start, errors, checked, checker_errors
 
 
 def repeats(sent, start, count):
@@ -491,17 +568,27 @@ def energy_figures(data, vdd, start, stop, bits):
     }
 
 
-def measure(data, stimulus, sent, vdd, codes, settings, aggressor_bits):
+def measure(data, stimulus, sent, vdd, codes, settings, aggressor_bits, workdir):
     time = data["time"]
     figures = {}
 
-    # compare the last words received
-    edges, (start, errors, checked, order) = compare_words(data, sent, vdd, settings)
+    # compare the last words received, as the logic takes them
+    edges, even, odd = received_words(data, vdd, settings["sample_delay"])
+    first_word = first_checked_word(edges, settings)
+    logic_start, errors, checked, checker_errors = check_words(even, odd, sent, first_word, workdir / "words")
     figures["bits_checked"] = checked
     figures["bit_errors"] = errors
+    figures["checker_bits"] = checked
+    figures["checker_errors"] = checker_errors
+
+    # the comparators' own order, a diagnosis only
+    _, (start, order_errors, _, order) = compare_words(data, sent, vdd, settings)
+    note(f"in the logic's order {errors} of {checked} bits differ from those sent and prbs_chk counts "
+         f"{checker_errors}; the comparators' decisions match best {order.replace('_', ' ')} "
+         f"with {order_errors} (diagnosis, gates nothing)")
 
     # whole checked words at the word clock
-    span_start, span_stop, span_words = checked_span(edges, first_checked_word(edges, settings))
+    span_start, span_stop, span_words = checked_span(edges, first_word)
 
     # launch of the victim bits at the driver input
     out = data["v(xlane.xtx.mp)"] - data["v(xlane.xtx.mn)"]
@@ -529,7 +616,7 @@ def measure(data, stimulus, sent, vdd, codes, settings, aggressor_bits):
     settling = settings["settling_words"] * 16
     if start < settling:
         raise sim.SimError(f"only {start} bits were sent ahead of the checked bits, fewer than {settling}")
-    note(f"{checked} bits checked, {errors} errors, {order}, sent bit {start} first")
+    note(f"{checked} bits checked, {errors} errors, sent bit {start} first")
 
     # aggressor edges during the checked bits
     agg = data["v(agg_txp)"] - data["v(agg_txn)"]
@@ -560,7 +647,8 @@ def measure(data, stimulus, sent, vdd, codes, settings, aggressor_bits):
         "checked": checked,
         "aggressor_bits": [int(bit) for bit in aggressor_bits],
         "aggressor_delay_s": aggressor_zero - victim_zero,
-        "order": order,
+        "comparator_order": order,
+        "logic_start": logic_start,
         "eye_start_s": where,
         "victim_bit0_s": victim_zero,
         "aggressor_bit0_s": aggressor_zero,
@@ -615,7 +703,7 @@ def run_lane(corner, workdir, codes, random_start=None, settings=None, keep_raw=
     log, cpu = sim.run(deck, workdir, raw="lane.raw")
     note(f"ngspice done after {cpu:.0f} CPU seconds, measuring")
     data = sim.read_raw(workdir / "lane.raw")
-    figures, detail = measure(data, stimulus, sent, vdd, codes, settings, aggressor_bits)
+    figures, detail = measure(data, stimulus, sent, vdd, codes, settings, aggressor_bits, workdir)
     figures["cpu_seconds"] = round(cpu + clock.process_time() - started, 1)
     if not keep_raw:
         (workdir / "lane.raw").unlink()

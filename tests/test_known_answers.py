@@ -226,6 +226,75 @@ def test_compare_words_refuses_a_garbled_record(fault):
         lane.compare_words(data, sent, VDD, lane.SETTINGS)
 
 
+# the logic's receive path on recorded words
+
+def logic_pairs(stream, first="even"):
+    """Even and odd demultiplexer words that carry stream, with the named comparator's bit first in each pair."""
+    pairs = np.asarray(stream).reshape(-1, 8, 2)
+    leading, trailing = pairs[:, :, 0], pairs[:, :, 1]
+    return (leading, trailing) if first == "even" else (trailing, leading)
+
+
+def test_check_words_counts_flipped_bits(tmp_path):
+    print("flipped bits at 60 and 150, checked from bit 48, and one at 44 whose successors are checked")
+    sent = sent_stream()
+    received = sent[37 : 37 + WORDS * 16].copy()
+    for index in (44, 60, 150):
+        received[index] ^= 1
+    even, odd = logic_pairs(received)
+    start, errors, checked, checker_errors = lane.check_words(even, odd, sent, 3, tmp_path)
+    assert (start, errors, checked) == (37 + 48, 2, 128)
+
+    # the checker misses each flipped bit and the two it predicts, 50 and 51 among them
+    assert checker_errors == 8
+
+
+def test_check_words_in_the_other_order(tmp_path):
+    print("a clean stream with every pair the other way round")
+    sent = sent_stream()
+    even, odd = logic_pairs(sent[37 : 37 + WORDS * 16], first="odd")
+    _, errors, checked, checker_errors = lane.check_words(even, odd, sent, 3, tmp_path)
+
+    # 29 of the 64 checked pairs hold unequal bits, so no alignment comes near
+    assert checked == 128
+    assert errors >= 20 and checker_errors >= 40
+
+
+@pytest.mark.parametrize("fault", ["unequal shapes", "seven bits", "nothing checked", "first word checked"])
+def test_check_words_refuses_bad_words(tmp_path, fault):
+    print(f"word check with {fault}")
+    sent = sent_stream()
+    even, odd = logic_pairs(sent[:WORDS * 16])
+    first = 3
+    if fault == "unequal shapes":
+        odd = odd[:-1]
+    elif fault == "seven bits":
+        even, odd = even[:, :7], odd[:, :7]
+    elif fault == "nothing checked":
+        first = WORDS
+    elif fault == "first word checked":
+        first = 0
+    with pytest.raises(sim.SimError):
+        lane.check_words(even, odd, sent, first, tmp_path)
+
+
+@pytest.mark.parametrize("fault", ["no vvp", "no harness", "unknown line"])
+def test_check_words_fails_when_it_cannot_run(tmp_path, monkeypatch, fault):
+    print(f"word check with {fault}")
+    sent = sent_stream()
+    even, odd = logic_pairs(sent[:WORDS * 16])
+    if fault == "no vvp":
+        monkeypatch.setattr(lane.shutil, "which", lambda tool: None if tool == "vvp" else "/usr/bin/" + tool)
+    elif fault == "no harness":
+        monkeypatch.setattr(lane, "WORD_CHECK", tmp_path / "missing.sv")
+    else:
+        harness = tmp_path / "word_check.sv"
+        harness.write_text(lane.WORD_CHECK.read_text().replace('$display("word ', '$display("read '))
+        monkeypatch.setattr(lane, "WORD_CHECK", harness)
+    with pytest.raises(sim.SimError):
+        lane.check_words(even, odd, sent, 3, tmp_path / "run")
+
+
 def test_received_words_refuse_a_non_finite_output():
     print("received words with a non-finite comparator word output")
     sent = sent_stream()
