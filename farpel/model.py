@@ -709,7 +709,8 @@ class Link:
         self.reset_clocked = [False] * lanes
         self.clocked = True
         self.restart_draw = np.random.default_rng([seed, 3])
-        self.decisions = [np.zeros((2, 0), dtype=int) for _ in range(lanes)]
+        # one odd decision ahead of the first edge, which the first word's odd bit 0 takes
+        self.decisions = [np.zeros((2, 1), dtype=int) for _ in range(lanes)]
         self.last = [[0, 0] for _ in range(lanes)]
         self.phases = {}
         self.pad_state = None
@@ -882,7 +883,7 @@ class Link:
             self.last[number] = [int(local[0, -1]), int(local[1, -1])]
             held = self.decisions[number].shape[1]
             history = np.concatenate([self.decisions[number], local], axis=1)
-            self.decisions[number] = history[:, -8:]
+            self.decisions[number] = history[:, -9:]
             if rx_rst:
                 self.counter[number] = None
                 self.start_state[number] = lane.divider_state
@@ -894,14 +895,15 @@ class Link:
                 self.counter[number] = self.start_state[number]
             counts = self.counter[number] + np.arange(count)
             for position in np.nonzero(counts % 8 == 0)[0]:
-                # the word holds the eight decisions ahead of this edge
+                # the word holds the eight even decisions ahead of this edge, and the odd decision
+                # ahead of each, one UI earlier, as the odd rx_demux8 pairs them
                 end = held + position
-                if end >= 8:
+                if end >= 9:
                     # report each edge one word late, so that it always lies ahead of this call
                     when = times[number, 0, position] + self.pipeline_words * WORD
                     events[number].append((float(when - start),
                                            int(history[0, end - 8:end] @ BIT_WEIGHTS),
-                                           int(history[1, end - 8:end] @ BIT_WEIGHTS)))
+                                           int(history[1, end - 9:end - 1] @ BIT_WEIGHTS)))
             self.counter[number] += count
         self.word += 1
         self.trim_history()

@@ -292,11 +292,11 @@ def word_bits(words, width=16):
 
 
 def pair_bits(pairs):
-    """Interleave even and odd demultiplexer words, the even sample first."""
+    """Interleave even and odd demultiplexer words as retime does, the odd sample first."""
     bits = []
     for even, odd in pairs:
         for bit in range(8):
-            bits += [(int(even) >> bit) & 1, (int(odd) >> bit) & 1]
+            bits += [(int(odd) >> bit) & 1, (int(even) >> bit) & 1]
     return bits
 
 

@@ -36,11 +36,12 @@ module offset_cal
   logic [5:0] kept [COMPARATORS];
 
   // Count this word's decisions of each comparator
+  // Comparator 2l is lane l's even one, whose samples sit at the odd bits of the retimed word.
   for (genvar c = 0; c < COMPARATORS; c++) begin : comparator
     logic [7:0] samples;
 
     for (genvar k = 0; k < 8; k++) begin : pick
-      assign samples[k] = words[16 * (c / 2) + 2 * k + c % 2];
+      assign samples[k] = words[16 * (c / 2) + 2 * k + 1 - c % 2];
     end
 
     assign decisions[c] = 4'($countones(samples));

@@ -30,11 +30,12 @@ module retime
     return count ^ (count >> 1);
   endfunction
 
-  // Interleave with the odd sample one UI after the even one
+  // Interleave with the odd sample first
+  // The odd rx_demux8 holds, as its bit k, the sample taken one UI before even bit k.
   always_comb begin
     for (int k = 0; k < 8; k++) begin
-      interleaved[2 * k] = even[k];
-      interleaved[2 * k + 1] = odd[k];
+      interleaved[2 * k] = odd[k];
+      interleaved[2 * k + 1] = even[k];
     end
   end
 

@@ -228,7 +228,7 @@ def test_compare_words_refuses_a_garbled_record(fault):
 
 # the logic's receive path on recorded words
 
-def logic_pairs(stream, first="even"):
+def logic_pairs(stream, first="odd"):
     """Even and odd demultiplexer words that carry stream, with the named comparator's bit first in each pair."""
     pairs = np.asarray(stream).reshape(-1, 8, 2)
     leading, trailing = pairs[:, :, 0], pairs[:, :, 1]
@@ -252,7 +252,7 @@ def test_check_words_counts_flipped_bits(tmp_path):
 def test_check_words_in_the_other_order(tmp_path):
     print("a clean stream with every pair the other way round")
     sent = sent_stream()
-    even, odd = logic_pairs(sent[37 : 37 + WORDS * 16], first="odd")
+    even, odd = logic_pairs(sent[37 : 37 + WORDS * 16], first="even")
     _, errors, checked, checker_errors = lane.check_words(even, odd, sent, 3, tmp_path)
 
     # 29 of the 64 checked pairs hold unequal bits, so no alignment comes near

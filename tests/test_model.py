@@ -212,11 +212,12 @@ def run_link(tables, words, pw_code=20, phase=None, lane_params=None):
     return received
 
 
-def interleaved(pairs):
+def interleaved(pairs, odd_first=True):
     stream = []
     for even, odd in pairs:
         for bit in range(8):
-            stream += [(even >> bit) & 1, (odd >> bit) & 1]
+            pair = [(odd >> bit) & 1, (even >> bit) & 1]
+            stream += pair if odd_first else pair[::-1]
     return np.array(stream)
 
 
@@ -226,14 +227,17 @@ def test_comparator_picks_the_right_bits():
     sent = prbs.prbs(7, 16 * 40)
     words = [int(sum(int(bit) << place for place, bit in enumerate(chunk))) for chunk in prbs.words(sent)]
     received = run_link(tables, words)
-    stream = interleaved(received[0][4:])
-    assert stream.size > 300
-    # the received stream is the sent one with a fixed delay, in one of the two comparator orders
-    best = min(
-        int(np.count_nonzero(stream[: 254] != sent[shift : shift + 254]))
-        for shift in range(0, 160)
-    )
-    assert best == 0
+    # the stream with the odd sample first in each pair, as retime takes it, is the sent one delayed
+    misses = {}
+    for odd_first in (True, False):
+        stream = interleaved(received[0][4:], odd_first)
+        assert stream.size > 300
+        misses[odd_first] = min(
+            int(np.count_nonzero(stream[: 254] != sent[shift : shift + 254]))
+            for shift in range(0, 160)
+        )
+    assert misses[True] == 0
+    assert misses[False] > 50
 
 
 def test_one_event_a_word_per_lane_and_none_in_reset():

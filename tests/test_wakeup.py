@@ -67,15 +67,16 @@ def received_pairs(sent_words, lag):
     pairs = []
     for start in range(0, len(bits) - 15, 16):
         chunk = bits[start:start + 16]
-        even = sum(chunk[2 * k] << k for k in range(8))
-        odd = sum(chunk[2 * k + 1] << k for k in range(8))
+        even = sum(chunk[2 * k + 1] << k for k in range(8))
+        odd = sum(chunk[2 * k] << k for k in range(8))
         pairs.append((even, odd))
     return pairs
 
 
-def test_pairs_interleave_even_first():
-    assert wakeup.pair_bits([(0x01, 0x00)])[:2] == [1, 0]
-    assert wakeup.pair_bits([(0x00, 0x01)])[:2] == [0, 1]
+def test_pairs_interleave_odd_first():
+    assert wakeup.pair_bits([(0x01, 0x00)])[:2] == [0, 1]
+    assert wakeup.pair_bits([(0x00, 0x01)])[:2] == [1, 0]
+    assert wakeup.pair_bits([(0x80, 0x00)])[14:] == [0, 1]
 
 
 @pytest.mark.parametrize("lag", [0, 3, 21, 48])

@@ -79,7 +79,7 @@ class EyeLane:
         for index in range(WORD):
             position = start + index - self.dropped
             bit = self.bits[position] if 0 <= position < len(self.bits) else None
-            offset, trim = (self.offset_even_v, trim_even) if index % 2 == 0 else (self.offset_odd_v, trim_odd)
+            offset, trim = (self.offset_odd_v, trim_odd) if index % 2 == 0 else (self.offset_even_v, trim_even)
             if bit is None:
                 samples.append(self.decide(0.0, offset, trim))
             elif open_eye:
@@ -90,8 +90,9 @@ class EyeLane:
         # flip one bit in every few words once asked to
         if self.corrupt_every and self.words % self.corrupt_every == 0:
             samples[5] ^= 1
-        even = sum(samples[2 * index] << index for index in range(8))
-        odd = sum(samples[2 * index + 1] << index for index in range(8))
+        # the odd comparator takes the first bit of each pair
+        even = sum(samples[2 * index + 1] << index for index in range(8))
+        odd = sum(samples[2 * index] << index for index in range(8))
         return even, odd
 
 

@@ -52,7 +52,8 @@ The lane subcircuit (circuits/lane.sp) connects the transmitter of one die to th
 | cal, cal_b | in | 2 | rx_term calibration short |
 | sd5 to sd0 | in | 6 | rx_sdelay sampling phase code |
 | te5 to te0, to5 to to0 | in | 12 | even and odd comparator trims |
-| qe7 to qe0, qo7 to qo0 | out | 16 | even and odd demultiplexer words |
+| qe7 to qe0 | out | 8 | even demultiplexer word, the samples of the even comparator on the rising edge of ckd, qe0 the earliest |
+| qo7 to qo0 | out | 8 | odd demultiplexer word, the samples of the odd comparator on the falling edge of ckd; qo k is the sample taken one UI before qe k, so the word's 16 bits, first to last, are qo0, qe0, qo1, qe1 to qo7, qe7 |
 | txck1, rxck1 | out | 2 | transmit and receive word clocks (1 GHz) |
 | vdd_tx, vdd_rx, vdd_ck, vss | supply | 4 | transmitter, receiver, clock path and ground |
 

@@ -37,7 +37,8 @@ Constants that a testbench needs (sideband fields, register addresses, defaults,
 | phase_code | out | LANES × 6 | rx_sdelay code, lane l at [6l+:6] |
 | trim_even, trim_odd | out | LANES × 6 | rx_cmp trims, lane l at [6l+:6] |
 | lane_ck1 | in | LANES | each lane's word clock from its rx_clkdiv |
-| lane_even, lane_odd | in | LANES × 8 | demultiplexer words, lane l at [8l+:8], bit 0 the earliest |
+| lane_even | in | LANES × 8 | even demultiplexer words (qe7 to qe0 of each lane), lane l at [8l+:8], bit 0 the earliest |
+| lane_odd | in | LANES × 8 | odd demultiplexer words (qo7 to qo0), lane l at [8l+:8]; bit k is the sample taken one UI before lane_even bit k |
 | rx_data | out | LANES × 16 | aligned received words, bit 0 first on the line |
 | sb_out | out | SB_WIDTH | sideband to the other die, registered on `clk` |
 | sb_in | in | SB_WIDTH | sideband from the other die, asynchronous to `clk` |
@@ -50,7 +51,7 @@ Constants that a testbench needs (sideband fields, register addresses, defaults,
 
 Every output comes from registers with an asynchronous reset or is a constant, so every output is known once `rst_n` has been asserted.
 
-The retime buffer captures `lane_even` and `lane_odd` on the rising edge of `lane_ck1`. A testbench must therefore change them away from that edge, for example on the falling edge. The logic interleaves the two words as `word[2k] = even[k]` and `word[2k+1] = odd[k]`, which assumes that odd bit k was sampled one UI after even bit k. Any whole-bit shift of that stream is taken out by the word alignment.
+The retime buffer captures `lane_even` and `lane_odd` on the rising edge of `lane_ck1`. A testbench must therefore change them away from that edge, for example on the falling edge. The odd rx_demux8 holds, as its bit k, the sample taken one UI before even bit k, so the logic interleaves the two words as `word[2k] = odd[k]` and `word[2k+1] = even[k]`. Any whole-bit shift of that stream is taken out by the word alignment. Calibration reads each comparator's decisions from the same word, the even comparator's at its odd bits.
 
 ## Wake-up
 

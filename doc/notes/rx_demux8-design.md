@@ -27,7 +27,7 @@ The divider delay moves only the window against the flop edges. In rx_back_tb.sp
 
 ## Word boundary
 
-The odd copy holds the earlier bit of each pair. The 16 consecutive received bits, first to last, are odd q0, even q0, odd q1, even q1, ..., odd q7, even q7. Seen from the word clock, the word present at the ck1 rising edge raised on ckd edge n holds even qi from ckd edge n-12+i and odd qi from the ckdb edge after ckd edge n-13+i. Both benches check every word against this.
+The odd copy holds the earlier bit of each pair. The 16 consecutive received bits, first to last, are odd q0, even q0, odd q1, even q1, ..., odd q7, even q7. Seen from the word clock, the word present at the ck1 rising edge raised on ckd edge n holds even qi from ckd edge n-12+i and odd qi from the ckdb edge after ckd edge n-13+i. Both benches check every word against this. The logic's retime interleaves the two words in the same order (`word[2k] = odd[k]`, `word[2k+1] = even[k]`), and the lane bench judges the transistor lane's words through rtl/retime.sv and rtl/prbs_chk.sv.
 
 ## Timing
 
