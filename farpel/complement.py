@@ -41,38 +41,9 @@ def slot_codes():
     return [0] + list(CODES)
 
 
-def far_end():
-    """The lane's route, a still aggressor pair, and rx_term with both comparators at the far pads."""
-    trim = "hi 0 0 0 0 0"
-    return [
-        "* lane route, the aggressor pair driven and held low",
-        ".param wirescale=1",
-        "Vhi hi 0 {vdd}",
-        "Vagp agp_src 0 dc 0",
-        "Vagn agn_src 0 dc {vdd}",
-        "Ragp agp_src agp 100",
-        "Ragn agn_src agn 100",
-        "Xadrv agp agn oe oeb atxp atxn vdd_drv 0 tx_driver",
-        "Xroute padp padn atxp atxn rxp rxn arxp arxn route_lane",
-        "",
-        "* terminations, and the comparators with their clocks held low",
-        "Vten term_en 0 {vdd}",
-        "Vtenb term_enb 0 0",
-        "Vcal cal 0 0",
-        "Vcalb cal_b 0 {vdd}",
-        "Xterm rxp rxn term_en term_enb cal cal_b tp tn vdd 0 rx_term",
-        "Xaterm arxp arxn term_en term_enb cal cal_b atp atn vdd 0 rx_term",
-        f"Xcmpe tp tn 0 {trim} qe qeb vdd 0 rx_cmp",
-        f"Xcmpo tp tn 0 {trim} qo qob vdd 0 rx_cmp",
-        "Cqe qe 0 1.5f",
-        "Cqeb qeb 0 1.5f",
-        "Cqo qo 0 1.5f",
-        "Cqob qob 0 1.5f",
-    ]
-
-
 def build_deck(header, netlist):
-    return pwm.build_deck(header, netlist, slot_codes(), PATTERN, far_end(), saves=("v(rxp)", "v(rxn)"), tail=TAIL)
+    return pwm.build_deck(header, netlist, slot_codes(), PATTERN, pwm.lane_far_end(), saves=("v(rxp)", "v(rxn)"),
+                          tail=TAIL)
 
 
 def toggles():

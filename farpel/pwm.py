@@ -16,7 +16,7 @@ from farpel import sim, waves
 ROOT = sim.ROOT
 UI = 62.5e-12
 PERIOD = 2 * UI
-CELLS = ("tx_clkdiv", "tx_pwm", "tx_mux2", "tx_driver")
+CELLS = ("tx_clkdiv", "tx_pwm", "tx_mux2", "tx_driver", "rx_term", "rx_cmp")
 
 # Line bits of one code slot, UI 0 first. The code changes early in UI 0, so the
 # clock edges of UIs 0 and 1 pass the delay line while its loads switch and those
@@ -45,6 +45,15 @@ PAD_MOVE_V = 10e-3
 MIN_SWING = 0.9
 # A complement counts as full swing when it gets this close to the other level.
 FULL_SWING = 0.1
+
+
+# Stepped sweep at the pad. The word is held at one level, so every UI carries a complement
+# before a repeated bit, and the code steps up once a slot. The second code-0 slot is the
+# reference, and the last one follows code 31.
+PAD_SLOT_UIS = 10
+PAD_SWEEP = [0, 0] + list(range(1, 32)) + [0]
+PAD_REFERENCE = 1
+PAD_READ = 2 * PERIOD
 
 
 class PwmError(ValueError):
@@ -112,6 +121,36 @@ def far_end_resistors():
         "Vmid mid 0 {vdd/2}",
         "Rfarp farp mid 47",
         "Rfarn farn mid 47",
+    ]
+
+
+def lane_far_end():
+    """The lane's route, a still aggressor pair, and rx_term with both comparators at the far pads."""
+    trim = "hi 0 0 0 0 0"
+    return [
+        "* lane route, the aggressor pair driven and held low",
+        ".param wirescale=1",
+        "Vhi hi 0 {vdd}",
+        "Vagp agp_src 0 dc 0",
+        "Vagn agn_src 0 dc {vdd}",
+        "Ragp agp_src agp 100",
+        "Ragn agn_src agn 100",
+        "Xadrv agp agn oe oeb atxp atxn vdd_drv 0 tx_driver",
+        "Xroute padp padn atxp atxn rxp rxn arxp arxn route_lane",
+        "",
+        "* terminations, and the comparators with their clocks held low",
+        "Vten term_en 0 {vdd}",
+        "Vtenb term_enb 0 0",
+        "Vcal cal 0 0",
+        "Vcalb cal_b 0 {vdd}",
+        "Xterm rxp rxn term_en term_enb cal cal_b tp tn vdd 0 rx_term",
+        "Xaterm arxp arxn term_en term_enb cal cal_b atp atn vdd 0 rx_term",
+        f"Xcmpe tp tn 0 {trim} qe qeb vdd 0 rx_cmp",
+        f"Xcmpo tp tn 0 {trim} qo qob vdd 0 rx_cmp",
+        "Cqe qe 0 1.5f",
+        "Cqeb qeb 0 1.5f",
+        "Cqo qo 0 1.5f",
+        "Cqob qob 0 1.5f",
     ]
 
 
@@ -390,6 +429,84 @@ def rows(before_repeat, before_toggle):
     }
 
 
+def pad_widths(time, pad, codes, bit, slot_uis=PAD_SLOT_UIS, reference=PAD_REFERENCE):
+    """Equivalent width of the complement at the pad in each slot of a stepped sweep, and the UIs without a bit.
+
+    Each slot is read over its last PAD_READ, a whole number of clock periods. The width is
+    the mean drop below the reference slot's level, over twice that level, times the UI. A UI
+    of the read in which the pad never reaches the bit's side of zero has lost its bit part.
+    """
+    time = np.asarray(time, dtype=float)
+    pad = np.asarray(pad, dtype=float)
+    if time.shape != pad.shape or time.size < 2 or not np.all(np.diff(time) > 0):
+        raise PwmError("the pad sweep needs matching, rising time and value arrays")
+    if not np.all(np.isfinite(pad)):
+        raise PwmError("the pad waveform has non-finite values")
+    pattern = (bit,) * slot_uis
+    if codes[reference] != 0:
+        raise PwmError("the reference slot of the pad sweep must hold code 0")
+    if stop_time(len(codes), pattern) - TAIL > time[-1]:
+        raise PwmError("the pad waveform ends before the last slot of the sweep")
+    sign = 1.0 if bit else -1.0
+    grid_step = 0.25e-12
+
+    def read(slot):
+        stop = slot_start(slot + 1, pattern)
+        grid = np.arange(stop - PAD_READ, stop, grid_step)
+        return np.interp(grid, time, pad)
+
+    level = float(np.mean(read(reference)))
+    if level * sign <= 0.0:
+        raise PwmError(f"the code-0 pad level {level:.3f} V is not on the side of bit {bit}")
+    widths, swallowed = [], 0
+    per_ui = int(round(UI / grid_step))
+    for slot in range(len(codes)):
+        values = read(slot)
+        widths.append(float((level - np.mean(values)) / (2 * level) * UI))
+        for first in range(0, values.size - per_ui + 1, per_ui):
+            if np.max(values[first:first + per_ui] * sign) <= 0.0:
+                swallowed += 1
+    return widths, swallowed, level
+
+
+def pad_rows(widths_by_bit):
+    """Reversals, largest step and narrowest pulse width at the pad over both bit levels."""
+    reversals, largest, widest = 0, 0.0, 0.0
+    for widths in widths_by_bit.values():
+        differences = steps(widths)
+        reversals += int(np.count_nonzero(differences <= 0))
+        largest = max(largest, float(np.max(np.abs(differences))))
+        widest = max(widest, float(widths[31]))
+    return {
+        "pad_reversals": reversals,
+        "pad_max_step_ps": round(largest * 1e12, 3),
+        "pad_min_width_pct": round((UI - widest) / UI * 100, 2),
+    }
+
+
+def run_pad(args):
+    """The stepped sweep of one bit level at the pad, as the lane loads it."""
+    corner, workdir, header, netlist, bit = args
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck = workdir / "pad.sp"
+    pattern = (bit,) * PAD_SLOT_UIS
+    deck.write_text(build_deck(header, netlist, PAD_SWEEP, pattern, lane_far_end()))
+    log, cpu = sim.run(deck, workdir, raw="pad.raw")
+    data = sim.read_raw(workdir / "pad.raw")
+    widths, swallowed, level = pad_widths(data["time"], data["v(padp)"] - data["v(padn)"], PAD_SWEEP, bit)
+    (workdir / "pad.raw").unlink()
+    by_code = dict(zip(PAD_SWEEP[PAD_REFERENCE + 1:-1], widths[PAD_REFERENCE + 1:-1]))
+    return {
+        "bit": bit,
+        "c_s": [0.0] + [by_code[code] for code in range(1, 32)],
+        "code0_after_31_s": widths[-1],
+        "swallowed_uis": swallowed,
+        "level_v": level,
+        "cpu_seconds": cpu,
+    }
+
+
 # runs
 
 def split(jobs):
@@ -424,12 +541,16 @@ def measure(corner, workdir, header=None, netlist=None, jobs=3):
     parts = split(jobs)
     note(f"{corner}: codes in {len(parts)} runs of {', '.join(str(len(part)) for part in parts)} slots")
     tasks = [(corner, str(workdir / f"part{index}"), str(header), str(netlist), part) for index, part in enumerate(parts)]
+    pad_tasks = [(corner, str(workdir / f"pad{bit}"), str(header), str(netlist), bit) for bit in (1, 0)]
     # A daemonic worker may not start processes, so it runs the parts in turn.
-    if len(tasks) == 1 or multiprocessing.current_process().daemon:
+    if multiprocessing.current_process().daemon:
         results = [run_part(task) for task in tasks]
+        pads = [run_pad(task) for task in pad_tasks]
     else:
-        with ProcessPoolExecutor(max_workers=len(tasks)) as pool:
+        with ProcessPoolExecutor(max_workers=len(tasks) + len(pad_tasks)) as pool:
+            pad_runs = [pool.submit(run_pad, task) for task in pad_tasks]
             results = list(pool.map(run_part, tasks))
+            pads = [run.result() for run in pad_runs]
 
     # gather the slots
     by_code = {}
@@ -467,7 +588,17 @@ def measure(corner, workdir, header=None, netlist=None, jobs=3):
         "pad_move_v": [max(by_code[code]["pad_moves_v"]) for code in range(32)],
         "toggle_delay_s": [by_code[code]["toggle_delay_s"] for code in range(32)],
         "lag_s": [result["lag_s"] for result in results],
-        "cpu_seconds": round(sum(result["cpu_seconds"] for result in results) + clock.process_time() - started, 1),
+    })
+
+    # the complement that the driver sends, at the pad
+    figures.update(pad_rows({pad["bit"]: pad["c_s"] for pad in pads}))
+    figures.update({
+        "pad_c_s": pads[0]["c_s"],
+        "pad_c_zero_s": pads[1]["c_s"],
+        "pad_swallowed_uis": sum(pad["swallowed_uis"] for pad in pads),
+        "pad_code0_after_31_s": max(abs(pad["code0_after_31_s"]) for pad in pads),
+        "pad_levels_v": [pad["level_v"] for pad in pads],
+        "cpu_seconds": round(sum(result["cpu_seconds"] for result in results + pads) + clock.process_time() - started, 1),
     })
     return figures
 
@@ -486,6 +617,16 @@ def report(figures):
         f"c31_ps = {figures['c_s'][31] * 1e12:.3f}",
         f"c31_toggle_ps = {figures['c_toggle_s'][31] * 1e12:.3f}",
         f"latency_ps = {figures['latency_s'] * 1e12:.3f}",
+    ]
+    lines += [f"pad code {code:2d}: c = {figures['pad_c_s'][code] * 1e12:7.3f} ps for a one, "
+              f"{figures['pad_c_zero_s'][code] * 1e12:7.3f} ps for a zero" for code in range(32)]
+    lines += [
+        f"pad_reversals = {figures['pad_reversals']}",
+        f"pad_max_step_ps = {figures['pad_max_step_ps']}",
+        f"pad_min_width_pct = {figures['pad_min_width_pct']}",
+        f"pad_swallowed_uis = {figures['pad_swallowed_uis']}",
+        f"pad_c31_ps = {max(figures['pad_c_s'][31], figures['pad_c_zero_s'][31]) * 1e12:.3f}",
+        f"pad_code0_after_31_ps = {figures['pad_code0_after_31_s'] * 1e12:.3f}",
         f"cpu_seconds = {figures['cpu_seconds']}",
     ]
     return "\n".join(lines)

@@ -222,3 +222,86 @@ def test_split_keeps_the_sweep_in_order():
         assert len(parts) <= 3
         assert all(part[0] == 0 for part in parts)
         assert [code for part in parts for code in part[1:]] == pwm.SWEEP[1:]
+
+
+# complement at the pad
+
+def pad_sweep(widths, bit=1, level=0.3, step=0.25e-12, swallow=()):
+    """Pad waveform of a stepped sweep: every UI holds level with a rectangular dip of each slot's width.
+
+    A slot listed in swallow sits at -level throughout.
+    """
+    codes = pwm.PAD_SWEEP
+    pattern = (bit,) * pwm.PAD_SLOT_UIS
+    time = np.arange(0.0, pwm.stop_time(len(codes), pattern), step)
+    sign = 1.0 if bit else -1.0
+    pad = np.full(time.shape, sign * level)
+    for slot, code in enumerate(codes):
+        begin, end = pwm.slot_start(slot, pattern), pwm.slot_start(slot + 1, pattern)
+        inside = (time >= begin) & (time < end)
+        if slot in swallow:
+            pad[inside] = -sign * level
+            continue
+        phase = np.mod(time - begin, UI)
+        pad[inside & (phase >= UI - widths[code])] = -sign * level
+    return time, pad
+
+
+def test_pad_widths_of_rectangular_dips():
+    print("dips of 1.5 ps a code at the pad, both bit levels")
+    expected = 1.5e-12 * np.arange(32)
+    for bit in (1, 0):
+        time, pad = pad_sweep(expected, bit)
+        widths, swallowed, level = pwm.pad_widths(time, pad, pwm.PAD_SWEEP, bit)
+        by_code = dict(zip(pwm.PAD_SWEEP[2:-1], widths[2:-1]))
+        assert [by_code[code] for code in range(1, 32)] == pytest.approx(expected[1:], abs=0.1e-12)
+        assert widths[0] == pytest.approx(0.0, abs=0.02e-12) and widths[-1] == pytest.approx(0.0, abs=0.02e-12)
+        assert swallowed == 0
+        assert level == pytest.approx(0.3 if bit else -0.3)
+
+
+def test_pad_widths_count_the_uis_without_a_bit():
+    print("the slot of code 31 sits on the complement's side")
+    time, pad = pad_sweep(1.5e-12 * np.arange(32), swallow=(pwm.PAD_SWEEP.index(31),))
+    widths, swallowed, _ = pwm.pad_widths(time, pad, pwm.PAD_SWEEP, 1)
+    assert swallowed == 4
+    assert widths[pwm.PAD_SWEEP.index(31)] == pytest.approx(UI, abs=0.02e-12)
+
+
+@pytest.mark.parametrize("fault", ["wrong level", "short", "not finite", "no code 0 reference"])
+def test_pad_widths_reject_garbled_input(fault):
+    print(f"pad widths with {fault}")
+    time, pad = pad_sweep(1.5e-12 * np.arange(32))
+    codes, bit = list(pwm.PAD_SWEEP), 1
+    if fault == "wrong level":
+        bit = 0
+    elif fault == "short":
+        keep = time < pwm.slot_start(20, (1,) * pwm.PAD_SLOT_UIS)
+        time, pad = time[keep], pad[keep]
+    elif fault == "not finite":
+        pad[5000] = np.nan
+    else:
+        codes[pwm.PAD_REFERENCE] = 3
+    with pytest.raises(pwm.PwmError):
+        pwm.pad_widths(time, pad, codes, bit)
+
+
+def test_pad_rows_take_the_worse_level_in_either_order():
+    print("pad rows with the larger step and the wider code 31 on one level, then the other")
+    even = 1.5e-12 * np.arange(32)
+    uneven = even.copy()
+    uneven[12:] += 2.0e-12
+    for first, second in ((even, uneven), (uneven, even)):
+        rows = pwm.pad_rows({1: first, 0: second})
+        assert rows["pad_reversals"] == 0
+        assert rows["pad_max_step_ps"] == pytest.approx(3.5)
+        assert rows["pad_min_width_pct"] == pytest.approx((UI - 48.5e-12) / UI * 100, abs=0.01)
+
+
+def test_pad_rows_count_a_flat_step_as_a_reversal():
+    print("codes 1 to 9 give no complement at the pad")
+    widths = 1.5e-12 * np.arange(32)
+    widths[1:10] = 0.0
+    rows = pwm.pad_rows({1: widths, 0: 1.5e-12 * np.arange(32)})
+    assert rows["pad_reversals"] == 9
+    assert rows["pad_max_step_ps"] == pytest.approx(15.0)
