@@ -7,7 +7,8 @@ The plan was changed for every one of them, and no limit of the specification wa
 A second reading of the plan added the cases R1 to R5, and the offset bench added R6.
 A reading of the trained lane, with short runs on copies of the project, added DR15 to
 DR28. A review of the margin scan, the two dies' resets and the flow added DR29 to DR34, and a
-reading of their fixes DR35 and DR38. Status says whether the part that
+reading of their fixes DR35 and DR38. A check of the transistor lane through the logic's own
+receive path added DR41. Status says whether the part that
 carries the fix is built in this tree and which test or run covers it.
 
 .. list-table::
@@ -429,3 +430,9 @@ carries the fix is built in this tree and which test or run covers it.
        clocks with 9,507 drawn synchroniser outcomes and distances of 4 and 5, no alarm),
        retime_slow_lanes and retime_fast_lanes (cause 13 after 2,027 and 2,208 words, no
        wrong word), in the sign-off run of 8790088.
+   * - DR41
+     - retime put even bit k first, but the odd rx_demux8 holds the earlier sample, so
+       every pair reached the checkers swapped.
+     - No transistor lane passes the logic.
+     - Odd sample first in retime, offset_cal, model and stand-ins.
+     - Built. Lane bench row prbs7_logic_checker_errors.

@@ -38,7 +38,10 @@ so no figure is from an extracted netlist. Each table names the runs that made i
 
 The lane bench measures the blocks, trains eight lanes with the logic on the model, and
 runs the whole transistor lane with PRBS7 and the aggressor switching at lane 0's codes.
-The model bench measures the same blocks in its own folder, runs the same wake-up and then
+It reads the demultiplexer words at each rising edge of rxck1 and passes them through the
+logic's own rtl/retime.sv and rtl/prbs_chk.sv in Icarus, so the bits are judged in the order
+in which the logic takes them. The odd word's bit k is the sample taken one UI before the
+even word's bit k, and retime puts it first. The model bench measures the same blocks in its own folder, runs the same wake-up and then
 the margin scan. The figures below are those that the lane and model benches printed in the
 sign-off run of 8790088 (`.ci/run` on a clean clone, described under CPU time below).
 
