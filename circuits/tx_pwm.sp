@@ -10,22 +10,18 @@ Ccb cb vss {0.15f*cspread}
 Cct ct vss {0.15f*cspread}
 .ends tx_pwm_code
 
+.subckt tx_pwm_code6 code cb ct vdd vss
+Ncbn cb code vss vss nmos_lvt l=20n nfin=6  $ drives the switches of one bit on all four nodes
+Ncbp cb code vdd vdd pmos_lvt l=20n nfin=6
+Nctn ct cb vss vss nmos_lvt l=20n nfin=6
+Nctp ct cb vdd vdd pmos_lvt l=20n nfin=6
+Ccb cb vss {0.15f*cspread}
+Cct ct vss {0.15f*cspread}
+.ends tx_pwm_code6
+
 * delay both phases by one stage
 * The cross-couplers make each node pair switch together, so both lines take the mean
 * of the rise and fall delays of a loaded node.
-.subckt tx_pwm_stage2 in inb out outb vdd vss
-Nn out in vss vss nmos_lvt l=20n nfin=2  $ weak driver, the load on out sets the delay
-Np out in vdd vdd pmos_lvt l=20n nfin=2
-Nbn outb inb vss vss nmos_lvt l=20n nfin=2
-Nbp outb inb vdd vdd pmos_lvt l=20n nfin=2
-Nkn out outb vss vss nmos_lvt l=20n nfin=1  $ averages the rise and fall of the loaded node
-Nkp out outb vdd vdd pmos_lvt l=20n nfin=1
-Nkbn outb out vss vss nmos_lvt l=20n nfin=1
-Nkbp outb out vdd vdd pmos_lvt l=20n nfin=1
-Cout out vss {0.15f*cspread}
-Coutb outb vss {0.15f*cspread}
-.ends tx_pwm_stage2
-
 .subckt tx_pwm_stage3 in inb out outb vdd vss
 Nn out in vss vss nmos_lvt l=20n nfin=3  $ restores the edge after a loaded node
 Np out in vdd vdd pmos_lvt l=20n nfin=3
@@ -52,18 +48,18 @@ Cout out vss {0.15f*cspread}
 Coutb outb vss {0.15f*cspread}
 .ends tx_pwm_stage4
 
-.subckt tx_pwm_stage5 in inb out outb vdd vss
-Nn out in vss vss nmos_lvt l=20n nfin=5  $ strong driver keeps the bit 0 step near 1 ps
-Np out in vdd vdd pmos_lvt l=20n nfin=5
-Nbn outb inb vss vss nmos_lvt l=20n nfin=5
-Nbp outb inb vdd vdd pmos_lvt l=20n nfin=5
+.subckt tx_pwm_stage6 in inb out outb vdd vss
+Nn out in vss vss nmos_lvt l=20n nfin=6  $ sets the delay of one load unit
+Np out in vdd vdd pmos_lvt l=20n nfin=6
+Nbn outb inb vss vss nmos_lvt l=20n nfin=6
+Nbp outb inb vdd vdd pmos_lvt l=20n nfin=6
 Nkn out outb vss vss nmos_lvt l=20n nfin=2  $ a third of the driver
 Nkp out outb vdd vdd pmos_lvt l=20n nfin=2
 Nkbn outb out vss vss nmos_lvt l=20n nfin=2
 Nkbp outb out vdd vdd pmos_lvt l=20n nfin=2
 Cout out vss {0.15f*cspread}
 Coutb outb vss {0.15f*cspread}
-.ends tx_pwm_stage5
+.ends tx_pwm_stage6
 
 .subckt tx_pwm_stage12 in inb out outb vdd vss
 Nn out in vss vss nmos_lvt l=20n nfin=12  $ drives the ckr and ckc selectors
@@ -82,7 +78,7 @@ Coutb outb vss {0.15f*cspread}
 * A load that is off is parked at vss. Left floating, it would keep the voltage it had
 * when its switch opened and make the delay depend on the code before.
 .subckt tx_pwm_load2 node sel selb vdd vss
-Nsn node sel load vss nmos_lvt l=20n nfin=2  $ switch and gate load set the bit weight
+Nsn node sel load vss nmos_lvt l=20n nfin=2  $ one unit, the bits are copies of it
 Nsp node selb load vdd pmos_lvt l=20n nfin=2
 Nz load selb vss vss nmos_lvt l=20n nfin=1  $ parks the load at vss while the switch is off
 Ncn vss load vss vss nmos_lvt l=20n nfin=2  $ gate load
@@ -90,63 +86,48 @@ Ncp vdd load vdd vdd pmos_lvt l=20n nfin=2
 Cload load vss {0.15f*cspread}
 .ends tx_pwm_load2
 
-.subckt tx_pwm_load4 node sel selb vdd vss
-Nsn node sel load vss nmos_lvt l=20n nfin=4  $ switch and gate load set the bit weight
-Nsp node selb load vdd pmos_lvt l=20n nfin=4
-Nz load selb vss vss nmos_lvt l=20n nfin=1  $ parks the load at vss while the switch is off
-Ncn vss load vss vss nmos_lvt l=20n nfin=4  $ gate load
-Ncp vdd load vdd vdd pmos_lvt l=20n nfin=4
-Cload load vss {0.15f*cspread}
-.ends tx_pwm_load4
-
-.subckt tx_pwm_load7 node sel selb vdd vss
-Nsn node sel load vss nmos_lvt l=20n nfin=7  $ switch and gate load set the bit weight
-Nsp node selb load vdd pmos_lvt l=20n nfin=7
-Nz load selb vss vss nmos_lvt l=20n nfin=1  $ parks the load at vss while the switch is off
-Ncn vss load vss vss nmos_lvt l=20n nfin=7  $ gate load
-Ncp vdd load vdd vdd pmos_lvt l=20n nfin=7
-Cload load vss {0.15f*cspread}
-.ends tx_pwm_load7
-
-.subckt tx_pwm_load7trim node sel selb vdd vss
-Nsn node sel load vss nmos_lvt l=20n nfin=7  $ switch and gate load set the bit weight
-Nsp node selb load vdd pmos_lvt l=20n nfin=7
-Nz load selb vss vss nmos_lvt l=20n nfin=1  $ parks the load at vss while the switch is off
-Ncn vss load vss vss nmos_lvt l=20n nfin=7  $ gate load
-Ncp vdd load vdd vdd pmos_lvt l=20n nfin=8  $ one fin more trims the weight
-Cload load vss {0.15f*cspread}
-.ends tx_pwm_load7trim
+* load one node with bits 2 to 4
+* Each bit is made of copies of one unit, wire load included, so that its weight is
+* binary. Bits 2 to 4 are spread evenly over four alike nodes, so a difference between
+* the nodes scales every bit alike and the carries stay even.
+.subckt tx_pwm_node node ct4 ct3 ct2 cb4 cb3 cb2 vdd vss
+Xbit2 node ct2 cb2 vdd vss tx_pwm_load2
+Xbit3_1 node ct3 cb3 vdd vss tx_pwm_load2
+Xbit3_2 node ct3 cb3 vdd vss tx_pwm_load2
+Xbit4_1 node ct4 cb4 vdd vss tx_pwm_load2
+Xbit4_2 node ct4 cb4 vdd vss tx_pwm_load2
+Xbit4_3 node ct4 cb4 vdd vss tx_pwm_load2
+Xbit4_4 node ct4 cb4 vdd vss tx_pwm_load2
+.ends tx_pwm_node
 
 * delay both phases through ten stages
 .subckt tx_pwm_line ck ckb ct4 ct3 ct2 ct1 ct0 cb4 cb3 cb2 cb1 cb0 out outb vdd vss
 Xs1 ck ckb n1 nb1 vdd vss tx_pwm_stage4
 
-Xs2 n1 nb1 n2 nb2 vdd vss tx_pwm_stage2
-Xl2 n2 ct4 cb4 vdd vss tx_pwm_load7trim  $ first half of bit 4, about 9.5 ps when on
-Xlb2 nb2 ct4 cb4 vdd vss tx_pwm_load7trim
-
+Xs2 n1 nb1 n2 nb2 vdd vss tx_pwm_stage6
+Xl2 n2 ct4 ct3 ct2 cb4 cb3 cb2 vdd vss tx_pwm_node
+Xlb2 nb2 ct4 ct3 ct2 cb4 cb3 cb2 vdd vss tx_pwm_node
+Xl2_1 n2 ct1 cb1 vdd vss tx_pwm_load2  $ bit 1
+Xlb2_1 nb2 ct1 cb1 vdd vss tx_pwm_load2
 Xs3 n2 nb2 n3 nb3 vdd vss tx_pwm_stage3
 
-Xs4 n3 nb3 n4 nb4 vdd vss tx_pwm_stage5
-Xl4_1 n4 ct1 cb1 vdd vss tx_pwm_load4  $ bit 1, about 1.9 ps when on
-Xlb4_1 nb4 ct1 cb1 vdd vss tx_pwm_load4
-Xl4_0 n4 ct0 cb0 vdd vss tx_pwm_load2  $ bit 0, about 1.0 ps when on
+Xs4 n3 nb3 n4 nb4 vdd vss tx_pwm_stage6
+Xl4 n4 ct4 ct3 ct2 cb4 cb3 cb2 vdd vss tx_pwm_node
+Xlb4 nb4 ct4 ct3 ct2 cb4 cb3 cb2 vdd vss tx_pwm_node
+Xl4_0 n4 ct0 cb0 vdd vss tx_pwm_load2  $ bit 0
 Xlb4_0 nb4 ct0 cb0 vdd vss tx_pwm_load2
+Xs5 n4 nb4 n5 nb5 vdd vss tx_pwm_stage3
 
-Xs5 n4 nb4 n5 nb5 vdd vss tx_pwm_stage3  $ keeps the bit 3 stage off the bit 0/1 node
+Xs6 n5 nb5 n6 nb6 vdd vss tx_pwm_stage6
+Xl6 n6 ct4 ct3 ct2 cb4 cb3 cb2 vdd vss tx_pwm_node
+Xlb6 nb6 ct4 ct3 ct2 cb4 cb3 cb2 vdd vss tx_pwm_node
+Xl6_1 n6 ct1 cb1 vdd vss tx_pwm_load2  $ bit 1
+Xlb6_1 nb6 ct1 cb1 vdd vss tx_pwm_load2
+Xs7 n6 nb6 n7 nb7 vdd vss tx_pwm_stage3
 
-Xs6 n5 nb5 n6 nb6 vdd vss tx_pwm_stage2
-Xl6 n6 ct3 cb3 vdd vss tx_pwm_load7trim  $ bit 3, about 8.2 ps when on
-Xlb6 nb6 ct3 cb3 vdd vss tx_pwm_load7trim
-
-Xs7 n6 nb6 n7 nb7 vdd vss tx_pwm_stage3  $ weak driver, the bit 2 load sets the delay
-Xl7 n7 ct2 cb2 vdd vss tx_pwm_load4  $ bit 2, about 3.3 ps when on
-Xlb7 nb7 ct2 cb2 vdd vss tx_pwm_load4
-
-Xs8 n7 nb7 n8 nb8 vdd vss tx_pwm_stage2
-Xl8 n8 ct4 cb4 vdd vss tx_pwm_load7  $ second half of bit 4, about 9.2 ps when on
-Xlb8 nb8 ct4 cb4 vdd vss tx_pwm_load7
-
+Xs8 n7 nb7 n8 nb8 vdd vss tx_pwm_stage6
+Xl8 n8 ct4 ct3 ct2 cb4 cb3 cb2 vdd vss tx_pwm_node
+Xlb8 nb8 ct4 ct3 ct2 cb4 cb3 cb2 vdd vss tx_pwm_node
 Xs9 n8 nb8 n9 nb9 vdd vss tx_pwm_stage3
 
 Xs10 n9 nb9 out outb vdd vss tx_pwm_stage12
@@ -182,8 +163,8 @@ Cy y vss {0.15f*cspread}
 Xcode0 code0 cb0 ct0 vdd vss tx_pwm_code
 Xcode1 code1 cb1 ct1 vdd vss tx_pwm_code
 Xcode2 code2 cb2 ct2 vdd vss tx_pwm_code
-Xcode3 code3 cb3 ct3 vdd vss tx_pwm_code
-Xcode4 code4 cb4 ct4 vdd vss tx_pwm_code
+Xcode3 code3 cb3 ct3 vdd vss tx_pwm_code6
+Xcode4 code4 cb4 ct4 vdd vss tx_pwm_code6
 
 * flag nonzero codes
 Nenn0 en_s0 cb0 vss vss nmos_lvt l=20n nfin=3  $ static NAND of the inverted bits, five high

@@ -39,8 +39,12 @@ CODE_DELAY = 40e-12
 LAUNCH = 40e-12
 TAIL = 100e-12
 
-# A pad complement is a move against a repeated bit of more than this.
+# A pad complement is a move against a repeated bit of more than this, looked for from a
+# quarter UI ahead of the UI's pad crossing to half a UI after it. The window stops short
+# of the next UI, whose data edge starts to move the pad about 20 ps ahead of its crossing
+# at ss and would read as a move before a toggling bit.
 PAD_MOVE_V = 10e-3
+PAD_MOVE_SPAN = 0.75 * UI
 # Rail-to-rail mux outputs must swing at least this share of 2 vdd differentially.
 MIN_SWING = 0.9
 # A complement counts as full swing when it gets this close to the other level.
@@ -398,7 +402,7 @@ def analyse(time, data, vdd, codes):
         moves = []
         for k in COMPLEMENTS:
             begin = edges[slot, k] + lag + pad_lag - 0.25 * UI
-            segment = pad[(time >= begin) & (time <= begin + UI)]
+            segment = pad[(time >= begin) & (time <= begin + PAD_MOVE_SPAN)]
             if PATTERN[k]:
                 moves.append(float(np.max(np.maximum.accumulate(segment) - segment)))
             else:
@@ -429,12 +433,37 @@ def rows(before_repeat, before_toggle):
     }
 
 
+def bit_rises(profile, threshold=PAD_MOVE_V):
+    """Moves toward the bit of more than threshold in one clock period of the pad, taken as circular.
+
+    The profile holds the pad times the bit's sign, so a bit part is a rise. Each rise is
+    counted once the pad has come back down by more than threshold from it.
+    """
+    profile = np.asarray(profile, dtype=float)
+    walk = np.roll(profile, -int(np.argmin(profile)))
+    walk = np.concatenate([walk, walk[:1]])
+    rises, low, high, rising = 0, walk[0], None, True
+    for value in walk[1:]:
+        if rising:
+            low = min(low, value)
+            if value - low > threshold:
+                rising, high = False, value
+        else:
+            high = max(high, value)
+            if high - value > threshold:
+                rises += 1
+                rising, low = True, value
+    return rises
+
+
 def pad_widths(time, pad, codes, bit, slot_uis=PAD_SLOT_UIS, reference=PAD_REFERENCE):
     """Equivalent width of the complement at the pad in each slot of a stepped sweep, and the UIs without a bit.
 
     Each slot is read over its last PAD_READ, a whole number of clock periods. The width is
-    the mean drop below the reference slot's level, over twice that level, times the UI. A UI
-    of the read in which the pad never reaches the bit's side of zero has lost its bit part.
+    the mean drop below the reference slot's level, over twice that level, times the UI.
+    Both UIs of a clock period carry a bit part, a rise of the pad toward the bit of more than
+    PAD_MOVE_V. A period that shows fewer, while the pad reaches the complement's side of zero,
+    has lost the others.
     """
     time = np.asarray(time, dtype=float)
     pad = np.asarray(pad, dtype=float)
@@ -452,20 +481,20 @@ def pad_widths(time, pad, codes, bit, slot_uis=PAD_SLOT_UIS, reference=PAD_REFER
 
     def read(slot):
         stop = slot_start(slot + 1, pattern)
-        grid = np.arange(stop - PAD_READ, stop, grid_step)
+        grid = stop - PAD_READ + grid_step * np.arange(int(round(PAD_READ / grid_step)))
         return np.interp(grid, time, pad)
 
     level = float(np.mean(read(reference)))
     if level * sign <= 0.0:
         raise PwmError(f"the code-0 pad level {level:.3f} V is not on the side of bit {bit}")
     widths, swallowed = [], 0
-    per_ui = int(round(UI / grid_step))
+    periods = int(round(PAD_READ / PERIOD))
     for slot in range(len(codes)):
         values = read(slot)
         widths.append(float((level - np.mean(values)) / (2 * level) * UI))
-        for first in range(0, values.size - per_ui + 1, per_ui):
-            if np.max(values[first:first + per_ui] * sign) <= 0.0:
-                swallowed += 1
+        profile = np.mean(values.reshape(periods, -1), axis=0) * sign
+        if np.min(profile) < 0.0:
+            swallowed += periods * max(0, 2 - bit_rises(profile))
     return widths, swallowed, level
 
 

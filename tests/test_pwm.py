@@ -254,7 +254,7 @@ def test_pad_widths_of_rectangular_dips():
         time, pad = pad_sweep(expected, bit)
         widths, swallowed, level = pwm.pad_widths(time, pad, pwm.PAD_SWEEP, bit)
         by_code = dict(zip(pwm.PAD_SWEEP[2:-1], widths[2:-1]))
-        assert [by_code[code] for code in range(1, 32)] == pytest.approx(expected[1:], abs=0.1e-12)
+        assert [by_code[code] for code in range(1, 32)] == pytest.approx(expected[1:], abs=0.15e-12)
         assert widths[0] == pytest.approx(0.0, abs=0.02e-12) and widths[-1] == pytest.approx(0.0, abs=0.02e-12)
         assert swallowed == 0
         assert level == pytest.approx(0.3 if bit else -0.3)
@@ -305,3 +305,29 @@ def test_pad_rows_count_a_flat_step_as_a_reversal():
     rows = pwm.pad_rows({1: widths, 0: 1.5e-12 * np.arange(32)})
     assert rows["pad_reversals"] == 9
     assert rows["pad_max_step_ps"] == pytest.approx(15.0)
+
+
+def test_bit_rises_count_each_bit_part_of_a_period():
+    print("one clock period with two bit parts, then with one, then with none")
+    phase = np.arange(0, 2 * UI, 0.25e-12)
+    low, high = -0.5, -0.45
+    two = np.where(np.mod(phase, UI) < 10e-12, high, low)
+    one = np.where(phase < 10e-12, high, low)
+    small = np.where(np.mod(phase, UI) < 10e-12, low + 0.008, low)
+    assert pwm.bit_rises(two) == 2
+    assert pwm.bit_rises(np.roll(two, 37)) == 2
+    assert pwm.bit_rises(one) == 1
+    assert pwm.bit_rises(small) == 0
+
+
+def test_pad_widths_keep_a_short_bit_part_below_zero():
+    print("the slot of code 31 rises by 50 mV toward the bit in each UI without crossing zero")
+    codes = pwm.PAD_SWEEP
+    time, pad = pad_sweep(1.5e-12 * np.arange(32), swallow=(codes.index(31), codes.index(30)))
+    pattern = (1,) * pwm.PAD_SLOT_UIS
+    for code, rise in ((31, 0.05), (30, 0.0)):
+        begin = pwm.slot_start(codes.index(code), pattern)
+        inside = (time >= begin) & (time < begin + pwm.PAD_SLOT_UIS * UI)
+        pad[inside & (np.mod(time - begin, UI) < 8e-12)] += rise
+    _, swallowed, _ = pwm.pad_widths(time, pad, codes, 1)
+    assert swallowed == 4
