@@ -8,7 +8,7 @@ A second reading of the plan added the cases R1 to R5, and the offset bench adde
 A reading of the trained lane, with short runs on copies of the project, added DR15 to
 DR28. A review of the margin scan, the two dies' resets and the flow added DR29 to DR34, and a
 reading of their fixes DR35 and DR38. A check of the transistor lane through the logic's own
-receive path added DR41. Status says whether the part that
+receive path added DR41, and the pwm bench's measurement at the pad DR42. Status says whether the part that
 carries the fix is built in this tree and which test or run covers it.
 
 .. list-table::
@@ -436,3 +436,9 @@ carries the fix is built in this tree and which test or run covers it.
      - No transistor lane passes the logic.
      - Odd sample first in retime, offset_cal, model and stand-ins.
      - Built. Lane bench row prbs7_logic_checker_errors.
+   * - DR42
+     - tx_driver's gate stages dropped short complements, so the pad saw none below code
+       10 and steps up to 5.8 ps.
+     - Breaks pulse-width rows at the pad.
+     - No gain stage, tx_mux2 drives the output gates, even tx_pwm units.
+     - pwm bench pad rows; ss step pending.

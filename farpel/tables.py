@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from farpel import complement as complements, digest, lane, sim, waves
+from farpel import complement as complements, digest, lane, pwm, sim, waves
 
 ROOT = sim.ROOT
 UI = 62.5e-12
@@ -578,6 +578,10 @@ def worker(name, corner, folder):
         result = importlib.import_module("farpel.mismatch").measure(corner, folder, header=header, netlist=netlist)
         cpu = float(result["cpu_seconds"])
 
+    elif name == "pad":
+        result = pwm.run_pad((corner, folder, header, netlist, 1))
+        cpu = float(result["cpu_seconds"])
+
     elif name in ("complement", "sdelay", "clock"):
         module = importlib.import_module(f"farpel.{name}")
         options = {"codes": module.TABLE_CODES} if name == "sdelay" else {}
@@ -612,7 +616,8 @@ def jsonable(value):
 WORKER_MODULES = ("mismatch", "complement", "sdelay", "clock")
 
 # longest first, so the pool stays busy
-WORKERS = ("complement", "sdelay", "clock", "mismatch", "threshold", "timing", "victim", "aggressor", "term", "source")
+WORKERS = ("pad", "complement", "sdelay", "clock", "mismatch", "threshold", "timing", "victim", "aggressor", "term",
+           "source")
 
 
 def assemble(corner, results, cpu):
@@ -670,7 +675,14 @@ def assemble(corner, results, cpu):
             "aperture_flips_s": timing["aperture_flips_s"],
         },
         "offset": offset_table(results["mismatch"]),
-        "pwm": {key: complement[key] for key in ("c_s", "codes", "delta_s", "latency_s")},
+        # c(code) is the equivalent width at the pad, as the pwm bench takes it, for every code
+        "pwm": {
+            "c_s": results["pad"]["c_s"],
+            "codes": list(range(32)),
+            "c_driver_input_s": complement["c_s"],
+            "delta_s": complement["delta_s"],
+            "latency_s": complement["latency_s"],
+        },
         "complement": {
             "time_s": complement["time_s"],
             "codes": complement["codes"],

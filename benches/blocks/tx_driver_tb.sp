@@ -8,10 +8,10 @@ vdd vdd 0 {vdd}
 voe oe 0 {vdd}
 voeb oeb 0 0
 
-* stimulus inverters standing in for the tx_mux2 outputs
+* stimulus inverters standing in for the tx_mux2 outputs, which drive the output gates
 .subckt stim_inv a y vdd
-Nn y a 0 0 nmos_lvt l=20n nfin=8
-Np y a vdd vdd pmos_lvt l=20n nfin=10
+Nn y a 0 0 nmos_lvt l=20n nfin=96
+Np y a vdd vdd pmos_lvt l=20n nfin=120
 Cy y 0 0.15f
 .ends stim_inv
 

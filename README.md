@@ -198,27 +198,34 @@ while rx_term's offset stayed at -5.67 mV.
 
 ### Block benches
 
-The pulse-width rows are from `signoff sim signoff/farpel.toml pwm --corner CORNER` on this
-tree, after the tx_mux2 outputs got their wire loads (doc/notes/tx_mux2-output-wire-loads.md),
-and the clock rows from `python -m farpel.clock --corner CORNER` on this tree, after the
-forwarded clock got its own enable. The sdelay rows are from the sign-off run of 787307e
+The pulse width is taken at the pad, into the route and rx_term as the lane connects them,
+where the complement is the one that the line receives, and also at the driver input, the
+nets that drive the gates of the line driver's output devices (benches/pwm/README.md). The
+pulse-width rows are from `signoff sim signoff/farpel.toml pwm --corner CORNER` on 0391a9f,
+and the clock rows from `signoff sim signoff/farpel.toml clock --corner CORNER` with the
+tx_driver of 0391a9f, whose output gates the forwarded clock now reaches without a gain stage.
+The sdelay rows are from the sign-off run of 787307e
 and the runs named below; rx_sdelay has not changed since.
 
 | figure | source | tt_0p70v_25c | ss_0p665v_105c | ff_0p735v_0c | limit |
 |---|---|---|---|---|---|
-| pulse-width reversals | schematic | 0 | 0 | 0 | 0 |
-| largest pulse-width step | schematic | 2.111 ps | 2.763 ps | 1.935 ps | at most 3 ps |
-| narrowest pulse width (code 31) | schematic | 38.69 % | 25.54 % | 48.72 % | at most 55 % |
+| pulse-width reversals at the pad | schematic | 0 | 1 (codes 1 and 2 alike, pending) | 0 | 0 |
+| largest pulse-width step at the pad | schematic | 2.033 ps | 3.469 ps (pending) | 1.461 ps | at most 3 ps |
+| narrowest pulse width at the pad (code 31) | schematic | 32.58 % | 2.06 % | 52.44 % | at most 55 % |
+| UIs without a bit part at the pad | schematic | 0 | 0 | 0 | 0 |
+| pulse-width reversals at the driver input | schematic | 0 | 0 | 0 | 0 |
+| largest pulse-width step at the driver input | schematic | 1.875 ps | 2.721 ps | 1.485 ps | at most 3 ps |
+| narrowest pulse width at the driver input (code 31) | schematic | 41.38 % | 24.06 % | 54.13 % | at most 55 % |
 | complements at the pad with code 0 | schematic | 0 | 0 | 0 | 0 |
-| Delta, largest | schematic | 1.269 ps | 1.494 ps | 1.067 ps | within 2 ps |
+| Delta, largest | schematic | 1.12 ps | 1.28 ps | 0.94 ps | within 2 ps |
 | sampling delay reversals | schematic | 0 | 0 | 0 | 0 |
 | sampling delay range | schematic | 139.4 ps | 186.0 ps | 114.0 ps (1.82 UI) | at least 62.5 ps |
 | largest sampling delay step | schematic | 2.99 ps | 3.50 ps | 2.67 ps | at most 4 ps |
-| clock swing at the rx_sdelay input | schematic | 102.2 % | 97.54 % | 103.1 % | at least 90 % |
-| ckd duty error | schematic | 0.7117 ps | 0.2453 ps | 0.9583 ps | at most 3 ps (stretch) |
-| clock swing at the last tap in the calibration state | schematic | 102.2 % | 97.54 % | 103.1 % | |
+| clock swing at the rx_sdelay input | schematic | 102.2 % | 97.52 % | 103 % | at least 90 % |
+| ckd duty error | schematic | 0.6786 ps | 0.2632 ps | 0.9347 ps | at most 3 ps (stretch) |
+| clock swing at the last tap in the calibration state | schematic | 102.2 % | 97.52 % | 103 % | |
 | ckd periods a word clock in the calibration state | schematic | 8 | 8 | 8 | |
-| comparator evaluations decided in the calibration state, even and odd | schematic | 7 of 7, 7 of 7 | 7 of 7, 7 of 7 | 7 of 7, 7 of 7 | |
+| comparator evaluations decided in the calibration state, even and odd | schematic | 6 of 6, 7 of 7 | 6 of 6, 7 of 7 | 7 of 7, 6 of 6 | |
 
 The calibration state has the data driver off, the calibration short of the data rx_term on
 and the forwarded clock on ck_oe. Before the clock had its own enable, a run of the clock
@@ -332,7 +339,8 @@ The bit-by-bit model in farpel/model.py takes every figure from block benches ru
 same corner (farpel/tables.py): the step and crosstalk responses of driver and route at
 the termination input, the far-end impedance of driver and route, rx_term as a measured
 nonlinear stage, the pad response of the complement at nine pulse-width codes through
-tx_pwm, tx_mux2, tx_driver, the route and rx_term (farpel/complement.py), d(code) from
+tx_pwm, tx_mux2, tx_driver, the route and rx_term (farpel/complement.py), c(code) as the
+equivalent width at the pad from the pwm bench's stepped sweep, d(code) from
 the sdelay measurement at ten codes with the rest fitted to the line's structure, the
 forwarded clock latency, and the comparator's threshold table, resolution and aperture.
 The line is a source behind its far-end impedance, loaded by rx_term's DC current. The

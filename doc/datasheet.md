@@ -216,13 +216,16 @@ From the offset bench of the sign-off run of 8790088, which gave the same figure
 |---|---|---|---|---|---|
 | route loss at 8 GHz | schematic | 14.26 dB | | | |
 | far-end crosstalk at 8 GHz | schematic | -39.0 dB | | | |
-| largest pulse-width step | schematic | 2.111 ps | 2.763 ps | 1.935 ps | at most 3 ps |
+| largest pulse-width step at the pad | schematic | 2.033 ps | 3.469 ps (missed) | 1.461 ps | at most 3 ps |
+| narrowest pulse width at the pad | schematic | 32.58 % | 2.06 % | 52.44 % | at most 55 % |
+| largest pulse-width step at the driver input | schematic | 1.875 ps | 2.721 ps | 1.485 ps | at most 3 ps |
+| narrowest pulse width at the driver input | schematic | 41.38 % | 24.06 % | 54.13 % | at most 55 % |
 | sampling delay range | schematic | 139.4 ps | 186 ps | 114 ps | at least 62.5 ps |
 | largest sampling delay step | schematic | 2.99 ps | 3.5 ps | 2.667 ps | at most 4 ps |
-| clock swing at the rx_sdelay input | schematic | 102.2 % | 97.54 % | 103.1 % | at least 90 % |
-| ckd duty error | schematic | 0.7117 ps | 0.2453 ps | 0.9583 ps | at most 3 ps (stretch) |
+| clock swing at the rx_sdelay input | schematic | 102.2 % | 97.52 % | 103 % | at least 90 % |
+| ckd duty error | schematic | 0.6786 ps | 0.2632 ps | 0.9347 ps | at most 3 ps (stretch) |
 
-The channel rows are from the channel bench of the sign-off run of be85dd6, and the other rows from the pwm, sdelay and clock benches of the same run.
+The pulse width is the equivalent width of the complement at the pad, into the route and rx_term as the lane connects them, with the word held at all ones and at all zeros. It is also taken at the driver input, the nets that drive the gates of the line driver's output devices. At ss the width at the pad grows by up to 3.47 ps a code and codes 1 and 2 give the same width, so the specification's pulse-width row is not met there at the pad. The channel rows are from the channel bench of the sign-off run of be85dd6, the sampling delay rows from the sdelay bench of the same run, and the pulse-width and clock rows from `signoff sim signoff/farpel.toml pwm` and `clock` on 0391a9f.
 
 ## Logic implementation
 

@@ -1,6 +1,6 @@
 # Pulse-width bench
 
-The pwm bench measures the complement as the line driver receives it. For every code it runs tx_pwm into tx_mux2 into a tx_driver on the route, and it takes the complement's equivalent width (area over swing) at the driver input. The pulse-width rows, the model's c(code), the window skew Δ and the data-path latency all come from this one measurement. farpel/pwm.py writes the decks, runs them and reads the results.
+The pwm bench measures the complement twice for every code, as the line driver receives it and as the driver sends it. It runs tx_pwm into tx_mux2 into a tx_driver on the route. At the driver input, which is the pair of nets that drive the gates of the output devices, it takes the complement's equivalent width (area over swing), the window skew Δ and the data-path latency. At the pad, into route_lane and rx_term as the lane connects them, it takes the equivalent width of the complement that the driver sends, which is the pulse width that the model uses. farpel/pwm.py writes the decks, runs them and reads the results.
 
 ## Running it
 
@@ -12,13 +12,18 @@ Under signoff the same command reads SIGNOFF_CORNER, SIGNOFF_DIR, SIGNOFF_HEADER
 
 | printed figure | meaning |
 |---|---|
-| reversals | code steps where the width c does not grow, over both kinds of complement |
-| max_step_ps | largest change of c between neighbouring codes, code 0 included |
-| min_width_pct | (UI − c(31)) / UI with the smaller of the two c(31) |
+| reversals | code steps where the width c at the driver input does not grow, over both kinds of complement |
+| max_step_ps | largest change of c at the driver input between neighbouring codes, code 0 included |
+| min_width_pct | (UI − c(31)) / UI at the driver input with the smaller of the two c(31) |
 | code0_complements | moves against a repeated bit at the pad with code 0 |
 | delta_ps | Δ, complement start less data edge, of the code where it is largest |
-| c31_ps | c(31) of a complement before a repeated bit |
-| cpu_seconds | ngspice and analysis CPU time of the whole sweep |
+| c31_ps | c(31) of a complement before a repeated bit at the driver input |
+| pad_reversals | code steps where the width at the pad does not grow, word held at all ones and at all zeros |
+| pad_max_step_ps | largest change of the width at the pad between neighbouring codes, code 0 included |
+| pad_min_width_pct | (UI − c(31)) / UI at the pad with the larger of the two c(31) |
+| pad_swallowed_uis | UIs of the read slots at the pad that show no bit part |
+| pad_c31_ps | the larger c(31) at the pad |
+| cpu_seconds | ngspice and analysis CPU time of every run |
 
 ## Deck
 
@@ -28,9 +33,10 @@ Under signoff the same command reads SIGNOFF_CORNER, SIGNOFF_DIR, SIGNOFF_HEADER
 | even, odd | PWL sources through 200 Ω with 15 ps edges, changing 40 ps after each ck8 rising edge, as tx_ser16 launches them |
 | code[4:0] | PWL sources through 1 kΩ, a new code 40 ps after the first ck8 edge of each slot |
 | tx_pwm, tx_mux2, tx_driver | the leaf netlists, output enable on |
-| load | route_clock from channel/route.sp with its 150 fF pads, far ends on 47 Ω to vdd/2 |
+| load of the driver-input sweep | route_clock from channel/route.sp with its 150 fF pads, far ends on 47 Ω to vdd/2 |
+| load of the pad sweep | route_lane with its 150 fF pads, rx_term at the far end with feedback on and the calibration short off, both comparators on its outputs with their clocks held low, and the neighbouring pair's own tx_driver held still into its own rx_term |
 
-The far end stands in for rx_term, whose input is about 47 Ω a side (see the note on the rx_term feedback size). The pre-driver isolates the driver input from the pads, so the figures at the driver input do not depend on this choice. The pad waveform serves only to count complements at code 0.
+In the driver-input sweep the far end stands in for rx_term, whose input is about 47 Ω a side (see the note on the rx_term feedback size).
 
 The sweep steps the code inside one transient, one slot of ten UIs a code, from code 0 up to 31 and back to 0. The line bits of a slot are 0 1 1 1 0 0 0 1 0 1. UIs 0 and 1 carry toggles while the delay-line loads switch. UIs 2 and 5 carry a complement before a repeated bit, UIs 3 and 6 a complement before a toggling bit, and UIs 8 and 9 toggles after a toggle. Every kind falls on both ck8 edges, and the complements come in both polarities. The sweep is split into up to three runs that each open with a code-0 slot, and each run starts from zero (uic), because the delay lines have no DC operating point.
 
@@ -42,24 +48,31 @@ The code-0 slot of the same run is the reference. It carries the same bits from 
 - Two complements in a row are split where the waveform comes closest to the reference between them.
 - A complement before a toggle is integrated to 0.5 UI past that toggle, so that a return cut short by the toggle still counts.
 
-c_s is the mean over UIs 2 and 5, c_toggle_s the mean over UIs 3 and 6. The rows take the worst of the two series. Δ compares the zero crossings of the complements in UIs 2 and 5 with those of the toggles in UIs 8 and 9, for every code whose complements reach within 10% of the other level. The latency is the delay from the ck8 crossing that opens a UI to the zero crossing of its data edge, over the six toggles of the first code-0 slot of each run. A complement at the pad is a move of the pad differential against a repeated bit of more than 10 mV within one UI. The code-0 slots stay below 0.2 mV. Note that the pad shows a complement only from code 10 on at tt and ss, because the pre-driver of the tx_driver does not pass the partial complements of the lower codes, although they reach its input.
+c_s is the mean over UIs 2 and 5, c_toggle_s the mean over UIs 3 and 6. The rows take the worst of the two series. Δ compares the zero crossings of the complements in UIs 2 and 5 with those of the toggles in UIs 8 and 9, for every code whose complements reach within 10% of the other level. The latency is the delay from the ck8 crossing that opens a UI to the zero crossing of its data edge, over the six toggles of the first code-0 slot of each run. A complement at the pad with code 0 is a move of the pad differential against a repeated bit of more than 10 mV, looked for from a quarter UI ahead of the UI's pad crossing to half a UI after it. The window stops there because the next UI's data edge starts to move the pad about 20 ps ahead of its crossing at ss.
+
+## Pulse width at the pad
+
+Two more runs step the code from 0 up to 31 and back to 0 with the word held at all ones and at all zeros, one slot of ten UIs a code, so that every UI carries a complement before a repeated bit. The second code-0 slot is the reference. Each slot is read over its last two clock periods, and the width is the mean drop of the pad differential below the reference level, over twice that level, times the UI. An RC load keeps a pulse's area, so this is the complement that the line receives, whatever the edges at the pad. Both UIs of a clock period must show a bit part, a rise of the pad toward the bit of more than 10 mV, whenever the pad reaches the complement's side of zero. The pad rows take the worse of the two levels, and the model's c(code) is the all-ones width from the same sweep.
 
 ## Results
 
-Schematic results from `.venv/bin/python -m farpel.pwm --corner CORNER`, with `--jobs 1` at tt and ss and `--jobs 2` at ff. CPU time was taken on a machine running other simulations and varies with the load.
+Schematic results from `signoff sim signoff/farpel.toml pwm --corner CORNER` on 0391a9f. CPU time was taken on a machine running other simulations and varies with the load.
 
 | figure | tt_0p70v_25c | ss_0p665v_105c | ff_0p735v_0c | limit |
 |---|---|---|---|---|
-| reversals | 0 | 0 | 0 | 0 |
-| max_step_ps | 2.155 | 2.750 | 1.936 | at most 3 |
-| min_width_pct | 38.63 | 25.24 | 48.75 | at most 55 |
-| code0_complements | 0 | 0 | 0 | 0 |
-| c(1), before a repeated bit | 0.19 ps | 0.34 ps | 0.12 ps | |
-| c(31), before a repeated bit | 38.35 ps | 46.73 ps | 32.24 ps | |
-| c(31), before a toggling bit | 39.73 ps | 58.24 ps | 32.03 ps | |
-| Δ, largest | 1.27 ps | 1.50 ps | 1.06 ps | within 2 ps |
-| latency | 79.0 ps | 104.5 ps | 64.8 ps | |
-| first code with a complement at the pad | 10 | 10 | 9 | |
-| CPU time | 603 s | 576 s | 644 s | |
+| reversals at the driver input | 0 | 0 | 0 | 0 |
+| largest step at the driver input | 1.875 ps | 2.721 ps | 1.485 ps | at most 3 ps |
+| narrowest width at the driver input | 41.38 % | 24.06 % | 54.13 % | at most 55 % |
+| complements at the pad with code 0 | 0 | 0 | 0 | 0 |
+| reversals at the pad | 0 | 1 | 0 | 0 |
+| largest step at the pad | 2.033 ps | 3.469 ps | 1.461 ps | at most 3 ps |
+| narrowest width at the pad | 32.58 % | 2.06 % | 52.44 % | at most 55 % |
+| UIs without a bit part at the pad | 0 | 0 | 0 | 0 |
+| c(1) at the pad | 0.013 ps | 0.078 ps | 0.008 ps | |
+| c(31) at the pad | 42.14 ps | 61.21 ps | 29.73 ps | |
+| c(31) at the driver input, before a repeated and a toggling bit | 36.64, 37.36 ps | 47.46, 58.84 ps | 29.05, 28.67 ps | |
+| Δ, largest | 1.12 ps | 1.28 ps | 0.94 ps | within 2 ps |
+| latency | 87.3 ps | 113.8 ps | 72.5 ps | |
+| CPU time | 1,533 s | 1,443 s | 1,609 s | |
 
-At ss a complement before a toggling bit at code 31 outlasts the 54 ps budget, because its return is still under way when the next data edge starts and the bench counts that rest as complement. The one before a repeated bit stays at 46.7 ps.
+At ss the width at the pad grows by up to 3.47 ps a code (codes 13 to 14), and codes 1 and 2 give the same width, so pw_pad_max_step and pw_pad_reversals stay on the pending list (doc/notes/tx_driver-complement-at-pad.md). The narrowest width at the pad at ss is 2.06 %, a bit part of 1.3 ps in the mean, and the pad still rises toward the bit in every UI.

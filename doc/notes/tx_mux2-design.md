@@ -21,9 +21,11 @@ outn is always the complement of outp. At a ckr edge the output moves to the com
 
 ## Output stage
 
-The four clock ports go through one 24-fin inverter each (early from ckr, late from ckc, and their complements). Each output has two halves, one for each level of early. A half has a 40-fin switch on early next to the output, shared by its two states, and below it one 20-fin switch on late and one 20-fin data transistor for each state, in both the pull-down and the pull-up network. The early switch is twice as wide as a late switch because each late phase drives twice as many gates, which gives all four clock nets the same load and keeps the lag between them equal to c.
+The outputs drive the gates of the line driver's output devices directly, through tx_driver's enable gates, about 15 fF a side, because a gain stage between would drop the short complements (doc/notes/tx_driver-complement-at-pad.md). The four clock ports go through a three-stage taper each (24, 83 and 288 fins; early from ckr, late from ckc, and their complements). Each output has two halves, one for each level of early. A half has a 480-fin switch on early next to the output, shared by its two states, and below it one 240-fin switch on late and one 240-fin data transistor for each state, in both the pull-down and the pull-up network. The early switch is twice as wide as a late switch because each late phase drives twice as many gates, which gives all four clock nets the same load and keeps the lag between them equal to c.
 
-A short window therefore moves charge onto the driver input through one stack instead of passing through a chain of gates, so the equivalent width at the driver input grows from code 0 without a threshold. A toggle and the start of a complement are made by the same early switch, which keeps Δ small. The data transistors sit at the rails and are static while a state lasts.
+A short window therefore moves charge onto the gates of the output devices through one stack instead of passing through a chain of gates, so the complement at the pad grows from code 0 without a threshold. A toggle and the start of a complement are made by the same early switch, which keeps Δ small. The data transistors sit at the rails and are static while a state lasts.
+
+The retimed bits reach the stacks through two-stage buffers (16 and 64 fins). The taper delays early and late by two stages more than the latch clocks, and the buffers delay the bits by as much, so a bit still changes only after its state has closed. With the latch outputs on the stacks directly, the transistor lane at ss sent wrong bits in 14 of 126 UIs. With the latches clocked from the tapered clocks instead, the capture of even and odd moved about 20 ps later and the pwm bench's streams, launched 40 ps after ck8, were taken a bit late at ss.
 
 Each clock port also drives a 4-fin inverter: the latch clock buffers on ckr and ckrb and matching dummies on ckc and ckcb, so tx_pwm sees four equal loads.
 
@@ -45,26 +47,14 @@ even and odd must be stable from 8 ps before to 1 ps after the falling ckr edge,
 
 ## Results
 
-The figures of the output stage come from the pwm bench, which runs tx_pwm, tx_mux2 and the tx_driver on the route for every code (schematic, `python -m farpel.pwm --corner CORNER`). The pulse-width figures themselves are in the results of that bench.
+The figures of the present output stage come from the pwm bench on 0391a9f (schematic, `signoff sim signoff/farpel.toml pwm --corner CORNER`), whose results table also holds the pulse-width figures.
 
 | figure | tt_0p70v_25c | ss_0p665v_105c | ff_0p735v_0c |
 |---|---|---|---|
-| ck8 crossing to ckr crossing, d(0) | 67.0 ps | 89.0 ps | 54.7 ps |
-| ck8 crossing to data edge at the driver input, code 0 | 79.0 ps | 104.5 ps | 64.8 ps |
-| data-edge delay over codes 0 to 31 | 77.2 to 81.3 ps | 102.2 to 107.4 ps | 63.1 to 66.5 ps |
-| Δ, complement start less data edge, largest over the full-swing codes | 1.27 ps | 1.50 ps | 1.06 ps |
-| driver-input edges, 20 to 80%, median over the run | 12.0 to 12.3 ps | 15.7 to 16.0 ps | 11.1 to 11.2 ps |
+| ck8 crossing to data edge at the driver input, code 0 | 87.3 ps | 113.8 ps | 72.5 ps |
+| Δ, complement start less data edge, largest over the full-swing codes | 1.12 ps | 1.28 ps | 0.94 ps |
 
-The tx_mux2 bench at tt (code 20, the tx_driver as load) gives these figures.
-
-| figure | value |
-|---|---|
-| input capacitance of ckr, ckrb, ckc and ckcb (charge of one edge) | 3.21 to 3.24 fF each |
-| input capacitance of even | 0.20 fF |
-| load on outp from the tx_driver input | 2.29 fF |
-| energy at code 20, including the tx_driver inputs | 14.5 fJ a bit |
-| energy at code 0 | 12.2 fJ a bit |
-| tx_pwm energy at code 20 | 21.6 fJ a bit |
+The tx_mux2 bench (benches/blocks/tx_mux2_tb.sp) was not run on the present output stage. The figures that it gave for the earlier stage of 40- and 20-fin stacks driving the old tx_driver input (2.3 fF), such as clock port loads of 3.2 fF and 14.5 fJ a bit at code 20, no longer hold.
 
 The data edge moves with the code because the late switch changes state while a toggle is still under way when c is shorter than an edge. Its delay is longest near code 5 and shortest at code 31, and the model reads it for every code.
 
@@ -74,19 +64,18 @@ circuits/tx_mux2.sp is written by hand, and you edit it directly. Its repeated c
 
 | cell | contents | copies |
 |---|---|---|
-| tx_mux2_clockinv | 24-fin inverter driving early, earlyb, late or lateb | 4 |
+| tx_mux2_clockinv | three-stage taper (24, 83, 288 fins) driving early, earlyb, late or lateb | 4 |
 | tx_mux2_loadinv | 4-fin inverter, latch clock buffer (lk, lkb) or dummy load | 4 |
+| tx_mux2_databuf | two-stage buffer (16, 64 fins) from a latch into the stacks (e1, e2, o1, o2) | 4 |
 | tx_mux2_latch | 2-fin TSPC latch (he1, ho1, lo1) | 3 |
-| tx_mux2_stacklatch | 4-fin TSPC latch into the output stacks (le1, he2, ho2, lo2) | 4 |
-| tx_mux2_datainv | 6-fin inverter driving e1n, e2n, o1n or o2n | 4 |
-| tx_mux2_state | 20-fin late switch and data transistor of one state, pull-down and pull-up | 8 |
-| tx_mux2_output | two 40-fin early switch pairs and four states of one output | 2 |
+| tx_mux2_stacklatch | 4-fin TSPC latch into a data buffer (le1, he2, ho2, lo2) | 4 |
+| tx_mux2_datainv | 72-fin inverter driving e1n, e2n, o1n or o2n | 4 |
+| tx_mux2_state | 240-fin late switch and data transistor of one state, pull-down and pull-up | 8 |
+| tx_mux2_output | two 480-fin early switch pairs and four states of one output | 2 |
 
-The clock buffer outputs, the latch outputs and the complemented bits stay nets of tx_mux2 itself. Flattened, the netlist has the same 106 transistors and 64 wire capacitors on the same nets as the generated netlist it replaced.
+The clock buffer outputs, the latch outputs, the buffered bits and the complemented bits stay nets of tx_mux2 itself.
 
-Wire loads on outp and outn were added later, which brings the count to 66 wire capacitors. The Results figures above are from the netlist without them, and doc/notes/tx_mux2-output-wire-loads.md gives the figures with them.
-
-tx_mux2_tb.sp at tt_0p70v_25c, with the other leaves unchanged, printed the same figures as before to the last digit. Both copies had 0 bit errors in 62 bits, Δ was −0.108, −0.016, −0.098 and 0.531 ps for the four kinds of edge, the complement width 26.0989 ps, the energy 14.5 fJ a bit and the clock port loads 3.21 to 3.24 fF. tx_path_tb.sp at tt_0p70v_25c, with tx_ser16 also rewritten, gave 0 bit errors in 80 bits, a complement width of 26.0971 ps and a latency of 1017.18 ps, as before, and its Δ and delay spread figures moved by 0.02 fs at most.
+When the netlist was first rewritten by hand from a generated one, tx_mux2_tb.sp at tt_0p70v_25c printed the same figures as before to the last digit. Both copies had 0 bit errors in 62 bits, Δ was −0.108, −0.016, −0.098 and 0.531 ps for the four kinds of edge, the complement width 26.0989 ps, the energy 14.5 fJ a bit and the clock port loads 3.21 to 3.24 fF. tx_path_tb.sp at tt_0p70v_25c, with tx_ser16 also rewritten, gave 0 bit errors in 80 bits, a complement width of 26.0971 ps and a latency of 1017.18 ps, as before, and its Δ and delay spread figures moved by 0.02 fs at most.
 
 ## Running the bench
 

@@ -46,3 +46,5 @@ Each row gives the change, the figures from the schematic and the run. c is the 
 The pulse-width rows are met at the three corners with the present circuit (attempt 6). The largest step at ss, 2.75 ps from code 10 to 11, stays 0.25 ps under the limit. There the complement first reaches full swing and its equivalent width grows about 1.3 times as fast as the window, so a larger window step at ss would break the row again.
 
 Two limits remain. The pad shows a complement only from code 10 on at tt and ss (code 9 at ff), because the tx_driver pre-driver is itself a chain of gates that does not pass the partial complements of the lower codes. At ss a complement before a toggling bit lasts 58.2 ps at code 31, longer than the 54 ps budget, because its slow return is cut off by the next data edge.
+
+The first of these limits is removed in doc/notes/tx_driver-complement-at-pad.md, where tx_driver lost its pre-driver and the pulse width came to be judged at the pad.
