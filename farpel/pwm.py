@@ -52,10 +52,15 @@ FULL_SWING = 0.1
 
 
 # Stepped sweep at the pad. The word is held at one level, so every UI carries a complement
-# before a repeated bit, and the code steps up once a slot. The second code-0 slot is the
-# reference, and the last one follows code 31.
+# before a repeated bit, and the code steps up once a slot. The codes run in two parts, one
+# a worker, each opening with two code-0 slots, the second of which is the part's reference;
+# the last part ends with code 0 after code 31. A code read one slot after a jump from code
+# 0 to code 12 came out 0.9 ps narrower than one slot after code 11 (ss, 10-UI slots), so the
+# second part repeats the first part's last code as a lead slot that is not read, and every
+# code that is read comes one step after the code below it, as in one sweep from 0 to 31.
 PAD_SLOT_UIS = 10
-PAD_SWEEP = [0, 0] + list(range(1, 32)) + [0]
+PAD_PARTS = ([0, 0] + list(range(1, 17)), [0, 0, 16] + list(range(17, 32)) + [0])
+PAD_LEADS = (0, 1)
 PAD_REFERENCE = 1
 PAD_READ = 2 * PERIOD
 
@@ -514,26 +519,52 @@ def pad_rows(widths_by_bit):
 
 
 def run_pad(args):
-    """The stepped sweep of one bit level at the pad, as the lane loads it."""
-    corner, workdir, header, netlist, bit = args
+    """One part of the stepped sweep of one bit level at the pad, as the lane loads it."""
+    corner, workdir, header, netlist, bit, part = args
+    codes = PAD_PARTS[part]
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     deck = workdir / "pad.sp"
     pattern = (bit,) * PAD_SLOT_UIS
-    deck.write_text(build_deck(header, netlist, PAD_SWEEP, pattern, lane_far_end()))
+    deck.write_text(build_deck(header, netlist, codes, pattern, lane_far_end()))
     log, cpu = sim.run(deck, workdir, raw="pad.raw")
     data = sim.read_raw(workdir / "pad.raw")
-    widths, swallowed, level = pad_widths(data["time"], data["v(padp)"] - data["v(padn)"], PAD_SWEEP, bit)
+    widths, swallowed, level = pad_widths(data["time"], data["v(padp)"] - data["v(padn)"], codes, bit)
     (workdir / "pad.raw").unlink()
-    by_code = dict(zip(PAD_SWEEP[PAD_REFERENCE + 1:-1], widths[PAD_REFERENCE + 1:-1]))
+    return {"bit": bit, **part_widths(part, widths), "swallowed_uis": swallowed, "level_v": level, "cpu_seconds": cpu}
+
+
+def part_widths(part, widths):
+    """The widths of one part by code, past its reference and lead, and that of a code-0 slot after code 31."""
+    first = PAD_REFERENCE + 1 + PAD_LEADS[part]
+    measured = list(zip(PAD_PARTS[part][first:], widths[first:]))
+    after_31 = [width for (before, _), (code, width) in zip(measured, measured[1:]) if before == 31 and code == 0]
+    return {"c_by_code": {code: width for code, width in measured if code != 0}, "code0_after_31_s": after_31}
+
+
+def merge_pad(parts):
+    """c(code) of one bit level from the parts of its sweep, code 0 without a complement."""
+    by_code = {}
+    for part in parts:
+        by_code.update({int(code): width for code, width in part["c_by_code"].items()})
+    missing = [code for code in range(1, 32) if code not in by_code]
+    after_31 = [width for part in parts for width in part["code0_after_31_s"]]
+    if missing or len(after_31) != 1:
+        raise PwmError(f"the pad sweep parts leave codes {missing} and {len(after_31)} code-0 slots after code 31")
     return {
-        "bit": bit,
+        "bit": parts[0]["bit"],
         "c_s": [0.0] + [by_code[code] for code in range(1, 32)],
-        "code0_after_31_s": widths[-1],
-        "swallowed_uis": swallowed,
-        "level_v": level,
-        "cpu_seconds": cpu,
+        "code0_after_31_s": after_31[0],
+        "swallowed_uis": sum(part["swallowed_uis"] for part in parts),
+        "level_v": float(np.mean([part["level_v"] for part in parts])),
+        "cpu_seconds": round(sum(part["cpu_seconds"] for part in parts), 1),
     }
+
+
+def pad_tasks(corner, workdir, header, netlist, bits=(1, 0)):
+    """Every part of the sweep for each bit level, a run folder each."""
+    return [(corner, str(Path(workdir) / f"pad{bit}_{part}"), str(header), str(netlist), bit, part)
+            for bit in bits for part in range(len(PAD_PARTS))]
 
 
 # runs
@@ -570,16 +601,7 @@ def measure(corner, workdir, header=None, netlist=None, jobs=3):
     parts = split(jobs)
     note(f"{corner}: codes in {len(parts)} runs of {', '.join(str(len(part)) for part in parts)} slots")
     tasks = [(corner, str(workdir / f"part{index}"), str(header), str(netlist), part) for index, part in enumerate(parts)]
-    pad_tasks = [(corner, str(workdir / f"pad{bit}"), str(header), str(netlist), bit) for bit in (1, 0)]
-    # A daemonic worker may not start processes, so it runs the parts in turn.
-    if multiprocessing.current_process().daemon:
-        results = [run_part(task) for task in tasks]
-        pads = [run_pad(task) for task in pad_tasks]
-    else:
-        with ProcessPoolExecutor(max_workers=len(tasks) + len(pad_tasks)) as pool:
-            pad_runs = [pool.submit(run_pad, task) for task in pad_tasks]
-            results = list(pool.map(run_part, tasks))
-            pads = [run.result() for run in pad_runs]
+    results = run_all(run_part, tasks)
 
     # gather the slots
     by_code = {}
@@ -617,19 +639,40 @@ def measure(corner, workdir, header=None, netlist=None, jobs=3):
         "pad_move_v": [max(by_code[code]["pad_moves_v"]) for code in range(32)],
         "toggle_delay_s": [by_code[code]["toggle_delay_s"] for code in range(32)],
         "lag_s": [result["lag_s"] for result in results],
+        "cpu_seconds": round(sum(result["cpu_seconds"] for result in results) + clock.process_time() - started, 1),
     })
+    return figures
 
-    # the complement that the driver sends, at the pad
-    figures.update(pad_rows({pad["bit"]: pad["c_s"] for pad in pads}))
+
+def measure_pad(corner, workdir, header=None, netlist=None):
+    """The complement that the driver sends, at the pad, for a one and for a zero, and its rows."""
+    started = clock.process_time()
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    header = Path(header) if header else sim.header_path(corner, workdir)
+    netlist = Path(netlist) if netlist else netlist_file(workdir)
+    tasks = pad_tasks(corner, workdir, header, netlist)
+    note(f"{corner}: pad sweeps of a one and a zero in {len(PAD_PARTS)} parts each")
+    runs = run_all(run_pad, tasks)
+    pads = [merge_pad([run for run in runs if run["bit"] == bit]) for bit in (1, 0)]
+    figures = pad_rows({pad["bit"]: pad["c_s"] for pad in pads})
     figures.update({
         "pad_c_s": pads[0]["c_s"],
         "pad_c_zero_s": pads[1]["c_s"],
         "pad_swallowed_uis": sum(pad["swallowed_uis"] for pad in pads),
         "pad_code0_after_31_s": max(abs(pad["code0_after_31_s"]) for pad in pads),
         "pad_levels_v": [pad["level_v"] for pad in pads],
-        "cpu_seconds": round(sum(result["cpu_seconds"] for result in results + pads) + clock.process_time() - started, 1),
+        "cpu_seconds": round(sum(pad["cpu_seconds"] for pad in pads) + clock.process_time() - started, 1),
     })
     return figures
+
+
+def run_all(function, tasks):
+    """The runs in parallel, one a worker; a daemonic worker may not start processes, so it runs them in turn."""
+    if multiprocessing.current_process().daemon:
+        return [function(task) for task in tasks]
+    with ProcessPoolExecutor(max_workers=len(tasks)) as pool:
+        return list(pool.map(function, tasks))
 
 
 def report(figures):
@@ -646,8 +689,13 @@ def report(figures):
         f"c31_ps = {figures['c_s'][31] * 1e12:.3f}",
         f"c31_toggle_ps = {figures['c_toggle_s'][31] * 1e12:.3f}",
         f"latency_ps = {figures['latency_s'] * 1e12:.3f}",
+        f"cpu_seconds = {figures['cpu_seconds']}",
     ]
-    lines += [f"pad code {code:2d}: c = {figures['pad_c_s'][code] * 1e12:7.3f} ps for a one, "
+    return "\n".join(lines)
+
+
+def report_pad(figures):
+    lines = [f"pad code {code:2d}: c = {figures['pad_c_s'][code] * 1e12:7.3f} ps for a one, "
               f"{figures['pad_c_zero_s'][code] * 1e12:7.3f} ps for a zero" for code in range(32)]
     lines += [
         f"pad_reversals = {figures['pad_reversals']}",
@@ -666,16 +714,22 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_0p70v_25c"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--pad", action="store_true", help="the complement at the pad (the pwmpad bench)")
     args = parser.parse_args(argv)
-    workdir = Path(args.dir or ROOT / "build" / "pwm" / args.corner)
+    name = "pwmpad" if args.pad else "pwm"
+    workdir = Path(args.dir or ROOT / "build" / name / args.corner)
     header = os.environ.get("SIGNOFF_HEADER") if os.environ.get("SIGNOFF_CORNER") == args.corner else None
+    netlist = os.environ.get("SIGNOFF_NETLIST")
     try:
-        figures = measure(args.corner, workdir, header=header, netlist=os.environ.get("SIGNOFF_NETLIST"), jobs=args.jobs)
+        if args.pad:
+            figures = measure_pad(args.corner, workdir, header=header, netlist=netlist)
+        else:
+            figures = measure(args.corner, workdir, header=header, netlist=netlist, jobs=args.jobs)
     except (sim.SimError, PwmError, waves.WaveError) as error:
-        print(f"pwm bench failed: {error}", file=sys.stderr)
+        print(f"{name} bench failed: {error}", file=sys.stderr)
         return 1
-    (workdir / "pwm.json").write_text(json.dumps(figures, indent=1))
-    print(report(figures))
+    (workdir / f"{name}.json").write_text(json.dumps(figures, indent=1))
+    print(report_pad(figures) if args.pad else report(figures))
     return 0
 
 

@@ -578,8 +578,8 @@ def worker(name, corner, folder):
         result = importlib.import_module("farpel.mismatch").measure(corner, folder, header=header, netlist=netlist)
         cpu = float(result["cpu_seconds"])
 
-    elif name == "pad":
-        result = pwm.run_pad((corner, folder, header, netlist, 1))
+    elif name in PAD_WORKERS:
+        result = pwm.run_pad((corner, folder, header, netlist, 1, PAD_WORKERS.index(name)))
         cpu = float(result["cpu_seconds"])
 
     elif name in ("complement", "sdelay", "clock"):
@@ -615,9 +615,12 @@ def jsonable(value):
 # workers that live in modules of their own, imported when they run
 WORKER_MODULES = ("mismatch", "complement", "sdelay", "clock")
 
+# the parts of the pwmpad bench's stepped sweep of a one at the pad, a worker each
+PAD_WORKERS = tuple(f"pad{index}" for index in range(len(pwm.PAD_PARTS)))
+
 # longest first, so the pool stays busy
-WORKERS = ("pad", "complement", "sdelay", "clock", "mismatch", "threshold", "timing", "victim", "aggressor", "term",
-           "source")
+WORKERS = (*PAD_WORKERS, "complement", "sdelay", "clock", "mismatch", "threshold", "timing", "victim", "aggressor",
+           "term", "source")
 
 
 def assemble(corner, results, cpu):
@@ -675,9 +678,9 @@ def assemble(corner, results, cpu):
             "aperture_flips_s": timing["aperture_flips_s"],
         },
         "offset": offset_table(results["mismatch"]),
-        # c(code) is the equivalent width at the pad, as the pwm bench takes it, for every code
+        # c(code) is the equivalent width at the pad, as the pwmpad bench takes it, for every code
         "pwm": {
-            "c_s": results["pad"]["c_s"],
+            "c_s": pwm.merge_pad([results[name] for name in PAD_WORKERS])["c_s"],
             "codes": list(range(32)),
             "c_driver_input_s": complement["c_s"],
             "delta_s": complement["delta_s"],

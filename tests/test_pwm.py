@@ -226,12 +226,15 @@ def test_split_keeps_the_sweep_in_order():
 
 # complement at the pad
 
+# one whole stepped sweep, as the three parts of the bench run it end to end
+WHOLE = [0, 0] + list(range(1, 32)) + [0]
+
 def pad_sweep(widths, bit=1, level=0.3, step=0.25e-12, swallow=()):
     """Pad waveform of a stepped sweep: every UI holds level with a rectangular dip of each slot's width.
 
     A slot listed in swallow sits at -level throughout.
     """
-    codes = pwm.PAD_SWEEP
+    codes = WHOLE
     pattern = (bit,) * pwm.PAD_SLOT_UIS
     time = np.arange(0.0, pwm.stop_time(len(codes), pattern), step)
     sign = 1.0 if bit else -1.0
@@ -252,8 +255,8 @@ def test_pad_widths_of_rectangular_dips():
     expected = 1.5e-12 * np.arange(32)
     for bit in (1, 0):
         time, pad = pad_sweep(expected, bit)
-        widths, swallowed, level = pwm.pad_widths(time, pad, pwm.PAD_SWEEP, bit)
-        by_code = dict(zip(pwm.PAD_SWEEP[2:-1], widths[2:-1]))
+        widths, swallowed, level = pwm.pad_widths(time, pad, WHOLE, bit)
+        by_code = dict(zip(WHOLE[2:-1], widths[2:-1]))
         assert [by_code[code] for code in range(1, 32)] == pytest.approx(expected[1:], abs=0.15e-12)
         assert widths[0] == pytest.approx(0.0, abs=0.02e-12) and widths[-1] == pytest.approx(0.0, abs=0.02e-12)
         assert swallowed == 0
@@ -262,17 +265,17 @@ def test_pad_widths_of_rectangular_dips():
 
 def test_pad_widths_count_the_uis_without_a_bit():
     print("the slot of code 31 sits on the complement's side")
-    time, pad = pad_sweep(1.5e-12 * np.arange(32), swallow=(pwm.PAD_SWEEP.index(31),))
-    widths, swallowed, _ = pwm.pad_widths(time, pad, pwm.PAD_SWEEP, 1)
+    time, pad = pad_sweep(1.5e-12 * np.arange(32), swallow=(WHOLE.index(31),))
+    widths, swallowed, _ = pwm.pad_widths(time, pad, WHOLE, 1)
     assert swallowed == 4
-    assert widths[pwm.PAD_SWEEP.index(31)] == pytest.approx(UI, abs=0.02e-12)
+    assert widths[WHOLE.index(31)] == pytest.approx(UI, abs=0.02e-12)
 
 
 @pytest.mark.parametrize("fault", ["wrong level", "short", "not finite", "no code 0 reference"])
 def test_pad_widths_reject_garbled_input(fault):
     print(f"pad widths with {fault}")
     time, pad = pad_sweep(1.5e-12 * np.arange(32))
-    codes, bit = list(pwm.PAD_SWEEP), 1
+    codes, bit = list(WHOLE), 1
     if fault == "wrong level":
         bit = 0
     elif fault == "short":
@@ -322,7 +325,7 @@ def test_bit_rises_count_each_bit_part_of_a_period():
 
 def test_pad_widths_keep_a_short_bit_part_below_zero():
     print("the slot of code 31 rises by 50 mV toward the bit in each UI without crossing zero")
-    codes = pwm.PAD_SWEEP
+    codes = WHOLE
     time, pad = pad_sweep(1.5e-12 * np.arange(32), swallow=(codes.index(31), codes.index(30)))
     pattern = (1,) * pwm.PAD_SLOT_UIS
     for code, rise in ((31, 0.05), (30, 0.0)):
@@ -331,3 +334,21 @@ def test_pad_widths_keep_a_short_bit_part_below_zero():
         pad[inside & (np.mod(time - begin, UI) < 8e-12)] += rise
     _, swallowed, _ = pwm.pad_widths(time, pad, codes, 1)
     assert swallowed == 4
+
+
+def test_pad_parts_cover_every_code_once():
+    print("the parts of the pad sweep, merged, give c(code) for codes 1 to 31 and code 0 after 31")
+    expected = 1.5e-12 * np.arange(32)
+    parts = []
+    for part, codes in enumerate(pwm.PAD_PARTS):
+        assert codes[:2] == [0, 0]
+        read = codes[pwm.PAD_REFERENCE + 1 + pwm.PAD_LEADS[part]:]
+        assert read[0] == 0 or read[0] - 1 == codes[pwm.PAD_REFERENCE + pwm.PAD_LEADS[part]], "a read code follows the code below it"
+        widths = [expected[code] for code in codes]
+        parts.append({"bit": 1, **pwm.part_widths(part, widths), "swallowed_uis": 0, "level_v": 0.3,
+                      "cpu_seconds": 1.0})
+    merged = pwm.merge_pad(parts)
+    assert merged["c_s"] == pytest.approx(expected.tolist())
+    assert merged["code0_after_31_s"] == 0.0
+    with pytest.raises(pwm.PwmError):
+        pwm.merge_pad(parts[:1])

@@ -1,14 +1,15 @@
-# Pulse-width bench
+# Pulse-width benches
 
-The pwm bench measures the complement twice for every code, as the line driver receives it and as the driver sends it. It runs tx_pwm into tx_mux2 into a tx_driver on the route. At the driver input, which is the pair of nets that drive the gates of the output devices, it takes the complement's equivalent width (area over swing), the window skew Δ and the data-path latency. At the pad, into route_lane and rx_term as the lane connects them, it takes the equivalent width of the complement that the driver sends, which is the pulse width that the model uses. farpel/pwm.py writes the decks, runs them and reads the results.
+Two benches measure the complement for every code: the pwm bench as the line driver receives it, and the pwmpad bench as the driver sends it. Both run tx_pwm into tx_mux2 into a tx_driver. At the driver input, which is the pair of nets that drive the gates of the output devices, the pwm bench takes the complement's equivalent width (area over swing), the window skew Δ and the data-path latency, with the driver on a route. At the pad, into route_lane and rx_term as the lane connects them, the pwmpad bench takes the equivalent width of the complement that the driver sends, which is the pulse width that the model uses. farpel/pwm.py writes the decks, runs them and reads the results.
 
-## Running it
+## Running them
 
 ```
 .venv/bin/python -m farpel.pwm --corner tt_0p70v_25c
+.venv/bin/python -m farpel.pwm --pad --corner tt_0p70v_25c
 ```
 
-Under signoff the same command reads SIGNOFF_CORNER, SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST. It prints one line a code and then the figures below, writes them all to pwm.json in its folder, and exits with status 1 when a simulation or a measurement fails. `--jobs` sets how many ngspice runs share the sweep (1 to 3, one thread each, default 3). The model reads the same figures through `farpel.pwm.measure(corner, workdir)`.
+Under signoff the same commands read SIGNOFF_CORNER, SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST. Each prints one line a code and then the figures below, writes them all to pwm.json or pwmpad.json in its folder, and exits with status 1 when a simulation or a measurement fails. `--jobs` sets how many ngspice runs share the driver-input sweep (1 to 3, one thread each, default 3). The pad sweeps always run as four ngspice runs at once, two parts for each bit level. The model's tables run the same pad sweep of a one through `farpel.pwm.run_pad`, a worker a part.
 
 | printed figure | meaning |
 |---|---|
@@ -18,12 +19,17 @@ Under signoff the same command reads SIGNOFF_CORNER, SIGNOFF_DIR, SIGNOFF_HEADER
 | code0_complements | moves against a repeated bit at the pad with code 0 |
 | delta_ps | Δ, complement start less data edge, of the code where it is largest |
 | c31_ps | c(31) of a complement before a repeated bit at the driver input |
+| cpu_seconds | ngspice and analysis CPU time of every run of the pwm bench |
+
+| printed figure of pwmpad | meaning |
+|---|---|
 | pad_reversals | code steps where the width at the pad does not grow, word held at all ones and at all zeros |
 | pad_max_step_ps | largest change of the width at the pad between neighbouring codes, code 0 included |
 | pad_min_width_pct | (UI − c(31)) / UI at the pad with the larger of the two c(31) |
 | pad_swallowed_uis | UIs of the read slots at the pad that show no bit part |
 | pad_c31_ps | the larger c(31) at the pad |
-| cpu_seconds | ngspice and analysis CPU time of every run |
+| pad_code0_after_31_ps | the larger width at the pad of the code-0 slot that follows code 31 |
+| cpu_seconds | ngspice and analysis CPU time of every run of the pwmpad bench |
 
 ## Deck
 
@@ -52,11 +58,11 @@ c_s is the mean over UIs 2 and 5, c_toggle_s the mean over UIs 3 and 6. The rows
 
 ## Pulse width at the pad
 
-Two more runs step the code from 0 up to 31 and back to 0 with the word held at all ones and at all zeros, one slot of ten UIs a code, so that every UI carries a complement before a repeated bit. The second code-0 slot is the reference. Each slot is read over its last two clock periods, and the width is the mean drop of the pad differential below the reference level, over twice that level, times the UI. An RC load keeps a pulse's area, so this is the complement that the line receives, whatever the edges at the pad. Both UIs of a clock period must show a bit part, a rise of the pad toward the bit of more than 10 mV, whenever the pad reaches the complement's side of zero. The pad rows take the worse of the two levels, and the model's c(code) is the all-ones width from the same sweep.
+The pwmpad bench steps the code from 0 up to 31 and back to 0 with the word held at all ones and at all zeros, one slot of ten UIs a code, so that every UI carries a complement before a repeated bit. Each level's sweep runs in two parts at once: codes 1 to 16, and codes 17 to 31 and then 0. Each part opens with two code-0 slots, the second of which is its reference. The second part repeats code 16 as a lead slot that it does not read, because a code read one slot after a jump from code 0 comes out narrower than one read after the code below it (at ss, 0.9 ps at code 12), so every code that is read follows the code below it, as in one sweep (doc/notes/ci-time-pad-sweeps.md). Each slot is read over its last two clock periods, and the width is the mean drop of the pad differential below the reference level, over twice that level, times the UI. An RC load keeps a pulse's area, so this is the complement that the line receives, whatever the edges at the pad. Both UIs of a clock period must show a bit part, a rise of the pad toward the bit of more than 10 mV, whenever the pad reaches the complement's side of zero. The pad rows take the worse of the two levels, and the model's c(code) is the all-ones width from the same sweep.
 
 ## Results
 
-Schematic results from `signoff sim signoff/farpel.toml pwm --corner CORNER` on 0391a9f. CPU time was taken on a machine running other simulations and varies with the load.
+Schematic results from `signoff sim signoff/farpel.toml pwm --corner CORNER` on 0391a9f, when one pwm bench ran the driver-input sweep and both whole pad sweeps. CPU time was taken on a machine running other simulations and varies with the load, and covers both. The pwmpad bench with the sweeps in parts gave every pad width at tt within 0.001 ps of these (doc/notes/ci-time-pad-sweeps.md).
 
 | figure | tt_0p70v_25c | ss_0p665v_105c | ff_0p735v_0c | limit |
 |---|---|---|---|---|
