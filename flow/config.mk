@@ -34,6 +34,9 @@ export CORE_UTILIZATION = 40
 # Routability-driven placement is left off, because global routing fills M2 to about a third.
 export PLACE_DENSITY = 0.50
 export GPL_ROUTABILITY_DRIVEN = 0
+# One site of padding each side in detailed placement, for the router's pin access, which
+# took 9 s of wall time with it and 255 s without (doc/notes/logic-flow.md).
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Route with the access points of global routing
 # Pin access takes 500 to 700 CPU seconds, and the detailed router would otherwise repeat it.

@@ -59,6 +59,9 @@ def cpu_children():
 def flow_env():
     env = {name: os.environ[name] for name in KEPT_ENV if name in os.environ}
     env["FLOW_HOME"] = str(flow_home())
+    # OpenROAD's OpenMP threads sleep while they wait instead of spinning, so that the
+    # flow's CPU seconds are work and the benches beside it keep their cores.
+    env["OMP_WAIT_POLICY"] = "PASSIVE"
     return env
 
 

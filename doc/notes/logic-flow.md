@@ -297,3 +297,43 @@ minutes, because the wires had grown longer. The run was stopped there, with no 
 for detailed routing, and the settings stay at 40 and 0.50. The leaner logic, which
 resets only its control state and drops about 5,200 tie cells and reset leaves, is the
 step that brings the flow inside its budget.
+
+### Cell padding and sleeping threads
+
+In the clean-clone CI run of b42269f the flow bench took 13,542 CPU seconds and 5,376 s of
+wall time beside every other bench, with placement at 979 CPU seconds, pin access at 255 s
+of wall time and detailed routing at 10,739 CPU seconds (first iteration 4,232 CPU seconds
+and 11,451 violations). A copy of the flow with one site of padding on each side of every
+cell in detailed placement (CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1) and OMP_WAIT_POLICY =
+PASSIVE in OpenROAD's environment, so that its OpenMP threads sleep rather than spin while
+they wait, ran through `python3 scripts/flow.py` on the logic of 1870817, beside `make
+tables` (eight ngspice workers) for its first 25 minutes and alone after that:
+
+| figure | value |
+|---|---|
+| route_violations | 0 |
+| setup / hold slack, slow corner | 0.0321 / 0.051 ns |
+| setup / hold slack, fast corner | 0.4425 / 0.0196 ns |
+| unclocked pins, unconstrained endpoints, clocks (both corners) | 0, 0, 9 |
+| die area / core area | 15,549 / 15,033 µm² |
+| cells, of which registers | 52,700, 6,706 |
+| power at the fast corner, default activity | 25.4 mW |
+| CPU seconds / wall seconds | 7,886 / 1,959 |
+
+| stage | CPU seconds | wall seconds |
+|---|---|---|
+| synthesis | 73.7 | 69.9 |
+| floorplan | 53 | 69.7 |
+| placement | 210.5 | 191.6 |
+| clock tree synthesis | 91.6 | 56 |
+| global routing, pin access 9 s of it | 206.3 | 108.3 |
+| detailed routing and fill cells | 7,061.1 | 1,323 |
+| final report with extraction | 159.7 | 110.8 |
+| OpenSTA at both corners | 29.3 | 29.4 |
+
+The detailed router's first iteration still ended with 11,791 violations, so the padding
+did not make its routing easier; its four iterations took 2,812, 2,819, 1,015 and 287 CPU
+seconds. The two settings were run together, so how much of the saving is the padding, how
+much the sleeping threads and how much the lighter load is not separated. Both are now in
+flow/config.mk and scripts/flow.py; the slow-corner setup slack fell from 0.038 to
+0.0321 ns.
