@@ -441,4 +441,4 @@ carries the fix is built in this tree and which test or run covers it.
        10 and steps up to 5.8 ps.
      - Breaks pulse-width rows at the pad.
      - No gain stage, tx_mux2 drives the output gates, even tx_pwm units.
-     - pwm bench pad rows; ss step pending.
+     - pwmpad bench pad rows; ss step pending.

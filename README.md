@@ -43,32 +43,45 @@ logic's own rtl/retime.sv and rtl/prbs_chk.sv in Icarus, so the bits are judged 
 in which the logic takes them. The odd word's bit k is the sample taken one UI before the
 even word's bit k, and retime puts it first. The model bench measures the same blocks in its own folder, runs the same wake-up and then
 the margin scan. The figures below are those that the lane and model benches printed in the
-sign-off run of 8790088 (`.ci/run` on a clean clone, described under CPU time below).
+sign-off run of b42269f (`.ci/run` on a clean clone, described under CPU time below).
 
 | figure | source | tt_0p70v_25c | ss_0p665v_105c | ff_0p735v_0c | limit |
 |---|---|---|---|---|---|
 | lanes trained | model | 8 | 8 | 8 | 8 |
-| training time | model | 7.326 us | 6.781 us | 6.863 us | at most 10 us |
-| timing margin at 1e-12, an estimate with 1 mV rms noise and 1 ps rms jitter | model | 0.62 UI | 0.48 UI | 0.684 UI | at least 0.3 UI (stretch) |
-| lane 0 pulse-width / phase code | model | 15 / 41 | 15 / 52 | 23 / 35 | |
+| training time | model | 7.378 us | 6.826 us | 7.108 us | at most 10 us |
+| timing margin at 1e-12, an estimate with 1 mV rms noise and 1 ps rms jitter | model | 0.68 UI | 0.312 UI | 0.732 UI | at least 0.3 UI (stretch) |
+| lane 0 pulse-width / phase code | model | 19 / 45 | 15 / 34 | 23 / 41 | |
 | lane 0 trims, even / odd | model | 31 / 31 | 31 / 31 | 31 / 31 | |
 | PRBS7 bits checked | schematic | 128 | 128 | 128 | at least 127 |
 | bit errors | schematic | 0 | 0 | 0 | 0 |
-| aggressor edges during the checked bits | schematic | 72 | 72 | 73 | at least 50 |
-| eye height at the comparator input | schematic | 564.46 mV | 382.82 mV | 652.04 mV | at least 50 mV at ss |
-| eye width at the comparator input | schematic | 0.773 UI | 0.785 UI | 0.928 UI | at least 0.5 UI at ss, 0.6 at tt (stretch) |
-| eye height, model on the same bits | model | 613.82 mV | 391.24 mV | 654.96 mV | |
-| eye width, model on the same bits | model | 0.809 UI | 0.701 UI | 0.869 UI | |
-| height error of the model | both | 8.74 % | 2.20 % | 0.45 % | at most 20 % |
-| width error of the model | both | 4.63 % | 10.68 % | 6.41 % | at most 20 % |
-| energy per bit | schematic | 0.4083 pJ | 0.3043 pJ | 0.5851 pJ | at most 1.2 pJ at tt |
-| complement skew Delta at the tx_driver input | schematic | 0.059 ps | 0.091 ps | 0.087 ps | |
+| bit errors counted by the logic's PRBS7 checker | schematic | 0 | 0 | 0 | 0 |
+| aggressor edges during the checked bits | schematic | 72 | 73 | 73 | at least 50 |
+| eye height at the comparator input | schematic | 616.52 mV | 414.09 mV | 727.42 mV | at least 50 mV at ss |
+| eye width at the comparator input | schematic | 0.869 UI | 0.825 UI | 0.912 UI | at least 0.5 UI at ss, 0.6 at tt (stretch) |
+| eye height, model on the same bits | model | 653.2 mV | 339.04 mV | 723.87 mV | |
+| eye width, model on the same bits | model | 0.857 UI | 0.681 UI | 0.908 UI | |
+| height error of the model | both | 5.95 % | 18.12 % | 0.49 % | at most 20 % |
+| width error of the model | both | 1.38 % | 17.45 % | 0.44 % | at most 20 % |
+| energy per bit | schematic | 0.5591 pJ | 0.4166 pJ | 0.7677 pJ | at most 1.2 pJ at tt |
+| complement skew Delta at the tx_driver input | schematic | 0.012 ps | 0.037 ps | -0.047 ps | |
+
+The line driver has no gain stage since 0391a9f, and tx_mux2 drives the gates of its output
+devices (doc/notes/tx_driver-complement-at-pad.md). Against the sign-off run of 8790088 the
+eyes opened (ss 382.82 to 414.09 mV, 0.785 to 0.825 UI) and the energy a bit at tt grew from
+0.4083 to 0.5591 pJ, most of it in tx_mux2's larger stacks and clock tapers (TX 0.2404 to
+0.4011 pJ). The gates of the forwarded clock's driver are now charged from ck8, which the
+lane bench drives from a bench source and does not count, about 2 × 15 fF at 8 GHz, under
+0.002 pJ a bit for a lane's eighth. At ss the model's eye is 18 % smaller than the
+transistors', the largest disagreement of the three corners; the model's victim step is
+taken through tx_driver from a 100 ohm source with 12 ps edges, slower than tx_mux2 drives
+the same gates in the lane.
 
 The training time grew by about 0.5 to 1.1 us against the run of be85dd6, because the fine
 pass now measures the ends of every copy of the eye that training might pick (see
 Training on other link seeds below). The transistor lane runs trapezoidal integration at a
 1.5 ps maximum step, which lay within a quarter of every row's margin of gear and
-trapezoidal references at 0.25 ps. `make solver-lane` on ea8afb1 ran those references on
+trapezoidal references at 0.25 ps, on the transmitter before 0391a9f; the references were
+not run again on the present one. `make solver-lane` on ea8afb1 ran those references on
 the whole lane at ss and ff on the ngspice that CI runs, at the codes of the sign-off run
 of be85dd6, and the sign-off's figures lay within the quarters there too, the eye height
 at ss 6.65 mV below the gear reference against a quarter margin of 84.6 mV
@@ -107,19 +120,19 @@ comparator of lane 1, whose offsets the bench fixes at 8 and -8 trim steps. It h
 scan against its own side of the model's eye, taken on the words that every lane sent
 during the scans, and judges the height on the signed offset of each row's band ends in
 codes against 5 codes (farpel/scan.py). The datasheet gives the definition. From the model
-bench of the sign-off run of 8790088 (model):
+bench of the sign-off run of b42269f (model):
 
 | figure | tt_0p70v_25c | ss_0p665v_105c | ff_0p735v_0c | limit |
 |---|---|---|---|---|
-| trained phase, trims even / odd | 51, 23 / 38 | 18, 23 / 39 | 16, 23 / 38 | |
-| run of phases at the trained trims | 40 to 62 | 12 to 25 | 3 to 30 | |
-| compared band ends, even / odd | 8 / 8 | 13 / 14 | 5 / 4 | |
-| clocks of the scans, even / odd | 3200 / 3168 | 4296 / 4168 | 2716 / 2748 | |
-| band height, scan against model, even | 57.93 / 56.80 mV | 85.13 / 85.13 mV | 57.08 / 56.57 mV | |
-| band height, scan against model, odd | 56.55 / 54.80 mV | 87.23 / 87.52 mV | 43.73 / 41.93 mV | |
+| trained phase, trims even / odd | 26, 23 / 38 | 41, 23 / 39 | 19, 23 / 38 | |
+| run of phases at the trained trims, even | 15 to 38 | 35 to 48 | 4 to 35 | |
+| compared band ends, even / odd | 6 / 6 | 17 / 18 | 7 / 7 | |
+| clocks of the scans, even / odd | 2942 / 2974 | 4976 / 5236 | 3204 / 3108 | |
+| band height, scan against model, even | 64.26 / 64.72 mV | 90.03 / 88.93 mV | 45.80 / 45.28 mV | |
+| band height, scan against model, odd | 65.21 / 66.02 mV | 87.58 / 88.24 mV | 39.81 / 39.78 mV | |
 | width error, worse comparator | 0.0 % | 0.0 % | 0.0 % | at most 20 % |
-| height error, even / odd | 2.18 / 2.86 % | 5.56 / 6.65 % | 5.17 / 2.72 % | |
-| height error, worse comparator | 2.86 % (odd) | 6.65 % (odd) | 5.17 % (even) | at most 20 % |
+| height error, even / odd | 3.35 / 3.53 % | 5.39 / 5.23 % | 6.80 / 3.69 % | |
+| height error, worse comparator | 3.53 % (odd) | 5.39 % (even) | 6.80 % (even) | at most 20 % |
 
 tests/test_scan.py holds the comparison's known answers on the committed tables at the
 three corners: scans with every lower end at 0, every upper end at 63, the trim axis
@@ -177,21 +190,24 @@ rx_term and rx_cmp, and runs at ss_0p665v_105c both the transistor lane at the c
 the logic trains on the model there and the 20 offset seeds. Its transistor lane runs
 trapezoidal integration at a 1.5 ps maximum step, as the lane bench's does
 (doc/notes/bench-solver-and-run-length.md).
-The figures are from the lane, offset and wire2x benches of the sign-off run of 8790088
-(schematic), whose training on the model put lane 0 at phase code 52 at ss.
+The figures are from the lane, offset and wire2x benches of the sign-off run of b42269f
+(schematic), whose training on the model put lane 0 at pulse-width code 15 and phase code 34 at ss.
 
 | figure at ss_0p665v_105c | single wire loads | doubled wire loads | limit |
 |---|---|---|---|
 | bit errors in 128 PRBS7 bits | 0 | 0 | 0 |
-| eye height at the comparator input | 382.82 mV | 380.43 mV | at least 50 mV (stretch for wire2x) |
-| eye width at the comparator input | 0.785 UI | 0.785 UI | at least 0.5 UI (stretch for wire2x) |
+| eye height at the comparator input | 414.09 mV | 415.12 mV | at least 50 mV (stretch for wire2x) |
+| eye width at the comparator input | 0.825 UI | 0.825 UI | at least 0.5 UI (stretch for wire2x) |
 | worst offset residual after trim, 20 seeds | 10.943 mV | 11.956 mV | at most 12 mV (stretch for wire2x) |
 | final trims | 26 to 34 | 26 to 34 | |
 
-With trapezoidal integration for both, doubling the loads took 2.4 mV from the eye height
-and left the width unchanged, so the eye margins hardly move (with gear at 1 ps for both,
-in the sign-off run of aa368b7, it took 2.2 mV). The offset margin does move: the worst residual grows by 1.0 mV and
-comes within 0.05 mV of the limit. In the earlier runs of 07f2975, whose figures were the
+With trapezoidal integration for both, doubling the loads moved the eye height by +1.0 mV
+and left the width unchanged, so the eye margins hardly move. In the sign-off run of
+8790088, on the transmitter before 0391a9f, doubling took 2.4 mV from the height, and with
+gear at 1 ps for both, in the sign-off run of aa368b7, 2.2 mV. The offset margin does move: for the 20 seeds that were run, the worst residual grows by
+1.0 mV and comes within 0.05 mV of the limit. The error at the carry from code 31 to 32 grows
+with the wire loads, and with doubled loads at ss_0p665v_105c a comparator whose calibration
+input falls inside its carry gap is left with more than the 12 mV limit. In the earlier runs of 07f2975, whose figures were the
 same, the worst seed was the same in both (seed 12, even comparator, trim 31, the carry
 case above), its threshold at code 31 moving from -16.6 to -17.6 mV with the doubled loads
 while rx_term's offset stayed at -5.67 mV.
@@ -200,8 +216,11 @@ while rx_term's offset stayed at -5.67 mV.
 
 The pulse width is taken at the pad, into the route and rx_term as the lane connects them,
 where the complement is the one that the line receives, and also at the driver input, the
-nets that drive the gates of the line driver's output devices (benches/pwm/README.md). The
-pulse-width rows are from `signoff sim signoff/farpel.toml pwm --corner CORNER` on 0391a9f,
+nets that drive the gates of the line driver's output devices (benches/pwm/README.md): the
+pwmpad bench takes the first and the pwm bench the second. The pulse-width rows are from
+`signoff sim signoff/farpel.toml pwm --corner CORNER` on 0391a9f, when one pwm bench took
+both (the pwmpad bench with its sweeps in two parts gave the same pad widths at tt within
+0.001 ps),
 and the clock rows from `signoff sim signoff/farpel.toml clock --corner CORNER` with the
 tx_driver of 0391a9f, whose output gates the forwarded clock now reaches without a gain stage.
 The sdelay rows are from the sign-off run of 787307e
@@ -340,7 +359,7 @@ same corner (farpel/tables.py): the step and crosstalk responses of driver and r
 the termination input, the far-end impedance of driver and route, rx_term as a measured
 nonlinear stage, the pad response of the complement at nine pulse-width codes through
 tx_pwm, tx_mux2, tx_driver, the route and rx_term (farpel/complement.py), c(code) as the
-equivalent width at the pad from the pwm bench's stepped sweep, d(code) from
+equivalent width at the pad from the pwmpad bench's stepped sweep of a one, d(code) from
 the sdelay measurement at ten codes with the rest fitted to the line's structure, the
 forwarded clock latency, and the comparator's threshold table, resolution and aperture.
 The line is a source behind its far-end impedance, loaded by rx_term's DC current. The

@@ -41,7 +41,7 @@ The lane subcircuit (circuits/lane.sp) connects the transmitter of one die to th
 
 | pin | direction | width | function |
 |---|---|---|---|
-| d15 to d0 | in | 16 | word to send, d0 first on the line |
+| d15 to d0 | in | 16 | word to send, d0 first on the line; it may change only while txck1 is high (see below) |
 | ck8, ck8b | in | 2 | 8 GHz transmit clock, differential |
 | rst_tx | in | 1 | transmit divider and serialiser reset |
 | pw4 to pw0 | in | 5 | pulse-width code, 0 (no complement) to 31 (longest complement) |
@@ -56,6 +56,8 @@ The lane subcircuit (circuits/lane.sp) connects the transmitter of one die to th
 | qo7 to qo0 | out | 8 | odd demultiplexer word, the samples of the odd comparator on the falling edge of ckd; qo k is the sample taken one UI before qe k, so the word's 16 bits, first to last, are qo0, qe0, qo1, qe1 to qo7, qe7 |
 | txck1, rxck1 | out | 2 | transmit and receive word clocks (1 GHz) |
 | vdd_tx, vdd_rx, vdd_ck, vss | supply | 4 | transmitter, receiver, clock path and ground |
+
+tx_ser16 passes d0 to d7 straight through while txck1 is low and latches d8 to d15 as txck1 rises. A word that changes while txck1 is low, or near its rising edge, therefore corrupts bits, so d15 to d0 must change only while txck1 is high. The benches change the word 150 ps (tx_ser16 bench) and 300 ps (lane bench) after the rising edge of txck1. The logic launches `tx_word` on `clk` and does not retime it to txck1, so the word must reach the lane in that window.
 
 ### Logic
 
@@ -245,4 +247,4 @@ The logic goes through the stock OpenROAD flow for ASAP7 (`make flow`, scripts/f
 
 ## Limitations
 
-No layout is drawn, so no figure is from an extracted netlist. The wire2x bench doubles every wire load of the termination and comparators in its place and keeps 0 errors and the eye at ss. The trim DAC's carry from code 31 to 32 sets the worst residual offset, about 1 mV inside its limit at ss. With the termination's outputs swapped, a planted fault, the lane still trains at ff on the longest complement, because no check of the data's polarity or of a trained lane's margin is built.
+No layout is drawn, so no figure is from an extracted netlist. The wire2x bench doubles every wire load of the termination and comparators in its place and keeps 0 errors and the eye at ss. The trim DAC's carry from code 31 to 32 sets the worst residual offset, about 1 mV inside its limit at ss for the 20 mismatch seeds that were run. The error at that carry grows with the wire loads: with doubled wire loads, a comparator whose calibration input falls inside its carry gap fails the 12 mV limit. With the termination's outputs swapped, a planted fault, the lane still trains at ff on the longest complement, because no check of the data's polarity or of a trained lane's margin is built.

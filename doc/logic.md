@@ -43,7 +43,7 @@ Constants that a testbench needs (sideband fields, register addresses, defaults,
 | sb_out | out | SB_WIDTH | sideband to the other die, registered on `clk` |
 | sb_in | in | SB_WIDTH | sideband from the other die, asynchronous to `clk` |
 | tx_data | in | LANES × 16 | user words to send once the link is up |
-| tx_word | out | LANES × 16 | words to the TX serialisers, bit 0 first on the line |
+| tx_word | out | LANES × 16 | words to the TX serialisers, bit 0 first on the line; launched on `clk` and not retimed to the lane's txck1, so each word must reach d15 to d0 while txck1 is high (the datasheet, Pins, Analog lane) |
 | tx_pw_code | out | LANES × 5 | tx_pwm code of each lane, from `sb_in` |
 | tx_oe | out | 1 | tx_driver output enable of the data lanes, from `sb_in` |
 | ck_oe | out | 1 | tx_driver output enable of the forwarded clock, high from the release of `rst_n` on, so the other die's `lane_ck1` runs only while this die is out of reset |
