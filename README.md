@@ -43,7 +43,8 @@ logic's own rtl/retime.sv and rtl/prbs_chk.sv in Icarus, so the bits are judged 
 in which the logic takes them. The odd word's bit k is the sample taken one UI before the
 even word's bit k, and retime puts it first. The model bench measures the same blocks in its own folder, runs the same wake-up and then
 the margin scan. The figures below are those that the lane and model benches printed in the
-sign-off run of b42269f (`.ci/run` on a clean clone, described under CPU time below).
+sign-off run of b42269f (`.ci/run` on a clean clone); the CI run of 1134ac4, described under
+CPU time below, gave the same figures.
 
 | figure | source | tt_0p70v_25c | ss_0p665v_105c | ff_0p735v_0c | limit |
 |---|---|---|---|---|---|
@@ -281,39 +282,49 @@ signoff/pending as `logic_case:NAME` with its reason, and the bench then counts 
 
 Every bench measures what it needs in its own run folder: no bench reads a table, an
 offset result or a clock measurement that another bench or an earlier run wrote. The CPU
-seconds below are those that each bench printed in the sign-off run of 8790088 (`.ci/run`
-on a clean clone with an empty HOME, 8 cores, nothing else running), as tt / ss / ff.
+seconds below are those that each bench printed in the CI run of 1134ac4 (`.ci/run` on a
+clean clone with an empty HOME, 8 cores, nothing else running), as tt / ss / ff. Every
+bench ran beside about seven others, which raises the CPU seconds of the same deck by up to
+about two fifths against a lighter load (pwmpad at tt: 1,983 here, 1,386 in a `signoff
+sim` run beside `make tables` and a run of the flow).
 
 | bench | CPU seconds a corner | budget a corner |
 |---|---|---|
-| flow, once, 8 threads | 9,804 (detailed routing 7,412), 3,225 s of wall time | 8,500 |
-| lane: tables, wake-up on the model and the transistor lane of 11 words | 1,387 / 1,362 / 1,423 | 1,700 |
-| of which the tables | 716 / 698 / 737 | |
-| of which the wake-up on the model | 27 / 23 / 32 | 70 |
-| of which the transistor lane, trapezoidal at 1.5 ps | 643 / 640 / 652 | 880 |
-| model: tables, wake-up and the scans of both comparators | 803 / 765 / 800 | 900 |
-| of which the wake-up and the scans | 64 / 68 / 60 | 100 |
-| offset, 20 seeds trimmed on transistors and the one-fin sigma | 525 / 603 / 551 | 550 |
-| pwm | 296 / 275 / 274 | |
-| sdelay, 64 codes | 517 / 500 / 502 | |
-| clock, data and calibration states | 129 / 115 / 133 | |
-| wire2x at ss: tables, wake-up, lane and 20 offset seeds with doubled wire loads | 1,922 (tables 706, lane 618 trapezoidal at 1.5 ps, offset seeds 574) | 2,200 |
-| logic, once (39 cases on four Icarus workers) | 1,176 | 950 |
+| flow, once, 8 threads | 10,105 (detailed routing 9,108), 4,916 s of wall time | 8,500 |
+| lane: tables, wake-up on the model and the transistor lane of 11 words | 2,519 / 2,373 / 2,596 | 1,700 |
+| of which the tables | 1,664 / 1,559 / 1,723 | |
+| of which the two parts of the pad sweep | 879 / 815 / 920 | |
+| of which the wake-up on the model | 34 / 32 / 33 | 70 |
+| of which the transistor lane, trapezoidal at 1.5 ps | 820 / 781 / 839 | 880 |
+| model: tables, wake-up and the scans of both comparators | 1,722 / 1,632 / 1,793 | 900 |
+| of which the wake-up and the scans | 66 / 76 / 67 | 100 |
+| offset, 20 seeds trimmed on transistors and the one-fin sigma | 485 / 547 / 507 | 550 |
+| pwm, at the driver input | 724 / 679 / 803 | |
+| pwmpad, at the pad, a one and a zero | 1,983 / 1,834 / 2,033 | |
+| sdelay, 64 codes | 598 / 592 / 599 | |
+| clock, data and calibration states | 170 / 156 / 191 | |
+| wire2x at ss: tables, wake-up, lane and 20 offset seeds with doubled wire loads | 2,942 (tables 1,557, lane 780 trapezoidal at 1.5 ps, offset seeds 576) | 2,200 |
+| logic, once (39 cases on four Icarus workers) | 1,084 | 950 |
 
-The pwm, sdelay and clock benches together took 942 / 890 / 909 CPU seconds a corner against a
-budget of 1,050 with the channel. Three benches missed their budgets in this run: the flow
-by 1,304 CPU seconds, because the logic gained 4,409 cells with the eight-word retime
-buffers and the synchronisers (signoff/pending, flow_cpu), the logic bench by 226 with its
-seven new cases, and the offset bench at ss and ff by 53 and 1. The flow's own run on
-88dade7 beside the logic bench took 11,854 CPU seconds for the same design, so its figure
-moves by about a fifth with the load. The lane and model benches took 13 to 28 % more than
-in the run of be85dd6 on the same decks, as they did from run to run before.
+The stepped sweep at the pad, which gives the model its c(code), doubled the cost of every
+set of tables, and pwm, pwmpad, sdelay and clock together took 3,475 / 3,261 / 3,626 CPU
+seconds a corner against a budget of 1,050 with the channel (942 / 890 / 909 in the
+sign-off run of 8790088, before the pad was measured). The lane, model, wire2x and logic
+benches are over their budgets too, and the offset bench and the transistor lane are
+within theirs. The flow is over its budget by 1,605 CPU seconds; its trial run with the
+same settings beside `make tables` took 7,886 (doc/notes/logic-flow.md).
 
-The specification check took 3,226 s of wall time and the five planted faults 977 s, and
-`.ci/run` took 70.8 minutes for about 29,600 CPU seconds (user time), against the 60
-minutes of the CPU budget and the specification's 30 (signoff/pending, ci_time). The flow
-started first, as the locked rows order it, and its 53.8 minutes of wall time ended the
-specification check, while every other bench had ended by minute 41.
+The specification check took 4,916 s of wall time and the five planted faults 1,820 s, and
+`.ci/run` took 112.8 minutes (6,768 s) for about 49,100 CPU seconds (user time), inside
+the 7,200 s that CI allows but against the 60 minutes of the CPU budget and the
+specification's 30 (signoff/pending, ci_time). The run before it, on b42269f, took 135.6
+minutes and did not fit CI's 7,200 s: its tables ran the whole pad sweep as one run, its pwm
+fault ran the pad sweeps too, and its flow took 13,542 CPU seconds
+(doc/notes/ci-time-pad-sweeps.md). In the run of 1134ac4 the specification check kept all 8
+cores busy (38,700 CPU seconds in 4,916 s), and the flow, which starts first, and the
+pwmpad bench, which starts last, ended within two minutes of each other. The faults ran the
+three model runs of term_outputs_swapped one after another (851, 507 and 452 s of wall
+time), and the last of them ran nearly alone.
 
 Every figure in this README comes from the ngspice on PATH, which CI runs.
 
@@ -326,8 +337,9 @@ term_outputs_swapped (lanes_trained 0 at tt and ss), pwm_code_bits_swapped (one
 pulse-width reversal at every corner), phase_step_down (32 logic bench failures),
 scan_trim_reversed and scan_trim_reversed_odd (the margin_scan case missed on the even and
 on the odd height, 1 failure each). SIGNOFF PASS here covers the rows that the
-specification check holds, and signoff/pending still lists what it does not: the trim
-carry, the CI time, the flow's CPU and the term fault at ff.
+specification check holds, and signoff/pending then listed what it did not: the trim
+carry, the CI time, the flow's CPU and the term fault at ff, of which the last no longer
+stands (see below).
 
 `signoff run signoff/farpel.toml --release` ran once on a clean clone of 8790088 beside the
 locked limits, with nothing else on the machine, and ended `SIGNOFF PASS farpel: 3
@@ -336,13 +348,14 @@ minutes: the lock 2 of 2, the specification 43 of 43 in 3,042 s and the faults 5
 1,068 s. The release bars of signoff cover its own items only, so the rows of
 signoff/pending above stand beside that verdict as open.
 
-At ff the model with rx_term's outputs swapped still trained 8 lanes, as it did in the
-sign-off run of a20981b, where every lane trained at pulse-width code 31 with 0 PRBS errors
-and 0.072 UI of timing margin. With those tables the model's eye of PRBS7 is closed at
-codes 15 and 23 and open at code 31 (96.8 mV and 0.247 UI at ff, 29.1 mV and 0.104 UI at
-tt, `model.eye` over 254 bits), so at the longest complement the inverted lane still
-carries the data in part of the UI, and the logic trains there. The fault is therefore
-caught at tt and ss only (signoff/pending, term_fault_ff).
+Up to the sign-off run of 8790088 the model with rx_term's outputs swapped still trained 8
+lanes at ff: in the run of a20981b every lane trained at pulse-width code 31 with 0 PRBS
+errors and 0.072 UI of timing margin, because the model's eye of PRBS7 on those tables was
+open at code 31 (0.247 UI at ff). With the transmitter of 0391a9f the fault leaves 0 lanes
+trained at every corner (CI runs of b42269f and 1134ac4; the wake-up ends in error with
+lane 0 at pulse-width code 31), so it is caught at all three. Why code 31 no longer trains
+the inverted lane at ff was not traced, and no check of the data's polarity or of a
+trained lane's margin is built.
 
 ## Training
 

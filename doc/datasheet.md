@@ -227,24 +227,24 @@ From the offset bench of the sign-off run of 8790088, which gave the same figure
 | clock swing at the rx_sdelay input | schematic | 102.2 % | 97.52 % | 103 % | at least 90 % |
 | ckd duty error | schematic | 0.6786 ps | 0.2632 ps | 0.9347 ps | at most 3 ps (stretch) |
 
-The pulse width is the equivalent width of the complement at the pad, into the route and rx_term as the lane connects them, with the word held at all ones and at all zeros. It is also taken at the driver input, the nets that drive the gates of the line driver's output devices. At ss the width at the pad grows by up to 3.47 ps a code and codes 1 and 2 give the same width, so the specification's pulse-width row is not met there at the pad. The channel rows are from the channel bench of the sign-off run of be85dd6, the sampling delay rows from the sdelay bench of the same run, and the pulse-width and clock rows from `signoff sim signoff/farpel.toml pwm` and `clock` on 0391a9f.
+The pulse width is the equivalent width of the complement at the pad, into the route and rx_term as the lane connects them, with the word held at all ones and at all zeros. It is also taken at the driver input, the nets that drive the gates of the line driver's output devices. At ss the width at the pad grows by up to 3.47 ps a code and codes 1 and 2 give the same width, so the specification's pulse-width row is not met there at the pad. The channel rows are from the channel bench of the sign-off run of be85dd6, the sampling delay rows from the sdelay bench of the same run, and the pulse-width and clock rows from `signoff sim signoff/farpel.toml pwm` and `clock` on 0391a9f, when one pwm bench took the widths at the pad and at the driver input; the pwmpad bench now takes those at the pad, and the CI run of 1134ac4 gave the same figures.
 
 ## Logic implementation
 
-The logic goes through the stock OpenROAD flow for ASAP7 (`make flow`, scripts/flow.py), read with the slang front end and timed with a 1 GHz clock on `clk` and on each `lane_ck1`. OpenSTA then times the routed design at the slow and the fast corner, one corner at a time, with a 5 % derate early and late. The figures below are from the flow bench of the sign-off (`signoff sim signoff/farpel.toml flow --corner tt_0p70v_25c`) on 88dade7, which took 11,854 CPU seconds and 39 minutes on 8 threads, most of it in detailed routing. The flow bench of the sign-off run of 8790088 gave the same figures.
+The logic goes through the stock OpenROAD flow for ASAP7 (`make flow`, scripts/flow.py), read with the slang front end and timed with a 1 GHz clock on `clk` and on each `lane_ck1`. OpenSTA then times the routed design at the slow and the fast corner, one corner at a time, with a 5 % derate early and late. Detailed placement pads every cell by one site on each side. The figures below are from the flow bench of the CI run of 1134ac4 (`.ci/run` on a clean clone), which took 10,105 CPU seconds and 82 minutes on 8 threads beside every other bench, most of it in detailed routing.
 
 | figure | value |
 |---|---|
 | detailed routing violations | 0 |
-| worst setup slack, slow corner | 0.019 ns |
-| worst hold slack, slow corner | 0.052 ns |
-| worst setup slack, fast corner | 0.445 ns |
-| worst hold slack, fast corner | 0.018 ns |
+| worst setup slack, slow corner | 0.032 ns |
+| worst hold slack, slow corner | 0.051 ns |
+| worst setup slack, fast corner | 0.443 ns |
+| worst hold slack, fast corner | 0.020 ns |
 | unclocked register pins, unconstrained endpoints, clocks | 0, 0, 9 at both corners |
-| die area | 15,574 µm² |
-| cells, of which registers | 52,815, 6,706 |
+| die area | 15,549 µm² |
+| cells, of which registers | 52,700, 6,706 |
 | power at the fast corner (FF, 0.77 V, 25 °C), from the flow's final report | 25.4 mW |
 
 ## Limitations
 
-No layout is drawn, so no figure is from an extracted netlist. The wire2x bench doubles every wire load of the termination and comparators in its place and keeps 0 errors and the eye at ss. The trim DAC's carry from code 31 to 32 sets the worst residual offset, about 1 mV inside its limit at ss for the 20 mismatch seeds that were run. The error at that carry grows with the wire loads: with doubled wire loads, a comparator whose calibration input falls inside its carry gap fails the 12 mV limit. With the termination's outputs swapped, a planted fault, the lane still trains at ff on the longest complement, because no check of the data's polarity or of a trained lane's margin is built.
+No layout is drawn, so no figure is from an extracted netlist. The wire2x bench doubles every wire load of the termination and comparators in its place and keeps 0 errors and the eye at ss. The trim DAC's carry from code 31 to 32 sets the worst residual offset, about 1 mV inside its limit at ss for the 20 mismatch seeds that were run. The error at that carry grows with the wire loads: with doubled wire loads, a comparator whose calibration input falls inside its carry gap fails the 12 mV limit. No check of the data's polarity or of a trained lane's margin is built; with the termination's outputs swapped, a planted fault, no lane trains at any corner with the present transmitter, but up to the transmitter before 0391a9f the lanes trained at ff on the longest complement.

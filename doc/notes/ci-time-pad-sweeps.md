@@ -73,3 +73,28 @@ of wall time.
   saved four table measurements. That is the store that design review DR16 removed, because
   its rows then read figures that no run of theirs made, and it was taken out again before
   any run.
+
+## Result
+
+`.ci/run` on a clean clone of 1134ac4 with an empty HOME took 112.8 minutes (6,768 s), for
+about 49,100 CPU seconds of user time, and ended SIGNOFF OPEN with only the two pad rows at
+ss failing, both on the pending list. Every row gave the same figure as in the run of
+b42269f but the flow's slacks.
+
+| part | b42269f | 1134ac4 |
+|---|---|---|
+| specification check, wall | 5,417 s | 4,916 s |
+| five faults, wall | 2,683 s | 1,820 s |
+| flow, CPU seconds and wall | 13,542, 5,376 s | 10,105, 4,916 s |
+| lane tables, tt (pad sweep) | 1,424 (736) | 1,664 (879 in two parts) |
+| pwm / pwmpad, tt | 2,631 / none | 724 / 1,983 |
+| fault pwm_code_bits_swapped, three runs | 6,220 | 2,222 |
+| fault term_outputs_swapped, three runs | 4,464 | 5,085 |
+
+The specification check kept all 8 cores busy, so its wall time follows the CPU seconds of
+every bench together: 38,700 in 4,916 s. Both runs shared the machine with nothing else but
+the first 15 minutes of that of b42269f. The term_outputs_swapped fault ran its three model
+runs one after another (851, 507 and 452 s), and the last one nearly alone; with its
+tables in two parts of the pad sweep, a model run at an idle corner took about 450 to 510 s
+of wall time. The flow's synthesis and floorplan, single threads, took 12.5 minutes of wall
+time beside the other benches against 2.3 in the trial.
