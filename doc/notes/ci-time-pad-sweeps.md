@@ -94,7 +94,7 @@ b42269f but the flow's slacks.
 The specification check kept all 8 cores busy, so its wall time follows the CPU seconds of
 every bench together: 38,700 in 4,916 s. Both runs shared the machine with nothing else but
 the first 15 minutes of that of b42269f. The term_outputs_swapped fault ran its three model
-runs one after another (851, 507 and 452 s), and the last one nearly alone; with its
-tables in two parts of the pad sweep, a model run at an idle corner took about 450 to 510 s
-of wall time. The flow's synthesis and floorplan, single threads, took 12.5 minutes of wall
-time beside the other benches against 2.3 in the trial.
+runs one after another (851, 507 and 452 s), and the last one nearly alone; with its tables
+in two parts of the pad sweep, a model run with few other jobs beside it took about 450 to
+510 s of wall time. The flow's synthesis and floorplan, single threads, took 12.5 minutes of
+wall time beside the other benches against 2.3 in the trial.
