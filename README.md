@@ -283,7 +283,8 @@ signoff/pending as `logic_case:NAME` with its reason, and the bench then counts 
 Every bench measures what it needs in its own run folder: no bench reads a table, an
 offset result or a clock measurement that another bench or an earlier run wrote. The CPU
 seconds below are those that each bench printed in the CI run of 1134ac4 (`.ci/run` on a
-clean clone with an empty HOME, 8 cores, nothing else running), as tt / ss / ff. Every
+clean clone with an empty HOME, 8 cores, with a `signoff sim` run of the clock bench at
+niceness 10 beside it for about 15 minutes), as tt / ss / ff. Every
 bench ran beside about seven others, which raises the CPU seconds of the same deck by up to
 about two fifths against a lighter load (pwmpad at tt: 1,983 here, 1,386 in a `signoff
 sim` run beside `make tables` and a run of the flow).

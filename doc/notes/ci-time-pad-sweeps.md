@@ -92,8 +92,9 @@ b42269f but the flow's slacks.
 | fault term_outputs_swapped, three runs | 4,464 | 5,085 |
 
 The specification check kept all 8 cores busy, so its wall time follows the CPU seconds of
-every bench together: 38,700 in 4,916 s. Both runs shared the machine with nothing else but
-the first 15 minutes of that of b42269f. The term_outputs_swapped fault ran its three model
+every bench together: 38,700 in 4,916 s. Other simulations shared the machine for the first 15
+minutes of the run of b42269f, and a `signoff sim` run of the clock bench at niceness 10
+shared it for about 15 minutes of the specification check of 1134ac4. The term_outputs_swapped fault ran its three model
 runs one after another (851, 507 and 452 s), and the last one nearly alone; with its tables
 in two parts of the pad sweep, a model run with few other jobs beside it took about 450 to
 510 s of wall time. The flow's synthesis and floorplan, single threads, took 12.5 minutes of
