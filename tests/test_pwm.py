@@ -226,7 +226,7 @@ def test_split_keeps_the_sweep_in_order():
 
 # complement at the pad
 
-# one whole stepped sweep, as the three parts of the bench run it end to end
+# one whole stepped sweep from code 0 up to 31 and back to 0, for the width reader
 WHOLE = [0, 0] + list(range(1, 32)) + [0]
 
 def pad_sweep(widths, bit=1, level=0.3, step=0.25e-12, swallow=()):

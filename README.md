@@ -221,7 +221,7 @@ nets that drive the gates of the line driver's output devices (benches/pwm/READM
 pwmpad bench takes the first and the pwm bench the second. The pulse-width rows are from
 `signoff sim signoff/farpel.toml pwm --corner CORNER` on 0391a9f, when one pwm bench took
 both (the pwmpad bench with its sweeps in two parts gave the same pad widths at tt within
-0.001 ps),
+0.001 ps in `signoff sim` on 1870817, schematic),
 and the clock rows from `signoff sim signoff/farpel.toml clock --corner CORNER` with the
 tx_driver of 0391a9f, whose output gates the forwarded clock now reaches without a gain stage.
 The sdelay rows are from the sign-off run of 787307e
@@ -353,7 +353,7 @@ Up to the sign-off run of 8790088 the model with rx_term's outputs swapped still
 lanes at ff: in the run of a20981b every lane trained at pulse-width code 31 with 0 PRBS
 errors and 0.072 UI of timing margin, because the model's eye of PRBS7 on those tables was
 open at code 31 (0.247 UI at ff). With the transmitter of 0391a9f the fault leaves 0 lanes
-trained at every corner (CI runs of b42269f and 1134ac4; the wake-up ends in error with
+trained at every corner (model; CI runs of b42269f and 1134ac4; the wake-up ends in error with
 lane 0 at pulse-width code 31), so it is caught at all three. Why code 31 no longer trains
 the inverted lane at ff was not traced, and no check of the data's polarity or of a
 trained lane's margin is built.
