@@ -57,11 +57,7 @@ module offset_cal
       done <= 1'b0;
       range_error <= '0;
       below_ok <= '0;
-      for (int c = 0; c < COMPARATORS; c++) begin
-        code[c] <= '0;
-        trim[c] <= TRIM_DEFAULT;
-        ones[c] <= '0;
-      end
+      for (int c = 0; c < COMPARATORS; c++) trim[c] <= TRIM_DEFAULT;
     end else begin
       case (step)
 
@@ -73,10 +69,7 @@ module offset_cal
             count <= settle;
             done <= 1'b0;
             range_error <= '0;
-            for (int c = 0; c < COMPARATORS; c++) begin
-              code[c] <= '0;
-              trim[c] <= 6'd32;
-            end
+            for (int c = 0; c < COMPARATORS; c++) trim[c] <= 6'd32;
           end
         end
 
@@ -85,7 +78,6 @@ module offset_cal
           if (count == 0) begin
             step <= SAMPLE;
             count <= 8'(TRIAL_WORDS - 1);
-            for (int c = 0; c < COMPARATORS; c++) ones[c] <= '0;
           end else begin
             count <= count - 8'd1;
           end
@@ -93,7 +85,6 @@ module offset_cal
 
         // Sum decisions over the trial
         SAMPLE: begin
-          for (int c = 0; c < COMPARATORS; c++) ones[c] <= ones[c] + {2'd0, decisions[c]};
           if (count == 0) step <= DECIDE;
           else count <= count - 8'd1;
         end
@@ -107,7 +98,6 @@ module offset_cal
           count <= settle;
           trial <= trial + 3'd1;
           for (int c = 0; c < COMPARATORS; c++) begin
-            if (trial < 3'd6) code[c] <= kept[c];
             if (trial < 3'd5) begin
               trim[c] <= kept[c] | (6'd16 >> trial);
             end else if (trial == 3'd5) begin
@@ -137,6 +127,20 @@ module offset_cal
         step <= IDLE;
         done <= 1'b0;
       end
+    end
+  end
+
+  // Search codes and decision counts
+  // Both are cleared at the start of the step that uses them, so they have no reset.
+  always_ff @(posedge clk) begin
+    for (int c = 0; c < COMPARATORS; c++) begin
+      case (step)
+        IDLE: if (start) code[c] <= '0;
+        SETTLE: if (count == 0) ones[c] <= '0;
+        SAMPLE: ones[c] <= ones[c] + {2'd0, decisions[c]};
+        DECIDE: if (trial < 3'd6) code[c] <= kept[c];
+        default: ;
+      endcase
     end
   end
 

@@ -28,14 +28,11 @@ module prbs_chk
   // Predict each bit from the bits before it
   assign mismatch = word ^ prbs_predict(pattern, {word[9:0], previous});
 
+  always_ff @(posedge clk) previous <= word[15:1];
+
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      previous <= '0;
-      word_error <= 1'b0;
-    end else begin
-      previous <= word[15:1];
-      word_error <= |mismatch;
-    end
+    if (!rst_n) word_error <= 1'b0;
+    else word_error <= |mismatch;
   end
 
   // Count errors a clock later, saturating

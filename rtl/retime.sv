@@ -19,6 +19,7 @@ module retime
   logic [15:0] interleaved;
   logic [2:0] write_gray_meta, write_gray_sync, write_gray_seen;
   logic [2:0] write_synced, read_pointer, distance;
+  logic [RETIME_WORDS-1:0] written;
 
   function automatic logic [2:0] gray_to_binary(input logic [2:0] gray);
     return {gray[2], gray[2] ^ gray[1], gray[2] ^ gray[1] ^ gray[0]};
@@ -42,15 +43,19 @@ module retime
   // Write each word on the lane clock
   // The release of rst_n is asynchronous to lane_ck1. This is harmless because rx_rst holds
   // the dividers then, and the read pointer is centred after they start.
+  // The entries have no reset. Each has a flag, reset with the pointer, that its first write
+  // sets, and an entry whose flag is clear reads as zero, as in a reset buffer.
   always_ff @(posedge lane_ck1 or negedge rst_n) begin
     if (!rst_n) begin
       write_gray <= '0;
-      for (int i = 0; i < RETIME_WORDS; i++) buffer[i] <= '0;
+      written <= '0;
     end else begin
-      buffer[gray_to_binary(write_gray)] <= interleaved;
       write_gray <= gray_next(write_gray);
+      written[gray_to_binary(write_gray)] <= 1'b1;
     end
   end
+
+  always_ff @(posedge lane_ck1) buffer[gray_to_binary(write_gray)] <= interleaved;
 
   // Synchronise the Gray write pointer
   always_ff @(posedge clk or negedge rst_n) begin
@@ -86,7 +91,7 @@ module retime
       word <= '0;
     end else begin
       read_pointer <= centre ? write_synced + 3'(3 - RETIME_CENTRE) : read_pointer + 3'd1;
-      word <= buffer[read_pointer];
+      word <= written[read_pointer] ? buffer[read_pointer] : '0;
     end
   end
 

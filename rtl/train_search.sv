@@ -272,11 +272,6 @@ module train_search
         win_width[l] <= '0;
         target[l] <= PHASE_DEFAULT;
         code_out[l] <= PW_DEFAULT;
-        for (int s = 0; s < SLOTS; s++) begin
-          list_code[l][s] <= '0;
-          list_low[l][s] <= '0;
-          list_high[l][s] <= '0;
-        end
       end
     end else begin
       keep_now <= step == COARSE_RECORD;
@@ -481,13 +476,6 @@ module train_search
         if (add_on[l]) begin
           list_valid[l] <= kept_valid[l] | add_slot[l];
           list_top[l] <= kept_top[l] | (add_top[l] ? add_slot[l] : '0);
-          for (int s = 0; s < SLOTS; s++) begin
-            if (add_slot[l][s]) begin
-              list_code[l][s] <= add_code;
-              list_low[l][s] <= ended_low[l];
-              list_high[l][s] <= ended_high[l];
-            end
-          end
         end
       end
 
@@ -498,6 +486,20 @@ module train_search
       if (abort) begin
         step <= IDLE;
         done <= 1'b0;
+      end
+    end
+  end
+
+  // Runs in the list
+  // A slot is read only while list_valid marks it, so these registers need no reset.
+  always_ff @(posedge clk) begin
+    for (int l = 0; l < LANES; l++) begin
+      for (int s = 0; s < SLOTS; s++) begin
+        if (add_on[l] && add_slot[l][s]) begin
+          list_code[l][s] <= add_code;
+          list_low[l][s] <= ended_low[l];
+          list_high[l][s] <= ended_high[l];
+        end
       end
     end
   end

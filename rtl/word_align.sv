@@ -43,15 +43,12 @@ module word_align
   end
 
   // Select 16 consecutive bits of the previous and current words
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      previous <= '0;
-      for (int i = 0; i < 4; i++) delayed[i] <= '0;
-    end else begin
-      previous <= word_in;
-      delayed[0] <= stream[{1'b0, offset} +: 16];
-      for (int i = 1; i < 4; i++) delayed[i] <= delayed[i - 1];
-    end
+  // These data registers have no reset. word_in is zero in reset, so five clocks in reset
+  // clear them.
+  always_ff @(posedge clk) begin
+    previous <= word_in;
+    delayed[0] <= stream[{1'b0, offset} +: 16];
+    for (int i = 1; i < 4; i++) delayed[i] <= delayed[i - 1];
   end
 
   // Delay early lanes to the latest one

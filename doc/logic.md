@@ -51,6 +51,8 @@ Constants that a testbench needs (sideband fields, register addresses, defaults,
 
 Every output comes from registers with an asynchronous reset or is a constant, so every output is known once `rst_n` has been asserted.
 
+Only the control state is reset. The data registers have no reset: the retime buffers, the aligner's previous word and delay line, each checker's previous word, calibration's search codes and decision counts, and training's list of runs. Each of them is written before it is read. The aligner's and checkers' registers take their words from the retime read, which is zero in reset, so five clocks of `clk` in reset clear them in simulation. The reset test of the logic bench holds `rst_n` low for seven clocks.
+
 The retime buffer captures `lane_even` and `lane_odd` on the rising edge of `lane_ck1`. A testbench must therefore change them away from that edge, for example on the falling edge. The odd rx_demux8 holds, as its bit k, the sample taken one UI before even bit k, so the logic interleaves the two words as `word[2k] = odd[k]` and `word[2k+1] = even[k]`. Any whole-bit shift of that stream is taken out by the word alignment. Calibration reads each comparator's decisions from the same word, the even comparator's at its odd bits.
 
 ## Wake-up
@@ -160,7 +162,7 @@ The distance of a lane is the synchronised write pointer less the read pointer o
 
 The pointers are centred after the dividers start and again after training. Until the last centring the distances are not watched, because training's sweep of the phase code moves them. From then on a distance of 1 or less, or 7 or more, on a clock on which the lane's pointer moved ends the wake-up with cause 13. A lane whose word clock runs 1,000 ppm off `clk` reaches it 2,000 to 3,000 words after the centring, before any word is read twice or skipped. The logic bench on stand-in lanes gave 2,027 words for slow lanes and 2,208 for fast ones (cases retime_slow_lanes and retime_fast_lanes in the logic bench of the sign-off run of 8790088, model and stand-ins). A lane whose clock stops is reported as stopped (cause 12) instead, because its pointer no longer moves. The sequencer also takes each move of the synchronised write pointer as the sign that the lane's clock runs (see Losing the other die above).
 
-The write side takes the same reset as the rest of the logic, without synchronisation to `lane_ck1`. This is harmless because `rx_rst` stops the dividers in reset and the read pointer is centred after they start.
+The write pointer takes the same reset as the rest of the logic, without synchronisation to `lane_ck1`. This is harmless because `rx_rst` stops the dividers in reset and the read pointer is centred after they start. The buffer entries have no reset. A flag for each entry, reset with the write pointer and set by the entry's first write, makes the read give zeros for an entry not yet written, as a reset buffer would. The flags cross into the `clk` domain like the entries that they mark.
 
 ## Timing constraints
 
