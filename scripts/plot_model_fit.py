@@ -102,7 +102,7 @@ def run_figures(folder):
     """Checked bits and figures that the lane run printed."""
     log = Path(str(folder) + ".log")
     text = log.read_text()
-    match = re.search(r"(\d+) bits checked, (\d+) errors, \w+, sent bit (\d+) first", text)
+    match = re.search(r"(\d+) bits checked, (\d+) errors, sent bit (\d+) first", text)
     if not match:
         raise SystemExit(f"{log} does not name the checked bits")
     figures = dict(re.findall(r"^(\w+) = (\S+)$", text, re.M))
@@ -155,8 +155,9 @@ def fit(folder, tables, pw_code):
         "transistor_width_ui": width,
         "model_height_mv": model_height * 1e3,
         "model_width_ui": model_width,
-        "height_error_pct": (model_height - height) / height * 100,
-        "width_error_pct": (model_width - width) / width * 100,
+        # A closed transistor eye has no width to take an error against.
+        "height_error_pct": (model_height - height) / height * 100 if width > 0 else None,
+        "width_error_pct": (model_width - width) / width * 100 if width > 0 else None,
         "aggressor_delay_ps": delay * 1e12,
         "eye_start_transistor_ps": (where - zero - start * UI) * 1e12,
         "eye_start_model_ps": (model_where - start * UI) * 1e12,

@@ -473,8 +473,8 @@ Its plots are generated, each by its own script in scripts/:
 | plot | generator | made from |
 |---|---|---|
 | doc/img/channel_loss.png | plot_channel.py | the channel bench run (schematic) |
-| doc/img/eyes.png | plot_eye.py | three `python -m farpel.lane` runs at lane 0's trained codes, one a corner, gear at 1 ps, on the transmitter before 0391a9f and not made again since (schematic) |
+| doc/img/eyes.png | plot_eye.py | three `python -m farpel.lane` runs on 951fe83 at lane 0's codes from the lane bench of the CI run of 1134ac4 (pulse width 19, 15 and 23, phase 45, 34 and 41, trims 31), one a corner, gear at 1 ps (schematic) |
 | doc/img/bathtub.png | plot_bathtub.py | the committed corner tables (model, an estimate) |
 | doc/img/training.png | plot_training.py | the trace.json of the wake-up that scripts/record_scans.py ran on the committed tt tables of 9a578fe (model) |
 | doc/img/margin_scan.png | plot_scan.py | the wakeup.json of the wake-up and scans that scripts/record_scans.py ran on the committed tt tables of 9a578fe (model) |
-| doc/img/model_fit_tt.png | plot_model_fit.py | the two `make model-fit` lane runs, on the transmitter before 0391a9f and not made again since (schematic against model) |
+| doc/img/model_fit_tt.png | plot_model_fit.py | the two `make model-fit` lane runs on 951fe83, against the committed tt tables (schematic against model) |

@@ -19,7 +19,8 @@ python -m farpel.lane --corner ss_0p665v_105c --pw 16 --phase 31 --trim-even 31 
 python -m farpel.lane --corner ss_0p665v_105c --pw 23 --phase 31 --trim-even 31 --trim-odd 31 --dir build/fit/ss_pw23
 ```
 
-They took 1,635, 1,614, 1,534 and 1,549 CPU seconds. The fit compares their eye at the
+On 951fe83, with the transmitter of 0391a9f, they took 1,039, 1,034, 1,142 and 1,145 CPU
+seconds, four at a time beside other runs. The fit compares their eye at the
 comparator input (v(xlane.xrx.tp) - v(xlane.xrx.tn), the lane bench's own eye) with the
 model's eye for the same bits, the same aggressor bits and the same aggressor timing
 (`make model-fit` for the two typical runs, scripts/plot_model_fit.py with the tables of
@@ -29,16 +30,18 @@ the corner for the slow ones).
 
 | corner | pulse-width code | schematic eye | model eye | height error | width error |
 |---|---|---|---|---|---|
-| tt_0p70v_25c | 16 | 609 mV, 0.837 UI | 637 mV, 0.821 UI | 4.7 % | -1.9 % |
-| tt_0p70v_25c | 23 | 362 mV, 0.590 UI | 354 mV, 0.578 UI | -2.3 % | -2.0 % |
-| ss_0p665v_105c | 16 | 419 mV, 0.861 UI | 357 mV, 0.645 UI | -14.8 % | -25.0 % |
-| ss_0p665v_105c | 23 | closed (-537 mV), 41 errors | closed | | |
+| tt_0p70v_25c | 16 | 529 mV, 0.749 UI | 617 mV, 0.829 UI | 16.7 % | 10.6 % |
+| tt_0p70v_25c | 23 | 459 mV, 0.813 UI | 456 mV, 0.813 UI | -0.8 % | 0.0 % |
+| ss_0p665v_105c | 16 | 474 mV, 0.885 UI | 311 mV, 0.626 UI | -34.4 % | -29.3 % |
+| ss_0p665v_105c | 23 | closed (-691 mV), 41 errors | closed (-302 mV) | | |
 
 The schematic eyes are the lane runs above. The model eyes use the corner tables in
 tests/cases/tables (`make tables`), measured on the same netlists. The typical corner
 agrees within the specification's 20 % at both codes, and the model sees the slow
-corner's eye close at code 23 as the transistors do. At ss and code 16 the model's width
-is still 25 % short (doc/notes/model-toggles-ss.md).
+corner's eye close at code 23 as the transistors do. At ss and code 16, at phase 31, the
+model's eye is a third too small, outside 20 %. The lane and model benches compare the two
+at the trained codes instead (pulse width 15 and phase 34 at ss), where the CI run of
+1134ac4 gave 18.1 % in height and 17.4 % in width (doc/notes/model-toggles-ss.md).
 
 ## What the fit needed
 

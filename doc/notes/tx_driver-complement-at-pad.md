@@ -39,3 +39,21 @@ Wider stacks (twelve against eight times) lowered the largest ss step by 0.4 ps,
 ## Result
 
 The pad rows are met at tt and ff. At ss the largest pad step (3.47 ps) and one flat step between codes 1 and 2 remain, so pw_pad_max_step and pw_pad_reversals stay on the pending list with these figures. No UI loses its bit part at any corner, and every driver-input row holds.
+
+## Driver bench
+
+benches/blocks/tx_driver_tb.sp drives the present tx_driver from two 96/120-fin inverters in place of tx_mux2, into the route with rx_term estimated as 47 Ω to its trip point. `python -m farpel.sim benches/blocks/tx_driver_tb.sp --corner tt_0p70v_25c` on 951fe83 (circuits of 0391a9f, schematic) gave:
+
+| figure | value |
+|---|---|
+| output resistance, pull-up and pull-down, pads at vdd/2 | 61.0 Ω, 59.9 Ω |
+| input capacitance, the output devices' gates through the enable gates | 29.5 fF |
+| delay, input to pad crossing, rising and falling | 14.8 ps, 15.0 ps |
+| pad edge into 150 fF alone, 20 to 80 %, rising and falling | 13.6 ps, 13.4 ps |
+| settled pad swing, differential | ±573 mV |
+| settled far-end swing, differential | 159 mV |
+| disabled pads held at vdd/2 on 1 kΩ while the inputs toggle | 0.350 V, no move |
+| leakage with the driver disabled, pads at the rails | 21 nA, 35 nA |
+| energy a bit into the route, 28 UI of data | 0.129 pJ |
+
+The bench was run at tt only.

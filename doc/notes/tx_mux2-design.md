@@ -54,7 +54,21 @@ The figures of the present output stage come from the pwm bench on 0391a9f (sche
 | ck8 crossing to data edge at the driver input, code 0 | 87.3 ps | 113.8 ps | 72.5 ps |
 | Δ, complement start less data edge, largest over the full-swing codes | 1.12 ps | 1.28 ps | 0.94 ps |
 
-The tx_mux2 bench (benches/blocks/tx_mux2_tb.sp) was not run on the present output stage. The figures that it gave for the earlier stage of 40- and 20-fin stacks driving the old tx_driver input (2.3 fF), such as clock port loads of 3.2 fF and 14.5 fJ a bit at code 20, no longer hold.
+The tx_mux2 bench (benches/blocks/tx_mux2_tb.sp, schematic, tt_0p70v_25c, on 951fe83 with the circuits of 0391a9f) drives the present tx_driver at code 20 and gave:
+
+| figure | value |
+|---|---|
+| bit errors, code 20 and code 0 copies | 0 and 0 in 62 bits each |
+| delay from ckr to the output, rising and falling ckr | 23.07 ps, 22.84 ps |
+| largest spread of the delay over the eight kinds of edge | 1.68 ps |
+| Δ for the four kinds of edge | −0.139, −0.151, −0.055 and 0.334 ps |
+| complement width | 25.30 ps |
+| largest crossing skew | 2.34 ps |
+| clock port loads (ckr, ckrb, ckc, ckcb) | 3.09 to 3.12 fF |
+| load that one output drives, the tx_driver gates | 22.1 fF |
+| energy a bit from tx_mux2's own supply, code 20 and code 0 | 202 fJ and 165 fJ |
+
+The energy is about fourteen times that of the earlier stage of 40- and 20-fin stacks (14.5 fJ into the 2.3 fF of the old driver input), because tx_mux2 now charges the gates of the output devices that the old pre-driver drove.
 
 The data edge moves with the code because the late switch changes state while a toggle is still under way when c is shorter than an edge. Its delay is longest near code 5 and shortest at code 31, and the model reads it for every code.
 

@@ -14,45 +14,45 @@ The latency is timed from the ck1 rising edge that launches the first word to th
 
 ## Results
 
-Every figure in this section is a schematic result of one run per corner of the bench from scripts/gen/path_tb.py (tx_path_tb.sp blob 85beb7336ffb), started from the repository root.
+Every figure in this section is a schematic result of one run per corner of the bench from scripts/gen/path_tb.py (tx_path_tb.sp blob 85beb7336ffb), on 951fe83 with the transmitter of 0391a9f, started from the repository root.
 
 | corner | command | CPU seconds | bits checked | bit errors |
 |---|---|---|---|---|
-| tt_0p70v_25c | `.venv/bin/python -m farpel.sim benches/blocks/tx_path_tb.sp --corner tt_0p70v_25c --dir build/path_tb/tt` | 433 | 80 | 0 |
-| ss_0p665v_105c | `.venv/bin/python -m farpel.sim benches/blocks/tx_path_tb.sp --corner ss_0p665v_105c --dir build/path_tb/ss` | 403 | 80 | 0 |
-| ff_0p735v_0c | `.venv/bin/python -m farpel.sim benches/blocks/tx_path_tb.sp --corner ff_0p735v_0c --dir build/path_tb/ff` | 439 | 80 | 0 |
+| tt_0p70v_25c | `.venv/bin/python -m farpel.sim benches/blocks/tx_path_tb.sp --corner tt_0p70v_25c --dir $PWD/build/blocks/tx_path` | 403 | 80 | 0 |
+| ss_0p665v_105c | `.venv/bin/python -m farpel.sim benches/blocks/tx_path_tb.sp --corner ss_0p665v_105c --dir $PWD/build/blocks/tx_path_ss_0p665v_105c` | 441 | 80 | 0 |
+| ff_0p735v_0c | `.venv/bin/python -m farpel.sim benches/blocks/tx_path_tb.sp --corner ff_0p735v_0c --dir $PWD/build/blocks/tx_path_ff_0p735v_0c` | 444 | 80 | 0 |
 
 Each of the 80 UIs carried its bit and, before it, the complement of the bit before it. The 80 edges split as 44 toggles and 36 repeated bits.
 
 | figure (schematic) | tt_0p70v_25c | ss_0p665v_105c | ff_0p735v_0c |
 |---|---|---|---|
-| Δ, rising ckr, outp rising | 0.33 ps | 0.38 ps | 0.25 ps |
-| Δ, rising ckr, outp falling | −0.01 ps | 0.15 ps | −0.03 ps |
-| Δ, falling ckr, outp rising | −0.11 ps | −0.37 ps | −0.07 ps |
-| Δ, falling ckr, outp falling | 0.89 ps | 0.95 ps | 0.74 ps |
-| ckr to outp−outn crossing, rising and falling ckr | 11.07, 11.01 ps | 13.82, 13.40 ps | 9.32, 9.52 ps |
-| largest spread of the delay within one kind | 2.22 ps | 1.84 ps | 1.89 ps |
-| ckc after ckr, rising and falling | 23.12, 23.07 ps | 30.23, 30.17 ps | 19.41, 19.42 ps |
-| complement width at outp−outn | 26.1 ps | 35.0 ps | 21.8 ps |
-| outp and outn crossing skew, worst edge | 3.27 ps | 3.48 ps | 3.04 ps |
-| ck8 rising edge to ck1 rising edge | 59.6 ps | 80.2 ps | 47.7 ps |
-| d(0), ck8 to ckr, rising and falling | 65.7, 66.1 ps | 88.2, 89.3 ps | 53.1, 53.2 ps |
-| ck1 rising edge to the output edge that opens the UI of d0 | 1017.2 ps | 1021.3 ps | 1014.8 ps |
+| Δ, rising ckr, outp rising | 0.23 ps | 0.12 ps | 0.12 ps |
+| Δ, rising ckr, outp falling | −0.16 ps | −0.36 ps | −0.06 ps |
+| Δ, falling ckr, outp rising | −0.06 ps | −0.37 ps | −0.05 ps |
+| Δ, falling ckr, outp falling | 0.67 ps | 0.51 ps | 0.31 ps |
+| ckr to outp−outn crossing, rising and falling ckr | 22.94, 22.77 ps | 28.98, 28.40 ps | 18.98, 19.00 ps |
+| largest spread of the delay within one kind | 1.71 ps | 2.00 ps | 1.23 ps |
+| ckc after ckr, rising and falling | 22.27, 22.21 ps | 31.21, 31.09 ps | 17.62, 17.62 ps |
+| complement width at outp−outn | 25.3 ps | 36.3 ps | 20.3 ps |
+| outp and outn crossing skew, worst edge | 2.44 ps | 3.13 ps | 1.90 ps |
+| ck8 rising edge to ck1 rising edge | 59.5 ps | 80.2 ps | 47.6 ps |
+| d(0), ck8 to ckr, rising and falling | 61.7, 62.3 ps | 81.8, 83.2 ps | 50.5, 50.7 ps |
+| ck1 rising edge to the output edge that opens the UI of d0 | 1025.2 ps | 1029.7 ps | 1021.9 ps |
 
-Δ is the delay of a repeated bit less that of a toggle for the same ckr edge and outp direction. The latency is eight ck8 periods plus d(0) and the tx_mux2 delay, less the ck8 to ck1 delay, so it moves by 6.5 ps over the three corners.
+Δ is the delay of a repeated bit less that of a toggle for the same ckr edge and outp direction. The latency is eight ck8 periods plus d(0) and the tx_mux2 delay, less the ck8 to ck1 delay, so it moves by 7.8 ps over the three corners.
 
 | energy a bit (schematic) | tt_0p70v_25c | ss_0p665v_105c | ff_0p735v_0c |
 |---|---|---|---|
 | tx_clkdiv | 1.34 fJ | 1.20 fJ | 1.59 fJ |
 | tx_ser16 | 0.42 fJ | 0.42 fJ | 0.44 fJ |
-| tx_pwm | 21.5 fJ | 18.4 fJ | 26.7 fJ |
-| tx_mux2 | 14.5 fJ | 11.8 fJ | 18.3 fJ |
-| the four together, against the 150 fJ budget | 37.7 fJ | 31.9 fJ | 47.0 fJ |
-| tx_driver into 50 Ω to mid-rail | 190 fJ | 126 fJ | 259 fJ |
+| tx_pwm | 28.3 fJ | 24.3 fJ | 34.9 fJ |
+| tx_mux2 | 202.0 fJ | 164.1 fJ | 258.6 fJ |
+| the four together, against the 150 fJ budget | 232.1 fJ | 190.0 fJ | 295.5 fJ |
+| tx_driver into 50 Ω to mid-rail | 159 fJ | 104 fJ | 219 fJ |
 
-The tx_driver figure holds only for this load and is not the lane figure.
+The four blocks are over their 150 fJ share of the energy budget at every corner, because tx_mux2 now charges the gates of the output devices, which the removed pre-driver of tx_driver charged before. The budget gave the driver and its pre-driver 350 fJ together. The tx_driver figure holds only for this load and is not the lane figure. The lane bench's energy row, which holds the whole lane, is 0.559 pJ a bit at tt (transmit side 0.401 pJ) in the CI run of 1134ac4, against the specification's 1.2.
 
-Not run: the bench at the crossings of the crossed-corners pass (ss_0p665v_0c, ff_0p665v_105c, ss_0p665v_105c_rc0p8 and ff_0p735v_0c_rc1p2) and at any tx_pwm code other than 20. The figures of earlier versions of this note came from the first tx_mux2 output stage and the old edge search, and none of them carries over.
+Not run: the bench at the crossings of the crossed-corners pass (ss_0p665v_0c, ff_0p665v_105c, ss_0p665v_105c_rc0p8 and ff_0p735v_0c_rc1p2) and at any tx_pwm code other than 20.
 
 ## Running the bench
 
