@@ -43,8 +43,8 @@ logic's own rtl/retime.sv and rtl/prbs_chk.sv in Icarus, so the bits are judged 
 in which the logic takes them. The odd word's bit k is the sample taken one UI before the
 even word's bit k, and retime puts it first. The model bench measures the same blocks in its own folder, runs the same wake-up and then
 the margin scan. The figures below are those that the lane and model benches printed in the
-sign-off run of b42269f (`.ci/run` on a clean clone); the CI run of 1134ac4, described under
-CPU time below, gave the same figures.
+sign-off run of b42269f (`.ci/run` on a clean clone); the CI runs of 1134ac4 and fb22276,
+the second described under CPU time below, gave the same figures.
 
 | figure | source | tt_0p70v_25c | ss_0p665v_105c | ff_0p735v_0c | limit |
 |---|---|---|---|---|---|
@@ -282,50 +282,50 @@ signoff/pending as `logic_case:NAME` with its reason, and the bench then counts 
 
 Every bench measures what it needs in its own run folder: no bench reads a table, an
 offset result or a clock measurement that another bench or an earlier run wrote. The CPU
-seconds below are those that each bench printed in the CI run of 1134ac4 (`.ci/run` on a
-clean clone with an empty HOME, 8 cores, with a `signoff sim` run of the clock bench at
-niceness 10 beside it for about 15 minutes), as tt / ss / ff. Every
+seconds below are those that each bench printed in the CI run of fb22276 (`.ci/run` on a
+clean clone with an empty HOME, 8 cores, nothing else running), as tt / ss / ff. Every
 bench ran beside about seven others, which raises the CPU seconds of the same deck by up to
-about two fifths against a lighter load (pwmpad at tt: 1,983 here, 1,386 in a `signoff
-sim` run beside `make tables` and a run of the flow).
+about a third against a lighter load (pwmpad at tt: 1,748 here, 1,386 in a `signoff sim`
+run beside `make tables` and a run of the flow).
 
 | bench | CPU seconds a corner | budget a corner |
 |---|---|---|
-| flow, once, 8 threads | 10,105 (detailed routing 9,108), 4,916 s of wall time | 8,500 |
-| lane: tables, wake-up on the model and the transistor lane of 11 words | 2,519 / 2,373 / 2,596 | 1,700 |
-| of which the tables | 1,664 / 1,559 / 1,723 | |
-| of which the two parts of the pad sweep | 879 / 815 / 920 | |
-| of which the wake-up on the model | 34 / 32 / 33 | 70 |
-| of which the transistor lane, trapezoidal at 1.5 ps | 820 / 781 / 839 | 880 |
-| model: tables, wake-up and the scans of both comparators | 1,722 / 1,632 / 1,793 | 900 |
-| of which the wake-up and the scans | 66 / 76 / 67 | 100 |
-| offset, 20 seeds trimmed on transistors and the one-fin sigma | 485 / 547 / 507 | 550 |
-| pwm, at the driver input | 724 / 679 / 803 | |
-| pwmpad, at the pad, a one and a zero | 1,983 / 1,834 / 2,033 | |
-| sdelay, 64 codes | 598 / 592 / 599 | |
-| clock, data and calibration states | 170 / 156 / 191 | |
-| wire2x at ss: tables, wake-up, lane and 20 offset seeds with doubled wire loads | 2,942 (tables 1,557, lane 780 trapezoidal at 1.5 ps, offset seeds 576) | 2,200 |
-| logic, once (39 cases on four Icarus workers) | 1,084 | 950 |
+| flow, once, 8 threads | 9,864 (detailed routing 8,791), 4,945 s of wall time | 3,500 |
+| lane: tables, wake-up on the model and the transistor lane of 11 words | 2,621 / 2,513 / 2,718 | 1,700 |
+| of which the tables | 1,818 / 1,722 / 1,894 | |
+| of which the two parts of the pad sweep | 955 / 893 / 1,004 | |
+| of which the wake-up on the model | 39 / 37 / 31 | 70 |
+| of which the transistor lane, trapezoidal at 1.5 ps | 762 / 752 / 792 | 880 |
+| model: tables, wake-up and the scans of both comparators | 1,887 / 1,796 / 1,961 | 900 |
+| of which the wake-up and the scans | 71 / 82 / 70 | 100 |
+| offset, 20 seeds trimmed on transistors and the one-fin sigma | 469 / 528 / 549 | 550 |
+| pwm, at the driver input | 675 / 648 / 750 | |
+| pwmpad, at the pad, a one and a zero | 1,748 / 1,617 / 1,781 | |
+| sdelay, 64 codes | 552 / 538 / 536 | |
+| clock, data and calibration states | 157 / 147 / 180 | |
+| wire2x at ss: tables, wake-up, lane and 20 offset seeds with doubled wire loads | 2,989 (tables 1,713, lane 718 trapezoidal at 1.5 ps, offset seeds 524) | 2,200 |
+| logic, once (39 cases on four Icarus workers) | 1,304 | 950 |
 
 The stepped sweep at the pad, which gives the model its c(code), doubled the cost of every
-set of tables, and pwm, pwmpad, sdelay and clock together took 3,475 / 3,261 / 3,626 CPU
+set of tables, and pwm, pwmpad, sdelay and clock together took 3,132 / 2,950 / 3,247 CPU
 seconds a corner against a budget of 1,050 with the channel (942 / 890 / 909 in the
 sign-off run of 8790088, before the pad was measured). The lane, model, wire2x and logic
 benches are over their budgets too, and the offset bench and the transistor lane are
-within theirs. The flow is over its budget by 1,605 CPU seconds; its trial run with the
-same settings beside `make tables` took 7,886 (doc/notes/logic-flow.md).
+within theirs. The flow's budget is 3,500
+CPU seconds now that the logic resets only its control state, and the flow is 6,364 over
+it; resetting less did not make detailed routing cheaper (doc/notes/logic-flow.md).
 
-The specification check took 4,916 s of wall time and the five planted faults 1,820 s, and
-`.ci/run` took 112.8 minutes (6,768 s) for about 49,100 CPU seconds (user time), inside
+The specification check took 4,945 s of wall time and the five planted faults 1,442 s, and
+`.ci/run` took 107.2 minutes (6,430 s) for about 46,600 CPU seconds (user time), inside
 the 7,200 s that CI allows but against the 60 minutes of the CPU budget and the
-specification's 30 (signoff/pending, ci_time). The run before it, on b42269f, took 135.6
-minutes and did not fit CI's 7,200 s: its tables ran the whole pad sweep as one run, its pwm
-fault ran the pad sweeps too, and its flow took 13,542 CPU seconds
-(doc/notes/ci-time-pad-sweeps.md). In the run of 1134ac4 the specification check kept all 8
-cores busy (38,700 CPU seconds in 4,916 s), and the flow, which starts first, and the
-pwmpad bench, which starts last, ended within two minutes of each other. The faults ran the
-three model runs of term_outputs_swapped one after another (851, 507 and 452 s of wall
-time), and the last of them ran nearly alone.
+specification's 30 (signoff/pending, ci_time). The CI run of 1134ac4 took 112.8 minutes,
+with the faults at 1,820 s, and the run of b42269f took 135.6 minutes and did not fit CI's
+7,200 s: its tables ran the whole pad sweep as one run, its pwm fault ran the pad sweeps
+too, and its flow took 13,542 CPU seconds (doc/notes/ci-time-pad-sweeps.md). In the run of
+fb22276 the specification check kept all 8 cores busy, and the flow, which starts first,
+ended last, 115 s after the last pwmpad corner. The faults ran the three model runs of
+term_outputs_swapped one after another (680, 359 and 393 s of wall time), and the last two
+ran nearly alone.
 
 Every figure in this README comes from the ngspice on PATH, which CI runs.
 
@@ -353,7 +353,7 @@ Up to the sign-off run of 8790088 the model with rx_term's outputs swapped still
 lanes at ff: in the run of a20981b every lane trained at pulse-width code 31 with 0 PRBS
 errors and 0.072 UI of timing margin, because the model's eye of PRBS7 on those tables was
 open at code 31 (0.247 UI at ff). With the transmitter of 0391a9f the fault leaves 0 lanes
-trained at every corner (model; CI runs of b42269f and 1134ac4; the wake-up ends in error with
+trained at every corner (model; CI runs of b42269f, 1134ac4 and fb22276; the wake-up ends in error with
 lane 0 at pulse-width code 31), so it is caught at all three. Why code 31 no longer trains
 the inverted lane at ff was not traced, and no check of the data's polarity or of a
 trained lane's margin is built.

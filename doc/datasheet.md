@@ -13,10 +13,10 @@ The analog blocks are transistor-level designs on the ASAP7 low-threshold FinFET
 | word interface | 16 bits a lane at 1 GHz | all | design | |
 | route loss at 8 GHz | 14.26 dB | tt_0p70v_25c | schematic | channel bench, sign-off run of be85dd6 |
 | far-end crosstalk at 8 GHz | -39.0 dB | tt_0p70v_25c | schematic | channel bench, sign-off run of be85dd6 |
-| energy per bit (TX, RX and an eighth of the clock path) | 0.4083 pJ | tt_0p70v_25c | schematic | lane bench, sign-off run of 8790088 |
-| eye at the comparator input | 382.82 mV, 0.785 UI | ss_0p665v_105c | schematic | lane bench, sign-off run of 8790088 |
-| training time, eight lanes | 6.781 to 7.326 us | all three | model | model bench, sign-off run of 8790088 |
-| worst offset residual after trim, 20 mismatch seeds | 10.943 mV | ss_0p665v_105c | schematic | offset bench, sign-off run of 8790088 |
+| energy per bit (TX, RX and an eighth of the clock path) | 0.5591 pJ | tt_0p70v_25c | schematic | lane bench, CI run of fb22276 |
+| eye at the comparator input | 414.09 mV, 0.825 UI | ss_0p665v_105c | schematic | lane bench, CI run of fb22276 |
+| training time, eight lanes | 6.826 to 7.378 us | all three | model | model bench, CI run of fb22276 |
+| worst offset residual after trim, 20 mismatch seeds | 10.943 mV | ss_0p665v_105c | schematic | offset bench, CI run of fb22276 |
 
 ## Operating conditions
 
@@ -170,30 +170,30 @@ The model bench prints, for each scan row, the worse of the two comparators as s
 
 ## Performance
 
-Every figure names its corner, its source and the run that made it. The sign-off runs of be85dd6 and 8790088 are `.ci/run` on a clean clone of that commit, which runs every bench of `signoff run signoff/farpel.toml` at the three corners.
+Every figure names its corner, its source and the run that made it. The sign-off runs of be85dd6 and 8790088 and the CI runs of 1134ac4 and fb22276 are `.ci/run` on a clean clone of that commit, which runs every bench of `signoff run signoff/farpel.toml` at the three corners.
 
 ### Transistor lane and model
 
 | figure | source | tt_0p70v_25c | ss_0p665v_105c | ff_0p735v_0c | limit |
 |---|---|---|---|---|---|
 | lanes trained | model | 8 | 8 | 8 | 8 |
-| training time | model | 7.326 us | 6.781 us | 6.863 us | at most 10 us |
-| timing margin at 1e-12, an estimate | model | 0.62 UI | 0.48 UI | 0.684 UI | at least 0.3 UI (stretch) |
+| training time | model | 7.378 us | 6.826 us | 7.108 us | at most 10 us |
+| timing margin at 1e-12, an estimate | model | 0.68 UI | 0.312 UI | 0.732 UI | at least 0.3 UI (stretch) |
 | PRBS7 bits checked | schematic | 128 | 128 | 128 | at least 127 |
 | bit errors | schematic | 0 | 0 | 0 | 0 |
-| eye height at the comparator input | schematic | 564.46 mV | 382.82 mV | 652.04 mV | at least 50 mV at ss |
-| eye width at the comparator input | schematic | 0.773 UI | 0.785 UI | 0.928 UI | at least 0.5 UI at ss |
-| height error of the model | model against schematic | 8.74 % | 2.20 % | 0.45 % | at most 20 % |
-| width error of the model | model against schematic | 4.63 % | 10.68 % | 6.41 % | at most 20 % |
-| energy per bit | schematic | 0.4083 pJ | 0.3043 pJ | 0.5851 pJ | at most 1.2 pJ at tt |
+| eye height at the comparator input | schematic | 616.52 mV | 414.09 mV | 727.42 mV | at least 50 mV at ss |
+| eye width at the comparator input | schematic | 0.869 UI | 0.825 UI | 0.912 UI | at least 0.5 UI at ss |
+| height error of the model | model against schematic | 5.95 % | 18.12 % | 0.49 % | at most 20 % |
+| width error of the model | model against schematic | 1.43 % | 17.42 % | 0.4 % | at most 20 % |
+| energy per bit | schematic | 0.5591 pJ | 0.4166 pJ | 0.7677 pJ | at most 1.2 pJ at tt |
 | margin scan width error, worse comparator | model | 0.0 % | 0.0 % | 0.0 % | at most 20 % |
-| margin scan height error, worse comparator | model | 2.86 % (odd) | 6.65 % (odd) | 5.17 % (even) | at most 20 % |
+| margin scan height error, worse comparator | model | 3.53 % (odd) | 5.39 % (even) | 6.8 % (even) | at most 20 % |
 
-All figures in this table are from the lane and model benches of the sign-off run of 8790088.
+All figures in this table are from the lane and model benches of the CI run of fb22276, and the CI run of 1134ac4 gave the same.
 
 ![Eyes at the three corners](img/eyes.png)
 
-The eyes are from `python -m farpel.lane` runs at lane 0's trained codes with gear integration at a 1 ps step (schematic), so their heights differ from the table's by up to 4 mV.
+The eyes are from `python -m farpel.lane` runs on 951fe83 at lane 0's trained codes with gear integration at a 1 ps step (schematic), so their heights differ from the table's, which the lane bench takes with trapezoidal integration at 1.5 ps, by up to 5 mV.
 
 The bathtub below is a model estimate for lane 0 at its trained pulse-width code, with 1 mV rms of Gaussian noise and 1 ps rms of random jitter added to the model's PRBS7 eye (scripts/plot_bathtub.py on the committed corner tables). It does not hold the deterministic jitter of the forwarded clock beyond what the model carries, nor supply noise.
 
@@ -208,7 +208,7 @@ The bathtub below is a model estimate for lane 0 at its trained pulse-width code
 | worst residual after trim | schematic | 9.019 mV | 10.943 mV | 7.995 mV | at most 12 mV |
 | trim step, matched | schematic | 2.32 mV | 3.62 mV | 1.54 mV | |
 
-From the offset bench of the sign-off run of 8790088, which gave the same figures as that of be85dd6, and the trim step from the committed corner tables. The worst residual comes from the trim DAC's carry from code 31 to 32, whose sigma under mismatch is about two trim steps.
+From the offset bench of the CI run of fb22276, which gave the same figures as the sign-off runs of be85dd6 and 8790088, and the trim step from the committed corner tables. The worst residual comes from the trim DAC's carry from code 31 to 32, whose sigma under mismatch is about two trim steps.
 
 ### Channel and blocks
 
@@ -231,19 +231,19 @@ The pulse width is the equivalent width of the complement at the pad, into the r
 
 ## Logic implementation
 
-The logic goes through the stock OpenROAD flow for ASAP7 (`make flow`, scripts/flow.py), read with the slang front end and timed with a 1 GHz clock on `clk` and on each `lane_ck1`. OpenSTA then times the routed design at the slow and the fast corner, one corner at a time, with a 5 % derate early and late. Detailed placement pads every cell by one site on each side. The figures below are from the flow bench of the CI run of 1134ac4 (`.ci/run` on a clean clone), which took 10,105 CPU seconds and 82 minutes on 8 threads beside every other bench, most of it in detailed routing.
+The logic goes through the stock OpenROAD flow for ASAP7 (`make flow`, scripts/flow.py), read with the slang front end and timed with a 1 GHz clock on `clk` and on each `lane_ck1`. OpenSTA then times the routed design at the slow and the fast corner, one corner at a time, with a 5 % derate early and late. Detailed placement pads every cell by one site on each side. The logic resets only its control state, and its data registers have no reset. The figures below are from the flow bench of the CI run of fb22276 (`.ci/run` on a clean clone), which took 9,864 CPU seconds and 82 minutes on 8 threads beside every other bench, most of it in detailed routing.
 
 | figure | value |
 |---|---|
 | detailed routing violations | 0 |
-| worst setup slack, slow corner | 0.032 ns |
-| worst hold slack, slow corner | 0.051 ns |
-| worst setup slack, fast corner | 0.443 ns |
-| worst hold slack, fast corner | 0.020 ns |
+| worst setup slack, slow corner | 0.040 ns |
+| worst hold slack, slow corner | 0.050 ns |
+| worst setup slack, fast corner | 0.434 ns |
+| worst hold slack, fast corner | 0.022 ns |
 | unclocked register pins, unconstrained endpoints, clocks | 0, 0, 9 at both corners |
-| die area | 15,549 µm² |
-| cells, of which registers | 52,700, 6,706 |
-| power at the fast corner (FF, 0.77 V, 25 °C), from the flow's final report | 25.4 mW |
+| die area | 15,515 µm² |
+| cells, of which registers | 49,703, 6,770 |
+| power at the fast corner (FF, 0.77 V, 25 °C), from the flow's final report | 26.5 mW |
 
 ## Limitations
 

@@ -337,3 +337,42 @@ seconds. The two settings were run together, so how much of the saving is the pa
 much the sleeping threads and how much the lighter load is not separated. Both are now in
 flow/config.mk and scripts/flow.py; the slow-corner setup slack fell from 0.038 to
 0.0321 ns.
+
+### Control state only in reset
+
+The logic now resets only its control state (doc/notes/logic-reset-data-registers.md).
+Synthesis maps 3,194 registers to DFFASRHQNx1, each with a tie cell and a reset leaf, against
+5,938 before, and 3,576 to DFFHQx4, which need neither. `python3 scripts/flow.py` on the logic of 8a7a14e,
+beside four single-thread ngspice runs for its first 17 minutes and alone after that, with
+the settings above:
+
+| figure | value |
+|---|---|
+| route_violations | 0 |
+| setup / hold slack, slow corner | 0.0402 / 0.0497 ns |
+| setup / hold slack, fast corner | 0.4341 / 0.0215 ns |
+| unclocked pins, unconstrained endpoints, clocks (both corners) | 0, 0, 9 |
+| die area / core area | 15,515 / 14,986 µm² |
+| cells, of which registers | 49,703, 6,770 |
+| power at the fast corner, default activity | 26.5 mW |
+| CPU seconds / wall seconds | 10,802 / 2,252 |
+
+| stage | CPU seconds | wall seconds |
+|---|---|---|
+| synthesis | 118.8 | 112.8 |
+| floorplan | 63.4 | 52.7 |
+| placement | 374.7 | 256.6 |
+| clock tree synthesis | 229.2 | 104.8 |
+| global routing | 375.3 | 154.5 |
+| detailed routing and fill cells | 9,373 | 1,376.4 |
+| final report with extraction | 219.4 | 146.1 |
+| OpenSTA at both corners | 46.7 | 46.7 |
+
+The netlist lost 3,000 cells, but detailed routing did not get cheaper. Its first iteration
+ended with 10,598 violations against 11,791 on 1870817, and its iterations took 3,759,
+3,594, 1,370, 462 and 6 CPU seconds, each about a third more than the 2,812, 2,819, 1,015
+and 287 of the run on 1870817, which shared the machine with `make tables` for its first
+25 minutes. Whether the difference comes from the load on the machine or from the design
+was not separated. Any saving from the reset registers is smaller than that spread, and the
+budget of 3,500 CPU seconds that the leaner logic was to reach is far off (signoff/pending,
+flow_cpu).
