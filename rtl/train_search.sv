@@ -491,7 +491,8 @@ module train_search
   end
 
   // Runs in the list
-  // A slot is read only while list_valid marks it, so these registers need no reset.
+  // FINE_LOAD copies any slot, but every use of the copy waits for slot_on, which list_valid
+  // sets, so these registers need no reset.
   always_ff @(posedge clk) begin
     for (int l = 0; l < LANES; l++) begin
       for (int s = 0; s < SLOTS; s++) begin
